@@ -1,0 +1,60 @@
+# DaisyRectifier -- variant dict -> sizing -> netlist/symbol -> leaf cells -> tiler
+#   -> GDS -> DRC/LVS -> extraction -> benches -> model, LEF, datasheet.
+# Fresh machine:  make          (default variant, every view, into build/)
+#                 make check    (the tests; what CI runs)
+
+# ---- knobs ------------------------------------------------------------------
+VARIANT    ?= tap1_fwd          # override with: make VARIANT=tap2_tied
+PDK_ROOT   ?= /opt/pdk          # override with: make PDK_ROOT=/path/to/pdks
+PYTHON_EXE ?= python3           # override with: make PYTHON_EXE=/path/with/klayout
+JOBS       ?= $(shell nproc)    # cores for the kit decks (--mp)
+export PDK_ROOT PYTHON_EXE
+export PDK := ihp-sg13g2
+
+VARIANT    := $(strip $(VARIANT))
+VARIANTS   := $(sort $(basename $(notdir $(wildcard variants/*.tcl))))
+B          := build/$(VARIANT)
+DAISY      := tclsh compiler/daisy.tcl
+cell_of     = dr_$(1)
+
+ifeq ($(wildcard variants/$(VARIANT).tcl),)
+  $(error VARIANT '$(VARIANT)' has no variants/$(VARIANT).tcl; allowed: $(VARIANTS))
+endif
+
+# fragments append to these
+VIEWS      :=          # every view of $(VARIANT) that `make` builds
+CHECK_DEPS :=          # heavy runs `make check` needs before the tests
+
+.PHONY: all help toolcheck netlist check all-variants clean
+all: toolcheck netlist           ## build the default variant with every view (VARIANT=...)
+	@$(MAKE) --no-print-directory views VARIANT=$(VARIANT)
+
+help:                            ## list targets
+	@grep -hE '^[a-zA-Z_%/.-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | sort
+
+toolcheck:                       ## check every tool and the PDK; one line per missing item
+	@verify/toolcheck.sh
+
+# ---- netlist (compiler) -----------------------------------------------------
+build/%/netlist.stamp: variants/%.tcl compiler/daisy.tcl $(wildcard compiler/lib/*.tcl)
+	@$(DAISY) netlist $< build/$*
+	@touch $@
+netlist: $(B)/netlist.stamp      ## hand-written SPICE + CDL of VARIANT into build/VARIANT/
+
+build/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+	@mkdir -p build && cp $< $@
+
+-include mk/*.mk
+
+.PHONY: views all-variants
+views: $(B)/netlist.stamp $(VIEWS)
+
+all-variants: $(addprefix views-,$(VARIANTS))  ## every variant, every view (use make -j)
+views-%:
+	@$(MAKE) --no-print-directory views VARIANT=$*
+
+check: toolcheck $(CHECK_DEPS)   ## run the test suite (CI runs this)
+	@tests/run.sh
+
+clean:                           ## remove build/
+	rm -rf build

@@ -1,0 +1,79 @@
+# spec.tcl -- the single-stage tap specification as data.  Benches, the spec
+# check and the datasheet read this file; docs/spec.md prints it.
+#
+# row id -> dict:
+#   figure   what is measured (one name used by bench, check and datasheet)
+#   unit     unit of limit and measurement
+#   kind     max | min | monotonic | report
+#   brief    the brief's limit, printed as given
+#   limit    the project's limit (equal to brief unless revised)
+#   reason   engineering reason for a revision ("" when not revised)
+#   bench    the bench that measures it (benches/<block>_tb_<analysis>)
+
+namespace eval dr::spec {
+    variable rows [dict create \
+        cin {figure "Input capacitance at 2.4 GHz" unit fF kind max
+             brief "<= 30 fF" limit 30 reason "" bench tap_tb_loading} \
+        loading {figure "Loading of the reference stage" unit dB kind max
+             brief "<= 0.1 dB" limit 0.1 reason "" bench tap_tb_loading} \
+        vout50 {figure "Output at 50 mV peak" unit mV kind min
+             brief ">= 5 mV" limit 5 reason "" bench tap_tb_amplitude} \
+        mono {figure "Output over 20 mV to 1 V peak" unit "" kind monotonic
+             brief "monotonic" limit monotonic reason "" bench tap_tb_amplitude} \
+        flat {figure "Output change, 1 to 6 GHz" unit dB kind max
+             brief "<= 1 dB" limit 1 reason "" bench tap_tb_flatness} \
+        gain_err {figure "Extracted-gain error over process and supply" unit dB kind max
+             brief "<= 0.5 dB" limit 0.5 reason "" bench tap_tb_gain} \
+        gain_err_temp {figure "Extracted-gain error over temperature" unit dB kind report
+             brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5
+             reason "" bench tap_tb_gain} \
+        settle {figure "Settling to 90 %" unit us kind max
+             brief "<= 1 us" limit 1 reason "" bench tap_tb_settling} \
+        area {figure "Area" unit um^2 kind max
+             brief "<= 1500 um^2" limit 1500 reason "" bench layout} \
+    ]
+
+    # measurement conditions shared by every bench
+    variable cond [dict create \
+        f0_hz       2.4e9 \
+        amp_ref_v   0.05 \
+        flat_band_hz {1e9 6e9} \
+        amp_sweep   {0.1 0.3 0.5 0.7 0.9 1.0} \
+        mono_sweep  {0.02 1.0} \
+        pad_r_ohm   10e6 \
+        pad_c_f     100e-15 \
+        source_ohm  50 \
+        mos_corners {mos_tt mos_ss mos_ff mos_sf mos_fs} \
+        cap_corners {cap_typ cap_bcs cap_wcs} \
+        res_corners {res_typ res_bcs res_wcs} \
+        temps_c     {-40 27 85} \
+        vdd_v       {1.08 1.2 1.32} \
+        vbody_rel   {0.9 1.0 1.1} \
+        mc_short    10 \
+        mc_full     100 \
+        mc_seed     20261216 \
+    ]
+}
+
+# dr::spec::pass: true when VALUE meets row ID (report rows always pass).
+proc dr::spec::pass {id value} {
+    variable rows
+    set r [dict get $rows $id]
+    switch [dict get $r kind] {
+        max       {return [expr {$value <= [dict get $r limit]}]}
+        min       {return [expr {$value >= [dict get $r limit]}]}
+        monotonic {return [expr {$value eq "monotonic" || $value == 1}]}
+        report    {return 1}
+    }
+}
+
+# dr::spec::margin: signed margin of VALUE against row ID (positive = inside).
+proc dr::spec::margin {id value} {
+    variable rows
+    set r [dict get $rows $id]
+    switch [dict get $r kind] {
+        max     {return [expr {[dict get $r limit] - $value}]}
+        min     {return [expr {$value - [dict get $r limit]}]}
+        default {return ""}
+    }
+}
