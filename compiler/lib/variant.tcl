@@ -48,10 +48,10 @@ proc dr::variant::check {file d} {
         set v [dict get $d $k]
         set isint [expr {$k in {stages nf pair attenuator}}]
         if {$isint ? ![string is integer -strict $v] : ![string is double -strict $v]} {
-            error "$file: key '$k' = '$v' not a number, allowed $lo..$hi $unit"
+            error [string trimright "$file: key '$k' = '$v' not a number, allowed $lo..$hi $unit"]
         }
         if {$v < $lo || $v > $hi} {
-            error "$file: key '$k' = $v out of range, allowed $lo..$hi $unit"
+            error [string trimright "$file: key '$k' = $v out of range, allowed $lo..$hi $unit"]
         }
     }
     if {[dict get $d body] eq "tied" && [dict get $d vbody] != 0.6 && [dict get $d vbody] != 0} {
