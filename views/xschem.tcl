@@ -1,0 +1,157 @@
+#!/usr/bin/env tclsh
+# xschem.tcl -- xschem symbol and schematic of a variant, from its dict.
+#   tclsh views/xschem.tcl sym VARIANT.tcl OUT.sym
+#   tclsh views/xschem.tcl sch VARIANT.tcl OUT.sch
+# The schematic places one kit symbol per record of dr::netlist::devices and
+# names every device pin with a lab_pin, so it cannot drift from the
+# hand-written netlist except through a bug that t_40_xschem_lvs catches.
+# Coordinates are xschem units (10 per grid step); sizes are written in um.
+
+set here [file dirname [file normalize [info script]]]
+foreach f {rules kit variant atten netlist} {
+    source [file join $here .. compiler lib $f.tcl]
+}
+
+namespace eval dr::xs {
+    # version line every file starts with
+    variable head "v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
+    # kit symbol and its pin offsets (pin order of the SPICE records)
+    variable kitsym [dict create \
+        sg13_lv_nmos {sym sg13g2_pr/sg13_lv_nmos.sym pins {{20 -30} {-20 0} {20 30} {20 0}}} \
+        cap_cmim     {sym sg13g2_pr/cap_cmim.sym     pins {{0 -30} {0 30}}} \
+        rppd         {sym sg13g2_pr/rppd.sym         pins {{0 -30} {0 30}}} \
+    ]
+    variable pitch 200     ;# device column pitch
+}
+
+# ---------------------------------------------------------------------------
+# pin_side: where a top-level pin sits on the symbol and its direction.
+proc dr::xs::pin_side {p} {
+    switch -glob -- $p {
+        rf*   {return {left in}}
+        p1    {return {left inout}}
+        out*  {return {right out}}
+        p2    {return {right inout}}
+        vbody {return {top inout}}
+        gnd   {return {bottom inout}}
+        default {error "xschem.tcl: pin '$p' has no side"}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# symbol: text of the cell's symbol; pins in dr::netlist::pins order.
+proc dr::xs::symbol {d} {
+    variable head
+    set cell [dr::variant::cell $d]
+    set pins [dr::netlist::pins $d]
+    set nl 0; set nr 0
+    foreach p $pins {
+        set s [lindex [pin_side $p] 0]
+        if {$s eq "left"} {incr nl}
+        if {$s eq "right"} {incr nr}
+    }
+    set h [expr {max($nl, $nr, 1) * 40 + 20}]   ;# box height
+    set w 120                                   ;# box width
+    set y0 [expr {-$h / 2}]
+    set txt $head
+    append txt "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
+    append txt "template=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
+    append txt "B 4 -60 $y0 60 [expr {$y0 + $h}] {}\n"
+    set il 0; set ir 0
+    set lines {}
+    foreach p $pins {
+        lassign [pin_side $p] side dir
+        switch $side {
+            left   {set x -80; set y [expr {$y0 + 30 + 40 * $il}]; incr il
+                    set lx -60; set ly $y; set tx -55; set tj 0}
+            right  {set x 80;  set y [expr {$y0 + 30 + 40 * $ir}]; incr ir
+                    set lx 60; set ly $y; set tx 55; set tj 1}
+            top    {set x 0; set y [expr {$y0 - 20}]; set lx 0; set ly $y0
+                    set tx 5; set tj 0}
+            bottom {set x 0; set y [expr {$y0 + $h + 20}]; set lx 0
+                    set ly [expr {$y0 + $h}]; set tx 5; set tj 0}
+        }
+        append txt "L 4 $x $y $lx $ly {}\n"
+        append txt "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}]\
+            [expr {$y + 2.5}] {name=$p dir=$dir}\n"
+        set ty [expr {$side eq "top" ? $ly + 4 : ($side eq "bottom" ? $ly - 16 : $y - 6)}]
+        append txt "T {$p} $tx $ty 0 $tj 0.2 0.2 {}\n"
+    }
+    append txt "T {@symname} -55 [expr {$y0 + $h + 5}] 0 0 0.2 0.2 {}\n"
+    append txt "T {@name} -55 [expr {$y0 - 20}] 0 0 0.2 0.2 {}\n"
+    return $txt
+}
+
+# ---------------------------------------------------------------------------
+# attrs: instance attributes of one record in the kit symbol's syntax.
+proc dr::xs::attrs {name model nodes par} {
+    set a "name=$name"
+    switch $model {
+        sg13_lv_nmos {append a " l=[dr::netlist::fmt_um [dict get $par l]]\
+            w=[dr::netlist::fmt_um [dict get $par w]] ng=[dict get $par ng] m=1\
+            model=sg13_lv_nmos spiceprefix=X"}
+        cap_cmim {append a " model=cap_cmim w=[dr::netlist::fmt_um [dict get $par w]]\
+            l=[dr::netlist::fmt_um [dict get $par l]] m=1 spiceprefix=X"}
+        rppd {append a " w=[dr::netlist::fmt_um [dict get $par w]]\
+            l=[dr::netlist::fmt_um [dict get $par l]] model=rppd\
+            body=[lindex $nodes 2] spiceprefix=X b=0 m=1"}
+    }
+    return $a
+}
+
+# ---------------------------------------------------------------------------
+# schematic: text of the cell's schematic: top pins, one kit symbol per
+# record, a lab_pin on every device terminal.
+proc dr::xs::schematic {d} {
+    variable head; variable kitsym; variable pitch
+    set txt "${head}K {}\nV {}\nS {}\nE {}\n"
+    set i 0
+    foreach p [dr::netlist::pins $d] {
+        set dir [lindex [pin_side $p] 1]
+        set sym [dict get {in ipin.sym out opin.sym inout iopin.sym} $dir]
+        append txt "C {$sym} -200 [expr {-200 + 40 * $i}] 0 0 {name=p[incr i] lab=$p}\n"
+    }
+    set col 0
+    foreach r [dr::netlist::devices $d] {
+        lassign $r name model nodes par
+        set k [dict get $kitsym $model]
+        set x [expr {$col * $pitch}]
+        append txt "C {[dict get $k sym]} $x 0 0 0 {[attrs $name $model $nodes $par]}\n"
+        set j 0
+        foreach off [dict get $k pins] net $nodes {
+            if {$off eq ""} break
+            lassign $off dx dy
+            set flip [expr {$dx < 0 ? 0 : 1}]
+            append txt "C {lab_pin.sym} [expr {$x + $dx}] [expr {$dy}] 0 $flip\
+                {name=l${name}_[incr j] lab=$net}\n"
+        }
+        incr col
+    }
+    return $txt
+}
+
+# write_atomic: TEXT to PATH through a temporary file.
+proc dr::xs::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set tmp "$path.tmp[pid]"
+    set fh [open $tmp w]
+    puts -nonewline $fh $text
+    close $fh
+    file rename -force $tmp $path
+}
+
+proc dr::xs::main {argv} {
+    lassign $argv what file out
+    if {$out eq ""} {error "usage: xschem.tcl sym|sch VARIANT.tcl OUT"}
+    set d [dr::variant::load $file]
+    switch -- $what {
+        sym {write_atomic $out [symbol $d]}
+        sch {write_atomic $out [schematic $d]}
+        default {error "unknown view '$what', allowed sym|sch"}
+    }
+}
+
+if {[catch {dr::xs::main $argv} msg]} {
+    puts stderr "error: $msg"
+    exit 1
+}
