@@ -107,7 +107,8 @@ proc dr::netlist::cdl {d} {
                     L=[fmt_um [dict get $par l]] m=1\n"
             }
             rppd {
-                append out "R$name [join [lrange $nodes 0 1]] $model\
+                # kit LVS reads poly resistors as 3 terminals: R n1 n2 sub rppd ...
+                append out "R$name [join $nodes] $model\
                     w=[fmt_um [dict get $par w]] l=[fmt_um [dict get $par l]] m=1 b=0\n"
             }
         }
