@@ -31,12 +31,14 @@ proc try_main {root} {
     gds write $cell.gds
     puts "atten_try: EXTBlock shapes added: [dr::layout::gds_add_extblock $cell.gds]"
     if {[info exists ::env(ATT_PEX)] && $::env(ATT_PEX)} {
-        extract all
-        ext2spice lvs
-        ext2spice format ngspice
-        ext2spice cthresh 0
-        ext2spice rthresh 0
-        ext2spice -o $cell.try.pex.spice
+        # extraction in a fresh Magic from the saved .mag files: extracting in
+        # this session (after gencell + DRC) dropped the rppd devices
+        set fh [open try_pex.tcl w]
+        puts $fh "load $cell\nextract all\next2spice hierarchy off\next2spice subcircuit top on\next2spice format ngspice"
+        puts $fh "ext2spice cthresh 0\next2spice rthresh 0\next2spice -o $cell.try.pex.spice\nquit -noprompt"
+        close $fh
+        exec magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
+            try_pex.tcl </dev/null >@ stdout 2>@ stderr
     }
 }
 if {[catch {try_main $root} msg]} {puts stderr "atten_try: $msg"}
