@@ -1,0 +1,52 @@
+# layout.mk -- GDS (Magic), kit DRC/LVS (KLayout), extraction (Magic), area.
+# Per variant v (rules generated for every variant: the cell name dr_v names
+# the variant twice, which one pattern rule cannot express):
+#   build/v/dr_v.gds + build/v/mag/*.mag   layout/build.tcl
+#   build/v/drc.rpt, build/v/drc.ok        verify/drc.sh  (drc.ok only when clean)
+#   build/v/lvs.rpt, build/v/lvs.ok        verify/lvs.sh  (lvs.ok only on match)
+#   build/v/pex.stamp -> dr_v.pex.spice    verify/pex.tcl
+#   build/v/area.txt                       verify/area.sh
+# The .rpt targets record failures without stopping make, so `make check`
+# reaches the tests, which read the reports and fail with the reason.
+
+LAYOUT_SRC := $(filter-out layout/atten_try.tcl,$(wildcard layout/*.tcl)) $(wildcard compiler/lib/*.tcl)
+MAGIC_RUN   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+define layout_rules
+build/$(1)/dr_$(1).gds: variants/$(1).tcl $(LAYOUT_SRC)
+	@mkdir -p build/$(1)
+	@VARIANT=$(1) VARIANT_FILE=$$< $(MAGIC_RUN) layout/build.tcl </dev/null >build/$(1)/layout.log 2>&1 \
+	  || { grep -h '^error' build/$(1)/layout.log || tail -3 build/$(1)/layout.log; exit 1; }
+	@test -s $$@ || { echo "error: layout/build.tcl wrote no $$@ (see build/$(1)/layout.log)"; exit 1; }
+build/$(1)/drc.rpt: build/$(1)/dr_$(1).gds verify/drc.sh
+	@JOBS=$(JOBS) verify/drc.sh $(1); rc=$$$$?; [ $$$$rc -le 1 ]
+build/$(1)/drc.ok: build/$(1)/drc.rpt
+	@grep -qx 'total 0' $$< || { echo "error: DRC of $(1) not clean: $$$$(grep -v total $$< | tr '\n' ' ')"; exit 1; }
+	@touch $$@
+build/$(1)/lvs.rpt: build/$(1)/dr_$(1).gds build/$(1)/netlist.stamp verify/lvs.sh
+	@verify/lvs.sh $(1); rc=$$$$?; [ $$$$rc -le 1 ]
+build/$(1)/lvs.ok: build/$(1)/lvs.rpt
+	@grep -qx 'result match' $$< && grep -qx 'property_errors 0' $$< \
+	  || { echo "error: LVS of $(1) does not match (see $$<)"; exit 1; }
+	@touch $$@
+build/$(1)/pex.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl
+	@VARIANT=$(1) VARIANT_FILE=variants/$(1).tcl $(MAGIC_RUN) verify/pex.tcl </dev/null >build/$(1)/pex.log 2>&1 \
+	  || { grep -h '^error' build/$(1)/pex.log || tail -3 build/$(1)/pex.log; exit 1; }
+	@touch $$@
+build/$(1)/area.txt: build/$(1)/dr_$(1).gds verify/area.sh
+	@verify/area.sh $(1) >/dev/null
+endef
+$(foreach v,$(VARIANTS),$(eval $(call layout_rules,$(v))))
+
+LAYOUT_ALL = build/$(1)/dr_$(1).gds build/$(1)/drc.rpt build/$(1)/lvs.rpt build/$(1)/pex.stamp build/$(1)/area.txt
+
+.PHONY: gds drc lvs pex area
+gds: build/$(VARIANT)/dr_$(VARIANT).gds        ## GDS + .mag of VARIANT (Magic) into build/VARIANT/
+drc: build/$(VARIANT)/drc.ok                   ## kit KLayout DRC of VARIANT (no density), build/VARIANT/drc.rpt
+lvs: build/$(VARIANT)/lvs.ok                   ## kit KLayout LVS of VARIANT vs its CDL, build/VARIANT/lvs.rpt
+pex: build/$(VARIANT)/pex.stamp                ## Magic extraction of VARIANT -> build/VARIANT/dr_VARIANT.pex.spice
+area: build/$(VARIANT)/area.txt                ## layout area of VARIANT -> build/VARIANT/area.txt
+
+VIEWS      += build/$(VARIANT)/dr_$(VARIANT).gds build/$(VARIANT)/drc.ok build/$(VARIANT)/lvs.ok \
+              build/$(VARIANT)/pex.stamp build/$(VARIANT)/area.txt
+CHECK_DEPS += $(foreach v,$(VARIANTS),$(call LAYOUT_ALL,$(v)))
