@@ -25,8 +25,8 @@ endif
 VIEWS      :=          # every view of $(VARIANT) that `make` builds
 CHECK_DEPS :=          # heavy runs `make check` needs before the tests
 
-.PHONY: all help toolcheck netlist check all-variants clean
-all: toolcheck netlist           ## build the default variant with every view (VARIANT=...)
+.PHONY: all help toolcheck netlist check all-variants clean spec sizing
+all: toolcheck netlist docs/spec.md          ## build the default variant with every view (VARIANT=...)
 	@$(MAKE) --no-print-directory views VARIANT=$(VARIANT)
 
 help:                            ## list targets
@@ -43,6 +43,16 @@ netlist: $(B)/netlist.stamp      ## hand-written SPICE + CDL of VARIANT into bui
 
 build/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 	@mkdir -p build && cp $< $@
+
+# ---- specification and hand analysis ---------------------------------------
+docs/spec.md: spec/spec.tcl spec/render.tcl
+	@tclsh spec/render.tcl > $@.tmp && mv $@.tmp $@
+spec: docs/spec.md               ## docs/spec.md from the spec data (spec/spec.tcl)
+
+build/sizing/sizing.md: sizing/size.tcl sizing/deck.tcl spec/spec.tcl variants/tap1_fwd.tcl $(wildcard compiler/lib/*.tcl) | build/.spiceinit
+	@tclsh sizing/size.tcl build/sizing
+sizing: build/sizing/sizing.md   ## hand analysis (ngspice, ~10 min): docs/sizing.md
+	@cp $< docs/sizing.md
 
 -include mk/*.mk
 

@@ -33,3 +33,23 @@ namespace eval dr::rules {
     # where the model files carry them: see dr::kit)
     variable cmim_fringe_fF_per_um 0.04  ;# cap_cmim CJSW = 40e-18 F/m (capacitors_mod.lib)
 }
+
+# Area model of the hand analysis (sizing/size.tcl), um.  Deck rules cited;
+# the overheads are estimates that docs/sizing.md compares with the drawn GDS.
+namespace eval dr::rules {
+    variable area_model [dict create \
+        mim_m5_enc   0.60 \
+        mim_space    0.60 \
+        mos_sd       0.50 \
+        mos_gap      1.00 \
+        tub_ring     3.00 \
+        guard_ring   1.20 \
+        route        2.00 ]
+    # mim_m5_enc  MIM.c  Metal5 enclosure of MIM 0.60
+    # mim_space   MIM.b  MIM space 0.60 (Metal5 plates of two caps: same figure kept)
+    # mos_sd      source/drain diffusion with contact, each side of the gate (estimate)
+    # mos_gap     between the two diodes and to the caps (estimate)
+    # tub_ring    nBuLay + nwell ring + spacing, each side, forward mode (estimate)
+    # guard_ring  ptap guard, each side, tied mode (estimate)
+    # route       pin and strap routing allowance, one side (estimate)
+}

@@ -1,0 +1,40 @@
+# DaisyRectifier
+
+A Tcl compiler that turns one Tcl dict per variant (`variants/<name>.tcl`) into a signed-off
+on-chip RF power detector tap (charge-pump voltage doubler, 1..4 stages) or a -9 dB T attenuator
+leaf on IHP SG13G2, for reading the gain and compression of 2.4 GHz LNAs with a DC voltmeter.
+
+## Fresh machine: two commands
+
+```sh
+make          # builds the default variant (tap1_fwd: one stage, forward body bias) with every view into build/
+make check    # the tests (CI runs exactly this through .ci/run)
+```
+
+`make help` lists every target. `make VARIANT=tap2_tied` builds another variant; `make -j all-variants` builds all.
+The flow checks its tools first (`make toolcheck`): ngspice, magic, netgen, klayout, xschem, openvaf,
+tclsh, `$PYTHON_EXE` with `klayout.db`, and `$PDK_ROOT/ihp-sg13g2`; a missing one is one line naming it.
+`PDK=ihp-sg13g2` is set by the Makefile (the machine default is sky130A).
+
+## Data path (one folder a step)
+
+| step | folder | what |
+|---|---|---|
+| variant dict | `variants/` | one Tcl dict per variant: stages, w, l, nf, c1_w/c1_l, c2_w/c2_l (MIM plate, um), body tied/forward, vbody, pair, attenuator |
+| rules and validation | `compiler/lib/rules.tcl`, `variant.tcl` | every limit in one place; a bad key is a one-line error naming the key and the allowed range, and nothing is written |
+| specification | `spec/spec.tcl` -> `docs/spec.md` | the spec table as data (benches and checks read it) |
+| sizing | `sizing/` -> `docs/sizing.md` | hand analysis as code: ngspice .op/.ac/.tran decks that size W, L, C1, C2 and bound the body-bias current (`make sizing`) |
+| netlist | `compiler/lib/netlist.tcl` | one device list, written as ngspice SPICE and as CDL for LVS |
+| attenuator | `compiler/lib/atten.tcl` | document 003 eqs. (1), (2); rppd geometry from the kit's sheet resistance |
+| leaf cells, tiler, GDS | `layout/` | Magic Tcl with the kit's device generators |
+| DRC, LVS, extraction | `verify/` | kit KLayout DRC (density off) and LVS (deep), Magic extraction |
+| benches | `benches/` | ngspice control scripts `tap_tb_<analysis>`, the spec check |
+| model, views | `model/`, `views/` | Verilog-A (OpenVAF), xschem symbol, LEF |
+| tests | `tests/` | `tests/run.sh` runs every `tests/t_*`; `tests/cases/` holds malformed dicts with their expected errors |
+
+Generated files go to `build/` only (git-ignored). Committed: sources, small views, reports.
+
+## Tools
+
+ngspice 45 (OSDI), Magic 8.3, Netgen, KLayout 0.30 with the kit's run_drc.py/run_lvs.py run by `$PYTHON_EXE`,
+xschem, OpenVAF, tclsh 8.6, IHP-Open-PDK ihp-sg13g2 under `$PDK_ROOT`.
