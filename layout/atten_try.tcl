@@ -2,7 +2,8 @@
 # layout/build.tcl exists).  Run from the repo root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/atten_try.tcl </dev/null
-# Env: ATT_VARIANT (default att9), ATT_PEX=1 also writes a Magic extraction.
+# Env: ATT_VARIANT (default att9), ATT_VARIANT_FILE (a variant file elsewhere,
+# written into build/<ATT_VARIANT>/try/), ATT_PEX=1 also writes a Magic extraction.
 # Writes build/<v>/try/: dr_<v>.gds, *.mag, dr_<v>.magdrc (Magic DRC count),
 # and with ATT_PEX=1 dr_<v>.try.pex.spice.
 
@@ -12,7 +13,8 @@ source [file join $root layout atten.tcl]
 
 proc try_main {root} {
     set v [expr {[info exists ::env(ATT_VARIANT)] ? $::env(ATT_VARIANT) : "att9"}]
-    set d [dr::variant::load [file join $root variants $v.tcl]]
+    set vf [expr {[info exists ::env(ATT_VARIANT_FILE)] ? $::env(ATT_VARIANT_FILE) : [file join $root variants $v.tcl]}]
+    set d [dr::variant::load $vf]
     set cell [dr::variant::cell $d]
     set out [file join $root build $v try]
     file mkdir $out
