@@ -42,6 +42,10 @@ proc build_main {} {
     set tmp [file join $out $cell.gds.tmp]
     gds write $tmp
     file rename -force $tmp [file join $out $cell.gds]
+    set fh [open [file join $out geo.tcl] w]
+    puts $fh "# geometry notes of $cell (um), written by layout/build.tcl"
+    puts $fh [expr {[info exists ::dr::layout::geo] ? $::dr::layout::geo : ""}]
+    close $fh
     puts "layout: wrote [file join $out $cell.gds]"
 }
 

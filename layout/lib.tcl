@@ -55,11 +55,20 @@ proc dr::layout::gen {kind newname x y params} {
     return $newname
 }
 
-# place: instance of cell NAME with lower-left at X Y [um]; returns its bbox.
-proc dr::layout::place {name x y} {
+# place: instance of cell NAME with lower-left at X Y [um], instance id ID
+# if given; returns its bbox.
+proc dr::layout::place {name x y {id ""}} {
     bx $x $y $x $y
     getcell $name
+    if {$id ne ""} {identify $id}
     return [select bbox]
+}
+
+# note: records rectangle or value VAL under KEY in the geometry dict that
+# build.tcl writes to build/<v>/geo.tcl (used to plant layout faults).
+proc dr::layout::note {key val} {
+    variable geo
+    dict set geo $key $val
 }
 
 # bbox_of: {x1 y1 x2 y2} [um] of cell def NAME (loads it, then reloads EDIT).

@@ -77,10 +77,15 @@ proc dr::layout::stage_draw {d v p g} {
     lassign [dict get $g G] xG yG
     set vp [rule via_pad]; set vb [rule via_big]; set tw [rule tm1_w]
     # devices and caps
-    place ${v}_nmos $xm1 0
-    place ${v}_nmos $xm2 0
-    place ${v}_c1 $cx1 $yc
-    place ${v}_c2 $cx2 $yc
+    place ${v}_nmos $xm1 0 M1
+    place ${v}_nmos $xm2 0 M2
+    place ${v}_c1 $cx1 $yc C1
+    place ${v}_c2 $cx2 $yc C2
+    note stage_cell ${v}_stage
+    note m2_ll [list $xm2 0]
+    note c2_ll [list $cx2 $yc]
+    note w [dict get $d w]
+    note l [dict get $d l]
     # gate straps (Metal1): gate pad -> own drain column, up to the pad top
     foreach xm [list $xm1 $xm2] xd [list $xD1 $xD2] {
         set xg [expr {$xm + $xG}]
@@ -91,12 +96,14 @@ proc dr::layout::stage_draw {d v p g} {
     set xa1 [expr {$xS1 - 0.1}]; set xa2 [expr {$xD2 + 0.1}]
     rect metal2 $xa1 [expr {$ycen - $hb}] $xa2 [expr {$ycen + $hb}]
     stack $xa1 [expr {$ycen + $hb - $vp}] $xa2 [expr {$ycen + $hb}] 2 5
+    note a_via [list $xa1 [expr {$ycen + $hb - $vp}] $xa2 [expr {$ycen + $hb}]]
     rect metal5 $xa1 [expr {$ycen + $hb - $vp}] $xa2 [expr {$yc + [rule mim_m5_enc]}]
     # out: Metal2 bar M2.S -> stack to TopMetal1 under C2, strap up into C2
     set xo1 [expr {$xc2 - $vb / 2.0}]; set xo2 [expr {$xc2 + $vb / 2.0}]
     rect metal2 [expr {$xS2 - 0.1}] $ys1 $xo2 [expr {$ys1 + $vb}]
     stack $xo1 $ys1 $xo2 [expr {$ys1 + $vb}] 2 5
     stack $xo1 $ys1 $xo2 [expr {$ys1 + $vb}] 5 6
+    note out_m5 [list $xo1 $ys1 $xo2 [expr {$ys1 + $vb}]]
     rect metal6 [expr {$xc2 - $tw / 2.0}] [expr {$ys1 + $vb / 2.0 - $tw / 2.0}] \
         [expr {$xc2 + $tw / 2.0}] [expr {$yc + $c2y / 2.0}]
     # Metal3 chain: lo stub on the left edge, out stub to the right edge

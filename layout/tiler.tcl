@@ -37,9 +37,10 @@ proc dr::layout::tap_cell {d v name pins} {
     set n [dict get $d stages]
     set P [dict get $p P]
     load $name
+    note top_cell $name
     for {set k 0} {$k < $n} {incr k} {place $stage [expr {$k * $P}] 0}
-    body_draw $d $p $n $pins
-    return [dict create P $P N $n]
+    set geo [body_draw $d $p $n $pins]
+    return [dict merge $geo [dict create P $P N $n ygb [dict get $p ygb] yrf [dict get $p yrf]]]
 }
 
 # body_draw: guard ring / isolated p-well, gnd column, body strap and pins.
@@ -64,6 +65,7 @@ proc dr::layout::body_draw {d p n pins} {
         # body strap: Metal1 from the p+ ring (bottom side) to the NWell ring
         set xb [expr {$rx1 + 0.5}]
         rect metal1 $xb [expr {$ry1 - $t - 0.03}] [expr {$xb + 0.3}] $ry1
+        note strap [list $xb [expr {$ry1 - $t - 0.03}] [expr {$xb + 0.3}] $ry1]
         # vbody: via1..via2 on the NWell ring contact line, Metal3 pin below
         set yt [expr {$ry1 - $t - 0.03}]
         set xv [expr {$xb + 1.0}]
@@ -71,6 +73,9 @@ proc dr::layout::body_draw {d p n pins} {
         stack $xv [expr {$yt - $vp / 2.0}] [expr {$xv + $vp}] [expr {$yt + $vp / 2.0}] 1 3
         set iv [expr {[lsearch $pins vbody] + 1}]
         pin vbody metal3 $iv $xv [expr {$yt - $vp / 2.0 - 1.0}] [expr {$xv + $vp}] [expr {$yt + $vp / 2.0}]
+        set vbr [list $xv [expr {$yt - $vp / 2.0 - 1.0}] [expr {$xv + $vp}] [expr {$yt - $vp / 2.0 - 0.4}]]
+    } else {
+        set vbr {}
     }
     # gnd column (Metal5) left of everything: bus -> chain -> ring / sub tie
     set xg2 [expr {$out_x - [rule sub_gap]}]; set xg1 [expr {$xg2 - $vb}]
@@ -99,4 +104,8 @@ proc dr::layout::body_draw {d p n pins} {
     set xo [expr {($n - 1) * $P + $xc2}]
     set yo [expr {$ys1 + $vb / 2.0}]
     pin out metal6 $io [expr {$xo - $tw / 2.0}] [expr {$yo - $tw / 2.0}] [expr {$xo + $tw / 2.0}] [expr {$yo + $tw / 2.0}]
+    return [dict create xg1 $xg1 busr [expr {$n * $P}] vbr $vbr \
+        rfr [list 0 $yrf $tw [expr {$yrf + $tw}]] \
+        outr [list [expr {$xo - $tw / 2.0}] [expr {$yo - $tw / 2.0}] [expr {$xo + $tw / 2.0}] [expr {$yo + $tw / 2.0}]] \
+        gndr [list $xg1 $yc1 $xg2 $yc2]]
 }

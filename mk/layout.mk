@@ -50,3 +50,17 @@ area: build/$(VARIANT)/area.txt                ## layout area of VARIANT -> buil
 VIEWS      += build/$(VARIANT)/dr_$(VARIANT).gds build/$(VARIANT)/drc.ok build/$(VARIANT)/lvs.ok \
               build/$(VARIANT)/pex.stamp build/$(VARIANT)/area.txt
 CHECK_DEPS += $(foreach v,$(VARIANTS),$(call LAYOUT_ALL,$(v)))
+
+# ---- reports ----------------------------------------------------------------
+TAP_VARIANTS := $(filter tap%,$(VARIANTS))
+.PHONY: area-table layout-report
+area-table: $(foreach v,$(VARIANTS),build/$(v)/area.txt)   ## docs/area.md: area per N and option, share saved, invariants
+	@tclsh verify/area_table.tcl docs/area.md && echo "wrote docs/area.md"
+layout-report: $(foreach v,tap1_fwd tap1_tied,build/$(v)/pex.stamp build/$(v)/netlist.stamp build/$(v)/area.txt)  ## docs/results/layout.md: Cin schematic vs extracted (ngspice .ac), area
+	@mkdir -p docs/results && tclsh verify/cin.tcl docs/results/layout.md tap1_fwd tap1_tied
+
+# ---- planted layout faults ----------------------------------------------------
+FAULT_VARIANT ?= tap1_fwd
+.PHONY: faults-layout
+faults-layout: build/$(FAULT_VARIANT)/dr_$(FAULT_VARIANT).gds build/$(FAULT_VARIANT)/netlist.stamp  ## plant 5 layout faults in a copy of FAULT_VARIANT; one line each, caught/missed
+	@JOBS=$(JOBS) verify/faults.sh $(FAULT_VARIANT)

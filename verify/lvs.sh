@@ -44,6 +44,14 @@ for c in xref.each_circuit_pair():
             a = p.first().expanded_name() if p.first() else "-"
             b = p.second().expanded_name() if p.second() else "-"
             lines.append(f"pin {a}/{b} {p.status()}")
+    # KLayout pairs a floating layout net with a schematic pin and still says
+    # Match: demand the same top-level pin names on both sides
+    if c.first() and c.second() and c.first().name.lower() == cell.lower():
+        lp = sorted(p.name().lower() for p in c.first().each_pin())
+        sp = sorted(p.name().lower() for p in c.second().each_pin())
+        if lp != sp:
+            res = "mismatch"
+            lines.append(f"pins layout {' '.join(lp)} schematic {' '.join(sp)}")
 if perr: res = "mismatch"
 with open(rpt + ".tmp", "w") as fh:
     fh.write(f"result {res}\nproperty_errors {perr}\n" + "\n".join(lines) + "\n")
