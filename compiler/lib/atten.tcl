@@ -22,7 +22,7 @@ proc dr::atten::rppd_r {w l rsh} {
 
 # rppd_geometry: width W [um] of an rppd of length L [um] (default the kit
 # minimum 0.5 um) that gives R [ohm], using the kit's rsh_rppd read from
-# cornerRES.lib.  W snapped to the 5 nm grid.  Returns dict {w l r rsh}.
+# cornerRES.lib.  W snapped to 10 nm: Magic centres the rppd body on the 5 nm grid, so an odd 5 nm width cannot be drawn.  Returns dict {w l r rsh}.
 proc dr::atten::rppd_geometry {r {l 0.5} {corner res_typ}} {
     set rsh [dr::kit::rsh_rppd $corner]
     set lo 0.5; set hi 200.0
@@ -31,6 +31,6 @@ proc dr::atten::rppd_geometry {r {l 0.5} {corner res_typ}} {
         set mid [expr {($lo + $hi) / 2.0}]
         if {[rppd_r $mid $l $rsh] > $r} {set lo $mid} else {set hi $mid}
     }
-    set w [expr {round($hi / 0.005) * 0.005}]
+    set w [expr {round($hi / 0.01) * 0.01}]
     return [dict create w $w l $l r [rppd_r $w $l $rsh] rsh $rsh]
 }
