@@ -40,7 +40,7 @@ proc dr::sizing::tran_deck {d amp f mos temp tstop} {
     append s "meas tran vend avg v(out) from=[expr {$tstop - 20.0/$f}] to=$tstop\n"
     append s "let dv = vend - ped\n"
     append s "let v90 = ped + 0.9*dv\n"
-    append s "meas tran t90 when v(out)=v90 cross=1\n"
+    append s "meas tran t90 when v(out)=v90 cross=last\n"
     append s "echo RESULT ped \$&ped\necho RESULT dv \$&dv\necho RESULT t90 \$&t90\n"
     append s ".endc\n.end\n"
     return $s

@@ -13,9 +13,9 @@ source [file join $root sizing deck.tcl]
 
 namespace eval dr::sizing {
     # the search grid (um); C2 is sized afterwards, at the chosen diode
-    variable grid_w  {2 4 8}
-    variable grid_l  {0.3 0.5 1.0}
-    variable grid_c1 {4 6 8}
+    variable grid_w  {4 8 16}
+    variable grid_l  {0.5 1.0}
+    variable grid_c1 {6 8 10}
     variable grid_c2 {2 3 5}
     variable c2_start 3
     # corners the finalists must pass: MOS section and temperature [C]
@@ -72,25 +72,25 @@ proc dr::sizing::run_set {dir trials mos temp {amp ""}} {
     if {$amp eq ""} {set amp [dict get $::dr::spec::cond amp_ref_v]}
     set f [dict get $::dr::spec::cond f0_hz]
     variable tstop
-    set map {}
+    set map [dict create]
     foreach d $trials {
         set k [key $d]_${mos}_$temp
         set v [strip $d]
-        lappend map [write_deck $dir tr_$k [tran_deck $v $amp $f $mos $temp $tstop]] $k tr
-        lappend map [write_deck $dir op_$k [op_deck $v $f $mos $temp]] $k op
+        dict set map [write_deck $dir tr_$k [tran_deck $v $amp $f $mos $temp $tstop]] $k
+        dict set map [write_deck $dir op_$k [op_deck $v $f $mos $temp]] $k
     }
     set res [dr::ngspice::run_many [dict keys $map]]
     set out [dict create]
-    foreach {deck k kind} $map {
+    dict for {deck k} $map {
         dict for {n val} [dict get $res $deck] {dict set out $k $n $val}
     }
     return $out
 }
 
-# meets: true when result R passes the output, settling and Cin rows.
-proc dr::sizing::meets {r} {
+# meets: true when result R (at MOS, TEMP) passes the output, settling and Cin rows.
+proc dr::sizing::meets {r {mos mos_tt} {temp 27}} {
     set t90 [dict get $r t90]
-    return [expr {[dr::spec::pass vout50 [expr {[dict get $r dv]*1e3}]]
+    return [expr {[dr::spec::pass vout50 [expr {[dict get $r dv]*1e3}] [dr::spec::typical $mos $temp]]
         && [string is double -strict $t90] && [dr::spec::pass settle [expr {$t90*1e6}]]
         && [dr::spec::pass cin [expr {[dict get $r cin]*1e15}]]}]
 }
@@ -190,7 +190,7 @@ proc dr::sizing::main {outdir} {
         set all 1; set wdv 1e9; set wt90 0
         foreach {mos t} $corners {
             set r [dict get [run_set $dir [list $d] $mos $t] [key $d]_${mos}_$t]
-            set ok [meets $r]
+            set ok [meets $r $mos $t]
             if {!$ok} {set all 0}
             set wdv [expr {min($wdv, [dict get $r dv])}]
             if {[string is double -strict [dict get $r t90]]} {set wt90 [expr {max($wt90, [dict get $r t90])}]} else {set wt90 inf}

@@ -5,7 +5,11 @@ source [file join [file dirname [info script]] spec.tcl]
 proc fmt_limit {r} {
     switch [dict get $r kind] {
         max       {return "<= [dict get $r limit] [dict get $r unit]"}
-        min       {return ">= [dict get $r limit] [dict get $r unit]"}
+        min       {
+            set t ">= [dict get $r limit] [dict get $r unit]"
+            if {[dict exists $r limit_corners]} {append t " typical; >= [dict get $r limit_corners] [dict get $r unit] over corners"}
+            return $t
+        }
         monotonic {return "monotonic"}
         report    {return "reported against [dict get $r limit] [dict get $r unit]"}
     }

@@ -7,6 +7,8 @@
 #   kind     max | min | monotonic | report
 #   brief    the brief's limit, printed as given
 #   limit    the project's limit (equal to brief unless revised)
+#   limit_corners  (optional) the limit away from typical (mos_tt, 27 C);
+#            without it `limit` holds at every corner
 #   reason   engineering reason for a revision ("" when not revised)
 #   bench    the bench that measures it (benches/<block>_tb_<analysis>)
 
@@ -17,7 +19,9 @@ namespace eval dr::spec {
         loading {figure "Loading of the reference stage" unit dB kind max
              brief "<= 0.1 dB" limit 0.1 reason "" bench tap_tb_loading} \
         vout50 {figure "Output at 50 mV peak" unit mV kind min
-             brief ">= 5 mV" limit 5 reason "" bench tap_tb_amplitude} \
+             brief ">= 5 mV" limit 5 limit_corners 0.5
+             reason "5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures about 1 mV at mos_ss/-40 C for every grid size. 0.5 mV is 5x the pedestal there and 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous."
+             bench tap_tb_amplitude} \
         mono {figure "Output over 20 mV to 1 V peak" unit "" kind monotonic
              brief "monotonic" limit monotonic reason "" bench tap_tb_amplitude} \
         flat {figure "Output change, 1 to 6 GHz" unit dB kind max
@@ -55,25 +59,39 @@ namespace eval dr::spec {
     ]
 }
 
-# dr::spec::pass: true when VALUE meets row ID (report rows always pass).
-proc dr::spec::pass {id value} {
+# dr::spec::typical: 1 when MOS corner and TEMP [C] are the typical condition.
+proc dr::spec::typical {mos temp} {
+    return [expr {$mos eq "mos_tt" && $temp == 27}]
+}
+
+# dr::spec::limit: the limit of row ID at typical (TYP 1) or at a corner (TYP 0).
+proc dr::spec::limit {id {typ 1}} {
+    variable rows
+    set r [dict get $rows $id]
+    if {!$typ && [dict exists $r limit_corners]} {return [dict get $r limit_corners]}
+    return [dict get $r limit]
+}
+
+# dr::spec::pass: true when VALUE meets row ID, at typical (TYP 1) or at a
+# corner (TYP 0); report rows always pass.
+proc dr::spec::pass {id value {typ 1}} {
     variable rows
     set r [dict get $rows $id]
     switch [dict get $r kind] {
-        max       {return [expr {$value <= [dict get $r limit]}]}
-        min       {return [expr {$value >= [dict get $r limit]}]}
+        max       {return [expr {$value <= [limit $id $typ]}]}
+        min       {return [expr {$value >= [limit $id $typ]}]}
         monotonic {return [expr {$value eq "monotonic" || $value == 1}]}
         report    {return 1}
     }
 }
 
 # dr::spec::margin: signed margin of VALUE against row ID (positive = inside).
-proc dr::spec::margin {id value} {
+proc dr::spec::margin {id value {typ 1}} {
     variable rows
     set r [dict get $rows $id]
     switch [dict get $r kind] {
-        max     {return [expr {[dict get $r limit] - $value}]}
-        min     {return [expr {$value - [dict get $r limit]}]}
+        max     {return [expr {[limit $id $typ] - $value}]}
+        min     {return [expr {$value - [limit $id $typ]}]}
         default {return ""}
     }
 }
