@@ -106,7 +106,8 @@ proc invert {curve dv} {
         lassign [lindex $pts [expr {$i + 1}]] a1 v1
         if {$dv <= $v1 || $i == $n - 2} break
     }
-    if {$v0 <= 0 || $v1 <= 0 || $v1 == $v0} {error "transfer curve not positive/increasing near [format %.3g $dv] V"}
+    # a curve that is not positive and rising here cannot be inverted: -1
+    if {$v0 <= 0 || $v1 <= 0 || $v1 == $v0} {return -1.0}
     set t [expr {(log($dv) - log($v0)) / (log($v1) - log($v0))}]
     return [expr {exp(log($a0) + $t * (log($a1) - log($a0)))}]
 }

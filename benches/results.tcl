@@ -97,6 +97,33 @@ append md "Output = settled DC change of `out` against zero RF input at the same
 append md "pedestal = zero-RF output.  Source 50 ohm; pad load R||C from spec cond (the kit's\n"
 append md "bondpad model is an empty placeholder subckt).  Corner names:\n"
 append md "mos_cap_res_v<supply/vbody relative>_t<temperature C>.\n\n"
+append md {## Method and accuracy
+
+- Settled level: each transient reports window averages of v(out) (24 RF
+  periods) ending at T/3, 2T/3 and T (short form T = 1.5 us, full 3 us); the
+  settled value is their Aitken extrapolation.  Checked once on tap1_fwd, tt,
+  27 C, 50 mV against an 8 us run: error 0.4 % (T = 1.5 us), 1.6 % (1.2 us),
+  0.03 % (2 us); the raw value at 1.5 us would be 17 % low (time constant
+  about 0.8 us).
+- Time step: 1/(f*ppp), ppp = 10.37 short, 20.73 full.  Against 40 steps per
+  period (tt, 27 C): +1 % at 50 mV, 0.02 % at 100 mV, <0.1 % at 0.3-1 V.  An
+  integer ppp = 10 locks the step to the RF phase and read 13 % low at 50 mV.
+- Settling: the 90 % time is the last crossing of 90 % of the extrapolated
+  change by the period-averaged output after the RF step at t = 0; when it is
+  still below at the end of the run (4 us short, 6 us full) the row shows the
+  run length as a lower bound.
+- Gain: stage input 2 x 50 mV open circuit into the 50 ohm terminated input;
+  each tap's change is mapped to an rf-pin amplitude through the tap's own
+  curve at the same corner (log-log interpolation), true gain from .ac with
+  both taps attached.  The gain_err row adds 3 sigma of the tap-to-tap offset
+  (Monte Carlo) expressed in dB at 50 mV.
+- Monte Carlo: kit mismatch libraries (mos_tt_mismatch, cap_typ_mismatch),
+  `setseed` mc_seed+i before each state.
+- Reference stage (benches/tap_refstage.spice): sg13_lv_nmos 4 x 10 um / 0.13
+  um (ng 8), rppd 10 x 1.8 um drain load (about 54 ohm) and input termination,
+  gate bias 0.85 V x supply/1.2 V (bench source), about 5 mA, +1.7 dB at tt.
+
+}
 
 foreach view {pex sch} {
     set dir [datdir $view]
