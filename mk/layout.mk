@@ -38,7 +38,15 @@ build/$(1)/area.txt: build/$(1)/dr_$(1).gds verify/area.sh
 endef
 $(foreach v,$(VARIANTS),$(eval $(call layout_rules,$(v))))
 
-LAYOUT_ALL = build/$(1)/dr_$(1).gds build/$(1)/drc.rpt build/$(1)/lvs.rpt build/$(1)/pex.stamp build/$(1)/area.txt
+LAYOUT_ALL = build/$(1)/dr_$(1).gds build/$(1)/lvs.rpt build/$(1)/pex.stamp build/$(1)/area.txt
+
+# make check: one kit DRC run over a chip holding every variant (verify/drc_chip.sh)
+# writes every build/<v>/drc.rpt; about 1 min on 2 cores instead of ~1 min per variant
+build/chip/drc.stamp: $(foreach v,$(VARIANTS),build/$(v)/dr_$(v).gds) verify/drc_chip.sh
+	@JOBS=$(JOBS) verify/drc_chip.sh $(VARIANTS); rc=$$?; [ $$rc -le 1 ]
+	@touch $@
+.PHONY: drc-all
+drc-all: build/chip/drc.stamp                  ## kit DRC of every variant in one chip run -> build/*/drc.rpt
 
 .PHONY: gds drc lvs pex area
 gds: build/$(VARIANT)/dr_$(VARIANT).gds        ## GDS + .mag of VARIANT (Magic) into build/VARIANT/
@@ -49,7 +57,7 @@ area: build/$(VARIANT)/area.txt                ## layout area of VARIANT -> buil
 
 VIEWS      += build/$(VARIANT)/dr_$(VARIANT).gds build/$(VARIANT)/drc.ok build/$(VARIANT)/lvs.ok \
               build/$(VARIANT)/pex.stamp build/$(VARIANT)/area.txt
-CHECK_DEPS += $(foreach v,$(VARIANTS),$(call LAYOUT_ALL,$(v)))
+CHECK_DEPS += $(foreach v,$(VARIANTS),$(call LAYOUT_ALL,$(v))) build/chip/drc.stamp
 
 # ---- reports ----------------------------------------------------------------
 TAP_VARIANTS := $(filter tap%,$(VARIANTS))

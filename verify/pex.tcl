@@ -4,7 +4,7 @@
 # writes build/<v>/dr_<v>.pex.spice: `.subckt dr_<v>` with the pins of
 # dr::netlist::pins in that order, devices as X-calls of the kit subcircuits
 # (simulate with .lib cornerMOSlv.lib mos_tt and cornerCAP.lib cap_typ).
-# Flat netlist; .ext intermediates stay in build/<v>/pex/.
+# Flat netlist; .ext intermediates stay in build/<v>/ext/.
 
 set root [pwd]
 foreach f {rules kit variant netlist atten} {source [file join $root compiler lib $f.tcl]}
@@ -17,7 +17,7 @@ proc pex_main {} {
     set d [dr::variant::load $vf]
     set cell [dr::variant::cell $d]
     set b [file join $root build $v]
-    set pex [file join $b pex]
+    set pex [file join $b ext]
     file mkdir $pex
     foreach f [glob -nocomplain -directory $pex *] {file delete $f}
     foreach f [glob -directory [file join $b mag] *.mag] {file copy -force $f $pex}
