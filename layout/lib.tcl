@@ -80,8 +80,9 @@ proc dr::layout::bbox_of {name edit} {
     return $b
 }
 
-# label_at: centre {x y} [um] of label LAB inside cell NAME, relative to its
-# lower-left corner.
+# label_at: position {x y} [um] of point label LAB inside cell NAME, relative
+# to the cell's lower-left corner (findlabel boxes a point label with one
+# internal unit: its lower-left is the label point).
 proc dr::layout::label_at {name lab edit} {
     load $name
     select top cell
@@ -89,5 +90,5 @@ proc dr::layout::label_at {name lab edit} {
     findlabel $lab
     lassign [box values] x1 y1 x2 y2
     load $edit
-    return [list [expr {($x1 + $x2) / 2.0 - $bx1}] [expr {($y1 + $y2) / 2.0 - $by1}]]
+    return [list [expr {$x1 - $bx1}] [expr {$y1 - $by1}]]
 }

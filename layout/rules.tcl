@@ -16,6 +16,9 @@ namespace eval dr::layout {
         via_m_ext   0.05 \
         m5_wide_s   0.24 \
         m1_wide_s   0.22 \
+        m5_huge_s   0.60 \
+        m5_huge_w   10.0 \
+        cap_slack   0.10 \
         cnt_act_enc 0.07 \
         nbl_grow    0.30 \
         act_s       0.21 \
@@ -46,6 +49,10 @@ namespace eval dr::layout {
     # via_big     two cuts per side (2 x 0.19 + Vn.b 0.22 + 2 x 0.2): current and via redundancy
     # via_m_ext  metal pad beyond a via contact area: Vn.c1 0.05 endcap (Magic asks V*.c1 - V*.c)
     # m5_wide_s  M5.e min space of Metal5 wider than 0.39 um with run length > 1 um: 0.24
+    # m5_huge_s  M5.f min space of Metal5 wider than m5_huge_w 10 um, run length > 10 um: 0.60
+    # m5_huge_w  M5.f width threshold 10 um
+    # cap_slack  the cap_cmim generator can put its Metal5 plate up to 0.045 um off its
+    #            FIXED_BBOX on odd sizes (seen at 3 x 3 um): added to every gap next to a plate
     # m1_wide_s  M1.e min space of Metal1 wider than 0.3 um, run length > 1 um: 0.22
     # cnt_act_enc Cnt.c min Activ enclosure of Cont 0.07
     # nbl_grow    nBuLay drawn this far outside the deep_nwell_draw box, so that the NWell
@@ -69,6 +76,13 @@ namespace eval dr::layout {
     # sub_gap     NWell ring outer edge to the substrate tie: NW.f 0.24 min; chosen 0.60
     # pin_w       pin stub width on Metal3 (>= Mn.a 0.20)
     # bus_w       Metal5 gnd bus width (>= Mn.a 0.20); chosen 1.00 for low R
+}
+
+# dr::layout::m5_gap: Metal5 space [um] next to cap plates of size W x H [um]
+# (M5.e for wide plates, M5.f for plates above 10 um), plus the plate slack.
+proc dr::layout::m5_gap {w h} {
+    set s [expr {max($w, $h) > [rule m5_huge_w] ? [rule m5_huge_s] : [rule m5_wide_s]}]
+    return [expr {$s + [rule cap_slack]}]
 }
 
 # dr::layout::rule: the value of rule key K [um]; errors on an unknown key.

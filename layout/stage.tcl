@@ -57,13 +57,15 @@ proc dr::layout::stage_plan {d g yc} {
     set c1x [dict get $g c1x]; set c2x [dict get $g c2x]
     set c1x [expr {max($c1x, $xm2 + $dw)}]
     dict set p cx1 0.0
-    dict set p cx2 [expr {$c1x + [rule m5_wide_s]}]
+    set c1y [dict get $g c1y]; set c2y [dict get $g c2y]
+    set gap [m5_gap [expr {max($c1x, $c2x)}] [expr {max($c1y, $c2y)}]]
+    dict set p cx2 [expr {$c1x + $gap}]
     dict set p xc2 [expr {[dict get $p cx2] + $c2x / 2.0}]
-    dict set p P   [expr {[dict get $p cx2] + $c2x + [rule m5_wide_s]}]
+    dict set p P   [expr {[dict get $p cx2] + $c2x + $gap}]
     # out stack and the Metal3 chain
     dict set p ys1 [expr {[dict get $p ycen] - [dict get $p hb]}]
     set top [expr {$yc + max([dict get $g c1y], [dict get $g c2y])}]
-    dict set p ygb [expr {$top + [rule m5_wide_s]}]
+    dict set p ygb [expr {$top + $gap}]
     dict set p yrf [expr {[dict get $p ygb] + [rule bus_w] + [rule mn_s]}]
     dict set p ytop [expr {[dict get $p yrf] + [rule tm1_w]}]
     return $p
@@ -108,9 +110,10 @@ proc dr::layout::stage_draw {d v p g} {
         [expr {$xc2 + $tw / 2.0}] [expr {$yc + $c2y / 2.0}]
     # Metal3 chain: lo stub on the left edge, out stub to the right edge
     set yc1 [expr {$ys1 + $vb / 2.0 - $vp / 2.0}]; set yc2 [expr {$yc1 + $vp}]
+    set e [rule via_m_ext]
     stack [expr {$xD1 - 0.4}] $yc1 [expr {$xD1 + 0.1}] $yc2 2 3
-    rect metal3 0 $yc1 [expr {$xD1 + 0.1}] $yc2
-    rect metal3 $xo1 $yc1 $P $yc2
+    rect metal3 0 [expr {$yc1 - $e}] [expr {$xD1 + 0.1 + $e}] [expr {$yc2 + $e}]
+    rect metal3 $xo1 [expr {$yc1 - $e}] $P [expr {$yc2 + $e}]
     # gnd: C2 plate tab up to the Metal5 bus across the stage
     rect metal5 $cx2 [expr {$yc + $c2y / 2.0}] [expr {$cx2 + $c2x}] [expr {$ygb + [rule bus_w]}]
     rect metal5 0 $ygb $P [expr {$ygb + [rule bus_w]}]

@@ -83,7 +83,8 @@ proc dr::layout::body_draw {d p n pins} {
     rect metal5 $xg1 [expr {$ry1 - $vb / 2.0}] $xg2 [expr {$ygb + [rule bus_w]}]
     rect metal5 $xg1 $ygb 0 [expr {$ygb + [rule bus_w]}]
     stack $xg1 $yc1 $xg2 $yc2 3 5
-    rect metal3 $xg1 $yc1 0 $yc2
+    set e [rule via_m_ext]
+    rect metal3 $xg1 [expr {$yc1 - $e}] 0 [expr {$yc2 + $e}]
     set ig [expr {[lsearch $pins gnd] + 1}]
     pin gnd metal3 $ig $xg1 $yc1 $xg2 $yc2
     stack $xg1 [expr {$ry1 - $vb / 2.0}] $xg2 [expr {$ry1 + $vb / 2.0}] 1 5

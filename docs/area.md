@@ -6,28 +6,28 @@ Area = bounding box of the top cell in build/<v>/dr_<v>.gds. Limit = spec/spec.t
 | variant | option | body | N | area / um^2 | w x h / um | limit / um^2 | N x leaf / um^2 | saved by sharing |
 |---|---|---|---|---|---|---|---|---|
 | att9 | atten | tied | 1 | 205.2 | 11.96 x 17.16 | 1500 | - | - |
-| pair1_fwd | pair | forward | 1 | 721.6 | 34.85 x 20.70 | 3000 | - | - |
-| tap1_fwd | tap | forward | 1 | 338.6 | 16.36 x 20.70 | 1500 | 338.6 | 0.0 % |
-| tap1_tied | tap | tied | 1 | 245.9 | 14.68 x 16.75 | 1500 | 245.9 | 0.0 % |
-| tap2_fwd | tap | forward | 2 | 605.3 | 29.23 x 20.70 | 1500 | 677.3 | 10.6 % |
-| tap2_tied | tap | tied | 2 | 461.6 | 27.56 x 16.75 | 1500 | 491.8 | 6.1 % |
-| tap3_fwd | tap | forward | 3 | 872.0 | 42.12 x 20.70 | 1500 | 1015.9 | 14.2 % |
-| tap3_tied | tap | tied | 3 | 677.4 | 40.44 x 16.75 | 1500 | 737.7 | 8.2 % |
-| tap4_fwd | tap | forward | 4 | 1138.7 | 54.99 x 20.70 | 1500 | 1354.5 | 15.9 % |
-| tap4_tied | tap | tied | 4 | 893.1 | 53.32 x 16.75 | 1500 | 983.6 | 9.2 % |
+| pair1_fwd | pair | forward | 1 | 733.4 | 35.25 x 20.80 | 3000 | - | - |
+| tap1_fwd | tap | forward | 1 | 344.4 | 16.55 x 20.80 | 1500 | 344.4 | 0.0 % |
+| tap1_tied | tap | tied | 1 | 250.7 | 14.88 x 16.85 | 1500 | 250.7 | 0.0 % |
+| tap2_fwd | tap | forward | 2 | 616.6 | 29.64 x 20.80 | 1500 | 688.9 | 10.5 % |
+| tap2_tied | tap | tied | 2 | 471.1 | 27.96 x 16.85 | 1500 | 501.5 | 6.0 % |
+| tap3_fwd | tap | forward | 3 | 888.7 | 42.72 x 20.80 | 1500 | 1033.3 | 14.0 % |
+| tap3_tied | tap | tied | 3 | 691.5 | 41.04 x 16.85 | 1500 | 752.2 | 8.1 % |
+| tap4_fwd | tap | forward | 4 | 1160.8 | 55.80 x 20.80 | 1500 | 1377.7 | 15.7 % |
+| tap4_tied | tap | tied | 4 | 911.9 | 54.12 x 16.85 | 1500 | 1002.9 | 9.1 % |
 
 Invariants (also checked by tests/t_22_layout_area):
 
 - holds: att9 area 205.2 <= 1500 um^2
-- holds: pair1_fwd area 721.6 <= 3000 um^2
-- holds: tap1_fwd area 338.6 <= 1500 um^2
-- holds: tap1_tied area 245.9 <= 1500 um^2
-- holds: tap2_fwd area 605.3 <= 1500 um^2
-- holds: tap2_tied area 461.6 <= 1500 um^2
-- holds: tap3_fwd area 872.0 <= 1500 um^2
-- holds: tap3_tied area 677.4 <= 1500 um^2
-- holds: tap4_fwd area 1138.7 <= 1500 um^2
-- holds: tap4_tied area 893.1 <= 1500 um^2
+- holds: pair1_fwd area 733.4 <= 3000 um^2
+- holds: tap1_fwd area 344.4 <= 1500 um^2
+- holds: tap1_tied area 250.7 <= 1500 um^2
+- holds: tap2_fwd area 616.6 <= 1500 um^2
+- holds: tap2_tied area 471.1 <= 1500 um^2
+- holds: tap3_fwd area 888.7 <= 1500 um^2
+- holds: tap3_tied area 691.5 <= 1500 um^2
+- holds: tap4_fwd area 1160.8 <= 1500 um^2
+- holds: tap4_tied area 911.9 <= 1500 um^2
 - holds: area strictly increasing with N (tied: N = 1,2,3,4)
 - holds: N-stage area below N x leaf (tied)
 - holds: area strictly increasing with N (forward: N = 1,2,3,4)
