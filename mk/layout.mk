@@ -72,3 +72,11 @@ FAULT_VARIANT ?= tap1_fwd
 .PHONY: faults-layout
 faults-layout: build/$(FAULT_VARIANT)/dr_$(FAULT_VARIANT).gds build/$(FAULT_VARIANT)/netlist.stamp  ## plant 5 layout faults in a copy of FAULT_VARIANT; one line each, caught/missed
 	@JOBS=$(JOBS) verify/faults.sh $(FAULT_VARIANT)
+
+# ---- size sweep: the generator on sizes the sizing may move to ------------------
+build/cases/sweep.rpt: $(wildcard tests/cases/layout/*.tcl) $(LAYOUT_SRC) verify/size_sweep.sh verify/drc_chip.sh verify/lvs.sh
+	@JOBS=$(JOBS) verify/size_sweep.sh >/dev/null; rc=$$?; [ $$rc -le 1 ]
+.PHONY: layout-sweep
+layout-sweep: build/cases/sweep.rpt            ## GDS + kit DRC + LVS of the size-sweep cases tests/cases/layout/*.tcl
+	@cat $<
+CHECK_DEPS += build/cases/sweep.rpt

@@ -10,16 +10,19 @@
 set -eu
 [ $# -gt 0 ] || { echo "usage: drc_chip.sh VARIANT..."; exit 2; }
 : "${PDK_ROOT:?PDK_ROOT not set}" "${PYTHON_EXE:=python3}"
-c=build/chip; rm -rf "$c/drc"; mkdir -p "$c/drc"
-for v in "$@"; do [ -r "build/$v/dr_$v.gds" ] || { echo "drc_chip: build/$v/dr_$v.gds missing"; exit 2; }; done
+# BROOT: folder holding <v>/dr_<v>.gds (default build); CHIP: run folder
+export BROOT=${BROOT:-build}
+c=${CHIP:-build/chip}; rm -rf "$c/drc"; mkdir -p "$c/drc"
+for v in "$@"; do [ -r "$BROOT/$v/dr_$v.gds" ] || { echo "drc_chip: $BROOT/$v/dr_$v.gds missing"; exit 2; }; done
 "$PYTHON_EXE" - "$c" "$@" <<'PY'
-import sys, json, klayout.db as k
+import sys, os, json, klayout.db as k
+br = os.environ["BROOT"]
 c, vs = sys.argv[1], sys.argv[2:]
 chip = k.Layout(); chip.dbu = 0.001
 top = chip.create_cell("dr_chip")
 x, owner, boxes = 0.0, {}, {}
 for v in vs:
-    src = k.Layout(); src.read(f"build/{v}/dr_{v}.gds")
+    src = k.Layout(); src.read(f"{br}/{v}/dr_{v}.gds")
     s = src.cell(f"dr_{v}")
     before = set(ci.cell_index() for ci in chip.each_cell())
     t = chip.create_cell(f"dr_{v}")
@@ -43,6 +46,7 @@ dbs=$(ls "$c"/drc/*.lyrdb 2>/dev/null || true)
 "$PYTHON_EXE" - "$c" $dbs <<'PY'
 import sys, os, re, json, collections, xml.etree.ElementTree as ET
 c, dbs = sys.argv[1], sys.argv[2:]
+br = os.environ["BROOT"]
 o = json.load(open(f"{c}/owner.json"))
 owner, boxes = o["owner"], o["boxes"]
 n = {v: collections.Counter() for v in boxes}
@@ -61,9 +65,9 @@ for f in dbs:
         (n[v] if v else stray)[r] += 1
 for v, cnt in n.items():
     cnt.update(stray)   # a marker no variant owns counts against all of them
-    p = f"build/{v}/drc.rpt"
+    p = f"{br}/{v}/drc.rpt"
     with open(p + ".tmp", "w") as fh:
-        fh.write("# kit DRC (run_drc.py --no_density) of the combined chip build/chip/dr_chip.gds\n")
+        fh.write(f"# kit DRC (run_drc.py --no_density) of the combined chip {c}/dr_chip.gds\n")
         for k2 in sorted(cnt): fh.write(f"{k2} {cnt[k2]}\n")
         fh.write(f"total {sum(cnt.values())}\n")
     os.replace(p + ".tmp", p)
