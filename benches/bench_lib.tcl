@@ -234,7 +234,7 @@ proc parse_settling {out decks} {
         dict set d ped $n $ped
         dict set d settled $n [expr {$vinf - $ped}]
         dict set d settle $n $tlast
-        dict set d reached $n [expr {$tlast < $tend - 2 * $per}]
+        dict set d reached $n [expr {$tlast < 0.9 * $tend}]
         # a coarse trace for the plots: every 50th period average
         set tr {}
         for {set i 0} {$i < [llength $avgs]} {incr i 50} {lappend tr [lindex $avgs $i]}

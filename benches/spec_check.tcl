@@ -96,7 +96,9 @@ proc measure {id} {
             return [list [expr {$v * 1e6}] $n $note]
         }
         area {
-            set p [file join $root build $VAR area.txt]
+            # an area.txt beside the .dat files (test cases) wins
+            set p [file join $::DIR area.txt]
+            if {![file readable $p]} {set p [file join $root build $VAR area.txt]}
             if {![file readable $p]} {error "no build/$VAR/area.txt (layout helper's make target)"}
             set fh [open $p]; set t [read $fh]; close $fh
             if {![regexp {[0-9.]+(?:[eE][-+]?[0-9]+)?} $t a]} {error "build/$VAR/area.txt has no number"}

@@ -38,7 +38,7 @@ spec-check: build/$(VARIANT)/sch/bench.stamp build/$(VARIANT)/pex/bench.stamp bu
 	@rc=0; for w in sch pex; do tclsh benches/spec_check.tcl $(VARIANT) $$w || rc=1; echo; done; exit $$rc
 characterize: $(foreach v,$(SIGNOFF),build/$(v)/pex/full.stamp build/$(v)/sch/full.stamp)  ## full-form benches (all corners, mc_full) of the sign-off variants (long)
 	@for v in $(SIGNOFF); do cat build/$$v/pex/full/spec_check.txt; echo; done
-results:                                         ## docs/results/<v>.md + PNG plots from the benches (full form if run, else short)
+results: $(foreach v,$(SIGNOFF),build/$(v)/sch/spec.stamp build/$(v)/pex/spec.stamp)  ## docs/results/<v>.md + PNG plots from the benches (full form if run, else short)
 	@for v in $(SIGNOFF); do tclsh benches/results.tcl $$v || exit 1; done
 faults-spec: build/tap1_fwd/sch/spec.stamp      ## planted fault: tap1_fwd with C1 at a tenth must fail vout50 (caught/missed)
 	@tclsh benches/fault_spec.tcl tap1_fwd
