@@ -71,6 +71,28 @@ proc main {argv} {
         append t [format "| %s | %.2f | %.2f | %+.1f | <= %s | %.1f | <= %s |\n" $v $cs $ce \
             [expr {100.0 * ($ce - $cs) / $cs}] $lim $area $alim]
     }
+    append t {
+## How the layout is built
+
+- Leaf cell `<v>_stage`: M1, M2 (kit `sg13_lv_nmos` generator, one finger, gate strapped to
+  drain on Metal1), C1, C2 (kit `cap_cmim` generator) and the local routing; the a node
+  climbs Metal2 -> Metal5 into the C1 bottom plate, out climbs Metal2 -> TopMetal1 into
+  the C2 top plate. C1's top plate (TopMetal1) is on rf.
+- Tiler: N stages abut at one pitch; their gnd bus (Metal5), rf bus (TopMetal1) and the
+  out_k -> lo_k+1 chain (Metal3) join at the cell edges. One guard ring / isolated well
+  and one gnd column serve all N stages, which is where the area below N x leaf comes
+  from (docs/area.md).
+- Body tied: p+ guard ring around all diodes on gnd (bodies = substrate = gnd).
+- Body forward: the diodes sit in an isolated p-well over nBuLay (`sg13g2::deep_nwell_draw`
+  plus a wider nBuLay for nmosi.d). The p+ ring inside is the body; a Metal1 strap ties
+  it to the NWell ring, which carries the via stack to the vbody pin (Metal3). The tub is
+  therefore on vbody: the p-well/tub junction sits at 0 V and the tub/substrate junction
+  is reverse biased by vbody >= 0, so neither junction can forward-bias. A p+ tie under
+  the gnd column holds the substrate on gnd. The kit LVS cannot name the tub terminal
+  (IHP-Open-PDK issues 875/910), so no isolbox device is drawn or listed: the schematic
+  body of M1/M2 is vbody, and opening the strap fails LVS (make faults-layout).
+- Pins: rf, out on TopMetal1; gnd, vbody on Metal3; port order = dr::netlist::pins.
+}
     set fh [open $outmd.tmp w]; puts -nonewline $fh $t; close $fh
     file rename -force $outmd.tmp $outmd
     puts -nonewline $t
