@@ -132,6 +132,7 @@ foreach view {pex sch} {
     set form [dict get [readdat $dir amplitude] form]
     append md "## $vname, $form form\n\n"
     set rc [catch {exec tclsh [file join $here spec_check.tcl] $VAR $view $dir} tab]
+    regsub {\nchild process exited abnormally$} $tab {} tab
     append md "```\n$tab\n```\n\n"
     # amplitude
     set a [readdat $dir amplitude]
