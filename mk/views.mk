@@ -28,3 +28,54 @@ symbol-update: $(B)/xschem/dr_$(VARIANT).sym  ## copy the generated symbol to vi
 
 VIEWS      += $(B)/xschem/dr_$(VARIANT).spice
 CHECK_DEPS += $(foreach v,$(VARIANTS),build/$(v)/netlist.stamp build/$(v)/xschem/dr_$(v).spice)
+
+# ---- Verilog-A model (single-stage taps) --------------------------------------
+# tran.txt    transistor runs at the sampled points (extracted netlist; pex.stamp
+#             is mk/layout.mk's), model/accuracy.tcl tran
+# params.tcl  fit from DC/AC transistor runs + pedestal trim (model/fit.tcl)
+# accuracy.txt / planted.txt   model vs tran.txt; planted = vt0 + 0.1 V (a
+#             deliberately wrong parameter that t_41 must see fail)
+MODEL_VARIANTS := $(filter tap1_fwd tap1_tied,$(VARIANTS))
+MODEL_SRC      := model/sim.tcl model/accuracy.tcl spec/spec.tcl $(COMPILER)
+define model_rules
+build/$(1)/model/daisy_tap.osdi: model/daisy_tap.va
+	@mkdir -p $$(dir $$@)
+	@openvaf $$< -o $$@ >build/$(1)/model/openvaf.log 2>&1 \
+	  || { echo "error: openvaf failed on $$< (see build/$(1)/model/openvaf.log)"; exit 1; }
+build/$(1)/model/tran.txt: build/$(1)/netlist.stamp build/$(1)/pex.stamp $(MODEL_SRC)
+	@mkdir -p $$(dir $$@)
+	@tclsh model/accuracy.tcl tran variants/$(1).tcl build/$(1)
+build/$(1)/model/params.tcl: build/$(1)/model/tran.txt build/$(1)/model/daisy_tap.osdi model/fit.tcl $(MODEL_SRC)
+	@tclsh model/fit.tcl variants/$(1).tcl build/$(1)/model >build/$(1)/model/fit.log 2>&1 \
+	  || { cat build/$(1)/model/fit.log | grep error; exit 1; }
+build/$(1)/model/accuracy.txt: build/$(1)/model/params.tcl
+	@tclsh model/accuracy.tcl model variants/$(1).tcl build/$(1) $$@ >/dev/null
+build/$(1)/model/planted.txt: build/$(1)/model/params.tcl
+	@tclsh model/accuracy.tcl model variants/$(1).tcl build/$(1) $$@ vt0+=0.1 >/dev/null
+endef
+$(foreach v,$(MODEL_VARIANTS),$(eval $(call model_rules,$(v))))
+MODEL_ALL = build/$(1)/model/accuracy.txt build/$(1)/model/planted.txt
+
+.PHONY: model
+model: $(call MODEL_ALL,$(VARIANT))  ## Verilog-A model of VARIANT (tap1_*): fit, OSDI, accuracy vs transistor runs
+	@grep -h '^worst' $(B)/model/accuracy.txt
+
+# ---- LEF ---------------------------------------------------------------------
+define lef_rules
+build/$(1)/dr_$(1).lef: build/$(1)/dr_$(1).gds views/lef.tcl
+	@VARIANT=$(1) magic -dnull -noconsole -rcfile $(MAGICRC) views/lef.tcl </dev/null >build/$(1)/lef.log 2>&1; \
+	  grep -h '^error' build/$(1)/lef.log && exit 1; test -s $$@ \
+	  || { echo "error: views/lef.tcl wrote no $$@ (see build/$(1)/lef.log)"; exit 1; }
+endef
+$(foreach v,$(VARIANTS),$(eval $(call lef_rules,$(v))))
+
+.PHONY: lef lef-update
+lef: build/$(VARIANT)/dr_$(VARIANT).lef     ## LEF abstract of VARIANT (Magic) -> build/VARIANT/dr_VARIANT.lef
+lef-update: build/$(VARIANT)/dr_$(VARIANT).lef  ## copy the built LEF to views/VARIANT/ (commit it for signed-off variants)
+	@mkdir -p views/$(VARIANT) && cp $< views/$(VARIANT)/
+
+VIEWS      += build/$(VARIANT)/dr_$(VARIANT).lef
+ifneq ($(filter $(VARIANT),$(MODEL_VARIANTS)),)
+VIEWS      += $(call MODEL_ALL,$(VARIANT))
+endif
+CHECK_DEPS += $(foreach v,$(MODEL_VARIANTS),$(call MODEL_ALL,$(v)) build/$(v)/dr_$(v).lef)

@@ -1,0 +1,179 @@
+#!/usr/bin/env tclsh
+# accuracy.tcl -- the behavioural model against the transistor-level cell.
+#   tclsh model/accuracy.tcl tran  VARIANT.tcl BDIR
+#       transistor runs (extracted netlist when present) -> BDIR/model/tran.txt
+#   tclsh model/accuracy.tcl model VARIANT.tcl BDIR OUT ?key=value|key*=factor ...?
+#       the same benches on the model (modelcard BDIR/model/<cell>_model.spice,
+#       OSDI BDIR/model/daisy_tap.osdi), optionally with parameters overridden
+#       (a planted fault), compared with tran.txt -> OUT
+# Bench: ideal sine source with 50 ohm, pad load 10 Mohm || 100 fF (spec cond),
+# body at the variant's bias, corner mos_tt / cap_typ, 1 us transient at 10 ps
+# maximum step; the output is the mean of v(out) over 0.9..1 us.  The detector
+# output is its change against the zero-RF run at the same temperature.
+source [file join [file dirname [file normalize [info script]]] sim.tcl]
+
+namespace eval dr::acc {
+    # sampled points: name temp(C) f(Hz) amplitude(V peak); amplitude 0 = reference
+    variable points {
+        z27   27 2.4e9 0
+        a27_005 27 2.4e9 0.05
+        a27_01  27 2.4e9 0.1
+        a27_03  27 2.4e9 0.3
+        a27_1   27 2.4e9 1.0
+        f1_03   27 1e9   0.3
+        f6_03   27 6e9   0.3
+        zm40  -40 2.4e9 0
+        am40_03 -40 2.4e9 0.3
+        z85    85 2.4e9 0
+        a85_03  85 2.4e9 0.3
+    }
+    variable tstop 1e-6        ;# s
+    variable tstep 10e-12      ;# s, maximum step
+    variable window {0.9e-6 1e-6}
+}
+
+# ---------------------------------------------------------------------------
+# deck: one bench; DUT is the subcircuit name, PRE extra control lines.
+proc dr::acc::deck {d dut inc temp f amp pre} {
+    variable tstop; variable tstep; variable window
+    set pins [dr::netlist::pins $d]
+    set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
+    set t "* accuracy bench $dut T=$temp f=$f A=$amp\n[dr::msim::libs]"
+    append t ".include $inc\n.temp $temp\n"
+    append t "Vrf src 0 dc 0 sin(0 $amp $f)\nRs src rf [dict get $dr::spec::cond source_ohm]\n"
+    if {"vbody" in $pins} {
+        append t "Xdut rf out 0 vb $dut\nVb vb 0 $vb\n"
+    } else {
+        append t "Xdut rf out 0 $dut\n"
+    }
+    append t "Rl out 0 [dict get $dr::spec::cond pad_r_ohm]\nCl out 0 [dict get $dr::spec::cond pad_c_f]\n"
+    append t ".control\n$pre"
+    append t "tran $tstep $tstop 0 $tstep\n"
+    append t "meas tran vout avg v(out) from=[lindex $window 0] to=[lindex $window 1]\n"
+    append t "echo RESULT vout \$&vout\n.endc\n.end\n"
+    return $t
+}
+
+# run_points: runs every point (or those in ONLY) with DUT; returns dict name -> vout (V).
+proc dr::acc::run_points {d dut inc dir pre {only {}}} {
+    variable points
+    dr::msim::prepare $dir
+    set decks {}
+    set sel {}
+    foreach {name temp f amp} $points {
+        if {[llength $only] && $name ni $only} continue
+        lappend sel $name $temp $f $amp
+        set p [file join $dir $name.cir]
+        dr::msim::write $p [deck $d $dut $inc $temp $f $amp $pre]
+        lappend decks $p
+    }
+    set res [dr::msim::run_many $decks]
+    set out [dict create]
+    foreach {name temp f amp} $sel {
+        dict set out $name [dict get $res [file join $dir $name.cir] vout]
+    }
+    return $out
+}
+
+# ref_of: the zero-RF point at the same temperature.
+proc dr::acc::ref_of {temp} {
+    variable points
+    foreach {name t f a} $points {if {$t == $temp && $a == 0} {return $name}}
+    error "accuracy: no zero-RF point at $temp C"
+}
+
+# read_dict: "name value" lines of a result file.
+proc dr::acc::read_dict {path} {
+    if {![file exists $path]} {error "missing $path (make model VARIANT=...)"}
+    set r [dict create]
+    set fh [open $path]
+    foreach line [split [read $fh] \n] {
+        if {[string match #* $line] || [llength $line] < 2} continue
+        dict set r [lindex $line 0] [lindex $line 1]
+    }
+    close $fh
+    return $r
+}
+
+# override: modelcard text with KEY=VALUE or KEY*=FACTOR applied.
+proc dr::acc::override {card ovs} {
+    foreach o $ovs {
+        if {[regexp {^(\w+)\*=(\S+)$} $o -> k f]} {
+            if {![regexp "\\m$k=(\\S+)" $card -> v]} {error "accuracy: no parameter '$k' in the modelcard"}
+            regsub "\\m$k=\\S+" $card "$k=[expr {$v * $f}]" card
+        } elseif {[regexp {^(\w+)\+=(\S+)$} $o -> k f]} {
+            if {![regexp "\\m$k=(\\S+)" $card -> v]} {error "accuracy: no parameter '$k' in the modelcard"}
+            regsub "\\m$k=\\S+" $card "$k=[expr {$v + $f}]" card
+        } elseif {[regexp {^(\w+)=(\S+)$} $o -> k v]} {
+            if {![regsub "\\m$k=\\S+" $card "$k=$v" card]} {error "accuracy: no parameter '$k' in the modelcard"}
+        } else {
+            error "accuracy: override '$o' must be key=value, key*=factor or key+=delta"
+        }
+    }
+    return $card
+}
+
+proc dr::acc::main {argv} {
+    variable points
+    lassign $argv what file bdir out
+    if {$bdir eq ""} {error "usage: accuracy.tcl tran|model VARIANT.tcl BDIR ?OUT overrides?"}
+    set d [dr::variant::load $file]
+    set cell [dr::variant::cell $d]
+    set mdir [file normalize [file join $bdir model]]
+    switch -- $what {
+        tran {
+            lassign [dr::msim::cell_netlist $bdir $cell] net kind
+            set r [run_points $d $cell $net [file join $mdir tran] ""]
+            set txt "# transistor-level v(out) at 0.9..1 us ($kind netlist $net), V\n"
+            dict for {k v} $r {append txt "$k $v\n"}
+            dr::msim::write [file join $mdir tran.txt] $txt
+            puts "accuracy: transistor runs of $cell ($kind) -> $mdir/tran.txt"
+        }
+        model {
+            if {$out eq ""} {error "model needs OUT"}
+            set tr [read_dict [file join $mdir tran.txt]]
+            set tag [file rootname [file tail $out]]
+            set wdir [file join $mdir run_$tag]
+            file mkdir $wdir
+            set fh [open [file join $mdir ${cell}_model.spice]]; set card [read $fh]; close $fh
+            set card [override $card [lrange $argv 4 end]]
+            dr::msim::write [file join $wdir card.spice] $card
+            set pre "pre_osdi [file join $mdir daisy_tap.osdi]\n"
+            set mr [run_points $d ${cell}_model [file join $wdir card.spice] $wdir $pre]
+            set txt "# model vs transistor, $cell, overrides: [lrange $argv 4 end]\n"
+            append txt "# point temp f amp v_tran v_model dv_tran dv_model err_db\n"
+            set worst ""; set wdb -1
+            foreach {name temp f amp} $points {
+                if {$amp == 0} {
+                    append txt "ped_$name [dict get $tr $name] [dict get $mr $name]\n"
+                    continue
+                }
+                set z [ref_of $temp]
+                set dt [expr {[dict get $tr $name] - [dict get $tr $z]}]
+                set dm [expr {[dict get $mr $name] - [dict get $mr $z]}]
+                if {$dt <= 0 || $dm <= 0} {
+                    set e nan            ;# no dB comparison without a positive change
+                    set ae 1e9
+                } else {
+                    set e [format %.3f [expr {20 * log10($dm / $dt)}]]
+                    set ae [expr {abs($e)}]
+                }
+                append txt [format "%-8s %4s %-6s %-5s %.6g %.6g %.6g %.6g %s\n" \
+                    $name $temp $f $amp [dict get $tr $name] [dict get $mr $name] $dt $dm $e]
+                if {$ae > $wdb} {set wdb $ae; set worst $name}
+            }
+            if {$wdb >= 1e9} {set wtxt nan} else {set wtxt [format %.3f $wdb]}
+            append txt "worst $worst $wtxt\n"
+            dr::msim::write $out $txt
+            puts -nonewline $txt
+        }
+        default {error "unknown step '$what', allowed tran|model"}
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {dr::acc::main $argv} msg]} {
+        puts stderr "error: $msg"
+        exit 1
+    }
+}

@@ -1,0 +1,94 @@
+// daisy_tap.va -- behavioural model of a DaisyRectifier single-stage tap
+// (charge-pump voltage doubler) for fast system simulation.
+// Pins: rf out gnd vbody (tied variants connect vbody to gnd).
+//
+// Elements, each a fitted compact law rather than a transistor model:
+//   c1      coupling cap rf -> a                  (linear)
+//   C(v)    capacitance of node a to gnd, cubic in V(a) (junctions, gates,
+//           wiring; the junction part shrinks as the RF swings node a up)
+//   crf     extra capacitance rf -> gnd           (bottom plate, wiring)
+//   c2      hold cap out -> gnd
+//   M1, M2  diode-connected channels (d = g), EKV law, source-referenced:
+//             vov = (vds - vt0 - gam*vsb)/n, ff = softplus(vov/(2 vt)),
+//             fr = softplus((vov - vds)/(2 vt)), I = is*(ff^2 - fr^2)/(1 + theta*ff)
+//           so the cell is square law at small RF and linear at large RF,
+//           and its output resistance (settling) follows from the same law.
+//   Dj      body -> n+ junctions (M1 source a, M2 drain a, M2 source out):
+//           the forward-body-bias pedestal and its temperature dependence,
+//             ij = isj*(T/T0)^3*exp(eg/(k)*(1/T0 - 1/T))*(exp(v/(nj vt)) - 1)
+//   Temperature: vt0(T) = vt0 + kvt*(T - T0); n(T) = n + kn*(T - T0);
+//                is(T) = is*(T/T0)^xt.
+// Parameters are fitted per variant by model/fit.tcl (build/<v>/model/).
+`include "constants.vams"
+`include "disciplines.vams"
+
+module daisy_tap(rf, out, gnd, vbody);
+    inout rf, out, gnd, vbody;
+    electrical rf, out, gnd, vbody, a;
+
+    parameter real c1    = 24e-15  from (0:inf);   // F
+    parameter real ca0   = 5e-15;                  // F, node a: C(v) = ca0 + ca1 v + ca2 v^2 + ca3 v^3
+    parameter real ca1   = 0;                      // F/V    v = V(a, gnd), clamped to valo..vahi
+    parameter real ca2   = 0;                      // F/V^2
+    parameter real ca3   = 0;                      // F/V^3
+    parameter real valo  = -0.4;                   // V
+    parameter real vahi  = 1.0;                    // V
+    parameter real kca   = 1       from (0:inf);   // calibration factor on C(v)
+    parameter real crf   = 0       from [0:inf);   // F
+    parameter real c2    = 54e-15  from (0:inf);   // F
+    parameter real is    = 1e-6    from (0:inf);   // A, specific current
+    parameter real vt0   = 0.4;                    // V at tnom
+    parameter real n     = 1.3     from [1:5];
+    parameter real theta = 0       from [0:inf);
+    parameter real gam   = 0.2     from [-1:2];    // linear body effect: vth = vt0 + gam*vsb
+    parameter real kvt   = -0.7e-3;                // V/K
+    parameter real kn    = 0;                      // 1/K
+    parameter real xt    = 0.5;
+    parameter real isj   = 1e-17   from [0:inf);   // A per junction at tnom
+    parameter real nj    = 1.0     from [0.5:3];
+    parameter real eg    = 1.12    from [0.1:3];   // eV, effective
+    parameter real tnomc = 27;                     // C
+
+    real t, t0, vt, vth, nt, iss, isjt, va, vc, qa;
+
+    // EKV channel current of a diode-connected device (d = g), source-referenced
+    // with a linear body effect; vd, vs are bulk-referenced
+    analog function real chan;
+        input vd, vs, vth, nn, iss, vt, th, gm;
+        real vd, vs, vth, nn, iss, vt, th, gm, vds, vov, ff, fr;
+        begin
+            vds = vd - vs;
+            vov = (vds - vth - gm * vs) / nn;
+            ff = vov / (2 * vt);
+            fr = (vov - vds) / (2 * vt);
+            ff = ff > 40 ? ff : ln(1 + exp(ff));     // softplus, overflow-safe
+            fr = fr > 40 ? fr : ln(1 + exp(fr));
+            chan = iss * (ff * ff - fr * fr) / (1 + th * ff);
+        end
+    endfunction
+
+    analog begin
+        t    = $temperature;
+        t0   = tnomc + `P_CELSIUS0;
+        vt   = `P_K * t / `P_Q;
+        vth  = vt0 + kvt * (t - t0);
+        nt   = max(1.0, n + kn * (t - t0));
+        iss  = is * pow(t / t0, xt);
+        isjt = isj * pow(t / t0, 3) * exp(eg * `P_Q / `P_K * (1 / t0 - 1 / t));
+
+        I(rf, a)    <+ c1 * ddt(V(rf, a));
+        va = V(a, gnd);
+        vc = min(max(va, valo), vahi);
+        qa = kca * (ca0 * vc + ca1 * vc * vc / 2 + ca2 * vc * vc * vc / 3 + ca3 * vc * vc * vc * vc / 4
+             + (ca0 + ca1 * vc + ca2 * vc * vc + ca3 * vc * vc * vc) * (va - vc));
+        I(a, gnd)   <+ ddt(qa);
+        I(rf, gnd)  <+ crf * ddt(V(rf, gnd));
+        I(out, gnd) <+ c2 * ddt(V(out, gnd));
+        // M1: d=g=gnd, s=a, bulk vbody ; M2: d=g=a, s=out, bulk vbody
+        I(gnd, a)   <+ chan(V(gnd, vbody), V(a, vbody), vth, nt, iss, vt, theta, gam);
+        I(a, out)   <+ chan(V(a, vbody), V(out, vbody), vth, nt, iss, vt, theta, gam);
+        // body junctions (M1 drain on gnd is shorted by the body tie or the bias source)
+        I(vbody, a)   <+ 2 * isjt * (limexp(V(vbody, a) / (nj * vt)) - 1);
+        I(vbody, out) <+ isjt * (limexp(V(vbody, out) / (nj * vt)) - 1);
+    end
+endmodule

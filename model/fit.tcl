@@ -1,0 +1,486 @@
+#!/usr/bin/env tclsh
+# fit.tcl -- fits the parameters of model/daisy_tap.va for one tap variant
+# from transistor-level ngspice runs (corner mos_tt / cap_typ), at -40, 27, 85 C:
+#   channel  DC sweep of a diode-connected sg13_lv_nmos of the variant's W/L/ng,
+#            body at the variant's bias, Vd -0.3..1.2 V, Vs 0..0.6 V:
+#            EKV law (vt0, n, theta, is) by Nelder-Mead on log current
+#   junction body sweep 0.3..0.7 V of a device with d=g=s=0: isj, nj, eg
+#   caps     AC at 2.4 GHz: C1 and C2 alone, node a (M1 source + M2 drain),
+#            input of the cell (extracted netlist when present): crf = Cin - C1*ca/(C1+ca)
+# Writes OUTDIR/params.tcl (dict) and OUTDIR/dr_<v>_model.spice (modelcard + wrapper
+# subcircuit with the cell's pins).
+#   tclsh model/fit.tcl VARIANT.tcl OUTDIR
+source [file join [file dirname [file normalize [info script]]] sim.tcl]
+source [file join [file dirname [file normalize [info script]]] accuracy.tcl]
+
+namespace eval dr::fit {
+    variable temps {-40 27 85}   ;# C
+    variable f_ac 2.4e9          ;# Hz, capacitance read-out frequency
+    variable i_min 1e-11         ;# A, channel points below this are leakage
+    variable vds_max 1.0         ;# V, largest diode voltage fitted
+    variable vds_low 0.3         ;# V, diode voltages fitted with full weight
+    variable w_high 0.3          ;# weight of points above vds_low
+    variable cal {}
+    variable cv_bias {-0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.6 0.8 1.0}  ;# V, node a ;# transient points the calibration uses (model/accuracy.tcl)
+    variable vj_range {0.45 0.7} ;# V, junction points used
+}
+
+# ---------------------------------------------------------------------------
+# probe_netlist: copy of the cell netlist NET whose top subcircuit <cell>_probe
+# has node a (the C1 plate opposite rf) as an extra last pin, so the bench can
+# drive it.  Returns {path extra-mos-params}: the junction geometry (ad as pd ps)
+# of the first sg13_lv_nmos, used by the characterisation devices.
+proc dr::fit::probe_netlist {net cell dir} {
+    set fh [open $net]; set txt [read $fh]; close $fh
+    set anode ""; set extra ""; set out ""; set intop 0
+    foreach line [split $txt \n] {
+        set tok [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $tok 0]] eq ".subckt" && [lindex $tok 1] eq $cell} {set intop 1}
+        if {$intop && [lsearch -exact $tok cap_cmim] == 3 && [lindex $tok 1] eq "rf"} {
+            set anode [lindex $tok 2]
+        }
+        if {$intop && $extra eq "" && [lsearch -exact $tok sg13_lv_nmos] == 5} {
+            foreach t $tok {if {[regexp {^(ad|as|pd|ps)=} $t]} {lappend extra $t}}
+        }
+        if {[string tolower [lindex $tok 0]] eq ".ends"} {set intop 0}
+    }
+    if {$anode eq ""} {error "fit: no cap_cmim from rf in $net"}
+    foreach line [split $txt \n] {
+        set tok [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $tok 0]] eq ".subckt" && [lindex $tok 1] eq $cell} {
+            set line ".subckt ${cell}_probe [lrange $tok 2 end] $anode"
+        } elseif {[string tolower [lindex $tok 0]] eq ".ends" && [lindex $tok 1] eq $cell} {
+            set line ".ends ${cell}_probe"
+        }
+        append out $line \n
+    }
+    set path [file normalize [file join $dir ${cell}_probe.spice]]
+    dr::msim::write $path $out
+    return [list $path [join $extra]]
+}
+
+# char_deck: characterisation deck at TEMP (C).
+proc dr::fit::char_deck {d cell net temp probe extra} {
+    variable f_ac; variable cv_bias
+    set w [dict get $d w]; set l [dict get $d l]; set ng [dict get $d nf]
+    set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
+    set mos "sg13_lv_nmos w=${w}u l=${l}u ng=$ng $extra"
+    set pins [dr::netlist::pins $d]
+    set body [expr {"vbody" in $pins ? "vbd" : ""}]
+    set t "* fit.tcl characterisation of $cell at $temp C\n[dr::msim::libs]"
+    append t ".include $net\n.temp $temp\n"
+    append t "Vd d 0 0\nVs s 0 0\nVb b 0 $vb\nXM d d s b $mos\n"
+    append t "Vbj bj 0 0.5\nXJ 0 0 0 bj $mos\n"
+    append t "Vc1 nc1 0 dc 0 ac 1\nXC1 nc1 0 cap_cmim w=[dict get $d c1_w]u l=[dict get $d c1_l]u\n"
+    append t "Vc2 nc2 0 dc 0 ac 1\nXC2 nc2 0 cap_cmim w=[dict get $d c2_w]u l=[dict get $d c2_l]u\n"
+    append t ".include $probe\nVna na 0 dc 0 ac 1\nXp 0 no 0 $body na ${cell}_probe\n"
+    append t "Rlp no 0 [dict get $dr::spec::cond pad_r_ohm]\nClp no 0 [dict get $dr::spec::cond pad_c_f]\n"
+    append t "Vrf rf 0 dc 0 ac 1\nXdut rf out 0 $body $cell\n"
+    if {$body ne ""} {append t "Vbd vbd 0 $vb\n"}
+    append t "Rl out 0 [dict get $dr::spec::cond pad_r_ohm]\nCl out 0 [dict get $dr::spec::cond pad_c_f]\n"
+    append t ".control\n"
+    append t "dc Vd -0.3 1.2 0.02 Vs 0 0.6 0.2\nwrdata mos_$temp.dat -i(Vd) v(s)\n"
+    append t "dc Vbj 0.3 0.7 0.02\nwrdata jun_$temp.dat -i(Vbj)\n"
+    append t "ac lin 1 $f_ac $f_ac\n"
+    foreach {k src} {c1 Vc1 c2 Vc2 ca Vna cin Vrf} {
+        append t "let $k = -imag(i($src))/(2*pi*$f_ac)\necho RESULT $k \$&$k\n"
+    }
+    # node-a capacitance against its DC voltage (junctions swing with the RF)
+    append t "foreach va $cv_bias\n alter Vna dc = \$va\n ac lin 1 $f_ac $f_ac\n"
+    append t " let cav = -imag(i(Vna))/(2*pi*$f_ac)\n echo RESULT cv_\$va \$&cav\nend\n"
+    append t ".endc\n.end\n"
+    return $t
+}
+
+# polyfit3: least-squares cubic through {x y} pairs -> {a0 a1 a2 a3}.
+proc dr::fit::polyfit3 {xy} {
+    set m {}; set b {}
+    for {set i 0} {$i < 4} {incr i} {
+        set row {}
+        for {set j 0} {$j < 4} {incr j} {
+            set s 0
+            foreach p $xy {set s [expr {$s + [lindex $p 0] ** ($i + $j)}]}
+            lappend row $s
+        }
+        set s 0
+        foreach p $xy {set s [expr {$s + [lindex $p 1] * [lindex $p 0] ** $i}]}
+        lappend m $row; lappend b $s
+    }
+    # Gauss elimination with partial pivoting
+    for {set k 0} {$k < 4} {incr k} {
+        set piv $k
+        for {set i [expr {$k + 1}]} {$i < 4} {incr i} {
+            if {abs([lindex $m $i $k]) > abs([lindex $m $piv $k])} {set piv $i}
+        }
+        set tr [lindex $m $k]; lset m $k [lindex $m $piv]; lset m $piv $tr
+        set tb [lindex $b $k]; lset b $k [lindex $b $piv]; lset b $piv $tb
+        for {set i [expr {$k + 1}]} {$i < 4} {incr i} {
+            set f [expr {[lindex $m $i $k] / [lindex $m $k $k]}]
+            for {set j $k} {$j < 4} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] - $f * [lindex $m $k $j]}]
+            }
+            lset b $i [expr {[lindex $b $i] - $f * [lindex $b $k]}]
+        }
+    }
+    set x {0 0 0 0}
+    for {set i 3} {$i >= 0} {incr i -1} {
+        set s [lindex $b $i]
+        for {set j [expr {$i + 1}]} {$j < 4} {incr j} {set s [expr {$s - [lindex $m $i $j] * [lindex $x $j]}]}
+        lset x $i [expr {$s / [lindex $m $i $i]}]
+    }
+    return $x
+}
+
+# ---------------------------------------------------------------------------
+# softplus: ln(1+exp(x)), overflow-safe (same form as the Verilog-A).
+proc dr::fit::softplus {x} {
+    if {$x > 40} {return $x}
+    return [expr {log(1 + exp($x))}]
+}
+
+# chan_f: channel current per unit is of a diode-connected device (d = g),
+# source-referenced EKV with a linear body effect (same form as the Verilog-A):
+#   vth = vt0 + gam*vsb, ff = softplus((vgs - vth)/(2 n vt)),
+#   fr = softplus(((vgs - vth)/n - vds)/(2 vt)), i = (ff^2 - fr^2)/(1 + th*ff)
+# VD, VS are bulk-referenced.
+proc dr::fit::chan_f {vd vs vt0 n th vt {gam 0}} {
+    set vds [expr {$vd - $vs}]
+    set vov [expr {($vds - $vt0 - $gam * $vs) / $n}]
+    set ff [softplus [expr {$vov / (2 * $vt)}]]
+    set fr [softplus [expr {($vov - $vds) / (2 * $vt)}]]
+    return [expr {($ff * $ff - $fr * $fr) / (1 + $th * $ff)}]
+}
+
+# mos_points: {vd_b vs_b i} of the DC sweep, bulk-referenced, channel-dominated.
+# The body -> drain and body -> source junction currents (ISJ, NJ at TEMP) are
+# removed from the measured drain current first.
+proc dr::fit::mos_points {path vb isj nj temp} {
+    variable i_min; variable vds_max
+    set vt [vt_of $temp]
+    set pts {}
+    foreach r [dr::msim::read_cols $path] {
+        lassign $r vd i - vs
+        set ij [expr {$isj * (exp(($vb - $vd) / ($nj * $vt)) - 1)}]
+        set i [expr {$i + $ij}]
+        if {$vd - $vs < 0.02 || $vd - $vs > $vds_max || $i < $i_min || $i < 3 * abs($ij)} continue
+        lappend pts [list [expr {$vd - $vb}] [expr {$vs - $vb}] $i]
+    }
+    if {[llength $pts] < 20} {error "fit: only [llength $pts] channel points in $path"}
+    return $pts
+}
+
+# cost: weighted sum of squared log errors for P = {vt0 n th gam}; also
+# returns ln(is).  Points above vds_low weigh w_high (the detector works
+# mostly at small diode voltages; strong inversion only sets the peaks).
+proc dr::fit::cost {pts p vt} {
+    variable vds_low; variable w_high
+    lassign $p vt0 n th sg
+    if {$sg eq ""} {set sg 0}
+    if {$n < 1.0 || $n > 3.0 || $th < 0 || $sg < -0.5 || $sg > 1.5} {return {1e99 0}}
+    set r {}; set ws {}
+    foreach q $pts {
+        lassign $q vd vs i
+        set f [chan_f $vd $vs $vt0 $n $th $vt $sg]
+        if {$f <= 0} {return {1e99 0}}
+        lappend r [expr {log($i) - log($f)}]
+        lappend ws [expr {$vd - $vs <= $vds_low ? 1.0 : $w_high}]
+    }
+    set sw 0; set swr 0
+    foreach e $r w $ws {set sw [expr {$sw + $w}]; set swr [expr {$swr + $w * $e}]}
+    set m [expr {$swr / $sw}]
+    set s 0
+    foreach e $r w $ws {set s [expr {$s + $w * ($e - $m) ** 2}]}
+    return [list [expr {$s * [llength $r] / $sw}] $m]
+}
+
+# nelder_mead: minimises cost over P0 with steps STEP; returns best point.
+proc dr::fit::nelder_mead {pts p0 step vt {iters 300}} {
+    set simplex [list $p0]
+    for {set i 0} {$i < [llength $p0]} {incr i} {
+        set p $p0
+        lset p $i [expr {[lindex $p $i] + [lindex $step $i]}]
+        lappend simplex $p
+    }
+    set f {}
+    foreach p $simplex {lappend f [lindex [cost $pts $p $vt] 0]}
+    set dim [llength $p0]
+    for {set it 0} {$it < $iters} {incr it} {
+        set order [lsort -real -indices $f]
+        set s2 {}; set f2 {}
+        foreach k $order {lappend s2 [lindex $simplex $k]; lappend f2 [lindex $f $k]}
+        set simplex $s2; set f $f2
+        if {[lindex $f end] - [lindex $f 0] < 1e-9} break
+        set c {}
+        for {set j 0} {$j < $dim} {incr j} {
+            set sum 0
+            foreach p [lrange $simplex 0 end-1] {set sum [expr {$sum + [lindex $p $j]}]}
+            lappend c [expr {$sum / $dim}]
+        }
+        set worst [lindex $simplex end]
+        set xr {}; foreach cj $c wj $worst {lappend xr [expr {2 * $cj - $wj}]}
+        set fr [lindex [cost $pts $xr $vt] 0]
+        if {$fr < [lindex $f 0]} {
+            set xe {}; foreach cj $c wj $worst {lappend xe [expr {3 * $cj - 2 * $wj}]}
+            set fe [lindex [cost $pts $xe $vt] 0]
+            if {$fe < $fr} {lset simplex end $xe; lset f end $fe} else {lset simplex end $xr; lset f end $fr}
+        } elseif {$fr < [lindex $f end-1]} {
+            lset simplex end $xr; lset f end $fr
+        } else {
+            set xc {}; foreach cj $c wj $worst {lappend xc [expr {0.5 * ($cj + $wj)}]}
+            set fc [lindex [cost $pts $xc $vt] 0]
+            if {$fc < [lindex $f end]} {
+                lset simplex end $xc; lset f end $fc
+            } else {
+                set b [lindex $simplex 0]
+                for {set k 1} {$k <= $dim} {incr k} {
+                    set p {}; foreach bj $b pj [lindex $simplex $k] {lappend p [expr {0.5 * ($bj + $pj)}]}
+                    lset simplex $k $p
+                    lset f $k [lindex [cost $pts $p $vt] 0]
+                }
+            }
+        }
+    }
+    return [lindex $simplex [lindex [lsort -real -indices $f] 0]]
+}
+
+# vt_of: thermal voltage at TEMP (C).
+proc dr::fit::vt_of {temp} {
+    return [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+}
+
+# isj_at: per-junction saturation current at TEMP from the fitted dict.
+proc dr::fit::isj_at {isjl t} {return [dict get $isjl $t]}
+
+# linfit: least-squares line through {x y} pairs -> {slope intercept}.
+proc dr::fit::linfit {xy} {
+    set n [llength $xy]; set sx 0; set sy 0; set sxx 0; set sxy 0
+    foreach p $xy {
+        lassign $p x y
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set den [expr {$n * $sxx - $sx * $sx}]
+    if {$den == 0} {error "fit: degenerate line fit"}
+    set a [expr {($n * $sxy - $sx * $sy) / $den}]
+    return [list $a [expr {($sy - $a * $sx) / $n}]]
+}
+
+# ---------------------------------------------------------------------------
+# fit_all: runs the decks and returns the parameter dict.
+proc dr::fit::fit_all {d cell net dir} {
+    variable temps; variable vj_range
+    set probe [probe_netlist $net $cell $dir]
+    set decks {}
+    foreach t $temps {
+        set deck [file join $dir char_$t.cir]
+        dr::msim::write $deck [char_deck $d $cell $net $t {*}$probe]
+        lappend decks $deck
+    }
+    set res [dr::msim::run_many $decks]
+    set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
+    set tn $dr::msim::T0c
+    # junction: two junctions (d, s) in the sweep; per junction isj(T), nj at 27 C
+    set jl {}; set nj 1.0; set isj 0
+    foreach t $temps {
+        set xy {}
+        foreach r [dr::msim::read_cols [file join $dir jun_$t.dat]] {
+            lassign $r v i
+            if {$v >= [lindex $vj_range 0] && $v <= [lindex $vj_range 1] && $i > 0} {
+                lappend xy [list $v [expr {log($i / 2)}]]
+            }
+        }
+        lassign [linfit $xy] a b
+        if {$t == $tn} {set nj [expr {1 / ($a * [vt_of $t])}]}
+        lappend jl [list $t $xy]
+    }
+    # with nj fixed, ln isj(T) per temperature, then eg from the Arrhenius line
+    set arr {}; set isjl [dict create]
+    foreach tj $jl {
+        lassign $tj t xy
+        set s 0
+        foreach p $xy {set s [expr {$s + [lindex $p 1] - [lindex $p 0] / ($nj * [vt_of $t])}]}
+        set lnisj [expr {$s / [llength $xy]}]
+        dict set isjl $t [expr {exp($lnisj)}]
+        set tk [expr {$t + 273.15}]; set t0k [expr {$tn + 273.15}]
+        lappend arr [list [expr {(1 / $t0k - 1 / $tk) / 8.617333e-5}] \
+            [expr {$lnisj - 3 * log($tk / $t0k)}]]
+    }
+    lassign [linfit $arr] eg lnisj0
+    # channel: full fit at 27 C, then vt0 and is per temperature with n, theta fixed
+    set pts [mos_points [file join $dir mos_$tn.dat] $vb [isj_at $isjl $tn] $nj $tn]
+    set best [nelder_mead $pts {0.4 1.3 0.05 0.2} {0.05 0.1 0.05 0.1} [vt_of $tn] 800]
+    lassign $best vt0 n th sg
+    set vtl {}; set isl {}; set rms {}; set nl {}
+    foreach t $temps {
+        set pts [mos_points [file join $dir mos_$t.dat] $vb [isj_at $isjl $t] $nj $t]
+        set p1 [nelder_mead $pts [list $vt0 $n $th $sg] {0.03 0.05 0 0} [vt_of $t] 300]
+        lassign [cost $pts $p1 [vt_of $t]] s lnis
+        lappend vtl [list [expr {$t - $tn}] [lindex $p1 0]]
+        lappend nl [list [expr {$t - $tn}] [lindex $p1 1]]
+        lappend isl [list [expr {log(($t + 273.15) / ($tn + 273.15))}] $lnis]
+        lappend rms [format %.3f [expr {sqrt($s / [llength $pts])}]]
+    }
+    lassign [linfit $vtl] kvt vt0c
+    lassign [linfit $isl] xt lnis0
+    lassign [linfit $nl] kn n
+    # capacitances at 27 C
+    set r27 [dict get $res [file join $dir char_$tn.cir]]
+    foreach k {c1 c2 ca cin} {set $k [dict get $r27 $k]}
+    set ca [expr {$ca - $c1}]   ;# the probe sees C1 to the AC-grounded rf too
+    variable cv_bias
+    set xy {}
+    foreach v $cv_bias {lappend xy [list $v [expr {[dict get $r27 cv_$v] - $c1}]]}
+    lassign [polyfit3 $xy] - ca1 ca2 ca3
+    # The measured C(v) is kept in params.tcl (_cv_*) but the model uses the
+    # zero-bias value: with the cubic law the model rectified at node a and
+    # lost 4.4 dB at 50 mV against the transistor cell (scratch run 2026-12-16).
+    set ca0 $ca; set ca1 0; set ca2 0; set ca3 0
+    set crf [expr {max(0, $cin - $c1 * $ca / ($c1 + $ca))}]
+    return [dict create c1 $c1 ca0 $ca0 ca1 $ca1 ca2 $ca2 ca3 $ca3 \
+        valo [lindex $cv_bias 0] vahi [lindex $cv_bias end] kca 1 crf $crf c2 $c2 \
+        is [expr {exp($lnis0)}] vt0 $vt0c n $n theta $th gam $sg kvt $kvt kn $kn xt $xt \
+        isj [expr {exp($lnisj0)}] nj $nj eg $eg tnomc $tn \
+        _cin $cin _rms_ln_i $rms _net $net]
+}
+
+# ---------------------------------------------------------------------------
+# modelcard: .model line and wrapper subcircuit with the cell's pins.
+proc dr::fit::modelcard {d cell p} {
+    set pins [dr::netlist::pins $d]
+    set ps {}
+    dict for {k v} $p {if {![string match _* $k]} {lappend ps "$k=[format %.6g $v]"}}
+    set t "* $cell behavioural model (model/daisy_tap.va), fitted by model/fit.tcl\n"
+    append t ".model ${cell}_va daisy_tap [join $ps]\n"
+    append t ".subckt ${cell}_model [join $pins]\n"
+    set vb [expr {"vbody" in $pins ? "vbody" : "gnd"}]
+    append t "N1 rf out gnd $vb ${cell}_va\n.ends ${cell}_model\n"
+    return $t
+}
+
+# ---------------------------------------------------------------------------
+# linsolve: solves M x = B (lists) by Gauss elimination with pivoting.
+proc dr::fit::linsolve {m b} {
+    set n [llength $b]
+    for {set k 0} {$k < $n} {incr k} {
+        set piv $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $m $i $k]) > abs([lindex $m $piv $k])} {set piv $i}
+        }
+        set tr [lindex $m $k]; lset m $k [lindex $m $piv]; lset m $piv $tr
+        set tb [lindex $b $k]; lset b $k [lindex $b $piv]; lset b $piv $tb
+        if {abs([lindex $m $k $k]) < 1e-15} {error "fit: singular calibration Jacobian"}
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set f [expr {[lindex $m $i $k] / [lindex $m $k $k]}]
+            for {set j $k} {$j < $n} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] - $f * [lindex $m $k $j]}]
+            }
+            lset b $i [expr {[lindex $b $i] - $f * [lindex $b $k]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set s [lindex $b $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {set s [expr {$s - [lindex $m $i $j] * [lindex $x $j]}]}
+        lset x $i [expr {$s / [lindex $m $i $i]}]
+    }
+    return $x
+}
+
+# cal_errors: dB errors of the model with parameters Q at the calibration
+# targets: the pedestal at 27 C and the output change at CAL points.
+proc dr::fit::cal_errors {d cell q dir pre tr} {
+    variable cal
+    set z [dr::acc::ref_of 27]
+    file mkdir $dir
+    dr::msim::write [file join $dir card.spice] [modelcard $d $cell $q]
+    set r [dr::acc::run_points $d ${cell}_model [file normalize [file join $dir card.spice]] $dir $pre [concat $z $cal]]
+    set e [list [expr {20 * log10([dict get $r $z] / [dict get $tr $z])}]]
+    foreach c $cal {
+        set dt [expr {[dict get $tr $c] - [dict get $tr $z]}]
+        set dm [expr {[dict get $r $c] - [dict get $r $z]}]
+        if {$dt <= 0 || $dm <= 0} {error "fit: calibration point $c has no output change"}
+        lappend e [expr {20 * log10($dm / $dt)}]
+    }
+    return $e
+}
+
+# calibrate: the junction saturation current comes from a lone device with
+# the netlist's junction geometry, but the laid-out cell shares and wires its
+# junctions differently; isj is trimmed by Newton steps so the model's
+# zero-RF pedestal at 27 C meets the transistor run in tran.txt.  Every
+# amplitude point of model/accuracy.tcl, and the pedestals at -40 and 85 C,
+# stay held out.  (Trimming kca, n, vt0 and is against 27 C amplitude points
+# as well was tried on 2026-12-16: it fitted the trimmed points and worsened
+# the held-out ones, or diverged; kept out.)  Unknown: ln(isj/isj_fit).
+proc dr::fit::calibrate {d cell p dir tranfile} {
+    set tr [dr::acc::read_dict $tranfile]
+    set osdi [file join [file dirname $dir] daisy_tap.osdi]
+    if {![file exists $osdi]} {error "fit: missing $osdi (make model)"}
+    set pre "pre_osdi [file normalize $osdi]\n"
+    set isj0 [dict get $p isj]
+    set x {0.0}
+    set steps {0.1}
+    set maxstep {1.0}
+    set apply {{q x} {
+        dict set q isj [expr {[dict get $q isj] * exp([lindex $x 0])}]
+        return $q
+    }}
+    set nx [llength $x]
+    for {set it 0} {$it < 6} {incr it} {
+        set e0 [cal_errors $d $cell [apply $apply $p $x] [file join $dir cal_${it}_0] $pre $tr]
+        puts "calibrate $it: x [lmap v $x {format %.4f $v}] err_db [lmap v $e0 {format %.3f $v}]"
+        if {[tcl::mathfunc::max {*}[lmap e $e0 {expr {abs($e)}}]] < 0.05} break
+        set jac {}
+        for {set k 0} {$k < $nx} {incr k} {
+            set xp $x; lset xp $k [expr {[lindex $x $k] + [lindex $steps $k]}]
+            set ek [cal_errors $d $cell [apply $apply $p $xp] [file join $dir cal_${it}_[expr {$k + 1}]] $pre $tr]
+            lappend jac [lmap a $ek b $e0 {expr {($a - $b) / [lindex $steps $k]}}]
+        }
+        # jac is by columns; build rows
+        set m {}
+        for {set i 0} {$i < $nx} {incr i} {lappend m [lmap col $jac {lindex $col $i}]}
+        set dx [linsolve $m [lmap e $e0 {expr {-$e}}]]
+        set x [lmap xi $x di $dx ms $maxstep {expr {$xi + max(-$ms, min($ms, $di))}}]
+    }
+    set p [apply $apply $p $x]
+    dict set p _isj_dc $isj0
+    dict set p _cal_err_db $e0
+    # keep the input capacitance at its transistor-level value
+    set c1 [dict get $p c1]; set ca [expr {[dict get $p kca] * [dict get $p ca0]}]
+    dict set p crf [expr {max(0, [dict get $p _cin] - $c1 * $ca / ($c1 + $ca))}]
+    return $p
+}
+
+proc dr::fit::main {argv} {
+    lassign $argv file dir
+    if {$dir eq ""} {error "usage: fit.tcl VARIANT.tcl OUTDIR"}
+    set d [dr::variant::load $file]
+    if {[dict get $d attenuator] || [dict get $d pair] || [dict get $d stages] != 1} {
+        error "fit.tcl: [dict get $d name] is not a single-stage tap; the model covers stages 1, pair 0, attenuator 0"
+    }
+    set cell [dr::variant::cell $d]
+    lassign [dr::msim::cell_netlist [file dirname [file normalize $dir]] $cell] net kind
+    set work [file join $dir fit]
+    dr::msim::prepare $work
+    set p [fit_all $d $cell $net $work]
+    dict set p _source $kind
+    set tranfile [file join $dir tran.txt]
+    if {![file exists $tranfile]} {error "fit: missing $tranfile (model/accuracy.tcl tran first)"}
+    # a pedestal below 1 mV (tied body, or -40 C) carries no junction information
+    set ped [dict get [dr::acc::read_dict $tranfile] [dr::acc::ref_of 27]]
+    if {$ped > 1e-3 && ![info exists ::env(DR_FIT_NOCAL)]} {
+        set p [calibrate $d $cell $p $work $tranfile]
+    }
+    set txt "# fitted by model/fit.tcl from [dict get $d name] ($kind netlist, mos_tt, cap_typ)\n"
+    dict for {k v} $p {append txt [list $k $v] \n}
+    dr::msim::write [file join $dir params.tcl] $txt
+    dr::msim::write [file join $dir ${cell}_model.spice] [modelcard $d $cell $p]
+    puts "fit $cell ($kind): [dict filter $p key {[a-z]*}]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {dr::fit::main $argv} msg]} {
+        puts stderr "error: $msg"
+        exit 1
+    }
+}

@@ -1,0 +1,51 @@
+# lef.tcl -- LEF abstract of a variant, run by Magic:
+#   VARIANT=<v> magic -dnull -noconsole -rcfile <kit magicrc> views/lef.tcl </dev/null
+# Reads build/<v>/dr_<v>.gds (made by mk/layout.mk), sets class/use of every
+# port from its name, writes build/<v>/dr_<v>.lef with `lef write -hide`.
+# ORIGIN: Magic writes ORIGIN = -(lower-left of the cell bbox), so the macro's
+# placement corner is the bbox lower-left and the GDS lines up unchanged.
+
+# pin_kind: {class use} of a port from its name (one table for every variant).
+proc pin_kind {name} {
+    switch -glob -- $name {
+        rf*     {return {input signal}}
+        out*    {return {output signal}}
+        gnd     {return {inout ground}}
+        vbody   {return {inout power}}
+        p1 - p2 {return {inout signal}}
+        default {error "lef.tcl: port '$name' has no class/use rule"}
+    }
+}
+
+proc lef_main {} {
+    if {![info exists ::env(VARIANT)]} {error "lef.tcl: VARIANT not set"}
+    set v $::env(VARIANT)
+    set cell dr_$v
+    set gds build/$v/$cell.gds
+    if {![file exists $gds]} {error "lef.tcl: missing $gds (make gds VARIANT=$v)"}
+    gds read $gds
+    load $cell
+    box 0 0 0 0
+    set n 0
+    for {set i [port first]} {$i <= [port last] && $i > 0} {incr i} {
+        set name [port $i name]
+        if {$name eq ""} continue
+        lassign [pin_kind $name] c u
+        findlabel $name
+        port class $c
+        port use $u
+        incr n
+    }
+    if {$n == 0} {error "lef.tcl: $cell has no ports"}
+    set tmp build/$v/$cell.lef.tmp
+    lef write $tmp -hide
+    file rename -force $tmp build/$v/$cell.lef
+    puts "lef.tcl: wrote build/$v/$cell.lef ($n pins)"
+}
+
+if {[catch lef_main msg]} {
+    puts "error: $msg"
+    quit -noprompt
+    exit 1
+}
+quit -noprompt
