@@ -39,8 +39,30 @@ proc dr::layout::tap_cell {d v name pins} {
     load $name
     note top_cell $name
     for {set k 0} {$k < $n} {incr k} {place $stage [expr {$k * $P}] 0}
+    net_labels $p $n
     set geo [body_draw $d $p $n $pins]
     return [dict merge $geo [dict create P $P N $n ygb [dict get $p ygb] yrf [dict get $p yrf]]]
+}
+
+# net_labels: records (geometry notes, key labels) where the internal nets
+# a_k (Metal2 a bar) and o_k (Metal3 chain, k < N) can be named as the hand
+# netlist names them.  Not drawn into the GDS: the kit LVS turns every top
+# text into a pin, and Magic's flat extraction keeps the hierarchical names
+# (stage_k/M2.D) even when these are painted: kept as notes for benches.
+proc dr::layout::net_labels {p n} {
+    set labs {}
+    foreach k [dict keys $p] {set $k [dict get $p $k]}
+    set xa [expr {$xS1 - 0.1}]
+    set yc1 [expr {$ys1 + [rule via_big] / 2.0 - [rule via_pad] / 2.0}]
+    for {set k 1} {$k <= $n} {incr k} {
+        set x0 [expr {($k - 1) * $P}]
+        lappend labs [list a$k metal2 [expr {$x0 + $xa}] [expr {$ycen - 0.1}] [expr {$x0 + $xa + 0.2}] [expr {$ycen + 0.1}]]
+        if {$k < $n} {
+            set xo [expr {$k * $P - 0.3}]
+            lappend labs [list o$k metal3 $xo $yc1 [expr {$xo + 0.2}] [expr {$yc1 + [rule via_pad]}]]
+        }
+    }
+    note labels $labs
 }
 
 # body_draw: guard ring / isolated p-well, gnd column, body strap and pins.
