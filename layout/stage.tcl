@@ -117,8 +117,9 @@ proc dr::layout::stage_draw {d v p g} {
     # gnd: C2 plate tab up to the Metal5 bus across the stage
     rect metal5 $cx2 [expr {$yc + $c2y / 2.0}] [expr {$cx2 + $c2x}] [expr {$ygb + [rule bus_w]}]
     rect metal5 0 $ygb $P [expr {$ygb + [rule bus_w]}]
-    # rf: C1 top plate tab up to the TopMetal1 bus across the stage
+    # rf: C1 top plate tab up to a TopMetal1 bus over C1 (the tiler joins the
+    # stages' pieces; none runs over the last C2, which would load rf)
     set xr [expr {$cx1 + $c1x / 2.0}]
     rect metal6 [expr {$xr - $tw / 2.0}] [expr {$yc + $c1y / 2.0}] [expr {$xr + $tw / 2.0}] $yrf
-    rect metal6 0 $yrf $P [expr {$yrf + $tw}]
+    rect metal6 0 $yrf [expr {max($c1x, $tw)}] [expr {$yrf + $tw}]
 }

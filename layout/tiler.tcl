@@ -39,6 +39,12 @@ proc dr::layout::tap_cell {d v name pins} {
     load $name
     note top_cell $name
     for {set k 0} {$k < $n} {incr k} {place $stage [expr {$k * $P}] 0}
+    # rf bus pieces between the stages' C1 tabs (TopMetal1)
+    set yrf [dict get $p yrf]
+    for {set k 1} {$k < $n} {incr k} {
+        set x2 [expr {$k * $P + max([dict get $g c1x], [rule tm1_w])}]
+        rect metal6 [expr {($k - 1) * $P}] $yrf $x2 [expr {$yrf + [rule tm1_w]}]
+    }
     net_labels $p $n
     set geo [body_draw $d $p $n $pins]
     return [dict merge $geo [dict create P $P N $n ygb [dict get $p ygb] yrf [dict get $p yrf]]]
