@@ -26,7 +26,8 @@ while read -r fault check rule; do
         rc=$?
         pe=$(awk '$1=="property_errors"{print $2}' $d/lvs.rpt 2>/dev/null)
         if [ $rc -eq 1 ] && { [ "$rule" != prop ] || [ "${pe:-0}" -gt 0 ]; }; then
-            echo "$fault: caught, by kit LVS ($(grep -m1 '^property_errors' $d/lvs.rpt), $(grep -c '^net\|^device\|^pin' $d/lvs.rpt) mismatched items)"
+            why=$(grep -m1 -v '^result\|^property_errors\|^circuit' $d/lvs.rpt)
+            echo "$fault: caught, by kit LVS (property errors ${pe:-0}; $why)"
         else
             echo "$fault: missed, kit LVS returned $rc ($(head -1 $d/check.log))"; missed=1
         fi

@@ -30,7 +30,9 @@ for c in xref.each_circuit_pair():
     for d in xref.each_device_pair(c):
         s = d.status()
         if s == kdb.NetlistCrossReference.MatchWithWarning or s == kdb.NetlistCrossReference.Mismatch:
-            if d.first() and d.second(): perr += 1
+            # a paired device whose parameters differ comes out as MatchWithWarning
+            if s == kdb.NetlistCrossReference.MatchWithWarning: perr += 1
+            else: res = "mismatch"
             a = d.first().expanded_name() if d.first() else "-"
             b = d.second().expanded_name() if d.second() else "-"
             lines.append(f"device {a}/{b} {s}")
