@@ -36,7 +36,9 @@ proc prepare_spiceinit {dir} {
     close $fh
 }
 # run_decks: runs every deck (paths in DIR) with up to JOBS ngspice processes,
-# one thread each; each writes <deck>.log.  Longest (by file order) first.
+# one thread each; the output of each goes to <deck>.log.  Decks start in list
+# order (the caller puts the longest first).  ngspice writes into the pipe
+# (not a file), so EOF means the process has ended and close does not block.
 proc run_decks {dir decks jobs} {
     set ::env(OMP_NUM_THREADS) 1
     set queue $decks
@@ -46,19 +48,21 @@ proc run_decks {dir decks jobs} {
         while {$::running < $jobs && [llength $queue]} {
             set d [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set fh [open "|sh -c {cd [file dirname $d] && exec ngspice -b [file tail $d] > [file tail $d].log 2>&1}" r]
+            set log [open $d.log w]
+            set fh [open "|sh -c {cd [file dirname $d] && exec ngspice -b [file tail $d] 2>&1}" r]
             fconfigure $fh -blocking 0
-            fileevent $fh readable [list deck_done $fh]
+            fileevent $fh readable [list deck_done $fh $log]
             incr ::running
         }
         vwait ::running
     }
 }
-proc deck_done {fh} {
-    read $fh
+proc deck_done {fh log} {
+    puts -nonewline $log [read $fh]
     if {[eof $fh]} {
         fconfigure $fh -blocking 1
         catch {close $fh}
+        close $log
         incr ::running -1
     }
 }
