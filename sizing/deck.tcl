@@ -34,13 +34,16 @@ proc dr::sizing::tran_deck {d amp f mos temp tstop} {
     set s [header "tran amp=$amp f=$f" $mos $temp]
     append s [tap_call $d] [load]
     append s "Vrf src 0 dc 0 sin(0 $amp $f)\nRs src rf 50\n"
+    # bench-only voltmeter averaging (ideal buffer + 10 ns RC) so that the
+    # ripple does not decide the 90 % crossing
+    append s "Ebuf outb 0 out 0 1\nRf outb vf 1k\nCf vf 0 10p\n"
     set step [expr {1.0 / $f / 24.0}]
     append s ".control\ntran $step $tstop 0 $step\n"
     append s "let ped = v(out)\[0\]\n"
     append s "meas tran vend avg v(out) from=[expr {$tstop - 20.0/$f}] to=$tstop\n"
     append s "let dv = vend - ped\n"
     append s "let v90 = ped + 0.9*dv\n"
-    append s "meas tran t90 when v(out)=v90 cross=last\n"
+    append s "meas tran t90 when v(vf)=v90 cross=last\n"
     append s "echo RESULT ped \$&ped\necho RESULT dv \$&dv\necho RESULT t90 \$&t90\n"
     append s ".endc\n.end\n"
     return $s

@@ -21,9 +21,10 @@ namespace eval dr::sizing {
     # corners the finalists must pass: MOS section and temperature [C]
     variable corners {mos_tt 27 mos_ss -40 mos_ff -40 mos_ss 85 mos_ff 85}
     variable tstop 2e-6   ;# s, transient length (twice the settling limit)
-    # C2 bound: peak-to-peak ripple at out without the pad capacitance,
-    # as a fraction of the 50 mV output change
-    variable ripple_frac 0.10
+    # C2 bound: peak-to-peak RF ripple at out with the pad load, in V.  The
+    # voltmeter averages it; the bound keeps the 2.4 GHz feedthrough on the DC
+    # pad and its probe below 2 mV (-50 dBm in 50 ohm) so it does not couple back.
+    variable ripple_max 2e-3
 }
 
 # area: predicted area [um^2] of one single-stage tap from the area model.
@@ -66,18 +67,20 @@ proc dr::sizing::key {d} {
     return [string map {. p} "w[dict get $d w]_l[dict get $d l]_c[dict get $d c1_w]_h[dict get $d c2_w]"]
 }
 
-# run_set: runs tran (and op) decks of TRIALS at MOS/TEMP; returns
-# dict key -> {ped dv t90 cin ib}.
-proc dr::sizing::run_set {dir trials mos temp {amp ""}} {
-    if {$amp eq ""} {set amp [dict get $::dr::spec::cond amp_ref_v]}
+# run_set: runs tran (and op) decks of TRIALS at every {MOS TEMP} pair of
+# CORNERS (flat list), all at once; returns dict key_mos_temp -> {ped dv t90 cin ib}.
+proc dr::sizing::run_set {dir trials corners} {
+    set amp [dict get $::dr::spec::cond amp_ref_v]
     set f [dict get $::dr::spec::cond f0_hz]
     variable tstop
     set map [dict create]
     foreach d $trials {
+      foreach {mos temp} $corners {
         set k [key $d]_${mos}_$temp
         set v [strip $d]
         dict set map [write_deck $dir tr_$k [tran_deck $v $amp $f $mos $temp $tstop]] $k
         dict set map [write_deck $dir op_$k [op_deck $v $f $mos $temp]] $k
+      }
     }
     set res [dr::ngspice::run_many [dict keys $map]]
     set out [dict create]
@@ -106,12 +109,11 @@ proc dr::sizing::binding {r} {
     return [format "%s (%.2fx its limit)" $best $bv]
 }
 
-# ripple_deck: peak-to-peak ripple at out with only the voltmeter resistance
-# (no pad C), so C2 alone must hold the output.
+# ripple_deck: peak-to-peak ripple at out with the pad load of the spec.
 proc dr::sizing::ripple_deck {d amp f tstop} {
     set s [header "ripple" mos_tt 27]
     append s [tap_call $d]
-    append s "Rpad out 0 [dict get $::dr::spec::cond pad_r_ohm]\n"
+    append s [load]
     append s "Vrf src 0 dc 0 sin(0 $amp $f)\nRs src rf 50\n"
     set step [expr {1.0 / $f / 24.0}]
     set t0 [expr {$tstop - 10.0/$f}]
@@ -151,7 +153,7 @@ proc na {v} {format %.3f [expr {$v*1e9}]}
 
 proc dr::sizing::main {outdir} {
     variable grid_w; variable grid_l; variable grid_c1; variable grid_c2
-    variable c2_start; variable corners; variable ripple_frac; variable tstop
+    variable c2_start; variable corners; variable ripple_max; variable tstop
     set dir [file join $outdir decks]
     dr::ngspice::prepare $dir
     set base [dr::variant::load [file join $::root variants tap1_fwd.tcl]]
@@ -163,7 +165,7 @@ proc dr::sizing::main {outdir} {
     foreach w $grid_w {foreach l $grid_l {foreach c1 $grid_c1 {
         lappend trials [trial $base w $w l $l c1_w $c1 c1_l $c1 c2_w $c2_start c2_l $c2_start]
     }}}
-    set tt [run_set $dir $trials mos_tt 27]
+    set tt [run_set $dir $trials {mos_tt 27}]
     set ranked {}
     foreach d $trials {lappend ranked [list [area $d] $d]}
     set ranked [lsort -real -index 0 $ranked]
@@ -181,15 +183,45 @@ proc dr::sizing::main {outdir} {
     }
     if {![llength $passing]} {error "sizing: no grid point meets the output, settling and Cin rows at tt 27 C"}
 
-    # 2. the smallest passing points over the corners
-    set chosen ""; set finalists [lrange $passing 0 2]
-    lappend md "" "## 2. Finalists over corners (smallest predicted area first)" ""
+    # 2. C2: smallest plate whose ripple at out (pad load) stays under the bound
+    set amp [dict get $::dr::spec::cond amp_ref_v]
+    set f [dict get $::dr::spec::cond f0_hz]
+    set first [lindex $passing 0]
+    set dv_tt [dict get $tt [key $first]_mos_tt_27 dv]
+    set decks {}
+    foreach c2 $grid_c2 {
+        set d [dict replace $first c2_w $c2 c2_l $c2]
+        lappend decks [write_deck $dir rip_$c2 [ripple_deck [strip $d] $amp $f $tstop]] $c2
+    }
+    set res [dr::ngspice::run_many [dict keys $decks]]
+    lappend md "" "## 2. Hold capacitor C2 (smallest passing point; pad load of the spec)" ""
+    lappend md "Bound: RF ripple at out <= [mv $ripple_max] mV p-p (output change [mv $dv_tt] mV); the ripple is 2.4 GHz feedthrough through C1 and the diode capacitances, which the voltmeter averages." "" "| C2 um | C2 fF | ripple p-p mV | meets |" "|---|---|---|---|"
+    set c2pick ""
+    dict for {deck c2} $decks {
+        set pp [dict get $res $deck pp]
+        set ok [expr {$pp <= $ripple_max}]
+        if {$ok && $c2pick eq ""} {set c2pick $c2}
+        lappend md "| $c2 | [format %.1f [expr {$c2*$c2*1.5}]] | [mv $pp] | [expr {$ok ? "yes" : "no"}] |"
+    }
+    if {$c2pick eq ""} {set c2pick [lindex $grid_c2 end]}
+    # 3. the smallest passing points over the corners
+    set chosen ""
+    # the smallest passing point of each diode (W, L), smallest area first
+    set finalists {}; set seen {}
+    foreach d $passing {
+        set wl [list [dict get $d w] [dict get $d l]]
+        if {$wl in $seen} continue
+        lappend seen $wl
+        lappend finalists [dict replace $d c2_w $c2pick c2_l $c2pick]
+    }
+    lappend md "" "## 3. Finalists over corners: the smallest passing point of each diode size, smallest area first" ""
     lappend md "| W um | L um | C1 um | corner | temp C | output mV | pedestal mV | t90 us | meets |" "|---|---|---|---|---|---|---|---|---|"
     set worst [dict create]
+    set cres [run_set $dir $finalists $corners]
     foreach d $finalists {
         set all 1; set wdv 1e9; set wt90 0
         foreach {mos t} $corners {
-            set r [dict get [run_set $dir [list $d] $mos $t] [key $d]_${mos}_$t]
+            set r [dict get $cres [key $d]_${mos}_$t]
             set ok [meets $r $mos $t]
             if {!$ok} {set all 0}
             set wdv [expr {min($wdv, [dict get $r dv])}]
@@ -204,30 +236,9 @@ proc dr::sizing::main {outdir} {
         lappend md "" "**No finalist meets every row at every corner**: the smallest is kept and the failing rows stand in the table above."
     }
 
-    # 3. C2: smallest plate whose ripple (no pad C) stays under the bound
-    set amp [dict get $::dr::spec::cond amp_ref_v]
-    set f [dict get $::dr::spec::cond f0_hz]
-    set dv_tt [dict get $tt [key $chosen]_mos_tt_27 dv]
-    set decks {}
-    foreach c2 $grid_c2 {
-        set d [dict replace $chosen c2_w $c2 c2_l $c2]
-        lappend decks [write_deck $dir rip_$c2 [ripple_deck [strip $d] $amp $f $tstop]] $c2
-    }
-    set res [dr::ngspice::run_many [dict keys $decks]]
-    lappend md "" "## 3. Hold capacitor C2 (chosen diode and C1; 10 Mohm voltmeter, no pad C)" ""
-    lappend md "Bound: ripple <= [expr {$ripple_frac*100}] % of the [mv $dv_tt] mV output change." "" "| C2 um | C2 fF | ripple p-p mV | meets |" "|---|---|---|---|"
-    set c2pick ""
-    dict for {deck c2} $decks {
-        set pp [dict get $res $deck pp]
-        set ok [expr {$pp <= $ripple_frac * $dv_tt}]
-        if {$ok && $c2pick eq ""} {set c2pick $c2}
-        lappend md "| $c2 | [format %.1f [expr {$c2*$c2*1.5}]] | [mv $pp] | [expr {$ok ? "yes" : "no"}] |"
-    }
-    if {$c2pick eq ""} {set c2pick [lindex $grid_c2 end]}
     set chosen_key [key $chosen]
-    set chosen [dict replace $chosen c2_w $c2pick c2_l $c2pick]
-    set fin [dict get [run_set $dir [list $chosen] mos_tt 27] [key $chosen]_mos_tt_27]
-    set tied [dict get [run_set $dir [list [dict replace $chosen body tied]] mos_tt 27] [key $chosen]_mos_tt_27]
+    set fin [dict get $cres [key $chosen]_mos_tt_27]
+    set tied [dict get [run_set $dir [list [dict replace $chosen body tied]] {mos_tt 27}] [key $chosen]_mos_tt_27]
 
     # 4. body-bias junction current bound
     set ib [body_current $dir $chosen]
@@ -250,7 +261,7 @@ proc dr::sizing::main {outdir} {
     lappend head "| diode W | [dict get $chosen w] um | settling and output: the smallest grid W that passes at every corner (wider lowers the diode resistance that charges the pad) |"
     lappend head "| diode L | [dict get $chosen l] um | output: longer L removes the short-channel (DIBL) reverse leakage of the diode-connected sg13_lv_nmos, which at L = 0.13 um cuts the rectified change to a few mV |"
     lappend head "| C1 | [dict get $chosen c1_w] x [dict get $chosen c1_l] um ([format %.1f [expr {[dict get $chosen c1_w]*[dict get $chosen c1_l]*1.5}]] fF) | output: C1 against the node-A capacitance (diode junctions and gate, MIM bottom plate) divides the RF swing; Cin stays far below its limit because node A is in series |"
-    lappend head "| C2 | $c2pick x $c2pick um ([format %.1f [expr {$c2pick*$c2pick*1.5}]] fF) | ripple bound of section 3 (the pad's 100 fF also holds the output when present) |"
+    lappend head "| C2 | $c2pick x $c2pick um ([format %.1f [expr {$c2pick*$c2pick*1.5}]] fF) | ripple bound of section 2 (the pad's 100 fF also holds the output when present) |"
     lappend head "" "Chosen point at mos_tt, 27 C: output change [mv [dict get $fin dv]] mV at 50 mV peak (limit 5 mV),"
     lappend head "pedestal [mv [dict get $fin ped]] mV, 90 % settling [us [dict get $fin t90]] us (limit 1 us), input capacitance [ff [dict get $fin cin]] fF at 2.4 GHz (limit 30 fF),"
     lappend head "predicted area [format %.0f [area $chosen]] um^2 (limit 1500 um^2; area model in compiler/lib/rules.tcl, compared with the drawn GDS in docs/area.md)."
