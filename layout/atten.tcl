@@ -146,9 +146,6 @@ proc dr::layout::atten_draw {d cell} {
     paint_um [expr {-$sw}] $by1 $rin $ytop metal1
     paint_um [expr {$xr - $rin}] $by1 [expr {$xr + $sw}] $ytop metal1
 
-    # internal node t labelled (not a port) so extraction names it
-    box values [snap [expr {($tx1 + $tx2) / 2.0}]]um [snap $cy]um [snap [expr {($tx1 + $tx2) / 2.0}]]um [snap $cy]um
-    label t c metal2
 
     # pins on Metal2
     foreach {name x y} [list p1 [expr {-$pl / 2.0}] $cy p2 [expr {$xr + $pl / 2.0}] $cy \

@@ -39,8 +39,10 @@ proc build_main {} {
     load $cell
     select top cell
     writeall force
-    set tmp [file join $out $cell.gds.tmp]
+    set tmp [file join $out $cell.tmp.gds]
     gds write $tmp
+    # Magic does not write the rppd marker EXTBlock (111/0): add it (layout/atten.tcl)
+    if {[dict get $d attenuator]} {dr::layout::gds_add_extblock $tmp}
     file rename -force $tmp [file join $out $cell.gds]
     set fh [open [file join $out geo.tcl] w]
     puts $fh "# geometry notes of $cell (um), written by layout/build.tcl"

@@ -59,6 +59,11 @@ with open(rpt + ".tmp", "w") as fh:
     fh.write(f"result {res}\nproperty_errors {perr}\n" + "\n".join(lines) + "\n")
 os.replace(rpt + ".tmp", rpt)
 PY
+# the kit deck's own verdict must agree: an empty extraction (no devices
+# recognised) gives no circuit pairs above and would otherwise pass
+if ! grep -qh "Congratulations! Netlists match" "$rd"/*.log; then
+    sed -i 's/^result match/result mismatch (kit deck: netlists do not match)/' "$rpt"
+fi
 if ! grep -q '^result match' "$rpt"; then
     echo "lvs: $v does not match: $(grep -v '^circuit\|^result' "$rpt" | head -5 | tr '\n' ';')"; exit 1
 fi
