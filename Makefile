@@ -4,12 +4,18 @@
 #                 make check    (the tests; what CI runs)
 
 # ---- knobs ------------------------------------------------------------------
-VARIANT    ?= tap1_fwd          # override with: make VARIANT=tap2_tied
-PDK_ROOT   ?= /opt/pdk          # override with: make PDK_ROOT=/path/to/pdks
-PYTHON_EXE ?= python3           # override with: make PYTHON_EXE=/path/with/klayout
-JOBS       ?= $(shell nproc)    # cores for the kit decks (--mp)
+# override with: make VARIANT=tap2_tied
+VARIANT    ?= tap1_fwd
+# override with: make PDK_ROOT=/path/to/pdks
+PDK_ROOT   ?= /opt/pdk
+# override with: make PYTHON_EXE=/path/to/python-with-klayout
+PYTHON_EXE ?= python3
+# override with: make JOBS=2 (parallel make jobs and the kit decks' --mp)
+JOBS       ?= $(shell nproc)
 export PDK_ROOT PYTHON_EXE
 export PDK := ihp-sg13g2
+# heavy runs are independent per variant: run them in parallel by default
+MAKEFLAGS  += -j$(JOBS) --output-sync=target
 
 VARIANT    := $(strip $(VARIANT))
 VARIANTS   := $(sort $(basename $(notdir $(wildcard variants/*.tcl))))
