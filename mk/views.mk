@@ -51,7 +51,7 @@ build/$(1)/model/params.tcl: build/$(1)/model/tran.txt build/$(1)/model/daisy_ta
 build/$(1)/model/accuracy.txt: build/$(1)/model/params.tcl
 	@tclsh model/accuracy.tcl model variants/$(1).tcl build/$(1) $$@ >/dev/null
 build/$(1)/model/planted.txt: build/$(1)/model/params.tcl
-	@tclsh model/accuracy.tcl model variants/$(1).tcl build/$(1) $$@ vt0+=0.1 >/dev/null
+	@tclsh model/accuracy.tcl model variants/$(1).tcl build/$(1) $$@ vt0+=0.1 only=z27,a27_03,zm40,am40_03 >/dev/null
 endef
 $(foreach v,$(MODEL_VARIANTS),$(eval $(call model_rules,$(v))))
 MODEL_ALL = build/$(1)/model/accuracy.txt build/$(1)/model/planted.txt

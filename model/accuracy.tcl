@@ -2,7 +2,7 @@
 # accuracy.tcl -- the behavioural model against the transistor-level cell.
 #   tclsh model/accuracy.tcl tran  VARIANT.tcl BDIR
 #       transistor runs (extracted netlist when present) -> BDIR/model/tran.txt
-#   tclsh model/accuracy.tcl model VARIANT.tcl BDIR OUT ?key=value|key*=factor ...?
+#   tclsh model/accuracy.tcl model VARIANT.tcl BDIR OUT ?key=value|key*=factor|key+=delta ...? ?only=p1,p2?
 #       the same benches on the model (modelcard BDIR/model/<cell>_model.spice,
 #       OSDI BDIR/model/daisy_tap.osdi), optionally with parameters overridden
 #       (a planted fault), compared with tran.txt -> OUT
@@ -136,14 +136,19 @@ proc dr::acc::main {argv} {
             set wdir [file join $mdir run_$tag]
             file mkdir $wdir
             set fh [open [file join $mdir ${cell}_model.spice]]; set card [read $fh]; close $fh
-            set card [override $card [lrange $argv 4 end]]
+            set ovs {}; set only {}
+            foreach a [lrange $argv 4 end] {
+                if {[regexp {^only=(\S+)$} $a -> l]} {set only [split $l ,]} else {lappend ovs $a}
+            }
+            set card [override $card $ovs]
             dr::msim::write [file join $wdir card.spice] $card
             set pre "pre_osdi [file join $mdir daisy_tap.osdi]\n"
-            set mr [run_points $d ${cell}_model [file join $wdir card.spice] $wdir $pre]
+            set mr [run_points $d ${cell}_model [file join $wdir card.spice] $wdir $pre $only]
             set txt "# model vs transistor, $cell, overrides: [lrange $argv 4 end]\n"
             append txt "# point temp f amp v_tran v_model dv_tran dv_model err_db\n"
             set worst ""; set wdb -1
             foreach {name temp f amp} $points {
+                if {![dict exists $mr $name]} continue
                 if {$amp == 0} {
                     append txt "ped_$name [dict get $tr $name] [dict get $mr $name]\n"
                     continue
