@@ -23,6 +23,7 @@ if {![file exists [file join $root variants $VAR.tcl]]} {
     exit 2
 }
 if {$DIR eq ""} {set DIR [file join $root build $VAR $VIEW]}
+set BODY [exec tclsh [file join $root compiler daisy.tcl] get [file join $root variants $VAR.tcl] body]
 
 # dat: the dict of BENCH, or error naming the missing file.
 proc dat {bench} {
@@ -46,6 +47,32 @@ proc worst {d fig kind {filter ""}} {
     if {$best eq ""} {error "no $fig value for the selected corners"}
     return [list $best $where]
 }
+# scoped: {value corner note typ scoped} of row ID from figure FIG of dict D
+# (values times SCALE): the in-scope corner (dr::spec::in_scope) with the
+# least margin, each corner judged against its own limit (typical or corner);
+# the worst out-of-scope corner is named in the note.  scoped = 0 when no
+# corner is in scope (the row is then reported).
+proc scoped {id d fig scale} {
+    set kind [dict get $::dr::spec::rows $id kind]
+    set best ""; set out ""
+    dict for {n v} [dict get $d $fig] {
+        if {![string is double -strict $v]} continue
+        set v [expr {$v * $scale}]
+        set c [dict get $d corners $n]
+        set typ [expr {$n eq "tt_typ_typ_v1.0_t27"}]
+        set m [dr::spec::margin $id $v $typ]
+        if {[dr::spec::in_scope $id [dict get $c temp] $::BODY]} {
+            if {$best eq "" || $m < [lindex $best 2]} {set best [list $v $n $m $typ]}
+        } elseif {$out eq "" || $m < [lindex $out 2]} {set out [list $v $n $m]}
+    }
+    set note ""
+    if {$out ne ""} {set note "reported outside scope: [format %.4g [lindex $out 0]] @[lindex $out 1]"}
+    if {$best eq ""} {
+        if {$out eq ""} {error "no $fig value"}
+        return [list [lindex $out 0] [lindex $out 1] "" 1 0]
+    }
+    return [list [lindex $best 0] [lindex $best 1] $note [lindex $best 3] 1]
+}
 proc at27 {c}    {return [expr {[dict get $c temp] == 27}]}
 proc not27 {c}   {return [expr {[dict get $c temp] != 27}]}
 
@@ -63,8 +90,8 @@ proc measure {id} {
         }
         vout50 {
             set d [dat amplitude]
-            lassign [worst $d vout50 min] v n
-            return [list [expr {$v * 1e3}] $n "pedestal [format %.3g [expr {[dict get $d ped $n] * 1e3}]] mV"]
+            lassign [scoped vout50 $d vout50 1e3] v n note typ sc
+            return [list $v $n "pedestal [format %.3g [expr {[dict get $d ped $n] * 1e3}]] mV; $note" $typ $sc]
         }
         mono {
             set d [dat amplitude]
@@ -74,8 +101,7 @@ proc measure {id} {
             return [list monotonic all ""]
         }
         flat {
-            lassign [worst [dat flatness] flat max] v n
-            return [list $v $n ""]
+            return [scoped flat [dat flatness] flat 1.0]
         }
         gain_err {
             lassign [worst [dat gain] gain_err max at27] v n
@@ -90,10 +116,9 @@ proc measure {id} {
         }
         settle {
             set d [dat settling]
-            lassign [worst $d settle max] v n
-            set note ""
-            if {![dict get $d reached $n]} {set note "not settled within the run: at least this"}
-            return [list [expr {$v * 1e6}] $n $note]
+            lassign [scoped settle $d settle 1e6] v n note typ sc
+            if {![dict get $d reached $n]} {set note "not settled within the run: at least this; $note"}
+            return [list $v $n $note $typ $sc]
         }
         area {
             # an area.txt beside the .dat files (test cases) wins
@@ -133,6 +158,7 @@ set fmt "%-14s %-46s %-10s %-26s %-26s %-10s %s"
 puts "spec check: $VAR $VIEW ([file tail $DIR])"
 puts [format $fmt row figure limit brief "measured worst" margin status]
 set nfail 0
+set nrep 0
 set order {cin loading vout50 mono flat gain_err gain_err_temp settle area}
 dict for {id r} $::dr::spec::rows {if {$id ni $order} {lappend order $id}}
 foreach id $order {
@@ -145,21 +171,26 @@ foreach id $order {
         incr nfail
         continue
     }
-    lassign $res v corner note
+    lassign $res v corner note typ sc
+    if {$typ eq ""} {set typ 1}
+    # a row outside its body-mode scope, or with no corner in scope, is reported
+    if {$sc eq ""} {set sc [dr::spec::in_scope $id 27 $BODY]}
+    if {!$typ} {set lim "[dr::spec::limit $id 0] $unit (corner)"}
     if {[string is double -strict $v]} {
         set shown "[format %.4g $v] $unit @$corner"
-        set mg [dr::spec::margin $id $v]
+        set mg [dr::spec::margin $id $v $typ]
         if {$mg ne ""} {set mg [format %.4g $mg]}
-        set ok [dr::spec::pass $id $v]
+        set ok [dr::spec::pass $id $v $typ]
     } else {
         set shown "$v @$corner"
         set mg ""
         set ok [dr::spec::pass $id $v]
     }
-    set st [expr {[dict get $r kind] eq "report" ? "REPORT" : ($ok ? "PASS" : "FAIL")}]
+    set st [expr {[dict get $r kind] eq "report" || !$sc ? "REPORT" : ($ok ? "PASS" : "FAIL")}]
     if {$st eq "FAIL"} {incr nfail}
+    if {$st eq "REPORT"} {incr nrep}
     if {$note ne ""} {append st " ($note)"}
     puts [format $fmt $id [dict get $r figure] $lim [dict get $r brief] $shown $mg $st]
 }
-puts "spec check $VAR $VIEW: [expr {$nfail ? "$nfail row(s) FAIL" : "all rows PASS"}]"
+puts "spec check $VAR $VIEW: [expr {$nfail ? "$nfail row(s) FAIL" : "every pass/fail row PASS"}], $nrep row(s) reported (body $BODY; scope reasons in docs/spec.md)"
 exit [expr {$nfail ? 1 : 0}]

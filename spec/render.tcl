@@ -26,8 +26,14 @@ puts "|---|---|---|---|---|---|"
 dict for {id r} $dr::spec::rows {
     set why [dict get $r reason]
     if {$why eq ""} {set why "not revised"}
+    if {[dict exists $r temps]} {append why " Pass/fail at [join [dict get $r temps] {, }] C."}
+    if {[dict exists $r modes]} {append why " Pass/fail in body mode [join [dict get $r modes] {, }]."}
     puts "| $id | [dict get $r figure] | [dict get $r brief] | [fmt_limit $r] | $why | [dict get $r bench] |"
 }
+puts ""
+puts "## Scope of the pass/fail rows"
+puts ""
+dict for {k why} $dr::spec::scope_reasons {puts "- **$k**: $why"}
 puts ""
 puts "## Measurement conditions"
 puts ""
