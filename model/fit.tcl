@@ -330,11 +330,10 @@ proc dr::fit::fit_all {d cell net dir} {
     variable cv_bias
     set xy {}
     foreach v $cv_bias {lappend xy [list $v [expr {[dict get $r27 cv_$v] - $c1}]]}
-    lassign [polyfit3 $xy] - ca1 ca2 ca3
-    # The measured C(v) is kept in params.tcl (_cv_*) but the model uses the
-    # zero-bias value: with the cubic law the model rectified at node a and
-    # lost 4.4 dB at 50 mV against the transistor cell (scratch run 2026-12-16).
-    set ca0 $ca; set ca1 0; set ca2 0; set ca3 0
+    # cubic C(v) of node a from the AC bias sweep (gate and junction caps of
+    # the l = 1 um devices fall by ~15 % from 0 to 1 V: a linear C(a) cost
+    # 1-2 dB at both ends of the amplitude range, scratch run 2026-12-16)
+    lassign [polyfit3 $xy] ca0 ca1 ca2 ca3
     set crf [expr {max(0, $cin - $c1 * $ca / ($c1 + $ca))}]
     return [dict create c1 $c1 ca0 $ca0 ca1 $ca1 ca2 $ca2 ca3 $ca3 \
         valo [lindex $cv_bias 0] vahi [lindex $cv_bias end] kca 1 crf $crf c2 $c2 \
@@ -446,7 +445,7 @@ proc dr::fit::calibrate {d cell p dir tranfile} {
     dict set p _isj_dc $isj0
     dict set p _cal_err_db $e0
     # keep the input capacitance at its transistor-level value
-    set c1 [dict get $p c1]; set ca [expr {[dict get $p kca] * [dict get $p ca0]}]
+    set c1 [dict get $p c1]; set ca [expr {[dict get $p kca] * [dict get $p ca0]}]   ;# C(a) at 0 V
     dict set p crf [expr {max(0, [dict get $p _cin] - $c1 * $ca / ($c1 + $ca))}]
     return $p
 }

@@ -24,13 +24,18 @@ Sampled points (model/accuracy.tcl): mos_tt / cap_typ; 27 C at 2.4 GHz with
 Bench: ideal sine source with 50 ohm, pad 10 Mohm || 100 fF, mean of v(out) over
 0.9..1 us; the output is the change against zero RF at the same temperature.
 
-Status (2026-12-16, extracted netlists): the model does **not** yet meet
-0.5 dB.  tap1_fwd: pedestal within 0.01 % at 27 C (trimmed), held-out pedestals
--40 C 64 uV vs 73 uV and 85 C 94 mV vs 103 mV; output change -1.49 dB at 50 mV,
--1.34 dB at 0.1 V, -0.28 dB at 0.3 V, -1.23 dB at 1 V, -2.09 dB at -40 C/0.3 V
-(worst), -0.09 dB at 85 C.  tap1_tied: the transistor cell's output change is
-negative at 27 C for 0.05..0.3 V (-2.2 mV at 50 mV, -7.6 mV at 0.1 V), so no dB
-comparison exists there; t_41 names every such point.
-Tried and rejected (worse on held-out points): cubic C(a) from an AC bias
-sweep (-4.4 dB at 50 mV); trimming kca/n/vt0/is on 27 C amplitude points
-(fitted the trimmed points, +1.7 dB at 0.3 V, or diverged); Vs sweep to 1 V.
+Status (2026-12-16, extracted netlists, sizes of variants/ at commit d930fa7:
+w 8 um, l 1 um, C1 6x6, C2 2x2): the model does **not** yet meet 0.5 dB at
+every point.  tap1_fwd: all seven 27 C points within 0.44 dB (0.05..1 V, 1 to
+6 GHz), pedestal trimmed at 27 C; held-out temperatures fail: -40 C / 0.3 V
+-0.98 dB, 85 C / 0.3 V +1.74 dB (worst); pedestals -40 C 61 uV vs 82 uV,
+85 C 39 mV vs 43 mV.  tap1_tied: the transistor cell's output change is
+negative at 27 C for 0.05 and 0.1 V (-13.4 mV, -6.6 mV at 1 us), so no dB
+comparison exists there, and the model is +2.4..+4.2 dB high at 0.3 V and
++21 dB at -40 C; t_41 names every such point.
+Tried and rejected: trimming kca/n/vt0/is on 27 C amplitude points (fitted
+the trimmed points, worse elsewhere, or diverged); Vs sweep to 1 V (worse).
+A linear C(a) (the first version) cost 1-2 dB at both ends of the amplitude
+range with the l = 1 um devices; the cubic C(v) replaced it.
+Next steps: C(v) and the pedestal junction per temperature; for tied bodies,
+find why the cell's output goes negative at small RF before fitting to it.
