@@ -5,7 +5,7 @@
 // Elements, each a fitted compact law rather than a transistor model:
 //   c1      coupling cap rf -> a                  (linear)
 //   C(v)    capacitance of node a to gnd, cubic in V(a) (junctions, gates,
-//           wiring; the junction part shrinks as the RF swings node a up)
+//           wiring; falls as the RF swings node a up), coefficients linear in T
 //   crf     extra capacitance rf -> gnd           (bottom plate, wiring)
 //   c2      hold cap out -> gnd
 //   M1, M2  diode-connected channels (d = g), EKV law, source-referenced:
@@ -31,6 +31,10 @@ module daisy_tap(rf, out, gnd, vbody);
     parameter real ca1   = 0;                      // F/V    v = V(a, gnd), clamped to valo..vahi
     parameter real ca2   = 0;                      // F/V^2
     parameter real ca3   = 0;                      // F/V^3
+    parameter real tca0  = 0;                      // F/K, temperature slope of ca0
+    parameter real tca1  = 0;                      // F/V/K
+    parameter real tca2  = 0;                      // F/V^2/K
+    parameter real tca3  = 0;                      // F/V^3/K
     parameter real valo  = -0.4;                   // V
     parameter real vahi  = 1.0;                    // V
     parameter real kca   = 1       from (0:inf);   // calibration factor on C(v)
@@ -49,7 +53,7 @@ module daisy_tap(rf, out, gnd, vbody);
     parameter real eg    = 1.12    from [0.1:3];   // eV, effective
     parameter real tnomc = 27;                     // C
 
-    real t, t0, vt, vth, nt, iss, isjt, va, vc, qa;
+    real t, t0, vt, vth, nt, iss, isjt, va, vc, qa, k0, k1, k2, k3;
 
     // EKV channel current of a diode-connected device (d = g), source-referenced
     // with a linear body effect; vd, vs are bulk-referenced
@@ -77,10 +81,14 @@ module daisy_tap(rf, out, gnd, vbody);
         isjt = isj * pow(t / t0, 3) * exp(eg * `P_Q / `P_K * (1 / t0 - 1 / t));
 
         I(rf, a)    <+ c1 * ddt(V(rf, a));
+        k0 = ca0 + tca0 * (t - t0);
+        k1 = ca1 + tca1 * (t - t0);
+        k2 = ca2 + tca2 * (t - t0);
+        k3 = ca3 + tca3 * (t - t0);
         va = V(a, gnd);
         vc = min(max(va, valo), vahi);
-        qa = kca * (ca0 * vc + ca1 * vc * vc / 2 + ca2 * vc * vc * vc / 3 + ca3 * vc * vc * vc * vc / 4
-             + (ca0 + ca1 * vc + ca2 * vc * vc + ca3 * vc * vc * vc) * (va - vc));
+        qa = kca * (k0 * vc + k1 * vc * vc / 2 + k2 * vc * vc * vc / 3 + k3 * vc * vc * vc * vc / 4
+             + (k0 + k1 * vc + k2 * vc * vc + k3 * vc * vc * vc) * (va - vc));
         I(a, gnd)   <+ ddt(qa);
         I(rf, gnd)  <+ crf * ddt(V(rf, gnd));
         I(out, gnd) <+ c2 * ddt(V(out, gnd));

@@ -328,6 +328,20 @@ proc dr::fit::fit_all {d cell net dir} {
     foreach k {c1 c2 ca cin} {set $k [dict get $r27 $k]}
     set ca [expr {$ca - $c1}]   ;# the probe sees C1 to the AC-grounded rf too
     variable cv_bias
+    # C(v) per temperature; each cubic coefficient linear in T (tca0..tca3)
+    set cl {}
+    foreach t $temps {
+        set rt [dict get $res [file join $dir char_$t.cir]]
+        set xy {}
+        foreach v $cv_bias {lappend xy [list $v [expr {[dict get $rt cv_$v] - [dict get $rt c1]}]]}
+        lappend cl $t [polyfit3 $xy]
+    }
+    set tca {}
+    foreach k {0 1 2 3} {
+        set pts {}
+        foreach {t co} $cl {lappend pts [list [expr {$t - $tn}] [lindex $co $k]]}
+        lappend tca [lindex [linfit $pts] 0]
+    }
     set xy {}
     foreach v $cv_bias {lappend xy [list $v [expr {[dict get $r27 cv_$v] - $c1}]]}
     # cubic C(v) of node a from the AC bias sweep (gate and junction caps of
@@ -336,6 +350,7 @@ proc dr::fit::fit_all {d cell net dir} {
     lassign [polyfit3 $xy] ca0 ca1 ca2 ca3
     set crf [expr {max(0, $cin - $c1 * $ca / ($c1 + $ca))}]
     return [dict create c1 $c1 ca0 $ca0 ca1 $ca1 ca2 $ca2 ca3 $ca3 \
+        tca0 [lindex $tca 0] tca1 [lindex $tca 1] tca2 [lindex $tca 2] tca3 [lindex $tca 3] \
         valo [lindex $cv_bias 0] vahi [lindex $cv_bias end] kca 1 crf $crf c2 $c2 \
         is [expr {exp($lnis0)}] vt0 $vt0c n $n theta $th gam $sg kvt $kvt kn $kn xt $xt \
         isj [expr {exp($lnisj0)}] nj $nj eg $eg tnomc $tn \

@@ -27,9 +27,9 @@ Bench: ideal sine source with 50 ohm, pad 10 Mohm || 100 fF, mean of v(out) over
 Status (2026-12-16, extracted netlists, sizes of variants/ at commit d930fa7:
 w 8 um, l 1 um, C1 6x6, C2 2x2): the model does **not** yet meet 0.5 dB at
 every point.  tap1_fwd: all seven 27 C points within 0.44 dB (0.05..1 V, 1 to
-6 GHz), pedestal trimmed at 27 C; held-out temperatures fail: -40 C / 0.3 V
--0.98 dB, 85 C / 0.3 V +1.74 dB (worst); pedestals -40 C 61 uV vs 82 uV,
-85 C 39 mV vs 43 mV.  tap1_tied: the transistor cell's output change is
+6 GHz), pedestal trimmed at 27 C; the temperature points fail: -40 C / 0.3 V
+-0.57 dB, 85 C / 0.3 V +1.38 dB (worst) with C(v) per temperature (before:
+-0.98 / +1.74 dB); pedestals -40 C 61 uV vs 82 uV, 85 C 39 mV vs 43 mV.  tap1_tied: the transistor cell's output change is
 negative at 27 C for 0.05 and 0.1 V (-13.4 mV, -6.6 mV at 1 us), so no dB
 comparison exists there, and the model is +2.4..+4.2 dB high at 0.3 V and
 +21 dB at -40 C; t_41 names every such point.
@@ -37,5 +37,5 @@ Tried and rejected: trimming kca/n/vt0/is on 27 C amplitude points (fitted
 the trimmed points, worse elsewhere, or diverged); Vs sweep to 1 V (worse).
 A linear C(a) (the first version) cost 1-2 dB at both ends of the amplitude
 range with the l = 1 um devices; the cubic C(v) replaced it.
-Next steps: C(v) and the pedestal junction per temperature; for tied bodies,
+Next steps: the channel and pedestal-junction temperature laws (the 85 C error); for tied bodies,
 find why the cell's output goes negative at small RF before fitting to it.
