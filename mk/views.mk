@@ -57,8 +57,13 @@ $(foreach v,$(MODEL_VARIANTS),$(eval $(call model_rules,$(v))))
 MODEL_ALL = build/$(1)/model/accuracy.txt build/$(1)/model/planted.txt
 
 .PHONY: model
+ifneq ($(filter $(VARIANT),$(MODEL_VARIANTS)),)
 model: $(call MODEL_ALL,$(VARIANT))  ## Verilog-A model of VARIANT (tap1_*): fit, OSDI, accuracy vs transistor runs
 	@grep -h '^worst' $(B)/model/accuracy.txt
+else
+model:
+	@echo "error: VARIANT '$(VARIANT)' has no behavioural model; allowed: $(MODEL_VARIANTS)"; exit 1
+endif
 
 # ---- LEF ---------------------------------------------------------------------
 define lef_rules
