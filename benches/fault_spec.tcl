@@ -49,6 +49,8 @@ if {[file readable $good]} {
     puts "good : $g"
     if {[string match "*FAIL*" $g]} {puts "note: the good variant fails vout50 too, so this proof is weak until sizing passes"}
 }
-if {[string match "*FAIL*" $row]} {puts "caught"; exit 0}
-puts "missed"
+# caught only when the fault fails vout50 and the good variant passes it
+set goodok [expr {[info exists g] && [string match "*PASS*" $g]}]
+if {[string match "*FAIL*" $row] && $goodok} {puts "c1_tenth: caught, by spec check (vout50 FAIL; good variant PASS)"; exit 0}
+puts "c1_tenth: missed (vout50 of the fault: [expr {[string match *FAIL* $row] ? "FAIL" : "not FAIL"}]; good variant PASS: $goodok)"
 exit 1
