@@ -38,3 +38,35 @@ Generated files go to `build/` only (git-ignored). Committed: sources, small vie
 
 ngspice 45 (OSDI), Magic 8.3, Netgen, KLayout 0.30 with the kit's run_drc.py/run_lvs.py run by `$PYTHON_EXE`,
 xschem, OpenVAF, tclsh 8.6, IHP-Open-PDK ihp-sg13g2 under `$PDK_ROOT`.
+
+## Targets you will use
+
+| target | what |
+|---|---|
+| `make` | default variant: netlists, GDS, kit DRC/LVS, extraction, area, xschem symbol and netlist, LEF, Verilog-A model, datasheet |
+| `make VARIANT=v` | the same for `variants/v.tcl` (tap1..4_fwd, tap1..4_tied, pair1_fwd, att9) |
+| `make -j all-variants` | every variant |
+| `make check` | all tests: validator cases, tool check, docs fresh, kit DRC (all variants in one chip run), LVS, extraction, area invariants, short benches + spec check on the extracted taps, xschem-vs-SPICE, LEF, pins across views, model accuracy, attenuator, planted faults |
+| `make faults` | the six planted faults, one line each: caught/missed, by what |
+| `make sizing` | re-run the hand analysis (about 10 minutes) and refresh docs/sizing.md |
+| `make characterize` | full-form benches (all corners, full Monte Carlo) of the sign-off variants |
+| `make help` | everything else |
+
+`make` runs in parallel by itself (`JOBS` = cores; `make JOBS=2` to limit).
+
+## Results in one place
+
+- docs/spec.md: the specification, the brief's figure beside every project limit, the revisions with their reasons.
+- docs/sizing.md: why each device has its size; body-bias current bound.
+- docs/area.md, docs/results/layout.md: area per variant, share saved by the tiler, Cin schematic vs extracted.
+- docs/results/<v>.md: bench tables and plots per sign-off variant; docs/datasheet/<v>.md: datasheets.
+
+## Tool notes
+
+- KLayout Python is used where Magic cannot do the job: Magic 8.3.629 does not write the rppd marker
+  layer EXTBlock (111/0), so `layout/atten.tcl` adds it to the attenuator GDS with klayout.db; the kit
+  LVS finds no resistor without it. Everything else is drawn by Magic Tcl.
+- The kit's `bondpad` model is an empty placeholder in this kit version; the pad load of the benches is
+  the stated 10 Mohm || 100 fF of docs/spec.md.
+- The kit LVS cannot name the isolated-well tub terminal (IHP-Open-PDK issues 875/910); the tub is tied
+  to vbody in the layout and stays internal in the schematic.
