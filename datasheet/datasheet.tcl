@@ -225,6 +225,9 @@ proc sec_spec {} {
             append notes "\n"
         }
     }
+    append t "\nA flatness or gain error of 99 dB or more is the benches' mark for no detector output or no\n"
+    append t "extractable gain at that corner (benches/bench_lib.tcl), not a measurement. Settling marked\n"
+    append t "\"not settled within the run\" is the run length, a lower bound.\n"
     append t "\n### Revision reasons and scope\n\n$notes\n"
     dict for {k why} $::dr::spec::scope_reasons {append t "- **$k**: $why\n"}
     return "$t\n"

@@ -49,6 +49,10 @@ spec check's (benches/spec_check.tcl), judged against the project limit at each 
 | settle | Settling to 90 % | <= 1 us | <= 1 us | 0.202 us | 0.01201 us | 4 us | 0.202 us @tt_typ_typ_v1.0_t27 | 0.798 us | PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40) |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 361 um^2 | 361 um^2 | 361 um^2 | 361 um^2 @layout | 1139 um^2 | PASS |
 
+A flatness or gain error of 99 dB or more is the benches' mark for no detector output or no
+extractable gain at that corner (benches/bench_lib.tcl), not a measurement. Settling marked
+"not settled within the run" is the run length, a lower bound.
+
 ### Revision reasons and scope
 
 - **vout50**: Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures about 1 mV at mos_ss/-40 C for every grid size. 0.5 mV is 5x the pedestal there and 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
