@@ -91,7 +91,7 @@ proc measure {id} {
         vout50 {
             set d [dat amplitude]
             lassign [scoped vout50 $d vout50 1e3] v n note typ sc
-            return [list $v $n "pedestal [format %.3g [expr {[dict get $d ped $n] * 1e3}]] mV; $note" $typ $sc]
+            return [list $v $n [join [concat [list "pedestal [format %.3g [expr {[dict get $d ped $n] * 1e3}]] mV"] [lsearch -all -inline -not [list $note] ""]] "; "] $typ $sc]
         }
         mono {
             set d [dat amplitude]
@@ -117,7 +117,7 @@ proc measure {id} {
         settle {
             set d [dat settling]
             lassign [scoped settle $d settle 1e6] v n note typ sc
-            if {![dict get $d reached $n]} {set note "not settled within the run: at least this; $note"}
+            if {![dict get $d reached $n]} {set note [join [concat [list "not settled within the run: at least this"] [lsearch -all -inline -not [list $note] ""]] "; "]}
             return [list $v $n $note $typ $sc]
         }
         area {
