@@ -64,6 +64,8 @@ proc corners {form bench} {
             lappend l [corner mos_ss cap_wcs res_wcs 0.9 27] \
                       [corner mos_ff cap_bcs res_bcs 1.1 27]
         }
+        # the largest input capacitance: hot fast junctions with the thick-side MIM
+        if {$bench eq "loading"} {lappend l [corner mos_ff cap_wcs res_wcs 1.1 85]}
         if {$bench eq "mc"} {set l [list $typ]}
         return $l
     }
