@@ -64,8 +64,10 @@ sizing: build/sizing/sizing.md   ## hand analysis (ngspice, ~10 min): docs/sizin
 
 # ---- planted faults (issue 7): each must be caught by the check it names ------
 FAULT_VARIANT ?= tap1_fwd
-build/faults.rpt: build/$(FAULT_VARIANT)/lvs.ok build/$(FAULT_VARIANT)/sch/spec.stamp verify/faults.sh verify/fault_edit.tcl benches/fault_spec.tcl
-	@{ JOBS=$(JOBS) verify/faults.sh $(FAULT_VARIANT); tclsh benches/fault_spec.tcl $(FAULT_VARIANT); } >$@.tmp 2>&1; mv $@.tmp $@
+build/faults.rpt: build/$(FAULT_VARIANT)/lvs.ok build/$(FAULT_VARIANT)/sch/spec.stamp build/$(FAULT_VARIANT)/pex.stamp verify/faults.sh verify/fault_edit.tcl verify/fault_spec_layout.sh verify/pex.tcl benches/fault_spec.tcl
+	@{ JOBS=$(JOBS) verify/faults.sh $(FAULT_VARIANT); \
+	   verify/fault_spec_layout.sh $(FAULT_VARIANT) strap_open out_short; \
+	   tclsh benches/fault_spec.tcl $(FAULT_VARIANT); } >$@.tmp 2>&1; mv $@.tmp $@
 faults: build/faults.rpt          ## plant every fault into copies of FAULT_VARIANT; one line each, caught/missed
 	@grep -E 'caught|missed' $<; ! grep -q 'missed' $<
 CHECK_DEPS += build/faults.rpt

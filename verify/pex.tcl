@@ -17,10 +17,13 @@ proc pex_main {} {
     set d [dr::variant::load $vf]
     set cell [dr::variant::cell $d]
     set b [file join $root build $v]
-    set pex [file join $b ext]
+    # planted-fault runs: env MAG_DIR (the faulty .mag), EXT_DIR, OUT_NET
+    set magdir [file normalize [expr {[info exists env(MAG_DIR)] ? $env(MAG_DIR) : [file join $b mag]}]]
+    set outnet [file normalize [expr {[info exists env(OUT_NET)] ? $env(OUT_NET) : [file join $b $cell.pex.spice]}]]
+    set pex [file normalize [expr {[info exists env(EXT_DIR)] ? $env(EXT_DIR) : [file join $b ext]}]]
     file mkdir $pex
     foreach f [glob -nocomplain -directory $pex *] {file delete $f}
-    foreach f [glob -directory [file join $b mag] *.mag] {file copy -force $f $pex}
+    foreach f [glob -directory $magdir *.mag] {file copy -force $f $pex}
     cd $pex
     # flatten first: Magic extracts the isolated p-well body only when the
     # devices and the well are in one cell
@@ -51,10 +54,16 @@ proc pex_main {} {
     }
     set want [dr::netlist::pins $d]
     if {[string trim $got] ne [join $want]} {
-        error "pex: extracted pins '[string trim $got]' differ from '$want'"
+        if {![info exists env(OUT_NET)]} {
+            error "pex: extracted pins '[string trim $got]' differ from '$want'"
+        }
+        # a fault run: a pin the faulty layout lost becomes an open port
+        set txt [regsub -line "^\.subckt $cell .*$" $txt ".subckt $cell [join $want]"]
+        set fh [open [file join $pex $cell.spice] w]; puts -nonewline $fh $txt; close $fh
+        puts "pex: pins '[string trim $got]' padded to '$want' (open ports)"
     }
-    file copy -force [file join $pex $cell.spice] [file join $b $cell.pex.spice]
-    puts "pex: wrote [file join $b $cell.pex.spice]"
+    file copy -force [file join $pex $cell.spice] $outnet
+    puts "pex: wrote $outnet"
 }
 
 if {[catch {pex_main} msg]} {
