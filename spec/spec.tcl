@@ -24,7 +24,7 @@ namespace eval dr::spec {
              brief "<= 0.1 dB" limit 0.1 reason "" bench tap_tb_loading} \
         vout50 {figure "Output at 50 mV peak" unit mV kind min
              brief ">= 5 mV" limit 5 limit_corners 0.5 temps {27 85} modes forward
-             reason "Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures about 1 mV at mos_ss/-40 C for every grid size. 0.5 mV is 5x the pedestal there and 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold)."
+             reason "Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.3 to 0.9 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold)."
              bench tap_tb_amplitude} \
         mono {figure "Output over 20 mV to 1 V peak" unit "" kind monotonic
              brief "monotonic" limit monotonic modes forward

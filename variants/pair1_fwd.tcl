@@ -2,7 +2,7 @@
 # Sizes from docs/sizing.md (make sizing).
 name pair1_fwd
 stages 1
-w 8.0   l 1.0  nf 1
+w 4.0   l 0.5  nf 1
 c1_w 6.0  c1_l 6.0
 c2_w 2.0  c2_l 2.0
 body forward  vbody 0.6
