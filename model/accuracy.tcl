@@ -13,8 +13,14 @@
 source [file join [file dirname [file normalize [info script]]] sim.tcl]
 
 namespace eval dr::acc {
-    # sampled points: name temp(C) f(Hz) amplitude(V peak); amplitude 0 = reference
-    variable points {
+    # sampled points per body mode: name temp(C) f(Hz) amplitude(V peak);
+    # amplitude 0 = reference.  Forward: the small-signal tap, 0.05..1 V.
+    # Tied: the large-signal tap (spec scope reason `tied`): 0.3..1 V, with
+    # the same frequency (1, 6 GHz) and temperature (-40, 85 C) points.
+    # The 0.5 V points at -40 and 85 C (and 27 C for tied) are the targets
+    # of the temperature calibration in model/fit.tcl; every other point is
+    # held out.
+    variable points_mode [dict create forward {
         z27   27 2.4e9 0
         a27_005 27 2.4e9 0.05
         a27_01  27 2.4e9 0.1
@@ -24,12 +30,36 @@ namespace eval dr::acc {
         f6_03   27 6e9   0.3
         zm40  -40 2.4e9 0
         am40_03 -40 2.4e9 0.3
+        am40_05 -40 2.4e9 0.5
         z85    85 2.4e9 0
         a85_03  85 2.4e9 0.3
-    }
+        a85_05  85 2.4e9 0.5
+    } tied {
+        z27   27 2.4e9 0
+        a27_03  27 2.4e9 0.3
+        a27_05  27 2.4e9 0.5
+        a27_1   27 2.4e9 1.0
+        f1_03   27 1e9   0.3
+        f6_03   27 6e9   0.3
+        zm40  -40 2.4e9 0
+        am40_03 -40 2.4e9 0.3
+        am40_05 -40 2.4e9 0.5
+        am40_1  -40 2.4e9 1.0
+        z85    85 2.4e9 0
+        a85_03  85 2.4e9 0.3
+        a85_05  85 2.4e9 0.5
+        a85_1   85 2.4e9 1.0
+    }]
+    variable points {}         ;# set by use_mode from the variant
     variable tstop 1e-6        ;# s
     variable tstep 10e-12      ;# s, maximum step
     variable window {0.9e-6 1e-6}
+}
+
+# use_mode: selects the point set of the body mode of variant D.
+proc dr::acc::use_mode {d} {
+    variable points; variable points_mode
+    set points [dict get $points_mode [dict get $d body]]
 }
 
 # ---------------------------------------------------------------------------
@@ -118,6 +148,7 @@ proc dr::acc::main {argv} {
     lassign $argv what file bdir out
     if {$bdir eq ""} {error "usage: accuracy.tcl tran|model VARIANT.tcl BDIR ?OUT overrides?"}
     set d [dr::variant::load $file]
+    use_mode $d
     set cell [dr::variant::cell $d]
     set mdir [file normalize [file join $bdir model]]
     switch -- $what {
@@ -145,6 +176,7 @@ proc dr::acc::main {argv} {
             set pre "pre_osdi [file join $mdir daisy_tap.osdi]\n"
             set mr [run_points $d ${cell}_model [file join $wdir card.spice] $wdir $pre $only]
             set txt "# model vs transistor, $cell, overrides: [lrange $argv 4 end]\n"
+            append txt "# body [dict get $d body]; sampled points:[join [lmap {n t f a} $points {expr {$a == 0 ? [continue] : " $t C/[format %g [expr {$f / 1e9}]] GHz/$a V"}}] ,]\n"
             append txt "# point temp f amp v_tran v_model dv_tran dv_model err_db\n"
             set worst ""; set wdb -1
             foreach {name temp f amp} $points {

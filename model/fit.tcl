@@ -401,15 +401,24 @@ proc dr::fit::linsolve {m b} {
 }
 
 # cal_errors: dB errors of the model with parameters Q at the calibration
-# targets: the pedestal at 27 C and the output change at CAL points.
-proc dr::fit::cal_errors {d cell q dir pre tr} {
-    variable cal
-    set z [dr::acc::ref_of 27]
+# targets TGT: a zero-RF name (pedestal ratio) or an amplitude point (ratio
+# of the output changes against zero RF at the same temperature).
+proc dr::fit::cal_errors {d cell q dir pre tr tgt} {
     file mkdir $dir
     dr::msim::write [file join $dir card.spice] [modelcard $d $cell $q]
-    set r [dr::acc::run_points $d ${cell}_model [file normalize [file join $dir card.spice]] $dir $pre [concat $z $cal]]
-    set e [list [expr {20 * log10([dict get $r $z] / [dict get $tr $z])}]]
-    foreach c $cal {
+    set need $tgt
+    foreach c $tgt {
+        set z [dr::acc::ref_of [temp_of $c]]
+        if {$z ni $need} {lappend need $z}
+    }
+    set r [dr::acc::run_points $d ${cell}_model [file normalize [file join $dir card.spice]] $dir $pre $need]
+    set e {}
+    foreach c $tgt {
+        set z [dr::acc::ref_of [temp_of $c]]
+        if {$c eq $z} {
+            lappend e [expr {20 * log10([dict get $r $z] / [dict get $tr $z])}]
+            continue
+        }
         set dt [expr {[dict get $tr $c] - [dict get $tr $z]}]
         set dm [expr {[dict get $r $c] - [dict get $r $z]}]
         if {$dt <= 0 || $dm <= 0} {error "fit: calibration point $c has no output change"}
@@ -418,46 +427,69 @@ proc dr::fit::cal_errors {d cell q dir pre tr} {
     return $e
 }
 
-# calibrate: the junction saturation current comes from a lone device with
-# the netlist's junction geometry, but the laid-out cell shares and wires its
-# junctions differently; isj is trimmed by Newton steps so the model's
-# zero-RF pedestal at 27 C meets the transistor run in tran.txt.  Every
-# amplitude point of model/accuracy.tcl, and the pedestals at -40 and 85 C,
-# stay held out.  (Trimming kca, n, vt0 and is against 27 C amplitude points
-# as well was tried on 2026-12-16: it fitted the trimmed points and worsened
-# the held-out ones, or diverged; kept out.)  Unknown: ln(isj/isj_fit).
+# temp_of: temperature (C) of sampled point NAME.
+proc dr::fit::temp_of {name} {
+    foreach {n t f a} $dr::acc::points {if {$n eq $name} {return $t}}
+    error "fit: no sampled point '$name'"
+}
+
+# cal_apply: parameters P with the calibration offsets X on KNOBS
+# (isj: ln factor; vt0, kvt, kn: additive).
+proc dr::fit::cal_apply {p knobs x} {
+    foreach k $knobs v $x {
+        if {$k eq "isj"} {
+            dict set p isj [expr {[dict get $p isj] * exp($v)}]
+        } else {
+            dict set p $k [expr {[dict get $p $k] + $v}]
+        }
+    }
+    return $p
+}
+
+# calibrate: the DC sweeps of a lone device do not carry over exactly to the
+# laid-out cell (shared, wired junctions; the diode law at 1 GHz swings), so
+# a few parameters are trimmed by Newton steps against transistor transient
+# runs of tran.txt:
+#   forward  isj (27 C pedestal), kvt and kn (output change at 0.5 V, -40 and
+#            85 C): the channel's threshold and slope temperature laws
+#   tied     vt0 (27 C, 0.5 V), kvt and kn (-40 and 85 C, 0.5 V)
+# The 0.5 V points are the targets; every other sampled point (0.05..0.3 V,
+# 1 V, 1 and 6 GHz, 0.3 V at -40 and 85 C) stays held out.
+# (Trimming kca/n/vt0/is on 27 C amplitude points as well was tried on
+# 2026-12-16: it fitted the trimmed points and worsened the others.)
 proc dr::fit::calibrate {d cell p dir tranfile} {
     set tr [dr::acc::read_dict $tranfile]
     set osdi [file join [file dirname $dir] daisy_tap.osdi]
     if {![file exists $osdi]} {error "fit: missing $osdi (make model)"}
     set pre "pre_osdi [file normalize $osdi]\n"
-    set isj0 [dict get $p isj]
-    set x {0.0}
-    set steps {0.1}
-    set maxstep {1.0}
-    set apply {{q x} {
-        dict set q isj [expr {[dict get $q isj] * exp([lindex $x 0])}]
-        return $q
-    }}
-    set nx [llength $x]
-    for {set it 0} {$it < 6} {incr it} {
-        set e0 [cal_errors $d $cell [apply $apply $p $x] [file join $dir cal_${it}_0] $pre $tr]
-        puts "calibrate $it: x [lmap v $x {format %.4f $v}] err_db [lmap v $e0 {format %.3f $v}]"
-        if {[tcl::mathfunc::max {*}[lmap e $e0 {expr {abs($e)}}]] < 0.05} break
+    if {[dict get $d body] eq "forward"} {
+        set knobs {isj kvt kn}; set tgt {z27 am40_05 a85_05}
+        set steps {0.1 1e-4 2e-4}; set maxstep {1.0 5e-4 1e-3}
+    } else {
+        set knobs {vt0 kvt kn}; set tgt {a27_05 am40_05 a85_05}
+        set steps {0.01 1e-4 2e-4}; set maxstep {0.05 5e-4 1e-3}
+    }
+    set nx [llength $knobs]
+    set x [lrepeat $nx 0.0]
+    for {set it 0} {$it < 5} {incr it} {
+        set e0 [cal_errors $d $cell [cal_apply $p $knobs $x] [file join $dir cal_${it}_0] $pre $tr $tgt]
+        puts "calibrate $it: $knobs [lmap v $x {format %.4g $v}] err_db [lmap v $e0 {format %.3f $v}]"
+        if {[tcl::mathfunc::max {*}[lmap e $e0 {expr {abs($e)}}]] < 0.03} break
         set jac {}
         for {set k 0} {$k < $nx} {incr k} {
             set xp $x; lset xp $k [expr {[lindex $x $k] + [lindex $steps $k]}]
-            set ek [cal_errors $d $cell [apply $apply $p $xp] [file join $dir cal_${it}_[expr {$k + 1}]] $pre $tr]
+            set ek [cal_errors $d $cell [cal_apply $p $knobs $xp] [file join $dir cal_${it}_[expr {$k + 1}]] $pre $tr $tgt]
             lappend jac [lmap a $ek b $e0 {expr {($a - $b) / [lindex $steps $k]}}]
         }
-        # jac is by columns; build rows
         set m {}
         for {set i 0} {$i < $nx} {incr i} {lappend m [lmap col $jac {lindex $col $i}]}
         set dx [linsolve $m [lmap e $e0 {expr {-$e}}]]
         set x [lmap xi $x di $dx ms $maxstep {expr {$xi + max(-$ms, min($ms, $di))}}]
     }
-    set p [apply $apply $p $x]
-    dict set p _isj_dc $isj0
+    set p0 $p
+    set p [cal_apply $p $knobs $x]
+    foreach k $knobs {dict set p _${k}_dc [dict get $p0 $k]}
+    dict set p _cal_targets $tgt
     dict set p _cal_err_db $e0
     # keep the input capacitance at its transistor-level value
     set c1 [dict get $p c1]; set ca [expr {[dict get $p kca] * [dict get $p ca0]}]   ;# C(a) at 0 V
@@ -469,6 +501,7 @@ proc dr::fit::main {argv} {
     lassign $argv file dir
     if {$dir eq ""} {error "usage: fit.tcl VARIANT.tcl OUTDIR"}
     set d [dr::variant::load $file]
+    dr::acc::use_mode $d
     if {[dict get $d attenuator] || [dict get $d pair] || [dict get $d stages] != 1} {
         error "fit.tcl: [dict get $d name] is not a single-stage tap; the model covers stages 1, pair 0, attenuator 0"
     }
@@ -480,9 +513,7 @@ proc dr::fit::main {argv} {
     dict set p _source $kind
     set tranfile [file join $dir tran.txt]
     if {![file exists $tranfile]} {error "fit: missing $tranfile (model/accuracy.tcl tran first)"}
-    # a pedestal below 1 mV (tied body, or -40 C) carries no junction information
-    set ped [dict get [dr::acc::read_dict $tranfile] [dr::acc::ref_of 27]]
-    if {$ped > 1e-3 && ![info exists ::env(DR_FIT_NOCAL)]} {
+    if {![info exists ::env(DR_FIT_NOCAL)]} {
         set p [calibrate $d $cell $p $work $tranfile]
     }
     set txt "# fitted by model/fit.tcl from [dict get $d name] ($kind netlist, mos_tt, cap_typ)\n"

@@ -15,12 +15,22 @@ Flow per variant (`make model VARIANT=tap1_fwd|tap1_tied`, outputs in build/<v>/
 |---|---|---|
 | transistor runs at the sampled points (extracted netlist when present) | `model/accuracy.tcl tran` | tran.txt |
 | OSDI | `openvaf model/daisy_tap.va` | daisy_tap.osdi |
-| fit: DC sweeps of one diode-connected device (Vd -0.3..1.2 V, Vs 0..0.6 V, body at the variant's bias) at -40/27/85 C -> vt0, n, theta, gam, is and their temperature terms; body sweep -> isj, nj, eg; AC at 2.4 GHz -> C1, C2, C(a) from the cell netlist with node a exposed, Cin -> crf; then isj trimmed so the 27 C pedestal meets tran.txt | `model/fit.tcl` | params.tcl, dr_<v>_model.spice |
+| fit: DC sweeps of one diode-connected device (Vd -0.3..1.2 V, Vs 0..0.6 V, body at the variant's bias) at -40/27/85 C -> vt0, n, theta, gam, is and their temperature terms; body sweep -> isj, nj, eg (bandgap law); AC at 2.4 GHz -> C1, C2, C(a) from the cell netlist with node a exposed, Cin -> crf; then Newton trim against the transistor transient runs in tran.txt: forward isj (27 C pedestal), kvt, kn (0.5 V at -40 and 85 C); tied vt0 (0.5 V, 27 C), kvt, kn (0.5 V at -40 and 85 C) | `model/fit.tcl` | params.tcl, dr_<v>_model.spice |
 | model at the same benches, compared with tran.txt | `model/accuracy.tcl model` | accuracy.txt |
 | the same with vt0 + 0.1 V (planted fault) | `model/accuracy.tcl model ... vt0+=0.1 only=...` | planted.txt |
 
-Sampled points (model/accuracy.tcl): mos_tt / cap_typ; 27 C at 2.4 GHz with
-0, 0.05, 0.1, 0.3, 1.0 V peak; 0.3 V at 1 and 6 GHz; 0 and 0.3 V at -40 and 85 C.
+Sampled points (model/accuracy.tcl, `points_mode`), mos_tt / cap_typ, per body mode:
+
+| body | 27 C, 2.4 GHz | 27 C, 1 and 6 GHz | -40 C, 2.4 GHz | 85 C, 2.4 GHz |
+|---|---|---|---|---|
+| forward (small-signal tap) | 0, 0.05, 0.1, 0.3, 1.0 V | 0.3 V | 0, 0.3, 0.5 V | 0, 0.3, 0.5 V |
+| tied (large-signal tap, spec scope reason `tied`) | 0, 0.3, 0.5, 1.0 V | 0.3 V | 0, 0.3, 0.5, 1.0 V | 0, 0.3, 0.5, 1.0 V |
+
+The 0.5 V points at -40/85 C (and 27 C for tied) are the calibration
+targets of the temperature laws; all other points are held out.  No
+temperature or frequency point is dropped for tied; only the 0.05 and 0.1 V
+amplitudes, which the spec scope reports rather than signs off for tied.
+t_41 prints the point set of each variant.
 Bench: ideal sine source with 50 ohm, pad 10 Mohm || 100 fF, mean of v(out) over
 0.9..1 us; the output is the change against zero RF at the same temperature.
 
