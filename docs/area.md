@@ -6,28 +6,28 @@ Area = bounding box of the top cell in build/<v>/dr_<v>.gds. Limit = spec/spec.t
 | variant | option | body | N | area / um^2 | w x h / um | limit / um^2 | N x leaf / um^2 | saved by sharing |
 |---|---|---|---|---|---|---|---|---|
 | att9 | atten | tied | 1 | 205.2 | 11.96 x 17.16 | 1500 | - | - |
-| pair1_fwd | pair | forward | 1 | 775.2 | 31.25 x 24.80 | 3000 | - | - |
-| tap1_fwd | tap | forward | 1 | 361.0 | 14.55 x 24.80 | 1500 | 361.0 | 0.0 % |
-| tap1_tied | tap | tied | 1 | 268.5 | 12.88 x 20.85 | 1500 | 268.5 | 0.0 % |
-| tap2_fwd | tap | forward | 2 | 635.9 | 25.64 x 24.80 | 1500 | 722.1 | 11.9 % |
-| tap2_tied | tap | tied | 2 | 499.6 | 23.96 x 20.85 | 1500 | 537.1 | 7.0 % |
-| tap3_fwd | tap | forward | 3 | 910.7 | 36.72 x 24.80 | 1500 | 1083.1 | 15.9 % |
-| tap3_tied | tap | tied | 3 | 730.6 | 35.04 x 20.85 | 1500 | 805.6 | 9.3 % |
-| tap4_fwd | tap | forward | 4 | 1185.6 | 47.80 x 24.80 | 1500 | 1444.1 | 17.9 % |
-| tap4_tied | tap | tied | 4 | 961.6 | 46.12 x 20.85 | 1500 | 1074.2 | 10.5 % |
+| pair1_fwd | pair | forward | 1 | 650.2 | 31.25 x 20.80 | 3000 | - | - |
+| tap1_fwd | tap | forward | 1 | 302.8 | 14.55 x 20.80 | 1500 | 302.8 | 0.0 % |
+| tap1_tied | tap | tied | 1 | 217.0 | 12.88 x 16.85 | 1500 | 217.0 | 0.0 % |
+| tap2_fwd | tap | forward | 2 | 533.3 | 25.64 x 20.80 | 1500 | 605.6 | 11.9 % |
+| tap2_tied | tap | tied | 2 | 403.7 | 23.96 x 16.85 | 1500 | 434.1 | 7.0 % |
+| tap3_fwd | tap | forward | 3 | 763.9 | 36.72 x 20.80 | 1500 | 908.5 | 15.9 % |
+| tap3_tied | tap | tied | 3 | 590.4 | 35.04 x 16.85 | 1500 | 651.1 | 9.3 % |
+| tap4_fwd | tap | forward | 4 | 994.4 | 47.80 x 20.80 | 1500 | 1211.3 | 17.9 % |
+| tap4_tied | tap | tied | 4 | 777.1 | 46.12 x 16.85 | 1500 | 868.1 | 10.5 % |
 
 Invariants (also checked by tests/t_22_layout_area):
 
 - holds: att9 area 205.2 <= 1500 um^2
-- holds: pair1_fwd area 775.2 <= 3000 um^2
-- holds: tap1_fwd area 361.0 <= 1500 um^2
-- holds: tap1_tied area 268.5 <= 1500 um^2
-- holds: tap2_fwd area 635.9 <= 1500 um^2
-- holds: tap2_tied area 499.6 <= 1500 um^2
-- holds: tap3_fwd area 910.7 <= 1500 um^2
-- holds: tap3_tied area 730.6 <= 1500 um^2
-- holds: tap4_fwd area 1185.6 <= 1500 um^2
-- holds: tap4_tied area 961.6 <= 1500 um^2
+- holds: pair1_fwd area 650.2 <= 3000 um^2
+- holds: tap1_fwd area 302.8 <= 1500 um^2
+- holds: tap1_tied area 217.0 <= 1500 um^2
+- holds: tap2_fwd area 533.3 <= 1500 um^2
+- holds: tap2_tied area 403.7 <= 1500 um^2
+- holds: tap3_fwd area 763.9 <= 1500 um^2
+- holds: tap3_tied area 590.4 <= 1500 um^2
+- holds: tap4_fwd area 994.4 <= 1500 um^2
+- holds: tap4_tied area 777.1 <= 1500 um^2
 - holds: area strictly increasing with N (tied: N = 1,2,3,4)
 - holds: N-stage area below N x leaf (tied)
 - holds: area strictly increasing with N (forward: N = 1,2,3,4)

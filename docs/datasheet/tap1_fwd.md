@@ -6,8 +6,8 @@ spec/spec.tcl and the extracted-netlist benches; edit the data, never this page.
 | Key | Value |
 | --- | --- |
 | stages | 1 |
-| w | 8.0 |
-| l | 1.0 |
+| w | 4.0 |
+| l | 0.5 |
 | nf | 1 |
 | c1_w | 6.0 |
 | c1_l | 6.0 |
@@ -39,15 +39,15 @@ spec check's (benches/spec_check.tcl), judged against the project limit at each 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Worst (corner) | Margin | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 27.46 fF | 26.76 fF | 28.64 fF | 28.64 fF @ff_bcs_bcs_v1.1_t85 | 1.358 fF | PASS |
-| loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | 0.00794 dB | 0.0078 dB | 0.01433 dB | 0.01433 dB @ff_bcs_bcs_v1.1_t85 | 0.08567 dB | PASS (ac, reference stage) |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | 7.561 mV | 0.4656 mV | 7.561 mV | 7.561 mV @tt_typ_typ_v1.0_t27 | 2.561 mV | PASS (pedestal 6.01 mV; reported outside scope: 0.4656 @ss_wcs_wcs_v0.9_t-40) |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.9 fF | 16.38 fF | 18.22 fF | 18.22 fF @ff_wcs_wcs_v1.1_t85 | 11.78 fF | PASS |
+| loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | 0.00439 dB | 0.00424 dB | 0.01644 dB | 0.01644 dB @ff_wcs_wcs_v1.1_t85 | 0.08356 dB | PASS (ac, reference stage) |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | 11.62 mV | 0.1985 mV | 11.62 mV | 11.62 mV @tt_typ_typ_v1.0_t27 | 6.616 mV | PASS (pedestal 8.32 mV; reported outside scope: 0.1985 @ss_wcs_wcs_v0.9_t-40) |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | 3 of 3 corners monotonic | - | monotonic @all | - | PASS |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.2996 dB | 0.1432 dB | 999 dB | 0.2996 dB @tt_typ_typ_v1.0_t27 | 0.7004 dB | PASS (reported outside scope: 999 @ss_wcs_wcs_v0.9_t-40) |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.03606 dB | 0.03606 dB | 0.09786 dB | 0.1379 dB @ss_wcs_wcs_v0.9_t27 | 0.3621 dB | PASS (corners 0.098 + 3-sigma mismatch 0.040 dB) |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.03006 dB | 2.963 dB | 2.963 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.202 us | 0.01201 us | 4 us | 0.202 us @tt_typ_typ_v1.0_t27 | 0.798 us | PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40) |
-| area | Area | <= 1500 um^2 | <= 1500 um^2 | 361 um^2 | 361 um^2 | 361 um^2 | 361 um^2 @layout | 1139 um^2 | PASS |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.1038 dB | 0.07216 dB | 5.786 dB | 0.1038 dB @tt_typ_typ_v1.0_t27 | 0.8962 dB | PASS (reported outside scope: 5.786 @ss_wcs_wcs_v0.9_t-40) |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.01512 dB | 0.01512 dB | 0.1305 dB | 0.2818 dB @ss_wcs_wcs_v0.9_t27 | 0.2182 dB | PASS (corners 0.130 + 3-sigma mismatch 0.151 dB) |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.02274 dB | 7.794 dB | 7.794 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4812 us | 0.01828 us | 4 us | 0.4812 us @tt_typ_typ_v1.0_t27 | 0.5188 us | PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40) |
+| area | Area | <= 1500 um^2 | <= 1500 um^2 | 302.8 um^2 | 302.8 um^2 | 302.8 um^2 | 302.8 um^2 @layout | 1197 um^2 | PASS |
 
 A flatness or gain error of 99 dB or more is the benches' mark for no detector output or no
 extractable gain at that corner (benches/bench_lib.tcl), not a measurement. Settling marked
@@ -55,7 +55,7 @@ extractable gain at that corner (benches/bench_lib.tcl), not a measurement. Sett
 
 ### Revision reasons and scope
 
-- **vout50**: Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures about 1 mV at mos_ss/-40 C for every grid size. 0.5 mV is 5x the pedestal there and 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
+- **vout50**: Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.3 to 0.9 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
 - **mono**: Pass/fail in forward mode; tied reported (see tied). Scope: pass/fail in body mode forward.
 - **flat**: Pass/fail at 27 and 85 C in forward mode; -40 C and tied reported (see cold, tied). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
 - **gain_err**: Pass/fail in forward mode; tied reported (see tied). Scope: pass/fail in body mode forward.
@@ -70,7 +70,7 @@ Kit mismatch sections, seed 20261216; offsets are tap-to-tap at the reference am
 
 | Corner | Samples | Mean change [mV] | Sigma of change [mV] | Sigma of pedestal [mV] |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 7.567 | 0.02275 | 0.1528 |
+| tt_typ_typ_v1.0_t27 | 10 | 11.67 | 0.1295 | 0.3822 |
 
 ## Area
 
@@ -78,7 +78,7 @@ Bounding box of dr_tap1_fwd in build/tap1_fwd/dr_tap1_fwd.gds (build/tap1_fwd/ar
 
 | Area [um^2] | Width [um] | Height [um] | Limit [um^2] |
 | --- | --- | --- | --- |
-| 361 | 14.55 | 24.8 | 1500 |
+| 302.8 | 14.55 | 20.8 | 1500 |
 
 ## Pedestal vs temperature
 
@@ -86,9 +86,9 @@ Zero-RF output of `out` (amplitude bench) per corner; the detector output is the
 
 | Temp [C] | MOS | MIM | Body bias x | Pedestal [mV] |
 | --- | --- | --- | --- | --- |
-| -40 | mos_ss | cap_wcs | 0.9 | 0.01126 |
-| 27 | mos_tt | cap_typ | 1.0 | 6.013 |
-| 85 | mos_ff | cap_bcs | 1.1 | 61.18 |
+| -40 | mos_ss | cap_wcs | 0.9 | 0.006022 |
+| 27 | mos_tt | cap_typ | 1.0 | 8.325 |
+| 85 | mos_ff | cap_bcs | 1.1 | 62.14 |
 
 ## Reading the DC voltmeter
 
@@ -97,15 +97,15 @@ carries into 50 ohm: P = A^2 / (2 * 50). Interpolate between rows; subtract the 
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | 1.127 |
-| 0.035 | -19.12 | 3.688 |
-| 0.05 | -16.02 | 7.561 |
-| 0.1 | -10.00 | 28.5 |
-| 0.3 | -0.46 | 171.4 |
-| 0.5 | 3.98 | 344.8 |
-| 0.7 | 6.90 | 534 |
-| 0.9 | 9.08 | 737 |
-| 1 | 10.00 | 841.9 |
+| 0.02 | -23.98 | 1.877 |
+| 0.035 | -19.12 | 5.789 |
+| 0.05 | -16.02 | 11.62 |
+| 0.1 | -10.00 | 41.7 |
+| 0.3 | -0.46 | 227.6 |
+| 0.5 | 3.98 | 452.9 |
+| 0.7 | 6.90 | 698.7 |
+| 0.9 | 9.08 | 957.3 |
+| 1 | 10.00 | 1090 |
 
 ## Plots
 

@@ -6,8 +6,8 @@ spec/spec.tcl and the extracted-netlist benches; edit the data, never this page.
 | Key | Value |
 | --- | --- |
 | stages | 1 |
-| w | 8.0 |
-| l | 1.0 |
+| w | 4.0 |
+| l | 0.5 |
 | nf | 1 |
 | c1_w | 6.0 |
 | c1_l | 6.0 |
@@ -38,15 +38,15 @@ spec check's (benches/spec_check.tcl), judged against the project limit at each 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Worst (corner) | Margin | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 22.83 fF | 22.5 fF | 23.42 fF | 23.42 fF @ss_wcs_wcs_v0.9_t-40 | 6.58 fF | PASS |
-| loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | 0.00571 dB | 0.00517 dB | 0.00657 dB | 0.00657 dB @ss_wcs_wcs_v0.9_t-40 | 0.09343 dB | PASS (ac, reference stage) |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | -2.424 mV | -2.424 mV | 6.543 mV | -2.424 mV @tt_typ_typ_v1.0_t27 | -7.424 mV | REPORT (pedestal 0 mV; ) |
-| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | 2 of 3 corners monotonic | - | not-monotonic @ss_wcs_wcs_v0.9_t-40 | - | REPORT (1 corner(s)) |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 99 dB | 3.128 dB | 99 dB | 99 dB @tt_typ_typ_v1.0_t27 | -98 dB | REPORT |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 99 dB | 2.179 dB | 99 dB | 198 dB @tt_typ_typ_v1.0_t27 | -197.5 dB | REPORT (corners 99.000 + 3-sigma mismatch 99.000 dB) |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.4404 dB | 99 dB | 99 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 3.999 us | 0.1991 us | 3.999 us | 3.999 us @tt_typ_typ_v1.0_t27 | -2.999 us | REPORT (not settled within the run: at least this; ) |
-| area | Area | <= 1500 um^2 | <= 1500 um^2 | 268.5 um^2 | 268.5 um^2 | 268.5 um^2 | 268.5 um^2 @layout | 1231 um^2 | PASS |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 14.39 fF | 14.18 fF | 14.73 fF | 14.73 fF @ff_wcs_wcs_v1.1_t85 | 15.27 fF | PASS |
+| loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | 0.00329 dB | 0.003 dB | 0.00426 dB | 0.00426 dB @ff_wcs_wcs_v1.1_t85 | 0.09574 dB | PASS (ac, reference stage) |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | -0.13 mV | -0.9303 mV | 9.988 mV | -0.13 mV @tt_typ_typ_v1.0_t27 | -5.13 mV | REPORT (pedestal 0 mV) |
+| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | 3 of 3 corners monotonic | - | monotonic @all | - | REPORT |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 99 dB | 3.966 dB | 99 dB | 99 dB @tt_typ_typ_v1.0_t27 | -98 dB | REPORT |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 99 dB | 99 dB | 99 dB | 198 dB @tt_typ_typ_v1.0_t27 | -197.5 dB | REPORT (corners 99.000 + 3-sigma mismatch 99.000 dB) |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.2351 dB | 99 dB | 99 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 4 us | 0.6253 us | 4 us | 4 us @tt_typ_typ_v1.0_t27 | -3 us | REPORT (not settled within the run: at least this) |
+| area | Area | <= 1500 um^2 | <= 1500 um^2 | 217 um^2 | 217 um^2 | 217 um^2 | 217 um^2 @layout | 1283 um^2 | PASS |
 
 A flatness or gain error of 99 dB or more is the benches' mark for no detector output or no
 extractable gain at that corner (benches/bench_lib.tcl), not a measurement. Settling marked
@@ -54,7 +54,7 @@ extractable gain at that corner (benches/bench_lib.tcl), not a measurement. Sett
 
 ### Revision reasons and scope
 
-- **vout50**: Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures about 1 mV at mos_ss/-40 C for every grid size. 0.5 mV is 5x the pedestal there and 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
+- **vout50**: Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.3 to 0.9 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
 - **mono**: Pass/fail in forward mode; tied reported (see tied). Scope: pass/fail in body mode forward.
 - **flat**: Pass/fail at 27 and 85 C in forward mode; -40 C and tied reported (see cold, tied). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
 - **gain_err**: Pass/fail in forward mode; tied reported (see tied). Scope: pass/fail in body mode forward.
@@ -69,7 +69,7 @@ Kit mismatch sections, seed 20261216; offsets are tap-to-tap at the reference am
 
 | Corner | Samples | Mean change [mV] | Sigma of change [mV] | Sigma of pedestal [mV] |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | -2.036 | 0.2419 | 0 |
+| tt_typ_typ_v1.0_t27 | 10 | -0.1206 | 0.05893 | 0 |
 
 ## Area
 
@@ -77,7 +77,7 @@ Bounding box of dr_tap1_tied in build/tap1_tied/dr_tap1_tied.gds (build/tap1_tie
 
 | Area [um^2] | Width [um] | Height [um] | Limit [um^2] |
 | --- | --- | --- | --- |
-| 268.5 | 12.88 | 20.85 | 1500 |
+| 217 | 12.88 | 16.85 | 1500 |
 
 ## Pedestal vs temperature
 
@@ -96,15 +96,15 @@ carries into 50 ohm: P = A^2 / (2 * 50). Interpolate between rows; subtract the 
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | -7.148 |
-| 0.035 | -19.12 | -3.482 |
-| 0.05 | -16.02 | -2.424 |
-| 0.1 | -10.00 | 9.018 |
-| 0.3 | -0.46 | 118.3 |
-| 0.5 | 3.98 | 298.8 |
-| 0.7 | 6.90 | 492.9 |
-| 0.9 | 9.08 | 700 |
-| 1 | 10.00 | 807.2 |
+| 0.02 | -23.98 | -6.029 |
+| 0.035 | -19.12 | -0.9279 |
+| 0.05 | -16.02 | -0.13 |
+| 0.1 | -10.00 | 6.553 |
+| 0.3 | -0.46 | 112 |
+| 0.5 | 3.98 | 347.4 |
+| 0.7 | 6.90 | 596.2 |
+| 0.9 | 9.08 | 856.8 |
+| 1 | 10.00 | 990.9 |
 
 ## Plots
 

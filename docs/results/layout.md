@@ -7,8 +7,8 @@ of the forward-body well is not extracted as a diode).
 
 | variant | Cin schematic / fF | Cin extracted / fF | change / % | spec cin / fF | area / um^2 | spec area / um^2 |
 |---|---|---|---|---|---|---|
-| tap1_fwd | 23.34 | 27.46 | +17.7 | <= 30 | 361.0 | <= 1500 |
-| tap1_tied | 18.07 | 22.83 | +26.3 | <= 30 | 268.5 | <= 1500 |
+| tap1_fwd | 11.95 | 16.90 | +41.4 | <= 30 | 302.8 | <= 1500 |
+| tap1_tied | 8.96 | 14.39 | +60.6 | <= 30 | 217.0 | <= 1500 |
 
 ## How the layout is built
 

@@ -38,15 +38,15 @@ mos_cap_res_v<supply/vbody relative>_t<temperature C>.
 ```
 spec check: tap1_fwd pex (pex)
 row            figure                                         limit      brief                      measured worst             margin     status
-cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   28.64 fF @ff_bcs_bcs_v1.1_t85 1.358      PASS
-loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.01433 dB @ff_bcs_bcs_v1.1_t85 0.08567    PASS (ac, reference stage)
-vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    7.561 mV @tt_typ_typ_v1.0_t27 2.561      PASS (pedestal 6.01 mV; reported outside scope: 0.4656 @ss_wcs_wcs_v0.9_t-40)
+cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   18.22 fF @ff_wcs_wcs_v1.1_t85 11.78      PASS
+loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.01644 dB @ff_wcs_wcs_v1.1_t85 0.08356    PASS (ac, reference stage)
+vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    11.62 mV @tt_typ_typ_v1.0_t27 6.616      PASS (pedestal 8.32 mV; reported outside scope: 0.1985 @ss_wcs_wcs_v0.9_t-40)
 mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  monotonic @all                        PASS
-flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    0.2996 dB @tt_typ_typ_v1.0_t27 0.7004     PASS (reported outside scope: 999 @ss_wcs_wcs_v0.9_t-40)
-gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  0.1379 dB @ss_wcs_wcs_v0.9_t27 0.3621     PASS (corners 0.098 + 3-sigma mismatch 0.040 dB)
-gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 2.963 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
-settle         Settling to 90 %                               1 us       <= 1 us                    0.202 us @tt_typ_typ_v1.0_t27 0.798      PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40)
-area           Area                                           1500 um^2  <= 1500 um^2               361 um^2 @layout           1139       PASS
+flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    0.1038 dB @tt_typ_typ_v1.0_t27 0.8962     PASS (reported outside scope: 5.786 @ss_wcs_wcs_v0.9_t-40)
+gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  0.2818 dB @ss_wcs_wcs_v0.9_t27 0.2182     PASS (corners 0.130 + 3-sigma mismatch 0.151 dB)
+gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 7.794 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
+settle         Settling to 90 %                               1 us       <= 1 us                    0.4812 us @tt_typ_typ_v1.0_t27 0.5188     PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40)
+area           Area                                           1500 um^2  <= 1500 um^2               302.8 um^2 @layout         1197       PASS
 spec check tap1_fwd pex: every pass/fail row PASS, 1 row(s) reported (body forward; scope reasons in docs/spec.md)
 ```
 
@@ -54,9 +54,9 @@ spec check tap1_fwd pex: every pass/fail row PASS, 1 row(s) reported (body forwa
 
 | corner | pedestal mV | 0.02 V | 0.035 V | 0.05 V | 0.1 V | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 6.013 | 1.127 | 3.688 | 7.561 | 28.5 | 171.4 | 344.8 | 534 | 737 | 841.9 |
-| ss_wcs_wcs_v0.9_t-40 | 0.01126 | -0.1174 | - | 0.4656 | 4.305 | 84.44 | - | - | - | 740.6 |
-| ff_bcs_bcs_v1.1_t85 | 61.18 | 0.5138 | - | 3.285 | 13.26 | 118.5 | - | - | - | 763.2 |
+| tt_typ_typ_v1.0_t27 | 8.325 | 1.877 | 5.789 | 11.62 | 41.7 | 227.6 | 452.9 | 698.7 | 957.3 | 1090 |
+| ss_wcs_wcs_v0.9_t-40 | 0.006022 | 0.001314 | - | 0.1985 | 1.594 | 91.48 | - | - | - | 942.9 |
+| ff_bcs_bcs_v1.1_t85 | 62.14 | 1.19 | - | 7.458 | 29.65 | 213.4 | - | - | - | 1089 |
 
 ![amplitude](tap1_fwd_pex_amplitude.png)
 
@@ -64,41 +64,41 @@ spec check tap1_fwd pex: every pass/fail row PASS, 1 row(s) reported (body forwa
 
 | corner | flat dB | settle us | settled change mV | cin fF | loading dB |
 |---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 0.3 | 0.202 | 7.56 | 27.465 | 0.0079 |
-| ss_wcs_wcs_v0.9_t-40 | 999.0 | 4.0 (not settled) | 0.389 | 26.759 | 0.0078 |
-| ff_bcs_bcs_v1.1_t85 | 0.143 | 0.012 | 3.285 | 28.642 | 0.0143 |
+| tt_typ_typ_v1.0_t27 | 0.104 | 0.481 | 11.62 | 16.903 | 0.0044 |
+| ss_wcs_wcs_v0.9_t-40 | 5.786 | 4.0 (not settled) | 0.1888 | 16.384 | 0.0042 |
+| ff_bcs_bcs_v1.1_t85 | 0.072 | 0.018 | 7.458 | 17.348 | 0.0123 |
 
 ![settling](tap1_fwd_pex_settling.png)
 
 ### Tap-to-tap mismatch (Monte Carlo, 10 states, seed 20261216, tt_typ_typ_v1.0_t27)
 
-- offset of the change: sigma 0.02275 mV at mean change 7.567 mV
-- pedestal offset: sigma 0.1528 mV
+- offset of the change: sigma 0.1295 mV at mean change 11.67 mV
+- pedestal offset: sigma 0.3822 mV
 
 ### Gain from two taps (reference stage)
 
 | corner | true gain dB (.ac) | extracted dB | error dB | tap changes mV (in, out) |
 |---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 1.700 | 1.664 | 0.036 | 8.219, 11.96 |
-| ss_wcs_wcs_v0.9_t-40 | -1.641 | -4.604 | 2.963 | 1.244, 0.1614 |
-| ff_bcs_bcs_v1.1_t85 | 2.222 | 2.191 | 0.030 | 3.223, 5.352 |
-| ss_wcs_wcs_v0.9_t27 | -1.363 | -1.461 | 0.098 | 8.417, 5.995 |
-| ff_bcs_bcs_v1.1_t27 | 3.134 | 3.089 | 0.045 | 5.555, 11.25 |
+| tt_typ_typ_v1.0_t27 | 1.703 | 1.687 | 0.015 | 12.48, 18.05 |
+| ss_wcs_wcs_v0.9_t-40 | -1.638 | -9.432 | 7.794 | 0.3283, 0.01364 |
+| ff_bcs_bcs_v1.1_t85 | 2.223 | 2.200 | 0.023 | 7.321, 12.14 |
+| ss_wcs_wcs_v0.9_t27 | -1.360 | -1.490 | 0.130 | 7.58, 5.372 |
+| ff_bcs_bcs_v1.1_t27 | 3.136 | 3.098 | 0.039 | 11.23, 22.35 |
 
 ## hand-written netlist, short form
 
 ```
 spec check: tap1_fwd sch (sch)
 row            figure                                         limit      brief                      measured worst             margin     status
-cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   24.99 fF @ff_bcs_bcs_v1.1_t85 5.014      PASS
-loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.01432 dB @ff_bcs_bcs_v1.1_t85 0.08568    PASS (ac, reference stage)
-vout50         Output at 50 mV peak                           0.5 mV (corner) >= 5 mV                    3.677 mV @ff_bcs_bcs_v1.1_t85 3.177      PASS (pedestal 61.2 mV; reported outside scope: 0.6402 @ss_wcs_wcs_v0.9_t-40)
+cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   13.27 fF @ff_wcs_wcs_v1.1_t85 16.73      PASS
+loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.01648 dB @ff_wcs_wcs_v1.1_t85 0.08352    PASS (ac, reference stage)
+vout50         Output at 50 mV peak                           0.5 mV (corner) >= 5 mV                    8.614 mV @ff_bcs_bcs_v1.1_t85 8.114      PASS (pedestal 62.1 mV; reported outside scope: 0.2583 @ss_wcs_wcs_v0.9_t-40)
 mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  monotonic @all                        PASS
-flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    0.1918 dB @tt_typ_typ_v1.0_t27 0.8082     PASS (reported outside scope: 15.93 @ss_wcs_wcs_v0.9_t-40)
-gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  0.198 dB @ss_wcs_wcs_v0.9_t27 0.302      PASS (corners 0.112 + 3-sigma mismatch 0.086 dB)
-gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 3.209 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
-settle         Settling to 90 %                               1 us       <= 1 us                    0.1866 us @tt_typ_typ_v1.0_t27 0.8134     PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40)
-area           Area                                           1500 um^2  <= 1500 um^2               361 um^2 @layout           1139       PASS
+flat           Output change, 1 to 6 GHz                      1 dB (corner) <= 1 dB                    0.08471 dB @ff_bcs_bcs_v1.1_t85 0.9153     PASS (reported outside scope: 4.05 @ss_wcs_wcs_v0.9_t-40)
+gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  0.4383 dB @ss_wcs_wcs_v0.9_t27 0.06174    PASS (corners 0.149 + 3-sigma mismatch 0.289 dB)
+gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 6.52 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
+settle         Settling to 90 %                               1 us       <= 1 us                    0.4566 us @tt_typ_typ_v1.0_t27 0.5434     PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40)
+area           Area                                           1500 um^2  <= 1500 um^2               302.8 um^2 @layout         1197       PASS
 spec check tap1_fwd sch: every pass/fail row PASS, 1 row(s) reported (body forward; scope reasons in docs/spec.md)
 ```
 
@@ -106,9 +106,9 @@ spec check tap1_fwd sch: every pass/fail row PASS, 1 row(s) reported (body forwa
 
 | corner | pedestal mV | 0.02 V | 0.035 V | 0.05 V | 0.1 V | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 6.013 | 1.324 | 4.228 | 8.598 | 32.04 | 188.3 | 377.1 | 585.6 | 809.7 | 923.5 |
-| ss_wcs_wcs_v0.9_t-40 | 0.01126 | -0.08369 | - | 0.6402 | 5.36 | 98.27 | - | - | - | 821.2 |
-| ff_bcs_bcs_v1.1_t85 | 61.18 | 0.5798 | - | 3.677 | 14.88 | 132.8 | - | - | - | 842.6 |
+| tt_typ_typ_v1.0_t27 | 8.325 | 2.175 | 6.655 | 13.3 | 47.15 | 251.6 | 498.6 | 767.5 | 1050 | 1196 |
+| ss_wcs_wcs_v0.9_t-40 | 0.006022 | 0.01076 | - | 0.2583 | 2.082 | 110.5 | - | - | - | 1043 |
+| ff_bcs_bcs_v1.1_t85 | 62.14 | 1.377 | - | 8.614 | 34.25 | 239.5 | - | - | - | 1202 |
 
 ![amplitude](tap1_fwd_sch_amplitude.png)
 
@@ -116,24 +116,24 @@ spec check tap1_fwd sch: every pass/fail row PASS, 1 row(s) reported (body forwa
 
 | corner | flat dB | settle us | settled change mV | cin fF | loading dB |
 |---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 0.192 | 0.187 | 8.598 | 23.337 | 0.0067 |
-| ss_wcs_wcs_v0.9_t-40 | 15.928 | 4.0 (not settled) | 0.5926 | 22.258 | 0.0062 |
-| ff_bcs_bcs_v1.1_t85 | 0.169 | 0.012 | 3.677 | 24.986 | 0.0143 |
+| tt_typ_typ_v1.0_t27 | 0.079 | 0.457 | 13.3 | 11.95 | 0.0032 |
+| ss_wcs_wcs_v0.9_t-40 | 4.05 | 4.0 (not settled) | 0.2496 | 11.188 | 0.0027 |
+| ff_bcs_bcs_v1.1_t85 | 0.085 | 0.018 | 8.614 | 12.679 | 0.0126 |
 
 ![settling](tap1_fwd_sch_settling.png)
 
 ### Tap-to-tap mismatch (Monte Carlo, 10 states, seed 20261216, tt_typ_typ_v1.0_t27)
 
-- offset of the change: sigma 0.05538 mV at mean change 8.591 mV
-- pedestal offset: sigma 0.2607 mV
+- offset of the change: sigma 0.2832 mV at mean change 13.27 mV
+- pedestal offset: sigma 0.6154 mV
 
 ### Gain from two taps (reference stage)
 
 | corner | true gain dB (.ac) | extracted dB | error dB | tap changes mV (in, out) |
 |---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 1.701 | 1.673 | 0.028 | 9.286, 13.5 |
-| ss_wcs_wcs_v0.9_t-40 | -1.640 | -4.849 | 3.209 | 1.451, 0.2077 |
-| ff_bcs_bcs_v1.1_t85 | 2.221 | 2.194 | 0.027 | 3.606, 5.994 |
-| ss_wcs_wcs_v0.9_t27 | -1.362 | -1.473 | 0.112 | 9.483, 6.766 |
-| ff_bcs_bcs_v1.1_t27 | 3.134 | 3.096 | 0.039 | 6.268, 12.7 |
+| tt_typ_typ_v1.0_t27 | 1.704 | 1.689 | 0.015 | 14.27, 20.59 |
+| ss_wcs_wcs_v0.9_t-40 | -1.637 | -8.157 | 6.520 | 0.3918, 0.02825 |
+| ff_bcs_bcs_v1.1_t85 | 2.222 | 2.200 | 0.022 | 8.457, 14.03 |
+| ss_wcs_wcs_v0.9_t27 | -1.358 | -1.508 | 0.149 | 8.624, 6.101 |
+| ff_bcs_bcs_v1.1_t27 | 3.137 | 3.098 | 0.039 | 12.97, 25.73 |
 

@@ -38,15 +38,15 @@ mos_cap_res_v<supply/vbody relative>_t<temperature C>.
 ```
 spec check: tap1_tied pex (pex)
 row            figure                                         limit      brief                      measured worst             margin     status
-cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   23.42 fF @ss_wcs_wcs_v0.9_t-40 6.58       PASS
-loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.00657 dB @ss_wcs_wcs_v0.9_t-40 0.09343    PASS (ac, reference stage)
-vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    -2.424 mV @tt_typ_typ_v1.0_t27 -7.424     REPORT (pedestal 0 mV)
-mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  not-monotonic @ss_wcs_wcs_v0.9_t-40            REPORT (1 corner(s))
+cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   14.73 fF @ff_wcs_wcs_v1.1_t85 15.27      PASS
+loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.00426 dB @ff_wcs_wcs_v1.1_t85 0.09574    PASS (ac, reference stage)
+vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    -0.13 mV @tt_typ_typ_v1.0_t27 -5.13      REPORT (pedestal 0 mV)
+mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  monotonic @all                        REPORT
 flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    99 dB @tt_typ_typ_v1.0_t27 -98        REPORT
 gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  198 dB @tt_typ_typ_v1.0_t27 -197.5     REPORT (corners 99.000 + 3-sigma mismatch 99.000 dB)
 gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 99 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
-settle         Settling to 90 %                               1 us       <= 1 us                    3.999 us @tt_typ_typ_v1.0_t27 -2.999     REPORT (not settled within the run: at least this)
-area           Area                                           1500 um^2  <= 1500 um^2               268.5 um^2 @layout         1231       PASS
+settle         Settling to 90 %                               1 us       <= 1 us                    4 us @tt_typ_typ_v1.0_t27  -3         REPORT (not settled within the run: at least this)
+area           Area                                           1500 um^2  <= 1500 um^2               217 um^2 @layout           1283       PASS
 spec check tap1_tied pex: every pass/fail row PASS, 6 row(s) reported (body tied; scope reasons in docs/spec.md)
 ```
 
@@ -54,9 +54,9 @@ spec check tap1_tied pex: every pass/fail row PASS, 6 row(s) reported (body tied
 
 | corner | pedestal mV | 0.02 V | 0.035 V | 0.05 V | 0.1 V | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 0 | -7.148 | -3.482 | -2.424 | 9.018 | 118.3 | 298.8 | 492.9 | 700 | 807.2 |
-| ss_wcs_wcs_v0.9_t-40 | 0 | -2.493 | - | -1.181 | -1.68 | 9.212 | - | - | - | 681.8 |
-| ff_bcs_bcs_v1.1_t85 | 0 | 0.7314 | - | 6.543 | 33.1 | 189.4 | - | - | - | 872.8 |
+| tt_typ_typ_v1.0_t27 | 0 | -6.029 | -0.9279 | -0.13 | 6.553 | 112 | 347.4 | 596.2 | 856.8 | 990.9 |
+| ss_wcs_wcs_v0.9_t-40 | 0 | -1.364 | - | -0.9303 | -0.9042 | 7.421 | - | - | - | 848.3 |
+| ff_bcs_bcs_v1.1_t85 | 0 | 0.8133 | - | 9.988 | 24.16 | 225.3 | - | - | - | 1099 |
 
 ![amplitude](tap1_tied_pex_amplitude.png)
 
@@ -64,41 +64,41 @@ spec check tap1_tied pex: every pass/fail row PASS, 6 row(s) reported (body tied
 
 | corner | flat dB | settle us | settled change mV | cin fF | loading dB |
 |---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 99.0 | 3.999 (not settled) | -1.52 | 22.827 | 0.0057 |
-| ss_wcs_wcs_v0.9_t-40 | 99.0 | 3.999 (not settled) | -1.649 | 23.42 | 0.0066 |
-| ff_bcs_bcs_v1.1_t85 | 3.128 | 0.199 | 6.548 | 22.502 | 0.0052 |
+| tt_typ_typ_v1.0_t27 | 99.0 | 4.0 (not settled) | -1.07 | 14.393 | 0.0033 |
+| ss_wcs_wcs_v0.9_t-40 | 99.0 | 3.999 (not settled) | -0.8681 | 14.61 | 0.0037 |
+| ff_bcs_bcs_v1.1_t85 | 3.966 | 0.625 | 9.994 | 14.183 | 0.003 |
 
 ![settling](tap1_tied_pex_settling.png)
 
 ### Tap-to-tap mismatch (Monte Carlo, 10 states, seed 20261216, tt_typ_typ_v1.0_t27)
 
-- offset of the change: sigma 0.2419 mV at mean change -2.036 mV
+- offset of the change: sigma 0.05893 mV at mean change -0.1206 mV
 - pedestal offset: sigma 0 mV
 
 ### Gain from two taps (reference stage)
 
 | corner | true gain dB (.ac) | extracted dB | error dB | tap changes mV (in, out) |
 |---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 1.702 | none | 99.000 | 2.444, 2.968 |
-| ss_wcs_wcs_v0.9_t-40 | -1.640 | none | 99.000 | -0.1335, -0.2208 |
-| ff_bcs_bcs_v1.1_t85 | 2.230 | 1.790 | 0.440 | 6.309, 10.4 |
-| ss_wcs_wcs_v0.9_t27 | -1.362 | none | 99.000 | 0.9009, 0.2097 |
-| ff_bcs_bcs_v1.1_t27 | 3.138 | 0.959 | 2.179 | 2.454, 3.597 |
+| tt_typ_typ_v1.0_t27 | 1.704 | none | 99.000 | 1.344, 1.692 |
+| ss_wcs_wcs_v0.9_t-40 | -1.637 | none | 99.000 | -0.0528, -0.1011 |
+| ff_bcs_bcs_v1.1_t85 | 2.232 | 1.997 | 0.235 | 6.813, 10.68 |
+| ss_wcs_wcs_v0.9_t27 | -1.359 | none | 99.000 | 0.2923, 0.0538 |
+| ff_bcs_bcs_v1.1_t27 | 3.139 | none | 99.000 | -9.227, -19.15 |
 
 ## hand-written netlist, short form
 
 ```
 spec check: tap1_tied sch (sch)
 row            figure                                         limit      brief                      measured worst             margin     status
-cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   18.48 fF @ss_wcs_wcs_v0.9_t-40 11.52      PASS
-loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.00491 dB @ss_wcs_wcs_v0.9_t-40 0.09509    PASS (ac, reference stage)
-vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    1.916 mV @tt_typ_typ_v1.0_t27 -3.084     REPORT (pedestal 0 mV)
-mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  monotonic @all                        REPORT
-flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    999 dB @tt_typ_typ_v1.0_t27 -998       REPORT
-gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  198 dB @ss_wcs_wcs_v0.9_t27 -197.5     REPORT (corners 99.000 + 3-sigma mismatch 99.000 dB)
+cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   9.197 fF @ff_wcs_wcs_v1.1_t85 20.8       PASS
+loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.00274 dB @ff_wcs_wcs_v1.1_t85 0.09726    PASS (ac, reference stage)
+vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    1.494 mV @tt_typ_typ_v1.0_t27 -3.506     REPORT (pedestal 0 mV)
+mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  not-monotonic @ss_wcs_wcs_v0.9_t-40            REPORT (1 corner(s))
+flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    99 dB @ss_wcs_wcs_v0.9_t-40 -98        REPORT
+gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  99.92 dB @ss_wcs_wcs_v0.9_t27 -99.42     REPORT (corners 99.000 + 3-sigma mismatch 0.923 dB)
 gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 99 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
 settle         Settling to 90 %                               1 us       <= 1 us                    3.999 us @ss_wcs_wcs_v0.9_t-40 -2.999     REPORT (not settled within the run: at least this)
-area           Area                                           1500 um^2  <= 1500 um^2               268.5 um^2 @layout         1231       PASS
+area           Area                                           1500 um^2  <= 1500 um^2               217 um^2 @layout           1283       PASS
 spec check tap1_tied sch: every pass/fail row PASS, 6 row(s) reported (body tied; scope reasons in docs/spec.md)
 ```
 
@@ -106,9 +106,9 @@ spec check tap1_tied sch: every pass/fail row PASS, 6 row(s) reported (body tied
 
 | corner | pedestal mV | 0.02 V | 0.035 V | 0.05 V | 0.1 V | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 0 | -2.61 | -0.1582 | 1.916 | 14.6 | 140.9 | 336.3 | 549.9 | 777.9 | 896.1 |
-| ss_wcs_wcs_v0.9_t-40 | 0 | -1.229 | - | -0.7742 | -0.7297 | 16.7 | - | - | - | 768.4 |
-| ff_bcs_bcs_v1.1_t85 | 0 | 1.09 | - | 8.319 | 38.54 | 211.3 | - | - | - | 964.6 |
+| tt_typ_typ_v1.0_t27 | 0 | -0.2161 | 0.3618 | 1.494 | 10.78 | 147.1 | 397.8 | 670.4 | 956.7 | 1104 |
+| ss_wcs_wcs_v0.9_t-40 | 0 | -0.2733 | - | -0.2457 | -0.2506 | 18.74 | - | - | - | 955.2 |
+| ff_bcs_bcs_v1.1_t85 | 0 | 2.187 | - | 13.59 | 41.55 | 259.7 | - | - | - | 1219 |
 
 ![amplitude](tap1_tied_sch_amplitude.png)
 
@@ -116,24 +116,24 @@ spec check tap1_tied sch: every pass/fail row PASS, 6 row(s) reported (body tied
 
 | corner | flat dB | settle us | settled change mV | cin fF | loading dB |
 |---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 999.0 | 3.506 | 1.975 | 18.073 | 0.0043 |
-| ss_wcs_wcs_v0.9_t-40 | 99.0 | 3.999 (not settled) | -0.6432 | 18.482 | 0.0049 |
-| ff_bcs_bcs_v1.1_t85 | 2.319 | 0.19 | 8.314 | 18.01 | 0.0042 |
+| tt_typ_typ_v1.0_t27 | 9.582 | 3.236 | 1.505 | 8.962 | 0.0019 |
+| ss_wcs_wcs_v0.9_t-40 | 99.0 | 3.999 (not settled) | -0.2454 | 9.058 | 0.0021 |
+| ff_bcs_bcs_v1.1_t85 | 0.969 | 0.601 | 13.59 | 8.901 | 0.002 |
 
 ![settling](tap1_tied_sch_settling.png)
 
 ### Tap-to-tap mismatch (Monte Carlo, 10 states, seed 20261216, tt_typ_typ_v1.0_t27)
 
-- offset of the change: sigma 0.2084 mV at mean change 1.901 mV
+- offset of the change: sigma 0.2029 mV at mean change 1.486 mV
 - pedestal offset: sigma 0 mV
 
 ### Gain from two taps (reference stage)
 
 | corner | true gain dB (.ac) | extracted dB | error dB | tap changes mV (in, out) |
 |---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 1.703 | 0.186 | 1.517 | 2.618, 2.83 |
-| ss_wcs_wcs_v0.9_t-40 | -1.639 | none | 99.000 | -0.09423, -0.2229 |
-| ff_bcs_bcs_v1.1_t85 | 2.231 | 1.706 | 0.525 | 7.756, 12.77 |
-| ss_wcs_wcs_v0.9_t27 | -1.360 | none | 99.000 | 1.067, 0.2761 |
-| ff_bcs_bcs_v1.1_t27 | 3.138 | 0.960 | 2.179 | 3.009, 4.037 |
+| tt_typ_typ_v1.0_t27 | 1.705 | 0.637 | 1.068 | 1.474, 1.844 |
+| ss_wcs_wcs_v0.9_t-40 | -1.636 | none | 99.000 | -0.05994, -0.1114 |
+| ff_bcs_bcs_v1.1_t85 | 2.233 | 2.213 | 0.020 | 8.011, 12.71 |
+| ss_wcs_wcs_v0.9_t27 | -1.358 | none | 99.000 | 0.3494, 0.0773 |
+| ff_bcs_bcs_v1.1_t27 | 3.140 | none | 99.000 | -10.69, -22.8 |
 
