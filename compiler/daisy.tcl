@@ -7,17 +7,7 @@
 # unless the variant validates, and files are replaced atomically.
 
 set here [file dirname [file normalize [info script]]]
-foreach f {rules kit variant atten netlist} {source [file join $here lib $f.tcl]}
-
-# write_atomic: writes TEXT to PATH through a temporary file in the same folder.
-proc write_atomic {path text} {
-    file mkdir [file dirname $path]
-    set tmp "$path.tmp[pid]"
-    set fh [open $tmp w]
-    puts -nonewline $fh $text
-    close $fh
-    file rename -force $tmp $path
-}
+foreach f {rules kit variant atten netlist io} {source [file join $here lib $f.tcl]}
 
 proc main {argv} {
     lassign $argv cmd file arg
@@ -41,8 +31,8 @@ proc main {argv} {
             # build both texts first, then write: a failure leaves old files intact
             set sp  [dr::netlist::spice $d]
             set cdl [dr::netlist::cdl $d]
-            write_atomic [file join $arg $cell.spice] $sp
-            write_atomic [file join $arg $cell.cdl] $cdl
+            dr::io::write_atomic [file join $arg $cell.spice] $sp
+            dr::io::write_atomic [file join $arg $cell.cdl] $cdl
         }
         default {error "unknown command '$cmd', allowed check|get|netlist"}
     }

@@ -8,7 +8,7 @@
 # Coordinates are xschem units (10 per grid step); sizes are written in um.
 
 set here [file dirname [file normalize [info script]]]
-foreach f {rules kit variant atten netlist} {
+foreach f {rules kit variant atten netlist io} {
     source [file join $here .. compiler lib $f.tcl]
 }
 
@@ -130,23 +130,14 @@ proc dr::xs::schematic {d} {
     return $txt
 }
 
-# write_atomic: TEXT to PATH through a temporary file.
-proc dr::xs::write_atomic {path text} {
-    file mkdir [file dirname $path]
-    set tmp "$path.tmp[pid]"
-    set fh [open $tmp w]
-    puts -nonewline $fh $text
-    close $fh
-    file rename -force $tmp $path
-}
 
 proc dr::xs::main {argv} {
     lassign $argv what file out
     if {$out eq ""} {error "usage: xschem.tcl sym|sch VARIANT.tcl OUT"}
     set d [dr::variant::load $file]
     switch -- $what {
-        sym {write_atomic $out [symbol $d]}
-        sch {write_atomic $out [schematic $d]}
+        sym {dr::io::write_atomic $out [symbol $d]}
+        sch {dr::io::write_atomic $out [schematic $d]}
         default {error "unknown view '$what', allowed sym|sch"}
     }
 }
