@@ -17,13 +17,14 @@ namespace eval dr::acc {
     # amplitude 0 = reference.  Forward: the small-signal tap, 0.05..1 V.
     # Tied: the large-signal tap (spec scope reason `tied`): 0.3..1 V, with
     # the same frequency (1, 6 GHz) and temperature (-40, 85 C) points.
-    # The 0.5 V points at -40 and 85 C (and 27 C for tied) are the targets
-    # of the temperature calibration in model/fit.tcl; every other point is
-    # held out.
+    # Calibration targets of model/fit.tcl: the 0.5 V points at -40 and
+    # 85 C, and at 27 C 0.2 V (forward) or 0.5 V (tied); every other point
+    # is held out.
     variable points_mode [dict create forward {
         z27   27 2.4e9 0
         a27_005 27 2.4e9 0.05
         a27_01  27 2.4e9 0.1
+        a27_02  27 2.4e9 0.2
         a27_03  27 2.4e9 0.3
         a27_1   27 2.4e9 1.0
         f1_03   27 1e9   0.3

@@ -450,11 +450,12 @@ proc dr::fit::cal_apply {p knobs x} {
 # laid-out cell (shared, wired junctions; the diode law at 1 GHz swings), so
 # a few parameters are trimmed by Newton steps against transistor transient
 # runs of tran.txt:
-#   forward  isj (27 C pedestal), kvt and kn (output change at 0.5 V, -40 and
-#            85 C): the channel's threshold and slope temperature laws
+#   forward  isj (27 C pedestal), vt0 (27 C, 0.2 V), kvt and kn (output
+#            change at 0.5 V, -40 and 85 C): the channel's threshold and
+#            slope temperature laws
 #   tied     vt0 (27 C, 0.5 V), kvt and kn (-40 and 85 C, 0.5 V)
-# The 0.5 V points are the targets; every other sampled point (0.05..0.3 V,
-# 1 V, 1 and 6 GHz, 0.3 V at -40 and 85 C) stays held out.
+# Every other sampled point (0.05, 0.1, 0.3 V (and 1 V) at 27 C, 1 and 6 GHz,
+# 0.3 V at -40 and 85 C) stays held out.
 # (Trimming kca/n/vt0/is on 27 C amplitude points as well was tried on
 # 2026-12-16: it fitted the trimmed points and worsened the others.)
 proc dr::fit::calibrate {d cell p dir tranfile} {
@@ -463,8 +464,8 @@ proc dr::fit::calibrate {d cell p dir tranfile} {
     if {![file exists $osdi]} {error "fit: missing $osdi (make model)"}
     set pre "pre_osdi [file normalize $osdi]\n"
     if {[dict get $d body] eq "forward"} {
-        set knobs {isj kvt kn}; set tgt {z27 am40_05 a85_05}
-        set steps {0.1 1e-4 2e-4}; set maxstep {1.0 5e-4 1e-3}
+        set knobs {isj vt0 kvt kn}; set tgt {z27 a27_02 am40_05 a85_05}
+        set steps {0.1 0.01 1e-4 2e-4}; set maxstep {1.0 0.05 5e-4 1e-3}
     } else {
         set knobs {vt0 kvt kn}; set tgt {a27_05 am40_05 a85_05}
         set steps {0.01 1e-4 2e-4}; set maxstep {0.05 5e-4 1e-3}

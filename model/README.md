@@ -34,7 +34,7 @@ t_41 prints the point set of each variant.
 Bench: ideal sine source with 50 ohm, pad 10 Mohm || 100 fF, mean of v(out) over
 0.9..1 us; the output is the change against zero RF at the same temperature.
 
-Status (2026-12-16, extracted netlists, sizes of variants/ at commit d930fa7:
+Status: see the end of this file (current sizes W 4 um, L 0.5 um).
 w 8 um, l 1 um, C1 6x6, C2 2x2): the model does **not** yet meet 0.5 dB at
 every point.  tap1_fwd: all seven 27 C points within 0.44 dB (0.05..1 V, 1 to
 6 GHz), pedestal trimmed at 27 C; the temperature points fail: -40 C / 0.3 V
