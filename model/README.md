@@ -34,18 +34,35 @@ t_41 prints the point set of each variant.
 Bench: ideal sine source with 50 ohm, pad 10 Mohm || 100 fF, mean of v(out) over
 0.9..1 us; the output is the change against zero RF at the same temperature.
 
-Status: see the end of this file (current sizes W 4 um, L 0.5 um).
-w 8 um, l 1 um, C1 6x6, C2 2x2): the model does **not** yet meet 0.5 dB at
-every point.  tap1_fwd: all seven 27 C points within 0.44 dB (0.05..1 V, 1 to
-6 GHz), pedestal trimmed at 27 C; the temperature points fail: -40 C / 0.3 V
--0.57 dB, 85 C / 0.3 V +1.38 dB (worst) with C(v) per temperature (before:
--0.98 / +1.74 dB); pedestals -40 C 61 uV vs 82 uV, 85 C 39 mV vs 43 mV.  tap1_tied: the transistor cell's output change is
-negative at 27 C for 0.05 and 0.1 V (-13.4 mV, -6.6 mV at 1 us), so no dB
-comparison exists there, and the model is +2.4..+4.2 dB high at 0.3 V and
-+21 dB at -40 C; t_41 names every such point.
-Tried and rejected: trimming kca/n/vt0/is on 27 C amplitude points (fitted
-the trimmed points, worse elsewhere, or diverged); Vs sweep to 1 V (worse).
-A linear C(a) (the first version) cost 1-2 dB at both ends of the amplitude
-range with the l = 1 um devices; the cubic C(v) replaced it.
-Next steps: the channel and pedestal-junction temperature laws (the 85 C error); for tied bodies,
-find why the cell's output goes negative at small RF before fitting to it.
+Status (2026-12-16 03:30 UTC, extracted netlists, sizes of variants/ at
+commit b8a96ce: W 4 um, L 0.5 um, C1 6x6, C2 2x2):
+
+tap1_fwd meets 0.5 dB at every sampled point: worst a27_005 (27 C, 0.05 V)
+-0.44 dB; 1 V -0.41 dB; -40 C / 0.3 V +0.06 dB; 85 C / 0.3 V +0.21 dB (held
+out; before the temperature trim: -0.57 / +1.38 dB at the older sizes).
+Pedestals (reported): 27 C 8.32 mV (trimmed), -40 C 37 uV vs 63 uV, 85 C
+48.7 mV vs 50.2 mV.  Temperature laws: the DC sweeps of a lone device give
+kvt, kn, xt and the junction eg, but kn from DC (-0.99e-3/K) left about +1 dB at
+85 C; the Newton trim on the 0.5 V transient runs at -40 and 85 C gives
+kvt -0.59e-3 V/K (DC -0.86e-3), kn +0.58e-3 /K; vt0 0.280 V (DC 0.272 V) (params.tcl keeps the DC
+values as _kvt_dc, _kn_dc).
+
+tap1_tied does NOT meet 0.5 dB at every large-signal point (see TIED below).
+
+Tried and rejected: trimming kca/n/is on 27 C amplitude points (fitted the
+trimmed points, worse elsewhere, or diverged); Vs sweep to 1 V (worse).
+A linear C(a) cost 1-2 dB at both ends of the amplitude range; the cubic
+C(v) replaced it.
+
+TIED (large-signal point set above; transistor vs model output change, dB):
+27 C 2.4 GHz 0.3 V 109 vs 119 mV +0.77 dB (FAIL); 0.5 V -0.00 (target);
+1 V -0.24; 1 GHz 0.3 V -0.12; 6 GHz 0.3 V 71 vs 113 mV +4.07 dB (FAIL);
+-40 C 0.3 V 22 vs 38 mV +4.82 dB (FAIL, worst); 0.5 V -0.01 (target); 1 V
+-0.28; 85 C 0.3 V +0.33; 0.5 V +0.00 (target); 1 V -0.23.
+What remains: at 0.3 V the tied diodes sit at the edge of conduction, where
+the transistor cell is frequency dependent (122 / 109 / 71 mV at 1 / 2.4 /
+6 GHz) and falls off steeply in the cold; the model has no element for that
+(its output is flat in frequency: 121 / 119 / 113 mV).  Candidates: the
+extracted series resistance and gate-drain/overlap coupling of M2 at node a,
+or an incomplete 1 us settling (gigaohm zero-bias resistance) at 0.3 V.
+t_41 stays FAIL for tap1_tied and names these points.
