@@ -13,11 +13,29 @@ proc variant_info {root var} {
     set body [exec {*}$get body]
     set vbody 0
     if {$body eq "forward"} {set vbody [exec {*}$get vbody]}
-    if {[llength $pins] ni {3 4}} {error "variant '$var': pins '$pins' are not a tap's (rf out gnd ?vbody?)"}
-    set bodypin [expr {[llength $pins] == 4 ? "vb" : ""}]
+    set pair [expr {[lindex $pins 0] eq "rf_a"}]
+    if {!$pair && [llength $pins] ni {3 4}} {error "variant '$var': pins '$pins' are not a tap's (rf out gnd ?vbody?)"}
+    set bodypin [expr {"vbody" in $pins ? "vb" : ""}]
     set b [file join $root build $var]
-    return [dict create cell $cell pins $pins body $body vbody $vbody bodypin $bodypin \
+    return [dict create cell $cell pins $pins pair $pair body $body vbody $vbody bodypin $bodypin \
         sch [file join $b $cell.spice] pex [file join $b $cell.pex.spice]]
+}
+
+# pair_half: for a matched pair, a bench wrapper <cell>_half (pins rf out gnd
+# ?vbody?) around the laid-out pair NET: tap a is the device under test, tap
+# b sits beside it in its own application (rf_b on the 50 ohm source
+# resistance to gnd, out_b on the pad load), so coupling between the two taps
+# stays in every bench.  Writes DIR/half.spice; returns {netlist cell}.
+proc pair_half {V net dir padr padc rsrc} {
+    set cell [dict get $V cell]
+    set body [expr {[dict get $V bodypin] ne "" ? " vbody" : ""}]
+    set t "* bench wrapper: tap a of the pair $cell (benches/bench_lib.tcl pair_half)\n"
+    append t ".include $net\n.subckt ${cell}_half rf out gnd$body\n"
+    append t "Xpair rf out rf_b out_b gnd$body $cell\n"
+    append t "Rsb rf_b gnd $rsrc\nRpb out_b gnd $padr\nCpb out_b gnd $padc\n.ends ${cell}_half\n"
+    set path [file join $dir half.spice]
+    set fh [open $path w]; puts -nonewline $fh $t; close $fh
+    return [list $path ${cell}_half]
 }
 
 # ---- running ngspice ---------------------------------------------------------

@@ -269,6 +269,11 @@ set OUT [file join $root build $VAR $VIEW]
 if {[info exists env(DR_OUT)]} {set OUT [file normalize $env(DR_OUT)]}
 file mkdir $OUT
 prepare_spiceinit $OUT
+if {[dict get $V pair]} {
+    set cond $::dr::spec::cond
+    lassign [pair_half $V $NET $OUT [dict get $cond pad_r_ohm] [dict get $cond pad_c_f] [dict get $cond source_ohm]] NET cell
+    dict set V cell $cell
+}
 
 set jobs [expr {[info exists env(JOBS)] && [string is integer -strict [string trim $env(JOBS)]] ? [string trim $env(JOBS)] : [ncores]}]
 set decks {}

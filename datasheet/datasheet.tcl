@@ -303,6 +303,32 @@ proc sec_plots {} {
     return "$t\n"
 }
 
+# sec_model: the Verilog-A model's accuracy against the extracted transistor
+# runs (build/<v>/model/accuracy.txt of model/accuracy.tcl), worst point named.
+proc sec_model {} {
+    global root VAR
+    set p [file join $root build $VAR model accuracy.txt]
+    set t "## Behavioural model\n\n"
+    if {![file exists $p]} {return "$t Not built (make model VARIANT=$VAR).\n\n"}
+    append t "Verilog-A `model/daisy_tap.va` (OpenVAF), fitted per variant by `model/fit.tcl`; "
+    append t "subcircuit `dr_${VAR}_model` with the cell's pins. Output change against zero RF, "
+    append t "model vs extracted transistor netlist (limit 0.5 dB, brief):\n\n"
+    append t [row {Point {T [C]} {f [GHz]} {A [V pk]} {Transistor [mV]} {Model [mV]} {Error [dB]}}]
+    append t [row {--- --- --- --- --- --- ---}]
+    set worst ""
+    foreach l [split [slurp $p] \n] {
+        if {[string match "worst *" $l]} {set worst $l; continue}
+        if {[string match #* $l] || [llength $l] != 9} continue
+        lassign $l n tc fr a - - dt dm e
+        append t [row [list $n $tc [f [expr {$fr / 1e9}]] $a [f [expr {$dt * 1e3}]] [f [expr {$dm * 1e3}]] $e]]
+    }
+    if {$worst eq ""} {fail "$p has no worst line"}
+    lassign $worst - wn wdb
+    set m [expr {[string is double -strict $wdb] ? "margin [f [expr {0.5 - $wdb}] %.2f] dB" : "no dB value (an output change is not positive)"}]
+    append t "\nWorst point $wn: $wdb dB; $m.\n\n"
+    return $t
+}
+
 # version: first line of a tool's output matching RE, or "not found"
 proc version {re args} {
     catch {exec {*}$args </dev/null 2>@1} out
@@ -336,7 +362,7 @@ proc sec_tools {} {
 }
 
 # ---- page -------------------------------------------------------------------------
-set page "[sec_head][sec_pins][sec_spec][sec_mc][sec_area][sec_ped][sec_power][sec_plots][sec_tools]"
+set page "[sec_head][sec_pins][sec_spec][sec_mc][sec_area][sec_ped][sec_power][sec_model][sec_plots][sec_tools]"
 file mkdir [file dirname $OUT]
 set fh [open $OUT.tmp w]; puts -nonewline $fh $page; close $fh
 file rename -force $OUT.tmp $OUT

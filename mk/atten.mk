@@ -26,3 +26,48 @@ att-layout-drc: $(ATT_TRY)/dr_$(ATT_VARIANT).gds  ## att9 pad via layout/atten_t
 	  --topcell=dr_$(ATT_VARIANT) --run_dir=$(ATT_TRY)/drc --mp=$(JOBS) --no_density >$(ATT_TRY)/drc.log 2>&1; \
 	  if grep -q "DRC Check Passed" $(ATT_TRY)/drc.log; then echo "att9 kit DRC: clean"; \
 	  else grep -i "violated" $(ATT_TRY)/drc.log; echo "error: att9 kit DRC violations (see $(ATT_TRY)/drc/)"; exit 1; fi
+
+# ---- Verilog-A model of the T pad (model/daisy_att.va) ------------------------
+# daisy_att.osdi  openvaf of model/daisy_att.va
+# params.tcl      R, tc from DC at -40/27/85 C and caps from AC (model/att_fit.tcl),
+#                 with dr_att9_model.spice (modelcard + wrapper, the cell's pins)
+# accuracy.txt    |S21| model vs extracted netlist (model/att_accuracy.tcl)
+# planted.txt     the same with r3 * 0.6 (a deliberately wrong parameter t_41 must see fail)
+ATT_M       := build/$(ATT_VARIANT)/model
+ATT_MSRC    := model/sim.tcl model/accuracy.tcl model/att_fit.tcl spec/spec.tcl variants/$(ATT_VARIANT).tcl \
+               compiler/daisy.tcl $(wildcard compiler/lib/*.tcl)
+ATT_NETS    := build/$(ATT_VARIANT)/netlist.stamp build/$(ATT_VARIANT)/pex.stamp
+ATT_MODEL   := $(ATT_M)/daisy_att.osdi $(ATT_M)/params.tcl $(ATT_M)/accuracy.txt $(ATT_M)/planted.txt
+
+$(ATT_M)/daisy_att.osdi: model/daisy_att.va
+	@mkdir -p $(dir $@)
+	@openvaf $< -o $@ >$(ATT_M)/openvaf.log 2>&1 \
+	  || { echo "error: openvaf failed on $< (see $(ATT_M)/openvaf.log)"; exit 1; }
+$(ATT_M)/params.tcl: $(ATT_NETS) $(ATT_MSRC)
+	@mkdir -p $(dir $@)
+	@tclsh model/att_fit.tcl variants/$(ATT_VARIANT).tcl $(ATT_M) >$(ATT_M)/fit.log 2>&1 \
+	  || { grep error $(ATT_M)/fit.log; exit 1; }
+$(ATT_M)/dr_$(ATT_VARIANT)_model.spice: $(ATT_M)/params.tcl
+	@test -s $@ || { echo "error: model/att_fit.tcl wrote no $@"; exit 1; }
+$(ATT_M)/accuracy.txt: $(ATT_M)/params.tcl $(ATT_M)/dr_$(ATT_VARIANT)_model.spice $(ATT_M)/daisy_att.osdi model/att_accuracy.tcl
+	@tclsh model/att_accuracy.tcl variants/$(ATT_VARIANT).tcl build/$(ATT_VARIANT) $@ >/dev/null
+$(ATT_M)/planted.txt: $(ATT_M)/params.tcl $(ATT_M)/dr_$(ATT_VARIANT)_model.spice $(ATT_M)/daisy_att.osdi model/att_accuracy.tcl
+	@tclsh model/att_accuracy.tcl variants/$(ATT_VARIANT).tcl build/$(ATT_VARIANT) $@ 'r3*=0.6' >/dev/null
+
+.PHONY: att-model
+att-model: $(ATT_MODEL)  ## Verilog-A model of the att9 pad: fit, OSDI, |S21| accuracy and planted fault (build/att9/model/)
+	@grep -h '^worst' $(ATT_M)/accuracy.txt | sed 's/^/accuracy: /'
+	@grep -h '^worst' $(ATT_M)/planted.txt | sed 's/^/planted (r3*=0.6): /'
+
+# ---- datasheet (docs/datasheet/att9.md) ----------------------------------------
+# `make VARIANT=att9 datasheet` (mk/datasheet.mk) needs only this stamp.
+ATT_DS_SRC  := datasheet/att_datasheet.tcl benches/att_check.tcl benches/att_tb_sparam.spice spec/spec.tcl \
+               variants/$(ATT_VARIANT).tcl compiler/daisy.tcl $(wildcard compiler/lib/*.tcl)
+build/$(ATT_VARIANT)/datasheet.stamp: $(ATT_NETS) build/$(ATT_VARIANT)/area.txt $(ATT_M)/accuracy.txt $(ATT_M)/params.tcl $(ATT_DS_SRC)
+	@tclsh datasheet/att_datasheet.tcl $(ATT_VARIANT) docs/datasheet/$(ATT_VARIANT).md
+	@touch $@
+
+ifeq ($(VARIANT),att9)
+VIEWS += $(ATT_MODEL) build/$(ATT_VARIANT)/datasheet.stamp
+endif
+CHECK_DEPS += $(ATT_M)/accuracy.txt $(ATT_M)/planted.txt

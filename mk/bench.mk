@@ -9,7 +9,7 @@
 BENCH_SRC  := benches/run_bench.tcl benches/bench_lib.tcl $(wildcard benches/tap_*.spice) spec/spec.tcl
 CHECK_SRC  := benches/spec_check.tcl spec/spec.tcl
 SIGNOFF    := tap1_fwd tap1_tied
-TAP_BENCH_VARIANTS := $(filter tap%,$(VARIANTS))
+TAP_BENCH_VARIANTS := $(filter-out att%,$(VARIANTS))   # single taps and the pair (benches drive tap a)
 
 define bench_rules
 build/$(1)/sch/bench.stamp: build/$(1)/netlist.stamp $(BENCH_SRC)

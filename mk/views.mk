@@ -29,13 +29,15 @@ symbol-update: $(B)/xschem/dr_$(VARIANT).sym  ## copy the generated symbol to vi
 VIEWS      += $(B)/xschem/dr_$(VARIANT).spice
 CHECK_DEPS += $(foreach v,$(VARIANTS),build/$(v)/netlist.stamp build/$(v)/xschem/dr_$(v).spice)
 
-# ---- Verilog-A model (single-stage taps) --------------------------------------
+# ---- Verilog-A model (every tap variant: N stages, pair) ---------------------
 # tran.txt    transistor runs at the sampled points (extracted netlist; pex.stamp
 #             is mk/layout.mk's), model/accuracy.tcl tran
 # params.tcl  fit from DC/AC transistor runs + pedestal trim (model/fit.tcl)
 # accuracy.txt / planted.txt   model vs tran.txt; planted = vt0 + 0.1 V (a
 #             deliberately wrong parameter that t_41 must see fail)
-MODEL_VARIANTS := $(filter tap1_fwd tap1_tied,$(VARIANTS))
+MODEL_VARIANTS := $(filter-out att%,$(VARIANTS))
+# the models whose accuracy `make check` gates (tests/t_41_model_accuracy)
+MODEL_CHECK    := $(MODEL_VARIANTS)
 MODEL_SRC      := model/sim.tcl model/accuracy.tcl spec/spec.tcl $(COMPILER)
 define model_rules
 build/$(1)/model/daisy_tap.osdi: model/daisy_tap.va
@@ -57,13 +59,9 @@ $(foreach v,$(MODEL_VARIANTS),$(eval $(call model_rules,$(v))))
 MODEL_ALL = build/$(1)/model/accuracy.txt build/$(1)/model/planted.txt
 
 .PHONY: model
-ifneq ($(filter $(VARIANT),$(MODEL_VARIANTS)),)
-model: $(call MODEL_ALL,$(VARIANT))  ## Verilog-A model of VARIANT (tap1_*): fit, OSDI, accuracy vs transistor runs
+# the attenuator's model rules (same outputs, model/daisy_att.va) are mk/atten.mk's
+model: $(call MODEL_ALL,$(VARIANT))  ## Verilog-A model of VARIANT: fit, OSDI, accuracy vs extracted transistor runs
 	@grep -h '^worst' $(B)/model/accuracy.txt
-else
-model:
-	@echo "error: VARIANT '$(VARIANT)' has no behavioural model; allowed: $(MODEL_VARIANTS)"; exit 1
-endif
 
 # ---- LEF ---------------------------------------------------------------------
 define lef_rules
@@ -80,7 +78,5 @@ lef-update: build/$(VARIANT)/dr_$(VARIANT).lef  ## copy the built LEF to views/V
 	@mkdir -p views/$(VARIANT) && cp $< views/$(VARIANT)/
 
 VIEWS      += build/$(VARIANT)/dr_$(VARIANT).lef
-ifneq ($(filter $(VARIANT),$(MODEL_VARIANTS)),)
 VIEWS      += $(call MODEL_ALL,$(VARIANT))
-endif
-CHECK_DEPS += $(foreach v,$(MODEL_VARIANTS),$(call MODEL_ALL,$(v)) build/$(v)/dr_$(v).lef)
+CHECK_DEPS += $(foreach v,$(MODEL_CHECK),$(call MODEL_ALL,$(v))) $(foreach v,$(VARIANTS),build/$(v)/dr_$(v).lef)

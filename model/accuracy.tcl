@@ -65,27 +65,37 @@ proc dr::acc::use_mode {d} {
 
 # ---------------------------------------------------------------------------
 # deck: one bench; DUT is the subcircuit name, PRE extra control lines.
+# Every tap of the cell (two for a pair) has its own 50 ohm source resistor
+# and pad load; the results are vout (first tap) and vout_b (second tap).
 proc dr::acc::deck {d dut inc temp f amp pre} {
     variable tstop; variable tstep; variable window
-    set pins [dr::netlist::pins $d]
     set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
     set t "* accuracy bench $dut T=$temp f=$f A=$amp\n[dr::msim::libs]"
     append t ".include $inc\n.temp $temp\n"
-    append t "Vrf src 0 dc 0 sin(0 $amp $f)\nRs src rf [dict get $dr::spec::cond source_ohm]\n"
-    if {"vbody" in $pins} {
-        append t "Xdut rf out 0 vb $dut\nVb vb 0 $vb\n"
-    } else {
-        append t "Xdut rf out 0 $dut\n"
+    append t "Vrf src 0 dc 0 sin(0 $amp $f)\n"
+    append t [dr::msim::xline $d dut $dut]
+    if {"vbody" in [dr::netlist::pins $d]} {append t "Vb vb 0 $vb\n"}
+    set meas ""
+    foreach tp [dr::msim::taps $d] sfx {"" _b} {
+        if {$tp eq ""} break
+        lassign $tp rf out
+        append t "Rs_$rf src $rf [dict get $dr::spec::cond source_ohm]\n"
+        append t "Rl_$out $out 0 [dict get $dr::spec::cond pad_r_ohm]\nCl_$out $out 0 [dict get $dr::spec::cond pad_c_f]\n"
+        append meas "meas tran vout$sfx avg v($out) from=[lindex $window 0] to=[lindex $window 1]\n"
+        append meas "echo RESULT vout$sfx \$&vout$sfx\n"
     }
-    append t "Rl out 0 [dict get $dr::spec::cond pad_r_ohm]\nCl out 0 [dict get $dr::spec::cond pad_c_f]\n"
     append t ".control\n$pre"
-    append t "tran $tstep $tstop 0 $tstep\n"
-    append t "meas tran vout avg v(out) from=[lindex $window 0] to=[lindex $window 1]\n"
-    append t "echo RESULT vout \$&vout\n.endc\n.end\n"
+    append t "tran $tstep $tstop 0 $tstep\n$meas.endc\n.end\n"
     return $t
 }
 
-# run_points: runs every point (or those in ONLY) with DUT; returns dict name -> vout (V).
+# suffixes: result-name suffixes of the taps of D ("" and, for a pair, _b).
+proc dr::acc::suffixes {d} {
+    return [expr {[dict get $d pair] ? {"" _b} : {""}}]
+}
+
+# run_points: runs every point (or those in ONLY) with DUT; returns dict
+# name -> vout (V), and name_b -> vout of the second tap of a pair.
 proc dr::acc::run_points {d dut inc dir pre {only {}}} {
     variable points
     dr::msim::prepare $dir
@@ -101,7 +111,8 @@ proc dr::acc::run_points {d dut inc dir pre {only {}}} {
     set res [dr::msim::run_many $decks]
     set out [dict create]
     foreach {name temp f amp} $sel {
-        dict set out $name [dict get $res [file join $dir $name.cir] vout]
+        set r [dict get $res [file join $dir $name.cir]]
+        foreach sfx [suffixes $d] {dict set out $name$sfx [dict get $r vout$sfx]}
     }
     return $out
 }
@@ -180,25 +191,28 @@ proc dr::acc::main {argv} {
             append txt "# body [dict get $d body]; sampled points:[join [lmap {n t f a} $points {expr {$a == 0 ? [continue] : " $t C/[format %g [expr {$f / 1e9}]] GHz/$a V"}}] ,]\n"
             append txt "# point temp f amp v_tran v_model dv_tran dv_model err_db\n"
             set worst ""; set wdb -1
-            foreach {name temp f amp} $points {
-                if {![dict exists $mr $name]} continue
-                if {$amp == 0} {
-                    append txt "ped_$name [dict get $tr $name] [dict get $mr $name]\n"
-                    continue
+            foreach {pname temp f amp} $points {
+                foreach sfx [suffixes $d] {
+                    set name $pname$sfx
+                    if {![dict exists $mr $name]} continue
+                    if {$amp == 0} {
+                        append txt "ped_$name [dict get $tr $name] [dict get $mr $name]\n"
+                        continue
+                    }
+                    set z [ref_of $temp]$sfx
+                    set dt [expr {[dict get $tr $name] - [dict get $tr $z]}]
+                    set dm [expr {[dict get $mr $name] - [dict get $mr $z]}]
+                    if {$dt <= 0 || $dm <= 0} {
+                        set e nan            ;# no dB comparison without a positive change
+                        set ae 1e9
+                    } else {
+                        set e [format %.3f [expr {20 * log10($dm / $dt)}]]
+                        set ae [expr {abs($e)}]
+                    }
+                    append txt [format "%-8s %4s %-6s %-5s %.6g %.6g %.6g %.6g %s\n" \
+                        $name $temp $f $amp [dict get $tr $name] [dict get $mr $name] $dt $dm $e]
+                    if {$ae > $wdb} {set wdb $ae; set worst $name}
                 }
-                set z [ref_of $temp]
-                set dt [expr {[dict get $tr $name] - [dict get $tr $z]}]
-                set dm [expr {[dict get $mr $name] - [dict get $mr $z]}]
-                if {$dt <= 0 || $dm <= 0} {
-                    set e nan            ;# no dB comparison without a positive change
-                    set ae 1e9
-                } else {
-                    set e [format %.3f [expr {20 * log10($dm / $dt)}]]
-                    set ae [expr {abs($e)}]
-                }
-                append txt [format "%-8s %4s %-6s %-5s %.6g %.6g %.6g %.6g %s\n" \
-                    $name $temp $f $amp [dict get $tr $name] [dict get $mr $name] $dt $dm $e]
-                if {$ae > $wdb} {set wdb $ae; set worst $name}
             }
             if {$wdb >= 1e9} {set wtxt nan} else {set wtxt [format %.3f $wdb]}
             append txt "worst $worst $wtxt\n"

@@ -1,6 +1,9 @@
-// daisy_tap.va -- behavioural model of a DaisyRectifier single-stage tap
+// daisy_tap.va -- behavioural model of one stage of a DaisyRectifier tap
 // (charge-pump voltage doubler) for fast system simulation.
-// Pins: rf out gnd vbody (tied variants connect vbody to gnd).
+// Ports: rf out lo gnd vbody.  lo is the clamp diode's reference: gnd for
+// stage 1, the previous stage's out for stage k > 1 (the wrapper subcircuit
+// dr_<v>_model of model/fit.tcl chains N stages and, for a pair, two taps,
+// with the cell's own pins; tied variants connect vbody to gnd there).
 //
 // Elements, each a fitted compact law rather than a transistor model:
 //   c1      coupling cap rf -> a                  (linear)
@@ -8,12 +11,14 @@
 //           wiring; falls as the RF swings node a up), coefficients linear in T
 //   crf     extra capacitance rf -> gnd           (bottom plate, wiring)
 //   c2      hold cap out -> gnd
-//   M1, M2  diode-connected channels (d = g), EKV law, source-referenced:
-//             vov = (vds - vt0 - gam*vsb)/n, ff = softplus(vov/(2 vt)),
+//   M1 (d = g = lo, s = a), M2 (d = g = a, s = out): diode-connected
+//           channels, EKV law, source-referenced:
+//             vov = (vds - vt0 - gam*vsb - gb2*vsb^2)/n, ff = softplus(vov/(2 vt)),
 //             fr = softplus((vov - vds)/(2 vt)), I = is*(ff^2 - fr^2)/(1 + theta*ff)
 //           so the cell is square law at small RF and linear at large RF,
 //           and its output resistance (settling) follows from the same law.
-//   Dj      body -> n+ junctions (M1 source a, M2 drain a, M2 source out):
+//   Dj      body -> n+ junctions (M1 source a, M2 drain a, M2 source out,
+//           and M1 drain on lo when jlo = 1, i.e. stage k > 1):
 //           the forward-body-bias pedestal and its temperature dependence,
 //             ij = isj*(T/T0)^3*exp(eg/(k)*(1/T0 - 1/T))*(exp(v/(nj vt)) - 1)
 //   Temperature: vt0(T) = vt0 + kvt*(T - T0); n(T) = n + kn*(T - T0);
@@ -22,9 +27,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module daisy_tap(rf, out, gnd, vbody);
-    inout rf, out, gnd, vbody;
-    electrical rf, out, gnd, vbody, a;
+module daisy_tap(rf, out, lo, gnd, vbody);
+    inout rf, out, lo, gnd, vbody;
+    electrical rf, out, lo, gnd, vbody, a;
 
     parameter real c1    = 24e-15  from (0:inf);   // F
     parameter real ca0   = 5e-15;                  // F, node a: C(v) = ca0 + ca1 v + ca2 v^2 + ca3 v^3
@@ -44,7 +49,8 @@ module daisy_tap(rf, out, gnd, vbody);
     parameter real vt0   = 0.4;                    // V at tnom
     parameter real n     = 1.3     from [1:5];
     parameter real theta = 0       from [0:inf);
-    parameter real gam   = 0.2     from [-1:2];    // linear body effect: vth = vt0 + gam*vsb
+    parameter real gam   = 0.2     from [-1:2];    // body effect: vth = vt0 + gam*vsb + gb2*vsb^2
+    parameter real gb2   = 0       from [-1:1];    // 1/V (upper stages sit far above the body)
     parameter real kvt   = -0.7e-3;                // V/K
     parameter real kn    = 0;                      // 1/K
     parameter real xt    = 0.5;
@@ -52,17 +58,18 @@ module daisy_tap(rf, out, gnd, vbody);
     parameter real nj    = 1.0     from [0.5:3];
     parameter real eg    = 1.12    from [0.1:3];   // eV, effective
     parameter real tnomc = 27;                     // C
+    parameter integer jlo = 0  from [0:1];         // M1 drain junction on lo (stage k > 1)
 
     real t, t0, vt, vth, nt, iss, isjt, va, vc, qa, k0, k1, k2, k3;
 
     // EKV channel current of a diode-connected device (d = g), source-referenced
     // with a linear body effect; vd, vs are bulk-referenced
     analog function real chan;
-        input vd, vs, vth, nn, iss, vt, th, gm;
-        real vd, vs, vth, nn, iss, vt, th, gm, vds, vov, ff, fr;
+        input vd, vs, vth, nn, iss, vt, th, gm, gm2;
+        real vd, vs, vth, nn, iss, vt, th, gm, gm2, vds, vov, ff, fr;
         begin
             vds = vd - vs;
-            vov = (vds - vth - gm * vs) / nn;
+            vov = (vds - vth - gm * vs - gm2 * vs * vs) / nn;
             ff = vov / (2 * vt);
             fr = (vov - vds) / (2 * vt);
             ff = ff > 40 ? ff : ln(1 + exp(ff));     // softplus, overflow-safe
@@ -92,11 +99,13 @@ module daisy_tap(rf, out, gnd, vbody);
         I(a, gnd)   <+ ddt(qa);
         I(rf, gnd)  <+ crf * ddt(V(rf, gnd));
         I(out, gnd) <+ c2 * ddt(V(out, gnd));
-        // M1: d=g=gnd, s=a, bulk vbody ; M2: d=g=a, s=out, bulk vbody
-        I(gnd, a)   <+ chan(V(gnd, vbody), V(a, vbody), vth, nt, iss, vt, theta, gam);
-        I(a, out)   <+ chan(V(a, vbody), V(out, vbody), vth, nt, iss, vt, theta, gam);
-        // body junctions (M1 drain on gnd is shorted by the body tie or the bias source)
+        // M1: d=g=lo, s=a, bulk vbody ; M2: d=g=a, s=out, bulk vbody
+        I(lo, a)    <+ chan(V(lo, vbody), V(a, vbody), vth, nt, iss, vt, theta, gam, gb2);
+        I(a, out)   <+ chan(V(a, vbody), V(out, vbody), vth, nt, iss, vt, theta, gam, gb2);
+        // body junctions (M1 drain of stage 1 sits on gnd: shorted by the body
+        // tie or carried by the bias source)
         I(vbody, a)   <+ 2 * isjt * (limexp(V(vbody, a) / (nj * vt)) - 1);
         I(vbody, out) <+ isjt * (limexp(V(vbody, out) / (nj * vt)) - 1);
+        I(vbody, lo)  <+ jlo * isjt * (limexp(V(vbody, lo) / (nj * vt)) - 1);
     end
 endmodule

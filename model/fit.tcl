@@ -36,7 +36,7 @@ proc dr::fit::probe_netlist {net cell dir} {
     foreach line [split $txt \n] {
         set tok [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $tok 0]] eq ".subckt" && [lindex $tok 1] eq $cell} {set intop 1}
-        if {$intop && [lsearch -exact $tok cap_cmim] == 3 && [lindex $tok 1] eq "rf"} {
+        if {$intop && [lsearch -exact $tok cap_cmim] == 3 && [lindex $tok 1] in {rf rf_a}} {
             set anode [lindex $tok 2]
         }
         if {$intop && $extra eq "" && [lsearch -exact $tok sg13_lv_nmos] == 5} {
@@ -44,7 +44,7 @@ proc dr::fit::probe_netlist {net cell dir} {
         }
         if {[string tolower [lindex $tok 0]] eq ".ends"} {set intop 0}
     }
-    if {$anode eq ""} {error "fit: no cap_cmim from rf in $net"}
+    if {$anode eq ""} {error "fit: no cap_cmim from rf (rf_a) in $net"}
     foreach line [split $txt \n] {
         set tok [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $tok 0]] eq ".subckt" && [lindex $tok 1] eq $cell} {
@@ -65,21 +65,29 @@ proc dr::fit::char_deck {d cell net temp probe extra} {
     set w [dict get $d w]; set l [dict get $d l]; set ng [dict get $d nf]
     set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
     set mos "sg13_lv_nmos w=${w}u l=${l}u ng=$ng $extra"
-    set pins [dr::netlist::pins $d]
-    set body [expr {"vbody" in $pins ? "vbd" : ""}]
     set t "* fit.tcl characterisation of $cell at $temp C\n[dr::msim::libs]"
     append t ".include $net\n.temp $temp\n"
     append t "Vd d 0 0\nVs s 0 0\nVb b 0 $vb\nXM d d s b $mos\n"
     append t "Vbj bj 0 0.5\nXJ 0 0 0 bj $mos\n"
     append t "Vc1 nc1 0 dc 0 ac 1\nXC1 nc1 0 cap_cmim w=[dict get $d c1_w]u l=[dict get $d c1_l]u\n"
     append t "Vc2 nc2 0 dc 0 ac 1\nXC2 nc2 0 cap_cmim w=[dict get $d c2_w]u l=[dict get $d c2_l]u\n"
-    append t ".include $probe\nVna na 0 dc 0 ac 1\nXp 0 no 0 $body na ${cell}_probe\n"
-    append t "Rlp no 0 [dict get $dr::spec::cond pad_r_ohm]\nClp no 0 [dict get $dr::spec::cond pad_c_f]\n"
-    append t "Vrf rf 0 dc 0 ac 1\nXdut rf out 0 $body $cell\n"
-    if {$body ne ""} {append t "Vbd vbd 0 $vb\n"}
-    append t "Rl out 0 [dict get $dr::spec::cond pad_r_ohm]\nCl out 0 [dict get $dr::spec::cond pad_c_f]\n"
+    # probe: node a driven, rf pins at AC ground, outputs on the pad load;
+    # dut: input capacitance at the first tap's rf
+    set pmap [dict create vbody vbd]; set dmap [dict create vbody vbd]
+    foreach tp [dr::msim::taps $d] {
+        lassign $tp rf out
+        dict set pmap $rf 0; dict set pmap $out p_$out
+        dict set dmap $rf [expr {$rf eq [lindex [dr::msim::taps $d] 0 0] ? "rf" : 0}]
+        append t "Rlp_$out p_$out 0 [dict get $dr::spec::cond pad_r_ohm]\nClp_$out p_$out 0 [dict get $dr::spec::cond pad_c_f]\n"
+        append t "Rl_$out $out 0 [dict get $dr::spec::cond pad_r_ohm]\nCl_$out $out 0 [dict get $dr::spec::cond pad_c_f]\n"
+    }
+    append t ".include $probe\nVna na 0 dc 0 ac 1\n"
+    append t "[string trimright [dr::msim::xline $d p {} $pmap]] na ${cell}_probe\n"
+    append t "Vrf rf 0 dc 0 ac 1\n[dr::msim::xline $d dut $cell $dmap]Vbd vbd 0 $vb\n"
     append t ".control\n"
-    append t "dc Vd -0.3 1.2 0.02 Vs 0 0.6 0.2\nwrdata mos_$temp.dat -i(Vd) v(s)\n"
+    # sources of stage k sit up to about (k - 1) * 0.5 V above stage 1's
+    set vsmax [expr {0.6 + 0.5 * ([dict get $d stages] - 1)}]
+    append t "dc Vd -0.3 [expr {$vsmax + 1.0}] 0.02 Vs 0 $vsmax 0.2\nwrdata mos_$temp.dat -i(Vd) v(s)\n"
     append t "dc Vbj 0.3 0.7 0.02\nwrdata jun_$temp.dat -i(Vbj)\n"
     append t "ac lin 1 $f_ac $f_ac\n"
     foreach {k src} {c1 Vc1 c2 Vc2 ca Vna cin Vrf} {
@@ -140,12 +148,12 @@ proc dr::fit::softplus {x} {
 
 # chan_f: channel current per unit is of a diode-connected device (d = g),
 # source-referenced EKV with a linear body effect (same form as the Verilog-A):
-#   vth = vt0 + gam*vsb, ff = softplus((vgs - vth)/(2 n vt)),
+#   vth = vt0 + gam*vsb + gb2*vsb^2, ff = softplus((vgs - vth)/(2 n vt)),
 #   fr = softplus(((vgs - vth)/n - vds)/(2 vt)), i = (ff^2 - fr^2)/(1 + th*ff)
 # VD, VS are bulk-referenced.
-proc dr::fit::chan_f {vd vs vt0 n th vt {gam 0}} {
+proc dr::fit::chan_f {vd vs vt0 n th vt {gam 0} {gb2 0}} {
     set vds [expr {$vd - $vs}]
-    set vov [expr {($vds - $vt0 - $gam * $vs) / $n}]
+    set vov [expr {($vds - $vt0 - $gam * $vs - $gb2 * $vs * $vs) / $n}]
     set ff [softplus [expr {$vov / (2 * $vt)}]]
     set fr [softplus [expr {($vov - $vds) / (2 * $vt)}]]
     return [expr {($ff * $ff - $fr * $fr) / (1 + $th * $ff)}]
@@ -169,18 +177,17 @@ proc dr::fit::mos_points {path vb isj nj temp} {
     return $pts
 }
 
-# cost: weighted sum of squared log errors for P = {vt0 n th gam}; also
+# cost: weighted sum of squared log errors for P = {vt0 n th gam gb2}; also
 # returns ln(is).  Points above vds_low weigh w_high (the detector works
 # mostly at small diode voltages; strong inversion only sets the peaks).
 proc dr::fit::cost {pts p vt} {
     variable vds_low; variable w_high
-    lassign $p vt0 n th sg
-    if {$sg eq ""} {set sg 0}
-    if {$n < 1.0 || $n > 3.0 || $th < 0 || $sg < -0.5 || $sg > 1.5} {return {1e99 0}}
+    lassign $p vt0 n th sg g2
+    if {$n < 1.0 || $n > 3.0 || $th < 0 || $sg < -0.5 || $sg > 1.5 || abs($g2) > 1} {return {1e99 0}}
     set r {}; set ws {}
     foreach q $pts {
         lassign $q vd vs i
-        set f [chan_f $vd $vs $vt0 $n $th $vt $sg]
+        set f [chan_f $vd $vs $vt0 $n $th $vt $sg $g2]
         if {$f <= 0} {return {1e99 0}}
         lappend r [expr {log($i) - log($f)}]
         lappend ws [expr {$vd - $vs <= $vds_low ? 1.0 : $w_high}]
@@ -308,12 +315,12 @@ proc dr::fit::fit_all {d cell net dir} {
     lassign [linfit $arr] eg lnisj0
     # channel: full fit at 27 C, then vt0 and is per temperature with n, theta fixed
     set pts [mos_points [file join $dir mos_$tn.dat] $vb [isj_at $isjl $tn] $nj $tn]
-    set best [nelder_mead $pts {0.4 1.3 0.05 0.2} {0.05 0.1 0.05 0.1} [vt_of $tn] 800]
-    lassign $best vt0 n th sg
+    set best [nelder_mead $pts {0.4 1.3 0.05 0.2 0} {0.05 0.1 0.05 0.1 0.05} [vt_of $tn] 1000]
+    lassign $best vt0 n th sg g2
     set vtl {}; set isl {}; set rms {}; set nl {}
     foreach t $temps {
         set pts [mos_points [file join $dir mos_$t.dat] $vb [isj_at $isjl $t] $nj $t]
-        set p1 [nelder_mead $pts [list $vt0 $n $th $sg] {0.03 0.05 0 0} [vt_of $t] 300]
+        set p1 [nelder_mead $pts [list $vt0 $n $th $sg $g2] {0.03 0.05 0 0 0} [vt_of $t] 300]
         lassign [cost $pts $p1 [vt_of $t]] s lnis
         lappend vtl [list [expr {$t - $tn}] [lindex $p1 0]]
         lappend nl [list [expr {$t - $tn}] [lindex $p1 1]]
@@ -348,26 +355,40 @@ proc dr::fit::fit_all {d cell net dir} {
     # the l = 1 um devices fall by ~15 % from 0 to 1 V: a linear C(a) cost
     # 1-2 dB at both ends of the amplitude range, scratch run 2026-12-16)
     lassign [polyfit3 $xy] ca0 ca1 ca2 ca3
-    set crf [expr {max(0, $cin - $c1 * $ca / ($c1 + $ca))}]
+    set crf [expr {max(0, $cin - [dict get $d stages] * $c1 * $ca / ($c1 + $ca))}]
     return [dict create c1 $c1 ca0 $ca0 ca1 $ca1 ca2 $ca2 ca3 $ca3 \
         tca0 [lindex $tca 0] tca1 [lindex $tca 1] tca2 [lindex $tca 2] tca3 [lindex $tca 3] \
         valo [lindex $cv_bias 0] vahi [lindex $cv_bias end] kca 1 crf $crf c2 $c2 \
-        is [expr {exp($lnis0)}] vt0 $vt0c n $n theta $th gam $sg kvt $kvt kn $kn xt $xt \
+        is [expr {exp($lnis0)}] vt0 $vt0c n $n theta $th gam $sg gb2 $g2 kvt $kvt kn $kn xt $xt \
         isj [expr {exp($lnisj0)}] nj $nj eg $eg tnomc $tn \
         _cin $cin _rms_ln_i $rms _net $net]
 }
 
 # ---------------------------------------------------------------------------
-# modelcard: .model line and wrapper subcircuit with the cell's pins.
+# modelcard: two .model lines (first stage: crf, no lo junction; stage k > 1:
+# the M1 drain junction on lo, crf 0) and the wrapper subcircuit
+# <cell>_model with the cell's pins: N stages chained per tap (lo of stage
+# k is out of stage k-1), one chain per tap of a pair.
 proc dr::fit::modelcard {d cell p} {
     set pins [dr::netlist::pins $d]
     set ps {}
-    dict for {k v} $p {if {![string match _* $k]} {lappend ps "$k=[format %.6g $v]"}}
+    dict for {k v} $p {if {![string match _* $k] && $k ne "crf"} {lappend ps "$k=[format %.6g $v]"}}
     set t "* $cell behavioural model (model/daisy_tap.va), fitted by model/fit.tcl\n"
-    append t ".model ${cell}_va daisy_tap [join $ps]\n"
+    append t ".model ${cell}_va1 daisy_tap [join $ps] crf=[format %.6g [dict get $p crf]] jlo=0\n"
+    append t ".model ${cell}_vak daisy_tap [join $ps] crf=0 jlo=1\n"
     append t ".subckt ${cell}_model [join $pins]\n"
     set vb [expr {"vbody" in $pins ? "vbody" : "gnd"}]
-    append t "N1 rf out gnd $vb ${cell}_va\n.ends ${cell}_model\n"
+    set n [dict get $d stages]
+    foreach tp [dr::msim::taps $d] {
+        lassign $tp rf out
+        set lo gnd
+        for {set k 1} {$k <= $n} {incr k} {
+            set o [expr {$k == $n ? $out : "${out}_$k"}]
+            append t "N${k}_$rf $rf $o $lo gnd $vb ${cell}_va[expr {$k == 1 ? 1 : "k"}]\n"
+            set lo $o
+        }
+    }
+    append t ".ends ${cell}_model\n"
     return $t
 }
 
@@ -494,7 +515,7 @@ proc dr::fit::calibrate {d cell p dir tranfile} {
     dict set p _cal_err_db $e0
     # keep the input capacitance at its transistor-level value
     set c1 [dict get $p c1]; set ca [expr {[dict get $p kca] * [dict get $p ca0]}]   ;# C(a) at 0 V
-    dict set p crf [expr {max(0, [dict get $p _cin] - $c1 * $ca / ($c1 + $ca))}]
+    dict set p crf [expr {max(0, [dict get $p _cin] - [dict get $d stages] * $c1 * $ca / ($c1 + $ca))}]
     return $p
 }
 
@@ -503,8 +524,8 @@ proc dr::fit::main {argv} {
     if {$dir eq ""} {error "usage: fit.tcl VARIANT.tcl OUTDIR"}
     set d [dr::variant::load $file]
     dr::acc::use_mode $d
-    if {[dict get $d attenuator] || [dict get $d pair] || [dict get $d stages] != 1} {
-        error "fit.tcl: [dict get $d name] is not a single-stage tap; the model covers stages 1, pair 0, attenuator 0"
+    if {[dict get $d attenuator]} {
+        error "fit.tcl: [dict get $d name] is the attenuator; its model is model/att_fit.tcl"
     }
     set cell [dr::variant::cell $d]
     lassign [dr::msim::cell_netlist [file dirname [file normalize $dir]] $cell] net kind

@@ -115,3 +115,30 @@ proc dr::msim::read_cols {path} {
 proc dr::msim::libs {{corner mos_tt}} {
     return ".lib cornerMOSlv.lib $corner\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n"
 }
+
+# ---------------------------------------------------------------------------
+# taps: {rf out} pin pairs of the variant's taps, in pin order (one, or two
+# for a matched pair).
+proc dr::msim::taps {d} {
+    if {[dict get $d pair]} {return {{rf_a out_a} {rf_b out_b}}}
+    return {{rf out}}
+}
+
+# xline: instance line "X<name> <nodes> <sub>" with the variant's pins in
+# order; MAP gives the node of a pin (gnd -> 0 and vbody -> vb by default,
+# every other pin its own name).
+proc dr::msim::xline {d name sub {map {}}} {
+    set nodes {}
+    foreach p [dr::netlist::pins $d] {
+        if {[dict exists $map $p]} {
+            lappend nodes [dict get $map $p]
+        } elseif {$p eq "gnd"} {
+            lappend nodes 0
+        } elseif {$p eq "vbody"} {
+            lappend nodes vb
+        } else {
+            lappend nodes $p
+        }
+    }
+    return "X$name [join $nodes] $sub\n"
+}
