@@ -65,8 +65,9 @@ model: $(call MODEL_ALL,$(VARIANT))  ## Verilog-A model of VARIANT: fit, OSDI, a
 
 # ---- LEF ---------------------------------------------------------------------
 define lef_rules
-build/$(1)/dr_$(1).lef: build/$(1)/dr_$(1).gds views/lef.tcl
-	@VARIANT=$(1) magic -dnull -noconsole -rcfile $(MAGICRC) views/lef.tcl </dev/null >build/$(1)/lef.log 2>&1; \
+build/$(1)/dr_$(1).lef: build/$(1)/dr_$(1).gds views/lef.tcl views/gds_bbox.py
+	@bb=$$$$($(PYTHON_EXE) views/gds_bbox.py $$<) || { echo "error: no bbox of $$<"; exit 1; }; \
+	  LEF_BBOX="$$$$bb" VARIANT=$(1) magic -dnull -noconsole -rcfile $(MAGICRC) views/lef.tcl </dev/null >build/$(1)/lef.log 2>&1; \
 	  grep -h '^error' build/$(1)/lef.log && exit 1; test -s $$@ \
 	  || { echo "error: views/lef.tcl wrote no $$@ (see build/$(1)/lef.log)"; exit 1; }
 endef

@@ -26,6 +26,24 @@ proc lef_main {} {
     gds read $gds
     load $cell
     box 0 0 0 0
+    # a GDS written through KLayout (att9: EXTBlock added) keeps the pin
+    # labels but not Magic's port flags: make a port of every pin label
+    set pins [exec tclsh compiler/daisy.tcl get variants/$v.tcl pins]
+    foreach p $pins {
+        if {[port $p index] < 0} {
+            select clear
+            findlabel $p
+            port make
+        }
+    }
+    # Magic's own bbox of a KLayout-written GDS can exceed the GDS one (att9:
+    # the rppd's derived layers): LEF_BBOX (um, llx lly urx ury, read from the
+    # GDS by mk/views.mk) fixes the abstract to the GDS bbox
+    if {[info exists ::env(LEF_BBOX)] && [llength $::env(LEF_BBOX)] == 4} {
+        box values {*}[lmap c $::env(LEF_BBOX) {string cat $c um}]
+        property FIXED_BBOX [box values]
+        box 0 0 0 0
+    }
     set n 0
     for {set i [port first]} {$i <= [port last] && $i > 0} {incr i} {
         set name [port $i name]
