@@ -100,7 +100,8 @@ proc header {c netlist {mm 0}} {
     set m $mos; set k $cap
     if {$mm} {set m ${mos}_mismatch; set k ${cap}_mismatch}
     return [join [list ".lib cornerMOSlv.lib $m" ".lib cornerCAP.lib $k" \
-        ".lib cornerRES.lib $res" ".include $netlist" ".temp $temp"] \n]
+        ".lib cornerRES.lib $res" ".include $netlist" ".temp $temp" \
+        ".option [dict get $::dr::spec::cond tran_option]"] \n]
 }
 
 # windows: placeholder values of the three averaging windows for TSTOP, F.

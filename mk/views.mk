@@ -36,8 +36,12 @@ CHECK_DEPS += $(foreach v,$(VARIANTS),build/$(v)/netlist.stamp build/$(v)/xschem
 # accuracy.txt / planted.txt   model vs tran.txt; planted = vt0 + 0.1 V (a
 #             deliberately wrong parameter that t_41 must see fail)
 MODEL_VARIANTS := $(filter-out att%,$(VARIANTS))
-# the models whose accuracy `make check` gates (tests/t_41_model_accuracy)
-MODEL_CHECK    := $(MODEL_VARIANTS)
+# the models `make check` builds and gates (tests/t_41_model_accuracy): the
+# signed-off taps and att9 (mk/atten.mk).  One model costs about 10 CPU-min
+# of transistor runs (N = 4 more), so the other sizes are built by
+# `make models` (tests/t_41 gates every model that is built).
+MODEL_CHECK    := $(SIGNOFF)
+export T41_REQUIRED := $(MODEL_CHECK) att9
 MODEL_SRC      := model/sim.tcl model/accuracy.tcl spec/spec.tcl $(COMPILER)
 define model_rules
 build/$(1)/model/daisy_tap.osdi: model/daisy_tap.va
@@ -58,7 +62,9 @@ endef
 $(foreach v,$(MODEL_VARIANTS),$(eval $(call model_rules,$(v))))
 MODEL_ALL = build/$(1)/model/accuracy.txt build/$(1)/model/planted.txt
 
-.PHONY: model
+.PHONY: model models
+models: $(foreach v,$(MODEL_VARIANTS) att9,$(call MODEL_ALL,$(v)))  ## Verilog-A model of every variant (long; use make -j)
+	@tclsh model/report.tcl docs/results/models.md && cat docs/results/models.md
 # the attenuator's model rules (same outputs, model/daisy_att.va) are mk/atten.mk's
 model: $(call MODEL_ALL,$(VARIANT))  ## Verilog-A model of VARIANT: fit, OSDI, accuracy vs extracted transistor runs
 	@grep -h '^worst' $(B)/model/accuracy.txt

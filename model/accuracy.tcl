@@ -71,7 +71,7 @@ proc dr::acc::deck {d dut inc temp f amp pre} {
     variable tstop; variable tstep; variable window
     set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
     set t "* accuracy bench $dut T=$temp f=$f A=$amp\n[dr::msim::libs]"
-    append t ".include $inc\n.temp $temp\n"
+    append t ".include $inc\n.temp $temp\n.option [dict get $dr::spec::cond tran_option]\n"
     append t "Vrf src 0 dc 0 sin(0 $amp $f)\n"
     append t [dr::msim::xline $d dut $dut]
     if {"vbody" in [dr::netlist::pins $d]} {append t "Vb vb 0 $vb\n"}

@@ -11,6 +11,9 @@
 //           wiring; falls as the RF swings node a up), coefficients linear in T
 //   crf     extra capacitance rf -> gnd           (bottom plate, wiring)
 //   c2      hold cap out -> gnd
+//   cao, cal gate-source coupling of M2 (a -> out) and M1 (lo -> a): with
+//           the small hold cap of an inner stage they carry the RF onto
+//           the stage outputs (and C(v) holds the rest of node a's C)
 //   M1 (d = g = lo, s = a), M2 (d = g = a, s = out): diode-connected
 //           channels, EKV law, source-referenced:
 //             vov = (vds - vt0 - gam*vsb - gb2*vsb^2)/n, ff = softplus(vov/(2 vt)),
@@ -45,6 +48,8 @@ module daisy_tap(rf, out, lo, gnd, vbody);
     parameter real kca   = 1       from (0:inf);   // calibration factor on C(v)
     parameter real crf   = 0       from [0:inf);   // F
     parameter real c2    = 54e-15  from (0:inf);   // F
+    parameter real cao   = 0       from [0:inf);   // F, a -> out
+    parameter real cal   = 0       from [0:inf);   // F, lo -> a
     parameter real is    = 1e-6    from (0:inf);   // A, specific current
     parameter real vt0   = 0.4;                    // V at tnom
     parameter real n     = 1.3     from [1:5];
@@ -99,6 +104,8 @@ module daisy_tap(rf, out, lo, gnd, vbody);
         I(a, gnd)   <+ ddt(qa);
         I(rf, gnd)  <+ crf * ddt(V(rf, gnd));
         I(out, gnd) <+ c2 * ddt(V(out, gnd));
+        I(a, out)   <+ cao * ddt(V(a, out));
+        I(lo, a)    <+ cal * ddt(V(lo, a));
         // M1: d=g=lo, s=a, bulk vbody ; M2: d=g=a, s=out, bulk vbody
         I(lo, a)    <+ chan(V(lo, vbody), V(a, vbody), vth, nt, iss, vt, theta, gam, gb2);
         I(a, out)   <+ chan(V(a, vbody), V(out, vbody), vth, nt, iss, vt, theta, gam, gb2);

@@ -27,24 +27,34 @@ namespace eval dr::fit {
 
 # ---------------------------------------------------------------------------
 # probe_netlist: copy of the cell netlist NET whose top subcircuit <cell>_probe
-# has node a (the C1 plate opposite rf) as an extra last pin, so the bench can
+# has node a of the last stage (the C1 plate opposite rf whose M2 drives out)
+# as an extra last pin, so the bench can
 # drive it.  Returns {path extra-mos-params}: the junction geometry (ad as pd ps)
 # of the first sg13_lv_nmos, used by the characterisation devices.
 proc dr::fit::probe_netlist {net cell dir} {
     set fh [open $net]; set txt [read $fh]; close $fh
-    set anode ""; set extra ""; set out ""; set intop 0
+    set plates {}; set nextout {}; set extra ""; set out ""; set intop 0
     foreach line [split $txt \n] {
         set tok [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $tok 0]] eq ".subckt" && [lindex $tok 1] eq $cell} {set intop 1}
         if {$intop && [lsearch -exact $tok cap_cmim] == 3 && [lindex $tok 1] in {rf rf_a}} {
-            set anode [lindex $tok 2]
+            lappend plates [lindex $tok 2]
+        }
+        # M2 of the last stage: a diode whose gate (= its other end) is the
+        # a node next to out (extraction may swap drain and source)
+        if {$intop && [lsearch -exact $tok sg13_lv_nmos] == 5 && [lindex $tok 2] ni {out out_a}
+            && ([lindex $tok 1] in {out out_a} || [lindex $tok 3] in {out out_a})} {
+            lappend nextout [lindex $tok 2]
         }
         if {$intop && $extra eq "" && [lsearch -exact $tok sg13_lv_nmos] == 5} {
             foreach t $tok {if {[regexp {^(ad|as|pd|ps)=} $t]} {lappend extra $t}}
         }
         if {[string tolower [lindex $tok 0]] eq ".ends"} {set intop 0}
     }
-    if {$anode eq ""} {error "fit: no cap_cmim from rf (rf_a) in $net"}
+    if {![llength $plates]} {error "fit: no cap_cmim from rf (rf_a) in $net"}
+    # node a of the last stage (next to out): C(v) and the a -> out coupling
+    set anode [lindex $plates end]
+    foreach n $nextout {if {$n in $plates} {set anode $n}}
     foreach line [split $txt \n] {
         set tok [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $tok 0]] eq ".subckt" && [lindex $tok 1] eq $cell} {
@@ -84,6 +94,19 @@ proc dr::fit::char_deck {d cell net temp probe extra} {
     append t ".include $probe\nVna na 0 dc 0 ac 1\n"
     append t "[string trimright [dr::msim::xline $d p {} $pmap]] na ${cell}_probe\n"
     append t "Vrf rf 0 dc 0 ac 1\n[dr::msim::xline $d dut $cell $dmap]Vbd vbd 0 $vb\n"
+    # second probe: the first tap's out held at 0 V by Vqo, whose current is
+    # the a -> out coupling (M2's gate-source and overlap capacitance)
+    set qmap [dict create vbody vbd]
+    foreach tp [dr::msim::taps $d] {
+        lassign $tp rf out
+        dict set qmap $rf 0; dict set qmap $out q_$out
+        if {$out eq [lindex [dr::msim::taps $d] 0 1]} {
+            append t "Vqo q_$out 0 0\n"
+        } else {
+            append t "Rlq_$out q_$out 0 [dict get $dr::spec::cond pad_r_ohm]\nClq_$out q_$out 0 [dict get $dr::spec::cond pad_c_f]\n"
+        }
+    }
+    append t "Vnq nq 0 dc 0 ac 1\n[string trimright [dr::msim::xline $d q {} $qmap]] nq ${cell}_probe\n"
     append t ".control\n"
     # sources of stage k sit up to about (k - 1) * 0.5 V above stage 1's
     set vsmax [expr {0.6 + 0.5 * ([dict get $d stages] - 1)}]
@@ -93,6 +116,7 @@ proc dr::fit::char_deck {d cell net temp probe extra} {
     foreach {k src} {c1 Vc1 c2 Vc2 ca Vna cin Vrf} {
         append t "let $k = -imag(i($src))/(2*pi*$f_ac)\necho RESULT $k \$&$k\n"
     }
+    append t "let cao = abs(imag(i(Vqo)))/(2*pi*$f_ac)\necho RESULT cao \$&cao\n"
     # node-a capacitance against its DC voltage (junctions swing with the RF)
     append t "foreach va $cv_bias\n alter Vna dc = \$va\n ac lin 1 $f_ac $f_ac\n"
     append t " let cav = -imag(i(Vna))/(2*pi*$f_ac)\n echo RESULT cv_\$va \$&cav\nend\n"
@@ -332,15 +356,19 @@ proc dr::fit::fit_all {d cell net dir} {
     lassign [linfit $nl] kn n
     # capacitances at 27 C
     set r27 [dict get $res [file join $dir char_$tn.cir]]
-    foreach k {c1 c2 ca cin} {set $k [dict get $r27 $k]}
-    set ca [expr {$ca - $c1}]   ;# the probe sees C1 to the AC-grounded rf too
+    foreach k {c1 c2 ca cin cao} {set $k [dict get $r27 $k]}
+    # the probe sees C1 to the AC-grounded rf too; C(v) is what remains to
+    # gnd after the couplings to out (cao) and, by the symmetry of the two
+    # equal diodes, to lo (cal = cao)
+    set cal $cao
+    set ca [expr {$ca - $c1}]
     variable cv_bias
     # C(v) per temperature; each cubic coefficient linear in T (tca0..tca3)
     set cl {}
     foreach t $temps {
         set rt [dict get $res [file join $dir char_$t.cir]]
         set xy {}
-        foreach v $cv_bias {lappend xy [list $v [expr {[dict get $rt cv_$v] - [dict get $rt c1]}]]}
+        foreach v $cv_bias {lappend xy [list $v [expr {[dict get $rt cv_$v] - [dict get $rt c1] - 2 * [dict get $rt cao]}]]}
         lappend cl $t [polyfit3 $xy]
     }
     set tca {}
@@ -350,7 +378,7 @@ proc dr::fit::fit_all {d cell net dir} {
         lappend tca [lindex [linfit $pts] 0]
     }
     set xy {}
-    foreach v $cv_bias {lappend xy [list $v [expr {[dict get $r27 cv_$v] - $c1}]]}
+    foreach v $cv_bias {lappend xy [list $v [expr {[dict get $r27 cv_$v] - $c1 - $cao - $cal}]]}
     # cubic C(v) of node a from the AC bias sweep (gate and junction caps of
     # the l = 1 um devices fall by ~15 % from 0 to 1 V: a linear C(a) cost
     # 1-2 dB at both ends of the amplitude range, scratch run 2026-12-16)
@@ -358,7 +386,7 @@ proc dr::fit::fit_all {d cell net dir} {
     set crf [expr {max(0, $cin - [dict get $d stages] * $c1 * $ca / ($c1 + $ca))}]
     return [dict create c1 $c1 ca0 $ca0 ca1 $ca1 ca2 $ca2 ca3 $ca3 \
         tca0 [lindex $tca 0] tca1 [lindex $tca 1] tca2 [lindex $tca 2] tca3 [lindex $tca 3] \
-        valo [lindex $cv_bias 0] vahi [lindex $cv_bias end] kca 1 crf $crf c2 $c2 \
+        valo [lindex $cv_bias 0] vahi [lindex $cv_bias end] kca 1 crf $crf c2 $c2 cao $cao cal $cal \
         is [expr {exp($lnis0)}] vt0 $vt0c n $n theta $th gam $sg gb2 $g2 kvt $kvt kn $kn xt $xt \
         isj [expr {exp($lnisj0)}] nj $nj eg $eg tnomc $tn \
         _cin $cin _rms_ln_i $rms _net $net]
@@ -455,66 +483,88 @@ proc dr::fit::temp_of {name} {
 }
 
 # cal_apply: parameters P with the calibration offsets X on KNOBS
-# (isj: ln factor; vt0, kvt, kn: additive).
+# (isj: ln factor; cc: ln factor on the couplings cao and cal; vt0, kvt,
+# kn: additive).
 proc dr::fit::cal_apply {p knobs x} {
     foreach k $knobs v $x {
-        if {$k eq "isj"} {
-            dict set p isj [expr {[dict get $p isj] * exp($v)}]
-        } else {
-            dict set p $k [expr {[dict get $p $k] + $v}]
+        switch -- $k {
+            isj {dict set p isj [expr {[dict get $p isj] * exp($v)}]}
+            cc {
+                foreach c {cao cal} {dict set p $c [expr {[dict get $p $c] * exp($v)}]}
+            }
+            default {dict set p $k [expr {[dict get $p $k] + $v}]}
         }
     }
     return $p
 }
 
-# calibrate: the DC sweeps of a lone device do not carry over exactly to the
-# laid-out cell (shared, wired junctions; the diode law at 1 GHz swings), so
-# a few parameters are trimmed by Newton steps against transistor transient
-# runs of tran.txt:
+# calibrate: the DC sweeps of a lone device and the AC couplings at one bias
+# do not carry over exactly to the laid-out cell under RF (shared, wired
+# junctions; gate charge that moves with the diode's conduction), so a few
+# parameters are trimmed against transistor transient runs of tran.txt:
 #   forward  isj (27 C pedestal), vt0 (27 C, 0.2 V), kvt and kn (output
 #            change at 0.5 V, -40 and 85 C): the channel's threshold and
-#            slope temperature laws
-#   tied     vt0 (27 C, 0.5 V), kvt and kn (-40 and 85 C, 0.5 V)
-# Every other sampled point (0.05, 0.1, 0.3 V (and 1 V) at 27 C, 1 and 6 GHz,
-# 0.3 V at -40 and 85 C) stays held out.
-# (Trimming kca/n/vt0/is on 27 C amplitude points as well was tried on
-# 2026-12-16: it fitted the trimmed points and worsened the others.)
+#            slope temperature laws; cc (27 C, 1 V): the a -> out / lo -> a
+#            coupling under large swing
+#   tied     vt0 (27 C, 0.5 V), kvt and kn (-40 and 85 C, 0.5 V), cc (27 C, 1 V)
+# Every other sampled point (0.05, 0.1, 0.3 V at 27 C, 1 and 6 GHz, 0.3 V at
+# -40 and 85 C, and for tied 1 V at -40 and 85 C) stays held out.
+# Newton with a finite-difference Jacobian at the start and Broyden updates
+# after (one model run per step), each step clipped to MAXSTEP.
 proc dr::fit::calibrate {d cell p dir tranfile} {
     set tr [dr::acc::read_dict $tranfile]
     set osdi [file join [file dirname $dir] daisy_tap.osdi]
     if {![file exists $osdi]} {error "fit: missing $osdi (make model)"}
     set pre "pre_osdi [file normalize $osdi]\n"
     if {[dict get $d body] eq "forward"} {
-        set knobs {isj vt0 kvt kn}; set tgt {z27 a27_02 am40_05 a85_05}
-        set steps {0.1 0.01 1e-4 2e-4}; set maxstep {1.0 0.05 5e-4 1e-3}
+        set knobs {isj vt0 kvt kn cc}; set tgt {z27 a27_02 am40_05 a85_05 a27_1}
+        set steps {0.1 0.01 1e-4 2e-4 0.1}; set maxstep {1.0 0.05 5e-4 1e-3 0.5}
     } else {
-        set knobs {vt0 kvt kn}; set tgt {a27_05 am40_05 a85_05}
-        set steps {0.01 1e-4 2e-4}; set maxstep {0.05 5e-4 1e-3}
+        set knobs {vt0 kvt kn cc}; set tgt {a27_05 am40_05 a85_05 a27_1}
+        set steps {0.01 1e-4 2e-4 0.1}; set maxstep {0.05 5e-4 1e-3 0.5}
     }
     set nx [llength $knobs]
     set x [lrepeat $nx 0.0]
-    for {set it 0} {$it < 5} {incr it} {
-        set e0 [cal_errors $d $cell [cal_apply $p $knobs $x] [file join $dir cal_${it}_0] $pre $tr $tgt]
-        puts "calibrate $it: $knobs [lmap v $x {format %.4g $v}] err_db [lmap v $e0 {format %.3f $v}]"
-        if {[tcl::mathfunc::max {*}[lmap e $e0 {expr {abs($e)}}]] < 0.03} break
-        set jac {}
-        for {set k 0} {$k < $nx} {incr k} {
-            set xp $x; lset xp $k [expr {[lindex $x $k] + [lindex $steps $k]}]
-            set ek [cal_errors $d $cell [cal_apply $p $knobs $xp] [file join $dir cal_${it}_[expr {$k + 1}]] $pre $tr $tgt]
-            lappend jac [lmap a $ek b $e0 {expr {($a - $b) / [lindex $steps $k]}}]
+    set e0 [cal_errors $d $cell [cal_apply $p $knobs $x] [file join $dir cal_0] $pre $tr $tgt]
+    # Jacobian rows: m(i, k) = d e_i / d x_k
+    set m [lrepeat $nx [lrepeat $nx 0.0]]
+    for {set k 0} {$k < $nx} {incr k} {
+        set xp $x; lset xp $k [expr {[lindex $x $k] + [lindex $steps $k]}]
+        set ek [cal_errors $d $cell [cal_apply $p $knobs $xp] [file join $dir jac_$k] $pre $tr $tgt]
+        for {set i 0} {$i < $nx} {incr i} {
+            lset m $i $k [expr {([lindex $ek $i] - [lindex $e0 $i]) / [lindex $steps $k]}]
         }
-        set m {}
-        for {set i 0} {$i < $nx} {incr i} {lappend m [lmap col $jac {lindex $col $i}]}
+    }
+    for {set it 1} {$it <= 8} {incr it} {
+        puts "calibrate [expr {$it - 1}]: $knobs [lmap v $x {format %.4g $v}] err_db [lmap v $e0 {format %.3f $v}]"
+        if {[tcl::mathfunc::max {*}[lmap e $e0 {expr {abs($e)}}]] < 0.03} break
         set dx [linsolve $m [lmap e $e0 {expr {-$e}}]]
-        set x [lmap xi $x di $dx ms $maxstep {expr {$xi + max(-$ms, min($ms, $di))}}]
+        set dx [lmap di $dx ms $maxstep {expr {max(-$ms, min($ms, $di))}}]
+        set x [lmap xi $x di $dx {expr {$xi + $di}}]
+        set e1 [cal_errors $d $cell [cal_apply $p $knobs $x] [file join $dir cal_$it] $pre $tr $tgt]
+        # Broyden: m += (de - m dx) dx^T / (dx . dx)
+        set dd 0.0
+        foreach di $dx {set dd [expr {$dd + $di * $di}]}
+        if {$dd > 0} {
+            for {set i 0} {$i < $nx} {incr i} {
+                set mdx 0.0
+                for {set k 0} {$k < $nx} {incr k} {set mdx [expr {$mdx + [lindex $m $i $k] * [lindex $dx $k]}]}
+                set r [expr {([lindex $e1 $i] - [lindex $e0 $i] - $mdx) / $dd}]
+                for {set k 0} {$k < $nx} {incr k} {
+                    lset m $i $k [expr {[lindex $m $i $k] + $r * [lindex $dx $k]}]
+                }
+            }
+        }
+        set e0 $e1
     }
     set p0 $p
     set p [cal_apply $p $knobs $x]
-    foreach k $knobs {dict set p _${k}_dc [dict get $p0 $k]}
+    foreach k $knobs {if {[dict exists $p0 $k]} {dict set p _${k}_dc [dict get $p0 $k]}}
     dict set p _cal_targets $tgt
     dict set p _cal_err_db $e0
     # keep the input capacitance at its transistor-level value
-    set c1 [dict get $p c1]; set ca [expr {[dict get $p kca] * [dict get $p ca0]}]   ;# C(a) at 0 V
+    set c1 [dict get $p c1]
+    set ca [expr {[dict get $p kca] * [dict get $p ca0] + [dict get $p cao] + [dict get $p cal]}]   ;# node a at 0 V
     dict set p crf [expr {max(0, [dict get $p _cin] - [dict get $d stages] * $c1 * $ca / ($c1 + $ca))}]
     return $p
 }

@@ -5,7 +5,7 @@ namespace eval dr::sizing {}
 
 # header: model sections for corner MOS at temperature TEMP [C].
 proc dr::sizing::header {title mos temp} {
-    return "* $title\n.lib cornerMOSlv.lib $mos\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n.temp $temp\n.option savecurrents=0\n"
+    return "* $title\n.lib cornerMOSlv.lib $mos\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n.temp $temp\n.option savecurrents=0 [dict get $::dr::spec::cond tran_option]\n"
 }
 
 # tap_call: the trial tap (netlist from dr::netlist::spice) and its instance.

@@ -51,7 +51,16 @@ namespace eval dr::spec {
         tied "Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it cannot rectify 50 mV within 1 us (docs/sizing.md: 0.74 mV at typical, and negative at small amplitude after extraction). Its small-signal rows are reported, not passed or failed; DRC, LVS, extraction, input capacitance, loading and area are signed off as for the forward tap."]
 
     # measurement conditions shared by every bench
+    # tran_option: ngspice's default reltol 1e-3 lets every time point carry a
+    # current error of 1e-3 of the capacitive RF current through C1 (0.1 to
+    # 0.6 mA at 1 to 6 GHz), while the rectified current that sets the output
+    # is about 10 nA: the extracted tied tap at 0.3 V read 122/109/71 mV at
+    # 1/2.4/6 GHz and 22 mV at -40 C (reltol 1e-5: 131.5/131.5/131.3 and
+    # 48.9 mV).  reltol 1e-4 with vntol 1e-9 V gives 131.5 mV (2.4 GHz) and
+    # 48.8 mV (-40 C), within 0.01 dB of reltol 1e-5; reltol 1e-4 alone still
+    # left -0.47 dB at -40 C.  Scratch runs 2026-12-16, model/accuracy.tcl decks.
     variable cond [dict create \
+        tran_option "reltol=1e-4 vntol=1e-9" \
         f0_hz       2.4e9 \
         amp_ref_v   0.05 \
         flat_band_hz {1e9 6e9} \

@@ -44,7 +44,8 @@ xschem, OpenVAF, tclsh 8.6, IHP-Open-PDK ihp-sg13g2 under `$PDK_ROOT`.
 | target | what |
 |---|---|
 | `make` | default variant: netlists, GDS, kit DRC/LVS, extraction, area, xschem symbol and netlist, LEF, Verilog-A model, datasheet |
-| `make VARIANT=v` | the same for `variants/v.tcl` (tap1..4_fwd, tap1..4_tied, pair1_fwd, att9) |
+| `make VARIANT=v` | the same seven outputs for `variants/v.tcl` (tap1..4_fwd, tap1..4_tied, pair1_fwd, att9): SPICE, GDS, extracted netlist, LEF, symbol, .va + .osdi, datasheet (docs/datasheet/ for the signed-off variants, build/v/datasheet.md otherwise) |
+| `make -j models` | the Verilog-A model of every variant, fitted and checked against its extracted netlist (about 10 CPU-min a variant) |
 | `make -j all-variants` | every variant |
 | `make check` | all tests: validator cases, tool check, docs fresh, kit DRC (all variants in one chip run), LVS, extraction, area invariants, short benches + spec check on the extracted taps, xschem-vs-SPICE, LEF, pins across views, model accuracy, attenuator, planted faults |
 | `make faults` | the six planted faults, one line each: caught/missed, by what |
@@ -60,6 +61,8 @@ xschem, OpenVAF, tclsh 8.6, IHP-Open-PDK ihp-sg13g2 under `$PDK_ROOT`.
 - docs/sizing.md: why each device has its size; body-bias current bound.
 - docs/area.md, docs/results/layout.md: area per variant, share saved by the tiler, Cin schematic vs extracted.
 - docs/results/<v>.md: bench tables and plots per sign-off variant; docs/datasheet/<v>.md: datasheets.
+- model/README.md: the Verilog-A models (one stage module chained N times per tap, the T pad), how they
+  are fitted, and their accuracy per variant.
 
 ## Tool notes
 
