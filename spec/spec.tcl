@@ -24,7 +24,7 @@ namespace eval dr::spec {
              brief "<= 0.1 dB" limit 0.1 reason "" bench tap_tb_loading} \
         vout50 {figure "Output at 50 mV peak" unit mV kind min
              brief ">= 5 mV" limit 5 limit_corners 0.5 temps {27 85} modes forward
-             reason "Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.3 to 0.9 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold)."
+             reason "Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold)."
              bench tap_tb_amplitude} \
         mono {figure "Output over 20 mV to 1 V peak" unit "" kind monotonic
              brief "monotonic" limit monotonic modes forward
@@ -48,7 +48,7 @@ namespace eval dr::spec {
     # the two written reasons that the temps/modes fields point to
     variable scope_reasons [dict create \
         cold "At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). The 50 mV rows (output, flatness, settling) are then reported at -40 C, not passed or failed; the brief's limits stay printed. A cold user raises vbody (0.66 V gives 0.9 mV pedestal at -40 C) and re-reads the zero-RF output." \
-        tied "Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it cannot rectify 50 mV within 1 us (docs/sizing.md: 0.74 mV at typical, and negative at small amplitude after extraction). Its small-signal rows are reported, not passed or failed; DRC, LVS, extraction, input capacitance, loading and area are signed off as for the forward tap."]
+        tied "Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing.md at typical; the extracted tap in docs/results/tap1_tied.md and docs/datasheet/tap1_tied.md). Its small-signal rows are reported, not passed or failed; DRC, LVS, extraction, input capacitance, loading and area are signed off as for the forward tap."]
 
     # measurement conditions shared by every bench
     # tran_option: ngspice's default reltol 1e-3 lets every time point carry a

@@ -7,7 +7,7 @@ specification check and the datasheet read. Edit the data, never this page.
 |---|---|---|---|---|---|
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | not revised | tap_tb_loading |
 | loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | not revised | tap_tb_loading |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.3 to 0.9 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Pass/fail at 27, 85 C. Pass/fail in body mode forward. | tap_tb_amplitude |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Pass/fail at 27, 85 C. Pass/fail in body mode forward. | tap_tb_amplitude |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | Pass/fail in forward mode; tied reported (see tied). Pass/fail in body mode forward. | tap_tb_amplitude |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | Pass/fail at 27 and 85 C in forward mode; -40 C and tied reported (see cold, tied). Pass/fail at 27, 85 C. Pass/fail in body mode forward. | tap_tb_flatness |
 | gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | Pass/fail in forward mode; tied reported (see tied). Pass/fail in body mode forward. | tap_tb_gain |
@@ -18,7 +18,7 @@ specification check and the datasheet read. Edit the data, never this page.
 ## Scope of the pass/fail rows
 
 - **cold**: At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). The 50 mV rows (output, flatness, settling) are then reported at -40 C, not passed or failed; the brief's limits stay printed. A cold user raises vbody (0.66 V gives 0.9 mV pedestal at -40 C) and re-reads the zero-RF output.
-- **tied**: Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it cannot rectify 50 mV within 1 us (docs/sizing.md: 0.74 mV at typical, and negative at small amplitude after extraction). Its small-signal rows are reported, not passed or failed; DRC, LVS, extraction, input capacitance, loading and area are signed off as for the forward tap.
+- **tied**: Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing.md at typical; the extracted tap in docs/results/tap1_tied.md and docs/datasheet/tap1_tied.md). Its small-signal rows are reported, not passed or failed; DRC, LVS, extraction, input capacitance, loading and area are signed off as for the forward tap.
 
 ## Measurement conditions
 

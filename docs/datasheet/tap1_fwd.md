@@ -41,11 +41,11 @@ spec check's (benches/spec_check.tcl), judged against the project limit at each 
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.9 fF | 16.38 fF | 18.22 fF | 18.22 fF @ff_wcs_wcs_v1.1_t85 | 11.78 fF | PASS |
 | loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | 0.00439 dB | 0.00424 dB | 0.01644 dB | 0.01644 dB @ff_wcs_wcs_v1.1_t85 | 0.08356 dB | PASS (ac, reference stage) |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | 11.62 mV | 0.1985 mV | 11.62 mV | 11.62 mV @tt_typ_typ_v1.0_t27 | 6.616 mV | PASS (pedestal 8.32 mV; reported outside scope: 0.1985 @ss_wcs_wcs_v0.9_t-40) |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | 11.69 mV | 0.2754 mV | 11.69 mV | 11.69 mV @tt_typ_typ_v1.0_t27 | 6.693 mV | PASS (pedestal 8.32 mV; reported outside scope: 0.2754 @ss_wcs_wcs_v0.9_t-40) |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | 3 of 3 corners monotonic | - | monotonic @all | - | PASS |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.1038 dB | 0.07216 dB | 5.786 dB | 0.1038 dB @tt_typ_typ_v1.0_t27 | 0.8962 dB | PASS (reported outside scope: 5.786 @ss_wcs_wcs_v0.9_t-40) |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.01512 dB | 0.01512 dB | 0.1305 dB | 0.2818 dB @ss_wcs_wcs_v0.9_t27 | 0.2182 dB | PASS (corners 0.130 + 3-sigma mismatch 0.151 dB) |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.02274 dB | 7.794 dB | 7.794 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.009758 dB | 0.009758 dB | 0.2476 dB | 0.07469 dB @ff_bcs_bcs_v1.1_t85 | 0.9253 dB | PASS (reported outside scope: 0.2476 @ss_wcs_wcs_v0.9_t-40) |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.003795 dB | 0.003795 dB | 0.03585 dB | 0.1862 dB @ff_bcs_bcs_v1.1_t27 | 0.3138 dB | PASS (corners 0.036 + 3-sigma mismatch 0.150 dB) |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.02044 dB | 0.9094 dB | 0.9094 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
 | settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4812 us | 0.01828 us | 4 us | 0.4812 us @tt_typ_typ_v1.0_t27 | 0.5188 us | PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40) |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 302.8 um^2 | 302.8 um^2 | 302.8 um^2 | 302.8 um^2 @layout | 1197 um^2 | PASS |
 
@@ -55,14 +55,14 @@ extractable gain at that corner (benches/bench_lib.tcl), not a measurement. Sett
 
 ### Revision reasons and scope
 
-- **vout50**: Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.3 to 0.9 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
+- **vout50**: Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
 - **mono**: Pass/fail in forward mode; tied reported (see tied). Scope: pass/fail in body mode forward.
 - **flat**: Pass/fail at 27 and 85 C in forward mode; -40 C and tied reported (see cold, tied). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
 - **gain_err**: Pass/fail in forward mode; tied reported (see tied). Scope: pass/fail in body mode forward.
 - **settle**: Pass/fail at 27 and 85 C in forward mode; -40 C and tied reported (see cold, tied). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
 
 - **cold**: At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). The 50 mV rows (output, flatness, settling) are then reported at -40 C, not passed or failed; the brief's limits stay printed. A cold user raises vbody (0.66 V gives 0.9 mV pedestal at -40 C) and re-reads the zero-RF output.
-- **tied**: Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it cannot rectify 50 mV within 1 us (docs/sizing.md: 0.74 mV at typical, and negative at small amplitude after extraction). Its small-signal rows are reported, not passed or failed; DRC, LVS, extraction, input capacitance, loading and area are signed off as for the forward tap.
+- **tied**: Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing.md at typical; the extracted tap in docs/results/tap1_tied.md and docs/datasheet/tap1_tied.md). Its small-signal rows are reported, not passed or failed; DRC, LVS, extraction, input capacitance, loading and area are signed off as for the forward tap.
 
 ## Monte Carlo (mismatch)
 
@@ -70,7 +70,7 @@ Kit mismatch sections, seed 20261216; offsets are tap-to-tap at the reference am
 
 | Corner | Samples | Mean change [mV] | Sigma of change [mV] | Sigma of pedestal [mV] |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 11.67 | 0.1295 | 0.3822 |
+| tt_typ_typ_v1.0_t27 | 10 | 11.75 | 0.1289 | 0.3822 |
 
 ## Area
 
@@ -97,15 +97,35 @@ carries into 50 ohm: P = A^2 / (2 * 50). Interpolate between rows; subtract the 
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | 1.877 |
-| 0.035 | -19.12 | 5.789 |
-| 0.05 | -16.02 | 11.62 |
-| 0.1 | -10.00 | 41.7 |
-| 0.3 | -0.46 | 227.6 |
-| 0.5 | 3.98 | 452.9 |
-| 0.7 | 6.90 | 698.7 |
-| 0.9 | 9.08 | 957.3 |
-| 1 | 10.00 | 1090 |
+| 0.02 | -23.98 | 1.942 |
+| 0.035 | -19.12 | 5.859 |
+| 0.05 | -16.02 | 11.69 |
+| 0.1 | -10.00 | 41.8 |
+| 0.3 | -0.46 | 227.8 |
+| 0.5 | 3.98 | 454.1 |
+| 0.7 | 6.90 | 699.4 |
+| 0.9 | 9.08 | 959.1 |
+| 1 | 10.00 | 1094 |
+
+## Behavioural model
+
+Verilog-A `model/daisy_tap.va` (OpenVAF), fitted per variant by `model/fit.tcl`; subcircuit `dr_tap1_fwd_model` with the cell's pins. Output change against zero RF, model vs extracted transistor netlist (limit 0.5 dB, brief):
+
+| Point | T [C] | f [GHz] | A [V pk] | Transistor [mV] | Model [mV] | Error [dB] |
+| --- | --- | --- | --- | --- | --- | --- |
+| a27_005 | 27 | 2.4 | 0.05 | 11.59 | 11.68 | 0.071 |
+| a27_01 | 27 | 2.4 | 0.1 | 41.55 | 41.87 | 0.066 |
+| a27_02 | 27 | 2.4 | 0.2 | 127.2 | 127.2 | -0.000 |
+| a27_03 | 27 | 2.4 | 0.3 | 227.8 | 226.2 | -0.060 |
+| a27_1 | 27 | 2.4 | 1.0 | 1092 | 1092 | -0.000 |
+| f1_03 | 27 | 1 | 0.3 | 227.8 | 226.2 | -0.060 |
+| f6_03 | 27 | 6 | 0.3 | 227.5 | 225.9 | -0.064 |
+| am40_03 | -40 | 2.4 | 0.3 | 158.9 | 156.4 | -0.137 |
+| am40_05 | -40 | 2.4 | 0.5 | 376.8 | 376.9 | 0.001 |
+| a85_03 | 85 | 2.4 | 0.3 | 227 | 233.5 | 0.243 |
+| a85_05 | 85 | 2.4 | 0.5 | 462.2 | 463 | 0.015 |
+
+Worst point a85_03: 0.243 dB; margin 0.26 dB.
 
 ## Plots
 

@@ -40,12 +40,12 @@ spec check's (benches/spec_check.tcl), judged against the project limit at each 
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 14.39 fF | 14.18 fF | 14.73 fF | 14.73 fF @ff_wcs_wcs_v1.1_t85 | 15.27 fF | PASS |
 | loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | 0.00329 dB | 0.003 dB | 0.00426 dB | 0.00426 dB @ff_wcs_wcs_v1.1_t85 | 0.09574 dB | PASS (ac, reference stage) |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | -0.13 mV | -0.9303 mV | 9.988 mV | -0.13 mV @tt_typ_typ_v1.0_t27 | -5.13 mV | REPORT (pedestal 0 mV) |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | 1.972 mV | -0.005214 mV | 13 mV | 1.972 mV @tt_typ_typ_v1.0_t27 | -3.028 mV | REPORT (pedestal 0 mV) |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | 3 of 3 corners monotonic | - | monotonic @all | - | REPORT |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 99 dB | 3.966 dB | 99 dB | 99 dB @tt_typ_typ_v1.0_t27 | -98 dB | REPORT |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 99 dB | 99 dB | 99 dB | 198 dB @tt_typ_typ_v1.0_t27 | -197.5 dB | REPORT (corners 99.000 + 3-sigma mismatch 99.000 dB) |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.2351 dB | 99 dB | 99 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 4 us | 0.6253 us | 4 us | 4 us @tt_typ_typ_v1.0_t27 | -3 us | REPORT (not settled within the run: at least this) |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.3777 dB | 0.004971 dB | 99 dB | 99 dB @ss_wcs_wcs_v0.9_t-40 | -98 dB | REPORT |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.05486 dB | 0.05486 dB | 1.541 dB | 2.068 dB @ss_wcs_wcs_v0.9_t27 | -1.568 dB | REPORT (corners 1.541 + 3-sigma mismatch 0.528 dB) |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.02606 dB | 99 dB | 99 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 3.999 us | 0.6253 us | 3.999 us | 3.999 us @tt_typ_typ_v1.0_t27 | -2.999 us | REPORT (not settled within the run: at least this) |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 217 um^2 | 217 um^2 | 217 um^2 | 217 um^2 @layout | 1283 um^2 | PASS |
 
 A flatness or gain error of 99 dB or more is the benches' mark for no detector output or no
@@ -54,14 +54,14 @@ extractable gain at that corner (benches/bench_lib.tcl), not a measurement. Sett
 
 ### Revision reasons and scope
 
-- **vout50**: Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.3 to 0.9 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
+- **vout50**: Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At -40 C the 0.6 V body bias no longer opens the body junctions (pedestal < 0.1 mV) and at mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. Pass/fail at 27 and 85 C; at -40 C reported (see cold). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
 - **mono**: Pass/fail in forward mode; tied reported (see tied). Scope: pass/fail in body mode forward.
 - **flat**: Pass/fail at 27 and 85 C in forward mode; -40 C and tied reported (see cold, tied). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
 - **gain_err**: Pass/fail in forward mode; tied reported (see tied). Scope: pass/fail in body mode forward.
 - **settle**: Pass/fail at 27 and 85 C in forward mode; -40 C and tied reported (see cold, tied). Scope: pass/fail at 27, 85 C; pass/fail in body mode forward.
 
 - **cold**: At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). The 50 mV rows (output, flatness, settling) are then reported at -40 C, not passed or failed; the brief's limits stay printed. A cold user raises vbody (0.66 V gives 0.9 mV pedestal at -40 C) and re-reads the zero-RF output.
-- **tied**: Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it cannot rectify 50 mV within 1 us (docs/sizing.md: 0.74 mV at typical, and negative at small amplitude after extraction). Its small-signal rows are reported, not passed or failed; DRC, LVS, extraction, input capacitance, loading and area are signed off as for the forward tap.
+- **tied**: Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing.md at typical; the extracted tap in docs/results/tap1_tied.md and docs/datasheet/tap1_tied.md). Its small-signal rows are reported, not passed or failed; DRC, LVS, extraction, input capacitance, loading and area are signed off as for the forward tap.
 
 ## Monte Carlo (mismatch)
 
@@ -69,7 +69,7 @@ Kit mismatch sections, seed 20261216; offsets are tap-to-tap at the reference am
 
 | Corner | Samples | Mean change [mV] | Sigma of change [mV] | Sigma of pedestal [mV] |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | -0.1206 | 0.05893 | 0 |
+| tt_typ_typ_v1.0_t27 | 10 | 2.012 | 0.09948 | 0 |
 
 ## Area
 
@@ -96,15 +96,35 @@ carries into 50 ohm: P = A^2 / (2 * 50). Interpolate between rows; subtract the 
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | -6.029 |
-| 0.035 | -19.12 | -0.9279 |
-| 0.05 | -16.02 | -0.13 |
-| 0.1 | -10.00 | 6.553 |
-| 0.3 | -0.46 | 112 |
-| 0.5 | 3.98 | 347.4 |
-| 0.7 | 6.90 | 596.2 |
-| 0.9 | 9.08 | 856.8 |
-| 1 | 10.00 | 990.9 |
+| 0.02 | -23.98 | 0.2617 |
+| 0.035 | -19.12 | 0.9023 |
+| 0.05 | -16.02 | 1.972 |
+| 0.1 | -10.00 | 9.843 |
+| 0.3 | -0.46 | 135.4 |
+| 0.5 | 3.98 | 351 |
+| 0.7 | 6.90 | 597.3 |
+| 0.9 | 9.08 | 858.4 |
+| 1 | 10.00 | 992.3 |
+
+## Behavioural model
+
+Verilog-A `model/daisy_tap.va` (OpenVAF), fitted per variant by `model/fit.tcl`; subcircuit `dr_tap1_tied_model` with the cell's pins. Output change against zero RF, model vs extracted transistor netlist (limit 0.5 dB, brief):
+
+| Point | T [C] | f [GHz] | A [V pk] | Transistor [mV] | Model [mV] | Error [dB] |
+| --- | --- | --- | --- | --- | --- | --- |
+| a27_03 | 27 | 2.4 | 0.3 | 131.5 | 130.6 | -0.061 |
+| a27_05 | 27 | 2.4 | 0.5 | 350.6 | 350.3 | -0.006 |
+| a27_1 | 27 | 2.4 | 1.0 | 991.5 | 990.9 | -0.005 |
+| f1_03 | 27 | 1 | 0.3 | 131.5 | 130.7 | -0.050 |
+| f6_03 | 27 | 6 | 0.3 | 131.4 | 129 | -0.162 |
+| am40_03 | -40 | 2.4 | 0.3 | 48.84 | 50.11 | 0.222 |
+| am40_05 | -40 | 2.4 | 0.5 | 259 | 258.6 | -0.012 |
+| am40_1 | -40 | 2.4 | 1.0 | 904.9 | 898.8 | -0.059 |
+| a85_03 | 85 | 2.4 | 0.3 | 202.4 | 199.4 | -0.130 |
+| a85_05 | 85 | 2.4 | 0.5 | 426.2 | 425.6 | -0.014 |
+| a85_1 | 85 | 2.4 | 1.0 | 1065 | 1069 | 0.028 |
+
+Worst point am40_03: 0.222 dB; margin 0.28 dB.
 
 ## Plots
 

@@ -40,11 +40,11 @@ spec check: tap1_fwd pex (pex)
 row            figure                                         limit      brief                      measured worst             margin     status
 cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   18.22 fF @ff_wcs_wcs_v1.1_t85 11.78      PASS
 loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.01644 dB @ff_wcs_wcs_v1.1_t85 0.08356    PASS (ac, reference stage)
-vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    11.62 mV @tt_typ_typ_v1.0_t27 6.616      PASS (pedestal 8.32 mV; reported outside scope: 0.1985 @ss_wcs_wcs_v0.9_t-40)
+vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    11.69 mV @tt_typ_typ_v1.0_t27 6.693      PASS (pedestal 8.32 mV; reported outside scope: 0.2754 @ss_wcs_wcs_v0.9_t-40)
 mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  monotonic @all                        PASS
-flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    0.1038 dB @tt_typ_typ_v1.0_t27 0.8962     PASS (reported outside scope: 5.786 @ss_wcs_wcs_v0.9_t-40)
-gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  0.2818 dB @ss_wcs_wcs_v0.9_t27 0.2182     PASS (corners 0.130 + 3-sigma mismatch 0.151 dB)
-gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 7.794 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
+flat           Output change, 1 to 6 GHz                      1 dB (corner) <= 1 dB                    0.07469 dB @ff_bcs_bcs_v1.1_t85 0.9253     PASS (reported outside scope: 0.2476 @ss_wcs_wcs_v0.9_t-40)
+gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  0.1862 dB @ff_bcs_bcs_v1.1_t27 0.3138     PASS (corners 0.036 + 3-sigma mismatch 0.150 dB)
+gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 0.9094 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
 settle         Settling to 90 %                               1 us       <= 1 us                    0.4812 us @tt_typ_typ_v1.0_t27 0.5188     PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40)
 area           Area                                           1500 um^2  <= 1500 um^2               302.8 um^2 @layout         1197       PASS
 spec check tap1_fwd pex: every pass/fail row PASS, 1 row(s) reported (body forward; scope reasons in docs/spec.md)
@@ -54,9 +54,9 @@ spec check tap1_fwd pex: every pass/fail row PASS, 1 row(s) reported (body forwa
 
 | corner | pedestal mV | 0.02 V | 0.035 V | 0.05 V | 0.1 V | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 8.325 | 1.877 | 5.789 | 11.62 | 41.7 | 227.6 | 452.9 | 698.7 | 957.3 | 1090 |
-| ss_wcs_wcs_v0.9_t-40 | 0.006022 | 0.001314 | - | 0.1985 | 1.594 | 91.48 | - | - | - | 942.9 |
-| ff_bcs_bcs_v1.1_t85 | 62.14 | 1.19 | - | 7.458 | 29.65 | 213.4 | - | - | - | 1089 |
+| tt_typ_typ_v1.0_t27 | 8.325 | 1.942 | 5.859 | 11.69 | 41.8 | 227.8 | 454.1 | 699.4 | 959.1 | 1094 |
+| ss_wcs_wcs_v0.9_t-40 | 0.006022 | 0.03676 | - | 0.2754 | 1.786 | 92.06 | - | - | - | 947.9 |
+| ff_bcs_bcs_v1.1_t85 | 62.14 | 1.196 | - | 7.463 | 29.66 | 213.2 | - | - | - | 1092 |
 
 ![amplitude](tap1_fwd_pex_amplitude.png)
 
@@ -64,26 +64,26 @@ spec check tap1_fwd pex: every pass/fail row PASS, 1 row(s) reported (body forwa
 
 | corner | flat dB | settle us | settled change mV | cin fF | loading dB |
 |---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 0.104 | 0.481 | 11.62 | 16.903 | 0.0044 |
-| ss_wcs_wcs_v0.9_t-40 | 5.786 | 4.0 (not settled) | 0.1888 | 16.384 | 0.0042 |
-| ff_bcs_bcs_v1.1_t85 | 0.072 | 0.018 | 7.458 | 17.348 | 0.0123 |
+| tt_typ_typ_v1.0_t27 | 0.01 | 0.481 | 11.69 | 16.903 | 0.0044 |
+| ss_wcs_wcs_v0.9_t-40 | 0.248 | 4.0 (not settled) | 0.2947 | 16.384 | 0.0042 |
+| ff_bcs_bcs_v1.1_t85 | 0.075 | 0.018 | 7.463 | 17.348 | 0.0123 |
 
 ![settling](tap1_fwd_pex_settling.png)
 
 ### Tap-to-tap mismatch (Monte Carlo, 10 states, seed 20261216, tt_typ_typ_v1.0_t27)
 
-- offset of the change: sigma 0.1295 mV at mean change 11.67 mV
+- offset of the change: sigma 0.1289 mV at mean change 11.75 mV
 - pedestal offset: sigma 0.3822 mV
 
 ### Gain from two taps (reference stage)
 
 | corner | true gain dB (.ac) | extracted dB | error dB | tap changes mV (in, out) |
 |---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 1.703 | 1.687 | 0.015 | 12.48, 18.05 |
-| ss_wcs_wcs_v0.9_t-40 | -1.638 | -9.432 | 7.794 | 0.3283, 0.01364 |
-| ff_bcs_bcs_v1.1_t85 | 2.223 | 2.200 | 0.023 | 7.321, 12.14 |
-| ss_wcs_wcs_v0.9_t27 | -1.360 | -1.490 | 0.130 | 7.58, 5.372 |
-| ff_bcs_bcs_v1.1_t27 | 3.136 | 3.098 | 0.039 | 11.23, 22.35 |
+| tt_typ_typ_v1.0_t27 | 1.703 | 1.699 | 0.004 | 12.5, 18.09 |
+| ss_wcs_wcs_v0.9_t-40 | -1.638 | -2.547 | 0.909 | 0.3242, 0.1643 |
+| ff_bcs_bcs_v1.1_t85 | 2.223 | 2.203 | 0.020 | 7.338, 12.17 |
+| ss_wcs_wcs_v0.9_t27 | -1.360 | -1.331 | 0.028 | 7.586, 5.623 |
+| ff_bcs_bcs_v1.1_t27 | 3.136 | 3.100 | 0.036 | 11.25, 22.38 |
 
 ## hand-written netlist, short form
 
@@ -92,11 +92,11 @@ spec check: tap1_fwd sch (sch)
 row            figure                                         limit      brief                      measured worst             margin     status
 cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   13.27 fF @ff_wcs_wcs_v1.1_t85 16.73      PASS
 loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.01648 dB @ff_wcs_wcs_v1.1_t85 0.08352    PASS (ac, reference stage)
-vout50         Output at 50 mV peak                           0.5 mV (corner) >= 5 mV                    8.614 mV @ff_bcs_bcs_v1.1_t85 8.114      PASS (pedestal 62.1 mV; reported outside scope: 0.2583 @ss_wcs_wcs_v0.9_t-40)
+vout50         Output at 50 mV peak                           0.5 mV (corner) >= 5 mV                    8.618 mV @ff_bcs_bcs_v1.1_t85 8.118      PASS (pedestal 62.1 mV; reported outside scope: 0.3272 @ss_wcs_wcs_v0.9_t-40)
 mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  monotonic @all                        PASS
-flat           Output change, 1 to 6 GHz                      1 dB (corner) <= 1 dB                    0.08471 dB @ff_bcs_bcs_v1.1_t85 0.9153     PASS (reported outside scope: 4.05 @ss_wcs_wcs_v0.9_t-40)
-gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  0.4383 dB @ss_wcs_wcs_v0.9_t27 0.06174    PASS (corners 0.149 + 3-sigma mismatch 0.289 dB)
-gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 6.52 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
+flat           Output change, 1 to 6 GHz                      1 dB (corner) <= 1 dB                    0.08833 dB @ff_bcs_bcs_v1.1_t85 0.9117     PASS (reported outside scope: 0.1541 @ss_wcs_wcs_v0.9_t-40)
+gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  0.3244 dB @ff_bcs_bcs_v1.1_t27 0.1756     PASS (corners 0.037 + 3-sigma mismatch 0.287 dB)
+gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 1.066 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
 settle         Settling to 90 %                               1 us       <= 1 us                    0.4566 us @tt_typ_typ_v1.0_t27 0.5434     PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40)
 area           Area                                           1500 um^2  <= 1500 um^2               302.8 um^2 @layout         1197       PASS
 spec check tap1_fwd sch: every pass/fail row PASS, 1 row(s) reported (body forward; scope reasons in docs/spec.md)
@@ -106,9 +106,9 @@ spec check tap1_fwd sch: every pass/fail row PASS, 1 row(s) reported (body forwa
 
 | corner | pedestal mV | 0.02 V | 0.035 V | 0.05 V | 0.1 V | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 8.325 | 2.175 | 6.655 | 13.3 | 47.15 | 251.6 | 498.6 | 767.5 | 1050 | 1196 |
-| ss_wcs_wcs_v0.9_t-40 | 0.006022 | 0.01076 | - | 0.2583 | 2.082 | 110.5 | - | - | - | 1043 |
-| ff_bcs_bcs_v1.1_t85 | 62.14 | 1.377 | - | 8.614 | 34.25 | 239.5 | - | - | - | 1202 |
+| tt_typ_typ_v1.0_t27 | 8.325 | 2.231 | 6.718 | 13.37 | 47.22 | 251.9 | 498.7 | 768 | 1050 | 1196 |
+| ss_wcs_wcs_v0.9_t-40 | 0.006022 | 0.04356 | - | 0.3272 | 2.276 | 111.2 | - | - | - | 1050 |
+| ff_bcs_bcs_v1.1_t85 | 62.14 | 1.38 | - | 8.618 | 34.25 | 239.4 | - | - | - | 1206 |
 
 ![amplitude](tap1_fwd_sch_amplitude.png)
 
@@ -116,24 +116,24 @@ spec check tap1_fwd sch: every pass/fail row PASS, 1 row(s) reported (body forwa
 
 | corner | flat dB | settle us | settled change mV | cin fF | loading dB |
 |---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 0.079 | 0.457 | 13.3 | 11.95 | 0.0032 |
-| ss_wcs_wcs_v0.9_t-40 | 4.05 | 4.0 (not settled) | 0.2496 | 11.188 | 0.0027 |
-| ff_bcs_bcs_v1.1_t85 | 0.085 | 0.018 | 8.614 | 12.679 | 0.0126 |
+| tt_typ_typ_v1.0_t27 | 0.006 | 0.457 | 13.37 | 11.95 | 0.0032 |
+| ss_wcs_wcs_v0.9_t-40 | 0.154 | 4.0 (not settled) | 0.3508 | 11.188 | 0.0027 |
+| ff_bcs_bcs_v1.1_t85 | 0.088 | 0.018 | 8.618 | 12.679 | 0.0126 |
 
 ![settling](tap1_fwd_sch_settling.png)
 
 ### Tap-to-tap mismatch (Monte Carlo, 10 states, seed 20261216, tt_typ_typ_v1.0_t27)
 
-- offset of the change: sigma 0.2832 mV at mean change 13.27 mV
+- offset of the change: sigma 0.2815 mV at mean change 13.34 mV
 - pedestal offset: sigma 0.6154 mV
 
 ### Gain from two taps (reference stage)
 
 | corner | true gain dB (.ac) | extracted dB | error dB | tap changes mV (in, out) |
 |---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 1.704 | 1.689 | 0.015 | 14.27, 20.59 |
-| ss_wcs_wcs_v0.9_t-40 | -1.637 | -8.157 | 6.520 | 0.3918, 0.02825 |
-| ff_bcs_bcs_v1.1_t85 | 2.222 | 2.200 | 0.022 | 8.457, 14.03 |
-| ss_wcs_wcs_v0.9_t27 | -1.358 | -1.508 | 0.149 | 8.624, 6.101 |
-| ff_bcs_bcs_v1.1_t27 | 3.137 | 3.098 | 0.039 | 12.97, 25.73 |
+| tt_typ_typ_v1.0_t27 | 1.704 | 1.701 | 0.002 | 14.29, 20.64 |
+| ss_wcs_wcs_v0.9_t-40 | -1.637 | -2.703 | 1.066 | 0.3937, 0.1896 |
+| ff_bcs_bcs_v1.1_t85 | 2.222 | 2.202 | 0.021 | 8.477, 14.06 |
+| ss_wcs_wcs_v0.9_t27 | -1.358 | -1.337 | 0.022 | 8.629, 6.391 |
+| ff_bcs_bcs_v1.1_t27 | 3.137 | 3.099 | 0.037 | 12.99, 25.76 |
 

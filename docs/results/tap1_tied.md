@@ -40,12 +40,12 @@ spec check: tap1_tied pex (pex)
 row            figure                                         limit      brief                      measured worst             margin     status
 cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   14.73 fF @ff_wcs_wcs_v1.1_t85 15.27      PASS
 loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.00426 dB @ff_wcs_wcs_v1.1_t85 0.09574    PASS (ac, reference stage)
-vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    -0.13 mV @tt_typ_typ_v1.0_t27 -5.13      REPORT (pedestal 0 mV)
+vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    1.972 mV @tt_typ_typ_v1.0_t27 -3.028     REPORT (pedestal 0 mV)
 mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  monotonic @all                        REPORT
-flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    99 dB @tt_typ_typ_v1.0_t27 -98        REPORT
-gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  198 dB @tt_typ_typ_v1.0_t27 -197.5     REPORT (corners 99.000 + 3-sigma mismatch 99.000 dB)
+flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    99 dB @ss_wcs_wcs_v0.9_t-40 -98        REPORT
+gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  2.068 dB @ss_wcs_wcs_v0.9_t27 -1.568     REPORT (corners 1.541 + 3-sigma mismatch 0.528 dB)
 gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 99 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
-settle         Settling to 90 %                               1 us       <= 1 us                    4 us @tt_typ_typ_v1.0_t27  -3         REPORT (not settled within the run: at least this)
+settle         Settling to 90 %                               1 us       <= 1 us                    3.999 us @tt_typ_typ_v1.0_t27 -2.999     REPORT (not settled within the run: at least this)
 area           Area                                           1500 um^2  <= 1500 um^2               217 um^2 @layout           1283       PASS
 spec check tap1_tied pex: every pass/fail row PASS, 6 row(s) reported (body tied; scope reasons in docs/spec.md)
 ```
@@ -54,9 +54,9 @@ spec check tap1_tied pex: every pass/fail row PASS, 6 row(s) reported (body tied
 
 | corner | pedestal mV | 0.02 V | 0.035 V | 0.05 V | 0.1 V | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 0 | -6.029 | -0.9279 | -0.13 | 6.553 | 112 | 347.4 | 596.2 | 856.8 | 990.9 |
-| ss_wcs_wcs_v0.9_t-40 | 0 | -1.364 | - | -0.9303 | -0.9042 | 7.421 | - | - | - | 848.3 |
-| ff_bcs_bcs_v1.1_t85 | 0 | 0.8133 | - | 9.988 | 24.16 | 225.3 | - | - | - | 1099 |
+| tt_typ_typ_v1.0_t27 | 0 | 0.2617 | 0.9023 | 1.972 | 9.843 | 135.4 | 351 | 597.3 | 858.4 | 992.3 |
+| ss_wcs_wcs_v0.9_t-40 | 0 | -0.01261 | - | -0.005214 | 0.01744 | 20.21 | - | - | - | 849.6 |
+| ff_bcs_bcs_v1.1_t85 | 0 | 2.179 | - | 13 | 45.25 | 237.2 | - | - | - | 1101 |
 
 ![amplitude](tap1_tied_pex_amplitude.png)
 
@@ -64,26 +64,26 @@ spec check tap1_tied pex: every pass/fail row PASS, 6 row(s) reported (body tied
 
 | corner | flat dB | settle us | settled change mV | cin fF | loading dB |
 |---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 99.0 | 4.0 (not settled) | -1.07 | 14.393 | 0.0033 |
-| ss_wcs_wcs_v0.9_t-40 | 99.0 | 3.999 (not settled) | -0.8681 | 14.61 | 0.0037 |
-| ff_bcs_bcs_v1.1_t85 | 3.966 | 0.625 | 9.994 | 14.183 | 0.003 |
+| tt_typ_typ_v1.0_t27 | 0.378 | 3.999 (not settled) | 2.054 | 14.393 | 0.0033 |
+| ss_wcs_wcs_v0.9_t-40 | 99.0 | 3.999 (not settled) | -0.008938 | 14.61 | 0.0037 |
+| ff_bcs_bcs_v1.1_t85 | 0.005 | 0.625 | 13 | 14.183 | 0.003 |
 
 ![settling](tap1_tied_pex_settling.png)
 
 ### Tap-to-tap mismatch (Monte Carlo, 10 states, seed 20261216, tt_typ_typ_v1.0_t27)
 
-- offset of the change: sigma 0.05893 mV at mean change -0.1206 mV
+- offset of the change: sigma 0.09948 mV at mean change 2.012 mV
 - pedestal offset: sigma 0 mV
 
 ### Gain from two taps (reference stage)
 
 | corner | true gain dB (.ac) | extracted dB | error dB | tap changes mV (in, out) |
 |---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 1.704 | none | 99.000 | 1.344, 1.692 |
-| ss_wcs_wcs_v0.9_t-40 | -1.637 | none | 99.000 | -0.0528, -0.1011 |
-| ff_bcs_bcs_v1.1_t85 | 2.232 | 1.997 | 0.235 | 6.813, 10.68 |
-| ss_wcs_wcs_v0.9_t27 | -1.359 | none | 99.000 | 0.2923, 0.0538 |
-| ff_bcs_bcs_v1.1_t27 | 3.139 | none | 99.000 | -9.227, -19.15 |
+| tt_typ_typ_v1.0_t27 | 1.704 | 1.649 | 0.055 | 2.178, 3.338 |
+| ss_wcs_wcs_v0.9_t-40 | -1.637 | none | 99.000 | 0.005855, -0.04132 |
+| ff_bcs_bcs_v1.1_t85 | 2.232 | 2.206 | 0.026 | 12.8, 20.53 |
+| ss_wcs_wcs_v0.9_t27 | -1.359 | -2.900 | 1.541 | 0.4438, 0.202 |
+| ff_bcs_bcs_v1.1_t27 | 3.139 | 3.074 | 0.065 | 6.179, 12.47 |
 
 ## hand-written netlist, short form
 
@@ -92,12 +92,12 @@ spec check: tap1_tied sch (sch)
 row            figure                                         limit      brief                      measured worst             margin     status
 cin            Input capacitance at 2.4 GHz                   30 fF      <= 30 fF                   9.197 fF @ff_wcs_wcs_v1.1_t85 20.8       PASS
 loading        Loading of the reference stage                 0.1 dB     <= 0.1 dB                  0.00274 dB @ff_wcs_wcs_v1.1_t85 0.09726    PASS (ac, reference stage)
-vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    1.494 mV @tt_typ_typ_v1.0_t27 -3.506     REPORT (pedestal 0 mV)
-mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  not-monotonic @ss_wcs_wcs_v0.9_t-40            REPORT (1 corner(s))
-flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    99 dB @ss_wcs_wcs_v0.9_t-40 -98        REPORT
-gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  99.92 dB @ss_wcs_wcs_v0.9_t27 -99.42     REPORT (corners 99.000 + 3-sigma mismatch 0.923 dB)
+vout50         Output at 50 mV peak                           5 mV       >= 5 mV                    2.398 mV @tt_typ_typ_v1.0_t27 -2.602     REPORT (pedestal 0 mV)
+mono           Output over 20 mV to 1 V peak                  monotonic  monotonic                  monotonic @all                        REPORT
+flat           Output change, 1 to 6 GHz                      1 dB       <= 1 dB                    999 dB @ss_wcs_wcs_v0.9_t-40 -998       REPORT
+gain_err       Extracted-gain error over process and supply   0.5 dB     <= 0.5 dB                  2.762 dB @ss_wcs_wcs_v0.9_t27 -2.262     REPORT (corners 1.790 + 3-sigma mismatch 0.972 dB)
 gain_err_temp  Extracted-gain error over temperature          1.5 dB     compared against the documents' 1.5 dB, not a pass mark 99 dB @ss_wcs_wcs_v0.9_t-40            REPORT (curve at the same temperature)
-settle         Settling to 90 %                               1 us       <= 1 us                    3.999 us @ss_wcs_wcs_v0.9_t-40 -2.999     REPORT (not settled within the run: at least this)
+settle         Settling to 90 %                               1 us       <= 1 us                    4 us @ss_wcs_wcs_v0.9_t-40 -3         REPORT (not settled within the run: at least this)
 area           Area                                           1500 um^2  <= 1500 um^2               217 um^2 @layout           1283       PASS
 spec check tap1_tied sch: every pass/fail row PASS, 6 row(s) reported (body tied; scope reasons in docs/spec.md)
 ```
@@ -106,9 +106,9 @@ spec check tap1_tied sch: every pass/fail row PASS, 6 row(s) reported (body tied
 
 | corner | pedestal mV | 0.02 V | 0.035 V | 0.05 V | 0.1 V | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 0 | -0.2161 | 0.3618 | 1.494 | 10.78 | 147.1 | 397.8 | 670.4 | 956.7 | 1104 |
-| ss_wcs_wcs_v0.9_t-40 | 0 | -0.2733 | - | -0.2457 | -0.2506 | 18.74 | - | - | - | 955.2 |
-| ff_bcs_bcs_v1.1_t85 | 0 | 2.187 | - | 13.59 | 41.55 | 259.7 | - | - | - | 1219 |
+| tt_typ_typ_v1.0_t27 | 0 | 0.3401 | 1.108 | 2.398 | 11.96 | 159.1 | 399.8 | 670.9 | 960.1 | 1105 |
+| ss_wcs_wcs_v0.9_t-40 | 0 | -0.001814 | - | 0.002121 | 0.03875 | 31.64 | - | - | - | 957 |
+| ff_bcs_bcs_v1.1_t85 | 0 | 2.584 | - | 15.22 | 52.14 | 266.1 | - | - | - | 1220 |
 
 ![amplitude](tap1_tied_sch_amplitude.png)
 
@@ -116,24 +116,24 @@ spec check tap1_tied sch: every pass/fail row PASS, 6 row(s) reported (body tied
 
 | corner | flat dB | settle us | settled change mV | cin fF | loading dB |
 |---|---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 9.582 | 3.236 | 1.505 | 8.962 | 0.0019 |
-| ss_wcs_wcs_v0.9_t-40 | 99.0 | 3.999 (not settled) | -0.2454 | 9.058 | 0.0021 |
-| ff_bcs_bcs_v1.1_t85 | 0.969 | 0.601 | 13.59 | 8.901 | 0.002 |
+| tt_typ_typ_v1.0_t27 | 0.133 | 3.736 (not settled) | 2.483 | 8.962 | 0.0019 |
+| ss_wcs_wcs_v0.9_t-40 | 999.0 | 4.0 (not settled) | 0.002336 | 9.058 | 0.0021 |
+| ff_bcs_bcs_v1.1_t85 | 0.007 | 0.585 | 15.22 | 8.901 | 0.002 |
 
 ![settling](tap1_tied_sch_settling.png)
 
 ### Tap-to-tap mismatch (Monte Carlo, 10 states, seed 20261216, tt_typ_typ_v1.0_t27)
 
-- offset of the change: sigma 0.2029 mV at mean change 1.486 mV
+- offset of the change: sigma 0.2295 mV at mean change 2.385 mV
 - pedestal offset: sigma 0 mV
 
 ### Gain from two taps (reference stage)
 
 | corner | true gain dB (.ac) | extracted dB | error dB | tap changes mV (in, out) |
 |---|---|---|---|---|
-| tt_typ_typ_v1.0_t27 | 1.705 | 0.637 | 1.068 | 1.474, 1.844 |
-| ss_wcs_wcs_v0.9_t-40 | -1.636 | none | 99.000 | -0.05994, -0.1114 |
-| ff_bcs_bcs_v1.1_t85 | 2.233 | 2.213 | 0.020 | 8.011, 12.71 |
-| ss_wcs_wcs_v0.9_t27 | -1.358 | none | 99.000 | 0.3494, 0.0773 |
-| ff_bcs_bcs_v1.1_t27 | 3.140 | none | 99.000 | -10.69, -22.8 |
+| tt_typ_typ_v1.0_t27 | 1.705 | 1.662 | 0.042 | 2.607, 4.009 |
+| ss_wcs_wcs_v0.9_t-40 | -1.636 | none | 99.000 | 0.006453, -0.0484 |
+| ff_bcs_bcs_v1.1_t85 | 2.233 | 2.208 | 0.024 | 14.98, 23.92 |
+| ss_wcs_wcs_v0.9_t27 | -1.358 | -3.148 | 1.790 | 0.5402, 0.2357 |
+| ff_bcs_bcs_v1.1_t27 | 3.140 | 3.091 | 0.048 | 7.32, 14.77 |
 
