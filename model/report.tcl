@@ -27,7 +27,7 @@ proc main {out} {
     append t "Limit: the model's output change (against zero RF, same temperature) within $limit dB "
     append t "of the extracted transistor simulation at every sampled point (model/README.md); "
     append t "att9: |S21| at 1/2.4/6 GHz and -40/85 C. Planted fault: taps vt0 + 0.1 V, att9 r3 x 0.6.\n\n"
-    append t "| variant | points | worst point | error [dB] | margin [dB] | verdict | planted fault worst [dB] |\n"
+    append t "| variant | points | worst point | error \[dB\] | margin \[dB\] | verdict | planted fault worst \[dB\] |\n"
     append t "|---|---|---|---|---|---|---|\n"
     foreach f [lsort [glob -directory [file join $root variants] *.tcl]] {
         set v [file rootname [file tail $f]]

@@ -61,6 +61,7 @@ xschem, OpenVAF, tclsh 8.6, IHP-Open-PDK ihp-sg13g2 under `$PDK_ROOT`.
 - docs/sizing.md: why each device has its size; body-bias current bound.
 - docs/area.md, docs/results/layout.md: area per variant, share saved by the tiler, Cin schematic vs extracted.
 - docs/results/<v>.md: bench tables and plots per sign-off variant; docs/datasheet/<v>.md: datasheets.
+- docs/results/models.md: every variant's Verilog-A model against its extracted netlist (`make models`).
 - model/README.md: the Verilog-A models (one stage module chained N times per tap, the T pad), how they
   are fitted, and their accuracy per variant.
 

@@ -59,11 +59,16 @@ tap1_fwd, tap1_tied and att9:
 - att9: |S21| within 0.0001 dB at every point (a ratio fault, r3 x 0.6, is
   caught; a uniform R or C error of the pad barely moves |S21|, so this check
   does not see it).
-- The multi-stage taps use the same stage module chained; their inner hold
-  node (C2 = 6 fF) makes the a -> out / lo -> a couplings matter, which the
-  single-bias AC value of cao only approximates; the calibration scales it
-  (cc) on the 27 C, 1 V point.  See docs/results/models.md for which sizes
-  meet 0.5 dB; a failing size stays FAIL there and in t_41.
+- pair1_fwd: both taps within 0.5 dB, worst 0.24 dB.
+- Multi-stage taps (the same stage module chained; their inner hold node,
+  C2 = 6 fF, makes the a -> out / lo -> a couplings matter, which the
+  single-bias AC value of cao only approximates, so the calibration scales
+  it, cc, on the 27 C, 1 V point): tap2_tied meets 0.5 dB (worst 0.35 dB);
+  tap2_fwd 0.59, tap3_fwd 0.63, tap3_tied 0.71, tap4_fwd 1.15, tap4_tied
+  1.90 dB do NOT, all at -40 C (0.3 or 0.5 V), where the upper stages sit far
+  above the body and the temperature laws fitted on one device and trimmed
+  on the 0.5 V points no longer hold.  They stay FAIL in
+  docs/results/models.md and in t_41 wherever they are built.  Open.
 
 Tried and rejected: trimming kca/n/is on 27 C amplitude points (fitted the
 trimmed points, worse elsewhere, or diverged); a linear C(a) (1-2 dB at both
