@@ -23,10 +23,16 @@ proc dr::msim::cell_netlist {bdir cell} {
 
 # ---------------------------------------------------------------------------
 # prepare: run folder with a copy of the kit .spiceinit.
+# One ngspice thread: run_many runs the decks in parallel instead, and on a
+# 2-core machine two ngspice with two threads each livelocked in futex wakes
+# (a 3 s deck ran 15 min, CI clone 2026-12-16).
 proc dr::msim::prepare {dir} {
     file mkdir $dir
     set src [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     file copy -force $src [file join $dir .spiceinit]
+    set fh [open [file join $dir .spiceinit] a]
+    puts $fh "set num_threads=1"
+    close $fh
 }
 
 # write: TEXT to PATH.

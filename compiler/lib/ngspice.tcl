@@ -7,7 +7,11 @@ namespace eval dr::ngspice {}
 proc dr::ngspice::prepare {dir} {
     file mkdir $dir
     set src [file join [dr::kit::root] libs.tech ngspice .spiceinit]
-    if {![file exists [file join $dir .spiceinit]]} {file copy -force $src [file join $dir .spiceinit]}
+    if {![file exists [file join $dir .spiceinit]]} {
+        file copy -force $src [file join $dir .spiceinit]
+        # one ngspice thread (decks run in parallel; see model/sim.tcl prepare)
+        set fh [open [file join $dir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
+    }
 }
 
 # run_many: runs every deck in DECKS (paths) with up to JOBS ngspice processes
