@@ -62,20 +62,6 @@ proc dr::attfit::ac_deck {d cell net} {
     return $t
 }
 
-# linfit: least-squares line through {x y} pairs -> {slope intercept}.
-proc dr::attfit::linfit {xy} {
-    set n [llength $xy]; set sx 0; set sy 0; set sxx 0; set sxy 0
-    foreach p $xy {
-        lassign $p x y
-        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
-    }
-    set den [expr {$n * $sxx - $sx * $sx}]
-    if {$den == 0} {error "att_fit: degenerate line fit"}
-    set a [expr {($n * $sxy - $sx * $sy) / $den}]
-    return [list $a [expr {($sy - $a * $sx) / $n}]]
-}
-
 # resistors: dict r1 r2 r3 (ohm) from one DC result dict.
 proc dr::attfit::resistors {r} {
     set r3 [dict get $r z21]
@@ -119,7 +105,7 @@ proc dr::attfit::fit_all {d cell net dir} {
     foreach k {r1 r2 r3} {
         set xy {}
         foreach t $temps {lappend xy [list [expr {$t - $tn}] [dict get $rt $t $k]]}
-        lassign [linfit $xy] slope
+        lassign [dr::msim::linfit $xy] slope
         dict set p $k [dict get $r27 $k]
         dict set p tc$k [expr {$slope / [dict get $r27 $k]}]
     }

@@ -171,7 +171,7 @@ proc dr::fit::softplus {x} {
 }
 
 # chan_f: channel current per unit is of a diode-connected device (d = g),
-# source-referenced EKV with a linear body effect (same form as the Verilog-A):
+# source-referenced EKV with a quadratic body effect (same form as the Verilog-A):
 #   vth = vt0 + gam*vsb + gb2*vsb^2, ff = softplus((vgs - vth)/(2 n vt)),
 #   fr = softplus(((vgs - vth)/n - vds)/(2 vt)), i = (ff^2 - fr^2)/(1 + th*ff)
 # VD, VS are bulk-referenced.
@@ -282,20 +282,6 @@ proc dr::fit::vt_of {temp} {
 # isj_at: per-junction saturation current at TEMP from the fitted dict.
 proc dr::fit::isj_at {isjl t} {return [dict get $isjl $t]}
 
-# linfit: least-squares line through {x y} pairs -> {slope intercept}.
-proc dr::fit::linfit {xy} {
-    set n [llength $xy]; set sx 0; set sy 0; set sxx 0; set sxy 0
-    foreach p $xy {
-        lassign $p x y
-        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
-    }
-    set den [expr {$n * $sxx - $sx * $sx}]
-    if {$den == 0} {error "fit: degenerate line fit"}
-    set a [expr {($n * $sxy - $sx * $sy) / $den}]
-    return [list $a [expr {($sy - $a * $sx) / $n}]]
-}
-
 # ---------------------------------------------------------------------------
 # fit_all: runs the decks and returns the parameter dict.
 proc dr::fit::fit_all {d cell net dir} {
@@ -320,7 +306,7 @@ proc dr::fit::fit_all {d cell net dir} {
                 lappend xy [list $v [expr {log($i / 2)}]]
             }
         }
-        lassign [linfit $xy] a b
+        lassign [dr::msim::linfit $xy] a b
         if {$t == $tn} {set nj [expr {1 / ($a * [vt_of $t])}]}
         lappend jl [list $t $xy]
     }
@@ -336,7 +322,7 @@ proc dr::fit::fit_all {d cell net dir} {
         lappend arr [list [expr {(1 / $t0k - 1 / $tk) / 8.617333e-5}] \
             [expr {$lnisj - 3 * log($tk / $t0k)}]]
     }
-    lassign [linfit $arr] eg lnisj0
+    lassign [dr::msim::linfit $arr] eg lnisj0
     # channel: full fit at 27 C, then vt0 and is per temperature with n, theta fixed
     set pts [mos_points [file join $dir mos_$tn.dat] $vb [isj_at $isjl $tn] $nj $tn]
     set best [nelder_mead $pts {0.4 1.3 0.05 0.2 0} {0.05 0.1 0.05 0.1 0.05} [vt_of $tn] 1000]
@@ -351,9 +337,9 @@ proc dr::fit::fit_all {d cell net dir} {
         lappend isl [list [expr {log(($t + 273.15) / ($tn + 273.15))}] $lnis]
         lappend rms [format %.3f [expr {sqrt($s / [llength $pts])}]]
     }
-    lassign [linfit $vtl] kvt vt0c
-    lassign [linfit $isl] xt lnis0
-    lassign [linfit $nl] kn n
+    lassign [dr::msim::linfit $vtl] kvt vt0c
+    lassign [dr::msim::linfit $isl] xt lnis0
+    lassign [dr::msim::linfit $nl] kn n
     # capacitances at 27 C
     set r27 [dict get $res [file join $dir char_$tn.cir]]
     foreach k {c1 c2 ca cin cao} {set $k [dict get $r27 $k]}
@@ -375,7 +361,7 @@ proc dr::fit::fit_all {d cell net dir} {
     foreach k {0 1 2 3} {
         set pts {}
         foreach {t co} $cl {lappend pts [list [expr {$t - $tn}] [lindex $co $k]]}
-        lappend tca [lindex [linfit $pts] 0]
+        lappend tca [lindex [dr::msim::linfit $pts] 0]
     }
     set xy {}
     foreach v $cv_bias {lappend xy [list $v [expr {[dict get $r27 cv_$v] - $c1 - $cao - $cal}]]}

@@ -148,3 +148,18 @@ proc dr::msim::xline {d name sub {map {}}} {
     }
     return "X$name [join $nodes] $sub\n"
 }
+
+# ---------------------------------------------------------------------------
+# linfit: least-squares line through {x y} pairs -> {slope intercept}.
+proc dr::msim::linfit {xy} {
+    set n [llength $xy]; set sx 0; set sy 0; set sxx 0; set sxy 0
+    foreach p $xy {
+        lassign $p x y
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set den [expr {$n * $sxx - $sx * $sx}]
+    if {$den == 0} {error "degenerate line fit"}
+    set a [expr {($n * $sxy - $sx * $sy) / $den}]
+    return [list $a [expr {($sy - $a * $sx) / $n}]]
+}
