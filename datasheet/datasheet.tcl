@@ -310,8 +310,9 @@ proc sec_model {} {
     set p [file join $root build $VAR model accuracy.txt]
     set t "## Behavioural model\n\n"
     if {![file exists $p]} {return "$t Not built (make model VARIANT=$VAR).\n\n"}
-    append t "Verilog-A `model/daisy_tap.va` (OpenVAF), fitted per variant by `model/fit.tcl`; "
-    append t "subcircuit `dr_${VAR}_model` with the cell's pins. Output change against zero RF, "
+    append t "Verilog-A `model/daisy_tap.va` (OpenVAF), fitted per variant by `model/fit.tcl` "
+    append t "(`make model`); modelcard and subcircuit `dr_${VAR}_model` with the cell's pins in "
+    append t "`views/$VAR/dr_${VAR}_model.spice`. Output change against zero RF, "
     append t "model vs extracted transistor netlist (limit 0.5 dB, brief):\n\n"
     append t [row {Point {T [C]} {f [GHz]} {A [V pk]} {Transistor [mV]} {Model [mV]} {Error [dB]}}]
     append t [row {--- --- --- --- --- --- ---}]
@@ -325,8 +326,12 @@ proc sec_model {} {
     if {$worst eq ""} {fail "$p has no worst line"}
     lassign $worst - wn wdb
     set m [expr {[string is double -strict $wdb] ? "margin [f [expr {0.5 - $wdb}] %.2f] dB" : "no dB value (an output change is not positive)"}]
-    append t "\nWorst point $wn: $wdb dB; $m.\n\n"
-    return $t
+    append t "\nWorst point $wn: $wdb dB; $m.\n"
+    set card [file join $root views $VAR dr_${VAR}_model.spice]
+    if {[file exists $card] && [regexp {calibration targets\n\* ([^(]+) \(worst} [slurp $card] -> tg]} {
+        append t "The fit was trimmed on [join [string trim $tg] {, }]; every other point is held out.\n"
+    }
+    return "$t\n"
 }
 
 # version: first line of a tool's output matching RE, or "not found"

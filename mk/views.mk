@@ -30,19 +30,24 @@ VIEWS      += $(B)/xschem/dr_$(VARIANT).spice
 CHECK_DEPS += $(foreach v,$(VARIANTS),build/$(v)/netlist.stamp build/$(v)/xschem/dr_$(v).spice)
 
 # ---- Verilog-A model (every tap variant: N stages, pair) ---------------------
+# The fitted modelcard views/<v>/dr_<v>_model.spice (two .model lines of
+# model/daisy_tap.va and the wrapper subcircuit with the cell's pins) is a
+# committed view: fitting costs 10-20 CPU-min a variant, so `make model`
+# (one variant) or `make models` (all) refits it and copies it there, and
+# everything else -- `make`, `make check` -- checks the committed card
+# against fresh transistor runs of the extracted layout.
 # tran.txt    transistor runs at the sampled points (extracted netlist; pex.stamp
 #             is mk/layout.mk's), model/accuracy.tcl tran
-# params.tcl  fit from DC/AC transistor runs + pedestal trim (model/fit.tcl)
-# accuracy.txt / planted.txt   model vs tran.txt; planted = vt0 + 0.1 V (a
-#             deliberately wrong parameter that t_41 must see fail)
+# params.tcl  fit from DC/AC transistor runs + calibration (model/fit.tcl), with
+#             build/<v>/model/dr_<v>_model.spice
+# accuracy.txt / planted.txt   committed card vs tran.txt; planted = vt0 + 0.1 V
+#             (a deliberately wrong parameter that t_41 must see fail)
 MODEL_VARIANTS := $(filter-out att%,$(VARIANTS))
-# the models `make check` builds and gates (tests/t_41_model_accuracy): the
-# signed-off taps and att9 (mk/atten.mk).  One model costs about 10 CPU-min
-# of transistor runs (N = 4 more), so the other sizes are built by
-# `make models` (tests/t_41 gates every model that is built).
-MODEL_CHECK    := $(SIGNOFF)
+# make check gates every variant's model (tests/t_41_model_accuracy)
+MODEL_CHECK    := $(MODEL_VARIANTS)
 export T41_REQUIRED := $(MODEL_CHECK) att9
 MODEL_SRC      := model/sim.tcl model/accuracy.tcl spec/spec.tcl $(COMPILER)
+model_card      = views/$(1)/dr_$(1)_model.spice
 define model_rules
 build/$(1)/model/daisy_tap.osdi: model/daisy_tap.va
 	@mkdir -p $$(dir $$@)
@@ -54,19 +59,27 @@ build/$(1)/model/tran.txt: build/$(1)/netlist.stamp build/$(1)/pex.stamp $(MODEL
 build/$(1)/model/params.tcl: build/$(1)/model/tran.txt build/$(1)/model/daisy_tap.osdi model/fit.tcl $(MODEL_SRC)
 	@tclsh model/fit.tcl variants/$(1).tcl build/$(1)/model >build/$(1)/model/fit.log 2>&1 \
 	  || { cat build/$(1)/model/fit.log | grep error; exit 1; }
-build/$(1)/model/accuracy.txt: build/$(1)/model/params.tcl
+$(call model_card,$(1)):
+	@echo "error: $$@ missing; fit it with make model VARIANT=$(1)"; exit 1
+build/$(1)/model/accuracy.txt: $(call model_card,$(1)) build/$(1)/model/tran.txt build/$(1)/model/daisy_tap.osdi
 	@tclsh model/accuracy.tcl model variants/$(1).tcl build/$(1) $$@ >/dev/null
-build/$(1)/model/planted.txt: build/$(1)/model/params.tcl
+build/$(1)/model/planted.txt: $(call model_card,$(1)) build/$(1)/model/tran.txt build/$(1)/model/daisy_tap.osdi
 	@tclsh model/accuracy.tcl model variants/$(1).tcl build/$(1) $$@ vt0+=0.1 only=z27,a27_03,zm40,am40_03 >/dev/null
+.PHONY: model-fit-$(1)
+model-fit-$(1): build/$(1)/model/params.tcl
+	@mkdir -p views/$(1) && cp build/$(1)/model/dr_$(1)_model.spice $(call model_card,$(1))
 endef
 $(foreach v,$(MODEL_VARIANTS),$(eval $(call model_rules,$(v))))
 MODEL_ALL = build/$(1)/model/accuracy.txt build/$(1)/model/planted.txt
 
 .PHONY: model models
-models: $(foreach v,$(MODEL_VARIANTS) att9,$(call MODEL_ALL,$(v)))  ## Verilog-A model of every variant (long; use make -j)
+# refit, copy the card to views/ (commit it), then check it
+models: $(addprefix model-fit-,$(MODEL_VARIANTS))  ## refit every variant's Verilog-A model into views/<v>/ and check it (long; make -j)
+	@$(MAKE) --no-print-directory $(foreach v,$(MODEL_VARIANTS) att9,$(call MODEL_ALL,$(v)))
 	@tclsh model/report.tcl docs/results/models.md && cat docs/results/models.md
 # the attenuator's model rules (same outputs, model/daisy_att.va) are mk/atten.mk's
-model: $(call MODEL_ALL,$(VARIANT))  ## Verilog-A model of VARIANT: fit, OSDI, accuracy vs extracted transistor runs
+model: $(if $(filter att%,$(VARIANT)),,model-fit-$(VARIANT))  ## refit VARIANT's Verilog-A model into views/VARIANT/ (commit it) and check it against the extracted transistor runs
+	@$(MAKE) --no-print-directory $(call MODEL_ALL,$(VARIANT))
 	@grep -h '^worst' $(B)/model/accuracy.txt
 
 # ---- LEF ---------------------------------------------------------------------

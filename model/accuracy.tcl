@@ -3,7 +3,8 @@
 #   tclsh model/accuracy.tcl tran  VARIANT.tcl BDIR
 #       transistor runs (extracted netlist when present) -> BDIR/model/tran.txt
 #   tclsh model/accuracy.tcl model VARIANT.tcl BDIR OUT ?key=value|key*=factor|key+=delta ...? ?only=p1,p2?
-#       the same benches on the model (modelcard BDIR/model/<cell>_model.spice,
+#       the same benches on the model (the committed modelcard
+#       views/<v>/<cell>_model.spice of make model,
 #       OSDI BDIR/model/daisy_tap.osdi), optionally with parameters overridden
 #       (a planted fault), compared with tran.txt -> OUT
 # Bench: ideal sine source with 50 ohm, pad load 10 Mohm || 100 fF (spec cond),
@@ -17,9 +18,11 @@ namespace eval dr::acc {
     # amplitude 0 = reference.  Forward: the small-signal tap, 0.05..1 V.
     # Tied: the large-signal tap (spec scope reason `tied`): 0.3..1 V, with
     # the same frequency (1, 6 GHz) and temperature (-40, 85 C) points.
-    # Calibration targets of model/fit.tcl: the 0.5 V points at -40 and
-    # 85 C, and at 27 C 0.2 V (forward) or 0.5 V (tied); every other point
-    # is held out.
+    # Calibration targets (model/fit.tcl cal_set): 0.3 and 0.5 V at -40 and
+    # 85 C, 1 V at 27 C, and 0.2 V (forward) or 0.5 V (tied) at 27 C, with
+    # the zero-RF pedestals at 27 and 85 C (forward); every other point is
+    # held out, among them 0.3 V at 0 and 55 C, between the calibrated
+    # temperatures.
     variable points_mode [dict create forward {
         z27   27 2.4e9 0
         a27_005 27 2.4e9 0.05
@@ -35,6 +38,10 @@ namespace eval dr::acc {
         z85    85 2.4e9 0
         a85_03  85 2.4e9 0.3
         a85_05  85 2.4e9 0.5
+        z0      0 2.4e9 0
+        a0_03    0 2.4e9 0.3
+        z55    55 2.4e9 0
+        a55_03  55 2.4e9 0.3
     } tied {
         z27   27 2.4e9 0
         a27_03  27 2.4e9 0.3
@@ -50,6 +57,10 @@ namespace eval dr::acc {
         a85_03  85 2.4e9 0.3
         a85_05  85 2.4e9 0.5
         a85_1   85 2.4e9 1.0
+        z0      0 2.4e9 0
+        a0_03    0 2.4e9 0.3
+        z55    55 2.4e9 0
+        a55_03  55 2.4e9 0.3
     }]
     variable points {}         ;# set by use_mode from the variant
     variable tstop 1e-6        ;# s
@@ -155,6 +166,12 @@ proc dr::acc::override {card ovs} {
     return $card
 }
 
+# model_card: the committed modelcard of variant D (views/, written by make model).
+proc dr::acc::model_card {d} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    return [file join $root views [dict get $d name] [dr::variant::cell $d]_model.spice]
+}
+
 proc dr::acc::main {argv} {
     variable points
     lassign $argv what file bdir out
@@ -178,7 +195,9 @@ proc dr::acc::main {argv} {
             set tag [file rootname [file tail $out]]
             set wdir [file join $mdir run_$tag]
             file mkdir $wdir
-            set fh [open [file join $mdir ${cell}_model.spice]]; set card [read $fh]; close $fh
+            set cpath [model_card $d]
+            if {![file exists $cpath]} {error "missing $cpath (make model VARIANT=[dict get $d name])"}
+            set fh [open $cpath]; set card [read $fh]; close $fh
             set ovs {}; set only {}
             foreach a [lrange $argv 4 end] {
                 if {[regexp {^only=(\S+)$} $a -> l]} {set only [split $l ,]} else {lappend ovs $a}

@@ -11,6 +11,10 @@
 //           wiring; falls as the RF swings node a up), coefficients linear in T
 //   crf     extra capacitance rf -> gnd           (bottom plate, wiring)
 //   c2      hold cap out -> gnd
+//   cout    rest of the out node to gnd (M2 source junction, gate-bulk, wiring)
+//   clo     rest of the lo node to gnd for stage k > 1 (M1 drain junction,
+//           gate-bulk); with c2 they set how far the RF couples onto an
+//           inner hold node
 //   cao, cal gate-source coupling of M2 (a -> out) and M1 (lo -> a): with
 //           the small hold cap of an inner stage they carry the RF onto
 //           the stage outputs (and C(v) holds the rest of node a's C)
@@ -25,7 +29,8 @@
 //           the forward-body-bias pedestal and its temperature dependence,
 //             ij = isj*(T/T0)^3*exp(eg/(k)*(1/T0 - 1/T))*(exp(v/(nj vt)) - 1)
 //   Temperature: vt0(T) = vt0 + kvt*(T - T0); n(T) = n + kn*(T - T0);
-//                is(T) = is*(T/T0)^xt.
+//                gam(T) = gam + kgam*(T - T0) (the body-effect slope grows as
+//                the Fermi potential falls with T); is(T) = is*(T/T0)^xt.
 // Parameters are fitted per variant by model/fit.tcl (build/<v>/model/).
 `include "constants.vams"
 `include "disciplines.vams"
@@ -48,6 +53,8 @@ module daisy_tap(rf, out, lo, gnd, vbody);
     parameter real kca   = 1       from (0:inf);   // calibration factor on C(v)
     parameter real crf   = 0       from [0:inf);   // F
     parameter real c2    = 54e-15  from (0:inf);   // F
+    parameter real cout  = 0       from [0:inf);   // F
+    parameter real clo   = 0       from [0:inf);   // F
     parameter real cao   = 0       from [0:inf);   // F, a -> out
     parameter real cal   = 0       from [0:inf);   // F, lo -> a
     parameter real is    = 1e-6    from (0:inf);   // A, specific current
@@ -58,6 +65,7 @@ module daisy_tap(rf, out, lo, gnd, vbody);
     parameter real gb2   = 0       from [-1:1];    // 1/V (upper stages sit far above the body)
     parameter real kvt   = -0.7e-3;                // V/K
     parameter real kn    = 0;                      // 1/K
+    parameter real kgam  = 0;                      // 1/K, temperature slope of gam
     parameter real xt    = 0.5;
     parameter real isj   = 1e-17   from [0:inf);   // A per junction at tnom
     parameter real nj    = 1.0     from [0.5:3];
@@ -65,7 +73,7 @@ module daisy_tap(rf, out, lo, gnd, vbody);
     parameter real tnomc = 27;                     // C
     parameter integer jlo = 0  from [0:1];         // M1 drain junction on lo (stage k > 1)
 
-    real t, t0, vt, vth, nt, iss, isjt, va, vc, qa, k0, k1, k2, k3;
+    real t, t0, vt, vth, nt, gamt, iss, isjt, va, vc, qa, k0, k1, k2, k3;
 
     // EKV channel current of a diode-connected device (d = g), source-referenced
     // with a linear body effect; vd, vs are bulk-referenced
@@ -89,6 +97,7 @@ module daisy_tap(rf, out, lo, gnd, vbody);
         vt   = `P_K * t / `P_Q;
         vth  = vt0 + kvt * (t - t0);
         nt   = max(1.0, n + kn * (t - t0));
+        gamt = gam + kgam * (t - t0);
         iss  = is * pow(t / t0, xt);
         isjt = isj * pow(t / t0, 3) * exp(eg * `P_Q / `P_K * (1 / t0 - 1 / t));
 
@@ -104,11 +113,13 @@ module daisy_tap(rf, out, lo, gnd, vbody);
         I(a, gnd)   <+ ddt(qa);
         I(rf, gnd)  <+ crf * ddt(V(rf, gnd));
         I(out, gnd) <+ c2 * ddt(V(out, gnd));
+        I(out, gnd) <+ cout * ddt(V(out, gnd));
+        I(lo, gnd)  <+ clo * ddt(V(lo, gnd));
         I(a, out)   <+ cao * ddt(V(a, out));
         I(lo, a)    <+ cal * ddt(V(lo, a));
         // M1: d=g=lo, s=a, bulk vbody ; M2: d=g=a, s=out, bulk vbody
-        I(lo, a)    <+ chan(V(lo, vbody), V(a, vbody), vth, nt, iss, vt, theta, gam, gb2);
-        I(a, out)   <+ chan(V(a, vbody), V(out, vbody), vth, nt, iss, vt, theta, gam, gb2);
+        I(lo, a)    <+ chan(V(lo, vbody), V(a, vbody), vth, nt, iss, vt, theta, gamt, gb2);
+        I(a, out)   <+ chan(V(a, vbody), V(out, vbody), vth, nt, iss, vt, theta, gamt, gb2);
         // body junctions (M1 drain of stage 1 sits on gnd: shorted by the body
         // tie or carried by the bias source)
         I(vbody, a)   <+ 2 * isjt * (limexp(V(vbody, a) / (nj * vt)) - 1);

@@ -2,11 +2,17 @@
 # fit.tcl -- fits the parameters of model/daisy_tap.va for one tap variant
 # from transistor-level ngspice runs (corner mos_tt / cap_typ), at -40, 27, 85 C:
 #   channel  DC sweep of a diode-connected sg13_lv_nmos of the variant's W/L/ng,
-#            body at the variant's bias, Vd -0.3..1.2 V, Vs 0..0.6 V:
-#            EKV law (vt0, n, theta, is) by Nelder-Mead on log current
+#            body at the variant's bias, Vd -0.3..Vs+1 V, Vs 0..0.6 V (+0.5 V a
+#            further stage): EKV law (vt0, n, theta, gam, gb2, is) by
+#            Nelder-Mead on log current; vt0, n, gam per temperature -> kvt,
+#            kn, kgam
 #   junction body sweep 0.3..0.7 V of a device with d=g=s=0: isj, nj, eg
 #   caps     AC at 2.4 GHz: C1 and C2 alone, node a (M1 source + M2 drain),
-#            input of the cell (extracted netlist when present): crf = Cin - C1*ca/(C1+ca)
+#            the a -> out coupling, the out node and the last stage's lo (the
+#            inner hold node) -> cout, clo, input of the cell (extracted
+#            netlist when present): crf = Cin - C1*ca/(C1+ca)
+#   calibration  Levenberg-Marquardt trim of a few of these against the
+#            transistor transient runs of tran.txt (cal_set)
 # Writes OUTDIR/params.tcl (dict) and OUTDIR/dr_<v>_model.spice (modelcard + wrapper
 # subcircuit with the cell's pins).
 #   tclsh model/fit.tcl VARIANT.tcl OUTDIR
@@ -23,23 +29,44 @@ namespace eval dr::fit {
     variable cal {}
     variable cv_bias {-0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.6 0.8 1.0}  ;# V, node a ;# transient points the calibration uses (model/accuracy.tcl)
     variable vj_range {0.45 0.7} ;# V, junction points used
+    # V, DC bias of the hold-node probes (out, inner lo): their junction and
+    # gate capacitance falls ~8 % from 0 to 1 V (tap2_tied, scratch run
+    # 2026-12-16), so one value at a typical small-signal level
+    variable cn_bias 0.2
+    # calibration (calibrate): knobs {name fd-step maxstep}, targets {point
+    # weight}.  The 27 C points pin the pedestal (isj), its temperature law
+    # (eg, 85 C pedestal), the small-signal threshold (vt0) and the large-
+    # swing couplings (cc); the -40/85 C points at 0.3 and 0.5 V the channel's
+    # threshold and slope temperature laws (kvt, kn) in the least-squares
+    # sense.  The 27 C amplitudes other than the targets, 1 and 6 GHz, 0 and
+    # 55 C, and for tied 1 V at -40/85 C stay held out.
+    variable cal_set [dict create forward {
+        knobs   {isj 0.1 1.0  eg 0.01 0.1  vt0 0.01 0.05  cc 0.1 0.5  kvt 1e-4 5e-4  kn 2e-4 1e-3  kgam 5e-5 2e-4}
+        targets {z27 4  z85 4  a27_02 4  a27_1 4  am40_03 1  am40_05 1  a85_03 1  a85_05 1}
+    } tied {
+        knobs   {vt0 0.01 0.05  cc 0.1 0.5  kvt 1e-4 5e-4  kn 2e-4 1e-3  kgam 5e-5 2e-4}
+        targets {a27_05 4  a27_1 4  am40_03 1  am40_05 1  a85_03 1  a85_05 1}
+    }]
 }
 
 # ---------------------------------------------------------------------------
 # probe_netlist: copy of the cell netlist NET whose top subcircuit <cell>_probe
 # has node a of the last stage (the C1 plate opposite rf whose M2 drives out)
-# as an extra last pin, so the bench can
-# drive it.  Returns {path extra-mos-params}: the junction geometry (ad as pd ps)
-# of the first sg13_lv_nmos, used by the characterisation devices.
-proc dr::fit::probe_netlist {net cell dir} {
+# as an extra pin and, for N > 1, the last stage's lo (the hold node of stage
+# N-1: M1's gate and drain) as a further one, so the bench can drive them.
+# Returns {path extra-mos-params lo?}: the junction geometry (ad as pd ps) of
+# the first sg13_lv_nmos, used by the characterisation devices, and 1 when
+# the lo pin is there.
+proc dr::fit::probe_netlist {net cell dir stages} {
     set fh [open $net]; set txt [read $fh]; close $fh
-    set plates {}; set nextout {}; set extra ""; set out ""; set intop 0
+    set plates {}; set nextout {}; set extra ""; set out ""; set intop 0; set mos {}
     foreach line [split $txt \n] {
         set tok [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $tok 0]] eq ".subckt" && [lindex $tok 1] eq $cell} {set intop 1}
         if {$intop && [lsearch -exact $tok cap_cmim] == 3 && [lindex $tok 1] in {rf rf_a}} {
             lappend plates [lindex $tok 2]
         }
+        if {$intop && [lsearch -exact $tok sg13_lv_nmos] == 5} {lappend mos [lrange $tok 1 3]}
         # M2 of the last stage: a diode whose gate (= its other end) is the
         # a node next to out (extraction may swap drain and source)
         if {$intop && [lsearch -exact $tok sg13_lv_nmos] == 5 && [lindex $tok 2] ni {out out_a}
@@ -55,10 +82,22 @@ proc dr::fit::probe_netlist {net cell dir} {
     # node a of the last stage (next to out): C(v) and the a -> out coupling
     set anode [lindex $plates end]
     foreach n $nextout {if {$n in $plates} {set anode $n}}
+    # lo of the last stage: gate of the diode whose other end is a but whose
+    # gate is not (M1); gnd for one stage
+    set lonode ""
+    foreach m $mos {
+        lassign $m dn gn sn
+        if {$gn ne $anode && $anode in [list $dn $sn] && $gn ni {gnd 0}} {set lonode $gn}
+    }
+    set pins [list $anode]
+    if {$stages > 1} {
+        if {$lonode eq ""} {error "fit: no lo node of the last stage in $net"}
+        lappend pins $lonode
+    }
     foreach line [split $txt \n] {
         set tok [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $tok 0]] eq ".subckt" && [lindex $tok 1] eq $cell} {
-            set line ".subckt ${cell}_probe [lrange $tok 2 end] $anode"
+            set line ".subckt ${cell}_probe [lrange $tok 2 end] [join $pins]"
         } elseif {[string tolower [lindex $tok 0]] eq ".ends" && [lindex $tok 1] eq $cell} {
             set line ".ends ${cell}_probe"
         }
@@ -66,12 +105,12 @@ proc dr::fit::probe_netlist {net cell dir} {
     }
     set path [file normalize [file join $dir ${cell}_probe.spice]]
     dr::msim::write $path $out
-    return [list $path [join $extra]]
+    return [list $path [join $extra] [expr {[llength $pins] > 1}]]
 }
 
 # char_deck: characterisation deck at TEMP (C).
-proc dr::fit::char_deck {d cell net temp probe extra} {
-    variable f_ac; variable cv_bias
+proc dr::fit::char_deck {d cell net temp probe extra haslo} {
+    variable f_ac; variable cv_bias; variable cn_bias
     set w [dict get $d w]; set l [dict get $d l]; set ng [dict get $d nf]
     set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
     set mos "sg13_lv_nmos w=${w}u l=${l}u ng=$ng $extra"
@@ -92,7 +131,8 @@ proc dr::fit::char_deck {d cell net temp probe extra} {
         append t "Rl_$out $out 0 [dict get $dr::spec::cond pad_r_ohm]\nCl_$out $out 0 [dict get $dr::spec::cond pad_c_f]\n"
     }
     append t ".include $probe\nVna na 0 dc 0 ac 1\n"
-    append t "[string trimright [dr::msim::xline $d p {} $pmap]] na ${cell}_probe\n"
+    set lpin [expr {$haslo ? " pl_free" : ""}]
+    append t "[string trimright [dr::msim::xline $d p {} $pmap]] na$lpin ${cell}_probe\n"
     append t "Vrf rf 0 dc 0 ac 1\n[dr::msim::xline $d dut $cell $dmap]Vbd vbd 0 $vb\n"
     # second probe: the first tap's out held at 0 V by Vqo, whose current is
     # the a -> out coupling (M2's gate-source and overlap capacitance)
@@ -106,7 +146,30 @@ proc dr::fit::char_deck {d cell net temp probe extra} {
             append t "Rlq_$out q_$out 0 [dict get $dr::spec::cond pad_r_ohm]\nClq_$out q_$out 0 [dict get $dr::spec::cond pad_c_f]\n"
         }
     }
-    append t "Vnq nq 0 dc 0 ac 1\n[string trimright [dr::msim::xline $d q {} $qmap]] nq ${cell}_probe\n"
+    set lpin [expr {$haslo ? " ql_free" : ""}]
+    append t "Vnq nq 0 dc 0 ac 1\n[string trimright [dr::msim::xline $d q {} $qmap]] nq$lpin ${cell}_probe\n"
+    # hold-node probes at cn_bias: the first tap's out (instance o) and, for
+    # N > 1, the last stage's lo (instance l) driven, rf at AC ground, every
+    # other out held; node a floats (its C1 to the grounded rf)
+    foreach {inst drive} {o out l lo} {
+        if {$drive eq "lo" && !$haslo} continue
+        set m [dict create vbody vbd]
+        foreach tp [dr::msim::taps $d] {
+            lassign $tp rf out
+            dict set m $rf 0; dict set m $out ${inst}_$out
+            if {$drive eq "out" && $out eq [lindex [dr::msim::taps $d] 0 1]} {
+                append t "Vn$inst ${inst}_$out 0 dc $cn_bias ac 1\n"
+            } else {
+                append t "Vh${inst}_$out ${inst}_$out 0 dc $cn_bias\n"
+            }
+        }
+        set tail " ${inst}_a"
+        if {$haslo} {
+            append tail [expr {$drive eq "lo" ? " ${inst}_lo" : " ${inst}_lofree"}]
+            if {$drive eq "lo"} {append t "Vn$inst ${inst}_lo 0 dc $cn_bias ac 1\n"}
+        }
+        append t "[string trimright [dr::msim::xline $d $inst {} $m]]$tail ${cell}_probe\n"
+    }
     append t ".control\n"
     # sources of stage k sit up to about (k - 1) * 0.5 V above stage 1's
     set vsmax [expr {0.6 + 0.5 * ([dict get $d stages] - 1)}]
@@ -117,6 +180,8 @@ proc dr::fit::char_deck {d cell net temp probe extra} {
         append t "let $k = -imag(i($src))/(2*pi*$f_ac)\necho RESULT $k \$&$k\n"
     }
     append t "let cao = abs(imag(i(Vqo)))/(2*pi*$f_ac)\necho RESULT cao \$&cao\n"
+    append t "let cnout = -imag(i(Vno))/(2*pi*$f_ac)\necho RESULT cnout \$&cnout\n"
+    if {$haslo} {append t "let cnlo = -imag(i(Vnl))/(2*pi*$f_ac)\necho RESULT cnlo \$&cnlo\n"}
     # node-a capacitance against its DC voltage (junctions swing with the RF)
     append t "foreach va $cv_bias\n alter Vna dc = \$va\n ac lin 1 $f_ac $f_ac\n"
     append t " let cav = -imag(i(Vna))/(2*pi*$f_ac)\n echo RESULT cv_\$va \$&cav\nend\n"
@@ -286,7 +351,7 @@ proc dr::fit::isj_at {isjl t} {return [dict get $isjl $t]}
 # fit_all: runs the decks and returns the parameter dict.
 proc dr::fit::fit_all {d cell net dir} {
     variable temps; variable vj_range
-    set probe [probe_netlist $net $cell $dir]
+    set probe [probe_netlist $net $cell $dir [dict get $d stages]]
     set decks {}
     foreach t $temps {
         set deck [file join $dir char_$t.cir]
@@ -327,19 +392,21 @@ proc dr::fit::fit_all {d cell net dir} {
     set pts [mos_points [file join $dir mos_$tn.dat] $vb [isj_at $isjl $tn] $nj $tn]
     set best [nelder_mead $pts {0.4 1.3 0.05 0.2 0} {0.05 0.1 0.05 0.1 0.05} [vt_of $tn] 1000]
     lassign $best vt0 n th sg g2
-    set vtl {}; set isl {}; set rms {}; set nl {}
+    set vtl {}; set isl {}; set rms {}; set nl {}; set gl {}
     foreach t $temps {
         set pts [mos_points [file join $dir mos_$t.dat] $vb [isj_at $isjl $t] $nj $t]
-        set p1 [nelder_mead $pts [list $vt0 $n $th $sg $g2] {0.03 0.05 0 0 0} [vt_of $t] 300]
+        set p1 [nelder_mead $pts [list $vt0 $n $th $sg $g2] {0.03 0.05 0 0.05 0} [vt_of $t] 400]
         lassign [cost $pts $p1 [vt_of $t]] s lnis
         lappend vtl [list [expr {$t - $tn}] [lindex $p1 0]]
         lappend nl [list [expr {$t - $tn}] [lindex $p1 1]]
+        lappend gl [list [expr {$t - $tn}] [lindex $p1 3]]
         lappend isl [list [expr {log(($t + 273.15) / ($tn + 273.15))}] $lnis]
         lappend rms [format %.3f [expr {sqrt($s / [llength $pts])}]]
     }
     lassign [dr::msim::linfit $vtl] kvt vt0c
     lassign [dr::msim::linfit $isl] xt lnis0
     lassign [dr::msim::linfit $nl] kn n
+    lassign [dr::msim::linfit $gl] kgam sg
     # capacitances at 27 C
     set r27 [dict get $res [file join $dir char_$tn.cir]]
     foreach k {c1 c2 ca cin cao} {set $k [dict get $r27 $k]}
@@ -348,6 +415,17 @@ proc dr::fit::fit_all {d cell net dir} {
     # equal diodes, to lo (cal = cao)
     set cal $cao
     set ca [expr {$ca - $c1}]
+    # hold nodes: what the out node has beyond C2 and the a -> out coupling
+    # (M2's source junction, its gate-bulk share, wiring: cout on every
+    # stage's out) and what an inner hold node has beyond that and M1's
+    # lo -> a coupling (M1's drain junction and gate-bulk: clo on the lo of
+    # stages k > 1).  Without them the model's inner nodes had 9.8 of their
+    # 21 fF (tap2_tied), and the couplings carried twice the RF onto them.
+    set cout [expr {max(0, [dict get $r27 cnout] - $c2 - $cao)}]
+    set clo 0
+    if {[dict exists $r27 cnlo]} {
+        set clo [expr {max(0, [dict get $r27 cnlo] - $c2 - $cao - $cal - $cout)}]
+    }
     variable cv_bias
     # C(v) per temperature; each cubic coefficient linear in T (tca0..tca3)
     set cl {}
@@ -372,8 +450,8 @@ proc dr::fit::fit_all {d cell net dir} {
     set crf [expr {max(0, $cin - [dict get $d stages] * $c1 * $ca / ($c1 + $ca))}]
     return [dict create c1 $c1 ca0 $ca0 ca1 $ca1 ca2 $ca2 ca3 $ca3 \
         tca0 [lindex $tca 0] tca1 [lindex $tca 1] tca2 [lindex $tca 2] tca3 [lindex $tca 3] \
-        valo [lindex $cv_bias 0] vahi [lindex $cv_bias end] kca 1 crf $crf c2 $c2 cao $cao cal $cal \
-        is [expr {exp($lnis0)}] vt0 $vt0c n $n theta $th gam $sg gb2 $g2 kvt $kvt kn $kn xt $xt \
+        valo [lindex $cv_bias 0] vahi [lindex $cv_bias end] kca 1 crf $crf c2 $c2 cout $cout clo $clo cao $cao cal $cal \
+        is [expr {exp($lnis0)}] vt0 $vt0c n $n theta $th gam $sg gb2 $g2 kvt $kvt kn $kn kgam $kgam xt $xt \
         isj [expr {exp($lnisj0)}] nj $nj eg $eg tnomc $tn \
         _cin $cin _rms_ln_i $rms _net $net]
 }
@@ -388,6 +466,13 @@ proc dr::fit::modelcard {d cell p} {
     set ps {}
     dict for {k v} $p {if {![string match _* $k] && $k ne "crf"} {lappend ps "$k=[format %.6g $v]"}}
     set t "* $cell behavioural model (model/daisy_tap.va), fitted by model/fit.tcl\n"
+    append t "* from [dict get $p _source] transistor runs (mos_tt, cap_typ)"
+    if {[dict exists $p _cal_targets]} {
+        set w [tcl::mathfunc::max {*}[lmap e [dict get $p _cal_err_db] {expr {abs($e)}}]]
+        append t "; calibration targets\n* [dict get $p _cal_targets] (worst [format %.3f $w] dB)"
+    }
+    append t ".\n"
+    append t "* Committed view: make model VARIANT=[dict get $d name] refits it.\n"
     append t ".model ${cell}_va1 daisy_tap [join $ps] crf=[format %.6g [dict get $p crf]] jlo=0\n"
     append t ".model ${cell}_vak daisy_tap [join $ps] crf=0 jlo=1\n"
     append t ".subckt ${cell}_model [join $pins]\n"
@@ -487,52 +572,59 @@ proc dr::fit::cal_apply {p knobs x} {
 # calibrate: the DC sweeps of a lone device and the AC couplings at one bias
 # do not carry over exactly to the laid-out cell under RF (shared, wired
 # junctions; gate charge that moves with the diode's conduction), so a few
-# parameters are trimmed against transistor transient runs of tran.txt:
-#   forward  isj (27 C pedestal), vt0 (27 C, 0.2 V), kvt and kn (output
-#            change at 0.5 V, -40 and 85 C): the channel's threshold and
-#            slope temperature laws; cc (27 C, 1 V): the a -> out / lo -> a
-#            coupling under large swing
-#   tied     vt0 (27 C, 0.5 V), kvt and kn (-40 and 85 C, 0.5 V), cc (27 C, 1 V)
-# Every other sampled point (0.05, 0.1, 0.3 V at 27 C, 1 and 6 GHz, 0.3 V at
-# -40 and 85 C, and for tied 1 V at -40 and 85 C) stays held out.
-# Newton with a finite-difference Jacobian at the start and Broyden updates
-# after (one model run per step), each step clipped to MAXSTEP.
+# parameters are trimmed against transistor transient runs of tran.txt
+# (cal_set: knobs, targets, weights).  Weighted least squares by
+# Levenberg-Marquardt: a finite-difference Jacobian at the start, Broyden
+# updates after (one model run per step), a step kept only when it lowers
+# the cost, each step clipped to its knob's maxstep.
 proc dr::fit::calibrate {d cell p dir tranfile} {
+    variable cal_set
     set tr [dr::acc::read_dict $tranfile]
     set osdi [file join [file dirname $dir] daisy_tap.osdi]
     if {![file exists $osdi]} {error "fit: missing $osdi (make model)"}
     set pre "pre_osdi [file normalize $osdi]\n"
-    if {[dict get $d body] eq "forward"} {
-        set knobs {isj vt0 kvt kn cc}; set tgt {z27 a27_02 am40_05 a85_05 a27_1}
-        set steps {0.1 0.01 1e-4 2e-4 0.1}; set maxstep {1.0 0.05 5e-4 1e-3 0.5}
-    } else {
-        set knobs {vt0 kvt kn cc}; set tgt {a27_05 am40_05 a85_05 a27_1}
-        set steps {0.01 1e-4 2e-4 0.1}; set maxstep {0.05 5e-4 1e-3 0.5}
-    }
-    set nx [llength $knobs]
+    set cs [dict get $cal_set [dict get $d body]]
+    set knobs {}; set steps {}; set maxstep {}
+    foreach {k st ms} [dict get $cs knobs] {lappend knobs $k; lappend steps $st; lappend maxstep $ms}
+    set tgt {}; set wt {}
+    foreach {t w} [dict get $cs targets] {lappend tgt $t; lappend wt $w}
+    set nx [llength $knobs]; set ne [llength $tgt]
     set x [lrepeat $nx 0.0]
     set e0 [cal_errors $d $cell [cal_apply $p $knobs $x] [file join $dir cal_0] $pre $tr $tgt]
-    # Jacobian rows: m(i, k) = d e_i / d x_k
-    set m [lrepeat $nx [lrepeat $nx 0.0]]
-    for {set k 0} {$k < $nx} {incr k} {
-        set xp $x; lset xp $k [expr {[lindex $x $k] + [lindex $steps $k]}]
-        set ek [cal_errors $d $cell [cal_apply $p $knobs $xp] [file join $dir jac_$k] $pre $tr $tgt]
-        for {set i 0} {$i < $nx} {incr i} {
-            lset m $i $k [expr {([lindex $ek $i] - [lindex $e0 $i]) / [lindex $steps $k]}]
+    set c0 [cal_cost $e0 $wt]
+    set m [cal_jacobian $d $cell $p $knobs $steps $x $e0 [file join $dir jac_0] $pre $tr $tgt]
+    set fresh 1
+    set lam 1e-3
+    for {set it 1} {$it <= 12} {incr it} {
+        puts "calibrate [expr {$it - 1}]: $knobs [lmap v $x {format %.4g $v}] err_db [lmap v $e0 {format %.3f $v}] cost [format %.4g $c0] lambda [format %.1g $lam]"
+        if {[tcl::mathfunc::max {*}[lmap e $e0 {expr {abs($e)}}]] < 0.02} break
+        # (J'WJ + lam diag(J'WJ)) dx = -J'We
+        set a {}; set g {}
+        for {set k 0} {$k < $nx} {incr k} {
+            set row {}
+            for {set j 0} {$j < $nx} {incr j} {
+                set s 0.0
+                for {set i 0} {$i < $ne} {incr i} {
+                    set s [expr {$s + [lindex $wt $i] * [lindex $m $i $k] * [lindex $m $i $j]}]
+                }
+                lappend row $s
+            }
+            lset row $k [expr {[lindex $row $k] * (1 + $lam) + 1e-12}]
+            lappend a $row
+            set s 0.0
+            for {set i 0} {$i < $ne} {incr i} {set s [expr {$s - [lindex $wt $i] * [lindex $m $i $k] * [lindex $e0 $i]}]}
+            lappend g $s
         }
-    }
-    for {set it 1} {$it <= 8} {incr it} {
-        puts "calibrate [expr {$it - 1}]: $knobs [lmap v $x {format %.4g $v}] err_db [lmap v $e0 {format %.3f $v}]"
-        if {[tcl::mathfunc::max {*}[lmap e $e0 {expr {abs($e)}}]] < 0.03} break
-        set dx [linsolve $m [lmap e $e0 {expr {-$e}}]]
+        set dx [linsolve $a $g]
         set dx [lmap di $dx ms $maxstep {expr {max(-$ms, min($ms, $di))}}]
-        set x [lmap xi $x di $dx {expr {$xi + $di}}]
-        set e1 [cal_errors $d $cell [cal_apply $p $knobs $x] [file join $dir cal_$it] $pre $tr $tgt]
-        # Broyden: m += (de - m dx) dx^T / (dx . dx)
+        set x1 [lmap xi $x di $dx {expr {$xi + $di}}]
+        set e1 [cal_errors $d $cell [cal_apply $p $knobs $x1] [file join $dir cal_$it] $pre $tr $tgt]
+        set c1 [cal_cost $e1 $wt]
+        # Broyden: m += (de - m dx) dx' / (dx . dx)
         set dd 0.0
         foreach di $dx {set dd [expr {$dd + $di * $di}]}
         if {$dd > 0} {
-            for {set i 0} {$i < $nx} {incr i} {
+            for {set i 0} {$i < $ne} {incr i} {
                 set mdx 0.0
                 for {set k 0} {$k < $nx} {incr k} {set mdx [expr {$mdx + [lindex $m $i $k] * [lindex $dx $k]}]}
                 set r [expr {([lindex $e1 $i] - [lindex $e0 $i] - $mdx) / $dd}]
@@ -541,8 +633,18 @@ proc dr::fit::calibrate {d cell p dir tranfile} {
                 }
             }
         }
-        set e0 $e1
+        if {$c1 < $c0} {
+            set x $x1; set e0 $e1; set c0 $c1; set lam [expr {max(1e-4, $lam / 3)}]
+            set fresh 0
+        } elseif {!$fresh} {
+            # a Broyden Jacobian that led uphill: measure it again here
+            set m [cal_jacobian $d $cell $p $knobs $steps $x $e0 [file join $dir jac_$it] $pre $tr $tgt]
+            set fresh 1
+        } else {
+            set lam [expr {$lam * 4}]
+        }
     }
+    puts "calibrate end: $knobs [lmap v $x {format %.4g $v}] err_db [lmap v $e0 {format %.3f $v}] cost [format %.4g $c0]"
     set p0 $p
     set p [cal_apply $p $knobs $x]
     foreach k $knobs {if {[dict exists $p0 $k]} {dict set p _${k}_dc [dict get $p0 $k]}}
@@ -553,6 +655,28 @@ proc dr::fit::calibrate {d cell p dir tranfile} {
     set ca [expr {[dict get $p kca] * [dict get $p ca0] + [dict get $p cao] + [dict get $p cal]}]   ;# node a at 0 V
     dict set p crf [expr {max(0, [dict get $p _cin] - [dict get $d stages] * $c1 * $ca / ($c1 + $ca))}]
     return $p
+}
+
+# cal_jacobian: finite-difference Jacobian m(i, k) = d e_i / d x_k at X,
+# whose errors are E0 (one model run per knob, in DIR_k).
+proc dr::fit::cal_jacobian {d cell p knobs steps x e0 dir pre tr tgt} {
+    set m {}
+    foreach e $e0 {lappend m [lrepeat [llength $knobs] 0.0]}
+    for {set k 0} {$k < [llength $knobs]} {incr k} {
+        set xp $x; lset xp $k [expr {[lindex $x $k] + [lindex $steps $k]}]
+        set ek [cal_errors $d $cell [cal_apply $p $knobs $xp] ${dir}_$k $pre $tr $tgt]
+        for {set i 0} {$i < [llength $e0]} {incr i} {
+            lset m $i $k [expr {([lindex $ek $i] - [lindex $e0 $i]) / [lindex $steps $k]}]
+        }
+    }
+    return $m
+}
+
+# cal_cost: weighted sum of squared dB errors.
+proc dr::fit::cal_cost {e w} {
+    set s 0.0
+    foreach ei $e wi $w {set s [expr {$s + $wi * $ei * $ei}]}
+    return $s
 }
 
 proc dr::fit::main {argv} {

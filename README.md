@@ -29,7 +29,7 @@ tclsh, `$PYTHON_EXE` with `klayout.db`, and `$PDK_ROOT/ihp-sg13g2`; a missing on
 | leaf cells, tiler, GDS | `layout/` | Magic Tcl with the kit's device generators |
 | DRC, LVS, extraction | `verify/` | kit KLayout DRC (density off) and LVS (deep), Magic extraction |
 | benches | `benches/` | ngspice control scripts `tap_tb_<analysis>`, the spec check |
-| model, views | `model/`, `views/` | Verilog-A (OpenVAF), xschem symbol, LEF |
+| model, views | `model/`, `views/` | Verilog-A (OpenVAF) and its fitted modelcards (views/<v>/dr_<v>_model.spice), xschem symbol, LEF |
 | tests | `tests/` | `tests/run.sh` runs every `tests/t_*`; `tests/cases/` holds malformed dicts with their expected errors |
 
 Generated files go to `build/` only (git-ignored). Committed: sources, small views, reports.
@@ -44,10 +44,10 @@ xschem, OpenVAF, tclsh 8.6, IHP-Open-PDK ihp-sg13g2 under `$PDK_ROOT`.
 | target | what |
 |---|---|
 | `make` | default variant: netlists, GDS, kit DRC/LVS, extraction, area, xschem symbol and netlist, LEF, Verilog-A model, datasheet |
-| `make VARIANT=v` | the same seven outputs for `variants/v.tcl` (tap1..4_fwd, tap1..4_tied, pair1_fwd, att9): SPICE, GDS, extracted netlist, LEF, symbol, .va + .osdi, datasheet (docs/datasheet/ for the signed-off variants, build/v/datasheet.md otherwise) |
-| `make -j models` | the Verilog-A model of every variant, fitted and checked against its extracted netlist (about 10 CPU-min a variant) |
+| `make VARIANT=v` | the same seven outputs for `variants/v.tcl` (tap1..4_fwd, tap1..4_tied, pair1_fwd, att9): SPICE, GDS, extracted netlist, LEF, symbol, .va + .osdi with the committed fitted card checked against the extracted netlist, datasheet (docs/datasheet/ for the signed-off variants, build/v/datasheet.md otherwise) |
+| `make model VARIANT=v` / `make -j models` | refit the Verilog-A model of one / every variant (10-20 CPU-min a variant) into the committed card views/v/dr_v_model.spice, then check it against the extracted netlist; commit the cards |
 | `make -j all-variants` | every variant |
-| `make check` | all tests: validator cases, tool check, docs fresh, kit DRC (all variants in one chip run), LVS, extraction, area invariants, short benches + spec check on the extracted taps, xschem-vs-SPICE, LEF, pins across views, model accuracy, attenuator, planted faults |
+| `make check` | all tests: validator cases, tool check, docs fresh, kit DRC (all variants in one chip run), LVS, extraction, area invariants, short benches + spec check on the extracted taps, xschem-vs-SPICE, LEF, pins across views, model accuracy of every variant's committed card, attenuator, planted faults |
 | `make faults` | the six planted faults, one line each: caught/missed, by what |
 | `make sizing` | re-run the hand analysis (about 10 minutes) and refresh docs/sizing.md |
 | `make characterize` | full-form benches (all corners, full Monte Carlo) of the sign-off variants |
@@ -61,7 +61,8 @@ xschem, OpenVAF, tclsh 8.6, IHP-Open-PDK ihp-sg13g2 under `$PDK_ROOT`.
 - docs/sizing.md: why each device has its size; body-bias current bound.
 - docs/area.md, docs/results/layout.md: area per variant, share saved by the tiler, Cin schematic vs extracted.
 - docs/results/<v>.md: bench tables and plots per sign-off variant; docs/datasheet/<v>.md: datasheets.
-- docs/results/models.md: every variant's Verilog-A model against its extracted netlist (`make models`).
+- docs/results/models.md: every variant's Verilog-A model against its extracted netlist (`make models`);
+  `make check` (t_41) gates every variant's committed card.
 - model/README.md: the Verilog-A models (one stage module chained N times per tap, the T pad), how they
   are fitted, and their accuracy per variant.
 

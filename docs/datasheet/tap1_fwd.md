@@ -44,8 +44,8 @@ spec check's (benches/spec_check.tcl), judged against the project limit at each 
 | vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | 11.69 mV | 0.2754 mV | 11.69 mV | 11.69 mV @tt_typ_typ_v1.0_t27 | 6.693 mV | PASS (pedestal 8.32 mV; reported outside scope: 0.2754 @ss_wcs_wcs_v0.9_t-40) |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | 3 of 3 corners monotonic | - | monotonic @all | - | PASS |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.009758 dB | 0.009758 dB | 0.2476 dB | 0.07469 dB @ff_bcs_bcs_v1.1_t85 | 0.9253 dB | PASS (reported outside scope: 0.2476 @ss_wcs_wcs_v0.9_t-40) |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.003795 dB | 0.003795 dB | 0.03585 dB | 0.1862 dB @ff_bcs_bcs_v1.1_t27 | 0.3138 dB | PASS (corners 0.036 + 3-sigma mismatch 0.150 dB) |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.02044 dB | 0.9094 dB | 0.9094 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.003966 dB | 0.003966 dB | 0.03513 dB | 0.1855 dB @ff_bcs_bcs_v1.1_t27 | 0.3145 dB | PASS (corners 0.035 + 3-sigma mismatch 0.150 dB) |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.02054 dB | 0.9094 dB | 0.9094 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
 | settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4812 us | 0.01828 us | 4 us | 0.4812 us @tt_typ_typ_v1.0_t27 | 0.5188 us | PASS (reported outside scope: 4 @ss_wcs_wcs_v0.9_t-40) |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 302.8 um^2 | 302.8 um^2 | 302.8 um^2 | 302.8 um^2 @layout | 1197 um^2 | PASS |
 
@@ -102,30 +102,33 @@ carries into 50 ohm: P = A^2 / (2 * 50). Interpolate between rows; subtract the 
 | 0.05 | -16.02 | 11.69 |
 | 0.1 | -10.00 | 41.8 |
 | 0.3 | -0.46 | 227.8 |
-| 0.5 | 3.98 | 454.1 |
+| 0.5 | 3.98 | 454 |
 | 0.7 | 6.90 | 699.4 |
 | 0.9 | 9.08 | 959.1 |
 | 1 | 10.00 | 1094 |
 
 ## Behavioural model
 
-Verilog-A `model/daisy_tap.va` (OpenVAF), fitted per variant by `model/fit.tcl`; subcircuit `dr_tap1_fwd_model` with the cell's pins. Output change against zero RF, model vs extracted transistor netlist (limit 0.5 dB, brief):
+Verilog-A `model/daisy_tap.va` (OpenVAF), fitted per variant by `model/fit.tcl` (`make model`); modelcard and subcircuit `dr_tap1_fwd_model` with the cell's pins in `views/tap1_fwd/dr_tap1_fwd_model.spice`. Output change against zero RF, model vs extracted transistor netlist (limit 0.5 dB, brief):
 
 | Point | T [C] | f [GHz] | A [V pk] | Transistor [mV] | Model [mV] | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_005 | 27 | 2.4 | 0.05 | 11.59 | 11.68 | 0.071 |
-| a27_01 | 27 | 2.4 | 0.1 | 41.55 | 41.87 | 0.066 |
-| a27_02 | 27 | 2.4 | 0.2 | 127.2 | 127.2 | -0.000 |
-| a27_03 | 27 | 2.4 | 0.3 | 227.8 | 226.2 | -0.060 |
-| a27_1 | 27 | 2.4 | 1.0 | 1092 | 1092 | -0.000 |
-| f1_03 | 27 | 1 | 0.3 | 227.8 | 226.2 | -0.060 |
-| f6_03 | 27 | 6 | 0.3 | 227.5 | 225.9 | -0.064 |
-| am40_03 | -40 | 2.4 | 0.3 | 158.9 | 156.4 | -0.137 |
-| am40_05 | -40 | 2.4 | 0.5 | 376.8 | 376.9 | 0.001 |
-| a85_03 | 85 | 2.4 | 0.3 | 227 | 233.5 | 0.243 |
-| a85_05 | 85 | 2.4 | 0.5 | 462.2 | 463 | 0.015 |
+| a27_005 | 27 | 2.4 | 0.05 | 11.59 | 11.62 | 0.021 |
+| a27_01 | 27 | 2.4 | 0.1 | 41.55 | 41.72 | 0.036 |
+| a27_02 | 27 | 2.4 | 0.2 | 127.2 | 127.1 | -0.004 |
+| a27_03 | 27 | 2.4 | 0.3 | 227.8 | 226.3 | -0.056 |
+| a27_1 | 27 | 2.4 | 1.0 | 1092 | 1092 | -0.001 |
+| f1_03 | 27 | 1 | 0.3 | 227.8 | 226.3 | -0.056 |
+| f6_03 | 27 | 6 | 0.3 | 227.5 | 226 | -0.060 |
+| am40_03 | -40 | 2.4 | 0.3 | 158.9 | 159 | 0.005 |
+| am40_05 | -40 | 2.4 | 0.5 | 376.8 | 376.9 | 0.002 |
+| a85_03 | 85 | 2.4 | 0.3 | 227 | 229.8 | 0.104 |
+| a85_05 | 85 | 2.4 | 0.5 | 462.2 | 456.8 | -0.102 |
+| a0_03 | 0 | 2.4 | 0.3 | 207.8 | 203.7 | -0.175 |
+| a55_03 | 55 | 2.4 | 0.3 | 233 | 235.6 | 0.097 |
 
-Worst point a85_03: 0.243 dB; margin 0.26 dB.
+Worst point a0_03: 0.175 dB; margin 0.33 dB.
+The fit was trimmed on z27, z85, a27_02, a27_1, am40_03, am40_05, a85_03, a85_05; every other point is held out.
 
 ## Plots
 

@@ -43,7 +43,7 @@ spec check's (benches/spec_check.tcl), judged against the project limit at each 
 | vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | 1.972 mV | -0.005214 mV | 13 mV | 1.972 mV @tt_typ_typ_v1.0_t27 | -3.028 mV | REPORT (pedestal 0 mV) |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | 3 of 3 corners monotonic | - | monotonic @all | - | REPORT |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.3777 dB | 0.004971 dB | 99 dB | 99 dB @ss_wcs_wcs_v0.9_t-40 | -98 dB | REPORT |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.05486 dB | 0.05486 dB | 1.541 dB | 2.068 dB @ss_wcs_wcs_v0.9_t27 | -1.568 dB | REPORT (corners 1.541 + 3-sigma mismatch 0.528 dB) |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.04551 dB | 0.04551 dB | 1.541 dB | 2.068 dB @ss_wcs_wcs_v0.9_t27 | -1.568 dB | REPORT (corners 1.541 + 3-sigma mismatch 0.528 dB) |
 | gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against 1.5 dB | - | 0.02606 dB | 99 dB | 99 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) |
 | settle | Settling to 90 % | <= 1 us | <= 1 us | 3.999 us | 0.6253 us | 3.999 us | 3.999 us @tt_typ_typ_v1.0_t27 | -2.999 us | REPORT (not settled within the run: at least this) |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 217 um^2 | 217 um^2 | 217 um^2 | 217 um^2 @layout | 1283 um^2 | PASS |
@@ -108,23 +108,26 @@ carries into 50 ohm: P = A^2 / (2 * 50). Interpolate between rows; subtract the 
 
 ## Behavioural model
 
-Verilog-A `model/daisy_tap.va` (OpenVAF), fitted per variant by `model/fit.tcl`; subcircuit `dr_tap1_tied_model` with the cell's pins. Output change against zero RF, model vs extracted transistor netlist (limit 0.5 dB, brief):
+Verilog-A `model/daisy_tap.va` (OpenVAF), fitted per variant by `model/fit.tcl` (`make model`); modelcard and subcircuit `dr_tap1_tied_model` with the cell's pins in `views/tap1_tied/dr_tap1_tied_model.spice`. Output change against zero RF, model vs extracted transistor netlist (limit 0.5 dB, brief):
 
 | Point | T [C] | f [GHz] | A [V pk] | Transistor [mV] | Model [mV] | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_03 | 27 | 2.4 | 0.3 | 131.5 | 130.6 | -0.061 |
-| a27_05 | 27 | 2.4 | 0.5 | 350.6 | 350.3 | -0.006 |
-| a27_1 | 27 | 2.4 | 1.0 | 991.5 | 990.9 | -0.005 |
-| f1_03 | 27 | 1 | 0.3 | 131.5 | 130.7 | -0.050 |
-| f6_03 | 27 | 6 | 0.3 | 131.4 | 129 | -0.162 |
-| am40_03 | -40 | 2.4 | 0.3 | 48.84 | 50.11 | 0.222 |
-| am40_05 | -40 | 2.4 | 0.5 | 259 | 258.6 | -0.012 |
-| am40_1 | -40 | 2.4 | 1.0 | 904.9 | 898.8 | -0.059 |
-| a85_03 | 85 | 2.4 | 0.3 | 202.4 | 199.4 | -0.130 |
-| a85_05 | 85 | 2.4 | 0.5 | 426.2 | 425.6 | -0.014 |
-| a85_1 | 85 | 2.4 | 1.0 | 1065 | 1069 | 0.028 |
+| a27_03 | 27 | 2.4 | 0.3 | 131.5 | 131.4 | -0.008 |
+| a27_05 | 27 | 2.4 | 0.5 | 350.6 | 351.1 | 0.012 |
+| a27_1 | 27 | 2.4 | 1.0 | 991.5 | 990.3 | -0.010 |
+| f1_03 | 27 | 1 | 0.3 | 131.5 | 131.6 | 0.003 |
+| f6_03 | 27 | 6 | 0.3 | 131.4 | 129.8 | -0.108 |
+| am40_03 | -40 | 2.4 | 0.3 | 48.84 | 48.83 | -0.003 |
+| am40_05 | -40 | 2.4 | 0.5 | 259 | 258.9 | -0.002 |
+| am40_1 | -40 | 2.4 | 1.0 | 904.9 | 900.8 | -0.040 |
+| a85_03 | 85 | 2.4 | 0.3 | 202.4 | 201.9 | -0.022 |
+| a85_05 | 85 | 2.4 | 0.5 | 426.2 | 427.1 | 0.017 |
+| a85_1 | 85 | 2.4 | 1.0 | 1065 | 1067 | 0.011 |
+| a0_03 | 0 | 2.4 | 0.3 | 96.64 | 97.21 | 0.051 |
+| a55_03 | 55 | 2.4 | 0.3 | 167.4 | 166.4 | -0.055 |
 
-Worst point am40_03: 0.222 dB; margin 0.28 dB.
+Worst point f6_03: 0.108 dB; margin 0.39 dB.
+The fit was trimmed on a27_05, a27_1, am40_03, am40_05, a85_03, a85_05; every other point is held out.
 
 ## Plots
 
