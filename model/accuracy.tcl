@@ -148,20 +148,24 @@ proc dr::acc::read_dict {path} {
     return $r
 }
 
-# override: modelcard text with KEY=VALUE or KEY*=FACTOR applied.
+# override: modelcard text with KEY=VALUE, KEY*=FACTOR or KEY+=DELTA applied
+# on every line that has KEY (each stage's .model line of a multi-stage card).
 proc dr::acc::override {card ovs} {
     foreach o $ovs {
-        if {[regexp {^(\w+)\*=(\S+)$} $o -> k f]} {
-            if {![regexp "\\m$k=(\\S+)" $card -> v]} {error "accuracy: no parameter '$k' in the modelcard"}
-            regsub "\\m$k=\\S+" $card "$k=[expr {$v * $f}]" card
-        } elseif {[regexp {^(\w+)\+=(\S+)$} $o -> k f]} {
-            if {![regexp "\\m$k=(\\S+)" $card -> v]} {error "accuracy: no parameter '$k' in the modelcard"}
-            regsub "\\m$k=\\S+" $card "$k=[expr {$v + $f}]" card
-        } elseif {[regexp {^(\w+)=(\S+)$} $o -> k v]} {
-            if {![regsub "\\m$k=\\S+" $card "$k=$v" card]} {error "accuracy: no parameter '$k' in the modelcard"}
-        } else {
+        if {![regexp {^(\w+)(\*=|\+=|=)(\S+)$} $o -> k op f]} {
             error "accuracy: override '$o' must be key=value, key*=factor or key+=delta"
         }
+        set hit 0; set out {}
+        foreach line [split $card \n] {
+            if {[regexp "\\m$k=(\\S+)" $line -> v]} {
+                set nv [switch -- $op {*= {expr {$v * $f}} += {expr {$v + $f}} default {set f}}]
+                regsub "\\m$k=\\S+" $line "$k=$nv" line
+                incr hit
+            }
+            lappend out $line
+        }
+        if {!$hit} {error "accuracy: no parameter '$k' in the modelcard"}
+        set card [join $out \n]
     }
     return $card
 }
