@@ -86,7 +86,9 @@ untrimmed DC/AC fit alone is within 0.4 dB on tap4_tied (was 7.5 dB), the
 coupling scale stays within 0.73..1.21, and a least-squares trim of the
 temperature slopes over 0.3 and 0.5 V (instead of an exact Newton solve on
 0.5 V alone, which oscillated and left tap3_tied 0.7 dB off its own target)
-holds every point.
+holds every point.  The same card with cout = clo = 0 misses by 8.2 dB
+(tap4_tied, am40_05: `tclsh model/accuracy.tcl model variants/tap4_tied.tcl
+build/tap4_tied OUT cout=0 clo=0`).
 
 Tried and rejected: trimming kca/n/is on 27 C amplitude points (fitted the
 trimmed points, worse elsewhere, or diverged); a linear C(a) (1-2 dB at both
