@@ -328,7 +328,7 @@ proc sec_model {} {
     set m [expr {[string is double -strict $wdb] ? "margin [f [expr {0.5 - $wdb}] %.2f] dB" : "no dB value (an output change is not positive)"}]
     append t "\nWorst point $wn: $wdb dB; $m.\n"
     set card [file join $root views $VAR dr_${VAR}_model.spice]
-    if {[file exists $card] && [regexp {calibration targets\n\* ([^(]+) \(worst} [slurp $card] -> tg]} {
+    if {[file exists $card] && [regexp {\* calibration targets: ([^(]+) \(worst} [slurp $card] -> tg]} {
         append t "The fit was trimmed on [join [string trim $tg] {, }]; every other point is held out.\n"
     }
     return "$t\n"

@@ -172,8 +172,7 @@ proc dr::acc::override {card ovs} {
 
 # model_card: the committed modelcard of variant D (views/, written by make model).
 proc dr::acc::model_card {d} {
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    return [file join $root views [dict get $d name] [dr::variant::cell $d]_model.spice]
+    return [file join [file dirname $::dr_model_here] views [dict get $d name] [dr::variant::cell $d]_model.spice]
 }
 
 proc dr::acc::main {argv} {

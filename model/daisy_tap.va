@@ -112,8 +112,7 @@ module daisy_tap(rf, out, lo, gnd, vbody);
              + (k0 + k1 * vc + k2 * vc * vc + k3 * vc * vc * vc) * (va - vc));
         I(a, gnd)   <+ ddt(qa);
         I(rf, gnd)  <+ crf * ddt(V(rf, gnd));
-        I(out, gnd) <+ c2 * ddt(V(out, gnd));
-        I(out, gnd) <+ cout * ddt(V(out, gnd));
+        I(out, gnd) <+ (c2 + cout) * ddt(V(out, gnd));
         I(lo, gnd)  <+ clo * ddt(V(lo, gnd));
         I(a, out)   <+ cao * ddt(V(a, out));
         I(lo, a)    <+ cal * ddt(V(lo, a));

@@ -26,8 +26,7 @@ namespace eval dr::fit {
     variable vds_max 1.0         ;# V, largest diode voltage fitted
     variable vds_low 0.3         ;# V, diode voltages fitted with full weight
     variable w_high 0.3          ;# weight of points above vds_low
-    variable cal {}
-    variable cv_bias {-0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.6 0.8 1.0}  ;# V, node a ;# transient points the calibration uses (model/accuracy.tcl)
+    variable cv_bias {-0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.6 0.8 1.0}  ;# V, node a bias points of C(v)
     variable vj_range {0.45 0.7} ;# V, junction points used
     # V, DC bias of the hold-node probes (out, inner lo): their junction and
     # gate capacitance falls ~8 % from 0 to 1 V (tap2_tied, scratch run
@@ -37,8 +36,8 @@ namespace eval dr::fit {
     # weight}.  The 27 C points pin the pedestal (isj), its temperature law
     # (eg, 85 C pedestal), the small-signal threshold (vt0) and the large-
     # swing couplings (cc); the -40/85 C points at 0.3 and 0.5 V the channel's
-    # threshold and slope temperature laws (kvt, kn) in the least-squares
-    # sense.  The 27 C amplitudes other than the targets, 1 and 6 GHz, 0 and
+    # threshold, slope and body-effect temperature laws (kvt, kn, kgam) in the
+    # least-squares sense.  The 27 C amplitudes other than the targets, 1 and 6 GHz, 0 and
     # 55 C, and for tied 1 V at -40/85 C stay held out.
     variable cal_set [dict create forward {
         knobs   {isj 0.1 1.0  eg 0.01 0.1  vt0 0.01 0.05  cc 0.1 0.5  kvt 1e-4 5e-4  kn 2e-4 1e-3  kgam 5e-5 2e-4}
@@ -59,7 +58,7 @@ namespace eval dr::fit {
 # the lo pin is there.
 proc dr::fit::probe_netlist {net cell dir stages} {
     set fh [open $net]; set txt [read $fh]; close $fh
-    set plates {}; set nextout {}; set extra ""; set out ""; set intop 0; set mos {}
+    set plates {}; set extra ""; set out ""; set intop 0; set mos {}
     foreach line [split $txt \n] {
         set tok [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $tok 0]] eq ".subckt" && [lindex $tok 1] eq $cell} {set intop 1}
@@ -67,21 +66,20 @@ proc dr::fit::probe_netlist {net cell dir stages} {
             lappend plates [lindex $tok 2]
         }
         if {$intop && [lsearch -exact $tok sg13_lv_nmos] == 5} {lappend mos [lrange $tok 1 3]}
-        # M2 of the last stage: a diode whose gate (= its other end) is the
-        # a node next to out (extraction may swap drain and source)
-        if {$intop && [lsearch -exact $tok sg13_lv_nmos] == 5 && [lindex $tok 2] ni {out out_a}
-            && ([lindex $tok 1] in {out out_a} || [lindex $tok 3] in {out out_a})} {
-            lappend nextout [lindex $tok 2]
-        }
         if {$intop && $extra eq "" && [lsearch -exact $tok sg13_lv_nmos] == 5} {
             foreach t $tok {if {[regexp {^(ad|as|pd|ps)=} $t]} {lappend extra $t}}
         }
         if {[string tolower [lindex $tok 0]] eq ".ends"} {set intop 0}
     }
     if {![llength $plates]} {error "fit: no cap_cmim from rf (rf_a) in $net"}
-    # node a of the last stage (next to out): C(v) and the a -> out coupling
+    # node a of the last stage (next to out): C(v) and the a -> out coupling.
+    # It is the gate of M2 of the last stage, a diode with out at one end
+    # (extraction may swap drain and source).
     set anode [lindex $plates end]
-    foreach n $nextout {if {$n in $plates} {set anode $n}}
+    foreach m $mos {
+        lassign $m dn gn sn
+        if {$gn ni {out out_a} && ($dn in {out out_a} || $sn in {out out_a}) && $gn in $plates} {set anode $gn}
+    }
     # lo of the last stage: gate of the diode whose other end is a but whose
     # gate is not (M1); gnd for one stage
     set lonode ""
@@ -469,9 +467,9 @@ proc dr::fit::modelcard {d cell p} {
     append t "* from [dict get $p _source] transistor runs (mos_tt, cap_typ)"
     if {[dict exists $p _cal_targets]} {
         set w [tcl::mathfunc::max {*}[lmap e [dict get $p _cal_err_db] {expr {abs($e)}}]]
-        append t "; calibration targets\n* [dict get $p _cal_targets] (worst [format %.3f $w] dB)"
+        append t "\n* calibration targets: [dict get $p _cal_targets] (worst [format %.3f $w] dB)"
     }
-    append t ".\n"
+    append t "\n"
     append t "* Committed view: make model VARIANT=[dict get $d name] refits it.\n"
     append t ".model ${cell}_va1 daisy_tap [join $ps] crf=[format %.6g [dict get $p crf]] jlo=0\n"
     append t ".model ${cell}_vak daisy_tap [join $ps] crf=0 jlo=1\n"
