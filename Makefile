@@ -1,86 +1,76 @@
-# DaisyRectifier -- variant dict -> sizing -> netlist/symbol -> leaf cells -> tiler
-#   -> GDS -> DRC/LVS -> extraction -> benches -> model, LEF, datasheet.
+# DaisyRectifier -- variant dict -> sizing -> netlist -> leaf cells -> tiler
+#   -> GDS -> DRC/LVS -> extraction -> benches over corners and Monte Carlo
+#   -> model, LEF, symbol, datasheet.
 # Fresh machine:  make          (default variant, every view, into build/)
 #                 make check    (the tests; what CI runs)
+# `make` writes only build/; committed pages change only through `make docs`
+# (and `make model`, `make sizing`, `make symbol-update`, `make lef-update`).
 
-# ---- knobs ------------------------------------------------------------------
-# override with: make VARIANT=tap2_tied
+# ---- knobs (make help lists them) ---------------------------------------------
+# override with: make VARIANT=tap2_fwd
 VARIANT    ?= tap1_fwd
 # override with: make PDK_ROOT=/path/to/pdks
 PDK_ROOT   ?= /opt/pdk
 # override with: make PYTHON_EXE=/path/to/python-with-klayout
 PYTHON_EXE ?= python3
-# override with: make JOBS=2 (parallel make jobs and the kit decks' --mp)
+# override with: make JOBS=2 (parallel make jobs, ngspice processes and the kit decks' --mp)
 JOBS       ?= $(shell nproc)
-export PDK_ROOT PYTHON_EXE
+export PDK_ROOT PYTHON_EXE JOBS
 export PDK := ihp-sg13g2
-# heavy runs are independent per variant: run them in parallel by default
-MAKEFLAGS  += -j$(JOBS) --output-sync=target
+MAKEFLAGS  += -j$(JOBS) --output-sync=line --no-print-directory
 
 VARIANT    := $(strip $(VARIANT))
 VARIANTS   := $(sort $(basename $(notdir $(wildcard variants/*.tcl))))
-B          := build/$(VARIANT)
-DAISY      := tclsh compiler/daisy.tcl
-cell_of     = dr_$(1)
+# the engines each step reads (a change re-runs only the steps that read it)
+LIB        := lib/load.tcl lib/io.tcl lib/registry.tcl lib/kit.tcl lib/kind.tcl lib/variant.tcl lib/pins.tcl \
+              lib/netlist.tcl lib/daisy.tcl
+LIB_LAYOUT := $(LIB) lib/layout.tcl lib/layout_build.tcl
+LIB_BENCH  := $(LIB) lib/bench.tcl lib/bench_lib.tcl lib/ngspice.tcl lib/cond.tcl
+LIB_SPEC   := $(LIB_BENCH) lib/spec.tcl lib/spec_check.tcl
+LIB_MODEL  := $(LIB) lib/model.tcl lib/model_lib.tcl lib/ngspice.tcl lib/cond.tcl
+LIB_DS     := $(LIB_SPEC) lib/datasheet.tcl lib/plots.tcl lib/plot.py lib/json.tcl
+MAGIC_RUN   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM_RUN  = xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1'
 
 ifeq ($(wildcard variants/$(VARIANT).tcl),)
   $(error VARIANT '$(VARIANT)' has no variants/$(VARIANT).tcl; allowed: $(VARIANTS))
 endif
 
-# fragments append to these
-VIEWS      :=          # every view of $(VARIANT) that `make` builds
-CHECK_DEPS :=          # heavy runs `make check` needs before the tests
+.DEFAULT_GOAL := all
+include mk/help.mk mk/venv.mk
 
-.PHONY: all help toolcheck netlist check all-variants clean spec sizing
-all: toolcheck netlist docs/spec.md          ## build the default variant with every view (VARIANT=...)
-	@$(MAKE) --no-print-directory views VARIANT=$(VARIANT)
+# the kind and the kind's files of every variant (one tclsh run; the Makefile
+# names no kind: every rule calls an engine that loads the variant's kind)
+ifeq ($(filter help toolcheck clean,$(MAKECMDGOALS)),)
+  $(eval $(shell tclsh lib/daisy.tcl makevars $(addprefix variants/,$(addsuffix .tcl,$(VARIANTS))) || echo '$$(error variants do not validate: tclsh lib/daisy.tcl check variants/<v>.tcl names the key)'))
+endif
 
-help:                            ## list targets
-	@grep -hE '^[a-zA-Z_%/.-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | sort
+include mk/variant.mk mk/docs.mk mk/faults.mk
 
-toolcheck:                       ## check every tool and the PDK; one line per missing item
+# ---- the two commands of a fresh machine ------------------------------------------
+.PHONY: all check toolcheck views all-variants clean
+all:                                          ## [build] VARIANT with every view into build/VARIANT/ (tool check first)
+	@verify/toolcheck.sh
+	@$(MAKE) views VARIANT=$(VARIANT)
+	@echo "make: $(VARIANT) built; datasheet build/$(VARIANT)/datasheet.md; unmet figures: make unmet"
+
+views: $(call VIEWS,$(VARIANT)) spec-ok-$(VARIANT)
+
+check:                                        ## [test] every test (CI runs this); ends with the unmet list
+	@verify/toolcheck.sh
+	@mkdir -p build && touch build/.check_start
+	@$(MAKE) check-deps
+	@rc=0; tests/run.sh || rc=$$?; tclsh lib/unmet.tcl print; exit $$rc
+
+.PHONY: check-deps
+check-deps: $(CHECK_DEPS) $(VENV)/ok
+
+all-variants: $(addprefix views-,$(VARIANTS))  ## [build] every variant, every view; fails when a size fails a spec row
+views-%:
+	@$(MAKE) views VARIANT=$*
+
+toolcheck:                                    ## [build] check every tool and the PDK; one line per missing item
 	@verify/toolcheck.sh
 
-# ---- netlist (compiler) -----------------------------------------------------
-build/%/netlist.stamp: variants/%.tcl compiler/daisy.tcl $(wildcard compiler/lib/*.tcl)
-	@$(DAISY) netlist $< build/$*
-	@touch $@
-netlist: $(B)/netlist.stamp      ## hand-written SPICE + CDL of VARIANT into build/VARIANT/
-
-build/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-	@mkdir -p build && cp $< $@
-
-# ---- specification and hand analysis ---------------------------------------
-docs/spec.md: spec/spec.tcl spec/render.tcl
-	@tclsh spec/render.tcl > $@.tmp && mv $@.tmp $@
-spec: docs/spec.md               ## docs/spec.md from the spec data (spec/spec.tcl)
-
-build/sizing/sizing.md: sizing/size.tcl sizing/deck.tcl spec/spec.tcl variants/tap1_fwd.tcl $(wildcard compiler/lib/*.tcl) | build/.spiceinit
-	@tclsh sizing/size.tcl build/sizing
-sizing: build/sizing/sizing.md   ## hand analysis (ngspice, ~10 min): docs/sizing.md
-	@cp $< docs/sizing.md
-
--include mk/*.mk
-
-# ---- planted faults (issue 7): each must be caught by the check it names ------
-FAULT_VARIANT ?= tap1_fwd
-build/faults.rpt: build/$(FAULT_VARIANT)/lvs.ok build/$(FAULT_VARIANT)/sch/spec.stamp build/$(FAULT_VARIANT)/pex.stamp verify/faults.sh verify/fault_edit.tcl verify/fault_spec_layout.sh verify/pex.tcl benches/fault_spec.tcl
-	@{ JOBS=$(JOBS) verify/faults.sh $(FAULT_VARIANT); \
-	   verify/fault_spec_layout.sh $(FAULT_VARIANT) strap_open out_short; \
-	   tclsh benches/fault_spec.tcl $(FAULT_VARIANT); } >$@.tmp 2>&1; mv $@.tmp $@
-faults: build/faults.rpt          ## plant every fault into copies of FAULT_VARIANT; one line each, caught/missed
-	@grep -E 'caught|missed' $<; ! grep -q 'missed' $<
-CHECK_DEPS += build/faults.rpt
-
-.PHONY: views faults all-variants
-views: $(B)/netlist.stamp $(VIEWS)
-
-all-variants: $(addprefix views-,$(VARIANTS))  ## every variant, every view (use make -j)
-views-%:
-	@$(MAKE) --no-print-directory views VARIANT=$*
-
-check: toolcheck $(CHECK_DEPS)   ## run the test suite (CI runs this)
-	@tests/run.sh
-
-clean:                           ## remove build/
+clean:                                        ## [build] remove build/
 	rm -rf build

@@ -1,58 +1,71 @@
 #!/usr/bin/env bash
-# faults.sh [VARIANT] -- plants each layout fault into a copy of the good
-# variant (default tap1_fwd; build/<v>/ must hold its GDS, .mag, geo.tcl, CDL)
-# under build/faults/<fault>/ and runs the kit check that must catch it.
-# Prints one line per fault "<fault>: caught|missed, by <check> (<detail>)";
-# exits 1 if any fault is missed.  The good variant's files are not touched.
+# faults.sh VARIANT -- plants each layout fault that the variant's kind
+# declares (layout_faults: name, check, spec row) into a copy of the good
+# variant (build/<v>/ must hold its .mag, geo.tcl, CDL, spec.res) under
+# build/faults/<fault>/ and runs the check that must catch it: kit LVS
+# (lvs; lvs-prop: a property error), kit DRC (drc:RULE), and where a spec
+# row is named, extraction + the amplitude bench + the spec check, where
+# that row must FAIL.  One line per fault "<fault>: caught|missed, by ...".
+# Exit 1 if any is missed.  The good variant's files are not touched.
 set -u
-v=${1:-tap1_fwd}; cell=dr_$v; b=build/$v
-: "${PDK_ROOT:?PDK_ROOT not set}"
+v=${1:?usage: faults.sh VARIANT}; cell=dr_$v; b=build/$v
+: "${PDK_ROOT:?PDK_ROOT not set}"; export PDK=ihp-sg13g2
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 for f in "$b/$cell.gds" "$b/geo.tcl" "$b/$cell.cdl"; do
     [ -r "$f" ] || { echo "faults: $f missing (make VARIANT=$v gds netlist)"; exit 2; }
 done
+faults=$(tclsh lib/daisy.tcl get variants/$v.tcl layout_faults) || exit 2
 missed=0
-# fault  check  expectation (drc: rule ID that must appear; lvs prop: a property error)
-while read -r fault check rule; do
+
+# check_lvs FAULT DIR WANT: the kit LVS must reject the faulty GDS
+check_lvs() {
+    GDS=$2/$cell.gds CDL=$b/$cell.cdl RUN_DIR=$2/lvs RPT=$2/lvs.rpt verify/lvs.sh "$v" >"$2/check.log" 2>&1
+    local rc=$? pe; pe=$(awk '$1=="property_errors"{print $2}' "$2/lvs.rpt" 2>/dev/null)
+    if [ $rc -eq 1 ] && { [ "$3" != lvs-prop ] || [ "${pe:-0}" -gt 0 ]; }; then
+        echo "$1: caught, by kit LVS (property errors ${pe:-0}; $(grep -m1 -v '^result\|^property_errors\|^circuit' "$2/lvs.rpt"))"
+    else echo "$1: missed, kit LVS returned $rc ($(head -1 "$2/check.log"))"; return 1; fi
+}
+
+# check_drc FAULT DIR RULE: the kit DRC must flag RULE (private name for drc.sh)
+check_drc() {
+    local fv=fault_$1; mkdir -p build/$fv
+    "${PYTHON_EXE:-python3}" - "$2/$cell.gds" "$cell" "build/$fv/dr_$fv.gds" <<'PY'
+import sys, klayout.db as k
+ly = k.Layout(); ly.read(sys.argv[1]); ly.cell(sys.argv[2]).name = "dr_" + sys.argv[3].split("/")[-2]; ly.write(sys.argv[3])
+PY
+    verify/drc.sh $fv >"$2/check.log" 2>&1
+    local n; n=$(awk -v r="$3" '$1==r{print $2}' build/$fv/drc.rpt 2>/dev/null)
+    if [ -n "$n" ] && [ "$n" -gt 0 ]; then echo "$1: caught, by kit DRC rule $3 ($n markers)"
+    else echo "$1: missed, kit DRC shows no $3 ($(head -1 "$2/check.log"))"; return 1; fi
+}
+
+# check_spec FAULT DIR ROW: the extracted faulty cell must fail spec row ROW
+check_spec() {
+    mkdir -p "$2/ext" "$2/bench"
+    if ! VARIANT_FILE=variants/$v.tcl MAG_DIR=$2/mag EXT_DIR=$2/ext OUT_NET=$2/$cell.pex.spice \
+            $MAGIC verify/pex.tcl </dev/null >"$2/pex.log" 2>&1; then
+        echo "$1 (spec): missed, extraction failed (see $2/pex.log)"; return 1; fi
+    if ! DR_NETLIST=$2/$cell.pex.spice DR_OUT=$2/bench tclsh lib/bench.tcl "$v" pex short amplitude >"$2/bench.log" 2>&1; then
+        echo "$1 (spec): missed, bench failed (see $2/bench.log)"; return 1; fi
+    local row; row=$(tclsh lib/spec_check.tcl "$v" pex "$2/bench" 2>&1 | grep "^$3 ")
+    if echo "$row" | grep -q ' FAIL'; then echo "$1: caught, by spec row $3 ($(echo "$row" | grep -o '[-0-9.e]* [a-zA-Z]* @[^ ]*' | head -1))"
+    else echo "$1 (spec): missed, $3 not failing: $row"; return 1; fi
+}
+
+while read -r fault check row; do
+    [ -n "$fault" ] || continue
     d=build/faults/$fault; rm -rf "$d"; mkdir -p "$d/mag"
     cp "$b"/mag/*.mag "$d/mag/"
-    if ! FAULT=$fault DIR=$d/mag GEO=$b/geo.tcl CELL=$cell $MAGIC verify/fault_edit.tcl \
-            </dev/null >"$d/edit.log" 2>&1 || [ ! -s "$d/mag/$cell.gds" ]; then
-        echo "$fault: missed, fault could not be planted ($(grep -h '^error' "$d/edit.log"))"; missed=1; continue
+    if ! VARIANT_FILE=variants/$v.tcl FAULT=$fault DIR=$d/mag GEO=$b/geo.tcl $MAGIC lib/fault_plant.tcl \
+            </dev/null >"$d/plant.log" 2>&1 || [ ! -s "$d/mag/$cell.gds" ]; then
+        echo "$fault: missed, fault could not be planted ($(grep -h '^error' "$d/plant.log"))"; missed=1; continue
     fi
     mv "$d/mag/$cell.gds" "$d/$cell.gds"
-    if [ "$check" = lvs ]; then
-        GDS=$d/$cell.gds CDL=$b/$cell.cdl RUN_DIR=$d/lvs RPT=$d/lvs.rpt verify/lvs.sh "$v" >"$d/check.log" 2>&1
-        rc=$?
-        pe=$(awk '$1=="property_errors"{print $2}' $d/lvs.rpt 2>/dev/null)
-        if [ $rc -eq 1 ] && { [ "$rule" != prop ] || [ "${pe:-0}" -gt 0 ]; }; then
-            why=$(grep -m1 -v '^result\|^property_errors\|^circuit' $d/lvs.rpt)
-            echo "$fault: caught, by kit LVS (property errors ${pe:-0}; $why)"
-        else
-            echo "$fault: missed, kit LVS returned $rc ($(head -1 $d/check.log))"; missed=1
-        fi
-    else
-        mkdir -p "build/faults/$fault/drcv"
-        # drc.sh works on build/<name>/dr_<name>.gds: give it a private name
-        fv=fault_$fault; mkdir -p build/$fv
-        cp "$d/$cell.gds" build/$fv/dr_$fv.gds
-        "${PYTHON_EXE:-python3}" - build/$fv/dr_$fv.gds "$cell" "dr_$fv" <<'PY'
-import sys, klayout.db as k
-ly = k.Layout(); ly.read(sys.argv[1]); ly.cell(sys.argv[2]).name = sys.argv[3]; ly.write(sys.argv[1])
-PY
-        verify/drc.sh $fv >"$d/check.log" 2>&1
-        n=$(awk -v r="$rule" '$1==r{print $2}' build/$fv/drc.rpt 2>/dev/null)
-        if [ -n "$n" ] && [ "$n" -gt 0 ]; then
-            echo "$fault: caught, by kit DRC rule $rule ($n markers)"
-        else
-            echo "$fault: missed, kit DRC shows no $rule ($(head -1 $d/check.log))"; missed=1
-        fi
-    fi
-done <<'LIST'
-strap_open lvs -
-out_short lvs -
-mim_close drc MIM.b
-m2_width lvs prop
-via_rf lvs -
-LIST
+    case $check in
+        lvs|lvs-prop) check_lvs "$fault" "$d" "$check" || missed=1 ;;
+        drc:*)        check_drc "$fault" "$d" "${check#drc:}" || missed=1 ;;
+        *)            echo "$fault: missed, unknown check '$check'"; missed=1 ;;
+    esac
+    [ "$row" = - ] || check_spec "$fault" "$d" "$row" || missed=1
+done <<<"$faults"
 exit $missed

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # size_sweep.sh -- the layout generator over the size-sweep cases in
 # tests/cases/layout/*.tcl (sizes the sizing may move to: thin/wide diodes,
-# minimum/maximum/odd caps, a pair): for each case GDS (layout/build.tcl),
-# CDL (compiler), kit LVS; then one kit DRC run over all cases.
+# minimum/maximum/odd caps, a pair): for each case GDS (lib/layout_build.tcl),
+# CDL (lib/daisy.tcl), kit LVS; then one kit DRC run over all cases.
 # Writes build/cases/<case>/ and build/cases/sweep.rpt, one line per case:
 #   "<case> drc <N violations> lvs <match|mismatch|error>"
 # Exit 0 only when every case is DRC clean and LVS matches.
@@ -14,8 +14,8 @@ cases=(); declare -A lvs
 for f in tests/cases/layout/*.tcl; do
     v=$(basename "$f" .tcl); cases+=("$v"); d=$root/$v
     rm -rf "$d"; mkdir -p "$d"
-    if ! VARIANT=$v VARIANT_FILE=$f OUT=$d $MAGIC layout/build.tcl </dev/null >"$d/layout.log" 2>&1 \
-       || ! tclsh compiler/daisy.tcl netlist "$f" "$d" >"$d/netlist.log" 2>&1; then
+    if ! VARIANT_FILE=$f OUT=$d $MAGIC lib/layout_build.tcl </dev/null >"$d/layout.log" 2>&1 \
+       || ! tclsh lib/daisy.tcl netlist "$f" "$d" >"$d/netlist.log" 2>&1; then
         lvs[$v]=error; continue
     fi
     GDS=$d/dr_$v.gds CDL=$d/dr_$v.cdl RUN_DIR=$d/lvs RPT=$d/lvs.rpt verify/lvs.sh "$v" >"$d/lvs.log" 2>&1

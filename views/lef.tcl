@@ -1,26 +1,18 @@
 # lef.tcl -- LEF abstract of a variant, run by Magic:
-#   VARIANT=<v> magic -dnull -noconsole -rcfile <kit magicrc> views/lef.tcl </dev/null
-# Reads build/<v>/dr_<v>.gds (made by mk/layout.mk), sets class/use of every
-# port from its name, writes build/<v>/dr_<v>.lef with `lef write -hide`.
+#   VARIANT_FILE=variants/<v>.tcl magic -dnull -noconsole -rcfile <kit magicrc> views/lef.tcl </dev/null
+# Reads build/<v>/dr_<v>.gds, sets class (direction) and use of every port
+# from the variant's pin table (lib/pins.tcl), writes build/<v>/dr_<v>.lef
+# with `lef write -hide`.
 # ORIGIN: Magic writes ORIGIN = -(lower-left of the cell bbox), so the macro's
 # placement corner is the bbox lower-left and the GDS lines up unchanged.
 
-# pin_kind: {class use} of a port from its name (one table for every variant).
-proc pin_kind {name} {
-    switch -glob -- $name {
-        rf*     {return {input signal}}
-        out*    {return {output signal}}
-        gnd     {return {inout ground}}
-        vbody   {return {inout power}}
-        p1 - p2 {return {inout signal}}
-        default {error "lef.tcl: port '$name' has no class/use rule"}
-    }
-}
+source [file join [pwd] lib load.tcl]
 
 proc lef_main {} {
-    if {![info exists ::env(VARIANT)]} {error "lef.tcl: VARIANT not set"}
-    set v $::env(VARIANT)
-    set cell dr_$v
+    if {![info exists ::env(VARIANT_FILE)]} {error "lef.tcl: VARIANT_FILE not set"}
+    set d [dr::variant::load $::env(VARIANT_FILE)]
+    set v [dict get $d name]
+    set cell [dr::variant::cell $d]
     set gds build/$v/$cell.gds
     if {![file exists $gds]} {error "lef.tcl: missing $gds (make gds VARIANT=$v)"}
     gds read $gds
@@ -28,7 +20,7 @@ proc lef_main {} {
     box 0 0 0 0
     # a GDS written through KLayout (att9: EXTBlock added) keeps the pin
     # labels but not Magic's port flags: make a port of every pin label
-    set pins [exec tclsh compiler/daisy.tcl get variants/$v.tcl pins]
+    set pins [dr::pins::names $d]
     foreach p $pins {
         if {[port $p index] < 0} {
             select clear
@@ -48,7 +40,8 @@ proc lef_main {} {
     for {set i [port first]} {$i <= [port last] && $i > 0} {incr i} {
         set name [port $i name]
         if {$name eq ""} continue
-        lassign [pin_kind $name] c u
+        set c [dr::pins::field $d $name dir]
+        set u [dr::pins::field $d $name use]
         findlabel $name
         port class $c
         port use $u

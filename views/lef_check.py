@@ -1,20 +1,12 @@
 """lef_check.py -- one LEF macro against its GDS (KLayout) and pin list.
-usage: $PYTHON_EXE views/lef_check.py X.lef X.gds CELL "pin pin ..."
+usage: $PYTHON_EXE views/lef_check.py X.lef X.gds CELL "name:dir:use ..."
+(the pin table, lib/daisy.tcl get VARIANT.tcl pin_table)
 Prints one line; exit 0 when every check holds, 1 with the first failure named."""
 import re
 import sys
 import klayout.db as db
 
-KIND = [("rf", "INPUT", "SIGNAL"), ("out", "OUTPUT", "SIGNAL"), ("gnd", "INOUT", "GROUND"),
-        ("vbody", "INOUT", "POWER"), ("p1", "INOUT", "SIGNAL"), ("p2", "INOUT", "SIGNAL")]
 TOL = 0.0015  # um, LEF prints 3 decimals
-
-
-def kind(pin):
-    for pre, d, u in KIND:
-        if pin.startswith(pre):
-            return d, u
-    raise SystemExit(f"no direction rule for pin {pin}")
 
 
 def parse_lef(path):
@@ -47,7 +39,9 @@ def parse_lef(path):
 
 
 def main():
-    lef, gds, cell, want = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4].split()
+    lef, gds, cell = sys.argv[1], sys.argv[2], sys.argv[3]
+    table = {n: (d.upper(), u.upper()) for n, d, u in (p.split(":") for p in sys.argv[4].split())}
+    want = list(table)
     mac, origin, size, pins = parse_lef(lef)
     err = []
     if mac != cell:
@@ -75,7 +69,9 @@ def main():
             t = s.dtext
             texts.setdefault(t.string, []).append((t.x, t.y))
     for p in pins:
-        d, u = kind(p["name"])
+        if p["name"] not in table:
+            continue
+        d, u = table[p["name"]]
         if (p["dir"], p["use"]) != (d, u):
             err.append(f"pin {p['name']} DIRECTION/USE {p['dir']}/{p['use']}, expected {d}/{u}")
         if not p["rects"]:

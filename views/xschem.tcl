@@ -5,12 +5,13 @@
 # The schematic places one kit symbol per record of dr::netlist::devices and
 # names every device pin with a lab_pin, so it cannot drift from the
 # hand-written netlist except through a bug that t_40_xschem_lvs catches.
+# The symbol carries the cell's hand-written subcircuit in its
+# spice_sym_def attribute: a user schematic that places the symbol netlists
+# to the same circuit, wherever the symbol is copied (xschem emits the
+# definition once, instead of descending into a schematic).
 # Coordinates are xschem units (10 per grid step); sizes are written in um.
 
-set here [file dirname [file normalize [info script]]]
-foreach f {rules kit variant atten netlist io} {
-    source [file join $here .. compiler lib $f.tcl]
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib load.tcl]
 
 namespace eval dr::xs {
     # version line every file starts with
@@ -25,17 +26,19 @@ namespace eval dr::xs {
 }
 
 # ---------------------------------------------------------------------------
-# pin_side: where a top-level pin sits on the symbol and its direction.
-proc dr::xs::pin_side {p} {
-    switch -glob -- $p {
-        rf*   {return {left in}}
-        p1    {return {left inout}}
-        out*  {return {right out}}
-        p2    {return {right inout}}
-        vbody {return {top inout}}
-        gnd   {return {bottom inout}}
-        default {error "xschem.tcl: pin '$p' has no side"}
-    }
+# pin_side: {side dir} of pin P of variant D on the symbol (the pin table;
+# xschem's directions are in/out/inout).
+proc dr::xs::pin_side {d p} {
+    set dir [dict get {input in output out inout inout} [dr::pins::field $d $p dir]]
+    return [list [dr::pins::field $d $p side] $dir]
+}
+
+# sym_def: the spice_sym_def attribute: the hand-written subcircuit, quoted
+# for xschem (a '"' or '\' in it cannot be quoted and is an error).
+proc dr::xs::sym_def {d} {
+    set t [string trimright [dr::netlist::spice $d]]
+    if {[regexp {["\\]} $t]} {error "xschem.tcl: the netlist of [dict get $d name] holds a quote or backslash"}
+    return "spice_sym_def=\"[string map {\{ \\\{ \} \\\}} $t]\"\n"
 }
 
 # ---------------------------------------------------------------------------
@@ -43,10 +46,10 @@ proc dr::xs::pin_side {p} {
 proc dr::xs::symbol {d} {
     variable head
     set cell [dr::variant::cell $d]
-    set pins [dr::netlist::pins $d]
+    set pins [dr::pins::names $d]
     set nl 0; set nr 0
     foreach p $pins {
-        set s [lindex [pin_side $p] 0]
+        set s [lindex [pin_side $d $p] 0]
         if {$s eq "left"} {incr nl}
         if {$s eq "right"} {incr nr}
     }
@@ -55,12 +58,12 @@ proc dr::xs::symbol {d} {
     set y0 [expr {-$h / 2}]
     set txt $head
     append txt "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
-    append txt "template=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
+    append txt "template=\"name=x1\"\n[sym_def $d]}\nV {}\nS {}\nE {}\n"
     append txt "B 4 -60 $y0 60 [expr {$y0 + $h}] {}\n"
     set il 0; set ir 0
     set lines {}
     foreach p $pins {
-        lassign [pin_side $p] side dir
+        lassign [pin_side $d $p] side dir
         switch $side {
             left   {set x -80; set y [expr {$y0 + 30 + 40 * $il}]; incr il
                     set lx -60; set ly $y; set tx -55; set tj 0}
@@ -106,8 +109,8 @@ proc dr::xs::schematic {d} {
     variable head; variable kitsym; variable pitch
     set txt "${head}K {}\nV {}\nS {}\nE {}\n"
     set i 0
-    foreach p [dr::netlist::pins $d] {
-        set dir [lindex [pin_side $p] 1]
+    foreach p [dr::pins::names $d] {
+        set dir [lindex [pin_side $d $p] 1]
         set sym [dict get {in ipin.sym out opin.sym inout iopin.sym} $dir]
         append txt "C {$sym} -200 [expr {-200 + 40 * $i}] 0 0 {name=p[incr i] lab=$p}\n"
     }

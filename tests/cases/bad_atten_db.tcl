@@ -1,8 +1,4 @@
-# expect: key 'atten_db' = 0.5 out of range, allowed 1.0..30.0 dB
-name bad
-stages 1
-w 4.0 l 0.13 nf 1
-c1_w 4.0 c1_l 4.0
-c2_w 6.0 c2_l 6.0
-body forward vbody 0.6
-pair 0 attenuator 0 atten_db 0.5
+# expect: key 'atten_db' = '0.5' out of range, allowed 1.0..30.0 dB
+kind atten
+name bad_atten_db
+atten_db 0.5

@@ -1,8 +1,8 @@
-# expect: key 'c1_w' = 1.0 out of range, allowed 2.0..30.0 um
-name bad
+# expect: key 'c1_w' = '1.0' out of range, allowed 2.0..30.0 um
+kind tap
+name bad_c1_small
 stages 1
-w 4.0 l 0.13 nf 1
-c1_w 1.0 c1_l 4.0
-c2_w 6.0 c2_l 6.0
-body forward vbody 0.6
-pair 0 attenuator 0
+w 4.0 l 0.5
+c1_w 1.0 c1_l 6.0
+c2_w 2.0 c2_l 2.0
+body tied

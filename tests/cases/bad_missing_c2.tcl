@@ -1,8 +1,7 @@
-# expect: key 'c2_w' missing (required)
-name bad
+# expect: key 'c2' missing (required), allowed one of: c2 | c2_w and c2_l
+kind tap
+name bad_missing_c2
 stages 1
-w 4.0 l 0.13 nf 1
-c1_w 4.0 c1_l 4.0
-c2_l 6.0
-body forward vbody 0.6
-pair 0 attenuator 0
+w 4.0 l 0.5
+c1_w 6.0 c1_l 6.0
+body tied

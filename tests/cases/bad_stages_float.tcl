@@ -1,8 +1,8 @@
-# expect: key 'stages' = '1.5' not a number, allowed 1..4
-name bad
+# expect: key 'stages' = '1.5' not a decimal integer, allowed 1..4
+kind tap
+name bad_stages_float
 stages 1.5
-w 4.0 l 0.13 nf 1
-c1_w 4.0 c1_l 4.0
-c2_w 6.0 c2_l 6.0
-body forward vbody 0.6
-pair 0 attenuator 0
+w 4.0 l 0.5
+c1_w 6.0 c1_l 6.0
+c2_w 2.0 c2_l 2.0
+body tied

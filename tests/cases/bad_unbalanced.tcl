@@ -1,8 +1,4 @@
-# expect: not a Tcl dict (odd number of words or unbalanced braces)
-name bad
-stages 1
-w 4.0 l 0.13 nf 1
-c1_w 4.0 c1_l 4.0
-c2_w 6.0 c2_l 6.0
-body {forward vbody 0.6
-pair 0 attenuator 0
+# expect: not a Tcl dict (unbalanced braces or quotes)
+kind tap
+name bad_unbalanced
+stages {1

@@ -1,8 +1,8 @@
-# expect: key 'width' unknown, allowed keys:
-name bad
+# expect: key 'width' unknown, allowed keys: 
+kind tap
+name bad_unknown_key
 stages 1
-width 4.0 l 0.13 nf 1
-c1_width 4.0 c1_l 4.0
-c2_w 6.0 c2_l 6.0
-body forward vbody 0.6
-pair 0 attenuator 0
+width 4.0 l 0.5
+c1_w 6.0 c1_l 6.0
+c2_w 2.0 c2_l 2.0
+body tied

@@ -1,0 +1,39 @@
+# spec.tcl -- the pair's specification: the single tap's rows for tap a in
+# the pair, and the rows that need both taps: their mismatch and the
+# gain read from the two taps at the reference stage's input and output.
+
+namespace eval dr::pair {
+    variable rows [dict merge [dict filter $::dr::tap::rows_n1 key cin loading vout50 mono flat settle] {
+        offset {figure "Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred"
+                unit dB kind max brief "-" limit 0.3 when {body forward} when_scope tied
+                reason "Project row of the pair: the user divides the two taps' readings, so their mismatch is a gain error. 0.3 dB of the brief's 0.5 dB gain-error budget goes to mismatch, the rest to process and supply tracking. Fixed-seed Monte Carlo with the kit mismatch sections on the laid-out pair; the mean offset is the systematic part (the two taps' surroundings differ at the row's ends), 3 sigma the random part."
+                bench pair_tb_mc}
+        gain_err {figure "Gain read from the two taps, error over process and supply" unit dB kind max
+                brief "<= 0.5 dB" limit 0.5 when {body forward} when_scope tied reason ""
+                bench pair_tb_gain}
+        gain_err_temp {figure "Gain read from the two taps, error over temperature" unit dB kind report sense max
+                brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5 reason "" bench pair_tb_gain}
+        area {figure "Area (two taps)" unit um^2 kind max brief "<= 1500 um^2 per tap" limit 3000 reason ""
+                bench layout from {layout area 1}}
+    }]
+}
+
+# spec: the hook lib/spec.tcl calls.
+proc dr::pair::spec {d} {
+    return [dict create rows $::dr::pair::rows scope $::dr::tap::scope_reasons none ""]
+}
+
+# spec_tables: the table docs/spec.md prints.
+proc dr::pair::spec_tables {} {
+    return [list "pair of single-stage taps" [dict create kind pair stages 1 body forward]]
+}
+
+proc dr::pair::measure_settle        {d dir} {return [dr::tap::measure_settle $d $dir]}
+proc dr::pair::measure_gain_err      {d dir} {return [dr::tap::measure_gain_err $d $dir]}
+proc dr::pair::measure_gain_err_temp {d dir} {return [dr::tap::measure_gain_err_temp $d $dir]}
+
+# measure_offset: the mismatch of the laid-out pair (abs(mean) + 3 sigma) as dB.
+proc dr::pair::measure_offset {d dir} {
+    return [dict create values [list [dr::bench::typical_name] [dr::tap::mismatch_db $dir]] \
+        corners [dict create [dr::bench::typical_name] $::dr::bench::typical] note ""]
+}

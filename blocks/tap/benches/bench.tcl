@@ -1,0 +1,183 @@
+# bench.tcl -- the tap's benches for lib/bench.tcl: deck writers (templates
+# benches/tap_tb_<bench>.spice) and the parsers that turn what the decks
+# print into the .dat dicts.  .dat layout (SI units): figure -> corner ->
+# value, "ped" (zero-RF output) per corner, "corners" (corner -> dict).
+# Settled levels: every transient reports window averages of v(out) ending at
+# T/3, 2T/3 and T; the settled level is their Aitken extrapolation
+# (dr::bench::settled, exact for the single slow exponential that remains).
+
+namespace eval dr::tap {
+    # order: longest decks first
+    variable benches {mc settling gain amplitude flatness loading}
+    # ppp: time steps per RF period (not an integer: a step locked to the RF
+    # phase samples the conduction peaks at the same phases every period and
+    # biases the rectified level, -13 % at 50 mV with exactly 10); tstop:
+    # transient length (s); nwin: window length in RF periods; settle_t:
+    # settling transient length (s); mc: the Monte Carlo count (lib/cond.tcl).
+    variable forms {
+        short {ppp 10.37 tstop 1.5e-6 nwin 24 settle_t 4e-6 mc mc_short
+               amp_tt {0.02 0.035 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
+               amp_corner {0.02 0.05 0.1 0.3 1.0}
+               freqs {1e9 2.4e9 6e9}
+               curve_rel {0.8 1.0 1.3}}
+        full  {ppp 20.73 tstop 3e-6 nwin 24 settle_t 6e-6 mc mc_full
+               amp_tt {0.02 0.025 0.03 0.035 0.04 0.045 0.05 0.06 0.07 0.08 0.1 0.12
+                       0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
+               amp_corner {0.02 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
+               freqs {1e9 1.5e9 2e9 2.4e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9}
+               curve_rel {0.6 0.8 1.0 1.2 1.4 1.7 2.0 2.4}}
+    }
+}
+
+# corners: the corner list of FORM for BENCH.  Short form: typical plus the
+# two extremes (ss/wcs/-10 %/-40 C, ff/bcs/+10 %/85 C); the gain bench adds
+# the two process/supply extremes at 27 C; loading adds the largest input
+# capacitance (hot fast junctions with the thick-side MIM).  Full form:
+# every MOS corner at every temperature, body bias +-10 % at 27 C, cap and
+# res corners at tt/27 C.
+proc dr::tap::corners {form bench} {
+    set typ $::dr::bench::typical
+    if {$bench eq "mc"} {return [list $typ]}
+    if {$form eq "short"} {
+        set l [list $typ [dr::bench::corner mos_ss cap_wcs res_wcs 0.9 -40] [dr::bench::corner mos_ff cap_bcs res_bcs 1.1 85]]
+        if {$bench eq "gain"} {
+            lappend l [dr::bench::corner mos_ss cap_wcs res_wcs 0.9 27] [dr::bench::corner mos_ff cap_bcs res_bcs 1.1 27]
+        }
+        if {$bench eq "loading"} {lappend l [dr::bench::corner mos_ff cap_wcs res_wcs 1.1 85]}
+        return $l
+    }
+    set l [list $typ]
+    foreach m [dr::cond::get mos_corners] {
+        foreach t [dr::cond::get temps_c] {
+            if {$m ne "mos_tt" || $t != 27} {lappend l [dr::bench::corner $m cap_typ res_typ 1.0 $t]}
+        }
+        foreach r [dr::cond::get vbody_rel] {
+            if {$r != 1.0} {lappend l [dr::bench::corner $m cap_typ res_typ $r 27]}
+        }
+    }
+    foreach c [dr::cond::get cap_corners] {
+        if {$c ne "cap_typ"} {lappend l [dr::bench::corner mos_tt $c res_typ 1.0 27]}
+    }
+    if {$bench in {gain loading}} {
+        foreach r [dr::cond::get res_corners] {
+            if {$r ne "res_typ"} {lappend l [dr::bench::corner mos_tt cap_typ $r 1.0 27]}
+        }
+    }
+    return $l
+}
+
+# bench_context: the tap's additions to the bench context: the body pin
+# node (vb when the cell has vbody) and its nominal bias.
+proc dr::tap::bench_context {ctx} {
+    set d [dict get $ctx d]
+    set fwd [expr {"vbody" in [dr::pins::names $d]}]
+    dict set ctx bodypin [expr {$fwd ? "vb" : ""}]
+    dict set ctx vbody [expr {$fwd ? [dict get $d vbody] : 0}]
+    return $ctx
+}
+
+# common_map: the @KEY@ values shared by every tap deck at corner C.
+proc dr::tap::common_map {ctx c} {
+    set vrel [dict get $c vrel]
+    set vdd [expr {1.2 * $vrel}]
+    return [dict create \
+        CELL [dict get $ctx cell] BODYPIN [dict get $ctx bodypin] \
+        VBODY [expr {[dict get $ctx vbody] * $vrel}] \
+        F0 [dr::cond::get f0_hz] RSRC [dr::cond::get source_ohm] \
+        PADR [dict get $::dr::tap::cond pad_r_ohm] PADC [dict get $::dr::tap::cond pad_c_f] \
+        AREF [dict get $::dr::tap::cond amp_ref_v] PPP [dict get $ctx F ppp] \
+        VDD $vdd VBIAS [expr {0.85 * $vdd / 1.2}] \
+        REFSTAGE [file join [dr::kind::dir tap] benches tap_refstage.spice]]
+}
+
+# deck: writes deck NAME_<corner> of template TPL at corner C with the
+# extra fields EXTRA; returns {path corner}.
+proc dr::tap::deck {ctx name tpl c extra {mm 0}} {
+    set map [dict merge [common_map $ctx $c] [dict create HEADER [dr::bench::header $c [dict get $ctx net] $mm]] $extra]
+    set text [dr::bench::fill [dr::bench::template tap $tpl] $map]
+    return [list [dr::bench::write_deck [dict get $ctx out] ${name}_[dr::bench::corner_name $c] $text] $c]
+}
+
+# tran_windows: TSTOP and the averaging windows of the form at f0.
+proc dr::tap::tran_windows {ctx} {
+    set F [dict get $ctx F]
+    return [dict merge [dict create TSTOP [dict get $F tstop]] \
+        [dr::bench::windows [dict get $F tstop] [dr::cond::get f0_hz] [dict get $F nwin]]]
+}
+
+# decks_amplitude: the transfer curve; the spec sweep is always covered at
+# the typical corner (and at every corner in the full form).
+proc dr::tap::decks_amplitude {ctx} {
+    set F [dict get $ctx F]; set form [dict get $ctx form]
+    set r {}
+    foreach c [corners $form amplitude] {
+        set typ [dr::bench::is_typical [dr::bench::corner_name $c]]
+        set amps [dict get $F [expr {$typ ? "amp_tt" : "amp_corner"}]]
+        lappend amps [dict get $::dr::tap::cond amp_ref_v] [dict get $::dr::tap::cond amp_large_v]
+        if {$form eq "full" || $typ} {lappend amps {*}[dict get $::dr::tap::cond amp_sweep]}
+        set extra [dict merge [tran_windows $ctx] [dict create AMPS [lsort -real -unique $amps]]]
+        lappend r [deck $ctx amplitude tap_tb_amplitude.spice $c $extra]
+    }
+    return $r
+}
+
+# decks_flatness: the output change over frequency at the reference amplitude
+# (windows sized for the lowest frequency: whole periods at every f).
+proc dr::tap::decks_flatness {ctx} {
+    set F [dict get $ctx F]
+    set freqs [lsort -real -unique [concat [dict get $F freqs] [dr::cond::get f0_hz]]]
+    set r {}
+    foreach c [corners [dict get $ctx form] flatness] {
+        set extra [dict merge [dr::bench::windows [dict get $F tstop] 1e8 [expr {[dict get $F nwin] / 24.0}]] \
+            [dict create FREQS $freqs TSTOP [dict get $F tstop]]]
+        lappend r [deck $ctx flatness tap_tb_flatness.spice $c $extra]
+    }
+    return $r
+}
+
+# decks_settling: the RF step response into the pad load.
+proc dr::tap::decks_settling {ctx} {
+    set t [dict get $ctx F settle_t]
+    set r {}
+    foreach c [corners [dict get $ctx form] settling] {
+        set extra [dict merge [dr::bench::windows $t [dr::cond::get f0_hz] [dict get $ctx F nwin]] \
+            [dict create TSTOP $t WAVE settling_[dr::bench::corner_name $c].wave]]
+        lappend r [deck $ctx settling tap_tb_settling.spice $c $extra]
+    }
+    return $r
+}
+
+# decks_loading: the reference stage's gain with and without the tap, Cin.
+proc dr::tap::decks_loading {ctx} {
+    return [lmap c [corners [dict get $ctx form] loading] {deck $ctx loading tap_tb_loading.spice $c {}}]
+}
+
+# decks_mc: the tap-to-tap offset of two instances, fixed-seed Monte Carlo
+# with the kit mismatch sections (the pair circuit is re-sourced per state).
+proc dr::tap::decks_mc {ctx} {
+    set c [lindex [corners [dict get $ctx form] mc] 0]
+    set pair [lindex [deck $ctx mc_pair tap_tb_mc_pair.spice $c [tran_windows $ctx] 1] 0]
+    set seeds {}
+    for {set i 1} {$i <= [dr::cond::get [dict get $ctx F mc]]} {incr i} {
+        lappend seeds [expr {[dr::cond::get mc_seed] + $i}]
+    }
+    set extra [dict merge [tran_windows $ctx] [dict create PAIRCKT [file tail $pair] SEEDS $seeds]]
+    return [list [deck $ctx mc tap_tb_mc.spice $c $extra 1]]
+}
+
+# decks_gain: two taps at the reference stage's input and output, and the
+# detector's own transfer curve at the same corner (rf-node amplitude).
+proc dr::tap::decks_gain {ctx} {
+    set aref [dict get $::dr::tap::cond amp_ref_v]
+    set r {}
+    foreach c [corners [dict get $ctx form] gain] {
+        # stage input: 2 aref open circuit -> about aref at the terminated input
+        set extra [dict merge [tran_windows $ctx] [dict create AIN [expr {2 * $aref}]]]
+        lappend r [deck $ctx gain tap_tb_gain.spice $c $extra]
+        set amps [lmap k [dict get $ctx F curve_rel] {expr {$k * $aref}}]
+        lappend r [deck $ctx gaincurve tap_tb_amplitude.spice $c [dict merge $extra [dict create AMPS $amps]]]
+    }
+    return $r
+}
+
+source [file join [dr::kind::dir tap] benches parse.tcl]

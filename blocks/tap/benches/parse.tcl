@@ -1,0 +1,269 @@
+# parse.tcl -- the tap benches' parsers: what each deck prints (RES lines)
+# into the .dat dict of its bench.  Each gets the bench context and the list
+# {bench deck corner ...} of its decks.
+
+namespace eval dr::tap {}
+
+# window_level: the settled level of the three window averages W1 W2 W3.
+proc dr::tap::window_level {w1 w2 w3} {
+    return [lindex [dr::bench::settled $w1 $w2 $w3] 0]
+}
+
+# curve_of: {pedestal curve rfpk ok} of an amplitude deck: curve = {amp
+# change} pairs, rfpk = {amp rf-node peak}, ok = 0 when a point had not
+# settled.  RFAXIS 1 puts the rf-node amplitude on the abscissa.
+proc dr::tap::curve_of {deck {rfaxis 0}} {
+    set ped ""; set curve {}; set rfpk {}; set ok 1
+    foreach r [dr::ngspice::res_lines $deck] {
+        switch [lindex $r 0] {
+            ped {set ped [dr::ngspice::num [lindex $r 1]]}
+            amp {
+                lassign $r - a pp w1 w2 w3
+                lassign [dr::bench::settled $w1 $w2 $w3] v k
+                if {!$k} {set ok 0}
+                set pk [expr {[dr::ngspice::num $pp] / 2.0}]
+                lappend curve [list [expr {$rfaxis ? $pk : $a}] [expr {$v - $ped}]]
+                lappend rfpk [list $a $pk]
+            }
+        }
+    }
+    return [list $ped $curve $rfpk $ok]
+}
+
+# at_amp: the change at amplitude A on CURVE ("" when A was not swept).
+proc dr::tap::at_amp {curve a} {
+    return [lindex [lsearch -inline -real -index 0 $curve $a] 1]
+}
+
+# monotonic: 1 when the change rises strictly over the mono sweep.
+proc dr::tap::monotonic {curve} {
+    lassign [dict get $::dr::tap::cond mono_sweep] lo hi
+    set prev -1e9
+    foreach p [lsort -real -index 0 $curve] {
+        lassign $p a v
+        if {$a < $lo - 1e-12 || $a > $hi + 1e-12} continue
+        if {$v <= $prev} {return 0}
+        set prev $v
+    }
+    return 1
+}
+
+proc dr::tap::parse_amplitude {ctx decks} {
+    set d [dict create]
+    foreach e $decks {
+        lassign $e - deck c
+        set n [dr::bench::corner_name $c]
+        lassign [curve_of $deck] ped curve rfpk ok
+        dict set d corners $n $c
+        dict set d ped $n $ped
+        dict set d curve $n $curve
+        dict set d rfpk $n $rfpk
+        dict set d extrapolation_ok $n $ok
+        dict set d vout50 $n [at_amp $curve [dict get $::dr::tap::cond amp_ref_v]]
+        dict set d vout_large $n [at_amp $curve [dict get $::dr::tap::cond amp_large_v]]
+        dict set d mono $n [monotonic $curve]
+    }
+    return $d
+}
+
+# flat_db: {rel worst}: dB of every point against the f0 point, and the
+# largest |dB| inside the flatness band; 99 dB marks no output at f0.
+proc dr::tap::flat_db {pts} {
+    set ref [lindex [lsearch -inline -real -index 0 $pts [dr::cond::get f0_hz]] 1]
+    if {$ref eq "" || $ref <= 0} {return [list {} 99.0]}
+    lassign [dict get $::dr::tap::cond flat_band_hz] flo fhi
+    set rel {}; set worst 0.0
+    foreach p $pts {
+        lassign $p f v
+        set db [expr {$v > 0 ? [dr::bench::db20 [expr {$v / $ref}]] : -999.0}]
+        lappend rel [list $f $db]
+        if {$f >= $flo && $f <= $fhi && abs($db) > $worst} {set worst [expr {abs($db)}]}
+    }
+    return [list $rel $worst]
+}
+
+proc dr::tap::parse_flatness {ctx decks} {
+    set d [dict create]
+    foreach e $decks {
+        lassign $e - deck c
+        set n [dr::bench::corner_name $c]
+        set ped ""; set pts {}
+        foreach r [dr::ngspice::res_lines $deck] {
+            switch [lindex $r 0] {
+                ped  {set ped [dr::ngspice::num [lindex $r 1]]}
+                freq {lappend pts [list [lindex $r 1] [expr {[window_level {*}[lrange $r 2 4]] - $ped}]]}
+            }
+        }
+        lassign [flat_db $pts] rel worst
+        dict set d corners $n $c
+        dict set d ped $n $ped
+        dict set d change $n $pts
+        dict set d rel_db $n $rel
+        dict set d flat $n $worst
+    }
+    return $d
+}
+
+# period_averages: {t mean} of the waveform file WAVE (t v rows of a
+# piecewise-linear trace) averaged over whole RF periods of F0 [Hz]: the
+# trace is integrated exactly between the period boundaries k/F0 (a window
+# of whole samples leaves a ripple when the step is not a divisor of the
+# period, as with 10.37 steps a period); t is the end of each period.
+proc dr::tap::period_averages {wave f0} {
+    set per [expr {1.0 / $f0}]
+    set avgs {}; set acc 0.0; set edge $per
+    set prev ""
+    foreach row [split [string trim [dr::io::slurp $wave]] \n] {
+        lassign $row t v
+        if {$prev eq ""} {set prev [list $t $v]; set edge [expr {$t + $per}]; continue}
+        lassign $prev t0 v0
+        while {$t >= $edge} {
+            set ve [expr {$v0 + ($v - $v0) * ($edge - $t0) / ($t - $t0)}]
+            set acc [expr {$acc + 0.5 * ($v0 + $ve) * ($edge - $t0)}]
+            lappend avgs [list $edge [expr {$acc / $per}]]
+            set acc 0.0; set t0 $edge; set v0 $ve
+            set edge [expr {$edge + $per}]
+        }
+        set acc [expr {$acc + 0.5 * ($v0 + $v) * ($t - $t0)}]
+        set prev [list $t $v]
+    }
+    return $avgs
+}
+
+# settle_time: the last time the period average is on the pedestal's side
+# of 90 % of the change; {t reached}.
+proc dr::tap::settle_time {avgs ped vinf} {
+    set target [expr {$ped + 0.9 * ($vinf - $ped)}]
+    set tlast 0.0
+    foreach a $avgs {
+        lassign $a t m
+        if {($vinf > $ped && $m < $target) || ($vinf < $ped && $m > $target)} {set tlast $t}
+    }
+    set tend [lindex $avgs end 0]
+    return [list $tlast [expr {$tlast < 0.9 * $tend}]]
+}
+
+proc dr::tap::parse_settling {ctx decks} {
+    set d [dict create]
+    foreach e $decks {
+        lassign $e - deck c
+        set n [dr::bench::corner_name $c]
+        set ped ""; set wave ""
+        foreach r [dr::ngspice::res_lines $deck] {
+            switch [lindex $r 0] {
+                ped  {set ped [dr::ngspice::num [lindex $r 1]]}
+                win  {set vinf [window_level {*}[lrange $r 1 3]]}
+                wave {set wave [file join [dict get $ctx out] [lindex $r 1]]}
+            }
+        }
+        set avgs [period_averages $wave [dr::cond::get f0_hz]]
+        file delete $wave
+        lassign [settle_time $avgs $ped $vinf] t reached
+        dict set d corners $n $c
+        dict set d ped $n $ped
+        dict set d settled $n [expr {$vinf - $ped}]
+        dict set d settle $n $t
+        dict set d reached $n $reached
+        # a coarse trace for the plots: every 50th period average
+        set trace {}
+        for {set i 0} {$i < [llength $avgs]} {incr i 50} {lappend trace [lindex $avgs $i]}
+        dict set d trace $n $trace
+    }
+    return $d
+}
+
+proc dr::tap::parse_loading {ctx decks} {
+    set d [dict create]
+    foreach e $decks {
+        lassign $e - deck c
+        set n [dr::bench::corner_name $c]
+        set v [dr::ngspice::results $deck]
+        dict set d corners $n $c
+        dict set d ped $n [dict get $v ped]
+        dict set d gain_with $n [dict get $v gain_with]
+        dict set d gain_without $n [dict get $v gain_without]
+        dict set d loading $n [expr {abs([dict get $v gain_with] - [dict get $v gain_without])}]
+        dict set d cin $n [dict get $v cin]
+        dict set d gin $n [dict get $v gin]
+    }
+    return $d
+}
+
+proc dr::tap::parse_mc {ctx decks} {
+    lassign [lindex $decks 0] - deck c
+    set n [dr::bench::corner_name $c]
+    set offs {}; set peds {}; set chg {}
+    foreach r [dr::ngspice::res_lines $deck] {
+        if {[lindex $r 0] ne "mc"} continue
+        lassign $r - i pa pb a1 a2 a3 b1 b2 b3
+        set ca [expr {[window_level $a1 $a2 $a3] - $pa}]
+        set cb [expr {[window_level $b1 $b2 $b3] - $pb}]
+        lappend offs [expr {$ca - $cb}]
+        lappend peds [expr {$pa - $pb}]
+        lappend chg [expr {($ca + $cb) / 2.0}]
+    }
+    if {[llength $offs] < 2} {error "mc: under 2 states finished"}
+    # distinct states prove the seed changes the mismatch draw
+    if {[llength [lsort -unique $peds]] < 2 && [llength [lsort -unique $offs]] < 2} {
+        error "mc: every state identical (mismatch libraries not active?)"
+    }
+    return [dict create corners [dict create $n $c] offset_v [dict create $n $offs] \
+        ped_offset_v [dict create $n $peds] change_v [dict create $n $chg] \
+        sigma_v [dict create $n [dr::bench::stdev $offs]] ped_sigma_v [dict create $n [dr::bench::stdev $peds]] \
+        mean_change_v [dict create $n [dr::bench::mean $chg]]]
+}
+
+# invert: amplitude that gives detector change DV on CURVE {amp dv ...}
+# (piecewise linear in log-log; extrapolates the end segments); -1 where
+# the curve is not positive and rising, 0 for no change.
+proc dr::tap::invert {curve dv} {
+    set pts [lsort -real -index 1 $curve]
+    if {[llength $pts] < 2} {error "transfer curve has under 2 points"}
+    if {$dv <= 0} {return 0.0}
+    set n [llength $pts]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        lassign [lindex $pts $i] a0 v0
+        lassign [lindex $pts [expr {$i + 1}]] a1 v1
+        if {$dv <= $v1 || $i == $n - 2} break
+    }
+    if {$v0 <= 0 || $v1 <= 0 || $v1 == $v0} {return -1.0}
+    set t [expr {(log($dv) - log($v0)) / (log($v1) - log($v0))}]
+    return [expr {exp(log($a0) + $t * (log($a1) - log($a0)))}]
+}
+
+# gain_point: the gain figures of one gain deck, through CURVE (the
+# detector's transfer curve at the same corner).
+proc dr::tap::gain_point {deck curve} {
+    foreach r [dr::ngspice::res_lines $deck] {set g([lindex $r 0]) [lrange $r 1 end]}
+    lassign $g(ped) p1 p2
+    set c1 [expr {[window_level {*}$g(tap1)] - $p1}]
+    set c2 [expr {[window_level {*}$g(tap2)] - $p2}]
+    set a1 [invert $curve $c1]; set a2 [invert $curve $c2]
+    lassign $g(pk) inpp outpp
+    set true [dr::ngspice::num [lindex $g(gain_ac) 0]]
+    # no positive change at a tap: gain not extractable, error shown as 99 dB
+    set ext [expr {($a1 > 0 && $a2 > 0) ? [dr::bench::db20 [expr {$a2 / $a1}]] : "none"}]
+    return [dict create ped [list $p1 $p2] change [list $c1 $c2] amp_extracted [list $a1 $a2] \
+        amp_true [list [expr {$inpp / 2.0}] [expr {$outpp / 2.0}]] gain_ac $true \
+        gain_large [dr::bench::db20 [expr {$outpp / $inpp}]] gain_extracted $ext \
+        gain_err [expr {$ext eq "none" ? 99.0 : abs($ext - $true)}] curve $curve]
+}
+
+proc dr::tap::parse_gain {ctx decks} {
+    set curves {}
+    foreach e $decks {
+        lassign $e - deck c
+        if {[string match "*gaincurve_*" $deck]} {
+            dict set curves [dr::bench::corner_name $c] [lindex [curve_of $deck 1] 1]
+        }
+    }
+    set d [dict create]
+    foreach e $decks {
+        lassign $e - deck c
+        if {[string match "*gaincurve_*" $deck]} continue
+        set n [dr::bench::corner_name $c]
+        dict set d corners $n $c
+        dict for {k v} [gain_point $deck [dict get $curves $n]] {dict set d $k $n $v}
+    }
+    return $d
+}

@@ -1,0 +1,130 @@
+# kind.tcl -- block kind `tap`: the charge-pump voltage doubler of document
+# 000 (Fig. 2), N = 1..4 stages, as an RF power detector tap.
+#
+# Stage k (1..N):
+#   C1_k  rf  -> a_k       top plate (TopMetal1) on rf: the Metal5 bottom plate,
+#                          whose substrate parasitic is larger, stays off the CUT
+#   M1_k  d=g=lo_k, s=a_k  clamp diode; lo_1 = gnd, lo_k = out_(k-1)
+#   M2_k  d=g=a_k, s=out_k rectifying diode
+#   C2_k  out_k -> gnd     top plate on out_k, bottom plate on gnd
+# out_N is the pin `out`.  Body: gnd (tied) or vbody (forward, isolated p-well).
+
+namespace eval dr::tap {
+    # the key table (lib/variant.tcl explains the fields)
+    variable keys {
+        stages {type int min 1 max 4 unit "" why "doubler stages N (brief: 1..4)"}
+        w      {type real min 0.15 max 20.0 unit um why "diode W: sg13_lv_nmos wmin 0.15 um (kit generator); 20 um project cap"}
+        l      {type real min 0.13 max 2.0 unit um why "diode L: sg13_lv_nmos lmin 0.13 um (kit generator); 2 um project cap"}
+        nf     {type int min 1 max 1 unit "" default 1 why "fingers per diode: the layout draws one finger"}
+        c1     {type real min 6.3 max 1350 unit fF alt c1 why "C1 value: the compiler draws a square plate (2..30 um, cap_cmim generator)"}
+        c1_w   {type real min 2.0 max 30.0 unit um alt c1 why "C1 plate W: cap_cmim generator 2..30 um (deck Mim.a 1.14 um)"}
+        c1_l   {type real min 2.0 max 30.0 unit um alt c1 why "C1 plate L: cap_cmim generator 2..30 um"}
+        c2     {type real min 6.3 max 1350 unit fF alt c2 why "C2 value: the compiler draws a square plate (2..30 um)"}
+        c2_w   {type real min 2.0 max 30.0 unit um alt c2 why "C2 plate W: cap_cmim generator 2..30 um"}
+        c2_l   {type real min 2.0 max 30.0 unit um alt c2 why "C2 plate L: cap_cmim generator 2..30 um"}
+        body   {type enum values {tied forward} why "diode body: substrate (tied) or isolated p-well (forward)"}
+        vbody  {type real min 0.0 max 0.7 unit V default 0.6 when {body forward}
+                why "forward body bias: above 0.7 V the body junction current runs away"}
+    }
+    # each capacitor is given as a value or as a plate, never both
+    variable alternatives {c1 {{c1} {c1_w c1_l}} c2 {{c2} {c2_w c2_l}}}
+    variable plate_grid 0.01   ;# um: plate sizes the compiler chooses snap to 10 nm
+}
+
+# resolve: D with both spellings of each capacitor: the plate (c1_w, c1_l)
+# and the drawn value c1 [fF] at cap_typ (area and perimeter terms of the
+# kit's cmim model).  A value given in fF becomes the square plate nearest it.
+proc dr::tap::resolve {d} {
+    foreach c {c1 c2} {
+        if {[dict exists $d $c]} {
+            set side [plate_for [dict get $d $c]]
+            dict set d ${c}_w $side
+            dict set d ${c}_l $side
+            dict set d ${c}_asked [dict get $d $c]
+        }
+        dict set d $c [cmim_fF [dict get $d ${c}_w] [dict get $d ${c}_l]]
+    }
+    return $d
+}
+
+# cmim_fF: capacitance [fF] of a W x L um cap_cmim plate at CORNER.
+proc dr::tap::cmim_fF {w l {corner cap_typ}} {
+    set c [expr {[dr::kit::cmim_area_fF $corner] * $w * $l + 2.0 * [dr::kit::cmim_perim_fF] * ($w + $l)}]
+    return [format %.2f $c]
+}
+
+# plate_for: side [um] of the square plate whose capacitance is nearest C [fF].
+proc dr::tap::plate_for {c} {
+    set a [dr::kit::cmim_area_fF]; set p [dr::kit::cmim_perim_fF]
+    # a s^2 + 4 p s - c = 0
+    set s [expr {(-4.0 * $p + sqrt(16.0 * $p * $p + 4.0 * $a * $c)) / (2.0 * $a)}]
+    set g $::dr::tap::plate_grid
+    set s [expr {round($s / $g) * $g}]
+    return [format %.2f [expr {min(max($s, 2.0), 30.0)}]]
+}
+
+# describe: one line naming the circuit (netlist header).
+proc dr::tap::describe {d} {
+    return "DaisyRectifier [dict get $d stages]-stage tap, body [dict get $d body], C1 [dict get $d c1] fF, C2 [dict get $d c2] fF"
+}
+
+# pins: {name dir use side} of a tap.
+proc dr::tap::pins {d} {
+    set p {{rf input signal left} {out output signal right} {gnd inout ground bottom}}
+    if {[dict get $d body] eq "forward"} {lappend p {vbody inout power top}}
+    return $p
+}
+
+# body_net: the net of every diode body.
+proc dr::tap::body_net {d} {
+    return [expr {[dict get $d body] eq "forward" ? "vbody" : "gnd"}]
+}
+
+# stage_devices: the records of an N-stage tap; SFX is appended to every
+# device and internal net, RF/OUT name the tap's rf and out nets.
+proc dr::tap::stage_devices {d {sfx ""} {rf rf} {out out}} {
+    set n [dict get $d stages]
+    set body [body_net $d]
+    set mp [list w [dict get $d w] l [dict get $d l] ng [dict get $d nf]]
+    set recs {}
+    set lo gnd
+    for {set k 1} {$k <= $n} {incr k} {
+        set a "a${k}$sfx"
+        set o [expr {$k == $n ? $out : "o${k}$sfx"}]
+        lappend recs [list C1_$k$sfx cap_cmim [list $rf $a] [list w [dict get $d c1_w] l [dict get $d c1_l]]]
+        lappend recs [list M1_$k$sfx sg13_lv_nmos [list $lo $lo $a $body] $mp]
+        lappend recs [list M2_$k$sfx sg13_lv_nmos [list $a $a $o $body] $mp]
+        lappend recs [list C2_$k$sfx cap_cmim [list $o gnd] [list w [dict get $d c2_w] l [dict get $d c2_l]]]
+        set lo $o
+    }
+    return $recs
+}
+
+# devices: the records of the tap cell.
+proc dr::tap::devices {d} {
+    return [stage_devices $d]
+}
+
+namespace eval dr::tap {
+    # the behavioural model (blocks/tap/model/) and the planted fault of its
+    # accuracy check (t_41 must see it fail): a threshold 0.1 V off, on the points that show it (pedestal and 0.3 V at 27 and -40 C)
+    variable model_va daisy_tap.va
+    # planted faults (lib/fault_spec.tcl): name {edits} bench row that must FAIL
+    variable spec_faults {
+        c1_tenth {{XC1_* w 0.3162} {XC1_* l 0.3162}} amplitude vout50
+    }
+    # planted layout faults (verify/faults.sh, planted by faults.tcl): name,
+    # the check that must catch it (lvs, lvs-prop: a property error,
+    # drc:RULE), and the spec row the extracted faulty cell must also fail
+    # (amplitude bench; - for none)
+    variable layout_faults {
+        strap_open lvs       vout50
+        out_short  lvs       vout50
+        mim_close  drc:MIM.b -
+        m2_width   lvs-prop  -
+        via_rf     lvs       -
+    }
+    variable model_planted {vt0+=0.1 only=z27,a27_03,zm40,am40_03}
+}
+
+source [file join [dr::kind::dir tap] spec.tcl]

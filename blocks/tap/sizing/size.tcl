@@ -1,0 +1,323 @@
+#!/usr/bin/env tclsh
+# size.tcl -- hand analysis as code (Part 1): sizes the diodes (W, L), C1 and C2
+# of the single-stage tap for least area against its spec (blocks/tap/spec.tcl),
+# bounds the forward body-bias junction current, and writes OUTDIR/sizing.md
+# and OUTDIR/sizing.tcl (the chosen sizes as a dict).
+#   tclsh blocks/tap/sizing/size.tcl OUTDIR      (make sizing)
+# Every figure comes from an ngspice run that this script writes and starts.
+
+set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+source [file join $root lib load.tcl]
+foreach f {cond ngspice bench_lib spec} {source [file join $root lib $f.tcl]}
+dr::kind::load tap
+source [file join [dr::kind::dir tap] sizing deck.tcl]
+
+namespace eval dr::sizing {
+    # the search grid (um); C2 is sized afterwards, at the chosen diode
+    variable grid_w  {4 8 16}
+    variable grid_l  {0.5 1.0}
+    variable grid_c1 {6 8 10}
+    variable grid_c2 {2 3 5}
+    variable c2_start 3
+    # corners the finalists must pass: MOS section and temperature [C]
+    variable corners {mos_tt 27 mos_ss -40 mos_ff -40 mos_ss 85 mos_ff 85}
+    variable tstop 2e-6   ;# s, transient length (twice the settling limit)
+    # C2 bound: peak-to-peak RF ripple at out with the pad load, in V.  The
+    # voltmeter averages it; the bound keeps the 2.4 GHz feedthrough on the DC
+    # pad and its probe below 2 mV (-50 dBm in 50 ohm) so it does not couple back.
+    variable ripple_max 2e-3
+    # area model of the hand analysis [um], compared with the drawn GDS in
+    # docs/area.md: deck rules where cited, the overheads estimates
+    variable area_model [dict create \
+        mim_m5_enc   0.60 \
+        mim_space    0.60 \
+        mos_sd       0.50 \
+        mos_gap      1.00 \
+        tub_ring     3.00 \
+        guard_ring   1.20 \
+        route        2.00 ]
+    # mim_m5_enc  Mim.c  Metal5 enclosure of MIM 0.60
+    # mim_space   Mim.b  MIM space 0.60 (Metal5 plates of two caps: same figure kept)
+    # mos_sd      source/drain diffusion with contact, each side of the gate (estimate)
+    # mos_gap     between the two diodes and to the caps (estimate)
+    # tub_ring    nBuLay + nwell ring + spacing, each side, forward mode (estimate)
+    # guard_ring  ptap guard, each side, tied mode (estimate)
+    # route       pin and strap routing allowance, one side (estimate)
+}
+
+# run: runs DECKS through the project's ngspice runner; dict deck -> the
+# deck's "RESULT name value" lines.
+proc dr::sizing::run {decks} {
+    dr::ngspice::run_many $decks sizing
+    set res [dict create]
+    foreach d $decks {dict set res $d [dr::ngspice::results $d RESULT]}
+    return $res
+}
+
+# row: the N = 1 spec row ID of the tap.
+proc dr::sizing::row {id} {
+    return [dict get $::dr::tap::rows_n1 $id]
+}
+
+# area: predicted area [um^2] of one single-stage tap from the area model.
+proc dr::sizing::area {d} {
+    set m $::dr::sizing::area_model
+    set enc [dict get $m mim_m5_enc]
+    set c1w [expr {[dict get $d c1_w] + 2*$enc}]
+    set c1l [expr {[dict get $d c1_l] + 2*$enc}]
+    set c2w [expr {[dict get $d c2_w] + 2*$enc}]
+    set c2l [expr {[dict get $d c2_l] + 2*$enc}]
+    set mosw [expr {[dict get $d w] / [dict get $d nf]}]
+    set mosl [expr {2*([dict get $d l]*[dict get $d nf] + 2*[dict get $d mos_sd_dummy])}]
+    set ring [expr {[dict get $d body] eq "forward" ? [dict get $m tub_ring] : [dict get $m guard_ring]}]
+    set devw [expr {$mosl + [dict get $m mos_gap] + 2*$ring}]
+    set devh [expr {$mosw + 2*$ring}]
+    set wtot [expr {$c1w + $c2w + $devw + 2*[dict get $m mim_space] + [dict get $m route]}]
+    set htot [expr {max($c1l, $c2l, $devh) + [dict get $m route]}]
+    return [expr {$wtot * $htot}]
+}
+
+# trial: the base dict with sizes overridden (and the area model's S/D figure).
+proc dr::sizing::trial {base args} {
+    return [dict merge $base $args [list mos_sd_dummy [dict get $::dr::sizing::area_model mos_sd]]]
+}
+
+# strip: a trial back to a variant dict (for the netlist writer).
+proc dr::sizing::strip {d} {
+    return [dict remove $d mos_sd_dummy]
+}
+
+# write_deck: writes TEXT as DIR/NAME.sp; returns the path.
+proc dr::sizing::write_deck {dir name text} {
+    set p [file join $dir $name.sp]
+    set fh [open $p w]; puts $fh $text; close $fh
+    return $p
+}
+
+# key: a file-name-safe tag of a trial's sizes.
+proc dr::sizing::key {d} {
+    return [string map {. p} "w[dict get $d w]_l[dict get $d l]_c[dict get $d c1_w]_h[dict get $d c2_w]"]
+}
+
+# run_set: runs tran (and op) decks of TRIALS at every {MOS TEMP} pair of
+# CORNERS (flat list), all at once; returns dict key_mos_temp -> {ped dv t90 cin ib}.
+proc dr::sizing::run_set {dir trials corners} {
+    set amp [dict get [dr::tap::conds] amp_ref_v]
+    set f [dict get [dr::tap::conds] f0_hz]
+    variable tstop
+    set map [dict create]
+    foreach d $trials {
+      foreach {mos temp} $corners {
+        set k [key $d]_${mos}_$temp
+        set v [strip $d]
+        dict set map [write_deck $dir tr_$k [tran_deck $v $amp $f $mos $temp $tstop]] $k
+        dict set map [write_deck $dir op_$k [op_deck $v $f $mos $temp]] $k
+      }
+    }
+    set res [run [dict keys $map]]
+    set out [dict create]
+    dict for {deck k} $map {
+        dict for {n val} [dict get $res $deck] {dict set out $k $n $val}
+    }
+    return $out
+}
+
+# meets: true when result R (at MOS, TEMP) passes the output, settling and Cin rows.
+proc dr::sizing::meets {r {mos mos_tt} {temp 27}} {
+    set t90 [dict get $r t90]
+    set typ [expr {$mos eq "mos_tt" && $temp == 27}]
+    return [expr {[dr::spec::meets [row vout50] [expr {[dict get $r dv]*1e3}] $typ]
+        && [string is double -strict $t90] && [dr::spec::meets [row settle] [expr {$t90*1e6}]]
+        && [dr::spec::meets [row cin] [expr {[dict get $r cin]*1e15}]]}]
+}
+
+# binding: which row is closest to its limit in result R (the constraint that sets the size).
+proc dr::sizing::binding {r} {
+    set m [dict create \
+        vout50 [expr {[dict get $r dv]*1e3 / [dict get [row vout50] limit]}] \
+        settle [expr {[dict get [row settle] limit] / max([dict get $r t90]*1e6, 1e-9)}] \
+        cin    [expr {[dict get [row cin] limit] / max([dict get $r cin]*1e15, 1e-9)}]]
+    set best ""; set bv 1e9
+    dict for {k v} $m {if {$v < $bv} {set best $k; set bv $v}}
+    return [format "%s (%.2fx its limit)" $best $bv]
+}
+
+# ripple_deck: peak-to-peak ripple at out with the pad load of the spec.
+proc dr::sizing::ripple_deck {d amp f tstop} {
+    set s [header "ripple" mos_tt 27]
+    append s [tap_call $d]
+    append s [load]
+    append s "Vrf src 0 dc 0 sin(0 $amp $f)\nRs src rf 50\n"
+    set step [expr {1.0 / $f / 24.0}]
+    set t0 [expr {$tstop - 10.0/$f}]
+    append s ".control\ntran $step $tstop 0 $step\n"
+    append s "meas tran vmax max v(out) from=$t0 to=$tstop\nmeas tran vmin min v(out) from=$t0 to=$tstop\n"
+    append s "let pp = vmax - vmin\necho RESULT pp \$&pp\n.endc\n.end\n"
+    return $s
+}
+
+# body_current: zero-RF body-bias current of one stage at ss/tt/ff x -40/27/85 C
+# and body bias x0.9/1/1.1; returns list of {mos temp vb ib ped}.
+proc dr::sizing::body_current {dir d} {
+    set f [dict get [dr::tap::conds] f0_hz]
+    set decks {}
+    foreach mos {mos_ss mos_tt mos_ff} {
+        foreach t [dict get [dr::tap::conds] temps_c] {
+            foreach rel [dict get [dr::tap::conds] vbody_rel] {
+                set vb [expr {$rel * [dict get $d vbody]}]
+                set v [dict replace [strip $d] vbody $vb]
+                lappend decks [write_deck $dir ib_${mos}_${t}_$rel [op_deck $v $f $mos $t]] [list $mos $t $vb]
+            }
+        }
+    }
+    set res [run [dict keys $decks]]
+    set rows {}
+    dict for {deck tag} $decks {
+        lappend rows [concat $tag [dict get $res $deck ib] [dict get $res $deck ped]]
+    }
+    return $rows
+}
+
+# fmt helpers: mV, us, fF, nA
+proc mv {v} {format %.2f [expr {$v*1e3}]}
+proc us {v} {if {[string is double -strict $v]} {format %.3f [expr {$v*1e6}]} else {return "n/a"}}
+proc ff {v} {format %.2f [expr {$v*1e15}]}
+proc na {v} {format %.3f [expr {$v*1e9}]}
+
+proc dr::sizing::main {outdir} {
+    variable grid_w; variable grid_l; variable grid_c1; variable grid_c2
+    variable c2_start; variable corners; variable ripple_max; variable tstop
+    set dir [file join $outdir decks]
+    dr::ngspice::prepare $dir
+    set base [dr::variant::load [file join $::root variants tap1_fwd.tcl]]
+    set base [dict replace $base stages 1 body forward nf 1]
+    set md {}
+
+    # 1. screen the grid at tt, 27 C
+    set trials {}
+    foreach w $grid_w {foreach l $grid_l {foreach c1 $grid_c1 {
+        lappend trials [trial $base w $w l $l c1_w $c1 c1_l $c1 c2_w $c2_start c2_l $c2_start]
+    }}}
+    set tt [run_set $dir $trials {mos_tt 27}]
+    set ranked {}
+    foreach d $trials {lappend ranked [list [area $d] $d]}
+    set ranked [lsort -real -index 0 $ranked]
+    lappend md "## 1. Screen at mos_tt, 27 C (C2 = $c2_start x $c2_start um, body forward [dict get $base vbody] V)" ""
+    lappend md "Output = settled change at 50 mV peak against zero RF; pedestal = zero-RF output. Sorted by predicted area." ""
+    lappend md "| W um | L um | C1 um | pred. area um^2 | output mV | pedestal mV | t90 us | Cin fF | meets | closest row |"
+    lappend md "|---|---|---|---|---|---|---|---|---|---|"
+    set passing {}
+    foreach p $ranked {
+        lassign $p a d
+        set r [dict get $tt [key $d]_mos_tt_27]
+        set ok [meets $r]
+        if {$ok} {lappend passing $d}
+        lappend md "| [dict get $d w] | [dict get $d l] | [dict get $d c1_w] | [format %.0f $a] | [mv [dict get $r dv]] | [mv [dict get $r ped]] | [us [dict get $r t90]] | [ff [dict get $r cin]] | [expr {$ok ? "yes" : "no"}] | [binding $r] |"
+    }
+    if {![llength $passing]} {error "sizing: no grid point meets the output, settling and Cin rows at tt 27 C"}
+
+    # 2. C2: smallest plate whose ripple at out (pad load) stays under the bound
+    set amp [dict get [dr::tap::conds] amp_ref_v]
+    set f [dict get [dr::tap::conds] f0_hz]
+    set first [lindex $passing 0]
+    set dv_tt [dict get $tt [key $first]_mos_tt_27 dv]
+    set decks {}
+    foreach c2 $grid_c2 {
+        set d [dict replace $first c2_w $c2 c2_l $c2]
+        lappend decks [write_deck $dir rip_$c2 [ripple_deck [strip $d] $amp $f $tstop]] $c2
+    }
+    set res [run [dict keys $decks]]
+    lappend md "" "## 2. Hold capacitor C2 (smallest passing point; pad load of the spec)" ""
+    lappend md "Bound: RF ripple at out <= [mv $ripple_max] mV p-p (output change [mv $dv_tt] mV); the ripple is 2.4 GHz feedthrough through C1 and the diode capacitances, which the voltmeter averages." "" "| C2 um | C2 fF | ripple p-p mV | meets |" "|---|---|---|---|"
+    set c2pick ""
+    dict for {deck c2} $decks {
+        set pp [dict get $res $deck pp]
+        set ok [expr {$pp <= $ripple_max}]
+        if {$ok && $c2pick eq ""} {set c2pick $c2}
+        lappend md "| $c2 | [format %.1f [expr {$c2*$c2*1.5}]] | [mv $pp] | [expr {$ok ? "yes" : "no"}] |"
+    }
+    if {$c2pick eq ""} {set c2pick [lindex $grid_c2 end]}
+    # 3. the smallest passing points over the corners
+    set chosen ""
+    # the smallest passing point of each diode (W, L), smallest area first
+    set finalists {}; set seen {}
+    foreach d $passing {
+        set wl [list [dict get $d w] [dict get $d l]]
+        if {$wl in $seen} continue
+        lappend seen $wl
+        lappend finalists [dict replace $d c2_w $c2pick c2_l $c2pick]
+    }
+    lappend md "" "## 3. Finalists over corners: the smallest passing point of each diode size, smallest area first" ""
+    lappend md "| W um | L um | C1 um | corner | temp C | output mV | pedestal mV | t90 us | meets |" "|---|---|---|---|---|---|---|---|---|"
+    set worst [dict create]
+    set cres [run_set $dir $finalists $corners]
+    foreach d $finalists {
+        set all 1; set wdv 1e9; set wt90 0
+        foreach {mos t} $corners {
+            set r [dict get $cres [key $d]_${mos}_$t]
+            set ok [meets $r $mos $t]
+            # outside the spec's temperature scope (docs/spec.md, cold) the
+            # corner is reported, not required
+            set scoped [expr {$t in [dict get [row vout50] temps]}]
+            if {$scoped && !$ok} {set all 0}
+            if {$scoped} {
+                set wdv [expr {min($wdv, [dict get $r dv])}]
+                if {[string is double -strict [dict get $r t90]]} {set wt90 [expr {max($wt90, [dict get $r t90])}]} else {set wt90 inf}
+            }
+            set verdict [expr {$ok ? "yes" : "no"}]
+            if {!$scoped} {append verdict " (reported: outside the spec's temperature scope)"}
+            lappend md "| [dict get $d w] | [dict get $d l] | [dict get $d c1_w] | $mos | $t | [mv [dict get $r dv]] | [mv [dict get $r ped]] | [us [dict get $r t90]] | $verdict |"
+        }
+        dict set worst [key $d] [list $wdv $wt90]
+        if {$all && $chosen eq ""} {set chosen $d}
+    }
+    if {$chosen eq ""} {
+        set chosen [lindex $finalists 0]
+        lappend md "" "**No finalist meets every row at every corner**: the smallest is kept and the failing rows stand in the table above."
+    }
+
+    set chosen_key [key $chosen]
+    set fin [dict get $cres [key $chosen]_mos_tt_27]
+    set tied [dict get [run_set $dir [list [dict replace $chosen body tied]] {mos_tt 27}] [key $chosen]_mos_tt_27]
+
+    # 4. body-bias junction current bound
+    set ib [body_current $dir $chosen]
+    lappend md "" "## 4. Forward body-bias junction current, one stage, zero RF" ""
+    lappend md "| MOS | temp C | vbody V | I(vbody) nA | pedestal mV |" "|---|---|---|---|---|"
+    set ibmax 0; set ibw ""
+    foreach r $ib {
+        lassign $r mos t vb i ped
+        if {$i > $ibmax} {set ibmax $i; set ibw "$mos, $t C, $vb V"}
+        lappend md "| $mos | $t | [format %.2f $vb] | [na $i] | [mv $ped] |"
+    }
+    lappend md "" "Worst case: **[na $ibmax] nA per stage** at $ibw; an N-stage tap draws at most N times this from \`vbody\` (4 stages: [na [expr {4*$ibmax}]] nA)."
+
+    # the result: sizes and the explanation
+    set head {}
+    lappend head "# Sizing of the single-stage tap (hand analysis as code)" ""
+    lappend head "Generated by \`make sizing\` (blocks/tap/sizing/size.tcl); every figure is an ngspice run it writes into build/sizing/decks/." ""
+    lappend head "## Result" ""
+    lappend head "| size | value | set by |" "|---|---|---|"
+    lappend head "| diode W | [dict get $chosen w] um | settling and output: the smallest grid W that passes at every in-scope corner (wider lowers the diode resistance that charges the pad, but its junction and gate capacitance on node A divide the RF swing and raise Cin) |"
+    lappend head "| diode L | [dict get $chosen l] um | output: longer L removes the short-channel (DIBL) reverse leakage of the diode-connected sg13_lv_nmos, which at L = 0.13 um cuts the rectified change to a few mV |"
+    lappend head "| C1 | [dict get $chosen c1_w] x [dict get $chosen c1_l] um ([format %.1f [expr {[dict get $chosen c1_w]*[dict get $chosen c1_l]*1.5}]] fF) | output: C1 against the node-A capacitance (diode junctions and gate, MIM bottom plate) divides the RF swing; Cin stays far below its limit because node A is in series |"
+    lappend head "| C2 | $c2pick x $c2pick um ([format %.1f [expr {$c2pick*$c2pick*1.5}]] fF) | ripple bound of section 2 (the pad's 100 fF also holds the output when present) |"
+    lappend head "" "Chosen point at mos_tt, 27 C: output change [mv [dict get $fin dv]] mV at 50 mV peak (limit 5 mV),"
+    lappend head "pedestal [mv [dict get $fin ped]] mV, 90 % settling [us [dict get $fin t90]] us (limit 1 us), input capacitance [ff [dict get $fin cin]] fF at 2.4 GHz (limit 30 fF),"
+    lappend head "predicted area [format %.0f [area $chosen]] um^2 (limit 1500 um^2; area model in blocks/tap/sizing/size.tcl, compared with the drawn GDS in docs/area.md)."
+    lassign [dict get $worst $chosen_key] wdv wt90
+    lappend head "Worst in-scope corner (27 and 85 C, docs/spec.md) of the chosen diode and C1: output [mv $wdv] mV, settling [us $wt90] us; the -40 C rows of section 3 are reported."
+    lappend head "" "The MIM top plate (TopMetal1) faces the RF node: the Metal5 bottom plate, with the larger parasitic to substrate, sits on node A, where it only lowers the divider ratio."
+    lappend head "" "Body tied (same sizes, mos_tt, 27 C): output change [mv [dict get $tied dv]] mV at 50 mV peak. The zero-bias diode resistance of a tied sg13_lv_nmos is in the gigaohm range, so the tied tap cannot meet the 5 mV row within 1 us; the tied variants are kept for large-signal use and reported, not signed off on that row."
+    set fh [open [file join $outdir sizing.md] w]
+    puts $fh [join [concat $head [list ""] $md] \n]
+    close $fh
+    set fh [open [file join $outdir sizing.tcl] w]
+    puts $fh "w [dict get $chosen w] l [dict get $chosen l] c1_w [dict get $chosen c1_w] c1_l [dict get $chosen c1_l] c2_w $c2pick c2_l $c2pick"
+    close $fh
+}
+
+if {[catch {dr::sizing::main [lindex $argv 0]} msg]} {
+    puts stderr "error: $msg"
+    exit 1
+}

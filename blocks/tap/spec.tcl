@@ -1,0 +1,146 @@
+# spec.tcl -- the tap's specification as data (lib/spec.tcl explains the
+# fields), its measurement conditions and the measurement hooks of the rows
+# that are more than one figure of one bench.
+#   N = 1: the brief's table.
+#   N = 2..4, body forward: the project's table for the multi-stage tap.
+#   N = 2..4, body tied: no detector spec (the harvester, issue 14).
+
+namespace eval dr::tap {
+    # measurement conditions of the tap benches (shared ones: lib/cond.tcl)
+    variable cond [dict create \
+        amp_ref_v    0.05 \
+        amp_large_v  1.0 \
+        amp_sweep    {0.1 0.3 0.5 0.7 0.9 1.0} \
+        mono_sweep   {0.02 1.0} \
+        flat_band_hz {1e9 6e9} \
+        pad_r_ohm    10e6 \
+        pad_c_f      100e-15 \
+    ]
+
+    # the written reasons that the rows' scope (temps, when) points to
+    # (rows name them: `scope` for the temperature cut, `when_scope` for the body-mode cut)
+    variable scope_reasons [dict create \
+        cold "At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it." \
+        tied "Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap."]
+
+    variable rows_n1 {
+        cin {figure "Input capacitance at 2.4 GHz" unit fF kind max brief "<= 30 fF" limit 30 reason ""
+             bench tap_tb_loading from {loading cin 1e15}}
+        loading {figure "Loading of the reference stage" unit dB kind max brief "<= 0.1 dB" limit 0.1 reason ""
+             bench tap_tb_loading from {loading loading 1.0}}
+        vout50 {figure "Output at 50 mV peak" unit mV kind min brief ">= 5 mV" limit 5 limit_corners 0.5
+             temps {27 85} scope cold when {body forward} when_scope tied
+             reason "Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous."
+             bench tap_tb_amplitude from {amplitude vout50 1e3}}
+        mono {figure "Output over 20 mV to 1 V peak" unit "" kind monotonic brief "monotonic" limit monotonic
+             when {body forward} when_scope tied reason "" bench tap_tb_amplitude from {amplitude mono 1}}
+        flat {figure "Output change, 1 to 6 GHz" unit dB kind max brief "<= 1 dB" limit 1
+             temps {27 85} scope cold when {body forward} when_scope tied reason "" bench tap_tb_flatness from {flatness flat 1.0}}
+        gain_err {figure "Extracted-gain error over process and supply" unit dB kind max brief "<= 0.5 dB" limit 0.5
+             when {body forward} when_scope tied reason "" bench tap_tb_gain}
+        gain_err_temp {figure "Extracted-gain error over temperature" unit dB kind report sense max
+             brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5 reason "" bench tap_tb_gain}
+        settle {figure "Settling to 90 %" unit us kind max brief "<= 1 us" limit 1
+             temps {27 85} scope cold when {body forward} when_scope tied reason "" bench tap_tb_settling}
+        area {figure "Area" unit um^2 kind max brief "<= 1500 um^2" limit 1500 reason "" bench layout from {layout area 1}}
+    }
+}
+
+# rows_n: the rows of the N-stage forward tap: the N = 1 table with the
+# limits that N stages change, each with its reason and the brief's figure.
+proc dr::tap::rows_n {n} {
+    set rows $::dr::tap::rows_n1
+    dict set rows cin limit [expr {20 * $n}]
+    dict set rows cin reason "Revised for N stages: every stage's C1 hangs on rf, so Cin is the sum of N stage inputs (17.7 fF worst for one stage, docs/datasheet/tap1_fwd.md); 20 fF per stage. The row that protects the circuit under test is the loading row (<= 0.1 dB), which keeps the brief's figure."
+    dict set rows settle limit [expr {0.5 * $n}]
+    dict set rows settle reason "Revised for N stages: the N hold capacitors charge in series through N diode pairs, so settling grows with N (0.48 us for one stage at typical); 0.5 us per stage. A DC voltmeter integrates over one power-line cycle (20 ms), four orders of magnitude longer."
+    dict set rows vout_large [dict create figure "Output at 1 V peak (what N stages buy)" unit V kind min \
+        brief "-" limit [expr {1.0 + 0.25 * ($n - 1)}] when {body forward} when_scope tied \
+        reason "Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner." \
+        bench tap_tb_amplitude from {amplitude vout_large 1.0}]
+    return $rows
+}
+
+# spec: the hook lib/spec.tcl calls: {rows scope none} of tap D.
+proc dr::tap::spec {d} {
+    set n [dict get $d stages]
+    set s [dict create scope $::dr::tap::scope_reasons none ""]
+    if {$n == 1} {return [dict set s rows $::dr::tap::rows_n1]}
+    if {[dict get $d body] eq "forward"} {return [dict set s rows [rows_n $n]]}
+    dict set s rows {}
+    dict set s none "body-tied N = $n is a harvester size (issue 14: its own spec of output power, load line and efficiency); the detector table does not apply"
+    return $s
+}
+
+# spec_tables: the tables docs/spec.md prints: {title example-dict} pairs.
+proc dr::tap::spec_tables {} {
+    set t {}
+    lappend t "tap, N = 1 (the brief's table; both body modes)" [dict create kind tap stages 1 body forward]
+    foreach n {2 3 4} {
+        lappend t "tap, N = $n, body forward" [dict create kind tap stages $n body forward]
+    }
+    return $t
+}
+
+# measure_settle: settling time [us] per corner, noted where the run ended
+# before the output reached 90 %.
+proc dr::tap::measure_settle {d dir} {
+    set dat [dr::bench::read_dat $dir settling]
+    set vals {}; set short {}
+    dict for {n t} [dict get $dat settle] {
+        lappend vals $n [expr {$t * 1e6}]
+        if {![dict get $dat reached $n]} {lappend short $n}
+    }
+    set note [expr {[llength $short] ? "(not settled within the run at [join $short {, }]: a lower bound)" : ""}]
+    return [dict create values $vals corners [dict get $dat corners] note $note]
+}
+
+# measure_gain_err: the extracted-gain error at the 27 C corners plus the
+# tap-to-tap mismatch (mc bench, abs(mean) + 3 sigma) as dB at the reference
+# amplitude.
+proc dr::tap::measure_gain_err {d dir} {
+    set dat [dr::bench::read_dat $dir gain]
+    set mm [mismatch_db $dir]
+    set vals {}
+    dict for {n e} [dict get $dat gain_err] {
+        if {[dict get $dat corners $n temp] == 27} {lappend vals $n [expr {$e + $mm}]}
+    }
+    return [dict create values $vals corners [dict get $dat corners] note [format "(with mismatch abs(mean) + 3 sigma %.3f dB)" $mm]]
+}
+
+# measure_gain_err_temp: the extracted-gain error at the other temperatures
+# (curve taken at the same temperature).
+proc dr::tap::measure_gain_err_temp {d dir} {
+    set dat [dr::bench::read_dat $dir gain]
+    set vals {}
+    dict for {n e} [dict get $dat gain_err] {
+        if {[dict get $dat corners $n temp] != 27} {lappend vals $n $e}
+    }
+    return [dict create values $vals corners [dict get $dat corners] note "(curve at the same temperature)"]
+}
+
+# mismatch_db: the tap-to-tap mismatch of the mc bench, |mean offset| +
+# 3 sigma (the mean is the systematic part: the layout of a pair), as dB of
+# amplitude at the reference amplitude, through the local slope
+# n = dln(change)/dln(A) of the typical transfer curve; 99 dB when it
+# cannot be formed.
+proc dr::tap::mismatch_db {dir} {
+    set m [dr::bench::read_dat $dir mc]
+    set n [lindex [dict keys [dict get $m sigma_v]] 0]
+    set off [expr {abs([dr::bench::mean [dict get $m offset_v $n]]) + 3.0 * [dict get $m sigma_v $n]}]
+    set chg [dict get $m mean_change_v $n]
+    set curve [lsort -real -index 0 [dict get [dr::bench::read_dat $dir amplitude] curve [dr::bench::typical_name]]]
+    set aref [dict get $::dr::tap::cond amp_ref_v]
+    set i [lsearch -real -index 0 $curve $aref]
+    if {$i < 1 || $chg <= 0} {return 99.0}
+    lassign [lindex $curve [expr {$i - 1}]] a0 v0
+    lassign [lindex $curve [expr {$i + 1}]] a1 v1
+    if {$v0 <= 0 || $v1 <= 0} {return 99.0}
+    set slope [expr {log($v1 / $v0) / log($a1 / $a0)}]
+    return [expr {20.0 * log10(1.0 + $off / $chg) / $slope}]
+}
+
+# conds: the shared measurement conditions (lib/cond.tcl) with the tap's own.
+proc dr::tap::conds {} {
+    return [dict merge $::dr::cond::cond $::dr::tap::cond]
+}

@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# bench.tcl -- the bench engine: writes the ngspice decks of a variant's
+# benches (its kind's blocks/<kind>/bench.tcl), runs them in parallel with
+# progress lines, parses the results and writes one Tcl dict per bench:
+# build/<v>/<view>/<bench>.dat
+#
+#   tclsh lib/bench.tcl VARIANT sch|pex short|full ?BENCH ...?
+#     sch : hand-written build/<v>/dr_<v>.spice
+#     pex : extracted   build/<v>/dr_<v>.pex.spice (same .subckt name and pins)
+#   env JOBS: parallel ngspice processes (default: the cores)
+#   env DR_NETLIST: use this netlist instead (planted-fault runs)
+#   env DR_OUT: write decks and .dat here instead of build/<v>/<view>
+#
+# The kind's bench part declares `benches` (longest first: better packing on
+# few cores) and `forms` (short: make check; full: make characterize) and
+# the hooks decks_<bench> CTX (-> {deck corner} pairs) and parse_<bench>
+# CTX DECKS (-> the .dat dict); bench_context CTX may add to the context.
+
+source [file join [file dirname [file normalize [info script]]] load.tcl]
+foreach f {cond ngspice bench_lib} {source [file join $::dr::io::ROOT lib $f.tcl]}
+
+# context: the dict every hook gets: d kind view form F (the form's knobs)
+# net (netlist) out (run folder) cell (subcircuit the decks call).
+proc context {d view form} {
+    set kind [dict get $d kind]
+    set forms [dr::kind::var $kind forms]
+    if {![dict exists $forms $form]} {error "bench form '$form' unknown, allowed [join [dict keys $forms] |]"}
+    set b [file join $::dr::io::ROOT build [dict get $d name]]
+    set cell [dr::variant::cell $d]
+    set net [file join $b [expr {$view eq "sch" ? "$cell.spice" : "$cell.pex.spice"}]]
+    if {[info exists ::env(DR_NETLIST)]} {set net [file normalize $::env(DR_NETLIST)]}
+    if {![file readable $net]} {error "netlist $net missing (make [expr {$view eq "sch" ? "netlist" : "pex"}] VARIANT=[dict get $d name])"}
+    set out [file join $b $view]
+    if {[info exists ::env(DR_OUT)]} {set out [file normalize $::env(DR_OUT)]}
+    set ctx [dict create d $d kind $kind view $view form $form F [dict get $forms $form] net $net out $out cell $cell]
+    if {[dr::kind::has $kind bench_context]} {set ctx [dr::kind::call $kind bench_context $ctx]}
+    return $ctx
+}
+
+# selected: the benches to run, in the kind's order; an unknown one errors.
+proc selected {kind asked} {
+    set all [dr::kind::var $kind benches]
+    foreach b $asked {
+        if {$b ni $all} {error "bench '$b' unknown for kind $kind, allowed [join $all |]"}
+    }
+    if {![llength $asked]} {return $all}
+    return [lmap b $all {expr {$b in $asked ? $b : [continue]}}]
+}
+
+# main: writes, runs and parses every selected bench; returns the exit status.
+proc main {argv} {
+    lassign $argv var view form
+    if {$var eq "" || $view ni {sch pex} || $form eq ""} {
+        error "usage: bench.tcl VARIANT sch|pex short|full ?BENCH ...?"
+    }
+    set d [dr::variant::load [file join $::dr::io::ROOT variants $var.tcl]]
+    dr::kind::source_part [dict get $d kind] benches/bench.tcl
+    set ctx [context $d $view $form]
+    set benches [selected [dict get $d kind] [lrange $argv 3 end]]
+    dr::ngspice::prepare [dict get $ctx out]
+    set decks {}
+    foreach b $benches {
+        foreach pair [dr::kind::call [dict get $d kind] decks_$b $ctx] {lappend decks [list $b {*}$pair]}
+    }
+    set t0 [clock milliseconds]
+    dr::ngspice::run_many [lmap e $decks {lindex $e 1}] "bench $var $view $form"
+    set failed 0
+    foreach b $benches {
+        set mine [lsearch -all -inline -index 0 $decks $b]
+        if {[catch {dr::kind::call [dict get $d kind] parse_$b $ctx $mine} dat]} {
+            puts stderr "error: $var $view $b: $dat"
+            set failed 1
+            continue
+        }
+        dict set dat form $form
+        dict set dat netlist [dr::io::rel [dict get $ctx net]]
+        dr::io::write_atomic [file join [dict get $ctx out] $b.dat] "$dat\n"
+    }
+    puts "bench: $var $view $form, [llength $decks] decks in [expr {([clock milliseconds] - $t0) / 1000}] s on [dr::ngspice::jobs] jobs"
+    return $failed
+}
+
+dr::io::main {exit [main $argv]}

@@ -1,0 +1,72 @@
+#!/usr/bin/env tclsh
+# fault_spec.tcl -- planted faults for the spec engine: each fault the kind
+# declares (variable spec_faults: name {edits} bench row) is applied to a
+# copy of the variant's hand-written netlist (device parameters scaled),
+# the bench runs on the copy and the spec check judges it.  A fault is
+# caught when its row FAILs while the good variant's extracted check passes
+# that row (build/<v>/pex/spec.res).  Sources are never touched.
+#   tclsh lib/fault_spec.tcl VARIANT     one line per fault: caught | missed
+# BENCH: the benches the row needs (a list).  Edit: {GLOB PARAM FACTOR}: on every device line whose name matches GLOB
+# (the hand netlist's X<record name>), PARAM=<v>u becomes PARAM=<v*FACTOR>u.
+# Exit 1 when a fault is missed.
+
+source [file join [file dirname [file normalize [info script]]] load.tcl]
+
+# edited: the netlist text TXT with EDITS applied; errors when an edit
+# matches no line.
+proc edited {txt edits} {
+    foreach e $edits {
+        lassign $e glob par k
+        set hit 0; set out {}
+        foreach line [split $txt \n] {
+            if {[string match -nocase $glob [lindex [split $line] 0]] && [regexp -nocase "\\m$par=(\[0-9.eE+-\]+)u" $line -> v]} {
+                set line [regsub -nocase "\\m$par=\[0-9.eE+-\]+u" $line "$par=[format %.4g [expr {$v * $k}]]u"]
+                incr hit
+            }
+            lappend out $line
+        }
+        if {!$hit} {error "fault edit {$e} matches no device line"}
+        set txt [join $out \n]
+    }
+    return $txt
+}
+
+# run_fault: plants fault NAME of variant V; returns its result line.
+proc run_fault {v d name edits bench row} {
+    set b [file join $::dr::io::ROOT build $v]
+    set cell [dr::variant::cell $d]
+    set dir [file join $b faults $name]
+    file mkdir $dir
+    set net [file join $dir $cell.spice]
+    dr::io::write_atomic $net [edited [dr::io::slurp [file join $b $cell.spice]] $edits]
+    set ::env(DR_NETLIST) $net
+    set ::env(DR_OUT) $dir
+    if {[catch {exec tclsh [file join $::dr::io::ROOT lib bench.tcl] $v sch short {*}$bench} msg]} {
+        return "$name: missed, the bench failed ([lindex [split $msg \n] end])"
+    }
+    catch {exec tclsh [file join $::dr::io::ROOT lib spec_check.tcl] $v sch $dir} tab
+    set line [lsearch -inline [split $tab \n] "$row *"]
+    set good [dr::io::slurp [file join $b pex spec.res]]
+    set gok [expr {[dict exists $good $row] && [dict get $good $row status] eq "PASS"}]
+    # caught: the row FAILs on a measured value (not on missing data)
+    set measured [regexp {(-?[0-9.]+(?:e[-+]?[0-9]+)? \S+ @\S+)} $line -> value]
+    if {[string match "* FAIL*" $line] && $measured && $gok} {
+        return "$name: caught, by spec row $row ($value; good variant PASS)"
+    }
+    return "$name: missed (row $row of the fault: [expr {[string match "* FAIL*" $line] ? "FAIL" : "not FAIL"}]; good variant PASS: $gok)"
+}
+
+proc main {argv} {
+    lassign $argv v
+    if {$v eq ""} {error "usage: fault_spec.tcl VARIANT"}
+    set d [dr::variant::load [file join $::dr::io::ROOT variants $v.tcl]]
+    set missed 0
+    foreach {name edits bench row} [dr::kind::var [dict get $d kind] spec_faults] {
+        set r [run_fault $v $d $name $edits $bench $row]
+        puts $r
+        if {[string match "*: missed*" $r]} {set missed 1}
+    }
+    return $missed
+}
+
+dr::io::main {exit [main $argv]}

@@ -1,0 +1,17 @@
+# registry.tcl -- the block kinds the compiler knows: one line per kind.
+# A kind is the folder blocks/<kind>/ (keys, pins, devices, layout, spec,
+# benches, model, datasheet sections); see README "Adding a block kind".
+
+namespace eval dr::registry {
+    variable kinds [dict create]
+}
+
+# kind: registers block kind NAME with a one-line description.
+proc dr::registry::kind {name what} {
+    variable kinds
+    dict set kinds $name $what
+}
+
+dr::registry::kind tap   "charge-pump detector tap, N = 1..4 doubler stages"
+dr::registry::kind pair  "matched pair of taps for gain extraction (input and output of a stage)"
+dr::registry::kind atten "T attenuator pad in rppd (document 003, eqs. 1-2)"

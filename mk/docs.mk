@@ -1,0 +1,23 @@
+# docs.mk -- the generated pages.  `make` writes them into build/ only; the
+# committed copies under docs/ change only through `make docs`, and
+# tests/t_12_docs, t_44_datasheet hold the committed copies equal to a
+# regeneration.
+
+DOC_PAGES := build/docs/spec.md build/docs/area.md build/docs/models.md
+
+build/docs/spec.md: lib/docs.tcl $(LIB_SPEC) $(wildcard blocks/*/kind.tcl blocks/*/spec.tcl)
+	@tclsh lib/docs.tcl spec $@
+build/docs/area.md: lib/docs.tcl lib/area.tcl $(LIB_SPEC) $(foreach v,$(VARIANTS),build/$(v)/area.txt) $(wildcard blocks/*/spec.tcl)
+	@tclsh lib/docs.tcl area $@
+build/docs/models.md: lib/docs.tcl $(foreach v,$(VARIANTS),build/$(v)/model/accuracy.txt build/$(v)/model/planted.txt)
+	@tclsh lib/docs.tcl models $@
+
+.PHONY: docs
+docs: $(DOC_PAGES) build/unmet.md $(foreach v,$(VARIANTS),build/$(v)/datasheet.md)  ## [docs] copy the generated pages, datasheets and plots into docs/ (commit them)
+	@mkdir -p docs/datasheet/plots
+	@cp $(DOC_PAGES) docs/ && cp build/unmet.md docs/unmet.md
+	@for v in $(VARIANTS); do cp build/$$v/datasheet.md docs/datasheet/$$v.md; \
+	  rm -f docs/datasheet/plots/$${v}_*.png; cp build/$$v/plots/*.png docs/datasheet/plots/; done
+	@echo "docs: copied $(words $(DOC_PAGES)) pages, the unmet list and $(words $(VARIANTS)) datasheets into docs/"
+
+CHECK_DEPS += $(DOC_PAGES)

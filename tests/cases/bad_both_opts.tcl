@@ -1,8 +1,0 @@
-# expect: key 'attenuator' = 1 with pair = 1, allowed one option per variant
-name bad
-stages 1
-w 4.0 l 0.13 nf 1
-c1_w 4.0 c1_l 4.0
-c2_w 6.0 c2_l 6.0
-body forward vbody 0.6
-pair 1 attenuator 1

@@ -1,77 +1,155 @@
 # DaisyRectifier
 
-A Tcl compiler that turns one Tcl dict per variant (`variants/<name>.tcl`) into a signed-off
-on-chip RF power detector tap (charge-pump voltage doubler, 1..4 stages) or a -9 dB T attenuator
-leaf on IHP SG13G2, for reading the gain and compression of 2.4 GHz LNAs with a DC voltmeter.
+A Tcl compiler that turns one Tcl dict per variant (`variants/<name>.tcl`) into signed-off blocks on
+IHP SG13G2: on-chip RF power detector taps (charge-pump voltage doubler, N = 1..4 stages) for reading
+the gain and compression of 2.4 GHz LNAs with a DC voltmeter, matched pairs of taps, and a -9 dB T
+attenuator. Every size gets hand-written SPICE, GDS, kit DRC and LVS, an extracted netlist, benches over
+corners and Monte Carlo against its written spec, LEF, an xschem symbol and schematic, a Verilog-A
+model (OpenVAF) checked against the extracted netlist, and a datasheet.
 
 ## Fresh machine: two commands
 
 ```sh
-make          # builds the default variant (tap1_fwd: one stage, forward body bias) with every view into build/
-make check    # the tests (CI runs exactly this through .ci/run)
+make          # default variant (tap1_fwd) with every view into build/ (also installs matplotlib into build/venv)
+make check    # every test (CI runs exactly this through .ci/run); ends by printing the unmet list
 ```
 
-`make help` lists every target. `make VARIANT=tap2_tied` builds another variant; `make -j all-variants` builds all.
-The flow checks its tools first (`make toolcheck`): ngspice, magic, netgen, klayout, xschem, openvaf,
-tclsh, `$PYTHON_EXE` with `klayout.db`, and `$PDK_ROOT/ihp-sg13g2`; a missing one is one line naming it.
-`PDK=ihp-sg13g2` is set by the Makefile (the machine default is sky130A).
+Measured wall times of a clean clone (build/ removed):
+
+| command | 8 cores | 2 cores (`taskset -c 0,1 make ... JOBS=2`) |
+|---|---|---|
+| `make` | TIME_MAKE_8 | TIME_MAKE_2 |
+| `make check` | TIME_CHECK_8 | TIME_CHECK_2 |
+
+`make help` lists the targets by purpose and the knobs with their values (`VARIANT`, `JOBS`,
+`PDK_ROOT`, `PYTHON_EXE`, `FAULT_VARIANT`). The flow checks its tools first and writes nothing when one
+is missing: ngspice, magic, netgen, klayout, xschem, openvaf, tclsh, `$PYTHON_EXE` with `klayout.db`,
+and `$PDK_ROOT/ihp-sg13g2`. `PDK=ihp-sg13g2` is set by the Makefile (the machine default is sky130A).
+Long steps print progress (`bench tap1_fwd pex short: deck 12/24 done (41 s)`).
+
+## The unmet list: no release while it holds a row
+
+`make check` ends with **the one list of figures not yet met** (`make unmet`; committed as
+docs/unmet.md by `make docs`), generated from the spec data and the check results of every size: a
+size without a spec, a failing row, a row that misses its limit at a corner, temperature or mode outside
+its pass/fail scope (with the scope's written reason), a report row beyond the figure it is compared
+with. A row leaves the list only when its check passes. **No release is tagged while the list holds a
+row.** `make all-variants` (and `make VARIANT=v`) fails when a size fails a pass/fail row.
 
 ## Data path (one folder a step)
 
-| step | folder | what |
+| step | where | what |
 |---|---|---|
-| variant dict | `variants/` | one Tcl dict per variant: stages, w, l, nf, c1_w/c1_l, c2_w/c2_l (MIM plate, um), body tied/forward, vbody, pair, attenuator |
-| rules and validation | `compiler/lib/rules.tcl`, `variant.tcl` | every limit in one place; a bad key is a one-line error naming the key and the allowed range, and nothing is written |
-| specification | `spec/spec.tcl` -> `docs/spec.md` | the spec table as data (benches and checks read it) |
-| sizing | `sizing/` -> `docs/sizing.md` | hand analysis as code: ngspice .op/.ac/.tran decks that size W, L, C1, C2 and bound the body-bias current (`make sizing`) |
-| netlist | `compiler/lib/netlist.tcl` | one device list, written as ngspice SPICE and as CDL for LVS |
-| attenuator | `compiler/lib/atten.tcl` | document 003 eqs. (1), (2); rppd geometry from the kit's sheet resistance |
-| leaf cells, tiler, GDS | `layout/` | Magic Tcl with the kit's device generators |
-| DRC, LVS, extraction | `verify/` | kit KLayout DRC (density off) and LVS (deep), Magic extraction |
-| benches | `benches/` | ngspice control scripts `tap_tb_<analysis>`, the spec check |
-| model, views | `model/`, `views/` | Verilog-A (OpenVAF) and its fitted modelcards (views/<v>/dr_<v>_model.spice), xschem symbol, LEF |
-| tests | `tests/` | `tests/run.sh` runs every `tests/t_*`; `tests/cases/` holds malformed dicts with their expected errors |
+| variant dict | `variants/` | `kind` plus that kind's keys only; read as data, never evaluated |
+| validation | `lib/variant.tcl` | every key against its kind's key table: one line naming file, key, value and allowed range |
+| sizing | `blocks/<kind>/sizing/` | hand analysis as code (`make sizing` -> docs/sizing.md) |
+| netlist | `lib/netlist.tcl` | the kind's device records, written as ngspice SPICE and as CDL (an unknown device model is an error) |
+| leaf cells, tiler, GDS | `blocks/<kind>/layout/`, `lib/layout.tcl`, `lib/layout_build.tcl` | Magic Tcl with the kit's device generators; rule values by kit rule ID |
+| DRC, LVS, extraction, area | `verify/` | kit KLayout DRC (density rules off) and LVS (deep), Magic extraction sorted into a canonical order |
+| benches | `blocks/<kind>/benches/`, `lib/bench.tcl` | ngspice control scripts over corners and Monte Carlo, parsed into build/<v>/<view>/*.dat |
+| spec check | `blocks/<kind>/spec.tcl`, `lib/spec.tcl` | the spec as data; every corner judged; margins; scope; the unmet list (`lib/unmet.tcl`) |
+| model | `blocks/<kind>/model/`, `lib/model.tcl` | Verilog-A, its fit and its accuracy against the extracted netlist |
+| views | `views/` | xschem symbol (with the netlist inside) and schematic, LEF; committed copies under views/<v>/ |
+| datasheet | `blocks/<kind>/datasheet.tcl`, `lib/datasheet.tcl`, `lib/plot.py` | one page per size with plots (matplotlib) |
+| tests | `tests/` | `tests/run.sh` runs every `tests/t_*`; inputs in `tests/cases/` |
 
-Generated files go to `build/` only (git-ignored). Committed: sources, small views, reports.
+Generated files go to `build/` only (git-ignored). Committed pages (docs/) change only through
+`make docs`; committed views (views/) through `make views-update` and `make model`; docs/sizing.md
+through `make sizing`.
 
-## Tools
+## Block kinds
 
-ngspice 45 (OSDI), Magic 8.3, Netgen, KLayout 0.30 with the kit's run_drc.py/run_lvs.py run by `$PYTHON_EXE`,
-xschem, OpenVAF, tclsh 8.6, IHP-Open-PDK ihp-sg13g2 under `$PDK_ROOT`.
+| kind | what | variants |
+|---|---|---|
+| `tap` | charge-pump detector tap, N = 1..4, body tied or forward-biased in an isolated p-well | tap1..4_fwd, tap1..4_tied |
+| `pair` | two taps side by side for the input and output of a stage (gain from two readings) | pair1_fwd |
+| `atten` | T attenuator in rppd (document 003: R1 = R2 = 23.8, R3 = 40.6 ohm at 9 dB, 50 ohm) | att9 |
+
+### Adding a kind: one folder plus one registry line
+
+```
+lib/registry.tcl                      + dr::registry::kind <kind> "what it is"     (the one line)
+blocks/<kind>/kind.tcl                keys (table), pins, devices, describe; spec_faults, layout_faults,
+                                      model_va, model_planted; sources spec.tcl
+blocks/<kind>/spec.tcl                spec rows as data, spec, spec_tables, measure_<row> hooks
+blocks/<kind>/layout/layout.tcl       draw (Magic), its rule entries (dr::layout::rules_add), gds_post (optional)
+blocks/<kind>/benches/bench.tcl       benches, forms, decks_<bench>, parse_<bench>; templates <kind>_tb_<analysis>.spice
+blocks/<kind>/model/model.tcl         model_ref, model_fit, model_check; the .va source
+blocks/<kind>/datasheet.tcl           datasheet_sections, plots
+blocks/<kind>/faults.tcl              plant_<fault> (only when layout_faults is not empty)
+blocks/<kind>/sizing/                 the hand analysis (optional)
+variants/<name>.tcl                   kind <kind> plus its keys
+```
+
+The engines in `lib/` (validator, netlist writer, pin table, ngspice runner, bench engine, spec engine,
+unmet list, model engine, datasheet, plots) and `verify/` know no kind by name; the Makefile dispatches
+on nothing but the variant name and the kind's files (`lib/daisy.tcl makevars`).
 
 ## Targets you will use
 
 | target | what |
 |---|---|
-| `make` | default variant: netlists, GDS, kit DRC/LVS, extraction, area, xschem symbol and netlist, LEF, Verilog-A model, datasheet |
-| `make VARIANT=v` | the same seven outputs for `variants/v.tcl` (tap1..4_fwd, tap1..4_tied, pair1_fwd, att9): SPICE, GDS, extracted netlist, LEF, symbol, .va + .osdi with the committed fitted card checked against the extracted netlist, datasheet (docs/datasheet/ for the signed-off variants, build/v/datasheet.md otherwise) |
-| `make model VARIANT=v` / `make -j models` | refit the Verilog-A model of one / every variant (10-20 CPU-min a variant) into the committed card views/v/dr_v_model.spice, then check it against the extracted netlist; commit the cards |
-| `make -j all-variants` | every variant |
-| `make check` | all tests: validator cases, tool check, docs fresh, kit DRC (all variants in one chip run), LVS, extraction, area invariants, short benches + spec check on the extracted taps, xschem-vs-SPICE, LEF, pins across views, model accuracy of every variant's committed card, attenuator, planted faults |
-| `make faults` | the six planted faults, one line each: caught/missed, by what |
-| `make sizing` | re-run the hand analysis (about 10 minutes) and refresh docs/sizing.md |
-| `make characterize` | full-form benches (all corners, full Monte Carlo) of the sign-off variants |
+| `make` / `make VARIANT=v` | every view of one variant: SPICE + CDL, GDS, DRC, LVS, extraction, area, benches and spec check, xschem symbol + netlist, LEF, Verilog-A model (the committed card, or fitted on the way for a new dict), datasheet (build/v/datasheet.md) |
+| `make -j all-variants` | every variant; fails when a size fails a pass/fail row |
+| `make check` | all tests, then the unmet list |
+| `make unmet` | the unmet list |
+| `make docs` | copy the generated pages, datasheets and plots into docs/ (commit them) |
+| `make characterize` | full-form benches (all corners, 100 Monte Carlo samples) of every size |
+| `make model VARIANT=v` / `make models` | refit the Verilog-A model into views/v/ (commit it) |
+| `make faults` | every planted fault, one line each: caught/missed, by what |
+| `make sizing` | re-run the hand analysis and refresh docs/sizing.md |
 | `make help` | everything else |
 
-`make` runs in parallel by itself (`JOBS` = cores; `make JOBS=2` to limit).
+## Using a block in your design
+
+The xschem symbol `views/<v>/dr_<v>.sym` carries the cell's subcircuit in its `spice_sym_def`
+attribute: place it in your schematic and xschem netlists the real cell (tests/t_45_xschem_user checks
+that a user schematic simulates to the same output as the hand-written netlist).
+
+A user deck with the transistor netlist (`make VARIANT=tap1_fwd` writes it; use the extracted one for
+sign-off figures):
+
+```spice
+* tap1_fwd at 50 mV peak, 2.4 GHz, read by a 10 Mohm voltmeter
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include build/tap1_fwd/dr_tap1_fwd.pex.spice
+Vrf src 0 dc 0 sin(0 0.05 2.4e9)
+Rs src rf 50
+Vb vbody 0 0.6
+X1 rf out 0 vbody dr_tap1_fwd
+Rm out 0 10e6
+Cm out 0 100f
+.option reltol=1e-4 vntol=1e-9
+.control
+op
+tran 40p 1.5u
+meas tran vout avg v(out) from=1.4u to=1.5u
+.endc
+.end
+```
+
+The same with the Verilog-A model: compile once with `openvaf blocks/tap/model/daisy_tap.va -o
+daisy_tap.osdi`, then replace the `.lib` and `.include` lines by `.include views/tap1_fwd/dr_tap1_fwd_model.spice`,
+call `dr_tap1_fwd_model` instead of `dr_tap1_fwd`, and add `pre_osdi daisy_tap.osdi` as the first line
+of `.control`. Copy `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit` beside either deck.
+The detector's output is the change against the zero-RF reading (the pedestal), never the reading itself.
 
 ## Results in one place
 
-- docs/spec.md: the specification, the brief's figure beside every project limit, the revisions with their reasons.
-- docs/sizing.md: why each device has its size; body-bias current bound.
-- docs/area.md, docs/results/layout.md: area per variant, share saved by the tiler, Cin schematic vs extracted.
-- docs/results/<v>.md: bench tables and plots per sign-off variant; docs/datasheet/<v>.md: datasheets.
-- docs/results/models.md: every variant's Verilog-A model against its extracted netlist (`make models`);
-  `make check` (t_41) gates every variant's committed card.
-- model/README.md: the Verilog-A models (one stage module chained N times per tap, the T pad), how they
-  are fitted, and their accuracy per variant.
+- docs/spec.md: every kind's and size's specification, the brief's figure beside every limit, reasons.
+- docs/unmet.md: the figures not yet met.
+- docs/datasheet/<v>.md: one datasheet per size, with plots in docs/datasheet/plots/.
+- docs/sizing.md: why each tap device has its size. docs/area.md: area per size and the tiler's saving.
+- docs/models.md: every variant's Verilog-A model against its extracted netlist.
 
 ## Tool notes
 
-- KLayout Python is used where Magic cannot do the job: Magic 8.3.629 does not write the rppd marker
-  layer EXTBlock (111/0), so `layout/atten.tcl` adds it to the attenuator GDS with klayout.db; the kit
-  LVS finds no resistor without it. Everything else is drawn by Magic Tcl.
-- The kit's `bondpad` model is an empty placeholder in this kit version; the pad load of the benches is
-  the stated 10 Mohm || 100 fF of docs/spec.md.
+- KLayout Python is used where Magic cannot: Magic 8.3.629 does not write the rppd marker layer
+  EXTBlock (111/0), so the attenuator's `gds_post` adds it with klayout.db.
+- The kit's `bondpad` model is an empty placeholder in this kit version; the detector benches load the
+  output with the stated 10 Mohm || 100 fF.
 - The kit LVS cannot name the isolated-well tub terminal (IHP-Open-PDK issues 875/910); the tub is tied
   to vbody in the layout and stays internal in the schematic.
+- Magic writes the coupling capacitors of an extraction in an order that changes from run to run
+  (address-space randomisation); `verify/pex.tcl` sorts them, so two clean builds give the same figures.
