@@ -4,7 +4,7 @@
 # Fresh machine:  make          (default variant, every view, into build/)
 #                 make check    (the tests; what CI runs)
 # `make` writes only build/; committed pages change only through `make docs`
-# (and `make model`, `make sizing`, `make symbol-update`, `make lef-update`).
+# (and `make model`, `make sizing`, `make views-update`).
 
 # ---- knobs (make help lists them) ---------------------------------------------
 # override with: make VARIANT=tap2_fwd

@@ -17,7 +17,7 @@
 # CTX DECKS (-> the .dat dict); bench_context CTX may add to the context.
 
 source [file join [file dirname [file normalize [info script]]] load.tcl]
-foreach f {cond ngspice bench_lib} {source [file join $::dr::io::ROOT lib $f.tcl]}
+foreach f {cond ngspice bench_lib spec} {source [file join $::dr::io::ROOT lib $f.tcl]}
 
 # context: the dict every hook gets: d kind view form F (the form's knobs)
 # net (netlist) out (run folder) cell (subcircuit the decks call).
@@ -54,6 +54,11 @@ proc main {argv} {
         error "usage: bench.tcl VARIANT sch|pex short|full ?BENCH ...?"
     }
     set d [dr::variant::load [file join $::dr::io::ROOT variants $var.tcl]]
+    set spec [dr::spec::of $d]
+    if {![dict size [dict get $spec rows]]} {
+        puts "bench: $var has no spec, so no bench runs ([dict get $spec none]); the unmet list names it"
+        return 0
+    }
     dr::kind::source_part [dict get $d kind] benches/bench.tcl
     set ctx [context $d $view $form]
     set benches [selected [dict get $d kind] [lrange $argv 3 end]]

@@ -18,8 +18,8 @@ namespace eval dr::ds {}
 # row: one markdown table row of CELLS.
 proc dr::ds::row {cells} {return "| [join [lmap c $cells {string map {| /} $c}] { | }] |\n"}
 
-# f: X with 4 significant digits (text unchanged).
-proc dr::ds::f {x {fmt %.4g}} {
+# sig4: X with 4 significant digits (text unchanged).
+proc dr::ds::sig4 {x {fmt %.4g}} {
     if {[string is double -strict $x]} {return [format $fmt $x]}
     return $x
 }
@@ -59,16 +59,6 @@ proc dr::ds::sec_pins {d} {
     return "$t\n"
 }
 
-# limit_text: the project limit of row R.
-proc dr::ds::limit_text {r} {
-    set u [dict get $r unit]
-    set op [dict get {max "<= " min ">= " monotonic "" report ""} [dr::spec::sense $r]]
-    set t [string trim "$op[dict get $r limit] $u"]
-    if {[dict exists $r limit_corners]} {append t " typical; $op[dict get $r limit_corners] $u corners"}
-    if {[dict get $r kind] eq "report"} {set t "reported against $t"}
-    return $t
-}
-
 # sec_spec: the spec table from the spec check's results RES.
 proc dr::ds::sec_spec {d spec res} {
     set t "## Specification (extracted netlist)\n\n"
@@ -84,9 +74,9 @@ proc dr::ds::sec_spec {d spec res} {
         set x [dict get $res $id]
         set vals [lmap k {typical min max value margin} {
             set y [expr {$k eq "margin" ? [dict get $x $k] : [dr::spec::shown $r [dict get $x $k]]}]
-            expr {$y eq "" ? "-" : [string trim "[f $y] [expr {[string is double -strict $y] ? $u : ""}]"]}}]
+            expr {$y eq "" ? "-" : [string trim "[sig4 $y] [expr {[string is double -strict $y] ? $u : ""}]"]}}]
         lassign $vals typ lo hi worst mg
-        append t [row [list $id [dict get $r figure] [dict get $r brief] [limit_text $r] $typ $lo $hi [dict get $x n] \
+        append t [row [list $id [dict get $r figure] [dict get $r brief] [dr::spec::limit_text $r] $typ $lo $hi [dict get $x n] \
             "$worst @[dict get $x corner]" [expr {$mg eq "" ? "-" : $mg}] "[dict get $x status] [dict get $x note]" [llength [dict get $x unmet]]]]
         if {[dict get $r reason] ne ""} {append notes "- **$id**: [dict get $r reason]\n"}
     }
@@ -100,7 +90,7 @@ proc dr::ds::sec_area {d} {
     set v [dict get $d name]
     lassign [dr::io::slurp [file join $::dr::io::ROOT build $v area.txt]] a w h
     set t "## Area\n\nBounding box of [dr::variant::cell $d] in build/$v/[dr::variant::cell $d].gds.\n\n"
-    append t [row {{Area [um^2]} {Width [um]} {Height [um]}}] [row {--- --- ---}] [row [list [f $a] [f $w] [f $h]]]
+    append t [row {{Area [um^2]} {Width [um]} {Height [um]}}] [row {--- --- ---}] [row [list [sig4 $a] [sig4 $w] [sig4 $h]]]
     return "$t\n"
 }
 
@@ -117,10 +107,10 @@ proc dr::ds::sec_model {d} {
         if {[string match "worst *" $l]} {set worst $l}
         if {[string match #* $l] || [llength $l] != 9} continue
         lassign $l n tc fr a - - dref dmod e
-        append t [row [list $n $tc [f [expr {$fr / 1e9}]] $a [f $dref] [f $dmod] $e]]
+        append t [row [list $n $tc [sig4 [expr {$fr / 1e9}]] $a [sig4 $dref] [sig4 $dmod] $e]]
     }
     lassign $worst - wn wdb
-    set m [expr {[string is double -strict $wdb] ? "margin [f [expr {0.5 - $wdb}] %.2f] dB" : "no dB value"}]
+    set m [expr {[string is double -strict $wdb] ? "margin [sig4 [expr {0.5 - $wdb}] %.2f] dB" : "no dB value"}]
     return "$t\nWorst point $wn: $wdb dB; $m.\n\n"
 }
 
@@ -173,8 +163,12 @@ proc dr::ds::main {argv} {
     dr::kind::source_part $kind benches/bench.tcl
     dr::kind::source_part $kind datasheet.tcl
     set page "[sec_head $d $form $dir][sec_pins $d][sec_spec $d $spec $res]"
-    foreach s [dr::kind::call $kind datasheet_sections $d $dir] {append page $s}
-    append page "[sec_area $d][sec_model $d][sec_plots [dr::plots::draw_all $d $dir]][sec_tools]"
+    # a size without a spec has no bench results: its own sections and plots wait for its spec
+    set measured [dict size [dict get $spec rows]]
+    if {$measured} {
+        foreach s [dr::kind::call $kind datasheet_sections $d $dir] {append page $s}
+    }
+    append page "[sec_area $d][sec_model $d][sec_plots [dr::plots::draw_all $d $dir $measured]][sec_tools]"
     dr::io::write_atomic $out $page
     puts "datasheet: wrote [dr::io::rel $out] ($form form)"
 }

@@ -8,16 +8,6 @@
 source [file join [file dirname [file normalize [info script]]] load.tcl]
 foreach f {cond bench_lib spec area} {source [file join $::dr::io::ROOT lib $f.tcl]}
 
-# limit_text: the project limit of row R.
-proc limit_text {r} {
-    set u [dict get $r unit]
-    set op [dict get {max "<= " min ">= " monotonic "" report ""} [dr::spec::sense $r]]
-    set t [string trim "$op[dict get $r limit] $u"]
-    if {[dict exists $r limit_corners]} {append t " typical; $op[dict get $r limit_corners] $u over corners"}
-    if {[dict get $r kind] eq "report"} {set t "reported against $t (never failed; listed as unmet beyond it)"}
-    return $t
-}
-
 # scope_text: where a row passes or fails.
 proc scope_text {r} {
     set s {}
@@ -34,7 +24,7 @@ proc spec_table {title s} {
     append t "| Row | Figure | Brief's figure | Project limit | Scope | Revision reason | Bench |\n|---|---|---|---|---|---|---|\n"
     dict for {id r} [dict get $s rows] {
         set why [expr {[dict get $r reason] eq "" ? "not revised" : [dict get $r reason]}]
-        append t "| $id | [dict get $r figure] | [dict get $r brief] | [limit_text $r] | [scope_text $r] | $why | [dict get $r bench] |\n"
+        append t "| $id | [dict get $r figure] | [dict get $r brief] | [dr::spec::limit_text $r] | [scope_text $r] | $why | [dict get $r bench] |\n"
     }
     return "$t\n"
 }

@@ -9,8 +9,11 @@
 #                                            ref.txt -> OUT (lib/model_lib.tcl format)
 #   tclsh lib/model.tcl planted VARIANT OUT  the same with the kind's planted fault
 # The OSDI (build/<v>/model/model.osdi) is compiled by make (openvaf).
-# Hooks: model_ref D BDIR, model_fit D BDIR, model_check D BDIR CARD OUT OVS ONLY;
-# variables model_va (the .va file) and model_planted (overrides, only=...).
+# Hooks: model_ref D CELL NET DIR (-> dict point value), model_fit D CELL NET
+# WORK REF (-> parameter dict), model_card D CELL P (-> card text),
+# model_run D CELL CARD DIR PRE ONLY (-> dict point value), model_report D
+# CELL OVS REF MODEL (-> report text); the kind's variables model_va (the .va
+# file) and model_planted (overrides, only=...).
 
 source [file join [file dirname [file normalize [info script]]] load.tcl]
 foreach f {cond ngspice model_lib} {source [file join $::dr::io::ROOT lib $f.tcl]}
@@ -24,6 +27,47 @@ proc split_args {args} {
     return [list $ovs $only]
 }
 
+# ref: the kind's reference runs of the cell -> BDIR/model/ref.txt.
+proc ref {d kind bdir} {
+    set cell [dr::variant::cell $d]
+    lassign [dr::msim::cell_netlist $bdir $cell] net view
+    set r [dr::kind::call $kind model_ref $d $cell $net [file join $bdir model ref]]
+    set txt "# cell runs at the sampled points ($view netlist [dr::io::rel $net])\n"
+    dict for {k v} $r {append txt "$k $v\n"}
+    dr::msim::write [file join $bdir model ref.txt] $txt
+}
+
+# fit: the kind's fit -> BDIR/model/params.tcl and fit.spice.
+proc fit {d kind bdir} {
+    set cell [dr::variant::cell $d]
+    set dir [file join $bdir model]
+    lassign [dr::msim::cell_netlist $bdir $cell] net view
+    set work [file join $dir fit]
+    dr::msim::prepare $work
+    set p [dr::kind::call $kind model_fit $d $cell $net $work [file join $dir ref.txt]]
+    dict set p _source $view
+    set txt "# fitted by blocks/$kind/model/ from [dict get $d name] ($view netlist)\n"
+    dict for {k v} $p {append txt [list $k $v] \n}
+    dr::msim::write [file join $dir params.tcl] $txt
+    dr::msim::write [file join $dir fit.spice] [dr::kind::call $kind model_card $d $cell $p]
+}
+
+# check: the card of BDIR/model/card.spice with overrides OVS (ONLY: a subset
+# of the points) against ref.txt -> the report OUT.
+proc check {d kind bdir out ovs only} {
+    set cell [dr::variant::cell $d]
+    set mdir [file join $bdir model]
+    set card [file join $mdir card.spice]
+    if {![file readable $card]} {error "no $card (make build/[dict get $d name]/model/card.spice)"}
+    set tr [dr::msim::read_dict [file join $mdir ref.txt]]
+    set wdir [file join $mdir run_[file rootname [file tail $out]]]
+    file mkdir $wdir
+    dr::msim::write [file join $wdir card.spice] [dr::msim::override [dr::io::slurp $card] $ovs]
+    set pre "pre_osdi [file join $mdir model.osdi]\n"
+    set mr [dr::kind::call $kind model_run $d $cell [file join $wdir card.spice] $wdir $pre $only]
+    dr::msim::write $out [dr::kind::call $kind model_report $d $cell $ovs $tr $mr]
+}
+
 proc main {argv} {
     lassign $argv cmd var out
     if {$cmd ni {ref fit check planted} || $var eq ""} {error "usage: model.tcl ref|fit|check|planted VARIANT ?OUT?"}
@@ -34,15 +78,13 @@ proc main {argv} {
     file mkdir [file join $bdir model]
     set t0 [clock seconds]
     switch -- $cmd {
-        ref {dr::kind::call $kind model_ref $d $bdir}
-        fit {dr::kind::call $kind model_fit $d $bdir}
+        ref {ref $d $kind $bdir}
+        fit {fit $d $kind $bdir}
         check - planted {
             if {$out eq ""} {error "model.tcl $cmd needs OUT"}
-            set card [file join $bdir model card.spice]
-            if {![file readable $card]} {error "no $card (make build/$var/model/card.spice)"}
             set words [expr {$cmd eq "planted" ? [dr::kind::var $kind model_planted] : {}}]
             lassign [split_args {*}$words] ovs only
-            dr::kind::call $kind model_check $d $bdir $card $out $ovs $only
+            check $d $kind $bdir $out $ovs $only
             puts [lindex [split [string trim [dr::io::slurp $out]] \n] end]
         }
     }

@@ -29,7 +29,7 @@ proc dr::msim::write {path text} {dr::io::write_atomic $path $text}
 
 # run_many: runs DECKS (paths) through the runner; returns dict deck ->
 # dict of the deck's "RESULT name value" lines.
-proc dr::msim::run_many {decks {tag ""}} {
+proc dr::msim::run_many {decks {tag model}} {
     dr::ngspice::run_many $decks $tag
     set res [dict create]
     foreach d $decks {dict set res $d [dr::ngspice::results $d RESULT]}

@@ -55,30 +55,27 @@ proc dr::netlist::header {d what} {
     return $t
 }
 
-# spice: ngspice subcircuit text (kit models called as subcircuits).
-proc dr::netlist::spice {d} {
+# text: the subcircuit of D in FORM spice (X-calls of the kit subcircuits,
+# for ngspice) or cdl (the element lines the kit's KLayout LVS reads).
+proc dr::netlist::text {d form} {
     set cell [dr::variant::cell $d]
-    set out "[header $d {ngspice SPICE}].subckt $cell [join [dr::pins::names $d]]\n"
+    set what [dict get {spice {ngspice SPICE} cdl {CDL for KLayout LVS}} $form]
+    set out "[header $d $what].subckt $cell [join [dr::pins::names $d]]\n"
     foreach r [devices $d] {
         lassign $r name model nodes par
         set m [model_of $model $name]
-        set pairs [concat {*}[lmap k [dict get $m spice] {list $k $k}]]
-        append out "X$name [join $nodes] $model [param_text $par $pairs [dict get $m plain]]\n"
+        if {$form eq "spice"} {
+            set letter X; set tail ""
+            set pairs [concat {*}[lmap k [dict get $m spice] {list $k $k}]]
+        } else {
+            lassign [dict get $m cdl] letter pairs
+            set tail " [dict get $m tail]"
+        }
+        append out "$letter$name [join $nodes] $model [param_text $par $pairs [dict get $m plain]]$tail\n"
     }
     append out ".ends $cell\n"
     return $out
 }
 
-# cdl: the same circuit in the CDL form the kit's KLayout LVS reads.
-proc dr::netlist::cdl {d} {
-    set cell [dr::variant::cell $d]
-    set out "[header $d {CDL for KLayout LVS}].subckt $cell [join [dr::pins::names $d]]\n"
-    foreach r [devices $d] {
-        lassign $r name model nodes par
-        set m [model_of $model $name]
-        lassign [dict get $m cdl] letter pairs
-        append out "$letter$name [join $nodes] $model [param_text $par $pairs [dict get $m plain]] [dict get $m tail]\n"
-    }
-    append out ".ends $cell\n"
-    return $out
-}
+proc dr::netlist::spice {d} {return [text $d spice]}
+proc dr::netlist::cdl   {d} {return [text $d cdl]}

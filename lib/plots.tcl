@@ -29,21 +29,26 @@ proc dr::plots::model_plot {d} {
         lappend ref $dref; lappend mod $dmod
     }
     if {[llength $ref] < 2} {return ""}
-    set ends [list [expr {[tcl::mathfunc::min {*}$ref] / 1.5}] [expr {[tcl::mathfunc::max {*}$ref] * 1.5}]]
+    set lo [tcl::mathfunc::min {*}$ref]; set hi [tcl::mathfunc::max {*}$ref]
+    # log axes for data over a decade or more, else linear with a margin
+    set log [expr {$hi > 3 * $lo}]
+    set ends [expr {$log ? [list [expr {$lo / 1.5}] [expr {$hi * 1.5}]] : [list [expr {$lo - 0.1 * ($hi - $lo) - 1e-3 * $hi}] [expr {$hi + 0.1 * ($hi - $lo) + 1e-3 * $hi}]]}]
     return [obj title [str "[dict get $d name]: Verilog-A model against the extracted cell"] \
-        x [axis "extracted cell, output change" "V" 1] y [axis "model, output change" "V" 1] kind [str line] \
+        x [axis "extracted cell, output change" "V" $log] y [axis "model, output change" "V" $log] kind [str line] \
         series [arr [list [obj name [str "sampled points"] style [str "o"] x [nums $ref] y [nums $mod]] \
                           [obj name [str "model = cell"] style [str "-"] x [nums $ends] y [nums $ends]]]] \
         note [str "limit: within 0.5 dB of the extracted cell at every point (build/[dict get $d name]/model/accuracy.txt)"]]
 }
 
-# draw_all: draws every plot of variant D from its bench results in DIR into
-# build/<v>/plots/; returns {name title ...}.
-proc dr::plots::draw_all {d dir} {
+# draw_all: draws every plot of variant D into build/<v>/plots/: the kind's
+# from its bench results in DIR (when MEASURED), and the model's; returns
+# {name title ...}.
+proc dr::plots::draw_all {d dir measured} {
     set out [file join $::dr::io::ROOT build [dict get $d name] plots]
+    file delete -force $out
     file mkdir $out
     set specs {}
-    if {[dr::kind::has [dict get $d kind] plots]} {set specs [dr::kind::call [dict get $d kind] plots $d $dir]}
+    if {$measured && [dr::kind::has [dict get $d kind] plots]} {set specs [dr::kind::call [dict get $d kind] plots $d $dir]}
     set m [model_plot $d]
     if {$m ne ""} {lappend specs model $m}
     set drawn {}

@@ -139,6 +139,16 @@ proc dr::spec::judge {d r m} {
         max [tcl::mathfunc::max {*}$vals] note [dict get $m note] values [dict get $m values]]
 }
 
+# limit_text: the project limit of row R as pages print it.
+proc dr::spec::limit_text {r} {
+    set u [dict get $r unit]
+    set op [dict get {max "<= " min ">= " monotonic "" report ""} [sense $r]]
+    set t [string trim "$op[dict get $r limit] $u"]
+    if {[dict exists $r limit_corners]} {append t " typical; $op[dict get $r limit_corners] $u over corners"}
+    if {[dict get $r kind] eq "report"} {set t "reported against $t"}
+    return $t
+}
+
 # shown: VALUE as pages print it for row R (a monotonic row's 1/0 as words).
 proc dr::spec::shown {r value} {
     if {[dict get $r kind] eq "monotonic" && [string is double -strict $value]} {

@@ -12,15 +12,6 @@
 source [file join [file dirname [file normalize [info script]]] load.tcl]
 foreach f {cond bench_lib spec} {source [file join $::dr::io::ROOT lib $f.tcl]}
 
-# limit_text: the limit of row R as the table prints it.
-proc limit_text {r} {
-    set op [dict get {max "<= " min ">= " monotonic "" report "vs "} [dict get $r kind]]
-    if {[dict get $r kind] eq "report"} {set op [expr {[dr::spec::sense $r] eq "max" ? "vs <= " : "vs >= "}]}
-    set t [string trim "$op[dict get $r limit] [dict get $r unit]"]
-    if {[dict exists $r limit_corners]} {append t " (corners $op[dict get $r limit_corners])"}
-    return $t
-}
-
 # value_text: VALUE with the row's unit and 4 significant digits.
 proc value_text {v unit} {
     if {![string is double -strict $v]} {return $v}
@@ -59,7 +50,7 @@ proc main {argv} {
         if {[llength [dict get $x unmet]]} {incr nunmet; append st " ([llength [dict get $x unmet]] unmet)"}
         if {[dict get $x note] ne ""} {append st " [dict get $x note]"}
         set mg [expr {[string is double -strict [dict get $x margin]] ? [format %.4g [dict get $x margin]] : "-"}]
-        puts [format $fmt $id [dict get $r figure] [limit_text $r] [dict get $r brief] \
+        puts [format $fmt $id [dict get $r figure] [dr::spec::limit_text $r] [dict get $r brief] \
             "[value_text [dr::spec::shown $r [dict get $x value]] [dict get $r unit]] @[dict get $x corner]" $mg $st]
     }
     dr::io::write_atomic [file join $dir spec.res] $res

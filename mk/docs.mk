@@ -21,3 +21,13 @@ docs: $(DOC_PAGES) build/unmet.md $(foreach v,$(VARIANTS),build/$(v)/datasheet.m
 	@echo "docs: copied $(words $(DOC_PAGES)) pages, the unmet list and $(words $(VARIANTS)) datasheets into docs/"
 
 CHECK_DEPS += $(DOC_PAGES)
+
+# the kinds' hand analyses (blocks/<kind>/sizing/size.tcl): make sizing runs
+# them (about 10 minutes for the tap) and commits docs/sizing/<kind>.md
+SIZING_KINDS := $(patsubst blocks/%/sizing/size.tcl,%,$(wildcard blocks/*/sizing/size.tcl))
+build/sizing/%/sizing.md: blocks/%/sizing/size.tcl $(wildcard blocks/%/sizing/*.tcl) $(LIB_SPEC)
+	@echo "sizing: the hand analysis of kind $* (ngspice, several minutes)"
+	@tclsh $< build/sizing/$*
+.PHONY: sizing
+sizing: $(foreach k,$(SIZING_KINDS),build/sizing/$(k)/sizing.md)  ## [docs] re-run every kind's hand analysis and refresh docs/sizing/<kind>.md
+	@mkdir -p docs/sizing && for k in $(SIZING_KINDS); do cp build/sizing/$$k/sizing.md docs/sizing/$$k.md; done

@@ -1,5 +1,5 @@
 # pair1_fwd -- matched pair of single-stage taps, forward body bias 0.6 V.
-# Sizes from docs/sizing.md (make sizing).
+# Sizes from docs/sizing/tap.md (make sizing).
 kind pair
 name pair1_fwd
 stages 1

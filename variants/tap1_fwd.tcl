@@ -1,5 +1,5 @@
 # tap1_fwd -- default variant: single-stage tap, forward body bias 0.6 V.
-# Sizes from docs/sizing.md (make sizing).
+# Sizes from docs/sizing/tap.md (make sizing).
 kind tap
 name tap1_fwd
 stages 1

@@ -1,4 +1,4 @@
-# tap1_tied -- 1-stage tap, body tied.  Sizes from docs/sizing.md.
+# tap1_tied -- 1-stage tap, body tied.  Sizes from docs/sizing/tap.md.
 kind tap
 name tap1_tied
 stages 1

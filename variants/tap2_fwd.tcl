@@ -1,4 +1,4 @@
-# tap2_fwd -- 2-stage tap, body fwd.  Sizes from docs/sizing.md.
+# tap2_fwd -- 2-stage tap, body fwd.  Sizes from docs/sizing/tap.md.
 kind tap
 name tap2_fwd
 stages 2

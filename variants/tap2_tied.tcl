@@ -1,4 +1,4 @@
-# tap2_tied -- 2-stage tap, body tied.  Sizes from docs/sizing.md.
+# tap2_tied -- 2-stage tap, body tied.  Sizes from docs/sizing/tap.md.
 kind tap
 name tap2_tied
 stages 2

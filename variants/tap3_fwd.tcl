@@ -1,4 +1,4 @@
-# tap3_fwd -- 3-stage tap, body fwd.  Sizes from docs/sizing.md.
+# tap3_fwd -- 3-stage tap, body fwd.  Sizes from docs/sizing/tap.md.
 kind tap
 name tap3_fwd
 stages 3

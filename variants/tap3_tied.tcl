@@ -1,4 +1,4 @@
-# tap3_tied -- 3-stage tap, body tied.  Sizes from docs/sizing.md.
+# tap3_tied -- 3-stage tap, body tied.  Sizes from docs/sizing/tap.md.
 kind tap
 name tap3_tied
 stages 3

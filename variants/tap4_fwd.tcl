@@ -1,4 +1,4 @@
-# tap4_fwd -- 4-stage tap, body fwd.  Sizes from docs/sizing.md.
+# tap4_fwd -- 4-stage tap, body fwd.  Sizes from docs/sizing/tap.md.
 kind tap
 name tap4_fwd
 stages 4

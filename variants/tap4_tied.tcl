@@ -1,4 +1,4 @@
-# tap4_tied -- 4-stage tap, body tied.  Sizes from docs/sizing.md.
+# tap4_tied -- 4-stage tap, body tied.  Sizes from docs/sizing/tap.md.
 kind tap
 name tap4_tied
 stages 4

@@ -33,7 +33,7 @@ proc dr::tap::ds_reading {d dir} {
     foreach pt [lsort -real -index 0 [dict get $dat curve [dr::bench::typical_name]]] {
         lassign $pt a v
         set p [expr {10.0 * log10($a * $a / (2.0 * $r0) / 1e-3)}]
-        append t [dr::ds::row [list [dr::ds::f $a] [format %.2f $p] [dr::ds::f [expr {$v * 1e3}]]]]
+        append t [dr::ds::row [list [dr::ds::sig4 $a] [format %.2f $p] [dr::ds::sig4 [expr {$v * 1e3}]]]]
     }
     return "$t\n"
 }
@@ -48,7 +48,7 @@ proc dr::tap::ds_pedestal {dir} {
     foreach e [lsort -real -index 0 [lsort -index 1 $l]] {
         lassign $e tc c p
         set cd [dict get $dat corners $c]
-        append t [dr::ds::row [list $tc [dict get $cd mos] [dict get $cd cap] [dict get $cd vrel] [dr::ds::f [expr {$p * 1e3}]]]]
+        append t [dr::ds::row [list $tc [dict get $cd mos] [dict get $cd cap] [dict get $cd vrel] [dr::ds::sig4 [expr {$p * 1e3}]]]]
     }
     return "$t\n"
 }
@@ -60,9 +60,9 @@ proc dr::tap::ds_mc {dir} {
     append t [dr::ds::row {Corner Samples {Mean change [mV]} {Sigma of offset [mV]} {Sigma of pedestal offset [mV]} {Mean offset [mV]} {abs(mean) + 3 sigma [dB]}}]
     append t [dr::ds::row {--- --- --- --- --- --- ---}]
     dict for {c s} [dict get $dat sigma_v] {
-        append t [dr::ds::row [list $c [llength [dict get $dat change_v $c]] [dr::ds::f [expr {[dict get $dat mean_change_v $c] * 1e3}]] \
-            [dr::ds::f [expr {$s * 1e3}]] [dr::ds::f [expr {[dict get $dat ped_sigma_v $c] * 1e3}]] \
-            [dr::ds::f [expr {[dr::bench::mean [dict get $dat offset_v $c]] * 1e3}]] [dr::ds::f [mismatch_db $dir]]]]
+        append t [dr::ds::row [list $c [llength [dict get $dat change_v $c]] [dr::ds::sig4 [expr {[dict get $dat mean_change_v $c] * 1e3}]] \
+            [dr::ds::sig4 [expr {$s * 1e3}]] [dr::ds::sig4 [expr {[dict get $dat ped_sigma_v $c] * 1e3}]] \
+            [dr::ds::sig4 [expr {[dr::bench::mean [dict get $dat offset_v $c]] * 1e3}]] [dr::ds::sig4 [mismatch_db $dir]]]]
     }
     return "$t\n"
 }

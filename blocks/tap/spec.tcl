@@ -20,8 +20,8 @@ namespace eval dr::tap {
     # the written reasons that the rows' scope (temps, when) points to
     # (rows name them: `scope` for the temperature cut, `when_scope` for the body-mode cut)
     variable scope_reasons [dict create \
-        cold "At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it." \
-        tied "Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap."]
+        cold "At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it." \
+        tied "Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap."]
 
     variable rows_n1 {
         cin {figure "Input capacitance at 2.4 GHz" unit fF kind max brief "<= 30 fF" limit 30 reason ""
@@ -30,7 +30,7 @@ namespace eval dr::tap {
              bench tap_tb_loading from {loading loading 1.0}}
         vout50 {figure "Output at 50 mV peak" unit mV kind min brief ">= 5 mV" limit 5 limit_corners 0.5
              temps {27 85} scope cold when {body forward} when_scope tied
-             reason "Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous."
+             reason "Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous."
              bench tap_tb_amplitude from {amplitude vout50 1e3}}
         mono {figure "Output over 20 mV to 1 V peak" unit "" kind monotonic brief "monotonic" limit monotonic
              when {body forward} when_scope tied reason "" bench tap_tb_amplitude from {amplitude mono 1}}

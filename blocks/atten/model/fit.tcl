@@ -71,7 +71,8 @@ proc dr::attfit::caps {y r} {
     set w  [expr {2 * $pi * $f_ac}]
     set g1 [expr {1.0 / [dict get $r r1]}]
     set g2 [expr {1.0 / [dict get $r r2]}]
-    foreach k {y11r y11i y21r y21i y22r y22i} {set $k [dict get $y $k]}
+    set y11i [dict get $y y11i]; set y22i [dict get $y y22i]
+    set y21r [dict get $y y21r]; set y21i [dict get $y y21i]
     set m2 [expr {$y21r * $y21r + $y21i * $y21i}]
     if {$m2 == 0} {error "att_fit: Y21 is zero (p1 and p2 not connected?)"}
     set ct  [expr {$g1 * $g2 * $y21i / ($w * $m2)}]

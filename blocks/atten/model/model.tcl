@@ -20,41 +20,29 @@ proc dr::atten::jobs_of {corners} {
     return $j
 }
 
-# model_ref: |S21| of the cell at the sampled points and corners -> ref.txt.
-proc dr::atten::model_ref {d bdir} {
-    set cell [dr::variant::cell $d]
-    lassign [dr::msim::cell_netlist $bdir $cell] net view
-    set tr [dr::attacc::run $d $cell $net [file join $bdir model ref] "" [jobs_of 1]]
-    set txt "# cell |S21| ($view netlist [dr::io::rel $net])\n"
-    dict for {k v} $tr {append txt "$k $v\n"}
-    dr::msim::write [file join $bdir model ref.txt] $txt
+# model_ref: |S21| of the cell (netlist NET) at the sampled points and the
+# resistor corners, run in DIR; dict point -> |S21|.
+proc dr::atten::model_ref {d cell net dir} {
+    return [dr::attacc::run $d $cell $net $dir "" [jobs_of 1]]
 }
 
-# model_fit: R, tc and caps from DC/AC runs -> fit.spice and params.tcl.
-proc dr::atten::model_fit {d bdir} {
-    set cell [dr::variant::cell $d]
-    set dir [file join $bdir model]
-    lassign [dr::msim::cell_netlist $bdir $cell] net view
-    set work [file join $dir fit]
-    dr::msim::prepare $work
-    set p [dr::attfit::fit_all $d $cell $net $work]
-    dict set p _source $view
-    set txt "# fitted by blocks/atten/model/fit.tcl from [dict get $d name] ($view netlist, res_typ, cap_typ)\n"
-    dict for {k v} $p {append txt [list $k $v] \n}
-    dr::msim::write [file join $dir params.tcl] $txt
-    dr::msim::write [file join $dir fit.spice] [dr::attfit::modelcard $d $cell $p]
+# model_fit: R, tc and caps of D from DC/AC runs in WORK (REF not needed).
+proc dr::atten::model_fit {d cell net work ref} {
+    return [dr::attfit::fit_all $d $cell $net $work]
 }
 
-# model_check: the card CARD (overrides OVS) at the sampled points against
-# ref.txt -> the report OUT (ONLY is not used: five points run in a second).
-proc dr::atten::model_check {d bdir card out ovs only} {
-    set cell [dr::variant::cell $d]
-    set mdir [file join $bdir model]
-    set tr [dr::msim::read_dict [file join $mdir ref.txt]]
-    set wdir [file join $mdir run_[file rootname [file tail $out]]]
-    file mkdir $wdir
-    dr::msim::write [file join $wdir card.spice] [dr::msim::override [dr::io::slurp $card] $ovs]
-    set mr [dr::attacc::run $d ${cell}_model [file join $wdir card.spice] $wdir \
-        "pre_osdi [file join $mdir model.osdi]\n" [jobs_of 0]]
-    dr::msim::write $out [dr::attacc::report $cell $ovs $tr $mr]
+# model_card: the card text of parameters P.
+proc dr::atten::model_card {d cell p} {
+    return [dr::attfit::modelcard $d $cell $p]
+}
+
+# model_run: the card CARD at the sampled points in DIR (ONLY is not used:
+# five points run in a second); dict point -> |S21|.
+proc dr::atten::model_run {d cell card dir pre only} {
+    return [dr::attacc::run $d ${cell}_model $card $dir $pre [jobs_of 0]]
+}
+
+# model_report: the accuracy report of the model runs MR against the cell's TR.
+proc dr::atten::model_report {d cell ovs tr mr} {
+    return [dr::attacc::report $cell $ovs $tr $mr]
 }

@@ -1,5 +1,4 @@
-#!/usr/bin/env tclsh
-# fit.tcl -- fits the parameters of model/daisy_tap.va for one tap variant
+# fit.tcl -- fits the parameters of daisy_tap.va for one tap variant
 # from transistor-level ngspice runs (corner mos_tt / cap_typ), at -40, 27, 85 C:
 #   channel  DC sweep of a diode-connected sg13_lv_nmos of the variant's W/L/ng,
 #            body at the variant's bias, Vd -0.3..Vs+1 V, Vs 0..0.6 V (+0.5 V a
@@ -12,10 +11,9 @@
 #            inner hold node) -> cout, clo, input of the cell (extracted
 #            netlist when present): crf = Cin - C1*ca/(C1+ca)
 #   calibration  Levenberg-Marquardt trim of a few of these against the
-#            transistor transient runs of tran.txt (cal_set)
-# Writes OUTDIR/params.tcl (dict) and OUTDIR/dr_<v>_model.spice (modelcard + wrapper
-# subcircuit with the cell's pins).
-#   tclsh model/fit.tcl VARIANT.tcl OUTDIR
+#            transistor transient runs of ref.txt (cal_set)
+# Called through lib/model.tcl fit (hooks in model.tcl), which writes
+# params.tcl and the card (modelcard + wrapper subcircuit with the cell's pins).
 
 namespace eval dr::fit {
     variable temps {-40 27 85}   ;# C
@@ -106,54 +104,66 @@ proc dr::fit::probe_netlist {net cell dir stages} {
 
 # char_deck: characterisation deck at TEMP (C).
 proc dr::fit::char_deck {d cell net temp probe extra haslo} {
-    variable f_ac; variable cv_bias; variable cn_bias
-    set w [dict get $d w]; set l [dict get $d l]; set ng [dict get $d nf]
     set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
-    set mos "sg13_lv_nmos w=${w}u l=${l}u ng=$ng $extra"
+    set mos "sg13_lv_nmos w=[dict get $d w]u l=[dict get $d l]u ng=[dict get $d nf] $extra"
     set t "* fit.tcl characterisation of $cell at $temp C\n[dr::msim::libs]"
     append t ".include $net\n.temp $temp\n"
     append t "Vd d 0 0\nVs s 0 0\nVb b 0 $vb\nXM d d s b $mos\n"
     append t "Vbj bj 0 0.5\nXJ 0 0 0 bj $mos\n"
     append t "Vc1 nc1 0 dc 0 ac 1\nXC1 nc1 0 cap_cmim w=[dict get $d c1_w]u l=[dict get $d c1_l]u\n"
     append t "Vc2 nc2 0 dc 0 ac 1\nXC2 nc2 0 cap_cmim w=[dict get $d c2_w]u l=[dict get $d c2_l]u\n"
-    # probe: node a driven, rf pins at AC ground, outputs on the pad load;
-    # dut: input capacitance at the first tap's rf
-    set pmap [dict create vbody vbd]; set dmap [dict create vbody vbd]
-    foreach tp [dr::msim::taps $d] {
+    append t [char_probes $d $cell $probe $haslo $vb]
+    append t [char_hold $d $cell $haslo]
+    append t [char_control $d $temp $haslo]
+    return $t
+}
+
+# pad_load: the pad load of node NODE, element names with suffix SFX.
+proc dr::fit::pad_load {sfx node} {
+    set c [dr::tap::conds]
+    return "Rl$sfx $node 0 [dict get $c pad_r_ohm]\nCl$sfx $node 0 [dict get $c pad_c_f]\n"
+}
+
+# char_probes: probe p (node a driven, rf pins at AC ground, outputs on the
+# pad load), the cell dut (input capacitance at the first tap's rf) and
+# probe q (the first tap's out held at 0 V by Vqo, whose current is the
+# a -> out coupling: M2's gate-source and overlap capacitance).
+proc dr::fit::char_probes {d cell probe haslo vb} {
+    set taps [dr::msim::taps $d]
+    set pmap [dict create vbody vbd]; set dmap [dict create vbody vbd]; set qmap [dict create vbody vbd]
+    set t ""
+    foreach tp $taps {
         lassign $tp rf out
         dict set pmap $rf 0; dict set pmap $out p_$out
-        dict set dmap $rf [expr {$rf eq [lindex [dr::msim::taps $d] 0 0] ? "rf" : 0}]
-        append t "Rlp_$out p_$out 0 [dict get [dr::tap::conds] pad_r_ohm]\nClp_$out p_$out 0 [dict get [dr::tap::conds] pad_c_f]\n"
-        append t "Rl_$out $out 0 [dict get [dr::tap::conds] pad_r_ohm]\nCl_$out $out 0 [dict get [dr::tap::conds] pad_c_f]\n"
+        dict set dmap $rf [expr {$rf eq [lindex $taps 0 0] ? "rf" : 0}]
+        append t [pad_load p_$out p_$out] [pad_load _$out $out]
     }
     append t ".include $probe\nVna na 0 dc 0 ac 1\n"
-    set lpin [expr {$haslo ? " pl_free" : ""}]
-    append t "[string trimright [dr::msim::xline $d p {} $pmap]] na$lpin ${cell}_probe\n"
+    append t "[string trimright [dr::msim::xline $d p {} $pmap]] na[expr {$haslo ? " pl_free" : ""}] ${cell}_probe\n"
     append t "Vrf rf 0 dc 0 ac 1\n[dr::msim::xline $d dut $cell $dmap]Vbd vbd 0 $vb\n"
-    # second probe: the first tap's out held at 0 V by Vqo, whose current is
-    # the a -> out coupling (M2's gate-source and overlap capacitance)
-    set qmap [dict create vbody vbd]
-    foreach tp [dr::msim::taps $d] {
+    foreach tp $taps {
         lassign $tp rf out
         dict set qmap $rf 0; dict set qmap $out q_$out
-        if {$out eq [lindex [dr::msim::taps $d] 0 1]} {
-            append t "Vqo q_$out 0 0\n"
-        } else {
-            append t "Rlq_$out q_$out 0 [dict get [dr::tap::conds] pad_r_ohm]\nClq_$out q_$out 0 [dict get [dr::tap::conds] pad_c_f]\n"
-        }
+        if {$out eq [lindex $taps 0 1]} {append t "Vqo q_$out 0 0\n"} else {append t [pad_load q_$out q_$out]}
     }
-    set lpin [expr {$haslo ? " ql_free" : ""}]
-    append t "Vnq nq 0 dc 0 ac 1\n[string trimright [dr::msim::xline $d q {} $qmap]] nq$lpin ${cell}_probe\n"
-    # hold-node probes at cn_bias: the first tap's out (instance o) and, for
-    # N > 1, the last stage's lo (instance l) driven, rf at AC ground, every
-    # other out held; node a floats (its C1 to the grounded rf)
+    append t "Vnq nq 0 dc 0 ac 1\n[string trimright [dr::msim::xline $d q {} $qmap]] nq[expr {$haslo ? " ql_free" : ""}] ${cell}_probe\n"
+    return $t
+}
+
+# char_hold: the hold-node probes at cn_bias: the first tap's out (instance
+# o) and, for N > 1, the last stage's lo (instance l) driven, rf at AC
+# ground, every other out held; node a floats (its C1 to the grounded rf).
+proc dr::fit::char_hold {d cell haslo} {
+    variable cn_bias
+    set taps [dr::msim::taps $d]
+    set t ""
     foreach {inst drive} {o out l lo} {
         if {$drive eq "lo" && !$haslo} continue
         set m [dict create vbody vbd]
-        foreach tp [dr::msim::taps $d] {
+        foreach tp $taps {
             lassign $tp rf out
             dict set m $rf 0; dict set m $out ${inst}_$out
-            if {$drive eq "out" && $out eq [lindex [dr::msim::taps $d] 0 1]} {
+            if {$drive eq "out" && $out eq [lindex $taps 0 1]} {
                 append t "Vn$inst ${inst}_$out 0 dc $cn_bias ac 1\n"
             } else {
                 append t "Vh${inst}_$out ${inst}_$out 0 dc $cn_bias\n"
@@ -166,9 +176,16 @@ proc dr::fit::char_deck {d cell net temp probe extra haslo} {
         }
         append t "[string trimright [dr::msim::xline $d $inst {} $m]]$tail ${cell}_probe\n"
     }
-    append t ".control\n"
+    return $t
+}
+
+# char_control: the analyses: DC of the diode and the body junction, AC of
+# the capacitances, node a's capacitance against its DC voltage.
+proc dr::fit::char_control {d temp haslo} {
+    variable f_ac; variable cv_bias
     # sources of stage k sit up to about (k - 1) * 0.5 V above stage 1's
     set vsmax [expr {0.6 + 0.5 * ([dict get $d stages] - 1)}]
+    set t ".control\n"
     append t "dc Vd -0.3 [expr {$vsmax + 1.0}] 0.02 Vs 0 $vsmax 0.2\nwrdata mos_$temp.dat -i(Vd) v(s)\n"
     append t "dc Vbj 0.3 0.7 0.02\nwrdata jun_$temp.dat -i(Vbj)\n"
     append t "ac lin 1 $f_ac $f_ac\n"
@@ -178,11 +195,9 @@ proc dr::fit::char_deck {d cell net temp probe extra haslo} {
     append t "let cao = abs(imag(i(Vqo)))/(2*pi*$f_ac)\necho RESULT cao \$&cao\n"
     append t "let cnout = -imag(i(Vno))/(2*pi*$f_ac)\necho RESULT cnout \$&cnout\n"
     if {$haslo} {append t "let cnlo = -imag(i(Vnl))/(2*pi*$f_ac)\necho RESULT cnlo \$&cnlo\n"}
-    # node-a capacitance against its DC voltage (junctions swing with the RF)
     append t "foreach va $cv_bias\n alter Vna dc = \$va\n ac lin 1 $f_ac $f_ac\n"
     append t " let cav = -imag(i(Vna))/(2*pi*$f_ac)\n echo RESULT cv_\$va \$&cav\nend\n"
-    append t ".endc\n.end\n"
-    return $t
+    return "$t.endc\n.end\n"
 }
 
 # polyfit3: least-squares cubic through {x y} pairs -> {a0 a1 a2 a3}.
@@ -346,7 +361,7 @@ proc dr::fit::isj_at {isjl t} {return [dict get $isjl $t]}
 # ---------------------------------------------------------------------------
 # fit_all: runs the decks and returns the parameter dict.
 proc dr::fit::fit_all {d cell net dir} {
-    variable temps; variable vj_range
+    variable temps
     set probe [probe_netlist $net $cell $dir [dict get $d stages]]
     set decks {}
     foreach t $temps {
@@ -355,10 +370,20 @@ proc dr::fit::fit_all {d cell net dir} {
         lappend decks $deck
     }
     set res [dr::msim::run_many $decks]
-    set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
+    set jun [fit_junction $dir]
+    set ch [fit_channel $d $dir $jun]
+    set caps [fit_caps $d $dir $res]
+    return [dict merge $caps $ch [dict create isj [dict get $jun isj] nj [dict get $jun nj] \
+        eg [dict get $jun eg] tnomc $dr::msim::T0c _net $net]]
+}
+
+# fit_junction: the body junctions from the sweeps jun_<T>.dat in DIR (two
+# junctions, d and s, in each): nj at 27 C, isj per temperature with nj
+# fixed, eg from the Arrhenius line.  Returns {nj isjl isj eg}.
+proc dr::fit::fit_junction {dir} {
+    variable temps; variable vj_range
     set tn $dr::msim::T0c
-    # junction: two junctions (d, s) in the sweep; per junction isj(T), nj at 27 C
-    set jl {}; set nj 1.0; set isj 0
+    set jl {}; set nj 1.0
     foreach t $temps {
         set xy {}
         foreach r [dr::msim::read_cols [file join $dir jun_$t.dat]] {
@@ -371,7 +396,6 @@ proc dr::fit::fit_all {d cell net dir} {
         if {$t == $tn} {set nj [expr {1 / ($a * [vt_of $t])}]}
         lappend jl [list $t $xy]
     }
-    # with nj fixed, ln isj(T) per temperature, then eg from the Arrhenius line
     set arr {}; set isjl [dict create]
     foreach tj $jl {
         lassign $tj t xy
@@ -380,14 +404,22 @@ proc dr::fit::fit_all {d cell net dir} {
         set lnisj [expr {$s / [llength $xy]}]
         dict set isjl $t [expr {exp($lnisj)}]
         set tk [expr {$t + 273.15}]; set t0k [expr {$tn + 273.15}]
-        lappend arr [list [expr {(1 / $t0k - 1 / $tk) / 8.617333e-5}] \
-            [expr {$lnisj - 3 * log($tk / $t0k)}]]
+        lappend arr [list [expr {(1 / $t0k - 1 / $tk) / 8.617333e-5}] [expr {$lnisj - 3 * log($tk / $t0k)}]]
     }
     lassign [dr::msim::linfit $arr] eg lnisj0
-    # channel: full fit at 27 C, then vt0 and is per temperature with n, theta fixed
+    return [dict create nj $nj isjl $isjl isj [expr {exp($lnisj0)}] eg $eg]
+}
+
+# fit_channel: the channel law from the sweeps mos_<T>.dat in DIR: a full
+# fit at 27 C, then vt0, n, gam and is per temperature with theta and gb2
+# fixed, and their temperature slopes.  JUN: fit_junction's result.
+proc dr::fit::fit_channel {d dir jun} {
+    variable temps
+    set tn $dr::msim::T0c
+    set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
+    set nj [dict get $jun nj]; set isjl [dict get $jun isjl]
     set pts [mos_points [file join $dir mos_$tn.dat] $vb [isj_at $isjl $tn] $nj $tn]
-    set best [nelder_mead $pts {0.4 1.3 0.05 0.2 0} {0.05 0.1 0.05 0.1 0.05} [vt_of $tn] 1000]
-    lassign $best vt0 n th sg g2
+    lassign [nelder_mead $pts {0.4 1.3 0.05 0.2 0} {0.05 0.1 0.05 0.1 0.05} [vt_of $tn] 1000] vt0 n th sg g2
     set vtl {}; set isl {}; set rms {}; set nl {}; set gl {}
     foreach t $temps {
         set pts [mos_points [file join $dir mos_$t.dat] $vb [isj_at $isjl $t] $nj $t]
@@ -403,14 +435,21 @@ proc dr::fit::fit_all {d cell net dir} {
     lassign [dr::msim::linfit $isl] xt lnis0
     lassign [dr::msim::linfit $nl] kn n
     lassign [dr::msim::linfit $gl] kgam sg
-    # capacitances at 27 C
+    return [dict create is [expr {exp($lnis0)}] vt0 $vt0c n $n theta $th gam $sg gb2 $g2 \
+        kvt $kvt kn $kn kgam $kgam xt $xt _rms_ln_i $rms]
+}
+
+# fit_caps: the capacitances from the AC results RES (deck -> values) at
+# 27 C: C1, C2, the a -> out coupling cao (cal = cao by the symmetry of the
+# two equal diodes), the hold nodes' extra cout and clo, C(v) of node a as
+# a cubic with temperature slopes, and crf.
+proc dr::fit::fit_caps {d dir res} {
+    variable cv_bias; variable temps
+    set tn $dr::msim::T0c
     set r27 [dict get $res [file join $dir char_$tn.cir]]
-    foreach k {c1 c2 ca cin cao} {set $k [dict get $r27 $k]}
-    # the probe sees C1 to the AC-grounded rf too; C(v) is what remains to
-    # gnd after the couplings to out (cao) and, by the symmetry of the two
-    # equal diodes, to lo (cal = cao)
+    set c1 [dict get $r27 c1]; set c2 [dict get $r27 c2]; set cao [dict get $r27 cao]
     set cal $cao
-    set ca [expr {$ca - $c1}]
+    set ca [expr {[dict get $r27 ca] - $c1}]
     # hold nodes: what the out node has beyond C2 and the a -> out coupling
     # (M2's source junction, its gate-bulk share, wiring: cout on every
     # stage's out) and what an inner hold node has beyond that and M1's
@@ -422,8 +461,26 @@ proc dr::fit::fit_all {d cell net dir} {
     if {[dict exists $r27 cnlo]} {
         set clo [expr {max(0, [dict get $r27 cnlo] - $c2 - $cao - $cal - $cout)}]
     }
-    variable cv_bias
-    # C(v) per temperature; each cubic coefficient linear in T (tca0..tca3)
+    # cubic C(v) of node a from the AC bias sweep (gate and junction caps of
+    # the devices fall by ~15 % from 0 to 1 V: a linear C(a) cost 1-2 dB at
+    # both ends of the amplitude range, scratch run 2026-12-16)
+    set xy {}
+    foreach v $cv_bias {lappend xy [list $v [expr {[dict get $r27 cv_$v] - $c1 - $cao - $cal}]]}
+    lassign [polyfit3 $xy] ca0 ca1 ca2 ca3
+    set tca [cv_slopes $dir $res]
+    set cin [dict get $r27 cin]
+    set crf [expr {max(0, $cin - [dict get $d stages] * $c1 * $ca / ($c1 + $ca))}]
+    return [dict create c1 $c1 ca0 $ca0 ca1 $ca1 ca2 $ca2 ca3 $ca3 \
+        tca0 [lindex $tca 0] tca1 [lindex $tca 1] tca2 [lindex $tca 2] tca3 [lindex $tca 3] \
+        valo [lindex $cv_bias 0] vahi [lindex $cv_bias end] kca 1 crf $crf c2 $c2 cout $cout clo $clo \
+        cao $cao cal $cal _cin $cin]
+}
+
+# cv_slopes: the temperature slope of each cubic coefficient of C(v) (C(v)
+# fitted per temperature from the AC results RES).
+proc dr::fit::cv_slopes {dir res} {
+    variable cv_bias; variable temps
+    set tn $dr::msim::T0c
     set cl {}
     foreach t $temps {
         set rt [dict get $res [file join $dir char_$t.cir]]
@@ -437,19 +494,7 @@ proc dr::fit::fit_all {d cell net dir} {
         foreach {t co} $cl {lappend pts [list [expr {$t - $tn}] [lindex $co $k]]}
         lappend tca [lindex [dr::msim::linfit $pts] 0]
     }
-    set xy {}
-    foreach v $cv_bias {lappend xy [list $v [expr {[dict get $r27 cv_$v] - $c1 - $cao - $cal}]]}
-    # cubic C(v) of node a from the AC bias sweep (gate and junction caps of
-    # the l = 1 um devices fall by ~15 % from 0 to 1 V: a linear C(a) cost
-    # 1-2 dB at both ends of the amplitude range, scratch run 2026-12-16)
-    lassign [polyfit3 $xy] ca0 ca1 ca2 ca3
-    set crf [expr {max(0, $cin - [dict get $d stages] * $c1 * $ca / ($c1 + $ca))}]
-    return [dict create c1 $c1 ca0 $ca0 ca1 $ca1 ca2 $ca2 ca3 $ca3 \
-        tca0 [lindex $tca 0] tca1 [lindex $tca 1] tca2 [lindex $tca 2] tca3 [lindex $tca 3] \
-        valo [lindex $cv_bias 0] vahi [lindex $cv_bias end] kca 1 crf $crf c2 $c2 cout $cout clo $clo cao $cao cal $cal \
-        is [expr {exp($lnis0)}] vt0 $vt0c n $n theta $th gam $sg gb2 $g2 kvt $kvt kn $kn kgam $kgam xt $xt \
-        isj [expr {exp($lnisj0)}] nj $nj eg $eg tnomc $tn \
-        _cin $cin _rms_ln_i $rms _net $net]
+    return $tca
 }
 
 # ---------------------------------------------------------------------------
@@ -462,7 +507,7 @@ proc dr::fit::modelcard {d cell p} {
     set ps {}
     dict for {k v} $p {if {![string match _* $k] && $k ne "crf"} {lappend ps "$k=[format %.6g $v]"}}
     set t "* $cell behavioural model (model/daisy_tap.va), fitted by model/fit.tcl\n"
-    append t "* from [dict get $p _source] transistor runs (mos_tt, cap_typ)"
+    append t "* from [expr {[dict exists $p _source] ? [dict get $p _source] : "extracted"}] transistor runs (mos_tt, cap_typ)"
     if {[dict exists $p _cal_targets]} {
         set w [tcl::mathfunc::max {*}[lmap e [dict get $p _cal_err_db] {expr {abs($e)}}]]
         append t "\n* calibration targets: [dict get $p _cal_targets] (worst [format %.3f $w] dB)"
@@ -568,7 +613,7 @@ proc dr::fit::cal_apply {p knobs x} {
 # calibrate: the DC sweeps of a lone device and the AC couplings at one bias
 # do not carry over exactly to the laid-out cell under RF (shared, wired
 # junctions; gate charge that moves with the diode's conduction), so a few
-# parameters are trimmed against transistor transient runs of tran.txt
+# parameters are trimmed against transistor transient runs of ref.txt
 # (cal_set: knobs, targets, weights).  Weighted least squares by
 # Levenberg-Marquardt: a finite-difference Jacobian at the start, Broyden
 # updates after (one model run per step), a step kept only when it lowers
@@ -576,16 +621,15 @@ proc dr::fit::cal_apply {p knobs x} {
 proc dr::fit::calibrate {d cell p dir tranfile} {
     variable cal_set
     set tr [dr::msim::read_dict $tranfile]
-    set osdi [file join [file dirname $dir] daisy_tap.osdi]
-    if {![file exists $osdi]} {error "fit: missing $osdi (make model)"}
+    set osdi [file join [file dirname $dir] model.osdi]
+    if {![file exists $osdi]} {error "fit: missing $osdi (make build/[dict get $d name]/model/model.osdi)"}
     set pre "pre_osdi [file normalize $osdi]\n"
     set cs [dict get $cal_set [dict get $d body]]
     set knobs {}; set steps {}; set maxstep {}
     foreach {k st ms} [dict get $cs knobs] {lappend knobs $k; lappend steps $st; lappend maxstep $ms}
     set tgt {}; set wt {}
     foreach {t w} [dict get $cs targets] {lappend tgt $t; lappend wt $w}
-    set nx [llength $knobs]; set ne [llength $tgt]
-    set x [lrepeat $nx 0.0]
+    set x [lrepeat [llength $knobs] 0.0]
     set e0 [cal_errors $d $cell [cal_apply $p $knobs $x] [file join $dir cal_0] $pre $tr $tgt]
     set c0 [cal_cost $e0 $wt]
     set m [cal_jacobian $d $cell $p $knobs $steps $x $e0 [file join $dir jac_0] $pre $tr $tgt]
@@ -594,41 +638,12 @@ proc dr::fit::calibrate {d cell p dir tranfile} {
     for {set it 1} {$it <= 12} {incr it} {
         puts "calibrate [expr {$it - 1}]: $knobs [lmap v $x {format %.4g $v}] err_db [lmap v $e0 {format %.3f $v}] cost [format %.4g $c0] lambda [format %.1g $lam]"
         if {[tcl::mathfunc::max {*}[lmap e $e0 {expr {abs($e)}}]] < 0.02} break
-        # (J'WJ + lam diag(J'WJ)) dx = -J'We
-        set a {}; set g {}
-        for {set k 0} {$k < $nx} {incr k} {
-            set row {}
-            for {set j 0} {$j < $nx} {incr j} {
-                set s 0.0
-                for {set i 0} {$i < $ne} {incr i} {
-                    set s [expr {$s + [lindex $wt $i] * [lindex $m $i $k] * [lindex $m $i $j]}]
-                }
-                lappend row $s
-            }
-            lset row $k [expr {[lindex $row $k] * (1 + $lam) + 1e-12}]
-            lappend a $row
-            set s 0.0
-            for {set i 0} {$i < $ne} {incr i} {set s [expr {$s - [lindex $wt $i] * [lindex $m $i $k] * [lindex $e0 $i]}]}
-            lappend g $s
-        }
-        set dx [linsolve $a $g]
+        set dx [lm_step $m $wt $e0 $lam]
         set dx [lmap di $dx ms $maxstep {expr {max(-$ms, min($ms, $di))}}]
         set x1 [lmap xi $x di $dx {expr {$xi + $di}}]
         set e1 [cal_errors $d $cell [cal_apply $p $knobs $x1] [file join $dir cal_$it] $pre $tr $tgt]
         set c1 [cal_cost $e1 $wt]
-        # Broyden: m += (de - m dx) dx' / (dx . dx)
-        set dd 0.0
-        foreach di $dx {set dd [expr {$dd + $di * $di}]}
-        if {$dd > 0} {
-            for {set i 0} {$i < $ne} {incr i} {
-                set mdx 0.0
-                for {set k 0} {$k < $nx} {incr k} {set mdx [expr {$mdx + [lindex $m $i $k] * [lindex $dx $k]}]}
-                set r [expr {([lindex $e1 $i] - [lindex $e0 $i] - $mdx) / $dd}]
-                for {set k 0} {$k < $nx} {incr k} {
-                    lset m $i $k [expr {[lindex $m $i $k] + $r * [lindex $dx $k]}]
-                }
-            }
-        }
+        set m [broyden $m $dx $e0 $e1]
         if {$c1 < $c0} {
             set x $x1; set e0 $e1; set c0 $c1; set lam [expr {max(1e-4, $lam / 3)}]
             set fresh 0
@@ -641,12 +656,59 @@ proc dr::fit::calibrate {d cell p dir tranfile} {
         }
     }
     puts "calibrate end: $knobs [lmap v $x {format %.4g $v}] err_db [lmap v $e0 {format %.3f $v}] cost [format %.4g $c0]"
+    return [cal_finish $d $p $knobs $x $tgt $e0]
+}
+
+# lm_step: the Levenberg-Marquardt step dx of Jacobian M, weights WT, errors
+# E and damping LAM: (J'WJ + lam diag(J'WJ)) dx = -J'We.
+proc dr::fit::lm_step {m wt e lam} {
+    set nx [llength [lindex $m 0]]; set ne [llength $e]
+    set a {}; set g {}
+    for {set k 0} {$k < $nx} {incr k} {
+        set row {}
+        for {set j 0} {$j < $nx} {incr j} {
+            set s 0.0
+            for {set i 0} {$i < $ne} {incr i} {
+                set s [expr {$s + [lindex $wt $i] * [lindex $m $i $k] * [lindex $m $i $j]}]
+            }
+            lappend row $s
+        }
+        lset row $k [expr {[lindex $row $k] * (1 + $lam) + 1e-12}]
+        lappend a $row
+        set s 0.0
+        for {set i 0} {$i < $ne} {incr i} {set s [expr {$s - [lindex $wt $i] * [lindex $m $i $k] * [lindex $e $i]}]}
+        lappend g $s
+    }
+    return [linsolve $a $g]
+}
+
+# broyden: Jacobian M updated with the step DX that moved the errors from
+# E0 to E1: m += (de - m dx) dx' / (dx . dx).
+proc dr::fit::broyden {m dx e0 e1} {
+    set nx [llength $dx]
+    set dd 0.0
+    foreach di $dx {set dd [expr {$dd + $di * $di}]}
+    if {$dd <= 0} {return $m}
+    for {set i 0} {$i < [llength $e0]} {incr i} {
+        set mdx 0.0
+        for {set k 0} {$k < $nx} {incr k} {set mdx [expr {$mdx + [lindex $m $i $k] * [lindex $dx $k]}]}
+        set r [expr {([lindex $e1 $i] - [lindex $e0 $i] - $mdx) / $dd}]
+        for {set k 0} {$k < $nx} {incr k} {
+            lset m $i $k [expr {[lindex $m $i $k] + $r * [lindex $dx $k]}]
+        }
+    }
+    return $m
+}
+
+# cal_finish: P with the calibrated knobs X applied, the untrimmed values
+# and the targets' errors E recorded, and crf kept at the transistor-level
+# input capacitance.
+proc dr::fit::cal_finish {d p knobs x tgt e} {
     set p0 $p
     set p [cal_apply $p $knobs $x]
     foreach k $knobs {if {[dict exists $p0 $k]} {dict set p _${k}_dc [dict get $p0 $k]}}
     dict set p _cal_targets $tgt
-    dict set p _cal_err_db $e0
-    # keep the input capacitance at its transistor-level value
+    dict set p _cal_err_db $e
     set c1 [dict get $p c1]
     set ca [expr {[dict get $p kca] * [dict get $p ca0] + [dict get $p cao] + [dict get $p cal]}]   ;# node a at 0 V
     dict set p crf [expr {max(0, [dict get $p _cin] - [dict get $d stages] * $c1 * $ca / ($c1 + $ca))}]

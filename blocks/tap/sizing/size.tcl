@@ -84,7 +84,7 @@ proc dr::sizing::trial {base args} {
 
 # strip: a trial back to a variant dict (for the netlist writer).
 proc dr::sizing::strip {d} {
-    return [dict remove $d mos_sd_dummy]
+    return [dict remove $d mos_sd_dummy _dv]
 }
 
 # write_deck: writes TEXT as DIR/NAME.sp; returns the path.
@@ -178,31 +178,23 @@ proc dr::sizing::body_current {dir d} {
     return $rows
 }
 
-# fmt helpers: mV, us, fF, nA
-proc mv {v} {format %.2f [expr {$v*1e3}]}
-proc us {v} {if {[string is double -strict $v]} {format %.3f [expr {$v*1e6}]} else {return "n/a"}}
-proc ff {v} {format %.2f [expr {$v*1e15}]}
-proc na {v} {format %.3f [expr {$v*1e9}]}
+# in_mv, in_us, in_ff, in_na: a figure in SI units as mV, us, fF, nA text
+proc in_mv {v} {format %.2f [expr {$v*1e3}]}
+proc in_us {v} {if {[string is double -strict $v]} {format %.3f [expr {$v*1e6}]} else {return "n/a"}}
+proc in_ff {v} {format %.2f [expr {$v*1e15}]}
+proc in_na {v} {format %.3f [expr {$v*1e9}]}
 
-proc dr::sizing::main {outdir} {
-    variable grid_w; variable grid_l; variable grid_c1; variable grid_c2
-    variable c2_start; variable corners; variable ripple_max; variable tstop
-    set dir [file join $outdir decks]
-    dr::ngspice::prepare $dir
-    set base [dr::variant::load [file join $::root variants tap1_fwd.tcl]]
-    set base [dict replace $base stages 1 body forward nf 1]
-    set md {}
-
-    # 1. screen the grid at tt, 27 C
+# screen: section 1, the grid at tt, 27 C; returns {md passing} (the
+# passing points, smallest predicted area first).
+proc dr::sizing::screen {dir base} {
+    variable grid_w; variable grid_l; variable grid_c1; variable c2_start
     set trials {}
     foreach w $grid_w {foreach l $grid_l {foreach c1 $grid_c1 {
         lappend trials [trial $base w $w l $l c1_w $c1 c1_l $c1 c2_w $c2_start c2_l $c2_start]
     }}}
     set tt [run_set $dir $trials {mos_tt 27}]
-    set ranked {}
-    foreach d $trials {lappend ranked [list [area $d] $d]}
-    set ranked [lsort -real -index 0 $ranked]
-    lappend md "## 1. Screen at mos_tt, 27 C (C2 = $c2_start x $c2_start um, body forward [dict get $base vbody] V)" ""
+    set ranked [lsort -real -index 0 [lmap d $trials {list [area $d] $d}]]
+    set md [list "## 1. Screen at mos_tt, 27 C (C2 = $c2_start x $c2_start um, body forward [dict get $base vbody] V)" ""]
     lappend md "Output = settled change at 50 mV peak against zero RF; pedestal = zero-RF output. Sorted by predicted area." ""
     lappend md "| W um | L um | C1 um | pred. area um^2 | output mV | pedestal mV | t90 us | Cin fF | meets | closest row |"
     lappend md "|---|---|---|---|---|---|---|---|---|---|"
@@ -211,53 +203,59 @@ proc dr::sizing::main {outdir} {
         lassign $p a d
         set r [dict get $tt [key $d]_mos_tt_27]
         set ok [meets $r]
-        if {$ok} {lappend passing $d}
-        lappend md "| [dict get $d w] | [dict get $d l] | [dict get $d c1_w] | [format %.0f $a] | [mv [dict get $r dv]] | [mv [dict get $r ped]] | [us [dict get $r t90]] | [ff [dict get $r cin]] | [expr {$ok ? "yes" : "no"}] | [binding $r] |"
+        if {$ok} {lappend passing [dict set d _dv [dict get $r dv]]}
+        lappend md "| [dict get $d w] | [dict get $d l] | [dict get $d c1_w] | [format %.0f $a] | [in_mv [dict get $r dv]] | [in_mv [dict get $r ped]] | [in_us [dict get $r t90]] | [in_ff [dict get $r cin]] | [expr {$ok ? "yes" : "no"}] | [binding $r] |"
     }
     if {![llength $passing]} {error "sizing: no grid point meets the output, settling and Cin rows at tt 27 C"}
+    return [list $md $passing]
+}
 
-    # 2. C2: smallest plate whose ripple at out (pad load) stays under the bound
+# size_c2: section 2, the smallest C2 plate of point FIRST whose ripple at
+# out (pad load) stays under the bound; returns {md c2}.
+proc dr::sizing::size_c2 {dir first} {
+    variable grid_c2; variable ripple_max; variable tstop
     set amp [dict get [dr::tap::conds] amp_ref_v]
     set f [dict get [dr::tap::conds] f0_hz]
-    set first [lindex $passing 0]
-    set dv_tt [dict get $tt [key $first]_mos_tt_27 dv]
     set decks {}
     foreach c2 $grid_c2 {
         set d [dict replace $first c2_w $c2 c2_l $c2]
         lappend decks [write_deck $dir rip_$c2 [ripple_deck [strip $d] $amp $f $tstop]] $c2
     }
     set res [run [dict keys $decks]]
-    lappend md "" "## 2. Hold capacitor C2 (smallest passing point; pad load of the spec)" ""
-    lappend md "Bound: RF ripple at out <= [mv $ripple_max] mV p-p (output change [mv $dv_tt] mV); the ripple is 2.4 GHz feedthrough through C1 and the diode capacitances, which the voltmeter averages." "" "| C2 um | C2 fF | ripple p-p mV | meets |" "|---|---|---|---|"
+    set md [list "" "## 2. Hold capacitor C2 (smallest passing point; pad load of the spec)" ""]
+    lappend md "Bound: RF ripple at out <= [in_mv $ripple_max] mV p-p (output change [in_mv [dict get $first _dv]] mV); the ripple is 2.4 GHz feedthrough through C1 and the diode capacitances, which the voltmeter averages." "" "| C2 um | C2 fF | ripple p-p mV | meets |" "|---|---|---|---|"
     set c2pick ""
     dict for {deck c2} $decks {
         set pp [dict get $res $deck pp]
         set ok [expr {$pp <= $ripple_max}]
         if {$ok && $c2pick eq ""} {set c2pick $c2}
-        lappend md "| $c2 | [format %.1f [expr {$c2*$c2*1.5}]] | [mv $pp] | [expr {$ok ? "yes" : "no"}] |"
+        lappend md "| $c2 | [format %.1f [expr {$c2*$c2*1.5}]] | [in_mv $pp] | [expr {$ok ? "yes" : "no"}] |"
     }
     if {$c2pick eq ""} {set c2pick [lindex $grid_c2 end]}
-    # 3. the smallest passing points over the corners
-    set chosen ""
-    # the smallest passing point of each diode (W, L), smallest area first
-    set finalists {}; set seen {}
+    return [list $md $c2pick]
+}
+
+# finalists: section 3, the smallest passing point of each diode (W, L) with
+# C2 = C2PICK over the corners; returns {md chosen worst cres}.
+proc dr::sizing::finalists {dir passing c2pick} {
+    variable corners
+    set fin {}; set seen {}
     foreach d $passing {
         set wl [list [dict get $d w] [dict get $d l]]
         if {$wl in $seen} continue
         lappend seen $wl
-        lappend finalists [dict replace $d c2_w $c2pick c2_l $c2pick]
+        lappend fin [dict replace $d c2_w $c2pick c2_l $c2pick]
     }
-    lappend md "" "## 3. Finalists over corners: the smallest passing point of each diode size, smallest area first" ""
+    set md [list "" "## 3. Finalists over corners: the smallest passing point of each diode size, smallest area first" ""]
     lappend md "| W um | L um | C1 um | corner | temp C | output mV | pedestal mV | t90 us | meets |" "|---|---|---|---|---|---|---|---|---|"
-    set worst [dict create]
-    set cres [run_set $dir $finalists $corners]
-    foreach d $finalists {
+    set worst [dict create]; set chosen ""
+    set cres [run_set $dir $fin $corners]
+    foreach d $fin {
         set all 1; set wdv 1e9; set wt90 0
         foreach {mos t} $corners {
             set r [dict get $cres [key $d]_${mos}_$t]
             set ok [meets $r $mos $t]
-            # outside the spec's temperature scope (docs/spec.md, cold) the
-            # corner is reported, not required
+            # outside the spec's temperature scope (cold) the corner is reported, not required
             set scoped [expr {$t in [dict get [row vout50] temps]}]
             if {$scoped && !$ok} {set all 0}
             if {$scoped} {
@@ -266,33 +264,34 @@ proc dr::sizing::main {outdir} {
             }
             set verdict [expr {$ok ? "yes" : "no"}]
             if {!$scoped} {append verdict " (reported: outside the spec's temperature scope)"}
-            lappend md "| [dict get $d w] | [dict get $d l] | [dict get $d c1_w] | $mos | $t | [mv [dict get $r dv]] | [mv [dict get $r ped]] | [us [dict get $r t90]] | $verdict |"
+            lappend md "| [dict get $d w] | [dict get $d l] | [dict get $d c1_w] | $mos | $t | [in_mv [dict get $r dv]] | [in_mv [dict get $r ped]] | [in_us [dict get $r t90]] | $verdict |"
         }
         dict set worst [key $d] [list $wdv $wt90]
         if {$all && $chosen eq ""} {set chosen $d}
     }
     if {$chosen eq ""} {
-        set chosen [lindex $finalists 0]
+        set chosen [lindex $fin 0]
         lappend md "" "**No finalist meets every row at every corner**: the smallest is kept and the failing rows stand in the table above."
     }
+    return [list $md $chosen $worst $cres]
+}
 
-    set chosen_key [key $chosen]
-    set fin [dict get $cres [key $chosen]_mos_tt_27]
-    set tied [dict get [run_set $dir [list [dict replace $chosen body tied]] {mos_tt 27}] [key $chosen]_mos_tt_27]
-
-    # 4. body-bias junction current bound
-    set ib [body_current $dir $chosen]
-    lappend md "" "## 4. Forward body-bias junction current, one stage, zero RF" ""
+# body_section: section 4, the forward body-bias junction current bound.
+proc dr::sizing::body_section {dir chosen} {
+    set md [list "" "## 4. Forward body-bias junction current, one stage, zero RF" ""]
     lappend md "| MOS | temp C | vbody V | I(vbody) nA | pedestal mV |" "|---|---|---|---|---|"
     set ibmax 0; set ibw ""
-    foreach r $ib {
+    foreach r [body_current $dir $chosen] {
         lassign $r mos t vb i ped
         if {$i > $ibmax} {set ibmax $i; set ibw "$mos, $t C, $vb V"}
-        lappend md "| $mos | $t | [format %.2f $vb] | [na $i] | [mv $ped] |"
+        lappend md "| $mos | $t | [format %.2f $vb] | [in_na $i] | [in_mv $ped] |"
     }
-    lappend md "" "Worst case: **[na $ibmax] nA per stage** at $ibw; an N-stage tap draws at most N times this from \`vbody\` (4 stages: [na [expr {4*$ibmax}]] nA)."
+    lappend md "" "Worst case: **[in_na $ibmax] nA per stage** at $ibw; an N-stage tap draws at most N times this from \`vbody\` (4 stages: [in_na [expr {4*$ibmax}]] nA)."
+    return $md
+}
 
-    # the result: sizes and the explanation
+# result_head: the page's head: the chosen sizes and why.
+proc dr::sizing::result_head {chosen c2pick fin tied wdv wt90} {
     set head {}
     lappend head "# Sizing of the single-stage tap (hand analysis as code)" ""
     lappend head "Generated by \`make sizing\` (blocks/tap/sizing/size.tcl); every figure is an ngspice run it writes into build/sizing/decks/." ""
@@ -302,19 +301,30 @@ proc dr::sizing::main {outdir} {
     lappend head "| diode L | [dict get $chosen l] um | output: longer L removes the short-channel (DIBL) reverse leakage of the diode-connected sg13_lv_nmos, which at L = 0.13 um cuts the rectified change to a few mV |"
     lappend head "| C1 | [dict get $chosen c1_w] x [dict get $chosen c1_l] um ([format %.1f [expr {[dict get $chosen c1_w]*[dict get $chosen c1_l]*1.5}]] fF) | output: C1 against the node-A capacitance (diode junctions and gate, MIM bottom plate) divides the RF swing; Cin stays far below its limit because node A is in series |"
     lappend head "| C2 | $c2pick x $c2pick um ([format %.1f [expr {$c2pick*$c2pick*1.5}]] fF) | ripple bound of section 2 (the pad's 100 fF also holds the output when present) |"
-    lappend head "" "Chosen point at mos_tt, 27 C: output change [mv [dict get $fin dv]] mV at 50 mV peak (limit 5 mV),"
-    lappend head "pedestal [mv [dict get $fin ped]] mV, 90 % settling [us [dict get $fin t90]] us (limit 1 us), input capacitance [ff [dict get $fin cin]] fF at 2.4 GHz (limit 30 fF),"
+    lappend head "" "Chosen point at mos_tt, 27 C: output change [in_mv [dict get $fin dv]] mV at 50 mV peak (limit 5 mV),"
+    lappend head "pedestal [in_mv [dict get $fin ped]] mV, 90 % settling [in_us [dict get $fin t90]] us (limit 1 us), input capacitance [in_ff [dict get $fin cin]] fF at 2.4 GHz (limit 30 fF),"
     lappend head "predicted area [format %.0f [area $chosen]] um^2 (limit 1500 um^2; area model in blocks/tap/sizing/size.tcl, compared with the drawn GDS in docs/area.md)."
-    lassign [dict get $worst $chosen_key] wdv wt90
-    lappend head "Worst in-scope corner (27 and 85 C, docs/spec.md) of the chosen diode and C1: output [mv $wdv] mV, settling [us $wt90] us; the -40 C rows of section 3 are reported."
+    lappend head "Worst in-scope corner (27 and 85 C, docs/spec.md) of the chosen diode and C1: output [in_mv $wdv] mV, settling [in_us $wt90] us; the -40 C rows of section 3 are reported."
     lappend head "" "The MIM top plate (TopMetal1) faces the RF node: the Metal5 bottom plate, with the larger parasitic to substrate, sits on node A, where it only lowers the divider ratio."
-    lappend head "" "Body tied (same sizes, mos_tt, 27 C): output change [mv [dict get $tied dv]] mV at 50 mV peak. The zero-bias diode resistance of a tied sg13_lv_nmos is in the gigaohm range, so the tied tap cannot meet the 5 mV row within 1 us; the tied variants are kept for large-signal use and reported, not signed off on that row."
-    set fh [open [file join $outdir sizing.md] w]
-    puts $fh [join [concat $head [list ""] $md] \n]
-    close $fh
-    set fh [open [file join $outdir sizing.tcl] w]
-    puts $fh "w [dict get $chosen w] l [dict get $chosen l] c1_w [dict get $chosen c1_w] c1_l [dict get $chosen c1_l] c2_w $c2pick c2_l $c2pick"
-    close $fh
+    lappend head "" "Body tied (same sizes, mos_tt, 27 C): output change [in_mv [dict get $tied dv]] mV at 50 mV peak. The zero-bias diode resistance of a tied sg13_lv_nmos is in the gigaohm range, so the tied tap cannot meet the 5 mV row within 1 us; the tied variants are kept for large-signal use and reported, not signed off on that row."
+    return $head
+}
+
+proc dr::sizing::main {outdir} {
+    set dir [file join $outdir decks]
+    dr::ngspice::prepare $dir
+    set base [dict replace [dr::variant::load [file join $::root variants tap1_fwd.tcl]] stages 1 body forward nf 1]
+    lassign [screen $dir $base] md1 passing
+    lassign [size_c2 $dir [lindex $passing 0]] md2 c2pick
+    lassign [finalists $dir $passing $c2pick] md3 chosen worst cres
+    set fin [dict get $cres [key $chosen]_mos_tt_27]
+    set tied [dict get [run_set $dir [list [dict replace $chosen body tied]] {mos_tt 27}] [key $chosen]_mos_tt_27]
+    set md [concat $md1 $md2 $md3 [body_section $dir $chosen]]
+    lassign [dict get $worst [key $chosen]] wdv wt90
+    set head [result_head $chosen $c2pick $fin $tied $wdv $wt90]
+    dr::io::write_atomic [file join $outdir sizing.md] "[join [concat $head [list ""] $md] \n]\n"
+    dr::io::write_atomic [file join $outdir sizing.tcl] \
+        "w [dict get $chosen w] l [dict get $chosen l] c1_w [dict get $chosen c1_w] c1_l [dict get $chosen c1_l] c2_w $c2pick c2_l $c2pick\n"
 }
 
 if {[catch {dr::sizing::main [lindex $argv 0]} msg]} {

@@ -42,7 +42,7 @@ row.** `make all-variants` (and `make VARIANT=v`) fails when a size fails a pass
 |---|---|---|
 | variant dict | `variants/` | `kind` plus that kind's keys only; read as data, never evaluated |
 | validation | `lib/variant.tcl` | every key against its kind's key table: one line naming file, key, value and allowed range |
-| sizing | `blocks/<kind>/sizing/` | hand analysis as code (`make sizing` -> docs/sizing.md) |
+| sizing | `blocks/<kind>/sizing/` | hand analysis as code (`make sizing` -> docs/sizing/tap.md) |
 | netlist | `lib/netlist.tcl` | the kind's device records, written as ngspice SPICE and as CDL (an unknown device model is an error) |
 | leaf cells, tiler, GDS | `blocks/<kind>/layout/`, `lib/layout.tcl`, `lib/layout_build.tcl` | Magic Tcl with the kit's device generators; rule values by kit rule ID |
 | DRC, LVS, extraction, area | `verify/` | kit KLayout DRC (density rules off) and LVS (deep), Magic extraction sorted into a canonical order |
@@ -54,7 +54,7 @@ row.** `make all-variants` (and `make VARIANT=v`) fails when a size fails a pass
 | tests | `tests/` | `tests/run.sh` runs every `tests/t_*`; inputs in `tests/cases/` |
 
 Generated files go to `build/` only (git-ignored). Committed pages (docs/) change only through
-`make docs`; committed views (views/) through `make views-update` and `make model`; docs/sizing.md
+`make docs`; committed views (views/) through `make views-update` and `make model`; docs/sizing/tap.md
 through `make sizing`.
 
 ## Block kinds
@@ -97,7 +97,7 @@ on nothing but the variant name and the kind's files (`lib/daisy.tcl makevars`).
 | `make characterize` | full-form benches (all corners, 100 Monte Carlo samples) of every size |
 | `make model VARIANT=v` / `make models` | refit the Verilog-A model into views/v/ (commit it) |
 | `make faults` | every planted fault, one line each: caught/missed, by what |
-| `make sizing` | re-run the hand analysis and refresh docs/sizing.md |
+| `make sizing` | re-run the hand analysis and refresh docs/sizing/tap.md |
 | `make help` | everything else |
 
 ## Using a block in your design
@@ -140,7 +140,7 @@ The detector's output is the change against the zero-RF reading (the pedestal), 
 - docs/spec.md: every kind's and size's specification, the brief's figure beside every limit, reasons.
 - docs/unmet.md: the figures not yet met.
 - docs/datasheet/<v>.md: one datasheet per size, with plots in docs/datasheet/plots/.
-- docs/sizing.md: why each tap device has its size. docs/area.md: area per size and the tiler's saving.
+- docs/sizing/tap.md: why each tap device has its size. docs/area.md: area per size and the tiler's saving.
 - docs/models.md: every variant's Verilog-A model against its extracted netlist.
 
 ## Tool notes

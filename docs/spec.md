@@ -11,11 +11,11 @@ listed on the unmet list (docs/unmet.md) with its number.
 |---|---|---|---|---|---|---|
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | every corner | not revised | tap_tb_loading |
 | loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | every corner | not revised | tap_tb_loading |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. | tap_tb_amplitude |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. | tap_tb_amplitude |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_amplitude |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_flatness |
 | gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_gain |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB (never failed; listed as unmet beyond it) | every corner | not revised | tap_tb_gain |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | every corner | not revised | tap_tb_gain |
 | settle | Settling to 90 % | <= 1 us | <= 1 us | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_settling |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | every corner | not revised | layout |
 
@@ -25,11 +25,11 @@ listed on the unmet list (docs/unmet.md) with its number.
 |---|---|---|---|---|---|---|
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 40 fF | every corner | Revised for N stages: every stage's C1 hangs on rf, so Cin is the sum of N stage inputs (17.7 fF worst for one stage, docs/datasheet/tap1_fwd.md); 20 fF per stage. The row that protects the circuit under test is the loading row (<= 0.1 dB), which keeps the brief's figure. | tap_tb_loading |
 | loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | every corner | not revised | tap_tb_loading |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. | tap_tb_amplitude |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. | tap_tb_amplitude |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_amplitude |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_flatness |
 | gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_gain |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB (never failed; listed as unmet beyond it) | every corner | not revised | tap_tb_gain |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | every corner | not revised | tap_tb_gain |
 | settle | Settling to 90 % | <= 1 us | <= 1.0 us | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised for N stages: the N hold capacitors charge in series through N diode pairs, so settling grows with N (0.48 us for one stage at typical); 0.5 us per stage. A DC voltmeter integrates over one power-line cycle (20 ms), four orders of magnitude longer. | tap_tb_settling |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | every corner | not revised | layout |
 | vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.25 V | pass/fail with body forward, otherwise unmet (tied) | Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner. | tap_tb_amplitude |
@@ -40,11 +40,11 @@ listed on the unmet list (docs/unmet.md) with its number.
 |---|---|---|---|---|---|---|
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 60 fF | every corner | Revised for N stages: every stage's C1 hangs on rf, so Cin is the sum of N stage inputs (17.7 fF worst for one stage, docs/datasheet/tap1_fwd.md); 20 fF per stage. The row that protects the circuit under test is the loading row (<= 0.1 dB), which keeps the brief's figure. | tap_tb_loading |
 | loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | every corner | not revised | tap_tb_loading |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. | tap_tb_amplitude |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. | tap_tb_amplitude |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_amplitude |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_flatness |
 | gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_gain |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB (never failed; listed as unmet beyond it) | every corner | not revised | tap_tb_gain |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | every corner | not revised | tap_tb_gain |
 | settle | Settling to 90 % | <= 1 us | <= 1.5 us | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised for N stages: the N hold capacitors charge in series through N diode pairs, so settling grows with N (0.48 us for one stage at typical); 0.5 us per stage. A DC voltmeter integrates over one power-line cycle (20 ms), four orders of magnitude longer. | tap_tb_settling |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | every corner | not revised | layout |
 | vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.5 V | pass/fail with body forward, otherwise unmet (tied) | Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner. | tap_tb_amplitude |
@@ -55,11 +55,11 @@ listed on the unmet list (docs/unmet.md) with its number.
 |---|---|---|---|---|---|---|
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 80 fF | every corner | Revised for N stages: every stage's C1 hangs on rf, so Cin is the sum of N stage inputs (17.7 fF worst for one stage, docs/datasheet/tap1_fwd.md); 20 fF per stage. The row that protects the circuit under test is the loading row (<= 0.1 dB), which keeps the brief's figure. | tap_tb_loading |
 | loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | every corner | not revised | tap_tb_loading |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. | tap_tb_amplitude |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. | tap_tb_amplitude |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_amplitude |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_flatness |
 | gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_gain |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB (never failed; listed as unmet beyond it) | every corner | not revised | tap_tb_gain |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | every corner | not revised | tap_tb_gain |
 | settle | Settling to 90 % | <= 1 us | <= 2.0 us | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised for N stages: the N hold capacitors charge in series through N diode pairs, so settling grows with N (0.48 us for one stage at typical); 0.5 us per stage. A DC voltmeter integrates over one power-line cycle (20 ms), four orders of magnitude longer. | tap_tb_settling |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | every corner | not revised | layout |
 | vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.75 V | pass/fail with body forward, otherwise unmet (tied) | Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner. | tap_tb_amplitude |
@@ -70,13 +70,13 @@ listed on the unmet list (docs/unmet.md) with its number.
 |---|---|---|---|---|---|---|
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | every corner | not revised | tap_tb_loading |
 | loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | every corner | not revised | tap_tb_loading |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. | tap_tb_amplitude |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous. | tap_tb_amplitude |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_amplitude |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_flatness |
 | settle | Settling to 90 % | <= 1 us | <= 1 us | pass/fail at 27, 85 C, elsewhere unmet (cold); pass/fail with body forward, otherwise unmet (tied) | not revised | tap_tb_settling |
 | offset | Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred | - | <= 0.3 dB | pass/fail with body forward, otherwise unmet (tied) | Project row of the pair: the user divides the two taps' readings, so their mismatch is a gain error. 0.3 dB of the brief's 0.5 dB gain-error budget goes to mismatch, the rest to process and supply tracking. Fixed-seed Monte Carlo with the kit mismatch sections on the laid-out pair; the mean offset is the systematic part (the two taps' surroundings differ at the row's ends), 3 sigma the random part. | pair_tb_mc |
 | gain_err | Gain read from the two taps, error over process and supply | <= 0.5 dB | <= 0.5 dB | pass/fail with body forward, otherwise unmet (tied) | not revised | pair_tb_gain |
-| gain_err_temp | Gain read from the two taps, error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB (never failed; listed as unmet beyond it) | every corner | not revised | pair_tb_gain |
+| gain_err_temp | Gain read from the two taps, error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | every corner | not revised | pair_tb_gain |
 | area | Area (two taps) | <= 1500 um^2 per tap | <= 3000 um^2 | every corner | not revised | layout |
 
 ## T attenuator (document 003)
@@ -91,8 +91,8 @@ listed on the unmet list (docs/unmet.md) with its number.
 
 ## Scope reasons
 
-- **cold**: At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
-- **tied**: Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
+- **cold**: At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
+- **tied**: Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
 
 ## Measurement conditions
 

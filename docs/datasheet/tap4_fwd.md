@@ -43,7 +43,7 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 80 fF | 66.95 fF | 65.4 fF | 70.65 fF | 4 | 70.65 fF @ff_wcs_wcs_v1.1_t85 | 9.354 fF | PASS  | 0 |
 | loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | 0.02501 dB | 0.02501 dB | 0.0473 dB | 4 | 0.0473 dB @ff_wcs_wcs_v1.1_t85 | 0.0527 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV corners | 16.05 mV | 0.248 mV | 16.37 mV | 3 | 16.05 mV @tt_typ_typ_v1.0_t27 | 11.05 mV | PASS  | 1 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 16.05 mV | 0.248 mV | 16.37 mV | 3 | 16.05 mV @tt_typ_typ_v1.0_t27 | 11.05 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.1318 dB | 0.1132 dB | 0.3498 dB | 3 | 0.1318 dB @tt_typ_typ_v1.0_t27 | 0.8682 dB | PASS  | 0 |
 | gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2403 dB | 0.2403 dB | 0.4177 dB | 3 | 0.4177 dB @ss_wcs_wcs_v0.9_t27 | 0.08232 dB | PASS (with mismatch abs(mean) + 3 sigma 0.215 dB) | 0 |
@@ -55,11 +55,11 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 ### Revision reasons and scope
 
 - **cin**: Revised for N stages: every stage's C1 hangs on rf, so Cin is the sum of N stage inputs (17.7 fF worst for one stage, docs/datasheet/tap1_fwd.md); 20 fF per stage. The row that protects the circuit under test is the loading row (<= 0.1 dB), which keeps the brief's figure.
-- **vout50**: Revised (docs/sizing.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous.
+- **vout50**: Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous.
 - **settle**: Revised for N stages: the N hold capacitors charge in series through N diode pairs, so settling grows with N (0.48 us for one stage at typical); 0.5 us per stage. A DC voltmeter integrates over one power-line cycle (20 ms), four orders of magnitude longer.
 - **vout_large**: Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner.
-- **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
-- **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
+- **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
+- **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
 
 ## Capacitors as drawn
 

@@ -36,51 +36,6 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 **No spec for this size:** body-tied N = 4 is a harvester size (issue 14: its own spec of output power, load line and efficiency); the detector table does not apply. See docs/unmet.md.
 
-## Capacitors as drawn
-
-Value from the kit's cmim model (area and perimeter terms) at each MIM corner.
-
-| Cap | Plate | cap_typ [fF] | cap_bcs [fF] | cap_wcs [fF] | Asked |
-| --- | --- | --- | --- | --- | --- |
-| C1 | 6.0 x 6.0 um | 54.96 | 49.56 | 60.36 | plate |
-| C2 | 2.0 x 2.0 um | 6.32 | 5.72 | 6.92 | plate |
-
-## Reading the DC voltmeter
-
-Output change at typical against input amplitude, with the power that amplitude
-carries into 50 ohm: P = A^2 / (2 * 50). Subtract the zero-RF reading (the pedestal) first; the
-readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
-
-| Amplitude [V pk] | Input power [dBm] | Output change [mV] |
-| --- | --- | --- |
-| 0.02 | -23.98 | 0.1811 |
-| 0.035 | -19.12 | 0.6254 |
-| 0.05 | -16.02 | 1.346 |
-| 0.1 | -10.00 | 5.911 |
-| 0.3 | -0.46 | 141.8 |
-| 0.5 | 3.98 | 543.3 |
-| 0.7 | 6.90 | 1078 |
-| 0.9 | 9.08 | 1680 |
-| 1 | 10.00 | 1996 |
-
-## Pedestal
-
-Zero-RF output of `out` per corner; the detector output is the change against it, never the pedestal.
-
-| Temp [C] | MOS | MIM | Bias x | Pedestal [mV] |
-| --- | --- | --- | --- | --- |
-| -40 | mos_ss | cap_wcs | 0.9 | 0 |
-| 27 | mos_tt | cap_typ | 1.0 | 0 |
-| 85 | mos_ff | cap_bcs | 1.1 | 0 |
-
-## Monte Carlo (mismatch)
-
-Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at the reference amplitude.
-
-| Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 1.346 | 0.06219 | 0 | 0.0009608 | 0.5296 |
-
 ## Area
 
 Bounding box of dr_tap4_tied in build/tap4_tied/dr_tap4_tied.gds.
@@ -113,11 +68,6 @@ Worst point a0_03: 0.203 dB; margin 0.30 dB.
 
 ## Plots
 
-- tap4_tied: output change against RF amplitude at 2.4 GHz: ![tap4_tied_amplitude](plots/tap4_tied_amplitude.png)
-- tap4_tied: output change against frequency, relative to 2.4 GHz: ![tap4_tied_flatness](plots/tap4_tied_flatness.png)
-- tap4_tied: output change after a 50 mV RF step: ![tap4_tied_settling](plots/tap4_tied_settling.png)
-- tap4_tied: pedestal (zero-RF output) against temperature: ![tap4_tied_pedestal](plots/tap4_tied_pedestal.png)
-- tap4_tied: tap-to-tap offset of the output change at 50 mV peak: ![tap4_tied_mc](plots/tap4_tied_mc.png)
 - tap4_tied: Verilog-A model against the extracted cell: ![tap4_tied_model](plots/tap4_tied_model.png)
 
 ## Made with

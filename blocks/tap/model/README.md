@@ -1,6 +1,6 @@
 # Behavioural models (Verilog-A)
 
-`model/daisy_tap.va` (module `daisy_tap`, ports `rf out lo gnd vbody`) is one
+`blocks/tap/model/daisy_tap.va` (module `daisy_tap`, ports `rf out lo gnd vbody`) is one
 doubler stage: C1 rf->a, C(a) to gnd (cubic in V(a)), the gate-source
 couplings a->out (cao) and lo->a (cal), extra rf->gnd capacitance crf, C2
 out->gnd, the rest of the hold nodes' capacitance (cout on out, clo on lo:
@@ -12,9 +12,9 @@ junctions on a, out (and lo above stage 1) that give the forward-body-bias
 pedestal and its temperature dependence (Arrhenius in eg).  The wrapper
 subcircuit `dr_<v>_model` (pins equal to the cell's) chains N stages (lo of
 stage k = out of stage k-1), two chains for the pair, vbody tied to gnd for
-tied bodies.  `model/daisy_att.va` is the T pad (three resistors with their
-temperature coefficients and three shunt caps), fitted by `model/att_fit.tcl`
-and checked on |S21| by `model/att_accuracy.tcl`.
+tied bodies.  `blocks/atten/model/daisy_att.va` is the T pad (three resistors with their
+temperature coefficients and three shunt caps), fitted by `blocks/atten/model/fit.tcl`
+and checked on |S21| by `blocks/atten/model/accuracy.tcl`.
 
 The fitted modelcard of each tap variant is a committed view,
 `views/<v>/dr_<v>_model.spice` (two `.model` lines and the wrapper).  Fitting
@@ -22,17 +22,18 @@ costs 10-20 CPU-min a variant, so `make model VARIANT=v` (or `make -j models`
 for all) refits it and copies it there; `make`, `make VARIANT=v` and `make
 check` compile the .va to OSDI and run the committed card against fresh
 transistor runs of the extracted layout.  A layout or bench change that the
-card no longer follows fails t_41 until the card is refitted.
+card no longer follows fails t_41 until the card is refitted.  A variant
+without a committed card (a new dict) is fitted by `make` on the way.
 
 Flow per variant (outputs in build/<v>/model/):
 
 | step | script | output |
 |---|---|---|
-| transistor runs at the sampled points (extracted netlist when present) | `model/accuracy.tcl tran` | tran.txt |
-| OSDI | `openvaf model/daisy_tap.va` | daisy_tap.osdi |
-| fit (`make model`): DC sweeps of one diode-connected device (Vs 0..0.6 V, plus 0.5 V per further stage; Vds to 1 V; body at the variant's bias) at -40/27/85 C -> vt0, n, theta, gam, gb2, is and the temperature slopes kvt, kn, kgam, xt; body sweep -> isj, nj, eg (bandgap law); AC at 2.4 GHz -> C1, C2, the a -> out coupling cao (out held at 0 V; cal = cao by the symmetry of the two diodes), C(a) cubic in V(a) with node a of the last stage exposed, the out node and the last stage's lo (inner hold node) at 0.2 V -> cout, clo, Cin -> crf; then a weighted Levenberg-Marquardt trim against tran.txt (`cal_set` in fit.tcl) | `model/fit.tcl` | params.tcl, dr_<v>_model.spice -> views/<v>/ |
-| committed card at the same benches, compared with tran.txt | `model/accuracy.tcl model` | accuracy.txt |
-| the same with vt0 + 0.1 V (planted fault) | `model/accuracy.tcl model ... vt0+=0.1 only=...` | planted.txt |
+| transistor runs at the sampled points (extracted netlist when present) | `lib/model.tcl ref` (hook model_ref) | ref.txt |
+| OSDI | `openvaf blocks/tap/model/daisy_tap.va` | model.osdi |
+| fit (`make model`): DC sweeps of one diode-connected device (Vs 0..0.6 V, plus 0.5 V per further stage; Vds to 1 V; body at the variant's bias) at -40/27/85 C -> vt0, n, theta, gam, gb2, is and the temperature slopes kvt, kn, kgam, xt; body sweep -> isj, nj, eg (bandgap law); AC at 2.4 GHz -> C1, C2, the a -> out coupling cao (out held at 0 V; cal = cao by the symmetry of the two diodes), C(a) cubic in V(a) with node a of the last stage exposed, the out node and the last stage's lo (inner hold node) at 0.2 V -> cout, clo, Cin -> crf; then a weighted Levenberg-Marquardt trim against ref.txt (`cal_set` in fit.tcl) | `lib/model.tcl fit` (fit.tcl) | params.tcl, fit.spice -> views/<v>/dr_<v>_model.spice by `make model` |
+| committed card at the same benches, compared with ref.txt | `lib/model.tcl check` | accuracy.txt |
+| the same with vt0 + 0.1 V (planted fault, model_planted in kind.tcl) | `lib/model.tcl planted` | planted.txt |
 
 Calibration (`cal_set`): forward trims isj (27 C pedestal), eg (85 C
 pedestal), vt0 (27 C, 0.2 V), cc (scale of cao, cal; 27 C, 1 V) and the
@@ -40,7 +41,7 @@ temperature slopes kvt, kn, kgam (0.3 and 0.5 V at -40 and 85 C, in the
 least-squares sense, weight 1 against 4 for the 27 C targets); tied the same
 without the pedestal knobs, vt0 on 27 C, 0.5 V.
 
-Sampled points (model/accuracy.tcl, `points_mode`), mos_tt / cap_typ, per body mode:
+Sampled points (accuracy.tcl, `points_mode`), mos_tt / cap_typ, per body mode:
 
 | body | 27 C, 2.4 GHz | 27 C, 1 and 6 GHz | -40 C, 2.4 GHz | 85 C, 2.4 GHz | 0 and 55 C, 2.4 GHz (held out) |
 |---|---|---|---|---|---|
@@ -60,7 +61,7 @@ its own 50 ohm source resistance and pad load, and both are compared.
 
 Status (2026-12-16, extracted netlists, sizes of variants/: W 4 um, L 0.5 um,
 C1 6x6, C2 2x2; reltol 1e-4, vntol 1e-9): every variant within 0.5 dB at
-every sampled point, `make check` gates all of them (docs/results/models.md):
+every sampled point, `make check` gates all of them (docs/models.md):
 
 | variant | worst point | error [dB] | margin [dB] |
 |---|---|---|---|
@@ -87,8 +88,7 @@ coupling scale stays within 0.73..1.21, and a least-squares trim of the
 temperature slopes over 0.3 and 0.5 V (instead of an exact Newton solve on
 0.5 V alone, which oscillated and left tap3_tied 0.7 dB off its own target)
 holds every point.  The same card with cout = clo = 0 misses by 8.2 dB
-(tap4_tied, am40_05: `tclsh model/accuracy.tcl model variants/tap4_tied.tcl
-build/tap4_tied OUT cout=0 clo=0`).
+(tap4_tied, am40_05: the card with `cout=0 clo=0` overrides).
 
 Tried and rejected: trimming kca/n/is on 27 C amplitude points (fitted the
 trimmed points, worse elsewhere, or diverged); a linear C(a) (1-2 dB at both
