@@ -106,11 +106,12 @@ The xschem symbol `views/<v>/dr_<v>.sym` carries the cell's subcircuit in its `s
 attribute: place it in your schematic and xschem netlists the real cell (tests/t_45_xschem_user checks
 that a user schematic simulates to the same output as the hand-written netlist).
 
-A user deck with the transistor netlist (`make VARIANT=tap1_fwd` writes it; use the extracted one for
-sign-off figures):
+Two user decks, run by tests/t_47_examples so they cannot go stale, from the repository root with the
+kit's `.spiceinit` beside them (`cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .`):
+
+- `docs/examples/tap1_fwd_netlist.spice`: the extracted transistor netlist (built by `make`), as here:
 
 ```spice
-* tap1_fwd at 50 mV peak, 2.4 GHz, read by a 10 Mohm voltmeter
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include build/tap1_fwd/dr_tap1_fwd.pex.spice
@@ -125,14 +126,17 @@ Cm out 0 100f
 op
 tran 40p 1.5u
 meas tran vout avg v(out) from=1.4u to=1.5u
+let change = vout - op1.v(out)
+echo RES change $&change
 .endc
 .end
 ```
 
-The same with the Verilog-A model: compile once with `openvaf blocks/tap/model/daisy_tap.va -o
-daisy_tap.osdi`, then replace the `.lib` and `.include` lines by `.include views/tap1_fwd/dr_tap1_fwd_model.spice`,
-call `dr_tap1_fwd_model` instead of `dr_tap1_fwd`, and add `pre_osdi daisy_tap.osdi` as the first line
-of `.control`. Copy `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit` beside either deck.
+- `docs/examples/tap1_fwd_model.spice`: the same bench on the Verilog-A model: `.include
+  views/tap1_fwd/dr_tap1_fwd_model.spice` instead of the kit libraries and the netlist, the instance
+  `dr_tap1_fwd_model`, and `pre_osdi build/daisy_tap.osdi` first in `.control` (compile it once with
+  `openvaf blocks/tap/model/daisy_tap.va -o build/daisy_tap.osdi`).
+
 The detector's output is the change against the zero-RF reading (the pedestal), never the reading itself.
 
 ## Results in one place
