@@ -59,10 +59,10 @@ build/$(1)/area.txt: build/$(1)/dr_$(1).gds verify/area.sh
 
 build/$(1)/sch/bench.stamp: build/$(1)/netlist.stamp $(LIB_BENCH) $(KBENCHES_$(1))
 	@tclsh lib/bench.tcl $(1) sch short || echo "error: benches of $(1) sch incomplete (the spec check shows it)"
-	@touch $$@
+	@mkdir -p $$(@D) && touch $$@
 build/$(1)/pex/bench.stamp: build/$(1)/pex.stamp $(LIB_BENCH) $(KBENCHES_$(1))
 	@tclsh lib/bench.tcl $(1) pex short || echo "error: benches of $(1) pex incomplete (the spec check shows it)"
-	@touch $$@
+	@mkdir -p $$(@D) && touch $$@
 build/$(1)/%/spec.res: build/$(1)/%/bench.stamp build/$(1)/area.txt $(LIB_SPEC) $(KSPEC_$(1))
 	@rc=0; tclsh lib/spec_check.tcl $(1) $$* >build/$(1)/$$*/spec.txt 2>&1 || rc=$$$$?; \
 	  echo $$$$rc >build/$(1)/$$*/spec.rc; tail -1 build/$(1)/$$*/spec.txt
