@@ -12,7 +12,8 @@
 #   env DR_OUT: write decks and .dat here instead of build/<v>/<view>
 #
 # The kind's bench part declares `benches` (longest first: better packing on
-# few cores) and `forms` (short: make check; full: make characterize) and
+# few cores), `forms` (short: make check; full: make characterize),
+# optionally `corner_libs` (the kit corner files of its decks, lib/bench_lib.tcl), and
 # the hooks decks_<bench> CTX (-> {deck corner} pairs) and parse_<bench>
 # CTX DECKS (-> the .dat dict); bench_context CTX may add to the context.
 
@@ -32,6 +33,7 @@ proc context {d view form} {
     if {![file readable $net]} {error "netlist $net missing (make [expr {$view eq "sch" ? "netlist" : "pex"}] VARIANT=[dict get $d name])"}
     set out [file join $b $view]
     if {[info exists ::env(DR_OUT)]} {set out [file normalize $::env(DR_OUT)]}
+    if {[info exists ::dr::${kind}::corner_libs]} {set ::dr::bench::libs [dr::kind::var $kind corner_libs]}
     set ctx [dict create d $d kind $kind view $view form $form F [dict get $forms $form] net $net out $out cell $cell]
     if {[dr::kind::has $kind bench_context]} {set ctx [dr::kind::call $kind bench_context $ctx]}
     return $ctx

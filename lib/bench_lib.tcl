@@ -5,6 +5,10 @@
 
 namespace eval dr::bench {
     variable typical [dict create mos mos_tt cap cap_typ res res_typ vrel 1.0 temp 27]
+    # the kit corner files a deck loads, each with the corner key that names
+    # its section; a kind that uses other devices (thick-gate MOS) declares
+    # its own list as the variable corner_libs (lib/bench.tcl sets it here)
+    variable libs {cornerMOSlv.lib mos cornerCAP.lib cap cornerRES.lib res}
 }
 
 # corner: a corner dict (MOS, MIM and rppd sections, relative supply/bias, C).
@@ -30,14 +34,18 @@ proc dr::bench::is_typical {n} {
     return [expr {$n eq [typical_name]}]
 }
 
-# header: model sections of corner C (mismatch sections when MM), the
+# header: the model sections of corner C (mismatch sections when MM), the
 # netlist NETLIST, the temperature and the transient tolerances.
 proc dr::bench::header {c netlist {mm 0}} {
-    set m [dict get $c mos]; set k [dict get $c cap]
-    if {$mm} {set m ${m}_mismatch; set k ${k}_mismatch}
-    return [join [list ".lib cornerMOSlv.lib $m" ".lib cornerCAP.lib $k" \
-        ".lib cornerRES.lib [dict get $c res]" ".include $netlist" ".temp [dict get $c temp]" \
-        ".option [dict get $::dr::cond::cond tran_option]"] \n]
+    variable libs
+    set lines {}
+    foreach {file key} $libs {
+        set sec [dict get $c $key]
+        if {$mm && $key in {mos cap}} {append sec _mismatch}
+        lappend lines ".lib $file $sec"
+    }
+    lappend lines ".include $netlist" ".temp [dict get $c temp]" ".option [dict get $::dr::cond::cond tran_option]"
+    return [join $lines \n]
 }
 
 # template: the text of bench template FILE of KIND (blocks/<kind>/benches/).

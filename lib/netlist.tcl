@@ -6,14 +6,25 @@
 # Record: {name model {nodes} {params}}; sizes in um.
 
 namespace eval dr::netlist {
-    # every kit device a kind may use: its SPICE parameters and CDL line.
+    # every kit device a kind may use, one entry each: its SPICE parameters;
     # cdl: element letter and the CDL parameter names (value in um unless
-    # listed in `plain`); a model not in this table is an error.
+    # listed in `plain`); xsym, xpins: the kit's xschem symbol and its pin
+    # offsets in record-node order; xattrs: the symbol's attributes in order,
+    # each {name source}: a record parameter in um (um) or as is (plain),
+    # node:N the record's node N, or =TEXT.  A model not here is an error.
     variable models {
-        sg13_lv_nmos {spice {w l ng} cdl {M {W w L l ng ng}} plain {ng} tail "m=1"}
-        sg13_hv_nmos {spice {w l ng} cdl {M {W w L l ng ng}} plain {ng} tail "m=1"}
-        cap_cmim     {spice {w l}    cdl {C {W w L l}}       plain {}   tail "m=1"}
-        rppd         {spice {w l}    cdl {R {w w l l}}       plain {}   tail "m=1 b=0"}
+        sg13_lv_nmos {spice {w l ng} cdl {M {W w L l ng ng}} plain {ng} tail "m=1"
+            xsym sg13g2_pr/sg13_lv_nmos.sym xpins {{20 -30} {-20 0} {20 30} {20 0}}
+            xattrs {l um w um ng plain m =1 model =sg13_lv_nmos spiceprefix =X}}
+        sg13_hv_nmos {spice {w l ng} cdl {M {W w L l ng ng}} plain {ng} tail "m=1"
+            xsym sg13g2_pr/sg13_hv_nmos.sym xpins {{20 -30} {-20 0} {20 30} {20 0}}
+            xattrs {l um w um ng plain m =1 model =sg13_hv_nmos spiceprefix =X}}
+        cap_cmim     {spice {w l}    cdl {C {W w L l}}       plain {}   tail "m=1"
+            xsym sg13g2_pr/cap_cmim.sym xpins {{0 -30} {0 30}}
+            xattrs {model =cap_cmim w um l um m =1 spiceprefix =X}}
+        rppd         {spice {w l}    cdl {R {w w l l}}       plain {}   tail "m=1 b=0"
+            xsym sg13g2_pr/rppd.sym xpins {{0 -30} {0 30}}
+            xattrs {w um l um model =rppd body node:2 spiceprefix =X b =0 m =1}}
     }
 }
 

@@ -16,12 +16,6 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] l
 namespace eval dr::xs {
     # version line every file starts with
     variable head "v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
-    # kit symbol and its pin offsets (pin order of the SPICE records)
-    variable kitsym [dict create \
-        sg13_lv_nmos {sym sg13g2_pr/sg13_lv_nmos.sym pins {{20 -30} {-20 0} {20 30} {20 0}}} \
-        cap_cmim     {sym sg13g2_pr/cap_cmim.sym     pins {{0 -30} {0 30}}} \
-        rppd         {sym sg13g2_pr/rppd.sym         pins {{0 -30} {0 30}}} \
-    ]
     variable pitch 200     ;# device column pitch
 }
 
@@ -89,15 +83,14 @@ proc dr::xs::symbol {d} {
 # attrs: instance attributes of one record in the kit symbol's syntax.
 proc dr::xs::attrs {name model nodes par} {
     set a "name=$name"
-    switch $model {
-        sg13_lv_nmos {append a " l=[dr::netlist::fmt_um [dict get $par l]]\
-            w=[dr::netlist::fmt_um [dict get $par w]] ng=[dict get $par ng] m=1\
-            model=sg13_lv_nmos spiceprefix=X"}
-        cap_cmim {append a " model=cap_cmim w=[dr::netlist::fmt_um [dict get $par w]]\
-            l=[dr::netlist::fmt_um [dict get $par l]] m=1 spiceprefix=X"}
-        rppd {append a " w=[dr::netlist::fmt_um [dict get $par w]]\
-            l=[dr::netlist::fmt_um [dict get $par l]] model=rppd\
-            body=[lindex $nodes 2] spiceprefix=X b=0 m=1"}
+    foreach {k src} [dict get [dr::netlist::model_of $model $name] xattrs] {
+        switch -glob -- $src {
+            um      {append a " $k=[dr::netlist::fmt_um [dict get $par $k]]"}
+            plain   {append a " $k=[dict get $par $k]"}
+            node:*  {append a " $k=[lindex $nodes [string range $src 5 end]]"}
+            =*      {append a " $k=[string range $src 1 end]"}
+            default {error "xschem.tcl: attribute source '$src' of $model unknown"}
+        }
     }
     return $a
 }
@@ -106,7 +99,7 @@ proc dr::xs::attrs {name model nodes par} {
 # schematic: text of the cell's schematic: top pins, one kit symbol per
 # record, a lab_pin on every device terminal.
 proc dr::xs::schematic {d} {
-    variable head; variable kitsym; variable pitch
+    variable head; variable pitch
     set txt "${head}K {}\nV {}\nS {}\nE {}\n"
     set i 0
     foreach p [dr::pins::names $d] {
@@ -117,11 +110,11 @@ proc dr::xs::schematic {d} {
     set col 0
     foreach r [dr::netlist::devices $d] {
         lassign $r name model nodes par
-        set k [dict get $kitsym $model]
+        set k [dr::netlist::model_of $model $name]
         set x [expr {$col * $pitch}]
-        append txt "C {[dict get $k sym]} $x 0 0 0 {[attrs $name $model $nodes $par]}\n"
+        append txt "C {[dict get $k xsym]} $x 0 0 0 {[attrs $name $model $nodes $par]}\n"
         set j 0
-        foreach off [dict get $k pins] net $nodes {
+        foreach off [dict get $k xpins] net $nodes {
             if {$off eq ""} break
             lassign $off dx dy
             set flip [expr {$dx < 0 ? 0 : 1}]

@@ -1,5 +1,5 @@
 * atten_tb_sparam -- T attenuator pad: |S21| and |S11| between Z0 ports,
-* 1..6 GHz, at one resistor corner and temperature (@HEADER@).
+* 1..6 GHz, at one resistor corner and temperature (the header lines).
 * Ports: a 1 V ac source behind Z0 drives p1, Z0 loads p2 (ideal bench
 * elements).  With Vs the source open voltage:
 *   S21 = 2 V(p2) / Vs,   S11 = 2 V(p1) / Vs - 1      (pad reciprocal, so S12 = S21)
