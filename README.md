@@ -14,12 +14,13 @@ make          # default variant (tap1_fwd) with every view into build/ (also ins
 make check    # every test (CI runs exactly this through .ci/run); ends by printing the unmet list
 ```
 
-Measured wall times of a clean clone (build/ removed):
+Measured wall times of a clean clone (2026-12-16, this machine; the 2-core runs pinned with
+`taskset -c 0,1 make ... JOBS=2` while other jobs ran on the other cores):
 
-| command | 8 cores | 2 cores (`taskset -c 0,1 make ... JOBS=2`) |
+| command | 8 cores (`JOBS=8`) | 2 cores (`JOBS=2`) |
 |---|---|---|
-| `make` | TIME_MAKE_8 | TIME_MAKE_2 |
-| `make check` | TIME_CHECK_8 | TIME_CHECK_2 |
+| `make` (includes installing matplotlib, ~25 s) | 1 min 45 s | 3 min 15 s |
+| `make check` | 16 min | 42 min |
 
 `make help` lists the targets by purpose and the knobs with their values (`VARIANT`, `JOBS`,
 `PDK_ROOT`, `PYTHON_EXE`, `FAULT_VARIANT`). The flow checks its tools first and writes nothing when one
