@@ -36,7 +36,7 @@ proc dr::xs::sym_def {d} {
 }
 
 # ---------------------------------------------------------------------------
-# symbol: text of the cell's symbol; pins in dr::netlist::pins order.
+# symbol: text of the cell's symbol; pins in the pin table order.
 proc dr::xs::symbol {d} {
     variable head
     set cell [dr::variant::cell $d]

@@ -1,4 +1,4 @@
-* dr_tap1_tied behavioural model (model/daisy_tap.va), fitted by model/fit.tcl
+* dr_tap1_tied behavioural model (blocks/tap/model/daisy_tap.va), fitted by blocks/tap/model/fit.tcl
 * from pex transistor runs (mos_tt, cap_typ)
 * calibration targets: a27_05 a27_1 am40_03 am40_05 a85_03 a85_05 (worst 0.021 dB)
 * Committed view: make model VARIANT=tap1_tied refits it.

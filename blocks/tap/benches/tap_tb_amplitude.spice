@@ -2,7 +2,7 @@
 * over RF amplitude at f0.  Source: sine of peak @AMPS@ (V, open circuit)
 * behind @RSRC@ ohm.  Pad load: R||C from spec cond (the kit's sg13g2_bondpad.lib
 * `bondpad` is an empty placeholder subckt, so the pad is modelled as R||C).
-* The at-sign fields are filled by benches/run_bench.tcl.
+* The at-sign fields are filled by blocks/tap/benches/bench.tcl (lib/bench.tcl).
 * Prints per point: RES amp <A> <rfpk> <w1> <w2> <w3>  (window averages of
 * v(out) ending at tstop/3, 2*tstop/3, tstop; the driver extrapolates).
 @HEADER@

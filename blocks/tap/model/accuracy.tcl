@@ -11,7 +11,7 @@ namespace eval dr::acc {
     # amplitude 0 = reference.  Forward: the small-signal tap, 0.05..1 V.
     # Tied: the large-signal tap (spec scope reason `tied`): 0.3..1 V, with
     # the same frequency (1, 6 GHz) and temperature (-40, 85 C) points.
-    # Calibration targets (model/fit.tcl cal_set): 0.3 and 0.5 V at -40 and
+    # Calibration targets (fit.tcl cal_set): 0.3 and 0.5 V at -40 and
     # 85 C, 1 V at 27 C, and 0.2 V (forward) or 0.5 V (tied) at 27 C, with
     # the zero-RF pedestals at 27 and 85 C (forward); every other point is
     # held out, among them 0.3 V at 0 and 55 C, between the calibrated

@@ -2,7 +2,7 @@
 // (charge-pump voltage doubler) for fast system simulation.
 // Ports: rf out lo gnd vbody.  lo is the clamp diode's reference: gnd for
 // stage 1, the previous stage's out for stage k > 1 (the wrapper subcircuit
-// dr_<v>_model of model/fit.tcl chains N stages and, for a pair, two taps,
+// dr_<v>_model of fit.tcl (modelcard) chains N stages and, for a pair, two taps,
 // with the cell's own pins; tied variants connect vbody to gnd there).
 //
 // Elements, each a fitted compact law rather than a transistor model:
@@ -31,7 +31,7 @@
 //   Temperature: vt0(T) = vt0 + kvt*(T - T0); n(T) = n + kn*(T - T0);
 //                gam(T) = gam + kgam*(T - T0) (the body-effect slope grows as
 //                the Fermi potential falls with T); is(T) = is*(T/T0)^xt.
-// Parameters are fitted per variant by model/fit.tcl (build/<v>/model/).
+// Parameters are fitted per variant by fit.tcl through lib/model.tcl (build/<v>/model/).
 `include "constants.vams"
 `include "disciplines.vams"
 

@@ -506,7 +506,7 @@ proc dr::fit::modelcard {d cell p} {
     set pins [dr::pins::names $d]
     set ps {}
     dict for {k v} $p {if {![string match _* $k] && $k ne "crf"} {lappend ps "$k=[format %.6g $v]"}}
-    set t "* $cell behavioural model (model/daisy_tap.va), fitted by model/fit.tcl\n"
+    set t "* $cell behavioural model (blocks/tap/model/daisy_tap.va), fitted by blocks/tap/model/fit.tcl\n"
     append t "* from [expr {[dict exists $p _source] ? [dict get $p _source] : "extracted"}] transistor runs (mos_tt, cap_typ)"
     if {[dict exists $p _cal_targets]} {
         set w [tcl::mathfunc::max {*}[lmap e [dict get $p _cal_err_db] {expr {abs($e)}}]]
