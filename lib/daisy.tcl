@@ -15,7 +15,7 @@ source [file join [file dirname [file normalize [info script]]] load.tcl]
 # benches, model (folders), datasheet (datasheet.tcl), all.
 proc kind_files {d role} {
     set globs [dict get {core kind.tcl spec spec.tcl layout layout/* benches benches/*
-        model model/* datasheet datasheet.tcl all {* */*}} $role]
+        model model/* datasheet datasheet*.tcl all {* */*}} $role]
     set files {}
     foreach k [dr::kind::uses [dict get $d kind]] {
         foreach g $globs {

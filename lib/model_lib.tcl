@@ -53,6 +53,10 @@ proc dr::msim::libs {{corner mos_tt} {res res_typ}} {
 # taps: {rf out} pin pairs of the variant's detector taps, in pin order: the
 # input pins paired with the output pins of the pin table.
 proc dr::msim::taps {d} {
+    set kind [dict get $d kind]
+    if {[dr::kind::has $kind chains]} {
+        return [lmap ch [dr::kind::call $kind chains $d] {lrange $ch 0 1}]
+    }
     set ins {}; set outs {}
     foreach p [dr::pins::table $d] {
         lassign $p name dir use
@@ -62,16 +66,32 @@ proc dr::msim::taps {d} {
     return [lmap i $ins o $outs {list $i $o}]
 }
 
+# power_pins: the pins of D whose use is power (bias pins), in pin order.
+proc dr::msim::power_pins {d} {
+    return [lmap p [dr::pins::table $d] {expr {[lindex $p 2] eq "power" ? [lindex $p 0] : [continue]}}]
+}
+
+# bias_node: the bench node of power pin PIN of D: vb for the first, the
+# pin's own name for the others.
+proc dr::msim::bias_node {d pin} {
+    return [expr {$pin eq [lindex [power_pins $d] 0] ? "vb" : $pin}]
+}
+
 # xline: instance line "X<name> <nodes> <sub>" with the variant's pins in
-# order; MAP gives the node of a pin (gnd -> 0 and vbody -> vb by default,
-# every other pin its own name).
+# order; MAP gives the node of a pin (gnd -> 0 and a power pin -> its
+# bias_node by default, every other pin its own name).
 proc dr::msim::xline {d name sub {map {}}} {
     set nodes {}
+    set power [power_pins $d]
     foreach p [dr::pins::names $d] {
         if {[dict exists $map $p]} {
             lappend nodes [dict get $map $p]
+        } elseif {$p eq "gnd"} {
+            lappend nodes 0
+        } elseif {$p in $power} {
+            lappend nodes [bias_node $d $p]
         } else {
-            lappend nodes [dict get [dict merge [dict create $p $p] {gnd 0 vbody vb}] $p]
+            lappend nodes $p
         }
     }
     return "X$name [join $nodes] $sub\n"

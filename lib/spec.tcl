@@ -16,9 +16,9 @@
 #   temps   (optional) temperatures [C] whose failures fail the check; a
 #           failure elsewhere is listed as unmet, with the written reason
 #           named by `scope` (a key of the spec's scope reasons)
-#   when    (optional) {KEY VALUE}: failures fail the check only for
-#           variants with KEY = VALUE; for the others they are listed as
-#           unmet, with the reason named by `when_scope`
+#   when    (optional) {KEY VALUES}: failures fail the check only for
+#           variants whose KEY is one of VALUES; for the others they are
+#           listed as unmet, with the reason named by `when_scope`
 #
 # A measurement is a dict {values {corner value ...} corners {corner cdict
 # ...} note TEXT}; a corner without a corner dict (layout) is typical.
@@ -81,8 +81,8 @@ proc dr::spec::in_scope {r c d} {
 # variant_in_scope: 1 unless row R's `when` excludes variant D.
 proc dr::spec::variant_in_scope {r d} {
     if {![dict exists $r when]} {return 1}
-    lassign [dict get $r when] k v
-    return [expr {[dict exists $d $k] && [dict get $d $k] eq $v}]
+    lassign [dict get $r when] k values
+    return [expr {[dict exists $d $k] && [dict get $d $k] in $values}]
 }
 
 # scope_key: the key of the written reason why row R's failures are only

@@ -24,17 +24,29 @@ proc dr::pair::describe {d} {
     return "matched pair of [dr::tap::describe $d]"
 }
 
-# pins: tap a (rf_a, out_a), tap b (rf_b, out_b), shared gnd and vbody.
-proc dr::pair::pins {d} {
-    set p {{rf_a input signal left} {out_a output signal right}
-           {rf_b input signal left} {out_b output signal right} {gnd inout ground bottom}}
-    if {[dict get $d body] eq "forward"} {lappend p {vbody inout power top}}
-    return $p
+# chains: tap a (rf_a, out_a, vbody_a) and tap b (rf_b, out_b, vbody_b),
+# with replica 1 each followed by its RF-grounded twin (gnd, out_ref_a,
+# vbody_ref_a ...); every tap has its own body pin (dr::tap::chains).
+proc dr::pair::chains {d} {
+    set c {}
+    foreach t {a b} {
+        foreach ch [dr::tap::chains $d] {
+            lassign $ch rf out body
+            lappend c [list [expr {$rf eq "gnd" ? "gnd" : "${rf}_$t"}] ${out}_$t [expr {$body eq "gnd" ? "gnd" : "${body}_$t"}]]
+        }
+    }
+    return $c
 }
 
-# devices: the two taps' records, suffixes _a and _b.
+proc dr::pair::pins {d} {return [dr::tap::chain_pins [chains $d]]}
+
+# devices: every tap's records, suffixes _a, _ar, _b, _br.
 proc dr::pair::devices {d} {
-    return [concat [dr::tap::stage_devices $d _a rf_a out_a] [dr::tap::stage_devices $d _b rf_b out_b]]
+    set recs {}
+    foreach ch [chains $d] sfx [expr {[dr::tap::replica $d] ? {_a _ar _b _br} : {_a _b}}] {
+        lappend recs {*}[dr::tap::stage_devices $d $sfx {*}$ch]
+    }
+    return $recs
 }
 
 source [file join [dr::kind::dir pair] spec.tcl]

@@ -5,11 +5,11 @@
 namespace eval dr::pair {
     variable rows [dict merge [dict filter $::dr::tap::rows_n1 key cin loading vout50 mono flat settle] {
         offset {figure "Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred"
-                unit dB kind max brief "-" limit 0.3 when {body forward} when_scope tied
+                unit dB kind max brief "-" limit 0.3 when {body {forward forward_i}} when_scope tied
                 reason "Project row of the pair: the user divides the two taps' readings, so their mismatch is a gain error. 0.3 dB of the brief's 0.5 dB gain-error budget goes to mismatch, the rest to process and supply tracking. Fixed-seed Monte Carlo with the kit mismatch sections on the laid-out pair; the mean offset is the systematic part (the two taps' surroundings differ at the row's ends), 3 sigma the random part."
                 bench pair_tb_mc}
         gain_err {figure "Gain read from the two taps, error over process and supply" unit dB kind max
-                brief "<= 0.5 dB" limit 0.5 when {body forward} when_scope tied reason ""
+                brief "<= 0.5 dB" limit 0.5 when {body {forward forward_i}} when_scope tied reason ""
                 bench pair_tb_gain}
         gain_err_temp {figure "Gain read from the two taps, error over temperature" unit dB kind report sense max
                 brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5 reason "" bench pair_tb_gain}
@@ -18,17 +18,33 @@ namespace eval dr::pair {
     }]
 }
 
+# the gain-extraction configuration (a pair of replica taps): the gain as
+# the user reads it, both readings through the one published transfer curve
+# (typical, 27 C), at every corner and temperature of the gain bench
+namespace eval dr::pair {
+    variable row_gain_t27 {figure "Gain read from the two replica taps through the one 27 C curve, error over process, supply and -40 to 85 C" unit dB kind max
+        brief "<= 0.5 dB (document 001: 1.5 dB over temperature)" limit 0.5 when {body {forward forward_i}} when_scope tied
+        reason "Issue 16: the gain-extraction configuration passes or fails over temperature. The user converts both readings with the one table of the datasheet (typical, 27 C); both taps sit at the same temperature, so their common sensitivity change cancels in the ratio. The brief's 0.5 dB gain-error row, now over temperature too; document 001 reports 1.5 dB over -35 to +80 C."
+        bench pair_tb_gain from {gain gain_err_t27 1}}
+}
+
 # spec: the hook lib/spec.tcl calls.
 proc dr::pair::spec {d} {
-    return [dict create rows $::dr::pair::rows scope $::dr::tap::scope_reasons none ""]
+    set rows [dr::tap::replica_rows [dr::tap::mode_rows $::dr::pair::rows $d] $d]
+    if {[dr::tap::replica $d]} {dict set rows gain_err_t27 $::dr::pair::row_gain_t27}
+    return [dict create rows $rows scope $::dr::tap::scope_reasons none ""]
 }
 
 # spec_tables: the table docs/spec.md prints.
 proc dr::pair::spec_tables {} {
-    return [list "pair of single-stage taps" [dict create kind pair stages 1 body forward]]
+    return [list "pair of single-stage taps" [dict create kind pair stages 1 body forward] \
+        "pair of replica taps (the gain-extraction configuration, replica 1)" [dict create kind pair stages 1 body forward_i replica 1]]
 }
 
 proc dr::pair::measure_settle        {d dir} {return [dr::tap::measure_settle $d $dir]}
+proc dr::pair::measure_ped_reject    {d dir} {return [dr::tap::measure_ped_reject $d $dir]}
+proc dr::pair::measure_settle_ref    {d dir} {return [dr::tap::measure_settle_ref $d $dir]}
+proc dr::pair::measure_ped_resid     {d dir} {return [dr::tap::measure_ped_resid $d $dir]}
 proc dr::pair::measure_gain_err      {d dir} {return [dr::tap::measure_gain_err $d $dir]}
 proc dr::pair::measure_gain_err_temp {d dir} {return [dr::tap::measure_gain_err_temp $d $dir]}
 

@@ -4,10 +4,12 @@
 namespace eval dr::tap {
     namespace path ::dr::json
 }
+source [file join [dr::kind::dir tap] datasheet_bias.tcl]
 
 # datasheet_sections: the tap's sections, in page order.
 proc dr::tap::datasheet_sections {d dir} {
-    return [list [ds_caps $d] [ds_reading $d $dir] [ds_pedestal $dir] [ds_mc $dir]]
+    return [list [ds_caps $d] [ds_reading $d $dir] [ds_pedestal $dir] [ds_body $d $dir] [ds_replica $d $dir] \
+        [ds_gain_four $d $dir] [ds_mc $dir]]
 }
 
 # ds_caps: the drawn capacitors (plate and value at the three MIM corners).
@@ -97,7 +99,8 @@ proc dr::tap::plots {d dir} {
         series [arr [list [obj name [str "typical (tt, 27 C)"] style [str "o-"] x [nums $xs] y [nums $ty] lo [nums $lo] hi [nums $hi]]]] \
         hlines [arr [list [obj y [num 5] label [str "5 mV (50 mV row, typical)"]]]] \
         note [str "shaded: envelope over the bench corners ([dict size [dict get $amp curve]] corners; [dr::io::rel $dir])"]]]
-    lappend p {*}[plot_flatness $v $dir] {*}[plot_settling $v $dir] {*}[plot_pedestal $v $amp] {*}[plot_mc $v $dir]
+    lappend p {*}[plot_flatness $v $dir] {*}[plot_settling $v $dir] {*}[plot_pedestal $v $amp] {*}[plot_mc $v $dir] \
+        {*}[plot_bodymode $v $dir]
     return $p
 }
 

@@ -7,7 +7,10 @@
 #   M1_k  d=g=lo_k, s=a_k  clamp diode; lo_1 = gnd, lo_k = out_(k-1)
 #   M2_k  d=g=a_k, s=out_k rectifying diode
 #   C2_k  out_k -> gnd     top plate on out_k, bottom plate on gnd
-# out_N is the pin `out`.  Body: gnd (tied) or vbody (forward, isolated p-well).
+# out_N is the pin `out`.  Body: gnd (tied) or the pin vbody of an isolated
+# p-well, held at a voltage (forward) or fed a current (forward_i: the
+# junctions set their own voltage, which follows the threshold over
+# temperature; docs/sizing/tap.md section 5).
 
 namespace eval dr::tap {
     # the key table (lib/variant.tcl explains the fields)
@@ -22,9 +25,14 @@ namespace eval dr::tap {
         c2     {type real min 6.3 max 1350 unit fF alt c2 why "C2 value: the compiler draws a square plate (2..30 um)"}
         c2_w   {type real min 2.0 max 30.0 unit um alt c2 why "C2 plate W: cap_cmim generator 2..30 um"}
         c2_l   {type real min 2.0 max 30.0 unit um alt c2 why "C2 plate L: cap_cmim generator 2..30 um"}
-        body   {type enum values {tied forward} why "diode body: substrate (tied) or isolated p-well (forward)"}
+        body   {type enum values {tied forward forward_i}
+                why "diode body: substrate (tied), isolated p-well at a voltage (forward) or fed a current (forward_i)"}
         vbody  {type real min 0.0 max 0.7 unit V default 0.6 when {body forward}
                 why "forward body bias: above 0.7 V the body junction current runs away"}
+        replica {type int min 0 max 1 unit "" default 0
+                why "1: an identical tap with its RF input grounded beside the sensing one (pin out_ref); the user reads out - out_ref, which removes the pedestal and its drift"}
+        ibody  {type real min 5 max 100 unit nA default 30 when {body forward_i}
+                why "body current per stage (docs/sizing/tap.md section 5): below 5 nA the junction stays off at 85 C, above 100 nA the pin needs more than 0.9 V at -40 C"}
     }
     # each capacitor is given as a value or as a plate, never both
     variable alternatives {c1 {{c1} {c1_w c1_l}} c2 {{c2} {c2_w c2_l}}}
@@ -65,26 +73,84 @@ proc dr::tap::plate_for {c} {
 
 # describe: one line naming the circuit (netlist header).
 proc dr::tap::describe {d} {
-    return "DaisyRectifier [dict get $d stages]-stage tap, body [dict get $d body], C1 [dict get $d c1] fF, C2 [dict get $d c2] fF"
+    set r [expr {[dr::tap::replica $d] ? " with its RF-grounded replica" : ""}]
+    return "DaisyRectifier [dict get $d stages]-stage tap$r, body [dict get $d body], C1 [dict get $d c1] fF, C2 [dict get $d c2] fF"
+}
+
+# isolated: 1 when the diodes sit in an isolated p-well with its own pin
+# vbody (body forward or forward_i), 0 when their body is the substrate.
+proc dr::tap::isolated {d} {
+    return [expr {[dict get $d body] ne "tied"}]
+}
+
+# replica: 1 when the cell of D has RF-grounded replicas (key replica).
+proc dr::tap::replica {d} {
+    return [expr {[dict exists $d replica] && [dict get $d replica]}]
+}
+
+# chains: the taps of the cell, {rf out body} each: the sensing tap (rf,
+# out, vbody) and with replica 1 its RF-grounded twin (gnd, out_ref,
+# vbody_ref).  Every tap has a body pin of its own (gnd when tied): a
+# current-fed p-well shared by two taps would carry one tap's RF-driven
+# junction current into the other's pedestal (docs/sizing/tap.md section 5).
+proc dr::tap::chains {d} {
+    set b [expr {[isolated $d] ? "vbody" : "gnd"}]
+    set c [list [list rf out $b]]
+    if {[dr::tap::replica $d]} {lappend c [list gnd out_ref [expr {[isolated $d] ? "vbody_ref" : "gnd"}]]}
+    return $c
+}
+
+# chain_pins: the pin table of a cell whose taps are CHAINS: every tap's rf
+# (unless grounded) and out, then gnd, then the body pins.
+proc dr::tap::chain_pins {chains} {
+    set p {}; set bodies {}
+    foreach ch $chains {
+        lassign $ch rf out body
+        if {$rf ne "gnd"} {lappend p [list $rf input signal left]}
+        lappend p [list $out output signal right]
+        if {$body ne "gnd"} {lappend bodies [list $body inout power top]}
+    }
+    return [concat $p {{gnd inout ground bottom}} $bodies]
 }
 
 # pins: {name dir use side} of a tap.
 proc dr::tap::pins {d} {
-    set p {{rf input signal left} {out output signal right} {gnd inout ground bottom}}
-    if {[dict get $d body] eq "forward"} {lappend p {vbody inout power top}}
-    return $p
+    return [chain_pins [chains $d]]
 }
 
-# body_net: the net of every diode body.
-proc dr::tap::body_net {d} {
-    return [expr {[dict get $d body] eq "forward" ? "vbody" : "gnd"}]
+# body_pins: the body pins of the cell of D, in pin order.
+proc dr::tap::body_pins {d} {
+    return [lmap p [dr::pins::table $d] {expr {[lindex $p 2] eq "power" ? [lindex $p 0] : [continue]}}]
+}
+
+# body_source: the bench line that biases node NODE, on body pin PIN of D,
+# at relative bias VREL (1.0 nominal): a voltage source (forward), a
+# current source into the p-well (forward_i: ibody for every stage whose
+# diodes sit on PIN), or 0 V on a node the cell lacks (tied).
+proc dr::tap::body_source {d node vrel {pin vbody}} {
+    switch [dict get $d body] {
+        forward   {return "Vb_$node $node 0 [expr {[dict get $d vbody] * $vrel}]"}
+        forward_i {return "Ib_$node 0 $node dc [format %.6g [expr {[body_current $d $pin] * $vrel}]]"}
+        default   {return "Vb_$node $node 0 0"}
+    }
+}
+
+# body_current: the current [A] body pin PIN of D takes in forward_i mode:
+# ibody per stage, for every stage whose diodes sit on PIN (two a stage).
+proc dr::tap::body_current {d pin} {
+    set n 0
+    foreach r [dr::kind::call [dict get $d kind] devices $d] {
+        lassign $r name model nodes
+        if {[string match *mos $model] && [lindex $nodes 3] eq $pin} {incr n}
+    }
+    return [expr {[dict get $d ibody] * 1e-9 * $n / 2.0}]
 }
 
 # stage_devices: the records of an N-stage tap; SFX is appended to every
-# device and internal net, RF/OUT name the tap's rf and out nets.
-proc dr::tap::stage_devices {d {sfx ""} {rf rf} {out out}} {
+# device and internal net, RF/OUT/BODY name the tap's rf, out and body nets.
+proc dr::tap::stage_devices {d {sfx ""} {rf rf} {out out} {body ""}} {
     set n [dict get $d stages]
-    set body [body_net $d]
+    if {$body eq ""} {set body [expr {[isolated $d] ? "vbody" : "gnd"}]}
     set mp [list w [dict get $d w] l [dict get $d l] ng [dict get $d nf]]
     set recs {}
     set lo gnd
@@ -100,9 +166,14 @@ proc dr::tap::stage_devices {d {sfx ""} {rf rf} {out out}} {
     return $recs
 }
 
-# devices: the records of the tap cell.
+# devices: the records of every tap of the cell (chains; a replica's rf is
+# gnd), suffixes "" and _r.
 proc dr::tap::devices {d} {
-    return [stage_devices $d]
+    set recs {}
+    foreach ch [chains $d] sfx {"" _r} {
+        lappend recs {*}[stage_devices $d $sfx {*}$ch]
+    }
+    return $recs
 }
 
 namespace eval dr::tap {

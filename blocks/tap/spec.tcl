@@ -20,7 +20,7 @@ namespace eval dr::tap {
     # the written reasons that the rows' scope (temps, when) points to
     # (rows name them: `scope` for the temperature cut, `when_scope` for the body-mode cut)
     variable scope_reasons [dict create \
-        cold "At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it." \
+        cold "Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. The detector variants use body forward_i (a bias current), whose rows pass or fail at -40, 27 and 85 C." \
         tied "Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap."]
 
     variable rows_n1 {
@@ -29,21 +29,81 @@ namespace eval dr::tap {
         loading {figure "Loading of the reference stage" unit dB kind max brief "<= 0.1 dB" limit 0.1 reason ""
              bench tap_tb_loading from {loading loading 1.0}}
         vout50 {figure "Output at 50 mV peak" unit mV kind min brief ">= 5 mV" limit 5 limit_corners 0.5
-             temps {27 85} scope cold when {body forward} when_scope tied
+             temps {27 85} scope cold when {body {forward forward_i}} when_scope tied
              reason "Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous."
              bench tap_tb_amplitude from {amplitude vout50 1e3}}
         mono {figure "Output over 20 mV to 1 V peak" unit "" kind monotonic brief "monotonic" limit monotonic
-             when {body forward} when_scope tied reason "" bench tap_tb_amplitude from {amplitude mono 1}}
+             when {body {forward forward_i}} when_scope tied reason "" bench tap_tb_amplitude from {amplitude mono 1}}
         flat {figure "Output change, 1 to 6 GHz" unit dB kind max brief "<= 1 dB" limit 1
-             temps {27 85} scope cold when {body forward} when_scope tied reason "" bench tap_tb_flatness from {flatness flat 1.0}}
+             temps {27 85} scope cold when {body {forward forward_i}} when_scope tied reason "" bench tap_tb_flatness from {flatness flat 1.0}}
         gain_err {figure "Extracted-gain error over process and supply" unit dB kind max brief "<= 0.5 dB" limit 0.5
-             when {body forward} when_scope tied reason "" bench tap_tb_gain}
+             when {body {forward forward_i}} when_scope tied reason "" bench tap_tb_gain}
         gain_err_temp {figure "Extracted-gain error over temperature" unit dB kind report sense max
              brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5 reason "" bench tap_tb_gain}
         settle {figure "Settling to 90 %" unit us kind max brief "<= 1 us" limit 1
-             temps {27 85} scope cold when {body forward} when_scope tied reason "" bench tap_tb_settling}
+             temps {27 85} scope cold when {body {forward forward_i}} when_scope tied reason "" bench tap_tb_settling}
         area {figure "Area" unit um^2 kind max brief "<= 1500 um^2" limit 1500 reason "" bench layout from {layout area 1}}
     }
+}
+
+# mode_rows: ROWS as they apply to the body mode of D.  A current-fed body
+# (forward_i) has no cold cut: its junctions set their own voltage, which
+# rises about 2 mV/K as it cools, so every row passes or fails at -40, 27 and
+# 85 C; and it has the row of the voltage its current source must supply.
+proc dr::tap::mode_rows {rows d} {
+    if {[dict get $d body] ne "forward_i"} {return $rows}
+    dict for {id r} $rows {
+        dict set rows $id [dict remove $r temps scope]
+    }
+    dict set rows vbody_pin {figure "Body pin voltage at the bias current" unit V kind max brief "-" limit 0.9
+        reason "Project row of the current-fed body: the compliance the body current source must have. 0.9 V leaves 0.3 V of headroom under the 1.2 V supply for an on-chip current source (a later bias leaf) and keeps the tub/substrate junction far from breakdown; the junction voltage rises about 2 mV/K as it cools (docs/sizing/tap.md section 5)."
+        bench tap_tb_amplitude from {amplitude vbody 1.0}}
+    return $rows
+}
+
+# replica_rows: ROWS with, for a cell with a replica (replica 1), the rows of
+# the reading out - out_ref (blocks/tap/benches/replica.tcl).
+proc dr::tap::replica_rows {rows d} {
+    if {![dr::tap::replica $d]} {return $rows}
+    # settling, read as the user reads it: the replica shares the body node,
+    # whose slow shift under RF reaches both outputs alike
+    set settle [dict get $rows settle]
+    dict unset rows settle
+    dict set rows settle_ref [dict merge $settle {figure "Settling to 90 % of the reading out - out_ref" bench tap_tb_replica}]
+    dict set rows vout50_ref {figure "Reading out - out_ref at 50 mV peak, change against zero RF" unit mV kind min
+        brief ">= 5 mV" limit 5 limit_corners 0.5 when {body {forward forward_i}} when_scope tied
+        reason "The output row, read as the user of a replica reads it: the replica shares the sensing tap's body node, so what the RF does to that node reaches out_ref too; same limits as the output row."
+        bench tap_tb_replica from {replica change_v 1e3}}
+    dict set rows ped_reject {figure "Pedestal rejected by the replica: sensing pedestal over the residual out - out_ref at zero RF (abs(mean) + 3 sigma, Monte Carlo)" unit dB kind min
+        brief "-" limit 12
+        reason "Project row of the replica: it must remove at least three quarters of the pedestal at every temperature, mismatch included (residual at most a quarter of the pedestal it replaces), so that one zero reading with RF off holds while the die's temperature moves; fixed-seed Monte Carlo of the zero-RF operating point with the kit mismatch sections at -40, 27 and 85 C (mos_tt), both body pins fed the same current. A replica whose p-well is not biased like the sensing tap's (strap open, another current) leaves the whole pedestal."
+        bench tap_tb_replica_mc}
+    dict set rows ped_resid {figure "Residual pedestal out - out_ref at zero RF, abs(mean) + 3 sigma (Monte Carlo)" unit mV kind report sense max
+        brief "-" limit 0.5
+        reason "Compared with the smallest output the spec guarantees over corners (0.5 mV at 50 mV peak): below it a reading needs no zero at all. Beyond it the user takes one zero reading of out - out_ref with RF off (datasheet procedure), as with a plain tap, but once rather than at every temperature."
+        bench tap_tb_replica_mc}
+    return $rows
+}
+
+# measure_settle_ref: the reading's settling time [us] per corner (replica bench).
+proc dr::tap::measure_settle_ref {d dir} {
+    set r [dr::bench::read_dat $dir replica]
+    set vals [dict map {n t} [dict get $r settle] {expr {$t * 1e6}}]
+    set short [lmap {n ok} [dict get $r reached] {expr {$ok ? [continue] : $n}}]
+    set note [expr {[llength $short] ? "(not settled within the run at [join $short {, }]: a lower bound)" : ""}]
+    return [dict create values $vals corners [dict get $r corners] note $note]
+}
+
+# measure_ped_reject, measure_ped_resid: the replica's Monte Carlo figures
+# per temperature (mos_tt).
+proc dr::tap::measure_ped_reject {d dir} {
+    set r [dr::bench::read_dat $dir replica]
+    return [dict create values [dict get $r reject_db] corners [dict get $r mc_corners] note "([dict get $r mc_states] states per temperature)"]
+}
+proc dr::tap::measure_ped_resid {d dir} {
+    set r [dr::bench::read_dat $dir replica]
+    set v [dict map {n x} [dict get $r resid_mc_v] {expr {$x * 1e3}}]
+    return [dict create values $v corners [dict get $r mc_corners] note "([dict get $r mc_states] states per temperature)"]
 }
 
 # rows_n: the rows of the N-stage forward tap: the N = 1 table with the
@@ -55,7 +115,7 @@ proc dr::tap::rows_n {n} {
     dict set rows settle limit [expr {0.5 * $n}]
     dict set rows settle reason "Revised for N stages: the N hold capacitors charge in series through N diode pairs, so settling grows with N (0.48 us for one stage at typical); 0.5 us per stage. A DC voltmeter integrates over one power-line cycle (20 ms), four orders of magnitude longer."
     dict set rows vout_large [dict create figure "Output at 1 V peak (what N stages buy)" unit V kind min \
-        brief "-" limit [expr {1.0 + 0.25 * ($n - 1)}] when {body forward} when_scope tied \
+        brief "-" limit [expr {1.0 + 0.25 * ($n - 1)}] when {body {forward forward_i}} when_scope tied \
         reason "Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner." \
         bench tap_tb_amplitude from {amplitude vout_large 1.0}]
     return $rows
@@ -65,8 +125,8 @@ proc dr::tap::rows_n {n} {
 proc dr::tap::spec {d} {
     set n [dict get $d stages]
     set s [dict create scope $::dr::tap::scope_reasons none ""]
-    if {$n == 1} {return [dict set s rows $::dr::tap::rows_n1]}
-    if {[dict get $d body] eq "forward"} {return [dict set s rows [rows_n $n]]}
+    if {$n == 1} {return [dict set s rows [replica_rows [mode_rows $::dr::tap::rows_n1 $d] $d]]}
+    if {[isolated $d]} {return [dict set s rows [replica_rows [mode_rows [rows_n $n] $d] $d]]}
     dict set s rows {}
     dict set s none "body-tied N = $n is a harvester size (issue 14: its own spec of output power, load line and efficiency); the detector table does not apply"
     return $s
@@ -75,10 +135,11 @@ proc dr::tap::spec {d} {
 # spec_tables: the tables docs/spec.md prints: {title example-dict} pairs.
 proc dr::tap::spec_tables {} {
     set t {}
-    lappend t "tap, N = 1 (the brief's table; both body modes)" [dict create kind tap stages 1 body forward]
+    lappend t "tap, N = 1, body forward_i (the brief's table; a tied or voltage-biased body has the same rows, with the scope cuts their rows name)" [dict create kind tap stages 1 body forward_i]
     foreach n {2 3 4} {
-        lappend t "tap, N = $n, body forward" [dict create kind tap stages $n body forward]
+        lappend t "tap, N = $n, body forward_i" [dict create kind tap stages $n body forward_i]
     }
+    lappend t "tap, N = 1, body forward_i, with its replica (replica 1)" [dict create kind tap stages 1 body forward_i replica 1]
     return $t
 }
 

@@ -1,4 +1,4 @@
-# expect: key 'body' = 'reverse' invalid, allowed tied|forward
+# expect: key 'body' = 'reverse' invalid, allowed tied|forward|forward_i
 kind tap
 name bad_body_bad
 stages 1

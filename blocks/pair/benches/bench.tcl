@@ -13,39 +13,29 @@ namespace eval dr::pair {
 }
 
 # the tap benches that drive tap a alone, through the wrapper
-foreach dr_pair_b {amplitude flatness settling loading} {
-    proc dr::pair::decks_$dr_pair_b {ctx} "dr::tap::decks_$dr_pair_b \[half_context \$ctx\]"
+foreach dr_pair_b {amplitude flatness settling loading replica bodymode} {
+    proc dr::pair::decks_$dr_pair_b {ctx} "dr::tap::decks_$dr_pair_b \$ctx"
     proc dr::pair::parse_$dr_pair_b {ctx decks} "dr::tap::parse_$dr_pair_b \$ctx \$decks"
 }
 unset dr_pair_b
 proc dr::pair::parse_mc   {ctx decks} {return [dr::tap::parse_mc $ctx $decks]}
 proc dr::pair::parse_gain {ctx decks} {return [dr::tap::parse_gain $ctx $decks]}
 
-# bench_context: the tap's body pin, and the pair's own pin nodes.
-proc dr::pair::bench_context {ctx} {
-    return [dr::tap::bench_context $ctx]
+# pair_context: CTX whose decks see the pair's two sensing taps (pins rf_a
+# out_a rf_b out_b gnd ?vbody?); a replica pair's out_ref_a and out_ref_b
+# sit on the pad load inside the wrapper.
+proc dr::pair::pair_context {ctx} {
+    if {![dr::tap::replica [dict get $ctx d]]} {return $ctx}
+    return [dr::tap::wrap_context $ctx pairview {rf_a rf_a out_a out_a rf_b rf_b out_b out_b}]
 }
 
-# half_context: CTX with the wrapper cell <cell>_half (pins rf out gnd
-# ?vbody?) around the pair: tap b on the 50 ohm source resistance and the
-# pad load.  Writes OUT/half.spice.
-proc dr::pair::half_context {ctx} {
-    set cell [dict get $ctx cell]
-    set body [expr {[dict get $ctx bodypin] ne "" ? " vbody" : ""}]
-    set t "* bench wrapper: tap a of the pair $cell (blocks/pair/bench.tcl)\n"
-    append t ".include [dict get $ctx net]\n.subckt ${cell}_half rf out gnd$body\n"
-    append t "Xpair rf out rf_b out_b gnd$body $cell\n"
-    append t "Rsb rf_b gnd [dr::cond::get source_ohm]\nRpb out_b gnd [dict get $::dr::tap::cond pad_r_ohm]\n"
-    append t "Cpb out_b gnd [dict get $::dr::tap::cond pad_c_f]\n.ends ${cell}_half\n"
-    set path [file join [dict get $ctx out] half.spice]
-    dr::io::write_atomic $path $t
-    return [dict merge $ctx [dict create net $path cell ${cell}_half]]
-}
-
-# deck: a pair deck of template TPL (benches/) at corner C.
+# deck: a pair deck of template TPL (benches/) at corner C, on the pair's
+# two sensing taps.
 proc dr::pair::deck {ctx name tpl c extra {mm 0}} {
-    set map [dict merge [dr::tap::common_map $ctx $c] [dict create HEADER [dr::bench::header $c [dict get $ctx net] $mm]] $extra]
-    set text [dr::bench::fill [dr::bench::template pair $tpl] $map]
+    set ctx [pair_context $ctx]
+    lassign [dr::tap::body_map $ctx $c [dr::bench::template pair $tpl]] tt bmap
+    set map [dict merge [dr::tap::common_map $ctx $c] $bmap [dict create HEADER [dr::bench::header $c [dict get $ctx net] $mm]] $extra]
+    set text [dr::bench::fill $tt $map]
     return [list [dr::bench::write_deck [dict get $ctx out] ${name}_[dr::bench::corner_name $c] $text] $c]
 }
 
@@ -65,7 +55,7 @@ proc dr::pair::decks_mc {ctx} {
 # the output), and tap a's transfer curve at the same corner.
 proc dr::pair::decks_gain {ctx} {
     set aref [dict get $::dr::tap::cond amp_ref_v]
-    set half [half_context $ctx]
+    set half [dr::tap::single_context $ctx]
     set r {}
     foreach c [dr::tap::corners [dict get $ctx form] gain] {
         set extra [dict merge [dr::tap::tran_windows $ctx] [dict create AIN [expr {2 * $aref}]]]

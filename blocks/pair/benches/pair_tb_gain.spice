@@ -11,7 +11,7 @@
 .include @REFSTAGE@
 Vdd vdd 0 @VDD@
 Vbi vbias 0 @VBIAS@
-Vb vb 0 @VBODY@
+@BODYSRC@
 Vs src 0 dc 0 ac 1 sin(0 @AIN@ @F0@)
 Rs src n1 @RSRC@
 Cc n1 in 100p

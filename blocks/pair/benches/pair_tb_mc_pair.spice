@@ -1,7 +1,7 @@
 * pair_tb_mc_pair -- the laid-out pair for tap_tb_mc (sourced per state): one source drives both taps, each through its own 50 ohm
 @HEADER@
 Vs src 0 dc 0 sin(0 @AREF@ @F0@)
-Vb vb 0 @VBODY@
+@BODYSRC@
 Rsa src rfa @RSRC@
 XP rfa outa rfb outb 0 @BODYPIN@ @CELL@
 Rpa outa 0 @PADR@

@@ -8,19 +8,19 @@
 
 namespace eval dr::tap {
     # order: longest decks first
-    variable benches {mc settling gain amplitude flatness loading}
+    variable benches {mc settling gain amplitude flatness loading replica bodymode}
     # ppp: time steps per RF period (not an integer: a step locked to the RF
     # phase samples the conduction peaks at the same phases every period and
     # biases the rectified level, -13 % at 50 mV with exactly 10); tstop:
     # transient length (s); nwin: window length in RF periods; settle_t:
     # settling transient length (s); mc: the Monte Carlo count (lib/cond.tcl).
     variable forms {
-        short {ppp 10.37 tstop 1.5e-6 nwin 24 settle_t 4e-6 mc mc_short
+        short {ppp 10.37 tstop 1.5e-6 nwin 24 settle_t 4e-6 mc mc_short mc_ped 30
                amp_tt {0.02 0.035 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
                amp_corner {0.02 0.05 0.1 0.3 1.0}
                freqs {1e9 2.4e9 6e9}
                curve_rel {0.8 1.0 1.3}}
-        full  {ppp 20.73 tstop 3e-6 nwin 24 settle_t 6e-6 mc mc_full
+        full  {ppp 20.73 tstop 3e-6 nwin 24 settle_t 6e-6 mc mc_full mc_ped 100
                amp_tt {0.02 0.025 0.03 0.035 0.04 0.045 0.05 0.06 0.07 0.08 0.1 0.12
                        0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
                amp_corner {0.02 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
@@ -66,14 +66,31 @@ proc dr::tap::corners {form bench} {
     return $l
 }
 
-# bench_context: the tap's additions to the bench context: the body pin
-# node (vb when the cell has vbody) and its nominal bias.
-proc dr::tap::bench_context {ctx} {
+# body_map: {TEXT FIELDS} of template text TPL at corner C: every instance
+# line with @BODYPIN@ gets body nodes of its own, one per body pin of the
+# cell (the first instance's first one is vb, which the decks print), each
+# with its own source (dr::tap::body_source): two taps never share a
+# current-fed p-well node.  FIELDS holds @BODYSRC@ (the sources; vb held at
+# 0 V for a tied cell) and @BODYPIN@ (empty, for comment lines).
+proc dr::tap::body_map {ctx c tpl} {
     set d [dict get $ctx d]
-    set fwd [expr {"vbody" in [dr::pins::names $d]}]
-    dict set ctx bodypin [expr {$fwd ? "vb" : ""}]
-    dict set ctx vbody [expr {$fwd ? [dict get $d vbody] : 0}]
-    return $ctx
+    set pins [body_pins $d]
+    set out {}; set srcs {}; set k 0
+    foreach line [split $tpl \n] {
+        if {![string match {\**} $line] && [string first @BODYPIN@ $line] >= 0} {
+            incr k
+            set nodes {}
+            foreach p $pins {
+                set n [expr {$k == 1 && $p eq [lindex $pins 0] ? "vb" : "vb${k}_$p"}]
+                lappend nodes $n
+                lappend srcs [body_source $d $n [dict get $c vrel] $p]
+            }
+            set line [string map [list @BODYPIN@ [join $nodes]] $line]
+        }
+        lappend out $line
+    }
+    if {![llength $srcs]} {lappend srcs [body_source $d vb 1.0]}
+    return [list [join $out \n] [dict create BODYSRC [join $srcs \n] BODYPIN ""]]
 }
 
 # common_map: the @KEY@ values shared by every tap deck at corner C.
@@ -81,8 +98,7 @@ proc dr::tap::common_map {ctx c} {
     set vrel [dict get $c vrel]
     set vdd [expr {1.2 * $vrel}]
     return [dict create \
-        CELL [dict get $ctx cell] BODYPIN [dict get $ctx bodypin] \
-        VBODY [expr {[dict get $ctx vbody] * $vrel}] \
+        CELL [dict get $ctx cell] \
         F0 [dr::cond::get f0_hz] RSRC [dr::cond::get source_ohm] \
         PADR [dict get $::dr::tap::cond pad_r_ohm] PADC [dict get $::dr::tap::cond pad_c_f] \
         AREF [dict get $::dr::tap::cond amp_ref_v] PPP [dict get $ctx F ppp] \
@@ -90,11 +106,59 @@ proc dr::tap::common_map {ctx c} {
         REFSTAGE [file join [dr::kind::dir tap] benches tap_refstage.spice]]
 }
 
+# single_context: CTX whose decks see the first tap of a cell with more
+# than one (a pair, a replica tap) as a single tap (pins rf out gnd and the
+# cell's body pins, wrap_context); a single tap, or a context already
+# wrapped, passes.
+proc dr::tap::single_context {ctx} {
+    set pins [dr::pins::table [dict get $ctx d]]
+    set names [lmap p $pins {lindex $p 0}]
+    if {[dict exists $ctx whole_cell] || [lrange $names 0 1] eq {rf out} && [llength $names] <= 4} {return $ctx}
+    set rf [lindex [lsearch -inline -index 1 $pins input] 0]
+    set out [lindex [lsearch -inline -index 1 $pins output] 0]
+    return [wrap_context $ctx half [list $rf rf $out out]]
+}
+
+# wrap_context: CTX whose decks call the wrapper <cell>_TAG (pins: the
+# nodes of EXPOSE, a {pin node ...} list, then gnd and every body pin of
+# the cell, so each keeps its own bias source) around the cell:
+# every other input on the 50 ohm source resistance to gnd, every other
+# output on the pad load, so the other taps stay in every bench (their
+# coupling and their share of the body current).  Writes OUT/TAG.spice.
+proc dr::tap::wrap_context {ctx tag expose} {
+    set pins [dr::pins::table [dict get $ctx d]]
+    set nodes {}; set loads ""
+    foreach p $pins {
+        lassign $p name dir
+        lappend nodes [expr {[dict exists $expose $name] ? [dict get $expose $name] : $name}]
+        if {[dict exists $expose $name] || $name eq "gnd" || $name in [body_pins [dict get $ctx d]]} continue
+        if {$dir eq "input"} {
+            append loads "Rs_$name $name gnd [dr::cond::get source_ohm]\n"
+        } else {
+            append loads "Rp_$name $name gnd [dict get $::dr::tap::cond pad_r_ohm]\nCp_$name $name gnd [dict get $::dr::tap::cond pad_c_f]\n"
+        }
+    }
+    set cell [dict get $ctx cell]
+    set t "* bench wrapper: $cell seen through [join [dict values $expose]] (blocks/tap/benches/bench.tcl)\n"
+    append t ".include [dict get $ctx net]\n.subckt ${cell}_$tag [dict values $expose] gnd [body_pins [dict get $ctx d]]\n"
+    append t "Xcell $nodes $cell\n$loads.ends ${cell}_$tag\n"
+    set path [file join [dict get $ctx out] $tag.spice]
+    dr::io::write_atomic $path $t
+    return [dict merge $ctx [dict create net $path cell ${cell}_$tag whole_cell $cell whole_net [dict get $ctx net]]]
+}
+
 # deck: writes deck NAME_<corner> of template TPL at corner C with the
-# extra fields EXTRA; returns {path corner}.
+# extra fields EXTRA, on the cell as a single tap (single_context); returns
+# {path corner}.
 proc dr::tap::deck {ctx name tpl c extra {mm 0}} {
-    set map [dict merge [common_map $ctx $c] [dict create HEADER [dr::bench::header $c [dict get $ctx net] $mm]] $extra]
-    set text [dr::bench::fill [dr::bench::template tap $tpl] $map]
+    return [cell_deck [single_context $ctx] $name $tpl $c $extra $mm]
+}
+
+# cell_deck: deck writes it, on the cell of CTX as it is.
+proc dr::tap::cell_deck {ctx name tpl c extra {mm 0}} {
+    lassign [body_map $ctx $c [dr::bench::template tap $tpl]] tt bmap
+    set map [dict merge [common_map $ctx $c] $bmap [dict create HEADER [dr::bench::header $c [dict get $ctx net] $mm]] $extra]
+    set text [dr::bench::fill $tt $map]
     return [list [dr::bench::write_deck [dict get $ctx out] ${name}_[dr::bench::corner_name $c] $text] $c]
 }
 
@@ -181,3 +245,5 @@ proc dr::tap::decks_gain {ctx} {
 }
 
 source [file join [dr::kind::dir tap] benches parse.tcl]
+source [file join [dr::kind::dir tap] benches replica.tcl]
+source [file join [dr::kind::dir tap] benches bodymode.tcl]

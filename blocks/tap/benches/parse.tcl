@@ -17,6 +17,7 @@ proc dr::tap::curve_of {deck {rfaxis 0}} {
     foreach r [dr::ngspice::res_lines $deck] {
         switch [lindex $r 0] {
             ped {set ped [dr::ngspice::num [lindex $r 1]]}
+            vb  {}
             amp {
                 lassign $r - a pp w1 w2 w3
                 lassign [dr::bench::settled $w1 $w2 $w3] v k
@@ -62,6 +63,8 @@ proc dr::tap::parse_amplitude {ctx decks} {
         dict set d vout50 $n [at_amp $curve [dict get $::dr::tap::cond amp_ref_v]]
         dict set d vout_large $n [at_amp $curve [dict get $::dr::tap::cond amp_large_v]]
         dict set d mono $n [monotonic $curve]
+        set vb [lsearch -inline -index 0 [dr::ngspice::res_lines $deck] vb]
+        if {$vb ne ""} {dict set d vbody $n [dr::ngspice::num [lindex $vb 1]]}
     }
     return $d
 }
@@ -258,12 +261,15 @@ proc dr::tap::parse_gain {ctx decks} {
         }
     }
     set d [dict create]
+    set typ [dict get $curves [dr::bench::typical_name]]
     foreach e $decks {
         lassign $e - deck c
         if {[string match "*gaincurve_*" $deck]} continue
         set n [dr::bench::corner_name $c]
         dict set d corners $n $c
         dict for {k v} [gain_point $deck [dict get $curves $n]] {dict set d $k $n $v}
+        # the same readings through the one published curve (typical, 27 C)
+        dict set d gain_err_t27 $n [dict get [gain_point $deck $typ] gain_err]
     }
     return $d
 }

@@ -3,20 +3,23 @@
 * behind @RSRC@ ohm.  Pad load: R||C from spec cond (the kit's sg13g2_bondpad.lib
 * `bondpad` is an empty placeholder subckt, so the pad is modelled as R||C).
 * The at-sign fields are filled by blocks/tap/benches/bench.tcl (lib/bench.tcl).
-* Prints per point: RES amp <A> <rfpk> <w1> <w2> <w3>  (window averages of
+* Prints: RES ped <v(out) at zero RF>; RES vb <body pin node at zero RF>;
+* per point: RES amp <A> <rfpk> <w1> <w2> <w3>  (window averages of
 * v(out) ending at tstop/3, 2*tstop/3, tstop; the driver extrapolates).
 @HEADER@
 Vs src 0 dc 0 sin(0 0 @F0@)
 Rs src rf @RSRC@
-Vb vb 0 @VBODY@
+@BODYSRC@
 X1 rf out 0 @BODYPIN@ @CELL@
 Rp out 0 @PADR@
 Cp out 0 @PADC@
 .control
-save out rf
+save out rf vb
 op
 let ped = v(out)
 echo RES ped $&ped
+let vbv = v(vb)
+echo RES vb $&vbv
 let ts = 1/(@F0@*@PPP@)
 set tsv = "$&ts"
 foreach a @AMPS@

@@ -5,7 +5,7 @@
 @HEADER@
 Vs src 0 dc 0 sin(0 @AREF@ 1e9)
 Rs src rf @RSRC@
-Vb vb 0 @VBODY@
+@BODYSRC@
 X1 rf out 0 @BODYPIN@ @CELL@
 Rp out 0 @PADR@
 Cp out 0 @PADC@

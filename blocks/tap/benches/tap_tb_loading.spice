@@ -7,7 +7,7 @@
 .include @REFSTAGE@
 Vdd vdd 0 @VDD@
 Vbi vbias 0 @VBIAS@
-Vb vb 0 @VBODY@
+@BODYSRC@
 * stage A with the tap at its output
 Vsa srca 0 dc 0 ac 1
 Rsa srca na @RSRC@

@@ -1,7 +1,7 @@
 * tap_tb_mc_pair -- circuit of the matched pair for tap_tb_mc (sourced per state)
 @HEADER@
 Vs src 0 dc 0 sin(0 @AREF@ @F0@)
-Vb vb 0 @VBODY@
+@BODYSRC@
 Rsa src rfa @RSRC@
 XA rfa outa 0 @BODYPIN@ @CELL@
 Rpa outa 0 @PADR@

@@ -29,7 +29,7 @@ dr::layout::rules_add {
     pair_extra {value 0.50 why "extra distance between the two taps of a pair beyond TM1.b (both TopMetal1 pin rows clear)"}
 }
 
-foreach dr_tap_part {stage tiler} {
+foreach dr_tap_part {stage tiler row} {
     source [file join [dr::kind::dir tap] layout $dr_tap_part.tcl]
 }
 unset dr_tap_part
@@ -37,5 +37,9 @@ unset dr_tap_part
 # draw: the hook lib/layout_build.tcl calls: the N-stage tap of D into the
 # loaded cell CELL with pins PINS.
 proc dr::tap::draw {d cell pins} {
-    dr::tap::tap_cell $d [dict get $d name] $cell $pins
+    if {[dr::tap::replica $d]} {
+        row_draw $d $cell [chains $d] $pins
+        return
+    }
+    tap_cell $d [dict get $d name] $cell $pins
 }

@@ -1,12 +1,12 @@
 # tiler.tcl -- assembles N stages into a tap.  Stages abut at pitch P: their
 # gnd bus (Metal5), rf bus (TopMetal1) and Metal3 chain join at the edges.
-# One guard ring (tied) or one isolated p-well (forward) holds the diodes of
+# One guard ring (tied) or one isolated p-well (forward, forward_i) holds the diodes of
 # all N stages, so the ring, the tub and the body strap are drawn once: area
 # grows less than N x leaf.
 #
 # Body modes:
 #   tied     p+ guard ring around the diodes on gnd; bodies = substrate = gnd.
-#   forward  p+ ring inside an isolated p-well (nBuLay + NWell ring): the
+#   forward, forward_i  p+ ring inside an isolated p-well (nBuLay + NWell ring): the
 #            ring is the body, strapped on Metal1 to the NWell ring and from
 #            there (via1..via2) to the vbody pin on Metal3.  The tub is thus
 #            tied to vbody: p-well/tub junction at 0 V, tub/substrate junction
@@ -27,7 +27,7 @@ proc dr::tap::tub_ptap {} {
 proc dr::tap::ring_room {d} {
     set R dr::layout::rule
     set r [expr {[$R ring_gap] + [$R ring_w] / 2.0}]
-    if {[dict get $d body] eq "forward"} {
+    if {[dr::tap::isolated $d]} {
         set r [expr {$r + [tub_ptap] + [$R nw_ring_out]}]
     }
     return [expr {$r + [$R mn_s]}]
@@ -98,7 +98,7 @@ proc dr::tap::body_draw {d ring pins} {
     lassign $ring rx1 ry1 rx2 ry2
     dr::layout::set_box $rx1 $ry1 $rx2 $ry2
     sg13g2::subconn_guard_draw
-    if {[dict get $d body] ne "forward"} {
+    if {![dr::tap::isolated $d]} {
         return [dict create out_x [expr {$rx1 - [dr::layout::rule ring_w] / 2.0}] vbr {}]
     }
     return [tub_draw $ring $pins]
@@ -144,7 +144,7 @@ proc dr::tap::gnd_column {d p ring out_x pins} {
     dr::layout::rect metal3 $xg1 [expr {$yc1 - $e}] 0 [expr {$yc2 + $e}]
     dr::layout::pin gnd metal3 [expr {[lsearch $pins gnd] + 1}] $xg1 $yc1 $xg2 $yc2
     dr::layout::stack $xg1 [expr {$ry1 - $vb / 2.0}] $xg2 [expr {$ry1 + $vb / 2.0}] 1 5
-    if {[dict get $d body] ne "forward"} {
+    if {![dr::tap::isolated $d]} {
         # the guard ring itself is gnd: Metal1 from the column to the ring
         set hw [expr {[$R m1_w] / 2.0}]
         dr::layout::rect metal1 $xg2 [expr {$ry1 - $hw}] $rx1 [expr {$ry1 + $hw}]

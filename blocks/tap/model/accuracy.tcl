@@ -64,7 +64,7 @@ namespace eval dr::acc {
 # use_mode: selects the point set of the body mode of variant D.
 proc dr::acc::use_mode {d} {
     variable points; variable points_mode
-    set points [dict get $points_mode [dict get $d body]]
+    set points [dict get $points_mode [expr {[dr::tap::isolated $d] ? "forward" : "tied"}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -73,17 +73,15 @@ proc dr::acc::use_mode {d} {
 # and pad load; the results are vout (first tap) and vout_b (second tap).
 proc dr::acc::deck {d dut inc temp f amp pre} {
     variable tstop; variable tstep; variable window
-    set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
     set t "* accuracy bench $dut T=$temp f=$f A=$amp\n[dr::msim::libs]"
     append t ".include $inc\n.temp $temp\n.option [dict get [dr::tap::conds] tran_option]\n"
     append t "Vrf src 0 dc 0 sin(0 $amp $f)\n"
     append t [dr::msim::xline $d dut $dut]
-    if {"vbody" in [dr::pins::names $d]} {append t "Vb vb 0 $vb\n"}
+    foreach p [dr::msim::power_pins $d] {append t "[dr::tap::body_source $d [dr::msim::bias_node $d $p] 1.0 $p]\n"}
     set meas ""
-    foreach tp [dr::msim::taps $d] sfx {"" _b} {
-        if {$tp eq ""} break
+    foreach tp [dr::msim::taps $d] sfx [suffixes $d] {
         lassign $tp rf out
-        append t "Rs_$rf src $rf [dict get [dr::tap::conds] source_ohm]\n"
+        if {$rf ne "gnd"} {append t "Rs_$rf src $rf [dict get [dr::tap::conds] source_ohm]\n"}
         append t "Rl_$out $out 0 [dict get [dr::tap::conds] pad_r_ohm]\nCl_$out $out 0 [dict get [dr::tap::conds] pad_c_f]\n"
         append meas "meas tran vout$sfx avg v($out) from=[lindex $window 0] to=[lindex $window 1]\n"
         append meas "echo RESULT vout$sfx \$&vout$sfx\n"
@@ -93,9 +91,10 @@ proc dr::acc::deck {d dut inc temp f amp pre} {
     return $t
 }
 
-# suffixes: result-name suffixes of the taps of D ("" and, for a pair, _b).
+# suffixes: result-name suffixes of the taps of D, in chain order ("" for
+# the first, then _b, _c, _d).
 proc dr::acc::suffixes {d} {
-    return [expr {[llength [dr::msim::taps $d]] > 1 ? {"" _b} : {""}}]
+    return [lrange {"" _b _c _d} 0 [expr {[llength [dr::msim::taps $d]] - 1}]]
 }
 
 # run_points: runs every point (or those in ONLY) with DUT; returns dict

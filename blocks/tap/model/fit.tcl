@@ -44,6 +44,20 @@ namespace eval dr::fit {
     }]
 }
 
+# char_vbody: the body voltage [V] of the characterisation sweeps: the bias
+# of a voltage-biased body, 0 for a tied one, and for a current-fed body
+# (forward_i) the 0.6 V at which its junctions sit near 27 C (0.60-0.65 V
+# at 10-45 nA per stage, docs/sizing/tap.md section 5); the calibration runs
+# then use the bias current itself (accuracy.tcl), so the body voltage the
+# model settles to at each temperature comes from its own junction law.
+proc dr::fit::char_vbody {d} {
+    switch [dict get $d body] {
+        forward   {return [dict get $d vbody]}
+        forward_i {return 0.6}
+        default   {return 0}
+    }
+}
+
 # ---------------------------------------------------------------------------
 # probe_netlist: copy of the cell netlist NET whose top subcircuit <cell>_probe
 # has node a of the last stage (the C1 plate opposite rf whose M2 drives out)
@@ -104,7 +118,7 @@ proc dr::fit::probe_netlist {net cell dir stages} {
 
 # char_deck: characterisation deck at TEMP (C).
 proc dr::fit::char_deck {d cell net temp probe extra haslo} {
-    set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
+    set vb [char_vbody $d]
     set mos "sg13_lv_nmos w=[dict get $d w]u l=[dict get $d l]u ng=[dict get $d nf] $extra"
     set t "* fit.tcl characterisation of $cell at $temp C\n[dr::msim::libs]"
     append t ".include $net\n.temp $temp\n"
@@ -124,13 +138,20 @@ proc dr::fit::pad_load {sfx node} {
     return "Rl$sfx $node 0 [dict get $c pad_r_ohm]\nCl$sfx $node 0 [dict get $c pad_c_f]\n"
 }
 
+# bias_map: every body (power) pin of D on the characterisation bias vbd.
+proc dr::fit::bias_map {d} {
+    set m [dict create]
+    foreach p [dr::msim::power_pins $d] {dict set m $p vbd}
+    return $m
+}
+
 # char_probes: probe p (node a driven, rf pins at AC ground, outputs on the
 # pad load), the cell dut (input capacitance at the first tap's rf) and
 # probe q (the first tap's out held at 0 V by Vqo, whose current is the
 # a -> out coupling: M2's gate-source and overlap capacitance).
 proc dr::fit::char_probes {d cell probe haslo vb} {
     set taps [dr::msim::taps $d]
-    set pmap [dict create vbody vbd]; set dmap [dict create vbody vbd]; set qmap [dict create vbody vbd]
+    set pmap [bias_map $d]; set dmap [bias_map $d]; set qmap [bias_map $d]
     set t ""
     foreach tp $taps {
         lassign $tp rf out
@@ -159,7 +180,7 @@ proc dr::fit::char_hold {d cell haslo} {
     set t ""
     foreach {inst drive} {o out l lo} {
         if {$drive eq "lo" && !$haslo} continue
-        set m [dict create vbody vbd]
+        set m [bias_map $d]
         foreach tp $taps {
             lassign $tp rf out
             dict set m $rf 0; dict set m $out ${inst}_$out
@@ -416,7 +437,7 @@ proc dr::fit::fit_junction {dir} {
 proc dr::fit::fit_channel {d dir jun} {
     variable temps
     set tn $dr::msim::T0c
-    set vb [expr {[dict get $d body] eq "forward" ? [dict get $d vbody] : 0}]
+    set vb [char_vbody $d]
     set nj [dict get $jun nj]; set isjl [dict get $jun isjl]
     set pts [mos_points [file join $dir mos_$tn.dat] $vb [isj_at $isjl $tn] $nj $tn]
     lassign [nelder_mead $pts {0.4 1.3 0.05 0.2 0} {0.05 0.1 0.05 0.1 0.05} [vt_of $tn] 1000] vt0 n th sg g2
@@ -517,14 +538,13 @@ proc dr::fit::modelcard {d cell p} {
     append t ".model ${cell}_va1 daisy_tap [join $ps] crf=[format %.6g [dict get $p crf]] jlo=0\n"
     append t ".model ${cell}_vak daisy_tap [join $ps] crf=0 jlo=1\n"
     append t ".subckt ${cell}_model [join $pins]\n"
-    set vb [expr {"vbody" in $pins ? "vbody" : "gnd"}]
     set n [dict get $d stages]
-    foreach tp [dr::msim::taps $d] {
-        lassign $tp rf out
+    foreach tp [dr::kind::call [dict get $d kind] chains $d] {
+        lassign $tp rf out vb
         set lo gnd
         for {set k 1} {$k <= $n} {incr k} {
             set o [expr {$k == $n ? $out : "${out}_$k"}]
-            append t "N${k}_$rf $rf $o $lo gnd $vb ${cell}_va[expr {$k == 1 ? 1 : "k"}]\n"
+            append t "N${k}_$out $rf $o $lo gnd $vb ${cell}_va[expr {$k == 1 ? 1 : "k"}]\n"
             set lo $o
         }
     }
@@ -624,7 +644,7 @@ proc dr::fit::calibrate {d cell p dir tranfile} {
     set osdi [file join [file dirname $dir] model.osdi]
     if {![file exists $osdi]} {error "fit: missing $osdi (make build/[dict get $d name]/model/model.osdi)"}
     set pre "pre_osdi [file normalize $osdi]\n"
-    set cs [dict get $cal_set [dict get $d body]]
+    set cs [dict get $cal_set [expr {[dr::tap::isolated $d] ? "forward" : "tied"}]]
     set knobs {}; set steps {}; set maxstep {}
     foreach {k st ms} [dict get $cs knobs] {lappend knobs $k; lappend steps $st; lappend maxstep $ms}
     set tgt {}; set wt {}

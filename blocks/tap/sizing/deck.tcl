@@ -12,8 +12,8 @@ proc dr::sizing::header {title mos temp} {
 proc dr::sizing::tap_call {d} {
     set s [dr::netlist::spice $d]
     set cell [dr::variant::cell $d]
-    if {[dict get $d body] eq "forward"} {
-        append s "Vbody vbody 0 [dict get $d vbody]\nX1 rf out 0 vbody $cell\n"
+    if {[dr::tap::isolated $d]} {
+        append s "[dr::tap::body_source $d vbody 1.0]\nX1 rf out 0 vbody $cell\n"
     } else {
         append s "X1 rf out 0 $cell\n"
     }
@@ -56,8 +56,12 @@ proc dr::sizing::op_deck {d f mos temp} {
     append s [tap_call $d] [load]
     append s "Vrf rf 0 dc 0 ac 1\n"
     append s ".control\nop\nlet ped = v(out)\n"
-    if {[dict get $d body] eq "forward"} {append s "let ib = -i(vbody)\n"} else {append s "let ib = 0\n"}
-    append s "echo RESULT ped \$&ped\necho RESULT ib \$&ib\n"
+    switch [dict get $d body] {
+        forward   {append s "let ib = -i(vb_vbody)\nlet vb = v(vbody)\n"}
+        forward_i {append s "let ib = [dr::tap::body_current $d]\nlet vb = v(vbody)\n"}
+        default   {append s "let ib = 0\nlet vb = 0\n"}
+    }
+    append s "echo RESULT ped \$&ped\necho RESULT ib \$&ib\necho RESULT vb \$&vb\n"
     append s "ac lin 1 $f $f\nlet cin = imag(-i(vrf))/(2*pi*$f)\nlet gin = real(-i(vrf))\n"
     append s "echo RESULT cin \$&cin\necho RESULT gin \$&gin\n.endc\n.end\n"
     return $s

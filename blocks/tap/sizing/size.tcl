@@ -26,6 +26,14 @@ namespace eval dr::sizing {
     # voltmeter averages it; the bound keeps the 2.4 GHz feedthrough on the DC
     # pad and its probe below 2 mV (-50 dBm in 50 ohm) so it does not couple back.
     variable ripple_max 2e-3
+    # section 5, the current-fed body (forward_i): per-stage currents [nA]
+    # tried, the corners they are judged at ({MOS TEMP}), the bias tolerance
+    # of the current source (the spec's vbody_rel low end) and the share of
+    # the settling limit the schematic may use (the extracted cell, the
+    # pair's shared well and the full form's corners take the rest)
+    variable ibody_grid {10 20 30 40 60}
+    variable ibody_corners {mos_tt 27 mos_tt -40 mos_tt 85 mos_ss -40 mos_ss 27 mos_ss 85 mos_ff -40 mos_ff 85}
+    variable ibody_settle_share 0.85
     # area model of the hand analysis [um], compared with the drawn GDS in
     # docs/area.md: deck rules where cited, the overheads estimates
     variable area_model [dict create \
@@ -96,7 +104,9 @@ proc dr::sizing::write_deck {dir name text} {
 
 # key: a file-name-safe tag of a trial's sizes.
 proc dr::sizing::key {d} {
-    return [string map {. p} "w[dict get $d w]_l[dict get $d l]_c[dict get $d c1_w]_h[dict get $d c2_w]"]
+    set k "w[dict get $d w]_l[dict get $d l]_c[dict get $d c1_w]_h[dict get $d c2_w]"
+    if {[dict get $d body] eq "forward_i"} {append k "_i[dict get $d ibody]"}
+    return [string map {. p} $k]
 }
 
 # run_set: runs tran (and op) decks of TRIALS at every {MOS TEMP} pair of
@@ -290,8 +300,65 @@ proc dr::sizing::body_section {dir chosen} {
     return $md
 }
 
+# ibody_runs: the runs of section 5: every current of the grid at every
+# corner, and at the current source's low tolerance at the slow corners;
+# returns dict {I rel mos temp} -> {ped dv t90}.
+proc dr::sizing::ibody_runs {dir chosen} {
+    variable ibody_grid; variable ibody_corners
+    set lo [lindex [lsort -real [dict get [dr::tap::conds] vbody_rel]] 0]
+    set slow {mos_ss 27 mos_ss -40 mos_tt -40}
+    set out [dict create]
+    foreach rel [list 1.0 $lo] corners [list $ibody_corners $slow] {
+        set trials [lmap i $ibody_grid {
+            dict remove [dict replace $chosen body forward_i ibody [expr {$i * $rel}]] vbody
+        }]
+        set r [run_set $dir $trials $corners]
+        foreach i $ibody_grid d $trials {
+            foreach {mos t} $corners {dict set out [list $i $rel $mos $t] [dict get $r [key $d]_${mos}_$t]}
+        }
+    }
+    return $out
+}
+
+# spread_db: the output change's spread over temperature at mos_tt [dB] of
+# current I in RUNS.
+proc dr::sizing::spread_db {runs i} {
+    set v [lmap t [dict get [dr::tap::conds] temps_c] {dict get $runs [list $i 1.0 mos_tt $t] dv}]
+    return [expr {20.0 * log10([tcl::mathfunc::max {*}$v] / [tcl::mathfunc::min {*}$v])}]
+}
+
+# ibody_section: section 5: the body current of the current-fed body; the
+# least current whose slow corners settle within the share of the limit at
+# the source's low tolerance (a larger current only widens the temperature
+# spread and raises the pedestal).  Returns {md ibody}.
+proc dr::sizing::ibody_section {dir chosen} {
+    variable ibody_grid; variable ibody_settle_share
+    set runs [ibody_runs $dir $chosen]
+    set lim [expr {$ibody_settle_share * [dict get [row settle] limit] * 1e-6}]
+    set md [list "" "## 5. Current-fed body (forward_i): the body current per stage" ""]
+    lappend md "A current into the isolated p-well sets the junction voltage itself: it rises about 2 mV/K as the die cools, so the threshold lowering, and with it the sensitivity, stays near its 27 C value, where a fixed 0.6 V (section 4) leaves the junction off at -40 C. Settling at the slow corner sets the least current; above it the temperature spread of the output and the pedestal only grow." ""
+    lappend md "| I nA | source | MOS | temp C | vbody V | output mV | pedestal mV | t90 us |" "|---|---|---|---|---|---|---|---|"
+    set pick ""
+    foreach i $ibody_grid {
+        set ok 1
+        dict for {tag r} $runs {
+            lassign $tag ti rel mos t
+            if {$ti != $i} continue
+            set t90 [dict get $r t90]
+            if {$rel != 1.0 && (![string is double -strict $t90] || $t90 > $lim)} {set ok 0}
+            if {![dr::spec::meets [row vout50] [expr {[dict get $r dv] * 1e3}] [expr {$mos eq "mos_tt" && $t == 27}]]} {set ok 0}
+            lappend md "| $i | x$rel | $mos | $t | [format %.3f [dict get $r vb]] | [in_mv [dict get $r dv]] | [in_mv [dict get $r ped]] | [in_us $t90] |"
+        }
+        lappend md "| $i | | spread over temperature at mos_tt | | | [format %.2f [spread_db $runs $i]] dB | | [expr {$ok ? "meets" : "misses"}] |"
+        if {$ok && $pick eq ""} {set pick $i}
+    }
+    if {$pick eq ""} {error "sizing: no body current of the grid settles within [in_us $lim] us at the slow corners"}
+    lappend md "" "Chosen: **$pick nA per stage**, the least current whose slow corners (mos_ss at 27 and -40 C, mos_tt at -40 C, source at its low tolerance) settle within [in_us $lim] us ([expr {round($ibody_settle_share * 100)}] % of the 1 us limit) and whose outputs meet the output row."
+    return [list $md $pick]
+}
+
 # result_head: the page's head: the chosen sizes and why.
-proc dr::sizing::result_head {chosen c2pick fin tied wdv wt90} {
+proc dr::sizing::result_head {chosen c2pick fin tied wdv wt90 ibody} {
     set head {}
     lappend head "# Sizing of the single-stage tap (hand analysis as code)" ""
     lappend head "Generated by \`make sizing\` (blocks/tap/sizing/size.tcl); every figure is an ngspice run it writes into build/sizing/tap/decks/." ""
@@ -301,6 +368,7 @@ proc dr::sizing::result_head {chosen c2pick fin tied wdv wt90} {
     lappend head "| diode L | [dict get $chosen l] um | output: longer L removes the short-channel (DIBL) reverse leakage of the diode-connected sg13_lv_nmos, which at L = 0.13 um cuts the rectified change to a few mV |"
     lappend head "| C1 | [dict get $chosen c1_w] x [dict get $chosen c1_l] um ([format %.1f [expr {[dict get $chosen c1_w]*[dict get $chosen c1_l]*1.5}]] fF) | output: C1 against the node-A capacitance (diode junctions and gate, MIM bottom plate) divides the RF swing; Cin stays far below its limit because node A is in series |"
     lappend head "| C2 | $c2pick x $c2pick um ([format %.1f [expr {$c2pick*$c2pick*1.5}]] fF) | ripple bound of section 2 (the pad's 100 fF also holds the output when present) |"
+    lappend head "| body current | $ibody nA per stage (body forward_i) | settling at the slow corners with the source at its low tolerance (section 5); a larger current only widens the temperature spread of the output and raises the pedestal |"
     lappend head "" "Chosen point at mos_tt, 27 C: output change [in_mv [dict get $fin dv]] mV at 50 mV peak (limit 5 mV),"
     lappend head "pedestal [in_mv [dict get $fin ped]] mV, 90 % settling [in_us [dict get $fin t90]] us (limit 1 us), input capacitance [in_ff [dict get $fin cin]] fF at 2.4 GHz (limit 30 fF),"
     lappend head "predicted area [format %.0f [area $chosen]] um^2 (limit 1500 um^2; area model in blocks/tap/sizing/size.tcl, compared with the drawn GDS in docs/area.md)."
@@ -313,20 +381,26 @@ proc dr::sizing::result_head {chosen c2pick fin tied wdv wt90} {
 proc dr::sizing::main {outdir} {
     set dir [file join $outdir decks]
     dr::ngspice::prepare $dir
-    set base [dict replace [dr::variant::load [file join $::root variants tap1_fwd.tcl]] stages 1 body forward nf 1]
+    set base [dict replace [dr::variant::load [file join $::root variants tap1_fwd.tcl]] stages 1 body forward vbody 0.6 nf 1]
+    dict unset base ibody
     lassign [screen $dir $base] md1 passing
     lassign [size_c2 $dir [lindex $passing 0]] md2 c2pick
     lassign [finalists $dir $passing $c2pick] md3 chosen worst cres
     set fin [dict get $cres [key $chosen]_mos_tt_27]
     set tied [dict get [run_set $dir [list [dict replace $chosen body tied]] {mos_tt 27}] [key $chosen]_mos_tt_27]
-    set md [concat $md1 $md2 $md3 [body_section $dir $chosen]]
+    lassign [ibody_section $dir $chosen] md5 ibody
+    set md [concat $md1 $md2 $md3 [body_section $dir $chosen] $md5]
     lassign [dict get $worst [key $chosen]] wdv wt90
-    set head [result_head $chosen $c2pick $fin $tied $wdv $wt90]
+    set head [result_head $chosen $c2pick $fin $tied $wdv $wt90 $ibody]
     dr::io::write_atomic [file join $outdir sizing.md] "[join [concat $head [list ""] $md] \n]\n"
     dr::io::write_atomic [file join $outdir sizing.tcl] \
-        "w [dict get $chosen w] l [dict get $chosen l] c1_w [dict get $chosen c1_w] c1_l [dict get $chosen c1_l] c2_w $c2pick c2_l $c2pick\n"
+        "w [dict get $chosen w] l [dict get $chosen l] c1_w [dict get $chosen c1_w] c1_l [dict get $chosen c1_l] c2_w $c2pick c2_l $c2pick ibody $ibody\n"
 }
 
+if {[llength $argv] != 1} {
+    puts stderr "error: usage: tclsh blocks/tap/sizing/size.tcl OUTDIR (make sizing)"
+    exit 1
+}
 if {[catch {dr::sizing::main [lindex $argv 0]} msg]} {
     puts stderr "error: $msg"
     exit 1

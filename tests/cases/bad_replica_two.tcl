@@ -1,0 +1,9 @@
+# expect: key 'replica' = '2' out of range, allowed 0..1
+kind tap
+name bad_replica_two
+stages 1
+w 4.0 l 0.5
+c1_w 6.0 c1_l 6.0
+c2_w 2.0 c2_l 2.0
+body forward_i ibody 30
+replica 2

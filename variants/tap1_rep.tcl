@@ -1,0 +1,11 @@
+# tap1_rep -- single-stage tap with its RF-grounded replica beside it
+# (out - out_ref cancels the pedestal), body fed 30 nA per stage (forward_i).
+# Sizes from docs/sizing/tap.md (make sizing).
+kind tap
+name tap1_rep
+stages 1
+w 4.0   l 0.5  nf 1
+c1_w 6.0  c1_l 6.0
+c2_w 2.0  c2_l 2.0
+body forward_i  ibody 30
+replica 1

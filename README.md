@@ -62,8 +62,8 @@ through `make sizing`.
 
 | kind | what | variants |
 |---|---|---|
-| `tap` | charge-pump detector tap, N = 1..4, body tied or forward-biased in an isolated p-well | tap1..4_fwd, tap1..4_tied |
-| `pair` | two taps side by side for the input and output of a stage (gain from two readings) | pair1_fwd |
+| `tap` | charge-pump detector tap, N = 1..4, body tied, or in an isolated p-well held at a voltage (`body forward`) or fed a current (`body forward_i`, key `ibody` nA per stage); `replica 1` adds an identical tap with its RF input grounded (pin `out_ref`: read out - out_ref) | tap1..4_fwd (forward_i), tap1_rep, tap1..4_tied |
+| `pair` | two taps side by side for the input and output of a stage (gain from two readings); `replica 1` gives each its replica (the gain-extraction configuration, four readings) | pair1_fwd |
 | `atten` | T attenuator in rppd (document 003: R1 = R2 = 23.8, R3 = 40.6 ohm at 9 dB, 50 ohm) | att9 |
 
 ### Adding a kind: one folder plus one registry line
@@ -76,7 +76,7 @@ blocks/<kind>/spec.tcl                spec rows as data, spec, spec_tables, meas
 blocks/<kind>/layout/layout.tcl       draw (Magic), its rule entries (dr::layout::rules_add), gds_post (optional)
 blocks/<kind>/benches/bench.tcl       benches, forms, decks_<bench>, parse_<bench>; templates <kind>_tb_<analysis>.spice
 blocks/<kind>/model/model.tcl         model_ref, model_fit, model_check; the .va source
-blocks/<kind>/datasheet.tcl           datasheet_sections, plots
+blocks/<kind>/datasheet*.tcl          datasheet_sections, plots
 blocks/<kind>/faults.tcl              plant_<fault> (only when layout_faults is not empty)
 blocks/<kind>/sizing/                 the hand analysis (optional)
 variants/<name>.tcl                   kind <kind> plus its keys
@@ -118,7 +118,7 @@ kit's `.spiceinit` beside them (`cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spic
 .include build/tap1_fwd/dr_tap1_fwd.pex.spice
 Vrf src 0 dc 0 sin(0 0.05 2.4e9)
 Rs src rf 50
-Vb vbody 0 0.6
+Ib 0 vbody dc 30n
 X1 rf out 0 vbody dr_tap1_fwd
 Rm out 0 10e6
 Cm out 0 100f
@@ -155,6 +155,11 @@ The detector's output is the change against the zero-RF reading (the pedestal), 
 - The kit's `bondpad` model is an empty placeholder in this kit version; the detector benches load the
   output with the stated 10 Mohm || 100 fF.
 - The kit LVS cannot name the isolated-well tub terminal (IHP-Open-PDK issues 875/910); the tub is tied
-  to vbody in the layout and stays internal in the schematic.
+  to vbody in the layout and stays internal in the schematic. So the extraction has no tub/substrate
+  junction either: a current-fed body (forward_i) sees only the wiring capacitance on vbody in the
+  benches, not the tub's.
+- Every tap of a cell has a body pin of its own (vbody, vbody_ref; vbody_a, vbody_b): fed by one current,
+  a shared p-well node carried one tap's RF-driven junction current into the other's pedestal (settling
+  1.2 us instead of 0.6 us at ss/-40 C, short form, extracted); the user's source feeds each pin.
 - Magic writes the coupling capacitors of an extraction in an order that changes from run to run
   (address-space randomisation); `verify/pex.tcl` sorts them, so two clean builds give the same figures.
