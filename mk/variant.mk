@@ -63,11 +63,11 @@ build/$(1)/sch/bench.stamp: build/$(1)/netlist.stamp $(LIB_BENCH) $(KBENCHES_$(1
 build/$(1)/pex/bench.stamp: build/$(1)/pex.stamp $(LIB_BENCH) $(KBENCHES_$(1))
 	@tclsh lib/bench.tcl $(1) pex short || echo "error: benches of $(1) pex incomplete (the spec check shows it)"
 	@mkdir -p $$(@D) && touch $$@
-build/$(1)/%/spec.res: build/$(1)/%/bench.stamp build/$(1)/area.txt $(LIB_SPEC) $(KSPEC_$(1))
+build/$(1)/%/spec.res: build/$(1)/%/bench.stamp build/$(1)/area.txt build/$(1)/model/accuracy.txt $(LIB_SPEC) $(KSPEC_$(1))
 	@rc=0; tclsh lib/spec_check.tcl $(1) $$* >build/$(1)/$$*/spec.txt 2>&1 || rc=$$$$?; \
 	  echo $$$$rc >build/$(1)/$$*/spec.rc; tail -1 build/$(1)/$$*/spec.txt
 	@test -s $$@ || { echo "error: no $$@ (see build/$(1)/$$*/spec.txt)"; exit 1; }
-build/$(1)/pex/full/spec.res: build/$(1)/pex.stamp build/$(1)/area.txt $(LIB_SPEC) $(KBENCHES_$(1)) $(KSPEC_$(1))
+build/$(1)/pex/full/spec.res: build/$(1)/pex.stamp build/$(1)/area.txt build/$(1)/model/accuracy.txt $(LIB_SPEC) $(KBENCHES_$(1)) $(KSPEC_$(1))
 	@mkdir -p build/$(1)/pex/full
 	@DR_OUT=build/$(1)/pex/full tclsh lib/bench.tcl $(1) pex full || echo "error: full-form benches of $(1) incomplete"
 	@rc=0; tclsh lib/spec_check.tcl $(1) pex build/$(1)/pex/full >build/$(1)/pex/full/spec.txt 2>&1 || rc=$$$$?; \

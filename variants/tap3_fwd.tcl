@@ -1,8 +1,8 @@
-# tap3_fwd -- 3-stage tap, body fed 30 nA per stage (forward_i).  Sizes from docs/sizing/tap.md.
+# tap3_fwd -- 3-stage tap, body fwd.  Sizes from docs/sizing/tap.md.
 kind tap
 name tap3_fwd
 stages 3
 w 4.0   l 0.5  nf 1
 c1_w 6.0  c1_l 6.0
 c2_w 2.0  c2_l 2.0
-body forward_i  ibody 30
+body forward  vbody 0.6

@@ -3,7 +3,7 @@
 # gain read from the two taps at the reference stage's input and output.
 
 namespace eval dr::pair {
-    variable rows [dict merge [dict filter $::dr::tap::rows_n1 key cin loading vout50 mono flat settle] {
+    variable rows [dict merge [dict filter $::dr::tap::rows_n1 key cin loading vout50 mono flat settle model] {
         offset {figure "Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred"
                 unit dB kind max brief "-" limit 0.3 when {body {forward forward_i}} when_scope tied
                 reason "Project row of the pair: the user divides the two taps' readings, so their mismatch is a gain error. 0.3 dB of the brief's 0.5 dB gain-error budget goes to mismatch, the rest to process and supply tracking. Fixed-seed Monte Carlo with the kit mismatch sections on the laid-out pair; the mean offset is the systematic part (the two taps' surroundings differ at the row's ends), 3 sigma the random part."
@@ -42,6 +42,7 @@ proc dr::pair::spec_tables {} {
 }
 
 proc dr::pair::measure_settle        {d dir} {return [dr::tap::measure_settle $d $dir]}
+proc dr::pair::measure_model         {d dir} {return [dr::tap::measure_model $d $dir]}
 proc dr::pair::measure_ped_reject    {d dir} {return [dr::tap::measure_ped_reject $d $dir]}
 proc dr::pair::measure_settle_ref    {d dir} {return [dr::tap::measure_settle_ref $d $dir]}
 proc dr::pair::measure_ped_resid     {d dir} {return [dr::tap::measure_ped_resid $d $dir]}

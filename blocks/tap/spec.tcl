@@ -20,7 +20,8 @@ namespace eval dr::tap {
     # the written reasons that the rows' scope (temps, when) points to
     # (rows name them: `scope` for the temperature cut, `when_scope` for the body-mode cut)
     variable scope_reasons [dict create \
-        cold "Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. The detector variants use body forward_i (a bias current), whose rows pass or fail at -40, 27 and 85 C." \
+        cold "Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. The single-stage detectors use body forward_i (a bias current), whose rows pass or fail at -40, 27 and 85 C. The multi-stage taps tap2..4_fwd stay voltage-biased for now: fed 30 nA per stage, tap2_fwd's extracted-gain error reached 0.63 dB (ss, 27 C, mismatch included) and its 1 V output 1.09 V (ss, -40 C) against 0.5 dB and 1.25 V (short form, extracted, 2026-12-16)." \
+        model_i "Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell." \
         tied "Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap."]
 
     variable rows_n1 {
@@ -43,6 +44,9 @@ namespace eval dr::tap {
         settle {figure "Settling to 90 %" unit us kind max brief "<= 1 us" limit 1
              temps {27 85} scope cold when {body {forward forward_i}} when_scope tied reason "" bench tap_tb_settling}
         area {figure "Area" unit um^2 kind max brief "<= 1500 um^2" limit 1500 reason "" bench layout from {layout area 1}}
+        model {figure "Verilog-A model against the extracted cell, worst sampled point" unit dB kind max
+             brief "within 0.5 dB" limit 0.5 when {body {tied forward}} when_scope model_i reason ""
+             bench model}
     }
 }
 
@@ -83,6 +87,19 @@ proc dr::tap::replica_rows {rows d} {
         reason "Compared with the smallest output the spec guarantees over corners (0.5 mV at 50 mV peak): below it a reading needs no zero at all. Beyond it the user takes one zero reading of out - out_ref with RF off (datasheet procedure), as with a plain tap, but once rather than at every temperature."
         bench tap_tb_replica_mc}
     return $rows
+}
+
+# measure_model: the worst error [dB] of the variant's Verilog-A model
+# against its extracted cell (build/<v>/model/accuracy.txt, lib/model.tcl
+# check), at the typical corner the model is fitted at.
+proc dr::tap::measure_model {d dir} {
+    set p [file join $::dr::io::ROOT build [dict get $d name] model accuracy.txt]
+    if {![file readable $p]} {error "no [dr::io::rel $p] (make VARIANT=[dict get $d name] build/[dict get $d name]/model/accuracy.txt)"}
+    set w [lsearch -inline [split [dr::io::slurp $p] \n] "worst *"]
+    lassign $w - point db
+    if {![string is double -strict $db]} {set db 99.0}
+    set n [dr::bench::typical_name]
+    return [dict create values [list $n $db] corners [dict create $n $::dr::bench::typical] note "(worst point $point)"]
 }
 
 # measure_settle_ref: the reading's settling time [us] per corner (replica bench).
@@ -137,7 +154,7 @@ proc dr::tap::spec_tables {} {
     set t {}
     lappend t "tap, N = 1, body forward_i (the brief's table; a tied or voltage-biased body has the same rows, with the scope cuts their rows name)" [dict create kind tap stages 1 body forward_i]
     foreach n {2 3 4} {
-        lappend t "tap, N = $n, body forward_i" [dict create kind tap stages $n body forward_i]
+        lappend t "tap, N = $n, body forward" [dict create kind tap stages $n body forward]
     }
     lappend t "tap, N = 1, body forward_i, with its replica (replica 1)" [dict create kind tap stages 1 body forward_i replica 1]
     return $t

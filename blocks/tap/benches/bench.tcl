@@ -113,7 +113,7 @@ proc dr::tap::common_map {ctx c} {
 proc dr::tap::single_context {ctx} {
     set pins [dr::pins::table [dict get $ctx d]]
     set names [lmap p $pins {lindex $p 0}]
-    if {[dict exists $ctx whole_cell] || [lrange $names 0 1] eq {rf out} && [llength $names] <= 4} {return $ctx}
+    if {[dict exists $ctx whole_cell] || $names in {{rf out gnd} {rf out gnd vbody}}} {return $ctx}
     set rf [lindex [lsearch -inline -index 1 $pins input] 0]
     set out [lindex [lsearch -inline -index 1 $pins output] 0]
     return [wrap_context $ctx half [list $rf rf $out out]]

@@ -97,6 +97,12 @@ proc dr::acc::suffixes {d} {
     return [lrange {"" _b _c _d} 0 [expr {[llength [dr::msim::taps $d]] - 1}]]
 }
 
+# rf_suffixes: the suffixes of the taps of D that see the RF (a replica,
+# rf on gnd, has no output change to compare, only its pedestal).
+proc dr::acc::rf_suffixes {d} {
+    return [lmap tp [dr::msim::taps $d] sfx [suffixes $d] {expr {[lindex $tp 0] eq "gnd" ? [continue] : $sfx}}]
+}
+
 # run_points: runs every point (or those in ONLY) with DUT; returns dict
 # name -> vout (V), and name_b -> vout of the second tap of a pair.
 proc dr::acc::run_points {d dut inc dir pre {only {}}} {

@@ -25,7 +25,8 @@
 //           so the cell is square law at small RF and linear at large RF,
 //           and its output resistance (settling) follows from the same law.
 //   Dj      body -> n+ junctions (M1 source a, M2 drain a, M2 source out,
-//           and M1 drain on lo when jlo = 1, i.e. stage k > 1):
+//           and M1 drain on lo when jlo = 1: stage k > 1, and stage 1 of a
+//           current-fed body, whose bias that junction on gnd shares):
 //           the forward-body-bias pedestal and its temperature dependence,
 //             ij = isj*(T/T0)^3*exp(eg/(k)*(1/T0 - 1/T))*(exp(v/(nj vt)) - 1)
 //   Temperature: vt0(T) = vt0 + kvt*(T - T0); n(T) = n + kn*(T - T0);
@@ -120,7 +121,8 @@ module daisy_tap(rf, out, lo, gnd, vbody);
         I(lo, a)    <+ chan(V(lo, vbody), V(a, vbody), vth, nt, iss, vt, theta, gamt, gb2);
         I(a, out)   <+ chan(V(a, vbody), V(out, vbody), vth, nt, iss, vt, theta, gamt, gb2);
         // body junctions (M1 drain of stage 1 sits on gnd: shorted by the body
-        // tie or carried by the bias source)
+        // tie or carried by a bias voltage source, but a share of a bias
+        // current: jlo = 1 there too)
         I(vbody, a)   <+ 2 * isjt * (limexp(V(vbody, a) / (nj * vt)) - 1);
         I(vbody, out) <+ isjt * (limexp(V(vbody, out) / (nj * vt)) - 1);
         I(vbody, lo)  <+ jlo * isjt * (limexp(V(vbody, lo) / (nj * vt)) - 1);

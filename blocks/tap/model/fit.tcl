@@ -535,7 +535,9 @@ proc dr::fit::modelcard {d cell p} {
     }
     append t "\n"
     append t "* Committed view: make model VARIANT=[dict get $d name] refits it.\n"
-    append t ".model ${cell}_va1 daisy_tap [join $ps] crf=[format %.6g [dict get $p crf]] jlo=0\n"
+    # stage 1's M1 drain junction sits on gnd: it carries a share of a
+    # current-fed body's bias (body forward_i), so it is modelled there too
+    append t ".model ${cell}_va1 daisy_tap [join $ps] crf=[format %.6g [dict get $p crf]] jlo=[expr {[dict get $d body] eq "forward_i"}]\n"
     append t ".model ${cell}_vak daisy_tap [join $ps] crf=0 jlo=1\n"
     append t ".subckt ${cell}_model [join $pins]\n"
     set n [dict get $d stages]

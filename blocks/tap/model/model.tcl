@@ -50,6 +50,7 @@ proc dr::tap::model_report {d cell ovs tr mr} {
             set name $pname$sfx
             if {![dict exists $mr $name]} continue
             if {$amp == 0} {append txt "# ped_$name [dict get $tr $name] [dict get $mr $name]\n"; continue}
+            if {$sfx ni [dr::acc::rf_suffixes $d]} continue
             set z [dr::acc::ref_of $temp]$sfx
             lassign [dr::msim::accuracy_line $name $temp $f $amp [dict get $tr $name] [dict get $mr $name] \
                 [expr {[dict get $tr $name] - [dict get $tr $z]}] [expr {[dict get $mr $name] - [dict get $mr $z]}]] line ae
