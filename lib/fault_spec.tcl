@@ -7,7 +7,9 @@
 # that row (build/<v>/pex/spec.res).  Sources are never touched.
 #   tclsh lib/fault_spec.tcl VARIANT     one line per fault: caught | missed
 # BENCH: the benches the row needs (a list).  Edit: {GLOB PARAM FACTOR}: on every device line whose name matches GLOB
-# (the hand netlist's X<record name>), PARAM=<v>u becomes PARAM=<v*FACTOR>u.
+# (the hand netlist's X<record name>), PARAM=<v>u becomes PARAM=<v*FACTOR>u;
+# or {GLOB nodes OLD NEW}: the device's node words OLD (a list) become NEW
+# (a reversed diode, a swapped plate).
 # Exit 1 when a fault is missed.
 
 source [file join [file dirname [file normalize [info script]]] load.tcl]
@@ -17,6 +19,7 @@ source [file join [file dirname [file normalize [info script]]] load.tcl]
 proc edited {txt edits} {
     foreach e $edits {
         lassign $e glob par k
+        if {$par eq "nodes"} {set txt [renoded $txt $e]; continue}
         set hit 0; set out {}
         foreach line [split $txt \n] {
             if {[string match -nocase $glob [lindex [split $line] 0]] && [regexp -nocase "\\m$par=(\[0-9.eE+-\]+)u" $line -> v]} {
@@ -29,6 +32,24 @@ proc edited {txt edits} {
         set txt [join $out \n]
     }
     return $txt
+}
+
+# renoded: TXT with the node edit E {GLOB nodes OLD NEW} applied; errors
+# when no device line matching GLOB has the nodes OLD.
+proc renoded {txt e} {
+    lassign $e glob - old new
+    set n [llength $old]
+    set hit 0; set out {}
+    foreach line [split $txt \n] {
+        set w [split $line]
+        if {[string match -nocase $glob [lindex $w 0]] && [lrange $w 1 $n] eq $old} {
+            set line [join [concat [lindex $w 0] $new [lrange $w [expr {$n + 1}] end]]]
+            incr hit
+        }
+        lappend out $line
+    }
+    if {!$hit} {error "fault edit {$e} matches no device line"}
+    return [join $out \n]
 }
 
 # run_fault: plants fault NAME of variant V; returns its result line.

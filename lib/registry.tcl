@@ -15,3 +15,4 @@ proc dr::registry::kind {name what} {
 dr::registry::kind tap   "charge-pump detector tap, N = 1..4 doubler stages"
 dr::registry::kind pair  "matched pair of taps for gain extraction (input and output of a stage)"
 dr::registry::kind atten "T attenuator pad in rppd (document 003, eqs. 1-2)"
+dr::registry::kind harvest "harvesting rectifier, N = 1..4 doubler stages, sized for output power into a stated load"

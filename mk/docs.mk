@@ -7,7 +7,7 @@ DOC_PAGES := build/docs/spec.md build/docs/area.md build/docs/models.md
 
 build/docs/spec.md: lib/docs.tcl $(LIB_SPEC) $(wildcard blocks/*/kind.tcl blocks/*/spec.tcl)
 	@tclsh lib/docs.tcl spec $@
-build/docs/area.md: lib/docs.tcl lib/area.tcl $(LIB_SPEC) $(foreach v,$(VARIANTS),build/$(v)/area.txt) $(wildcard blocks/*/spec.tcl)
+build/docs/area.md: lib/docs.tcl lib/area.tcl $(LIB_SPEC) $(foreach v,$(VARIANTS),build/$(v)/area.txt build/$(v)/area_alt.txt) $(wildcard blocks/*/spec.tcl)
 	@tclsh lib/docs.tcl area $@
 build/docs/models.md: lib/docs.tcl $(foreach v,$(VARIANTS),build/$(v)/model/accuracy.txt build/$(v)/model/planted.txt)
 	@tclsh lib/docs.tcl models $@

@@ -57,6 +57,17 @@ build/$(1)/pex.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl
 build/$(1)/area.txt: build/$(1)/dr_$(1).gds verify/area.sh
 	@verify/area.sh $(1) >/dev/null
 
+# the layout docs/area.md compares the drawn one with (the kind's area_alt
+# keys, lib/daisy.tcl alt); an empty file when the kind declares none
+build/$(1)/area_alt.txt: variants/$(1).tcl $(LIB_LAYOUT) $(KCORE_$(1)) $(KLAYOUT_$(1)) verify/area.sh
+	@mkdir -p build/$(1)/alt
+	@alt=$$$$(tclsh lib/daisy.tcl alt $$< build/$(1)/alt/$(1).tcl) || exit 1; if [ -n "$$$$alt" ]; then \
+	  OUT=build/$(1)/alt VARIANT_FILE=build/$(1)/alt/$(1).tcl $(MAGIC_RUN) lib/layout_build.tcl </dev/null >build/$(1)/alt/layout.log 2>&1 \
+	    || { grep -h '^error' build/$(1)/alt/layout.log; exit 1; }; \
+	  GDS=build/$(1)/alt/dr_$(1).gds TXT=build/$(1)/alt/area.txt verify/area.sh $(1) >/dev/null && \
+	  echo "$$$$alt | $$$$(cat build/$(1)/alt/area.txt)" >$$@; \
+	else : >$$@; fi
+
 build/$(1)/sch/bench.stamp: build/$(1)/netlist.stamp $(LIB_BENCH) $(KBENCHES_$(1))
 	@tclsh lib/bench.tcl $(1) sch short || echo "error: benches of $(1) sch incomplete (the spec check shows it)"
 	@mkdir -p $$(@D) && touch $$@
@@ -117,9 +128,9 @@ build/$(1)/datasheet.md: build/$(1)/pex/spec.res build/$(1)/dr_$(1).lef build/$(
 	@tclsh lib/datasheet.tcl $(1) $$@
 
 VIEWS_$(1) := build/$(1)/netlist.stamp build/$(1)/dr_$(1).gds build/$(1)/drc.ok build/$(1)/lvs.ok \
-    build/$(1)/pex.stamp build/$(1)/area.txt build/$(1)/xschem/dr_$(1).spice build/$(1)/dr_$(1).lef \
+    build/$(1)/pex.stamp build/$(1)/area.txt build/$(1)/area_alt.txt build/$(1)/xschem/dr_$(1).spice build/$(1)/dr_$(1).lef \
     build/$(1)/model/accuracy.txt build/$(1)/model/planted.txt build/$(1)/datasheet.md
-CHECK_$(1) := build/$(1)/netlist.stamp build/$(1)/lvs.rpt build/$(1)/pex.stamp build/$(1)/area.txt \
+CHECK_$(1) := build/$(1)/netlist.stamp build/$(1)/lvs.rpt build/$(1)/pex.stamp build/$(1)/area.txt build/$(1)/area_alt.txt \
     build/$(1)/pex/spec.res build/$(1)/xschem/dr_$(1).spice build/$(1)/dr_$(1).lef \
     build/$(1)/model/accuracy.txt build/$(1)/model/planted.txt build/$(1)/datasheet.md
 endef

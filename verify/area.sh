@@ -1,12 +1,14 @@
 #!/usr/bin/env bash
 # area.sh VARIANT -- area [um^2] of the top cell's boundary (bounding box of
 # everything drawn) in build/VARIANT/dr_VARIANT.gds -> build/VARIANT/area.txt
-# (one line: "<area> <width> <height>", um^2 um um).
+# (one line: "<area> <width> <height>", um^2 um um).  Env GDS and TXT
+# replace the input and output (the alternative layout of docs/area.md).
 set -eu
 v=${1:?usage: area.sh VARIANT}
-gds=build/$v/dr_$v.gds
+gds=${GDS:-build/$v/dr_$v.gds}
+txt=${TXT:-build/$v/area.txt}
 [ -r "$gds" ] || { echo "area: $gds missing"; exit 2; }
-"${PYTHON_EXE:-python3}" - "$gds" "dr_$v" "build/$v/area.txt" <<'PY'
+"${PYTHON_EXE:-python3}" - "$gds" "dr_$v" "$txt" <<'PY'
 import sys, os, klayout.db as kdb
 gds, cell, out = sys.argv[1:4]
 ly = kdb.Layout(); ly.read(gds)
@@ -17,4 +19,4 @@ with open(out + ".tmp", "w") as fh:
     fh.write(f"{b.width() * b.height():.3f} {b.width():.3f} {b.height():.3f}\n")
 os.replace(out + ".tmp", out)
 PY
-echo "area: $v $(cat build/$v/area.txt)"
+echo "area: $v $(cat "$txt")"

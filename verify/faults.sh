@@ -4,8 +4,8 @@
 # variant (build/<v>/ must hold its .mag, geo.tcl, CDL, spec.res) under
 # build/faults/<fault>/ and runs the check that must catch it: kit LVS
 # (lvs; lvs-prop: a property error), kit DRC (drc:RULE), and where a spec
-# row is named, extraction + the amplitude bench + the spec check, where
-# that row must FAIL.  One line per fault "<fault>: caught|missed, by ...".
+# row is named, extraction + the kind's fault benches (lib/daisy.tcl get
+# fault_benches) + the spec check, where that row must FAIL.  One line per fault "<fault>: caught|missed, by ...".
 # Exit 1 if any is missed.  The good variant's files are not touched.
 set -u
 v=${1:?usage: faults.sh VARIANT}; cell=dr_$v; b=build/$v
@@ -15,6 +15,7 @@ for f in "$b/$cell.gds" "$b/geo.tcl" "$b/$cell.cdl"; do
     [ -r "$f" ] || { echo "faults: $f missing (make VARIANT=$v gds netlist)"; exit 2; }
 done
 faults=$(tclsh lib/daisy.tcl get variants/$v.tcl layout_faults) || exit 2
+benches=$(tclsh lib/daisy.tcl get variants/$v.tcl fault_benches) || exit 2
 missed=0
 
 # check_lvs FAULT DIR WANT: the kit LVS must reject the faulty GDS
@@ -45,7 +46,7 @@ check_spec() {
     if ! VARIANT_FILE=variants/$v.tcl MAG_DIR=$2/mag EXT_DIR=$2/ext OUT_NET=$2/$cell.pex.spice \
             $MAGIC verify/pex.tcl </dev/null >"$2/pex.log" 2>&1; then
         echo "$1 (spec): missed, extraction failed (see $2/pex.log)"; return 1; fi
-    if ! DR_NETLIST=$2/$cell.pex.spice DR_OUT=$2/bench tclsh lib/bench.tcl "$v" pex short amplitude >"$2/bench.log" 2>&1; then
+    if ! DR_NETLIST=$2/$cell.pex.spice DR_OUT=$2/bench tclsh lib/bench.tcl "$v" pex short $benches >"$2/bench.log" 2>&1; then
         echo "$1 (spec): missed, bench failed (see $2/bench.log)"; return 1; fi
     local row; row=$(tclsh lib/spec_check.tcl "$v" pex "$2/bench" 2>&1 | grep "^$3 ")
     if echo "$row" | grep -q ' FAIL'; then echo "$1: caught, by spec row $3 ($(echo "$row" | grep -o '[-0-9.e]* [a-zA-Z]* @[^ ]*' | head -1))"

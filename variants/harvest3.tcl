@@ -1,0 +1,10 @@
+# harvest3 -- 3-stage harvesting rectifier, body tied.  Sizes from
+# docs/sizing/harvest.md (make sizing).
+kind harvest
+name harvest3
+stages 3
+w 4.0   l 0.5  nf 1
+c1_w 6.0  c1_l 6.0
+c2_w 6.0  c2_l 6.0
+body tied
+share yes

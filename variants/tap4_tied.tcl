@@ -1,8 +1,0 @@
-# tap4_tied -- 4-stage tap, body tied.  Sizes from docs/sizing/tap.md.
-kind tap
-name tap4_tied
-stages 4
-w 4.0   l 0.5  nf 1
-c1_w 6.0  c1_l 6.0
-c2_w 2.0  c2_l 2.0
-body tied
