@@ -3,8 +3,8 @@
 kind harvest
 name harvest2
 stages 2
-w 4.0   l 0.5  nf 1
-c1_w 6.0  c1_l 6.0
+w 2.0   l 0.5  nf 1
+c1_w 4.0  c1_l 4.0
 c2_w 6.0  c2_l 6.0
 body tied
 share yes

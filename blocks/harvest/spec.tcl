@@ -21,7 +21,7 @@ namespace eval dr::harvest {
         f_low_hz     915e6 \
         vout_ref_v   1.0 \
         tau_filt_s   2e-9 \
-        amp_grid     {1 {0.85 1.05 1.25 1.5} 2 {0.6 0.75 0.9 1.1} 3 {0.5 0.62 0.75 0.92} 4 {0.45 0.55 0.65 0.8}} \
+        amp_grid     {1 {0.9 1.1 1.35 1.65} 2 {0.65 0.8 0.95 1.15} 3 {0.5 0.62 0.75 0.92} 4 {0.45 0.55 0.65 0.8}} \
     ]
 
     variable scope_reasons [dict create \
@@ -61,8 +61,11 @@ proc dr::harvest::rows {n} {
         brief "-" limit 1 reason "For the user's match, with the parallel capacitance row (the datasheet lists Zin in series form per corner); reported against 1 kohm." \
         bench load from {load rin 1e-3}]
     dict set rows cin [dict create figure "Input capacitance (parallel) at 2.4 GHz, stated point" unit fF kind max \
-        brief "-" limit [expr {10 * $n}] reason "10 fF per stage (8.2 fF measured): every stage's C1 hangs on rf in series with its node a; the capacitance sets the match's Q with the parallel resistance." \
+        brief "-" limit [expr {20 * $n}] reason "20 fF per stage, the tap's multi-stage figure: every stage's C1 hangs on rf in series with its node a (7 fF per stage on the hand netlist) and the rf bus and plate parasitics add about 6 fF per stage (extracted)." \
         bench load from {load cin 1e15}]
+    dict set rows q_in [dict create figure "Input quality factor (omega Rp Cp) at the stated point" unit "" kind report sense max \
+        brief "-" limit 29 reason "The user's match has a bandwidth of about f0 / Q: the 2.4 GHz ISM band (83.5 MHz) needs Q <= 29. Reported, not a pass mark: the high Q of an efficient low-power rectifier is what gives the matched cell its voltage gain; a wider band costs efficiency (a resistor across rf)." \
+        bench load from {load q_in 1}]
     dict set rows settle [dict create figure "Settling from power-up to 90 % into $rl Mohm" unit us kind max \
         brief "-" limit 0.5 reason "Project limit: 0.5 us from RF power-up at the stated point (0.08 us measured at N = 4); a duty-cycled sensor node wakes in microseconds to milliseconds." \
         bench load from {load settle 1e6}]

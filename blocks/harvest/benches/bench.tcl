@@ -51,12 +51,14 @@ proc dr::harvest::cases {c} {
 }
 
 # amps: the amplitude sweep [V peak at the source] of an N-stage cell for
-# case NAME: the whole grid for the stated load (the stated power and the
-# 1-V point lie inside it), its middle two for the cases read at the stated
-# drive (interpolated there).
-proc dr::harvest::amps {d name} {
+# case NAME at corner C: the whole grid for the stated load (the stated
+# power and the 1-V point lie inside it) and for no load at typical (the
+# datasheet's Voc curve), its middle two for the other cases, which are read
+# at the stated drive (interpolated there).
+proc dr::harvest::amps {d name c} {
     set g [dict get [conds] amp_grid [dict get $d stages]]
-    return [expr {$name eq "stated" ? $g : [lrange $g 1 2]}]
+    set whole [expr {$name eq "stated" || ($name eq "open" && [dr::bench::is_typical [dr::bench::corner_name $c]])}]
+    return [expr {$whole ? $g : [lrange $g 1 2]}]
 }
 
 # deck: the deck of case CASE at corner C (MM: mismatch sections, SEED).
@@ -70,7 +72,7 @@ proc dr::harvest::deck {ctx c case {mm 0} {seed ""}} {
         VBODY [expr {[dict get $ctx d body] eq "forward" ? [dict get $ctx d vbody] : 0}] \
         FREQ $f RSRC [dr::cond::get source_ohm] RLOAD $rl PPP [dict get $F ppp] TSTOP $tstop \
         CFILT [expr {[dict get [conds] tau_filt_s] / 1e3}] TAUF [dict get [conds] tau_filt_s] \
-        AMPS [amps [dict get $ctx d] $name]]]
+        AMPS [amps [dict get $ctx d] $name $c]]]
     if {$seed ne ""} {dict append map HEADER "\n.option seed=$seed"}
     set text [dr::bench::fill [dr::bench::template harvest harvest_tb_load.spice] $map]
     set tag [expr {$seed eq "" ? "" : "_mc$seed"}]

@@ -70,6 +70,7 @@ proc dr::harvest::stated_figures {points pdbm rl} {
     set yre [expr {2.0 * 1e-3 * 10 ** ($pdbm / 10.0) / ($rfpk * $rfpk)}]
     dict set f rin [expr {1.0 / $yre}]
     dict set f cin [expr {$yim / $w}]
+    dict set f q_in [expr {$yim / $yre}]
     set den [expr {$yre * $yre + $yim * $yim}]
     dict set f zre [expr {$yre / $den}]
     dict set f zim [expr {-$yim / $den}]

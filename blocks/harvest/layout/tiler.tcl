@@ -40,15 +40,22 @@ proc dr::harvest::pair_gap {ins} {
     return [expr {$g + [$R cap_slack]}]
 }
 
-# origins: {x flip} of every stage (top-cell um) from plan P and pair gap GP.
+# origins: {x flip} of every stage (top-cell um) from plan P and pair gap
+# GP.  Pairs from the left; the output stage N is never the mirrored one:
+# mirrored, its C1 would sit right of its C2 and the rf bus would pass the
+# output's hold plate (extracted harvest4: 0.75 fF rf -> out, +14 mV of
+# output ripple, 71 instead of 56 mV), so for even N the last two stages
+# stay unpaired.
 proc dr::harvest::origins {p n gp} {
     set P [dict get $p P]
     set gap [expr {$P - [dict get $p cx2] - [dict get $p c2w]}]
-    set l {}; set x 0.0
+    set l {}; set x 0.0; set prev 0
     for {set k 1} {$k <= $n} {incr k} {
-        set flip [expr {$k % 2 == 0}]
+        set flip [expr {!$prev && $k % 2 == 0 && $k < $n}]
+        set pairs [expr {$k % 2 == 1 && $k + 1 < $n}]
         lappend l [list $x $flip]
-        set x [expr {$x + ($flip ? $P + $gap : $P - 2.0 * $gap + $gp)}]
+        set x [expr {$x + ($flip ? $P + $gap : ($pairs ? $P - 2.0 * $gap + $gp : $P))}]
+        set prev $flip
     }
     return $l
 }
@@ -100,7 +107,8 @@ proc dr::harvest::shared_cell {d v name pins} {
 proc dr::harvest::share_plates {p g os} {
     set P [dict get $p P]; set yc [dict get $p yc]
     set cx2 [dict get $p cx2]; set c2w [dict get $p c2w]
-    for {set k 1} {$k < [llength $os]} {incr k 2} {
+    for {set k 1} {$k < [llength $os]} {incr k} {
+        if {![lindex $os $k 1]} continue
         set a [lindex [xspan [lindex $os $k-1] $P $cx2 [expr {$cx2 + $c2w}]] 1]
         set b [lindex [xspan [lindex $os $k] $P $cx2 [expr {$cx2 + $c2w}]] 0]
         dr::layout::rect metal5 $a $yc $b [dict get $p ygb]
@@ -116,7 +124,8 @@ proc dr::harvest::lane_y {p} {
 }
 
 # chain_routes: lo_1 to the gnd column's stub, and out_k-1 -> lo_k of every
-# stage k > 1 (Metal3 lane into a mirrored stage, Metal4 into a normal one).
+# stage k > 1 (Metal3 lane into a mirrored stage, Metal4 from a mirrored
+# into a normal one, the tap's Metal3 stub between two normal ones).
 proc dr::harvest::chain_routes {p os} {
     set R dr::layout::rule
     set P [dict get $p P]; set e [$R via_m_ext]; set vp [$R via_pad]; set vb [$R via_big]
@@ -131,7 +140,11 @@ proc dr::harvest::chain_routes {p os} {
         set prev [lindex $os $k-1]; set o [lindex $os $k]
         lassign [xspan $prev $P [expr {$xc2 - $vb / 2.0}] [expr {$xc2 + $vb / 2.0}]] ox1 ox2
         lassign [xspan $o $P [expr {$xr - $vp}] $xr] lx1 lx2
-        if {[lindex $o 1]} {
+        if {![lindex $prev 1] && ![lindex $o 1]} {
+            # normal -> normal: the tap's Metal3 chain stub along the chain band
+            dr::layout::stack $lx1 $yc1 $lx2 $yc2 2 3
+            dr::layout::rect metal3 [expr {$ox1 - $e}] [expr {$yc1 - $e}] [expr {$lx2 + $e}] [expr {$yc2 + $e}]
+        } elseif {[lindex $o 1]} {
             dr::layout::stack $lx1 $yc1 $lx2 $yc2 2 3
             dr::layout::rect metal3 [expr {$ox1 - $e}] $yl1 [expr {$ox2 + $e}] [expr {$ys1 + $vb}]
             dr::layout::rect metal3 [expr {$ox1 - $e}] $yl1 [expr {$lx2 + $e}] $yl2

@@ -43,7 +43,7 @@ row.** `make all-variants` (and `make VARIANT=v`) fails when a size fails a pass
 |---|---|---|
 | variant dict | `variants/` | `kind` plus that kind's keys only; read as data, never evaluated |
 | validation | `lib/variant.tcl` | every key against its kind's key table: one line naming file, key, value and allowed range |
-| sizing | `blocks/<kind>/sizing/` | hand analysis as code (`make sizing` -> docs/sizing/tap.md) |
+| sizing | `blocks/<kind>/sizing/` | hand analysis as code (`make sizing` -> docs/sizing/<kind>.md) |
 | netlist | `lib/netlist.tcl` | the kind's device records, written as ngspice SPICE and as CDL (an unknown device model is an error) |
 | leaf cells, tiler, GDS | `blocks/<kind>/layout/`, `lib/layout.tcl`, `lib/layout_build.tcl` | Magic Tcl with the kit's device generators; rule values by kit rule ID |
 | DRC, LVS, extraction, area | `verify/` | kit KLayout DRC (density rules off) and LVS (deep), Magic extraction sorted into a canonical order |
@@ -62,7 +62,8 @@ through `make sizing`.
 
 | kind | what | variants |
 |---|---|---|
-| `tap` | charge-pump detector tap, N = 1..4, body tied or forward-biased in an isolated p-well | tap1..4_fwd, tap1..4_tied |
+| `tap` | charge-pump detector tap, N = 1..4, body tied or forward-biased in an isolated p-well | tap1..4_fwd, tap1_tied |
+| `harvest` | harvesting rectifier, N = 1..4, the tap's stage sized for output power into a stated load (1 Mohm at -25 dBm absorbed, 2.4 GHz); its tiler mirrors stage pairs so neighbouring hold capacitors share one Metal5 plate | harvest1..4 |
 | `pair` | two taps side by side for the input and output of a stage (gain from two readings) | pair1_fwd |
 | `atten` | T attenuator in rppd (document 003: R1 = R2 = 23.8, R3 = 40.6 ohm at 9 dB, 50 ohm) | att9 |
 
@@ -71,7 +72,9 @@ through `make sizing`.
 ```
 lib/registry.tcl                      + dr::registry::kind <kind> "what it is"     (the one line)
 blocks/<kind>/kind.tcl                keys (table), pins, devices, describe; spec_faults, layout_faults,
-                                      model_va, model_planted; sources spec.tcl
+                                      model_va, model_planted; optional: fault_benches (the benches of a
+                                      layout fault's spec row), area_alt (keys of the layout docs/area.md
+                                      compares with); sources spec.tcl
 blocks/<kind>/spec.tcl                spec rows as data, spec, spec_tables, measure_<row> hooks
 blocks/<kind>/layout/layout.tcl       draw (Magic), its rule entries (dr::layout::rules_add), gds_post (optional)
 blocks/<kind>/benches/bench.tcl       benches, forms, decks_<bench>, parse_<bench>; templates <kind>_tb_<analysis>.spice
@@ -97,8 +100,8 @@ on nothing but the variant name and the kind's files (`lib/daisy.tcl makevars`).
 | `make docs` | copy the generated pages, datasheets and plots into docs/ (commit them) |
 | `make characterize` | full-form benches (all corners, 100 Monte Carlo samples) of every size |
 | `make model VARIANT=v` / `make models` | refit the Verilog-A model into views/v/ (commit it) |
-| `make faults` | every planted fault, one line each: caught/missed, by what |
-| `make sizing` | re-run the hand analysis and refresh docs/sizing/tap.md |
+| `make faults` | every planted fault, one line each: caught/missed, by what (layout faults of one variant of every kind that declares them) |
+| `make sizing` | re-run the hand analyses and refresh docs/sizing/<kind>.md |
 | `make help` | everything else |
 
 ## Using a block in your design
@@ -145,7 +148,9 @@ The detector's output is the change against the zero-RF reading (the pedestal), 
 - docs/spec.md: every kind's and size's specification, the brief's figure beside every limit, reasons.
 - docs/unmet.md: the figures not yet met.
 - docs/datasheet/<v>.md: one datasheet per size, with plots in docs/datasheet/plots/.
-- docs/sizing/tap.md: why each tap device has its size. docs/area.md: area per size and the tiler's saving.
+- docs/sizing/tap.md, docs/sizing/harvest.md: why each device has its size. docs/area.md: area per size, the
+  tiler's saving, and for a kind that declares `area_alt` (the harvester: `share no`) the area of the same dict
+  drawn the other way.
 - docs/models.md: every variant's Verilog-A model against its extracted netlist.
 
 ## Tool notes
