@@ -1,6 +1,8 @@
 # datasheet.tcl -- the harvester's own datasheet sections and plots (hooks of
 # lib/datasheet.tcl and lib/plots.tcl), from the load bench in DIR.
 
+dr::kind::source_part tap datasheet.tcl
+
 namespace eval dr::harvest {
     namespace path ::dr::json
 }
@@ -47,14 +49,18 @@ proc dr::harvest::ds_sweep {dat} {
     return "$t\n"
 }
 
-# power_series: {name x y} series of output against absorbed power [dBm]
-# of case CASE at every corner that has it.
+# power_series: {name x y} series of output against input power [dBm] of
+# case CASE at every corner that has it: the power the cell absorbs with
+# its stated load at the same drive (the stated input of every row; for no
+# load the cell itself absorbs almost nothing).
 proc dr::harvest::power_series {dat case} {
     set ser {}
     dict for {n cs} [dict get $dat sweep] {
         if {![dict exists $cs $case] || [string match *_mc* $n]} continue
+        set st [dict get $cs stated]
         set pts [lsort -real -index 0 [lmap p [dict get $cs $case] {
-            expr {[dict get $p p] > 0 ? [list [expr {10 * log10([dict get $p p] / 1e-3)}] [dict get $p v]] : [continue]}}]]
+            set pw [at $st a [dict get $p a] p]
+            expr {$pw > 0 ? [list [expr {10 * log10($pw / 1e-3)}] [dict get $p v]] : [continue]}}]]
         lappend ser [obj name [str "$case, $n"] style [str "o-"] x [nums [lmap p $pts {lindex $p 0}]] y [nums [lmap p $pts {lindex $p 1}]]]
     }
     return $ser
@@ -67,8 +73,8 @@ proc dr::harvest::plots {d dir} {
     set dat [dr::bench::read_dat $dir load]
     set k [conds]
     set ser [concat [power_series $dat stated] [power_series $dat open]]
-    set p [list power [obj title [str "$v: output against absorbed power at 2.4 GHz (1 Mohm and no load)"] \
-        x [axis "absorbed input power" "dBm"] y [axis "output" "V"] kind [str line] series [arr $ser] \
+    set p [list power [obj title [str "$v: output (1 Mohm) and Voc (no load) against input power at 2.4 GHz"] \
+        x [axis "input power (absorbed with 1 Mohm at the same drive)" "dBm"] y [axis "output" "V"] kind [str line] series [arr $ser] \
         hlines [arr [list [obj y [num [dict get $k vout_ref_v]] label [str "1 V"]]]] \
         note [str "stated point: [dict get $k p_stated_dbm] dBm; sweeps per corner ([dr::io::rel $dir])"]]]
     set typ [dr::bench::typical_name]
