@@ -1,4 +1,6 @@
 # tiler.tcl -- the harvester's tiler with shared hold-capacitor plates.
+# Where C2 is the taller cap, every C2 plate also runs into the gnd bus, so
+# all hold capacitors sit on one Metal5 shape (bus_on_plates).
 # Stages come in pairs: stage k (odd) as drawn, stage k+1 mirrored left to
 # right (Magic `sideways`), so C2_k and C2_k+1 face each other.  Both bottom
 # plates are gnd (Metal5), so the two plates are painted into one Metal5
@@ -77,7 +79,7 @@ proc dr::harvest::shared_cell {d v name pins} {
     set stage ${v}_stage
     load $stage
     set g [dr::tap::stage_geometry $d $v $stage]
-    set p [dr::tap::stage_plan $d $g [expr {[dict get $g ny] + [dr::tap::ring_room $d]}]]
+    set p [bus_on_plates [dr::tap::stage_plan $d $g [expr {[dict get $g ny] + [dr::tap::ring_room $d]}]] $g]
     dict set p c2w [dict get $g c2x]
     dr::tap::stage_draw_devices $d $v $p
     dr::tap::stage_draw_gates $p $g
@@ -102,6 +104,24 @@ proc dr::harvest::shared_cell {d v name pins} {
     return [dr::harvest::frame $d $p $g $os $pins $xend]
 }
 
+# bus_on_plates: plan P with the gnd bus (Metal5) laid on the top edge of
+# the C2 plates when C2 is the taller cap by at least the Metal5 gap: the
+# hold plates and the bus are then one Metal5 shape on gnd, and the gap
+# the tap's plan keeps between cap row and bus goes (the C1 plates, on
+# node a, stay a gap or more below the bus).
+proc dr::harvest::bus_on_plates {p g} {
+    set R dr::layout::rule
+    set yc [dict get $p yc]
+    set top1 [expr {$yc + [dict get $g c1y]}]; set top2 [expr {$yc + [dict get $g c2y]}]
+    set gap [dr::tap::m5_gap [dict get $g c1x] [dict get $g c1y]]
+    if {$top2 - $top1 < $gap} {return $p}
+    dict set p ygb $top2
+    dict set p yrf [expr {$top2 + [$R bus_w] + [$R mn_s]}]
+    dict set p ytop [expr {[dict get $p yrf] + [$R tm1_w]}]
+    dr::layout::note bus_on_plates 1
+    return $p
+}
+
 # share_plates: one Metal5 plate under each pair's two C2 MIMs, joined
 # with their gnd tabs up to the bus.
 proc dr::harvest::share_plates {p g os} {
@@ -116,10 +136,12 @@ proc dr::harvest::share_plates {p g os} {
 }
 
 # lane_y: {y1 y2} [um] of the Metal3 lane below the out via stacks (over
-# the guard ring's Metal1; clear of every other Metal3 of the stage).
+# the guard ring's Metal1; clear of every other Metal3 of the stage): the
+# wide-metal space Mn.e, as lane and stack are both wider than Mn.e_w and
+# run along each other for a whole stack width.
 proc dr::harvest::lane_y {p} {
     set R dr::layout::rule
-    set y2 [expr {[dict get $p ys1] - [$R via_m_ext] - [$R mn_s]}]
+    set y2 [expr {[dict get $p ys1] - [$R via_m_ext] - [$R mn_wide_s]}]
     return [list [expr {$y2 - [$R via_pad]}] $y2]
 }
 
