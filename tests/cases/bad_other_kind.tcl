@@ -1,4 +1,4 @@
-# expect: key 'stages' is a key of kind tap, pair, not of kind atten
+# expect: key 'stages' is a key of kind tap, pair, harvest, not of kind atten
 kind atten
 name bad_other_kind
 atten_db 9.0
