@@ -49,7 +49,7 @@ check_spec() {
     if ! DR_NETLIST=$2/$cell.pex.spice DR_OUT=$2/bench tclsh lib/bench.tcl "$v" pex short $benches >"$2/bench.log" 2>&1; then
         echo "$1 (spec): missed, bench failed (see $2/bench.log)"; return 1; fi
     local row; row=$(tclsh lib/spec_check.tcl "$v" pex "$2/bench" 2>&1 | grep "^$3 ")
-    if echo "$row" | grep -q ' FAIL'; then echo "$1: caught, by spec row $3 ($(echo "$row" | grep -o '[-0-9.e]* [a-zA-Z]* @[^ ]*' | head -1))"
+    if echo "$row" | grep -q ' FAIL'; then echo "$1: caught, by spec row $3 ($(echo "$row" | grep -o '[-0-9.e]* [^ ]* @[^ ]*' | head -1))"
     else echo "$1 (spec): missed, $3 not failing: $row"; return 1; fi
 }
 
