@@ -22,7 +22,7 @@ proc dr::area::rows {} {
         set limit [expr {[dict exists $rs area] ? [dict get $rs area limit] : ""}]
         set alt ""
         set tf [file join $::dr::io::ROOT build $v area_alt.txt]
-        if {[file readable $tf] && [regexp {^(.*?) \| (\S+)} [dr::io::slurp $tf] -> lab aa]} {set alt [list $lab $aa]}
+        if {[file readable $tf] && [regexp {^([^|]*[^ |]) \| (\S+)} [dr::io::slurp $tf] -> lab aa]} {set alt [list $lab $aa]}
         set n [expr {[dict exists $d stages] ? [dict get $d stages] : 1}]
         set fam [lsort -stride 2 [dict remove $d name stages]]
         lappend rows [dict create v $v kind [dict get $d kind] family $fam n $n area $area w $w h $h limit $limit alt $alt]
