@@ -17,7 +17,14 @@ proc dr::kind::dir {kind} {
 # load: sources blocks/KIND/kind.tcl once; an unknown kind lists the known ones.
 proc dr::kind::load {kind} {
     variable loaded
-    if {$kind in $loaded} return
+    if {$kind in $loaded} {
+        # loaded before by another kind: the kinds loading now still build on it
+        variable uses; variable stack
+        foreach k $stack {
+            foreach u $uses($kind) {if {$u ni $uses($k)} {lappend uses($k) $u}}
+        }
+        return
+    }
     set known [dict keys $::dr::registry::kinds]
     if {$kind ni $known} {error "kind '$kind' unknown, allowed [join $known |]"}
     set f [file join [dir $kind] kind.tcl]
