@@ -7,7 +7,8 @@
 # that row (build/<v>/pex/spec.res).  Sources are never touched.
 #   tclsh lib/fault_spec.tcl VARIANT     one line per fault: caught | missed
 # BENCH: the benches the row needs (a list).  Edit: {GLOB PARAM FACTOR}: on every device line whose name matches GLOB
-# (the hand netlist's X<record name>), PARAM=<v>u becomes PARAM=<v*FACTOR>u.
+# (the hand netlist's X<record name>), PARAM=<v>u becomes PARAM=<v*FACTOR>u;
+# {GLOB drop}: every device line whose name matches GLOB is removed (a device left out).
 # Exit 1 when a fault is missed.
 
 source [file join [file dirname [file normalize [info script]]] load.tcl]
@@ -18,6 +19,14 @@ proc edited {txt edits} {
     foreach e $edits {
         lassign $e glob par k
         set hit 0; set out {}
+        if {$par eq "drop" && [llength $e] == 2} {
+            foreach line [split $txt \n] {
+                if {[string match -nocase $glob [lindex [split $line] 0]]} {incr hit} else {lappend out $line}
+            }
+            if {!$hit} {error "fault edit {$e} matches no device line"}
+            set txt [join $out \n]
+            continue
+        }
         foreach line [split $txt \n] {
             if {[string match -nocase $glob [lindex [split $line] 0]] && [regexp -nocase "\\m$par=(\[0-9.eE+-\]+)u" $line -> v]} {
                 set line [regsub -nocase "\\m$par=\[0-9.eE+-\]+u" $line "$par=[format %.4g [expr {$v * $k}]]u"]

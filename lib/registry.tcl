@@ -15,3 +15,5 @@ proc dr::registry::kind {name what} {
 dr::registry::kind tap   "charge-pump detector tap, N = 1..4 doubler stages"
 dr::registry::kind pair  "matched pair of taps for gain extraction (input and output of a stage)"
 dr::registry::kind atten "T attenuator pad in rppd (document 003, eqs. 1-2)"
+dr::registry::kind rfsw  "series-shunt thick-gate RF switch (sg13_hv_nmos, 3.3 V control)"
+dr::registry::kind loopback "loopback path: RF switch, -9 dB T pad, RF switch (document 003, Figure 12)"
