@@ -98,7 +98,10 @@ proc dr::ds::sec_area {d} {
 proc dr::ds::sec_model {d} {
     set v [dict get $d name]; set kind [dict get $d kind]
     set p [file join $::dr::io::ROOT build $v model accuracy.txt]
-    set t "## Behavioural model\n\nVerilog-A `blocks/[lindex [dr::kind::uses $kind] end]/model/[dr::kind::var $kind model_va]` "
+    # the kind (itself or one it builds on) whose model folder holds the .va
+    set va [dr::kind::var $kind model_va]
+    set vk [lindex [lmap k [dr::kind::uses $kind] {expr {[file exists [file join [dr::kind::dir $k] model $va]] ? $k : [continue]}}] 0]
+    set t "## Behavioural model\n\nVerilog-A `blocks/$vk/model/$va` "
     append t "(OpenVAF), card and subcircuit `[dr::variant::cell $d]_model` with the cell's pins in "
     append t "`views/$v/[dr::variant::cell $d]_model.spice`. Model against the extracted cell (limit 0.5 dB, brief):\n\n"
     append t [row {Point {T [C]} {f [GHz]} {A [V pk]} {Cell} {Model} {Error [dB]}}] [row {--- --- --- --- --- --- ---}]

@@ -62,7 +62,7 @@ namespace eval dr::loopback {
     # planted faults (lib/fault_spec.tcl): name {edits} benches row that must FAIL
     variable spec_faults {
         pad_r3_double {{XR3_p w 0.5}}   sparam loss_err
-        shunt_a_gone  {{XMH_a drop} {XMH_b drop}} sparam iso24
+        shunts_gone   {{XMH_a drop} {XMH_b drop}} sparam iso24
     }
     variable layout_faults {}
     variable model_planted {r3*=0.6}

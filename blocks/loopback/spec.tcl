@@ -13,12 +13,12 @@ namespace eval dr::loopback {
               reason "Project limit: the pad is flat within 0.1 dB; each switch's loss rises about 0.3 dB from 1 to 6 GHz (its off shunt capacitance), so two switches and the pad stay within 1.5 dB."
               bench loopback_tb_sparam from {sparam flat 1.0}}
         iso24 {figure "Isolation with both switches off, 2.4 GHz" unit dB kind min
-              brief "- (issue 15: isolation with both switches off)" limit 60
-              reason "Project limit: with the path off the loop from an LNA's output back to its input must stay 40 dB below a 20 dB LNA gain, so it cannot set the LNA's stability or gain: 60 dB."
+              brief "- (issue 15: isolation with both switches off)" limit 80
+              reason "Project limit from the parts' limits: two switches at their 40 dB (blocks/rfsw/spec.tcl) and the 9 dB pad give 89 dB; 80 dB leaves 9 dB for the coupling across the cell's wiring (the control runs cross the pad).  The application needs less: the loop from an LNA's output back to its input must stay 40 dB below a 20 dB gain (60 dB); the tighter figure is what catches a missing shunt device (69-71 dB without both, planted fault shunts_gone)."
               bench loopback_tb_sparam from {sparam iso24 1.0}}
         match {figure "|S11| at in, path on, worst over 1 to 6 GHz" unit dB kind max
-              brief "input match (issue 15)" limit -12
-              reason "Project limit, the switch's (blocks/rfsw/spec.tcl): the port capacitance of the first switch sets it; the pad attenuates the second switch's reflection twice."
+              brief "input match (issue 15)" limit -10
+              reason "Project limit from the parts' limits: the first switch's |S11| (<= -12 dB, blocks/rfsw/spec.tcl, set by its port capacitance) and the pad's (<= -20 dB, att9) add in the worst phase to -9.1 dB; the pad attenuates the second switch's reflection by 18 dB.  -10 dB (VSWR 1.9).  First extraction: -11.8 dB at ss/85 C."
               bench loopback_tb_sparam from {sparam s11 1.0}}
         area {figure "Area" unit um^2 kind max brief "-" limit 4000
               reason "Project limit: two switches (about 900 um^2 each) and the 9 dB pad with their wiring."

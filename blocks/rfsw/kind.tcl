@@ -104,14 +104,20 @@ namespace eval dr::rfsw {
     # the kit corner files of the benches: thick-gate MOS (lib/bench_lib.tcl)
     variable corner_libs {cornerMOShv.lib mos cornerCAP.lib cap cornerRES.lib res}
     variable model_va daisy_rfsw.va
-    # planted faults (lib/fault_spec.tcl): name {edits} benches row that must FAIL
+    # planted faults (lib/fault_spec.tcl, on the hand-written netlist): name
+    # {edits} benches row that must FAIL.  rgate_short (RGS 1000x wider and
+    # 1000x shorter: 0.01 ohm) lowers the largest input off from 12.2-14.9 to
+    # 5.6-8.2 dBm and P1dB from 19.3-20.1 to 13.5-16.7 dBm on the hand
+    # netlist, both still above their limits (5 / 10 dBm), so it is caught by
+    # what it breaks first: the on gate, AC-grounded, puts the gate
+    # capacitance onto both ports (loss at 6 GHz 1.35 -> 2.63 dB typical).
     variable spec_faults {
         series_half  {{XMS w 0.5}}     sparam il24
         shunt_gone   {{XMH drop}}      sparam iso24
-        rgate_short  {{XRGS w 1000}}   power  poff
+        rgate_short  {{XRGS w 1000} {XRGS l 0.001}} sparam il6
     }
     variable layout_faults {}
-    variable model_planted {ron*=1.6}
+    variable model_planted {ron*=2.0}
 }
 
 source [file join [dr::kind::dir rfsw] spec.tcl]

@@ -2,12 +2,15 @@
 # the fields).  Anchor figure beside each row: published 0.13-0.35 um CMOS
 # series-shunt switches reach about 1 dB insertion loss and 40 dB isolation
 # at 2.4 GHz (issue 15).  Measured reasons: docs/sizing/rfsw.md.
+# No Monte Carlo row: no figure of the switch depends on matching (one
+# series and one shunt device, no pair whose difference is read); the MOS
+# hv, rppd and temperature corners bound its spread.
 
 namespace eval dr::rfsw {
     variable rows {
         il24 {figure "Insertion loss on, 2.4 GHz" unit dB kind max
               brief "about 1 dB at 2.4 GHz (published 0.13-0.35 um CMOS switches)" limit 1.5
-              reason "Project limit: the loopback reads a gain through two switches and the 9 dB pad, so the switch loss must be small against the pad and known, not minimal; 1.5 dB over corners leaves the extracted typical near the anchor (Ron of W = 150 um at 3.0 V, ss, 85 C sets the worst corner)."
+              reason "Project limit: the loopback reads a gain through two switches and the 9 dB pad, so the switch loss must be small against the pad and known, not minimal; 1.5 dB over corners leaves the extracted typical near the anchor (Ron of the 140 um series device at 3.0 V, ss, 85 C sets the worst corner; docs/sizing/rfsw.md)."
               bench rfsw_tb_sparam from {sparam il24 1.0}}
         il6  {figure "Insertion loss on, 6 GHz" unit dB kind max
               brief "- (the anchor is given at 2.4 GHz)" limit 2.0
@@ -31,7 +34,7 @@ namespace eval dr::rfsw {
               bench rfsw_tb_power from {power p1db 1.0}}
         poff {figure "Largest input off: 1 dB compression of port 1, 2.4 GHz" unit dBm kind min
               brief "-" limit 5
-              reason "Project limit: in normal operation the off switch hangs on the LNA output, so it must not clip that node below the LNA's own output compression, 0 to 5 dBm for a 1.2 V LNA of this kind: 5 dBm. The series device held off through its gate resistor sets the figure: the gate follows half the swing, so the device turns on late; with the gate resistor shorted it turns on at about 2 dB lower power (planted fault rgate_short)."
+              reason "Project limit: in normal operation the off switch hangs on the LNA output, so it must not clip that node below the LNA's own output compression, 0 to 5 dBm for a 1.2 V LNA of this kind: 5 dBm. The series device held off through its gate resistor sets the figure: the gate follows half the swing, so the device turns on late; with the gate resistor shorted (hand netlist) the figure falls from 12.2-14.9 to 5.6-8.2 dBm."
               bench rfsw_tb_power from {power poff 1.0}}
         tsw  {figure "Switching time of the control (50 % ctl to 90 % / 10 % RF level)" unit ns kind max
               brief "-" limit 50
@@ -42,7 +45,7 @@ namespace eval dr::rfsw {
               reason "Project limit: the control pins drive gates only; 10 nA flags any DC path (a leaky gate or a resistor to a port) in a 3.3 V control line."
               bench rfsw_tb_switching from {switching ictl 1e9}}
         area {figure "Area" unit um^2 kind max brief "-" limit 2500
-              reason "Project limit: the hv devices (230 um of gate) and two 10 kohm rppd resistors; 2500 um^2 is two loopback switches beside a 1500 um^2 tap."
+              reason "Project limit: the hv devices (360 um of gate in 5 um fingers) and two 10 kohm rppd resistors; 2500 um^2 keeps two loopback switches and the pad beside a 1500 um^2 tap within the loopback's 4000 um^2."
               bench layout from {layout area 1}}
     }
 }

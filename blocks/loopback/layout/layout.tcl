@@ -70,6 +70,14 @@ proc dr::loopback::draw {d cell pins} {
     set pad [sub_pad $d ${cell}_pad]
     load ${cell}_sw; select top cell; set swbb [select bbox]
     load ${cell}_pad; select top cell; set padbb [select bbox]
+    # the subcells' port points, for the model fit's extraction of each part
+    dr::layout::note sw_cell ${cell}_sw
+    dr::layout::note sw_pts [concat {*}[lmap k {p1 p2 ctl ctlb gnd} {list $k [dict get $sw $k]}]]
+    dr::layout::note pad_cell ${cell}_pad
+    lassign [dict get $pad p1] x1 y1; lassign [dict get $pad p2] x2 y2
+    set in [$R sw_pin_in]
+    dr::layout::note pad_pts [dict create p1 [list [expr {$x1 + $in}] $y1] p2 [list [expr {$x2 - $in}] $y2] \
+        gnd [list [expr {[lindex [dict get $pad gnd] 2] + 0.3}] [expr {([lindex [dict get $pad gnd] 0] + [lindex [dict get $pad gnd] 1]) / 2.0}]]]
     load $cell
     set ov [$R lb_overlap]
     # switch a at the origin; the pad's p1 stub end ov inside a's p2 end

@@ -13,9 +13,11 @@ namespace eval dr::rfsw {
     variable benches {power switching sparam}
     # amps: source open-voltage amplitudes [V peak] of the power bench (the
     # available power is A^2 / (8 Z0): 0.2 V -18 dBm ... 6 V +11.5 dBm ...
-    # 9 V +15 dBm); nskip, nwin: settling and DFT periods at f0
+    # 9 V +15 dBm); nskip, nwin: settling and DFT periods at f0 (the short
+    # form's 12 + 4 periods read the extracted sw1's small-signal gain off by
+    # -0.017 dB against 24 + 8, at 44 % of the run time)
     variable forms {
-        short {amps {0.2 2.0 4.0 6.0 8.0 9.0} amps_off {0.2 1.0 1.5 2.0 2.5 3.5} nskip 24 nwin 8}
+        short {amps {0.2 2.0 3.0 4.0 6.0 9.0} amps_off {0.2 1.0 1.5 2.0 2.5 3.5} nskip 12 nwin 4}
         full  {amps {0.2 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0}
                amps_off {0.2 0.5 1.0 1.25 1.5 1.75 2.0 2.25 2.5 2.75 3.0 3.25 3.5 4.0 4.5 5.0} nskip 24 nwin 8}
     }

@@ -65,6 +65,8 @@ through `make sizing`.
 | `tap` | charge-pump detector tap, N = 1..4, body tied or forward-biased in an isolated p-well | tap1..4_fwd, tap1..4_tied |
 | `pair` | two taps side by side for the input and output of a stage (gain from two readings) | pair1_fwd |
 | `atten` | T attenuator in rppd (document 003: R1 = R2 = 23.8, R3 = 40.6 ohm at 9 dB, 50 ohm) | att9 |
+| `rfsw` | series-shunt RF switch of thick-gate sg13_hv_nmos, 50-ohm ports, 3.3 V control and its complement, rppd gate resistors (issue 15) | sw1 |
+| `loopback` | loopback path of document 003 (Figure 12): switch + 9 dB pad + mirrored switch, one cell (issue 15) | loop9 |
 
 ### Adding a kind: one folder plus one registry line
 
@@ -156,5 +158,8 @@ The detector's output is the change against the zero-RF reading (the pedestal), 
   output with the stated 10 Mohm || 100 fF.
 - The kit LVS cannot name the isolated-well tub terminal (IHP-Open-PDK issues 875/910); the tub is tied
   to vbody in the layout and stays internal in the schematic.
+- Magic extracts each rppd's body poly as a node tied to the rest by capacitors only; ngspice's operating
+  point is then undefined there (27 nA into a 3.3 V control pin of sw1). The switch decks set
+  `.option rshunt=1e12` (1 Tohm from every node to ground).
 - Magic writes the coupling capacitors of an extraction in an order that changes from run to run
   (address-space randomisation); `verify/pex.tcl` sorts them, so two clean builds give the same figures.
