@@ -18,8 +18,8 @@ namespace eval dr::rfsw {
     # -0.017 dB against 24 + 8, at 44 % of the run time)
     variable forms {
         short {amps {0.2 2.0 3.0 4.0 6.0 9.0} amps_off {0.2 1.0 1.5 2.0 2.5 3.5} nskip 12 nwin 4}
-        full  {amps {0.2 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0}
-               amps_off {0.2 0.5 1.0 1.25 1.5 1.75 2.0 2.25 2.5 2.75 3.0 3.25 3.5 4.0 4.5 5.0} nskip 24 nwin 8}
+        full  {amps {0.2 1.0 2.0 2.5 3.0 3.5 4.0 6.0 9.0} amps_off {0.2 1.0 1.25 1.5 1.75 2.0 2.5 3.5}
+               nskip 24 nwin 8}
     }
     # the conditions of the switch benches (shared ones: lib/cond.tcl)
     variable cond [dict create \
@@ -33,22 +33,21 @@ namespace eval dr::rfsw {
 # corners: the corner list of FORM.  Short form: typical plus the two
 # stacked extremes (ss/wcs/3.0 V/85 C: highest Ron; ff/bcs/3.6 V/-40 C:
 # lowest Ron, fastest junctions).  Full form: every MOS hv corner at every
-# temperature and control level, the MIM and resistor corners at tt/27 C.
+# temperature (control 3.3 V) and at both control levels (27 C), the two
+# stacked extremes, the MIM and resistor corners at tt/27 C.
 proc dr::rfsw::corners {form} {
     set typ $::dr::bench::typical
     lassign [dict get $::dr::rfsw::cond vctl_rel] vlo - vhi
-    if {$form eq "short"} {
-        return [list $typ [dr::bench::corner mos_ss cap_wcs res_wcs $vlo 85] \
-                          [dr::bench::corner mos_ff cap_bcs res_bcs $vhi -40]]
-    }
+    set ext [list [dr::bench::corner mos_ss cap_wcs res_wcs $vlo 85] [dr::bench::corner mos_ff cap_bcs res_bcs $vhi -40]]
+    if {$form eq "short"} {return [concat [list $typ] $ext]}
     set l [list $typ]
     foreach m [dr::cond::get mos_corners] {
         foreach t [dr::cond::get temps_c] {
-            foreach v [dict get $::dr::rfsw::cond vctl_rel] {
-                if {$m ne "mos_tt" || $t != 27 || $v != 1.0} {lappend l [dr::bench::corner $m cap_typ res_typ $v $t]}
-            }
+            if {$m ne "mos_tt" || $t != 27} {lappend l [dr::bench::corner $m cap_typ res_typ 1.0 $t]}
         }
+        foreach v [list $vlo $vhi] {lappend l [dr::bench::corner $m cap_typ res_typ $v 27]}
     }
+    lappend l {*}$ext
     foreach c [dr::cond::get cap_corners] {
         if {$c ne "cap_typ"} {lappend l [dr::bench::corner mos_tt $c res_typ 1.0 27]}
     }

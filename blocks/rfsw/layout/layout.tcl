@@ -202,7 +202,13 @@ proc dr::rfsw::switch_into {d sfx} {
     set x0 [expr {$xb + $dw / 2.0 + $dg}]
     set dv [place_devices $d $x0 $sfx]
     set ms [dict get $dv ms]; set mh [dict get $dv mh]
-    set devr [expr {max([lindex [dict get $ms bbox] 2], [lindex [dict get $mh bbox] 2])}]
+    # resistor rows above the p1 bus: RGH, then RGS
+    set gap [$R sw_res_gap]
+    set y [expr {[lindex [dict get $dv p1] 1] + $gap}]
+    set rh [rg_place $d RGH$sfx $x0 $y]
+    set rs [rg_place $d RGS$sfx $x0 [expr {[lindex [dict get $rh bbox] 3] + $gap}]]
+    # the gnd strap right of everything (devices and resistor rows)
+    set devr [tcl::mathfunc::max [lindex [dict get $ms bbox] 2] [lindex [dict get $mh bbox] 2] [lindex [dict get $rs bbox] 2]]
     set xs [expr {$devr + [$R sw_strap_gap]}]
     set xl [expr {$xa - $dw / 2.0 - [$R sw_port_len]}]
     set xr [expr {$xs + [$R sw_strap_w] + [$R sw_port_len]}]
@@ -210,11 +216,6 @@ proc dr::rfsw::switch_into {d sfx} {
     # gate runs out to the drops
     set run_s [gate_run $ms [expr {$xa - $dw / 2.0}]]
     set run_h [gate_run $mh [expr {$xb - $dw / 2.0}]]
-    # resistor rows above the p1 bus: RGH, then RGS
-    set gap [$R sw_res_gap]
-    set y [expr {[lindex [dict get $dv p1] 1] + $gap}]
-    set rh [rg_place $d RGH$sfx $x0 $y]
-    set rs [rg_place $d RGS$sfx $x0 [expr {[lindex [dict get $rh bbox] 3] + $gap}]]
     drop [head_via $rs -1] $xa $run_s
     drop [head_via $rh -1] $xb $run_h
     set ytop [lindex [dict get $rs bbox] 3]

@@ -42,7 +42,7 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | iso24 | Isolation off, 2.4 GHz | about 40 dB at 2.4 GHz (published 0.13-0.35 um CMOS switches) | >= 40 dB | 44.06 dB | 41.99 dB | 46.38 dB | 3 | 41.99 dB @ss_wcs_wcs_v0.9091_t85 | 1.992 dB | PASS  | 0 |
 | iso6 | Isolation off, 6 GHz | - (the anchor is given at 2.4 GHz) | >= 28 dB | 36.23 dB | 34.18 dB | 38.54 dB | 3 | 34.18 dB @ss_wcs_wcs_v0.9091_t85 | 6.182 dB | PASS  | 0 |
 | s11 | /S11/ on, worst over 1 to 6 GHz | matched to Z0 = 50 ohm (no figure) | <= -12 dB | -13.28 dB | -13.44 dB | -12.99 dB | 3 | -12.99 dB @ss_wcs_wcs_v0.9091_t85 | 0.9884 dB | PASS  | 0 |
-| p1db | Input P1dB on, 2.4 GHz (available power) | - | >= 10 dBm | 13.23 dBm | 12.2 dBm | 13.93 dBm | 3 | 12.2 dBm @ss_wcs_wcs_v0.9091_t85 | 2.199 dBm | PASS  | 0 |
+| p1db | Input P1dB on, 2.4 GHz (available power) | - | >= 10 dBm | 13.43 dBm | 12.35 dBm | 14.2 dBm | 3 | 12.35 dBm @ss_wcs_wcs_v0.9091_t85 | 2.35 dBm | PASS  | 0 |
 | poff | Largest input off: 1 dB compression of port 1, 2.4 GHz | - | >= 5 dBm | 8.144 dBm | 7.44 dBm | 8.554 dBm | 3 | 7.44 dBm @ss_wcs_wcs_v0.9091_t85 | 2.44 dBm | PASS  | 0 |
 | tsw | Switching time of the control (50 % ctl to 90 % / 10 % RF level) | - | <= 50 ns | 9.083 ns | 8.738 ns | 9.322 ns | 3 | 9.322 ns @ff_bcs_bcs_v1.0909_t-40 | 40.68 ns | PASS  | 0 |
 | ictl | DC current of a control pin, high | - | <= 10 nA | 0.1584 nA | 0.144 nA | 0.1728 nA | 3 | 0.1728 nA @ff_bcs_bcs_v1.0909_t-40 | 9.827 nA | PASS  | 0 |
@@ -87,9 +87,9 @@ hangs on). A value marked (>=) did not compress within the sweep.
 
 | Corner | P1dB on [dBm] | Largest input off [dBm] |
 | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 13.23 | 8.14 |
-| ss_wcs_wcs_v0.9091_t85 | 12.20 | 7.44 |
-| ff_bcs_bcs_v1.0909_t-40 | 13.93 | 8.55 |
+| tt_typ_typ_v1.0_t27 | 13.43 | 8.14 |
+| ss_wcs_wcs_v0.9091_t85 | 12.35 | 7.44 |
+| ff_bcs_bcs_v1.0909_t-40 | 14.20 | 8.55 |
 
 ## Control
 
