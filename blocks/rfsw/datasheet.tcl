@@ -16,7 +16,7 @@ proc dr::rfsw::ds_devices {d} {
     append t [dr::ds::row {Device Model Nodes Size}] [dr::ds::row {--- --- --- ---}]
     foreach r [devices $d] {
         lassign $r name model nodes par
-        set size [expr {$model eq "rppd" ? "W [dict get $par w] x L [dict get $par l] um ([format %.0f [dict get [rg_geometry $d] r]] ohm at res_typ)" \
+        set size [expr {$model eq "rppd" ? "W [dict get $par w] x L [dict get $par l] um ([format %.0f [dict get [rg_geometry $d] r]] ohm, closed form at res_typ; tests/t_52_rfsw_values against the kit model)" \
             : "W [dict get $par w] um, L [dict get $par l] um, [dict get $par ng] fingers"}]
         append t [dr::ds::row [list $name $model [join $nodes {, }] $size]]
     }
