@@ -23,8 +23,8 @@ namespace eval dr::rfsw {
                   why "shunt MH total W: isolation (docs/sizing/rfsw.md); 400 um project cap"}
         l        {type real min 0.45 max 1.0 unit um default 0.45
                   why "gate length: sg13_hv_nmos lmin 0.45 um (kit generator); 1 um project cap"}
-        finger_w {type real min 1.0 max 10.0 unit um default 5.0
-                  why "finger width: W / finger_w must be a whole number of fingers; 10 um project cap (gate poly resistance)"}
+        finger_w {type real min 3.0 max 8.0 unit um default 5.0
+                  why "finger width: W / finger_w a whole number of fingers; the layout is verified at 3, 5 and 8 um (size-sweep cases sz_sw_f3, sw1, sz_loop_f8)"}
         r_gate   {type real min 2000 max 50000 unit ohm default 10000
                   why "gate resistor (rppd): >= 10x the gate reactance at 1 GHz (docs/sizing/rfsw.md); 50 kohm project cap (switching time)"}
         z0       {type real min 10.0 max 200.0 unit ohm default 50.0 why "reference impedance (brief: 50 ohm)"}

@@ -43,7 +43,7 @@ row.** `make all-variants` (and `make VARIANT=v`) fails when a size fails a pass
 |---|---|---|
 | variant dict | `variants/` | `kind` plus that kind's keys only; read as data, never evaluated |
 | validation | `lib/variant.tcl` | every key against its kind's key table: one line naming file, key, value and allowed range |
-| sizing | `blocks/<kind>/sizing/` | hand analysis as code (`make sizing` -> docs/sizing/tap.md) |
+| sizing | `blocks/<kind>/sizing/` | hand analysis as code (`make sizing` -> docs/sizing/<kind>.md: tap, rfsw) |
 | netlist | `lib/netlist.tcl` | the kind's device records, written as ngspice SPICE and as CDL (an unknown device model is an error) |
 | leaf cells, tiler, GDS | `blocks/<kind>/layout/`, `lib/layout.tcl`, `lib/layout_build.tcl` | Magic Tcl with the kit's device generators; rule values by kit rule ID |
 | DRC, LVS, extraction, area | `verify/` | kit KLayout DRC (density rules off) and LVS (deep), Magic extraction sorted into a canonical order |
@@ -100,7 +100,7 @@ on nothing but the variant name and the kind's files (`lib/daisy.tcl makevars`).
 | `make characterize` | full-form benches (all corners, 100 Monte Carlo samples) of every size |
 | `make model VARIANT=v` / `make models` | refit the Verilog-A model into views/v/ (commit it) |
 | `make faults` | every planted fault, one line each: caught/missed, by what |
-| `make sizing` | re-run the hand analysis and refresh docs/sizing/tap.md |
+| `make sizing` | re-run the hand analysis and refresh docs/sizing/<kind>.md |
 | `make help` | everything else |
 
 ## Using a block in your design
@@ -147,7 +147,7 @@ The detector's output is the change against the zero-RF reading (the pedestal), 
 - docs/spec.md: every kind's and size's specification, the brief's figure beside every limit, reasons.
 - docs/unmet.md: the figures not yet met.
 - docs/datasheet/<v>.md: one datasheet per size, with plots in docs/datasheet/plots/.
-- docs/sizing/tap.md: why each tap device has its size. docs/area.md: area per size and the tiler's saving.
+- docs/sizing/tap.md, docs/sizing/rfsw.md: why each tap and switch device has its size. docs/area.md: area per size and the tiler's saving.
 - docs/models.md: every variant's Verilog-A model against its extracted netlist.
 
 ## Tool notes

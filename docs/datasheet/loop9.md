@@ -13,7 +13,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | w_series | 140.0 | um | 10.0..400.0 um |
 | w_shunt | 220.0 | um | 10.0..400.0 um |
 | l | 0.45 | um | 0.45..1.0 um |
-| finger_w | 5.0 | um | 1.0..10.0 um |
+| finger_w | 5.0 | um | 3.0..8.0 um |
 | r_gate | 10000 | ohm | 2000..50000 ohm |
 | z0 | 50.0 | ohm | 10.0..200.0 ohm |
 | vctl | 3.3 | V | 3.0..3.6 V |

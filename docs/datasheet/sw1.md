@@ -13,7 +13,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | w_series | 140.0 | um | 10.0..400.0 um |
 | w_shunt | 220.0 | um | 10.0..400.0 um |
 | l | 0.45 | um | 0.45..1.0 um |
-| finger_w | 5.0 | um | 1.0..10.0 um |
+| finger_w | 5.0 | um | 3.0..8.0 um |
 | r_gate | 10000 | ohm | 2000..50000 ohm |
 | z0 | 50.0 | ohm | 10.0..200.0 ohm |
 | vctl | 3.3 | V | 3.0..3.6 V |
@@ -69,8 +69,8 @@ behind rppd resistors (they float at RF). Sizes: docs/sizing/rfsw.md.
 | --- | --- | --- | --- |
 | MS | sg13_hv_nmos | p1, gs, p2, gnd | W 140.0 um, L 0.45 um, 28 fingers |
 | MH | sg13_hv_nmos | p2, gh, gnd, gnd | W 220.0 um, L 0.45 um, 44 fingers |
-| RGS | rppd | ctl, gs, gnd | W 0.5 x L 19.19 um (10000 ohm at res_typ) |
-| RGH | rppd | ctlb, gh, gnd | W 0.5 x L 19.19 um (10000 ohm at res_typ) |
+| RGS | rppd | ctl, gs, gnd | W 0.5 x L 19.19 um (10000 ohm, closed form at res_typ; tests/t_52_rfsw_values against the kit model) |
+| RGH | rppd | ctlb, gh, gnd | W 0.5 x L 19.19 um (10000 ohm, closed form at res_typ; tests/t_52_rfsw_values against the kit model) |
 
 ## Small signal over corners (50 ohm ports)
 
