@@ -10,6 +10,7 @@
 # (the hand netlist's X<record name>), PARAM=<v>u becomes PARAM=<v*FACTOR>u;
 # or {GLOB nodes OLD NEW}: the device's node words OLD (a list) become NEW
 # (a reversed diode, a swapped plate).
+# or {GLOB drop}: every device line whose name matches GLOB is removed (a device left out).
 # Exit 1 when a fault is missed.
 
 source [file join [file dirname [file normalize [info script]]] load.tcl]
@@ -21,6 +22,14 @@ proc edited {txt edits} {
         lassign $e glob par k
         if {$par eq "nodes"} {set txt [renoded $txt $e]; continue}
         set hit 0; set out {}
+        if {$par eq "drop" && [llength $e] == 2} {
+            foreach line [split $txt \n] {
+                if {[string match -nocase $glob [lindex [split $line] 0]]} {incr hit} else {lappend out $line}
+            }
+            if {!$hit} {error "fault edit {$e} matches no device line"}
+            set txt [join $out \n]
+            continue
+        }
         foreach line [split $txt \n] {
             if {[string match -nocase $glob [lindex [split $line] 0]] && [regexp -nocase "\\m$par=(\[0-9.eE+-\]+)u" $line -> v]} {
                 set line [regsub -nocase "\\m$par=\[0-9.eE+-\]+u" $line "$par=[format %.4g [expr {$v * $k}]]u"]

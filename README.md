@@ -43,7 +43,7 @@ row.** `make all-variants` (and `make VARIANT=v`) fails when a size fails a pass
 |---|---|---|
 | variant dict | `variants/` | `kind` plus that kind's keys only; read as data, never evaluated |
 | validation | `lib/variant.tcl` | every key against its kind's key table: one line naming file, key, value and allowed range |
-| sizing | `blocks/<kind>/sizing/` | hand analysis as code (`make sizing` -> docs/sizing/<kind>.md) |
+| sizing | `blocks/<kind>/sizing/` | hand analysis as code (`make sizing` -> docs/sizing/<kind>.md: tap, harvest, rfsw) |
 | netlist | `lib/netlist.tcl` | the kind's device records, written as ngspice SPICE and as CDL (an unknown device model is an error) |
 | leaf cells, tiler, GDS | `blocks/<kind>/layout/`, `lib/layout.tcl`, `lib/layout_build.tcl` | Magic Tcl with the kit's device generators; rule values by kit rule ID |
 | DRC, LVS, extraction, area | `verify/` | kit KLayout DRC (density rules off) and LVS (deep), Magic extraction sorted into a canonical order |
@@ -66,6 +66,8 @@ through `make sizing`.
 | `harvest` | harvesting rectifier, N = 1..4, the tap's stage sized for output power into a stated load (1 Mohm at -25 dBm absorbed, 2.4 GHz); its tiler mirrors stage pairs so neighbouring hold capacitors share one Metal5 plate | harvest1..4 |
 | `pair` | two taps side by side for the input and output of a stage (gain from two readings); `replica 1` gives each its replica (the gain-extraction configuration, four readings) | pair1_fwd (forward) |
 | `atten` | T attenuator in rppd (document 003: R1 = R2 = 23.8, R3 = 40.6 ohm at 9 dB, 50 ohm) | att9 |
+| `rfsw` | series-shunt RF switch of thick-gate sg13_hv_nmos, 50-ohm ports, 3.3 V control and its complement, rppd gate resistors (issue 15) | sw1 |
+| `loopback` | loopback path of document 003 (Figure 12): switch + 9 dB pad + mirrored switch, one cell (issue 15) | loop9 |
 
 ### Adding a kind: one folder plus one registry line
 
@@ -148,9 +150,9 @@ The detector's output is the change against the zero-RF reading (the pedestal), 
 - docs/spec.md: every kind's and size's specification, the brief's figure beside every limit, reasons.
 - docs/unmet.md: the figures not yet met.
 - docs/datasheet/<v>.md: one datasheet per size, with plots in docs/datasheet/plots/.
-- docs/sizing/tap.md, docs/sizing/harvest.md: why each device has its size. docs/area.md: area per size, the
-  tiler's saving, and for a kind that declares `area_alt` (the harvester: `share no`) the area of the same dict
-  drawn the other way.
+- docs/sizing/tap.md, docs/sizing/harvest.md, docs/sizing/rfsw.md: why each device has its size. docs/area.md: area per
+  size, the tiler's saving, and for a kind that declares `area_alt` (the harvester: `share no`) the area of the same
+  dict drawn the other way.
 - docs/models.md: every variant's Verilog-A model against its extracted netlist.
 
 ## Tool notes
@@ -166,5 +168,8 @@ The detector's output is the change against the zero-RF reading (the pedestal), 
 - Every tap of a cell has a body pin of its own (vbody, vbody_ref; vbody_a, vbody_b): fed by one current,
   a shared p-well node carried one tap's RF-driven junction current into the other's pedestal (settling
   1.2 us instead of 0.6 us at ss/-40 C, short form, extracted); the user's source feeds each pin.
+- Magic extracts each rppd's body poly as a node tied to the rest by capacitors only; ngspice's operating
+  point is then undefined there (27 nA into a 3.3 V control pin of sw1). The switch decks set
+  `.option rshunt=1e12` (1 Tohm from every node to ground).
 - Magic writes the coupling capacitors of an extraction in an order that changes from run to run
   (address-space randomisation); `verify/pex.tcl` sorts them, so two clean builds give the same figures.
