@@ -1,6 +1,6 @@
 # spec.tcl -- the pair's specification: the single tap's rows for tap a in
 # the pair, and the rows that need both taps: their mismatch and the
-# gain read from the two taps at the reference stage's input and output.
+# gain and the input P1dB read from the two taps at the LNA's input and output.
 
 namespace eval dr::pair {
     variable rows [dict merge [dict filter $::dr::tap::rows_n1 key cin loading vout50 mono flat settle] {
@@ -10,12 +10,14 @@ namespace eval dr::pair {
                 bench pair_tb_mc}
         gain_err {figure "Gain read from the two taps, error over process and supply" unit dB kind max
                 brief "<= 0.5 dB" limit 0.5 when {body forward} when_scope tied reason ""
-                bench pair_tb_gain}
+                bench tap_tb_gain}
         gain_err_temp {figure "Gain read from the two taps, error over temperature" unit dB kind report sense max
-                brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5 reason "" bench pair_tb_gain}
+                brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5 reason "" bench tap_tb_gain}
         area {figure "Area (two taps)" unit um^2 kind max brief "<= 1500 um^2 per tap" limit 3000 reason ""
                 bench layout from {layout area 1}}
     }]
+    # the compression row as the tap's (tap a on the LNA's input, tap b on its output)
+    dict set rows p1db_err [dict get $::dr::tap::rows_n1 p1db_err]
 }
 
 # spec: the hook lib/spec.tcl calls.

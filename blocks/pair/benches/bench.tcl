@@ -2,8 +2,9 @@
 # tap benches (a wrapper cell keeps tap b beside it in its own application,
 # so the coupling between the taps stays in every bench), and the two
 # benches that need both taps: mc (tap-to-tap offset of the laid-out pair
-# with the kit mismatch sections) and gain (tap a at the reference stage's
-# input, tap b at its output, as the user wires them).
+# with the kit mismatch sections), and loading, gain and compression on the
+# LNA under test (tap a at the LNA's input, tap b at its output, as the user
+# wires them; the tap's templates with the pair in place of two taps).
 
 dr::kind::source_part tap benches/bench.tcl
 
@@ -13,13 +14,18 @@ namespace eval dr::pair {
 }
 
 # the tap benches that drive tap a alone, through the wrapper
-foreach dr_pair_b {amplitude flatness settling loading} {
+foreach dr_pair_b {amplitude flatness settling} {
     proc dr::pair::decks_$dr_pair_b {ctx} "dr::tap::decks_$dr_pair_b \[half_context \$ctx\]"
     proc dr::pair::parse_$dr_pair_b {ctx decks} "dr::tap::parse_$dr_pair_b \$ctx \$decks"
 }
 unset dr_pair_b
+# the benches on the LNA: the tap's, with the laid-out pair on the LNA
+foreach dr_pair_b {loading gain compression} {
+    proc dr::pair::decks_$dr_pair_b {ctx} "dr::tap::decks_$dr_pair_b \[lna_context \$ctx\]"
+    proc dr::pair::parse_$dr_pair_b {ctx decks} "dr::tap::parse_$dr_pair_b \$ctx \$decks"
+}
+unset dr_pair_b
 proc dr::pair::parse_mc   {ctx decks} {return [dr::tap::parse_mc $ctx $decks]}
-proc dr::pair::parse_gain {ctx decks} {return [dr::tap::parse_gain $ctx $decks]}
 
 # bench_context: the tap's body pin, and the pair's own pin nodes.
 proc dr::pair::bench_context {ctx} {
@@ -61,17 +67,10 @@ proc dr::pair::decks_mc {ctx} {
     return [list [dr::tap::deck $ctx mc tap_tb_mc.spice $c $extra 1]]
 }
 
-# decks_gain: the pair at the reference stage (tap a at the input, tap b at
-# the output), and tap a's transfer curve at the same corner.
-proc dr::pair::decks_gain {ctx} {
-    set aref [dict get $::dr::tap::cond amp_ref_v]
-    set half [half_context $ctx]
-    set r {}
-    foreach c [dr::tap::corners [dict get $ctx form] gain] {
-        set extra [dict merge [dr::tap::tran_windows $ctx] [dict create AIN [expr {2 * $aref}]]]
-        lappend r [deck $ctx gain pair_tb_gain.spice $c $extra]
-        set amps [lmap k [dict get $ctx F curve_rel] {expr {$k * $aref}}]
-        lappend r [dr::tap::deck $half gaincurve tap_tb_amplitude.spice $c [dict merge $extra [dict create AMPS $amps]]]
-    }
-    return $r
+# lna_context: the half context (tap a alone for the transfer curve and the
+# input admittance) with the pair on the LNA: tap a on in, tap b on out.
+proc dr::pair::lna_context {ctx} {
+    set h [half_context $ctx]
+    dict set h taps "XP in o1 out o2 0 [dict get $ctx bodypin] [dict get $ctx cell]"
+    return $h
 }

@@ -8,7 +8,7 @@
 
 namespace eval dr::tap {
     # order: longest decks first
-    variable benches {mc settling gain amplitude flatness loading}
+    variable benches {mc settling compression gain amplitude flatness loading}
     # ppp: time steps per RF period (not an integer: a step locked to the RF
     # phase samples the conduction peaks at the same phases every period and
     # biases the rectified level, -13 % at 50 mV with exactly 10); tstop:
@@ -19,13 +19,22 @@ namespace eval dr::tap {
                amp_tt {0.02 0.035 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
                amp_corner {0.02 0.05 0.1 0.3 1.0}
                freqs {1e9 2.4e9 6e9}
-               curve_rel {0.8 1.0 1.3}}
+               curve_rel {0.8 1.25}
+               lna_tstop 1e-6 lna_p1_corners typical
+               comp_pav {-27 -19 -17 -15} comp_corners typical
+               comp_curve {0.01 0.016 0.025 0.04 0.063 0.1 0.16 0.25 0.4 0.63}
+               heavy_amps {0.02 0.05 0.1 0.3 1.0}}
         full  {ppp 20.73 tstop 3e-6 nwin 24 settle_t 6e-6 mc mc_full
                amp_tt {0.02 0.025 0.03 0.035 0.04 0.045 0.05 0.06 0.07 0.08 0.1 0.12
                        0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
                amp_corner {0.02 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
                freqs {1e9 1.5e9 2e9 2.4e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9}
-               curve_rel {0.6 0.8 1.0 1.2 1.4 1.7 2.0 2.4}}
+               curve_rel {0.6 0.8 1.0 1.2 1.4 1.7 2.0 2.4}
+               lna_tstop 1.5e-6 lna_p1_corners all
+               comp_pav {-30 -27 -24 -22 -20 -19 -18 -17 -16 -15 -14 -13 -12} comp_corners all
+               comp_curve {0.008 0.01 0.013 0.016 0.02 0.025 0.032 0.04 0.05 0.063 0.08 0.1 0.13
+                           0.16 0.2 0.25 0.32 0.4 0.5 0.63 0.8}
+               heavy_amps {0.02 0.035 0.05 0.1 0.3 0.5 0.7 1.0}}
     }
 }
 
@@ -147,9 +156,17 @@ proc dr::tap::decks_settling {ctx} {
     return $r
 }
 
-# decks_loading: the reference stage's gain with and without the tap, Cin.
+# decks_loading: the LNA's S21, S11 and NF with both taps on and without,
+# the tap's input admittance, and the LNA's own input P1dB (no taps) at the
+# corners the form's lna_p1_corners names.
 proc dr::tap::decks_loading {ctx} {
-    return [lmap c [corners [dict get $ctx form] loading] {deck $ctx loading tap_tb_loading.spice $c {}}]
+    set r {}
+    set p1 [picked $ctx loading lna_p1_corners]
+    foreach c [corners [dict get $ctx form] loading] {
+        lappend r [deck $ctx loading tap_tb_loading.spice $c [lna_map $ctx $c]]
+        if {$c in $p1} {lappend r [deck $ctx lna tap_tb_lna.spice $c [lna_p1_extra $ctx $c]]}
+    }
+    return $r
 }
 
 # decks_mc: the tap-to-tap offset of two instances, fixed-seed Monte Carlo
@@ -165,19 +182,33 @@ proc dr::tap::decks_mc {ctx} {
     return [list [deck $ctx mc tap_tb_mc.spice $c $extra 1]]
 }
 
-# decks_gain: two taps at the reference stage's input and output, and the
-# detector's own transfer curve at the same corner (rf-node amplitude).
+# decks_gain: two taps at the LNA's input and output, and the detector's
+# own transfer curve at the same corner (rf-node amplitude) at points
+# around both taps' amplitudes.
 proc dr::tap::decks_gain {ctx} {
-    set aref [dict get $::dr::tap::cond amp_ref_v]
     set r {}
     foreach c [corners [dict get $ctx form] gain] {
-        # stage input: 2 aref open circuit -> about aref at the terminated input
-        set extra [dict merge [tran_windows $ctx] [dict create AIN [expr {2 * $aref}]]]
+        set extra [dict merge [lna_map $ctx $c] [lna_windows $ctx] [gain_source]]
         lappend r [deck $ctx gain tap_tb_gain.spice $c $extra]
-        set amps [lmap k [dict get $ctx F curve_rel] {expr {$k * $aref}}]
-        lappend r [deck $ctx gaincurve tap_tb_amplitude.spice $c [dict merge $extra [dict create AMPS $amps]]]
+        lappend r [deck $ctx gaincurve tap_tb_amplitude.spice $c [dict merge $extra [dict create AMPS [gain_curve_amps $ctx]]]]
     }
     return $r
 }
 
+# decks_compression: the two taps on the LNA over a sweep of input power
+# (form knob comp_pav, dBm available) and the detector's transfer curve at
+# the same corner over the amplitudes both taps see (comp_curve).
+proc dr::tap::decks_compression {ctx} {
+    set F [dict get $ctx F]
+    set vs [lmap p [dict get $F comp_pav] {vsrc_of $p}]
+    set r {}
+    foreach c [picked $ctx compression comp_corners] {
+        set extra [dict merge [lna_map $ctx $c] [lna_windows $ctx] [dict create VSRC $vs]]
+        lappend r [deck $ctx comp tap_tb_compression.spice $c $extra]
+        lappend r [deck $ctx compcurve tap_tb_amplitude.spice $c [dict merge $extra [dict create AMPS [dict get $F comp_curve]]]]
+    }
+    return $r
+}
+
+source [file join [dr::kind::dir tap] benches lna.tcl]
 source [file join [dr::kind::dir tap] benches parse.tcl]

@@ -172,21 +172,59 @@ proc dr::tap::parse_settling {ctx decks} {
     return $d
 }
 
+# parse_loading: per corner the LNA's S21, S11 and NF with both taps on
+# and without (loading = |S21 change|), the tap's Cin, and the LNA's own
+# input P1dB where the lna deck ran.
 proc dr::tap::parse_loading {ctx decks} {
     set d [dict create]
     foreach e $decks {
         lassign $e - deck c
         set n [dr::bench::corner_name $c]
+        if {[string match "*/lna_*" $deck]} {
+            lassign [lna_p1 $deck] p1 pts
+            dict set d lna_p1db $n $p1
+            dict set d lna_p1_curve $n $pts
+            continue
+        }
         set v [dr::ngspice::results $deck]
         dict set d corners $n $c
-        dict set d ped $n [dict get $v ped]
-        dict set d gain_with $n [dict get $v gain_with]
-        dict set d gain_without $n [dict get $v gain_without]
-        dict set d loading $n [expr {abs([dict get $v gain_with] - [dict get $v gain_without])}]
-        dict set d cin $n [dict get $v cin]
-        dict set d gin $n [dict get $v gin]
+        foreach k {ped cin gin s21_with s21_without s11_with s11_without nf_with nf_without} {
+            dict set d $k $n [dict get $v $k]
+        }
+        dict set d loading $n [expr {abs([dict get $v s21_with] - [dict get $v s21_without])}]
     }
     return $d
+}
+
+# lna_p1: {p1db pts} of an lna deck: the available input power [dBm] where
+# the gain 2 A_out / Vs falls 1 dB below the lowest-power point's, and the
+# {pav gain} points.
+proc dr::tap::lna_p1 {deck} {
+    set pts {}
+    foreach r [dr::ngspice::res_lines $deck] {
+        if {[lindex $r 0] ne "pt"} continue
+        lassign $r - vs fo
+        lappend pts [list [pav_of $vs] [dr::bench::db20 [expr {2.0 * $fo / $vs}]]]
+    }
+    return [list [p1db_of $pts] $pts]
+}
+
+# p1db_of: the abscissa where the ordinate of PTS {x gain} first falls 1 dB
+# below that of the lowest x (linear between points); "none" when it does
+# not within the sweep.
+proc dr::tap::p1db_of {pts} {
+    set pts [lsort -real -index 0 $pts]
+    set g0 [lindex $pts 0 1]
+    set prev ""
+    foreach p $pts {
+        lassign $p x g
+        if {$g <= $g0 - 1.0 && $prev ne ""} {
+            lassign $prev x0 y0
+            return [expr {$x0 + ($x - $x0) * ($g0 - 1.0 - $y0) / ($g - $y0)}]
+        }
+        set prev $p
+    }
+    return none
 }
 
 proc dr::tap::parse_mc {ctx decks} {
@@ -232,31 +270,28 @@ proc dr::tap::invert {curve dv} {
 }
 
 # gain_point: the gain figures of one gain deck, through CURVE (the
-# detector's transfer curve at the same corner).
+# detector's transfer curve at the same corner).  The truth is the LNA's
+# S21 with both taps on; match is 20 log|1 + S11|, the part of the error
+# that is the LNA's input match (the input tap reads the port voltage, the
+# incident wave times 1 + S11).
 proc dr::tap::gain_point {deck curve} {
     foreach r [dr::ngspice::res_lines $deck] {set g([lindex $r 0]) [lrange $r 1 end]}
     lassign $g(ped) p1 p2
     set c1 [expr {[window_level {*}$g(tap1)] - $p1}]
     set c2 [expr {[window_level {*}$g(tap2)] - $p2}]
     set a1 [invert $curve $c1]; set a2 [invert $curve $c2]
-    lassign $g(pk) inpp outpp
-    set true [dr::ngspice::num [lindex $g(gain_ac) 0]]
+    lassign $g(fund) fin fout
+    set true [dr::ngspice::num [lindex $g(s21) 0]]
     # no positive change at a tap: gain not extractable, error shown as 99 dB
     set ext [expr {($a1 > 0 && $a2 > 0) ? [dr::bench::db20 [expr {$a2 / $a1}]] : "none"}]
     return [dict create ped [list $p1 $p2] change [list $c1 $c2] amp_extracted [list $a1 $a2] \
-        amp_true [list [expr {$inpp / 2.0}] [expr {$outpp / 2.0}]] gain_ac $true \
-        gain_large [dr::bench::db20 [expr {$outpp / $inpp}]] gain_extracted $ext \
+        amp_true [list $fin $fout] gain_ac $true s11 [lindex $g(s11) 0] match [lindex $g(match) 0] \
+        gain_large [dr::bench::db20 [expr {$fout / $fin}]] gain_extracted $ext \
         gain_err [expr {$ext eq "none" ? 99.0 : abs($ext - $true)}] curve $curve]
 }
 
 proc dr::tap::parse_gain {ctx decks} {
-    set curves {}
-    foreach e $decks {
-        lassign $e - deck c
-        if {[string match "*gaincurve_*" $deck]} {
-            dict set curves [dr::bench::corner_name $c] [lindex [curve_of $deck 1] 1]
-        }
-    }
+    set curves [curves_of $decks gaincurve]
     set d [dict create]
     foreach e $decks {
         lassign $e - deck c
@@ -267,3 +302,18 @@ proc dr::tap::parse_gain {ctx decks} {
     }
     return $d
 }
+
+# curves_of: corner -> transfer curve (rf-node amplitude, change) of the
+# decks named NAME_<corner> among DECKS.
+proc dr::tap::curves_of {decks name} {
+    set curves {}
+    foreach e $decks {
+        lassign $e - deck c
+        if {[string match "*/${name}_*" $deck]} {
+            dict set curves [dr::bench::corner_name $c] [lindex [curve_of $deck 1] 1]
+        }
+    }
+    return $curves
+}
+
+source [file join [dr::kind::dir tap] benches parse_comp.tcl]
