@@ -7,7 +7,8 @@ namespace eval dr::tap {
 
 # datasheet_sections: the tap's sections, in page order.
 proc dr::tap::datasheet_sections {d dir} {
-    return [list [ds_caps $d] [ds_reading $d $dir] [ds_pedestal $dir] [ds_mc $dir]]
+    return [list [ds_caps $d] [ds_reading $d $dir] [ds_heavy $dir] [ds_pedestal $dir] [ds_mc $dir] \
+        [ds_lna $dir] [ds_voltmeter $dir]]
 }
 
 # ds_caps: the drawn capacitors (plate and value at the three MIM corners).
@@ -38,6 +39,32 @@ proc dr::tap::ds_reading {d dir} {
     return "$t\n"
 }
 
+# ds_heavy: the reading into the second, heavier voltmeter load and the
+# tap's output resistance (Thevenin from the two loads), typical corner.
+proc dr::tap::ds_heavy {dir} {
+    set dat [dr::bench::read_dat $dir amplitude]
+    set h [dict get $dat heavy]
+    set curve [dict get $dat curve [dict get $h corner]]
+    set r1 [expr {[dict get $::dr::tap::cond pad_r_ohm] / 1e6}]; set c1 [expr {[dict get $::dr::tap::cond pad_c_f] * 1e15}]
+    set r2 [expr {[dict get $h r_ohm] / 1e6}]; set c2 [expr {[dict get $h c_f] * 1e12}]
+    set t "## Output resistance and a heavier voltmeter load\n\nThe tap is a high-impedance DC source: its reading depends on the voltmeter's input resistance.\n"
+    append t "The reading table above is for $r1 Mohm || $c1 fF (a 5.5-digit voltmeter on its 10 Mohm\n"
+    append t "ranges); a heavier meter input of $r2 Mohm || $c2 pF reads less, as the table shows.\n"
+    append t "Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V2) / (V2 / R2 - V1 / R1)\n"
+    append t "(large-signal, per amplitude; [dict get $h corner], [dr::io::rel $dir]).\n\n"
+    append t [dr::ds::row [list {Amplitude [V pk]} "Change into $r1 Mohm || $c1 fF \[mV\]" "Change into $r2 Mohm || $c2 pF \[mV\]" {Output resistance [Mohm]}]]
+    append t [dr::ds::row {--- --- --- ---}]
+    set ro [rout_of $curve $h]
+    foreach p [lsort -real -index 0 [dict get $h curve]] {
+        lassign $p a v2
+        set v1 [at_amp $curve $a]
+        set r [lindex [lsearch -inline -real -index 0 $ro $a] 1]
+        append t [dr::ds::row [list [dr::ds::sig4 $a] [dr::ds::sig4 [expr {$v1 * 1e3}]] [dr::ds::sig4 [expr {$v2 * 1e3}]] \
+            [expr {$r eq "" ? "-" : [dr::ds::sig4 [expr {$r / 1e6}]]}]]]
+    }
+    return "$t\n"
+}
+
 # ds_pedestal: the zero-RF output per corner, coldest first.
 proc dr::tap::ds_pedestal {dir} {
     set dat [dr::bench::read_dat $dir amplitude]
@@ -63,6 +90,119 @@ proc dr::tap::ds_mc {dir} {
         append t [dr::ds::row [list $c [llength [dict get $dat change_v $c]] [dr::ds::sig4 [expr {[dict get $dat mean_change_v $c] * 1e3}]] \
             [dr::ds::sig4 [expr {$s * 1e3}]] [dr::ds::sig4 [expr {[dict get $dat ped_sigma_v $c] * 1e3}]] \
             [dr::ds::sig4 [expr {[dr::bench::mean [dict get $dat offset_v $c]] * 1e3}]] [dr::ds::sig4 [mismatch_db $dir]]]]
+    }
+    return "$t\n"
+}
+
+# ds_lna: the LNA under test with and without the taps, per corner.
+proc dr::tap::ds_lna {dir} {
+    set dat [dr::bench::read_dat $dir loading]
+    set t "## The LNA under test (bench fixture)\n\nThe loading, gain and compression benches put the taps on a 2.4 GHz inductively degenerated cascode LNA\n"
+    append t "(blocks/tap/benches/tap_lna.spice: sg13_lv_nmos, cap_cmim and rppd from the kit; the kit has no simulation\n"
+    append t "model for its inductors, so the fixture's header builds their equivalent circuit from the kit's TopMetal2\n"
+    append t "figures and states the Q it gives). Document 000's LNA (Fig. 5, Tables I and II) is the model of the\n"
+    append t "experiment. 50 ohm ports; S21 and S11 from .ac, NF from .noise, input P1dB (available power) from the\n"
+    append t "fundamental of a transient of the LNA alone; with = a tap on the input and one on the output.\n\n"
+    append t [dr::ds::row {Corner {S21 [dB]} {S21 with taps [dB]} {Change [dB]} {S11 [dB]} {S11 with taps [dB]} {NF [dB]} {NF with taps [dB]} {Input P1dB [dBm]}}]
+    append t [dr::ds::row {--- --- --- --- --- --- --- --- ---}]
+    dict for {n c} [dict get $dat corners] {
+        set p1 [expr {[dict exists $dat lna_p1db $n] ? [dict get $dat lna_p1db $n] : "-"}]
+        append t [dr::ds::row [list $n {*}[lmap k {s21_without s21_with loading s11_without s11_with nf_without nf_with} {
+            format %.2f [dict get $dat $k $n]}] [expr {[string is double -strict $p1] ? [format %.1f $p1] : $p1}]]]
+    }
+    return "$t\n"
+}
+
+# temp_curves: {temp corner curve} of the amplitude bench for -40, 27 and
+# 85 C: the typical process at that temperature when the bench ran it,
+# else the bench's corner at that temperature.
+proc dr::tap::temp_curves {dat} {
+    set l {}
+    foreach tc {-40 27 85} {
+        set pick ""
+        dict for {n c} [dict get $dat corners] {
+            if {[dict get $c temp] != $tc} continue
+            if {$pick eq "" || ([dict get $c mos] eq "mos_tt" && [dict get $c cap] eq "cap_typ" && [dict get $c vrel] == 1.0)} {set pick $n}
+        }
+        if {$pick ne ""} {lappend l [list $tc $pick [dict get $dat curve $pick]]}
+    }
+    return $l
+}
+
+# ds_volt_table: the volts-to-dBm table of the tap at -40/27/85 C.
+proc dr::tap::ds_volt_table {dat} {
+    set r0 [dr::cond::get source_ohm]
+    set tc [temp_curves $dat]
+    set t "Reading table (output change against the input power at the tap's rf pin, P = A^2 / (2 x $r0 ohm)):\n\n"
+    append t [dr::ds::row [concat {{Amplitude [V pk]} {Power [dBm]}} [lmap e $tc {format "%s C, %s \[mV\]" [lindex $e 0] [lindex $e 1]}]]]
+    append t [dr::ds::row [lrepeat [expr {2 + [llength $tc]}] ---]]
+    foreach p [lsort -real -index 0 [lindex $tc 0 2]] {
+        set a [lindex $p 0]
+        set vs [lmap e $tc {at_amp [lindex $e 2] $a}]
+        if {"" in $vs} continue
+        set pw [expr {10.0 * log10($a * $a / (2.0 * $r0) / 1e-3)}]
+        append t [dr::ds::row [concat [dr::ds::sig4 $a] [format %.2f $pw] [lmap v $vs {dr::ds::sig4 [expr {$v * 1e3}]}]]]
+    }
+    return "$t\n"
+}
+
+# ds_voltmeter: the reading procedure, the tables and a worked example.
+proc dr::tap::ds_voltmeter {dir} {
+    set amp [dr::bench::read_dat $dir amplitude]
+    set t "## Reading gain and compression with a DC voltmeter\n\nOne tap on the LNA's input, one on its output (the benches wire them so). Procedure:\n\n"
+    append t "1. RF off: read both taps (their pedestals). 2. RF on: read both again; subtract each pedestal: the changes.\n"
+    append t "3. Turn each change into an amplitude (or a power into 50 ohm) through the table below at the die's temperature\n"
+    append t "   (interpolate between rows in log(volts) against dBm). 4. Gain = P_out - P_in = 20 log(A_out / A_in); read it\n"
+    append t "   well below compression (the gain bench reads at [dict get $::dr::tap::lna gain_pav_dbm] dBm available).\n"
+    append t "5. Compression: step the input power (2 dB or finer near compression), repeat 2 to 4 at each step, and find\n"
+    append t "   the input power (read by the input tap) at which the gain has fallen 1 dB below its low-power value: the\n"
+    append t "   input P1dB. The input tap reads the port voltage, the incident wave times (1 + S11): the gain read is\n"
+    append t "   S21 / |1 + S11|, so a poor input match shows as a gain error (column 20 log abs(1 + S11) below).\n\n"
+    append t [ds_volt_table $amp] [ds_gain_example $dir $amp] [ds_comp_table $dir]
+    return $t
+}
+
+# ds_gain_example: the worked example (typical gain point read through the
+# 27 C table) and the gain bench per corner.
+proc dr::tap::ds_gain_example {dir amp} {
+    set g [dr::bench::read_dat $dir gain]
+    set n [dr::bench::typical_name]
+    lassign [dict get $g change $n] c1 c2
+    set tab [dict get $amp curve $n]
+    set a1 [invert $tab $c1]; set a2 [invert $tab $c2]
+    set r0 [dr::cond::get source_ohm]
+    set pw [lmap a [list $a1 $a2] {format %.2f [expr {10.0 * log10($a * $a / (2.0 * $r0) / 1e-3)}]}]
+    set t "Worked example (typical corner, gain bench, [dict get $::dr::tap::lna gain_pav_dbm] dBm available at the input): the input tap changes by\n"
+    append t "[dr::ds::sig4 [expr {$c1 * 1e3}]] mV, the output tap by [dr::ds::sig4 [expr {$c2 * 1e3}]] mV. The 27 C column puts them at\n"
+    append t "[dr::ds::sig4 $a1] V pk ([lindex $pw 0] dBm) and [dr::ds::sig4 $a2] V pk ([lindex $pw 1] dBm): gain\n"
+    append t "[format %.2f [dr::bench::db20 [expr {$a2 / $a1}]]] dB; the LNA's S21 (taps on) is [format %.2f [dict get $g gain_ac $n]] dB.\n\n"
+    append t "Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner):\n\n"
+    append t [dr::ds::row {Corner {S21 [dB]} {Read from the taps [dB]} {Error [dB]} {20 log abs(1 + S11) [dB]} {Input tap change [mV]} {Output tap change [mV]}}]
+    append t [dr::ds::row {--- --- --- --- --- --- ---}]
+    dict for {k c} [dict get $g corners] {
+        lassign [dict get $g change $k] x1 x2
+        set e [dict get $g gain_extracted $k]
+        append t [dr::ds::row [list $k [format %.2f [dict get $g gain_ac $k]] [expr {$e eq "none" ? "none" : [format %.2f $e]}] \
+            [format %.3f [dict get $g gain_err $k]] [format %.3f [dict get $g match $k]] [dr::ds::sig4 [expr {$x1 * 1e3}]] [dr::ds::sig4 [expr {$x2 * 1e3}]]]]
+    }
+    return "$t\n"
+}
+
+# ds_comp_table: the compression bench: P1dB read against true per corner,
+# and the points of the typical corner.
+proc dr::tap::ds_comp_table {dir} {
+    set c [dr::bench::read_dat $dir compression]
+    set t "Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):\n\n"
+    append t [dr::ds::row {Corner {True input P1dB [dBm]} {Read from the taps [dBm]} {Error [dB]} Settled}] [dr::ds::row {--- --- --- --- ---}]
+    dict for {n cd} [dict get $c corners] {
+        set f [lmap k {p1db_true p1db_tap} {expr {[string is double -strict [dict get $c $k $n]] ? [format %.2f [dict get $c $k $n]] : "not in sweep"}}]
+        append t [dr::ds::row [list $n {*}$f [format %.2f [dict get $c p1db_err $n]] [expr {[dict get $c settled_ok $n] ? "yes" : "no"}]]]
+    }
+    set n [lindex [dict keys [dict get $c corners]] 0]
+    append t "\nThe sweep at $n:\n\n"
+    append t [dr::ds::row {{Available power [dBm]} {Input power read [dBm]} {Gain read [dB]} {True gain [dB]}}] [dr::ds::row {--- --- --- ---}]
+    foreach p [dict get $c points $n] {
+        append t [dr::ds::row [lmap x [lrange $p 0 3] {format %.2f $x}]]
     }
     return "$t\n"
 }
@@ -97,7 +237,8 @@ proc dr::tap::plots {d dir} {
         series [arr [list [obj name [str "typical (tt, 27 C)"] style [str "o-"] x [nums $xs] y [nums $ty] lo [nums $lo] hi [nums $hi]]]] \
         hlines [arr [list [obj y [num 5] label [str "5 mV (50 mV row, typical)"]]]] \
         note [str "shaded: envelope over the bench corners ([dict size [dict get $amp curve]] corners; [dr::io::rel $dir])"]]]
-    lappend p {*}[plot_flatness $v $dir] {*}[plot_settling $v $dir] {*}[plot_pedestal $v $amp] {*}[plot_mc $v $dir]
+    lappend p {*}[plot_flatness $v $dir] {*}[plot_settling $v $dir] {*}[plot_pedestal $v $amp] {*}[plot_mc $v $dir] \
+        {*}[plot_compression $v $dir]
     return $p
 }
 
@@ -136,6 +277,23 @@ proc dr::tap::plot_pedestal {v amp} {
         x [axis "temperature" "C"] y [axis "pedestal" "mV" 1] kind [str line] \
         series [arr [list [obj name [str "bench corners ([join [lmap p $pts {lindex $p 2}] {, }])"] style [str "o"] \
             x [nums [lmap p $pts {lindex $p 0}]] y [nums [lmap p $pts {lindex $p 1}]]]]]]]
+}
+
+# plot_compression: the LNA's gain against input power, read from the two
+# taps and true (fundamental), per compression corner.
+proc dr::tap::plot_compression {v dir} {
+    set c [dr::bench::read_dat $dir compression]
+    set ser {}
+    dict for {n pts} [dict get $c points] {
+        set ok [lmap p $pts {expr {[lindex $p 1] > -900 ? $p : [continue]}}]
+        lappend ser [obj name [str "$n: true (fundamental, available power)"] style [str "o-"] \
+            x [nums [lmap p $pts {lindex $p 0}]] y [nums [lmap p $pts {lindex $p 3}]]]
+        lappend ser [obj name [str "$n: read from the taps (input tap's power)"] style [str "s--"] \
+            x [nums [lmap p $ok {lindex $p 1}]] y [nums [lmap p $ok {lindex $p 2}]]]
+    }
+    return [list compression [obj title [str "$v: LNA gain against input power, read from two taps and true"] \
+        x [axis "input power" "dBm"] y [axis "gain" "dB"] kind [str line] series [arr $ser] \
+        note [str "input P1dB: where the gain has fallen 1 dB below its low-power value ([dr::io::rel $dir])"]]]
 }
 
 # plot_mc: histogram of the tap-to-tap offset of the output change.

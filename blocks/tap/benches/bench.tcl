@@ -13,7 +13,14 @@ namespace eval dr::tap {
     # phase samples the conduction peaks at the same phases every period and
     # biases the rectified level, -13 % at 50 mV with exactly 10); tstop:
     # transient length (s); nwin: window length in RF periods; settle_t:
-    # settling transient length (s); mc: the Monte Carlo count (lib/cond.tcl).
+    # settling transient length (s); mc: the Monte Carlo count (lib/cond.tcl);
+    # curve_rel: the gain bench's transfer-curve points relative to each
+    # tap's amplitude; lna_tstop: transient length of the decks on the LNA
+    # (gain, compression) and of their curves; lna_p1_corners, comp_corners:
+    # the corners of the LNA's own P1dB sweep and of the compression bench
+    # (typical|sweep|all, lna.tcl picked); comp_pav: the compression sweep
+    # (dBm available), comp_curve: its transfer-curve amplitudes (V);
+    # heavy_amps: the amplitudes of the heavy-load curve (V).
     variable forms {
         short {ppp 10.37 tstop 1.5e-6 nwin 24 settle_t 4e-6 mc mc_short
                amp_tt {0.02 0.035 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
@@ -22,18 +29,18 @@ namespace eval dr::tap {
                curve_rel {0.8 1.25}
                lna_tstop 1e-6 lna_p1_corners typical
                comp_pav {-27 -19 -17 -15} comp_corners typical
-               comp_curve {0.01 0.016 0.025 0.04 0.063 0.1 0.16 0.25 0.4 0.63}
-               heavy_amps {0.02 0.05 0.1 0.3 1.0}}
+               comp_curve {0.01 0.018 0.032 0.056 0.1 0.18 0.32 0.56}
+               heavy_amps {0.02 0.05 0.1 0.3}}
         full  {ppp 20.73 tstop 3e-6 nwin 24 settle_t 6e-6 mc mc_full
                amp_tt {0.02 0.025 0.03 0.035 0.04 0.045 0.05 0.06 0.07 0.08 0.1 0.12
                        0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
                amp_corner {0.02 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
                freqs {1e9 1.5e9 2e9 2.4e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9}
-               curve_rel {0.6 0.8 1.0 1.2 1.4 1.7 2.0 2.4}
+               curve_rel {0.7 0.85 1.0 1.2 1.4}
                lna_tstop 1.5e-6 lna_p1_corners all
-               comp_pav {-30 -27 -24 -22 -20 -19 -18 -17 -16 -15 -14 -13 -12} comp_corners all
+               comp_pav {-30 -24 -21 -19 -18 -17 -16 -15 -14 -12} comp_corners sweep
                comp_curve {0.008 0.01 0.013 0.016 0.02 0.025 0.032 0.04 0.05 0.063 0.08 0.1 0.13
-                           0.16 0.2 0.25 0.32 0.4 0.5 0.63 0.8}
+                           0.16 0.2 0.25 0.32 0.4 0.5 0.63}
                heavy_amps {0.02 0.035 0.05 0.1 0.3 0.5 0.7 1.0}}
     }
 }
@@ -127,7 +134,21 @@ proc dr::tap::decks_amplitude {ctx} {
         set extra [dict merge [tran_windows $ctx] [dict create AMPS [lsort -real -unique $amps]]]
         lappend r [deck $ctx amplitude tap_tb_amplitude.spice $c $extra]
     }
+    lappend r [deck_heavy $ctx [lindex [corners $form amplitude] 0]]
     return $r
+}
+
+# deck_heavy: the transfer curve at corner C into the second, heavier
+# voltmeter load (lna.tcl: heavy_r_ohm || heavy_c_f) at the form's
+# heavy_amps, with a transient long enough for its slower settling; the
+# parser forms the tap's output resistance from the two loads.
+proc dr::tap::deck_heavy {ctx c} {
+    set L $::dr::tap::lna
+    set t [dict get $L heavy_tstop_s]
+    set extra [dict merge [dict create TSTOP $t AMPS [dict get $ctx F heavy_amps] \
+        PADR [dict get $L heavy_r_ohm] PADC [dict get $L heavy_c_f]] \
+        [dr::bench::windows $t [dr::cond::get f0_hz] [dict get $ctx F nwin]]]
+    return [deck $ctx amplitude_heavy tap_tb_amplitude.spice $c $extra]
 }
 
 # decks_flatness: the output change over frequency at the reference amplitude

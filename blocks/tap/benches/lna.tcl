@@ -23,7 +23,7 @@ namespace eval dr::tap {
         p1_nper         24
         heavy_r_ohm     1e6
         heavy_c_f       1e-12
-        heavy_tstop_s   3e-6
+        heavy_tstop_s   2e-6
     }
 }
 
@@ -57,12 +57,21 @@ proc dr::tap::lna_windows {ctx} {
     return [dict merge [dict create TSTOP $t] [dr::bench::windows $t [dr::cond::get f0_hz] [dict get $ctx F nwin]]]
 }
 
-# picked: the corners of BENCH in the context's form, only the typical one
-# when the form knob KEY says "typical".
+# picked: the corners of BENCH in the context's form, cut by the form knob
+# KEY: typical (the typical corner only), sweep (every MOS corner at 27 C
+# and the typical process at every temperature, nominal supply and MIM: a
+# corner sweep at the cost of a few) or all.
 proc dr::tap::picked {ctx bench key} {
     set l [corners [dict get $ctx form] $bench]
-    if {[dict get $ctx F $key] eq "typical"} {return [list [lindex $l 0]]}
-    return $l
+    switch [dict get $ctx F $key] {
+        typical {return [list [lindex $l 0]]}
+        all     {return $l}
+        sweep {
+            return [lmap c $l {expr {[dict get $c cap] eq "cap_typ" && [dict get $c vrel] == 1.0
+                && ([dict get $c temp] == 27 || [dict get $c mos] eq "mos_tt") ? $c : [continue]}}]
+        }
+    }
+    error "corner choice '[dict get $ctx F $key]' of $key unknown, allowed typical|sweep|all"
 }
 
 # gain_source: VSRC and PAV of the gain bench's source.

@@ -48,12 +48,19 @@ proc dr::tap::monotonic {curve} {
     return 1
 }
 
+# parse_amplitude: per corner the curve, pedestal and the rows' figures;
+# the heavy-load deck gives its own curve and the output resistance.
 proc dr::tap::parse_amplitude {ctx decks} {
     set d [dict create]
     foreach e $decks {
         lassign $e - deck c
         set n [dr::bench::corner_name $c]
         lassign [curve_of $deck] ped curve rfpk ok
+        if {[string match "*/amplitude_heavy_*" $deck]} {
+            dict set d heavy [dict create corner $n ped $ped curve $curve ok $ok \
+                r_ohm [dict get $::dr::tap::lna heavy_r_ohm] c_f [dict get $::dr::tap::lna heavy_c_f]]
+            continue
+        }
         dict set d corners $n $c
         dict set d ped $n $ped
         dict set d curve $n $curve
@@ -64,6 +71,22 @@ proc dr::tap::parse_amplitude {ctx decks} {
         dict set d mono $n [monotonic $curve]
     }
     return $d
+}
+
+# rout_of: {amp ohm} of the tap's output resistance at every amplitude of
+# the heavy-load curve HEAVY (dict) that CURVE (load R1) also has, from the
+# two loads as a Thevenin source: Ro = (V1 - V2) / (V2 / R2 - V1 / R1).
+proc dr::tap::rout_of {curve heavy} {
+    set r1 [dict get $::dr::tap::cond pad_r_ohm]
+    set r2 [dict get $heavy r_ohm]
+    set l {}
+    foreach p [dict get $heavy curve] {
+        lassign $p a v2
+        set v1 [at_amp $curve $a]
+        if {$v1 eq "" || $v1 <= 0 || $v2 <= 0 || $v2 / $r2 <= $v1 / $r1} continue
+        lappend l [list $a [expr {($v1 - $v2) / ($v2 / $r2 - $v1 / $r1)}]]
+    }
+    return $l
 }
 
 # flat_db: {rel worst}: dB of every point against the f0 point, and the

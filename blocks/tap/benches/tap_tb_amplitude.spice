@@ -1,5 +1,6 @@
 * tap_tb_amplitude -- settled DC change of `out` against zero RF input, swept
-* over RF amplitude at f0.  Source: sine of peak @AMPS@ (V, open circuit)
+* over RF amplitude at f0 (the heavy-load deck: the same at the second voltmeter
+* load, lna.tcl heavy_*).  Source: sine of peak @AMPS@ (V, open circuit)
 * behind @RSRC@ ohm.  Pad load: R||C from spec cond (the kit's sg13g2_bondpad.lib
 * `bondpad` is an empty placeholder subckt, so the pad is modelled as R||C).
 * The at-sign fields are filled by blocks/tap/benches/bench.tcl (lib/bench.tcl).
