@@ -28,9 +28,9 @@ namespace eval dr::tap {
                freqs {1e9 2.4e9 6e9}
                curve_rel {0.8 1.25}
                lna_tstop 1e-6 lna_p1_corners typical
-               comp_pav {-27 -19 -17 -15} comp_corners typical
+               comp_pav {-27 -18 -16} comp_corners typical
                comp_curve {0.01 0.018 0.032 0.056 0.1 0.18 0.32 0.56}
-               heavy_amps {0.02 0.05 0.1 0.3}}
+               heavy_amps {0.02 0.05 0.3}}
         full  {ppp 20.73 tstop 3e-6 nwin 24 settle_t 6e-6 mc mc_full
                amp_tt {0.02 0.025 0.03 0.035 0.04 0.045 0.05 0.06 0.07 0.08 0.1 0.12
                        0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}

@@ -52,9 +52,12 @@
 *   each with Cox 145 / 52 / 134 fF at each end.  The same expressions give
 *   214 pH and 2.02 ohm (1.386 ohm x 1.455 skin) at the inductor3 default.
 *
-* Measured (tap_tb_lna, typical, no taps): S21 17.1 dB, S11 -28 dB, NF 1.4 dB,
-* input P1dB about -17 dBm available power; over the MOS corners, -40..85 C
-* and +-10 % supply S11 stays below -20 dB (the datasheets quote the runs).
+* Design figures (hand runs 2026-12-16, no taps, typical): S21 17.1 dB, S11
+* -28 dB, NF 1.4 dB, input P1dB -16.5 dBm available; over mos tt/ss/ff/sf/fs,
+* cap typ/wcs/bcs, -40..85 C and +-10 % supply S21 15.8..18.4 dB and S11 below
+* -19 dB.  The benches measure them again on every run (tap_tb_loading: S21,
+* S11, NF with and without the taps; tap_tb_lna: the P1dB); the datasheets
+* quote those runs.
 
 .subckt ind_tm2 p1 p2 nt=2 w=2 s=2.1 din=25.84 f0=2.4e9
 * geometry in um; the L, R, Cox expressions are explained above

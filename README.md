@@ -154,6 +154,10 @@ The detector's output is the change against the zero-RF reading (the pedestal), 
   EXTBlock (111/0), so the attenuator's `gds_post` adds it with klayout.db.
 - The kit's `bondpad` model is an empty placeholder in this kit version; the detector benches load the
   output with the stated 10 Mohm || 100 fF.
+- The kit draws inductors (inductor2/inductor3) but has no ngspice model for them and Magic does not
+  extract them: the 2.4 GHz LNA under test of the tap benches (blocks/tap/benches/tap_lna.spice, a bench
+  fixture, not a signed-off block) builds its spirals' equivalent circuit from the kit's TopMetal2 figures
+  (sheet resistance, thickness, capacitance to substrate) and states the Q it gives.
 - The kit LVS cannot name the isolated-well tub terminal (IHP-Open-PDK issues 875/910); the tub is tied
   to vbody in the layout and stays internal in the schematic.
 - Magic writes the coupling capacitors of an extraction in an order that changes from run to run
