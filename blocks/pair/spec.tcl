@@ -16,7 +16,8 @@ namespace eval dr::pair {
         area {figure "Area (two taps)" unit um^2 kind max brief "<= 1500 um^2 per tap" limit 3000 reason ""
                 bench layout from {layout area 1}}
     }]
-    # the compression row as the tap's (tap a on the LNA's input, tap b on its output)
+    # the rows of both taps on the LNA as the tap's (tap a on its input, tap b on its output)
+    dict set rows loading_both [dict get $::dr::tap::rows_n1 loading_both]
     dict set rows p1db_err [dict get $::dr::tap::rows_n1 p1db_err]
 }
 

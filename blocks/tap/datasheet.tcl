@@ -102,13 +102,14 @@ proc dr::tap::ds_lna {dir} {
     append t "model for its inductors, so the fixture's header builds their equivalent circuit from the kit's TopMetal2\n"
     append t "figures and states the Q it gives). Document 000's LNA (Fig. 5, Tables I and II) is the model of the\n"
     append t "experiment. 50 ohm ports; S21 and S11 from .ac, NF from .noise, input P1dB (available power) from the\n"
-    append t "fundamental of a transient of the LNA alone; with = a tap on the input and one on the output.\n\n"
-    append t [dr::ds::row {Corner {S21 [dB]} {S21 with taps [dB]} {Change [dB]} {S11 [dB]} {S11 with taps [dB]} {NF [dB]} {NF with taps [dB]} {Input P1dB [dBm]}}]
-    append t [dr::ds::row {--- --- --- --- --- --- --- --- ---}]
+    append t "fundamental of a transient of the LNA alone; with taps = a tap on the input and one on the output.\n\n"
+    append t [dr::ds::row {Corner {S21 [dB]} {S21 with taps [dB]} {Change, both taps [dB]} {Change, one tap (worse) [dB]} {S11 [dB]} {S11 with taps [dB]} {NF [dB]} {NF with taps [dB]} {Input P1dB [dBm]}}]
+    append t [dr::ds::row {--- --- --- --- --- --- --- --- --- ---}]
     dict for {n c} [dict get $dat corners] {
         set p1 [expr {[dict exists $dat lna_p1db $n] ? [dict get $dat lna_p1db $n] : "-"}]
-        append t [dr::ds::row [list $n {*}[lmap k {s21_without s21_with loading s11_without s11_with nf_without nf_with} {
-            format %.2f [dict get $dat $k $n]}] [expr {[string is double -strict $p1] ? [format %.1f $p1] : $p1}]]]
+        set f [lmap k {s21_without s21_with loading_both loading s11_without s11_with nf_without nf_with} {
+            format [expr {$k in {loading_both loading} ? "%.3f" : "%.2f"}] [dict get $dat $k $n]}]
+        append t [dr::ds::row [list $n {*}$f [expr {[string is double -strict $p1] ? [format %.1f $p1] : $p1}]]]
     }
     return "$t\n"
 }

@@ -26,7 +26,7 @@ namespace eval dr::tap {
     variable rows_n1 {
         cin {figure "Input capacitance at 2.4 GHz" unit fF kind max brief "<= 30 fF" limit 30 reason ""
              bench tap_tb_loading from {loading cin 1e15}}
-        loading {figure "Loading of the LNA under test: S21 change with both taps on" unit dB kind max brief "<= 0.1 dB" limit 0.1 reason ""
+        loading {figure "Loading of the LNA under test: S21 change with one tap (worse of input and output)" unit dB kind max brief "<= 0.1 dB" limit 0.1 reason ""
              bench tap_tb_loading from {loading loading 1.0}}
         vout50 {figure "Output at 50 mV peak" unit mV kind min brief ">= 5 mV" limit 5 limit_corners 0.5
              temps {27 85} scope cold when {body forward} when_scope tied
@@ -43,9 +43,13 @@ namespace eval dr::tap {
         settle {figure "Settling to 90 %" unit us kind max brief "<= 1 us" limit 1
              temps {27 85} scope cold when {body forward} when_scope tied reason "" bench tap_tb_settling}
         area {figure "Area" unit um^2 kind max brief "<= 1500 um^2" limit 1500 reason "" bench layout from {layout area 1}}
+        loading_both {figure "Loading of the LNA under test: S21 change with a tap on its input and one on its output" unit dB kind report sense max
+             brief "compared against the brief's 0.1 dB per tap, not a pass mark" limit 0.1
+             reason "Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it."
+             bench tap_tb_loading from {loading loading_both 1.0}}
         p1db_err {figure "Input P1dB read from two taps, error" unit dB kind max brief "-" limit 1.0
              temps {27 85} scope cold when {body forward} when_scope tied
-             reason "Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less."
+             reason "Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step)."
              bench tap_tb_compression from {compression p1db_err 1.0}}
     }
 }

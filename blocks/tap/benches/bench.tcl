@@ -28,7 +28,7 @@ namespace eval dr::tap {
                freqs {1e9 2.4e9 6e9}
                curve_rel {0.8 1.25}
                lna_tstop 1e-6 lna_p1_corners typical
-               comp_pav {-27 -18 -16} comp_corners typical
+               comp_pav {-27 -16 -14} comp_corners typical
                comp_curve {0.01 0.018 0.032 0.056 0.1 0.18 0.32 0.56}
                heavy_amps {0.02 0.05 0.3}}
         full  {ppp 20.73 tstop 3e-6 nwin 24 settle_t 6e-6 mc mc_full
@@ -38,9 +38,8 @@ namespace eval dr::tap {
                freqs {1e9 1.5e9 2e9 2.4e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9}
                curve_rel {0.7 0.85 1.0 1.2 1.4}
                lna_tstop 1.5e-6 lna_p1_corners all
-               comp_pav {-30 -24 -21 -19 -18 -17 -16 -15 -14 -12} comp_corners sweep
-               comp_curve {0.008 0.01 0.013 0.016 0.02 0.025 0.032 0.04 0.05 0.063 0.08 0.1 0.13
-                           0.16 0.2 0.25 0.32 0.4 0.5 0.63}
+               comp_pav {-30 -21 -18 -17 -16 -15 -14 -12} comp_corners sweep
+               comp_curve {0.008 0.011 0.016 0.022 0.032 0.045 0.063 0.09 0.13 0.18 0.25 0.35 0.5 0.7}
                heavy_amps {0.02 0.035 0.05 0.1 0.3 0.5 0.7 1.0}}
     }
 }

@@ -5,7 +5,7 @@
 namespace eval dr::tap {
     # ibias_a: reference current of the LNA's bias mirror (about 4.7 mA in
     # M1 at typical); gain_pav_dbm: available input power of the gain bench,
-    # 8 dB below the LNA's input P1dB (about -17 dBm) so that the LNA is
+    # 10 dB below the LNA's input P1dB (about -15 dBm) so that the LNA is
     # linear (gain within 0.05 dB of small signal) while the input tap still
     # reads about 1.5 mV; gain_nominal_db: the LNA's typical S21, used only to
     # place the transfer-curve points around the output tap's amplitude;
@@ -17,8 +17,8 @@ namespace eval dr::tap {
     variable lna {
         ibias_a         0.4e-3
         gain_pav_dbm    -25
-        gain_nominal_db 17
-        p1_pav_dbm      {-30 -24 -21 -19 -17 -15 -13 -11}
+        gain_nominal_db 15
+        p1_pav_dbm      {-30 -22 -19 -17 -15 -13 -11 -9}
         p1_tran_s       50e-9
         p1_nper         24
         heavy_r_ohm     1e6
@@ -40,14 +40,16 @@ proc dr::tap::pav_of {vs} {
 }
 
 # lna_map: the @KEY@ fields of an LNA deck at corner C: the fixture, its
-# bias, the temperature, and TAPS, the taps on the LNA's in (out o1) and
-# out (out o2): two tap cells, or what the context's `taps` says (the pair).
+# bias, the temperature; TAPS, the taps on the LNA's in (out o1) and out
+# (out o2): two tap cells, or what the context's `taps` says (the pair);
+# TAPIN, TAPOUT: one tap (the context's cell) on inc (out o4), on outd (out o5).
 proc dr::tap::lna_map {ctx c} {
     set b [dict get $ctx bodypin]
-    set taps [expr {[dict exists $ctx taps] ? [dict get $ctx taps]
-        : "X1 in o1 0 $b [dict get $ctx cell]\nX2 out o2 0 $b [dict get $ctx cell]"}]
+    set cell [dict get $ctx cell]
+    set taps [expr {[dict exists $ctx taps] ? [dict get $ctx taps] : "X1 in o1 0 $b $cell\nX2 out o2 0 $b $cell"}]
     return [dict create LNA [file join [dr::kind::dir tap] benches tap_lna.spice] \
-        IBIAS [dict get $::dr::tap::lna ibias_a] TEMP [dict get $c temp] TAPS $taps]
+        IBIAS [dict get $::dr::tap::lna ibias_a] TEMP [dict get $c temp] TAPS $taps \
+        TAPIN "X4 inc o4 0 $b $cell" TAPOUT "X5 outd o5 0 $b $cell"]
 }
 
 # lna_windows: TSTOP and the averaging windows of the LNA decks (form knob

@@ -196,8 +196,9 @@ proc dr::tap::parse_settling {ctx decks} {
 }
 
 # parse_loading: per corner the LNA's S21, S11 and NF with both taps on
-# and without (loading = |S21 change|), the tap's Cin, and the LNA's own
-# input P1dB where the lna deck ran.
+# and without, S21 with one tap on either port; loading = the larger |S21
+# change| of one tap, loading_both = that of both; the tap's Cin, and the
+# LNA's own input P1dB where the lna deck ran.
 proc dr::tap::parse_loading {ctx decks} {
     set d [dict create]
     foreach e $decks {
@@ -211,10 +212,12 @@ proc dr::tap::parse_loading {ctx decks} {
         }
         set v [dr::ngspice::results $deck]
         dict set d corners $n $c
-        foreach k {ped cin gin s21_with s21_without s11_with s11_without nf_with nf_without} {
+        foreach k {ped cin gin s21_with s21_without s21_in_only s21_out_only s11_with s11_without nf_with nf_without} {
             dict set d $k $n [dict get $v $k]
         }
-        dict set d loading $n [expr {abs([dict get $v s21_with] - [dict get $v s21_without])}]
+        set s0 [dict get $v s21_without]
+        dict set d loading_both $n [expr {abs([dict get $v s21_with] - $s0)}]
+        dict set d loading $n [expr {max(abs([dict get $v s21_in_only] - $s0), abs([dict get $v s21_out_only] - $s0))}]
     }
     return $d
 }
@@ -233,10 +236,12 @@ proc dr::tap::lna_p1 {deck} {
 }
 
 # p1db_of: the abscissa where the ordinate of PTS {x gain} first falls 1 dB
-# below that of the lowest x (linear between points); "none" when it does
-# not within the sweep.
+# below that of the lowest x, linear between points; past the last point
+# the last two points are extended by at most 2 dB of abscissa (a short
+# sweep that ends just before the 1 dB point); "none" beyond that.
 proc dr::tap::p1db_of {pts} {
     set pts [lsort -real -index 0 $pts]
+    if {[llength $pts] < 2} {return none}
     set g0 [lindex $pts 0 1]
     set prev ""
     foreach p $pts {
@@ -247,7 +252,11 @@ proc dr::tap::p1db_of {pts} {
         }
         set prev $p
     }
-    return none
+    lassign [lindex $pts end-1] x0 y0
+    lassign [lindex $pts end] x1 y1
+    if {$y1 >= $y0} {return none}
+    set x [expr {$x1 + ($x1 - $x0) * ($g0 - 1.0 - $y1) / ($y1 - $y0)}]
+    return [expr {$x <= $x1 + 2.0 ? $x : "none"}]
 }
 
 proc dr::tap::parse_mc {ctx decks} {

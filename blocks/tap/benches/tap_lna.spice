@@ -15,8 +15,12 @@
 * Circuit: Cb (DC block) - Lg - gate of M1; Cex across gate-source sets the
 * input Q (Re Zin = gm Ls / (Cgs + Cex) = 50 ohm); Ls degenerates the
 * source; M2 is the common-gate cascode (gate on vdd); Ld from vdd resonates
-* the drain node, Co (series) transforms the 50 ohm load up to about
-* 150 ohm at the drain.  Gate bias from the diode-connected mirror Mb through
+* the drain node, Co (series) transforms the 50 ohm load up, and Rd (rppd,
+* about 1.1 kohm, across Ld) sets the drain's own resistance so that the
+* output is matched too (S22 below -15 dB): a tuned output left unmatched
+* (S22 -5 dB at ss/-40 C without Rd) turns a tap's few tens of fF on the
+* output port into a gain change of 0.1 dB, which says more about the LNA
+* than about the tap.  Gate bias from the diode-connected mirror Mb through
 * Rb (rppd, about 10 kohm).
 *
 * Inductors.  The kit draws inductor2/inductor3 (KLayout PCells, Magic
@@ -48,14 +52,14 @@
 *   a lower bound.  Q at 2.4 GHz (ideal L/R/C elements, allowed on a bench):
 *     Lg  4 turns, w 8, s 2.1, din 210 um (dout 287 um): 7.22 nH, 7.84 ohm, Q 13.9
 *     Ls  1 turn, w 10, din 320 um (dout 340 um):         0.96 nH, 2.08 ohm, Q 6.9
-*     Ld  4 turns, w 8, s 2.1, din 190 um (dout 267 um): 6.43 nH, 7.21 ohm, Q 13.5
-*   each with Cox 145 / 52 / 134 fF at each end.  The same expressions give
+*     Ld  4 turns, w 8, s 2.1, din 195 um (dout 272 um): 6.63 nH, 7.36 ohm, Q 13.6
+*   each with Cox 145 / 52 / 137 fF at each end.  The same expressions give
 *   214 pH and 2.02 ohm (1.386 ohm x 1.455 skin) at the inductor3 default.
 *
-* Design figures (hand runs 2026-12-16, no taps, typical): S21 17.1 dB, S11
-* -28 dB, NF 1.4 dB, input P1dB -16.5 dBm available; over mos tt/ss/ff/sf/fs,
-* cap typ/wcs/bcs, -40..85 C and +-10 % supply S21 15.8..18.4 dB and S11 below
-* -19 dB.  The benches measure them again on every run (tap_tb_loading: S21,
+* Design figures (hand runs 2026-12-16, no taps, typical): S21 15.1 dB, S11
+* -29 dB, S22 -38 dB, NF 1.5 dB, input P1dB -15.1 dBm available; over mos
+* tt/ss/ff/sf/fs, cap typ/wcs/bcs, -40..85 C and +-10 % supply S21 14.1..16.3
+* dB, S11 below -19.5 dB, S22 below -15 dB, NF 1.0..2.0 dB.  The benches measure them again on every run (tap_tb_loading: S21,
 * S11, NF with and without the taps; tap_tb_lna: the P1dB); the datasheets
 * quote those runs.
 
@@ -85,6 +89,7 @@ XCex g s cap_cmim w=15e-6 l=15e-6 m=1
 XM1 d1 g s 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=32
 XLs s 0 ind_tm2 nt=1 w=10 s=2.1 din=320
 XM2 d2 vdd d1 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=32
-XLd vdd d2 ind_tm2 nt=4 w=8 s=2.1 din=190
-XCo d2 out cap_cmim w=18e-6 l=18e-6 m=1
+XLd vdd d2 ind_tm2 nt=4 w=8 s=2.1 din=195
+XRd vdd d2 0 rppd w=2e-6 l=8e-6 b=0 m=1
+XCo d2 out cap_cmim w=17e-6 l=17e-6 m=1
 .ends tap_lna

@@ -1,19 +1,21 @@
 * tap_tb_loading -- the LNA under test (benches/tap_lna.spice) with a tap on
-* its input and one on its output (A), as the user wires them, and without
-* (B), at f0: S21 = 2 v(out)/v(src), S11 = 2 v(in)/v(src) - 1 (50 ohm
+* its input and one on its output (A), as the user wires them, with one tap
+* on its input only (C) or its output only (D), and without (B), at f0: S21 = 2 v(out)/v(src), S11 = 2 v(in)/v(src) - 1 (50 ohm
 * ports), and the noise figure from .noise at one point (plots noise1 and
 * noise2): F = 1 + (Sin - 4kTR)/(4k 290 K R), Sin the input-referred noise
 * density at the circuit temperature T, R the source; the 50 ohm loads are
 * noiseless (a noise-figure meter de-embeds its own input).  The tap alone on an ideal source gives its input
 * admittance (cin = Im(Y)/omega).  The taps sit at their zero-RF operating
 * point with the pad load on `out`.
-* Prints: RES ped <V>; RES cin <F>; RES gin <S>; RES s21_with/s21_without
-*         <dB>; RES s11_with/s11_without <dB>; RES nf_with/nf_without <dB>
+* Prints: RES ped <V>; RES cin <F>; RES gin <S>; RES s21_with/s21_without/
+*         s21_in_only/s21_out_only <dB>; RES s11_with/s11_without <dB>; RES nf_with/nf_without <dB>
 @HEADER@
 .include @LNA@
 Vdd vdd 0 @VDD@
 Iba vdd biasa @IBIAS@
 Ibb vdd biasb @IBIAS@
+Ibc vdd biasc @IBIAS@
+Ibd vdd biasd @IBIAS@
 Vb vb 0 @VBODY@
 * A: the LNA with both taps
 Vsa srca 0 dc 0 ac 1
@@ -26,6 +28,21 @@ Rp1 o1 0 @PADR@
 Cp1 o1 0 @PADC@
 Rp2 o2 0 @PADR@
 Cp2 o2 0 @PADC@
+* C: the LNA with one tap, on its input; D: with one tap, on its output
+Vsc srcc 0 dc 0 ac 1
+Rsc srcc inc @RSRC@
+XLC inc outc vdd biasc tap_lna
+RLc outc 0 @RSRC@ noisy=0
+Vsd srcd 0 dc 0 ac 1
+Rsd srcd ind @RSRC@
+XLD ind outd vdd biasd tap_lna
+RLd outd 0 @RSRC@ noisy=0
+@TAPIN@
+Rp4 o4 0 @PADR@
+Cp4 o4 0 @PADC@
+@TAPOUT@
+Rp5 o5 0 @PADR@
+Cp5 o5 0 @PADC@
 * B: the LNA alone
 Vsb srcb 0 dc 0 ac 1
 Rsb srcb inb @RSRC@
@@ -51,6 +68,10 @@ let sa = db(2*v(out))
 let sb = db(2*v(outb))
 let ra = db(2*v(in) - 1)
 let rb = db(2*v(inb) - 1)
+let sc = db(2*v(outc))
+let sd = db(2*v(outd))
+echo RES s21_in_only $&sc
+echo RES s21_out_only $&sd
 echo RES s21_with $&sa
 echo RES s21_without $&sb
 echo RES s11_with $&ra
