@@ -44,20 +44,24 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.9 fF | 16.38 fF | 18.22 fF | 4 | 18.22 fF @ff_wcs_wcs_v1.1_t85 | 11.78 fF | PASS  | 0 |
-| loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | 0.00439 dB | 0.00424 dB | 0.01644 dB | 4 | 0.01644 dB @ff_wcs_wcs_v1.1_t85 | 0.08356 dB | PASS  | 0 |
+| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0013 dB | 0.0013 dB | 0.0144 dB | 4 | 0.0144 dB @ff_bcs_bcs_v1.1_t85 | 0.0856 dB | PASS  | 0 |
 | vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.69 mV | 0.2753 mV | 11.69 mV | 3 | 11.69 mV @tt_typ_typ_v1.0_t27 | 6.691 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.00976 dB | 0.00976 dB | 0.2463 dB | 3 | 0.07459 dB @ff_bcs_bcs_v1.1_t85 | 0.9254 dB | PASS  | 0 |
 | settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4608 us | 0.01708 us | 3.255 us | 3 | 0.4608 us @tt_typ_typ_v1.0_t27 | 0.5392 us | PASS  | 1 |
 | offset | Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred | - | <= 0.3 dB | 0.2481 dB | 0.2481 dB | 0.2481 dB | 1 | 0.2481 dB @tt_typ_typ_v1.0_t27 | 0.05189 dB | PASS  | 0 |
-| gain_err | Gain read from the two taps, error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2536 dB | 0.2536 dB | 0.2858 dB | 3 | 0.2858 dB @ff_bcs_bcs_v1.1_t27 | 0.2142 dB | PASS (with mismatch abs(mean) + 3 sigma 0.248 dB) | 0 |
-| gain_err_temp | Gain read from the two taps, error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.02223 dB | 0.9176 dB | 2 | 0.9176 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| gain_err | Gain read from the two taps, error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2869 dB | 0.2713 dB | 0.348 dB | 3 | 0.348 dB @ss_wcs_wcs_v0.9_t27 | 0.152 dB | PASS (with mismatch abs(mean) + 3 sigma 0.248 dB) | 0 |
+| gain_err_temp | Gain read from the two taps, error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.0051 dB | 0.7569 dB | 2 | 0.7569 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
 | area | Area (two taps) | <= 1500 um^2 per tap | <= 3000 um^2 | 650.2 um^2 | 650.2 um^2 | 650.2 um^2 | 1 | 650.2 um^2 @layout | 2350 um^2 | PASS  | 0 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0014 dB | 0.0005 dB | 0.0219 dB | 4 | 0.0014 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1855 dB | 0.1855 dB | 0.1855 dB | 1 | 0.1855 dB @tt_typ_typ_v1.0_t27 | 0.8145 dB | PASS  | 0 |
 
 ### Revision reasons and scope
 
 - **vout50**: Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous.
 - **offset**: Project row of the pair: the user divides the two taps' readings, so their mismatch is a gain error. 0.3 dB of the brief's 0.5 dB gain-error budget goes to mismatch, the rest to process and supply tracking. Fixed-seed Monte Carlo with the kit mismatch sections on the laid-out pair; the mean offset is the systematic part (the two taps' surroundings differ at the row's ends), 3 sigma the random part.
+- **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
+- **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
 - **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
 - **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
 
@@ -88,6 +92,20 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 | 0.9 | 9.08 | 959.1 |
 | 1 | 10.00 | 1094 |
 
+## Output resistance and a heavier voltmeter load
+
+The tap is a high-impedance DC source: its reading depends on the voltmeter's input resistance.
+The reading table above is for 10.0 Mohm || 100.0 fF (a 5.5-digit voltmeter on its 10 Mohm
+ranges); a heavier meter input of 1.0 Mohm || 1.0 pF reads less, as the table shows.
+Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V2) / (V2 / R2 - V1 / R1)
+(large-signal, per amplitude; tt_typ_typ_v1.0_t27, build/pair1_fwd/pex).
+
+| Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
+| --- | --- | --- | --- |
+| 0.02 | 1.942 | 0.8816 | 1.542 |
+| 0.05 | 11.69 | 5.456 | 1.455 |
+| 0.3 | 227.7 | 160.6 | 0.4873 |
+
 ## Pedestal
 
 Zero-RF output of `out` per corner; the detector output is the change against it, never the pedestal.
@@ -105,6 +123,78 @@ Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt_typ_typ_v1.0_t27 | 10 | 11.66 | 0.1825 | 0.5224 | 0.09269 | 0.2481 |
+
+## The LNA under test (bench fixture)
+
+The loading, gain and compression benches put the taps on a 2.4 GHz inductively degenerated cascode LNA
+(blocks/tap/benches/tap_lna.spice: sg13_lv_nmos, cap_cmim and rppd from the kit; the kit has no simulation
+model for its inductors, so the fixture's header builds their equivalent circuit from the kit's TopMetal2
+figures and states the Q it gives). Document 000's LNA (Fig. 5, Tables I and II) is the model of the
+experiment. 50 ohm ports; S21 and S11 from .ac, NF from .noise, input P1dB (available power) from the
+fundamental of a transient of the LNA alone; with taps = a tap on the input and one on the output.
+
+| Corner | S21 [dB] | S21 with taps [dB] | Change, both taps [dB] | Change, one tap (worse) [dB] | S11 [dB] | S11 with taps [dB] | NF [dB] | NF with taps [dB] | Input P1dB [dBm] |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.001 | 0.001 | -28.86 | -30.04 | 1.48 | 1.48 | -15.1 |
+| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.68 | 0.016 | 0.010 | -19.50 | -19.97 | 1.04 | 1.04 | - |
+| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.42 | 0.022 | 0.014 | -27.56 | -26.34 | 1.91 | 1.92 | - |
+| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.39 | 0.001 | 0.002 | -23.22 | -24.08 | 1.98 | 1.99 | - |
+
+## Reading gain and compression with a DC voltmeter
+
+One tap on the LNA's input, one on its output (the benches wire them so). Procedure:
+
+1. RF off: read both taps (their pedestals). 2. RF on: read both again; subtract each pedestal: the changes.
+3. Turn each change into an amplitude (or a power into 50 ohm) through the table below at the die's temperature
+   (interpolate between rows in log(volts) against dBm). 4. Gain = P_out - P_in = 20 log(A_out / A_in); read it
+   well below compression (the gain bench reads at -25 dBm available).
+5. Compression: step the input power (2 dB or finer near compression), repeat 2 to 4 at each step, and find
+   the input power (read by the input tap) at which the gain has fallen 1 dB below its low-power value: the
+   input P1dB. The input tap reads the port voltage, the incident wave times (1 + S11): the gain read is
+   S21 / |1 + S11|, so a poor input match shows as a gain error (column 20 log abs(1 + S11) below).
+
+Reading table (output change against the input power at the tap's rf pin, P = A^2 / (2 x 50 ohm)):
+
+| Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
+| --- | --- | --- | --- | --- |
+| 0.02 | -23.98 | 0.03673 | 1.942 | 1.196 |
+| 0.05 | -16.02 | 0.2753 | 11.69 | 7.462 |
+| 0.1 | -10.00 | 1.785 | 41.79 | 29.66 |
+| 0.3 | -0.46 | 92.05 | 227.7 | 213.2 |
+| 1 | 10.00 | 948.5 | 1094 | 1094 |
+
+Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
+1.499 mV, the output tap by 42.06 mV. The 27 C column puts them at
+0.01754 V pk (-25.12 dBm) and 0.1004 V pk (-9.96 dBm): gain
+15.15 dB; the LNA's S21 (taps on) is 15.14 dB.
+
+Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
+against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
+transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
+the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
+transient's fundamental voltage gain).
+
+| Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.039 | -0.180 | -0.143 | 0.002 | 1.499 | 42.06 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.92 | 0.757 | -0.192 | -0.218 | -0.731 | 0.03038 | 2.182 |
+| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.42 | 0.005 | -0.110 | -0.067 | -0.038 | 0.9313 | 25.56 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.57 | 0.100 | -0.200 | -0.234 | -0.067 | 0.8568 | 22.28 |
+| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.39 | 0.023 | -0.088 | -0.065 | 0.001 | 1.471 | 45.06 |
+
+Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
+
+| Corner | True input P1dB [dBm] | Read from the taps [dBm] | Error [dB] | Settled |
+| --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | -15.25 | -15.44 | 0.19 | yes |
+
+The sweep at tt_typ_typ_v1.0_t27:
+
+| Available power [dBm] | Input power read [dBm] | Gain read [dB] | True gain [dB] |
+| --- | --- | --- | --- |
+| -27.00 | -27.11 | 15.19 | 15.02 |
+| -16.00 | -15.92 | 14.35 | 14.25 |
+| -14.00 | -13.78 | 13.64 | 13.63 |
 
 ## Area
 
@@ -156,6 +246,7 @@ Worst point a0_03_b: 0.178 dB; margin 0.32 dB.
 - pair1_fwd: output change after a 50 mV RF step: ![pair1_fwd_settling](plots/pair1_fwd_settling.png)
 - pair1_fwd: pedestal (zero-RF output) against temperature: ![pair1_fwd_pedestal](plots/pair1_fwd_pedestal.png)
 - pair1_fwd: tap-to-tap offset of the output change at 50 mV peak: ![pair1_fwd_mc](plots/pair1_fwd_mc.png)
+- pair1_fwd: LNA gain against input power, read from two taps and true: ![pair1_fwd_compression](plots/pair1_fwd_compression.png)
 - pair1_fwd: Verilog-A model against the extracted cell: ![pair1_fwd_model](plots/pair1_fwd_model.png)
 
 ## Made with

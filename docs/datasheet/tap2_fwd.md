@@ -42,14 +42,16 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 40 fF | 33.67 fF | 32.73 fF | 35.87 fF | 4 | 35.87 fF @ff_wcs_wcs_v1.1_t85 | 4.131 fF | PASS  | 0 |
-| loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | 0.00992 dB | 0.00992 dB | 0.02552 dB | 4 | 0.02552 dB @ff_wcs_wcs_v1.1_t85 | 0.07448 dB | PASS  | 0 |
+| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.0248 dB | 4 | 0.0248 dB @ff_bcs_bcs_v1.1_t85 | 0.0752 dB | PASS  | 0 |
 | vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 14.13 mV | 0.2461 mV | 14.13 mV | 3 | 14.13 mV @tt_typ_typ_v1.0_t27 | 9.128 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.03529 dB | 0.03529 dB | 0.2168 dB | 3 | 0.05992 dB @ff_bcs_bcs_v1.1_t85 | 0.9401 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2729 dB | 0.2729 dB | 0.434 dB | 3 | 0.434 dB @ss_wcs_wcs_v0.9_t27 | 0.06599 dB | PASS (with mismatch abs(mean) + 3 sigma 0.262 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.02174 dB | 1.719 dB | 2 | 1.719 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 1 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2973 dB | 0.2921 dB | 0.3565 dB | 3 | 0.3565 dB @ss_wcs_wcs_v0.9_t27 | 0.1435 dB | PASS (with mismatch abs(mean) + 3 sigma 0.262 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.02713 dB | 0.8461 dB | 2 | 0.8461 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
 | settle | Settling to 90 % | <= 1 us | <= 1.0 us | 0.85 us | 0.0425 us | 2.452 us | 3 | 0.85 us @tt_typ_typ_v1.0_t27 | 0.15 us | PASS  | 1 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 533.3 um^2 | 533.3 um^2 | 533.3 um^2 | 1 | 533.3 um^2 @layout | 966.7 um^2 | PASS  | 0 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.036 dB | 4 | 0.0023 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1728 dB | 0.1728 dB | 0.1728 dB | 1 | 0.1728 dB @tt_typ_typ_v1.0_t27 | 0.8272 dB | PASS  | 0 |
 | vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.25 V | 1.582 V | 1.334 V | 1.676 V | 3 | 1.334 V @ss_wcs_wcs_v0.9_t-40 | 0.08446 V | PASS  | 0 |
 
 ### Revision reasons and scope
@@ -57,6 +59,8 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **cin**: Revised for N stages: every stage's C1 hangs on rf, so Cin is the sum of N stage inputs (17.7 fF worst for one stage, docs/datasheet/tap1_fwd.md); 20 fF per stage. The row that protects the circuit under test is the loading row (<= 0.1 dB), which keeps the brief's figure.
 - **vout50**: Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous.
 - **settle**: Revised for N stages: the N hold capacitors charge in series through N diode pairs, so settling grows with N (0.48 us for one stage at typical); 0.5 us per stage. A DC voltmeter integrates over one power-line cycle (20 ms), four orders of magnitude longer.
+- **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
+- **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
 - **vout_large**: Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner.
 - **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
 - **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
@@ -88,6 +92,20 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 | 0.9 | 9.08 | 1377 |
 | 1 | 10.00 | 1582 |
 
+## Output resistance and a heavier voltmeter load
+
+The tap is a high-impedance DC source: its reading depends on the voltmeter's input resistance.
+The reading table above is for 10.0 Mohm || 100.0 fF (a 5.5-digit voltmeter on its 10 Mohm
+ranges); a heavier meter input of 1.0 Mohm || 1.0 pF reads less, as the table shows.
+Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V2) / (V2 / R2 - V1 / R1)
+(large-signal, per amplitude; tt_typ_typ_v1.0_t27, build/tap2_fwd/pex).
+
+| Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
+| --- | --- | --- | --- |
+| 0.02 | 2.317 | 0.853 | 2.356 |
+| 0.05 | 14.13 | 5.327 | 2.248 |
+| 0.3 | 303.4 | 183.2 | 0.7858 |
+
 ## Pedestal
 
 Zero-RF output of `out` per corner; the detector output is the change against it, never the pedestal.
@@ -105,6 +123,78 @@ Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt_typ_typ_v1.0_t27 | 10 | 14.15 | 0.253 | 0.4623 | 0.07725 | 0.2619 |
+
+## The LNA under test (bench fixture)
+
+The loading, gain and compression benches put the taps on a 2.4 GHz inductively degenerated cascode LNA
+(blocks/tap/benches/tap_lna.spice: sg13_lv_nmos, cap_cmim and rppd from the kit; the kit has no simulation
+model for its inductors, so the fixture's header builds their equivalent circuit from the kit's TopMetal2
+figures and states the Q it gives). Document 000's LNA (Fig. 5, Tables I and II) is the model of the
+experiment. 50 ohm ports; S21 and S11 from .ac, NF from .noise, input P1dB (available power) from the
+fundamental of a transient of the LNA alone; with taps = a tap on the input and one on the output.
+
+| Corner | S21 [dB] | S21 with taps [dB] | Change, both taps [dB] | Change, one tap (worse) [dB] | S11 [dB] | S11 with taps [dB] | NF [dB] | NF with taps [dB] | Input P1dB [dBm] |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.002 | 0.002 | -28.86 | -31.22 | 1.48 | 1.48 | -15.1 |
+| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.69 | 0.030 | 0.020 | -19.50 | -20.46 | 1.04 | 1.04 | - |
+| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.40 | 0.036 | 0.025 | -27.56 | -25.32 | 1.91 | 1.92 | - |
+| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.40 | 0.007 | 0.006 | -23.22 | -24.98 | 1.98 | 1.99 | - |
+
+## Reading gain and compression with a DC voltmeter
+
+One tap on the LNA's input, one on its output (the benches wire them so). Procedure:
+
+1. RF off: read both taps (their pedestals). 2. RF on: read both again; subtract each pedestal: the changes.
+3. Turn each change into an amplitude (or a power into 50 ohm) through the table below at the die's temperature
+   (interpolate between rows in log(volts) against dBm). 4. Gain = P_out - P_in = 20 log(A_out / A_in); read it
+   well below compression (the gain bench reads at -25 dBm available).
+5. Compression: step the input power (2 dB or finer near compression), repeat 2 to 4 at each step, and find
+   the input power (read by the input tap) at which the gain has fallen 1 dB below its low-power value: the
+   input P1dB. The input tap reads the port voltage, the incident wave times (1 + S11): the gain read is
+   S21 / |1 + S11|, so a poor input match shows as a gain error (column 20 log abs(1 + S11) below).
+
+Reading table (output change against the input power at the tap's rf pin, P = A^2 / (2 x 50 ohm)):
+
+| Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
+| --- | --- | --- | --- | --- |
+| 0.02 | -23.98 | 0.03357 | 2.317 | 1.745 |
+| 0.05 | -16.02 | 0.2461 | 14.13 | 10.91 |
+| 0.1 | -10.00 | 1.37 | 51.91 | 43.39 |
+| 0.3 | -0.46 | 85.34 | 303.4 | 325.4 |
+| 1 | 10.00 | 1334 | 1582 | 1676 |
+
+Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
+1.788 mV, the output tap by 52.05 mV. The 27 C column puts them at
+0.01755 V pk (-25.11 dBm) and 0.1002 V pk (-9.99 dBm): gain
+15.13 dB; the LNA's S21 (taps on) is 15.14 dB.
+
+Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
+against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
+transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
+the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
+transient's fundamental voltage gain).
+
+| Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.035 | -0.182 | -0.142 | -0.005 | 1.788 | 52.05 |
+| ss_wcs_wcs_v0.9_t-40 | 15.69 | 14.85 | 0.846 | -0.188 | -0.209 | -0.825 | 0.03028 | 1.746 |
+| ff_bcs_bcs_v1.1_t85 | 14.40 | 14.43 | 0.027 | -0.118 | -0.065 | -0.025 | 1.356 | 37.38 |
+| ss_wcs_wcs_v0.9_t27 | 14.68 | 14.59 | 0.095 | -0.197 | -0.216 | -0.075 | 0.7185 | 22.39 |
+| ff_bcs_bcs_v1.1_t27 | 15.36 | 15.39 | 0.030 | -0.094 | -0.063 | -0.001 | 1.953 | 62.85 |
+
+Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
+
+| Corner | True input P1dB [dBm] | Read from the taps [dBm] | Error [dB] | Settled |
+| --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | -15.28 | -15.45 | 0.17 | yes |
+
+The sweep at tt_typ_typ_v1.0_t27:
+
+| Available power [dBm] | Input power read [dBm] | Gain read [dB] | True gain [dB] |
+| --- | --- | --- | --- |
+| -27.00 | -27.10 | 15.18 | 15.03 |
+| -16.00 | -15.92 | 14.34 | 14.25 |
+| -14.00 | -13.79 | 13.63 | 13.63 |
 
 ## Area
 
@@ -143,6 +233,7 @@ Worst point a0_03: 0.032 dB; margin 0.47 dB.
 - tap2_fwd: output change after a 50 mV RF step: ![tap2_fwd_settling](plots/tap2_fwd_settling.png)
 - tap2_fwd: pedestal (zero-RF output) against temperature: ![tap2_fwd_pedestal](plots/tap2_fwd_pedestal.png)
 - tap2_fwd: tap-to-tap offset of the output change at 50 mV peak: ![tap2_fwd_mc](plots/tap2_fwd_mc.png)
+- tap2_fwd: LNA gain against input power, read from two taps and true: ![tap2_fwd_compression](plots/tap2_fwd_compression.png)
 - tap2_fwd: Verilog-A model against the extracted cell: ![tap2_fwd_model](plots/tap2_fwd_model.png)
 
 ## Made with

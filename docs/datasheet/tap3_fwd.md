@@ -42,14 +42,16 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 60 fF | 50.35 fF | 49.07 fF | 53.33 fF | 4 | 53.33 fF @ff_wcs_wcs_v1.1_t85 | 6.668 fF | PASS  | 0 |
-| loading | Loading of the reference stage | <= 0.1 dB | <= 0.1 dB | 0.0168 dB | 0.0168 dB | 0.03577 dB | 4 | 0.03577 dB @ff_wcs_wcs_v1.1_t85 | 0.06423 dB | PASS  | 0 |
+| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.003 dB | 0.003 dB | 0.0352 dB | 4 | 0.0352 dB @ff_bcs_bcs_v1.1_t85 | 0.0648 dB | PASS  | 0 |
 | vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 15.36 mV | 0.2469 mV | 15.36 mV | 3 | 15.36 mV @tt_typ_typ_v1.0_t27 | 10.36 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.07715 dB | 0.05947 dB | 0.2431 dB | 3 | 0.07715 dB @tt_typ_typ_v1.0_t27 | 0.9229 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2044 dB | 0.2044 dB | 0.2519 dB | 3 | 0.2519 dB @ss_wcs_wcs_v0.9_t27 | 0.2481 dB | PASS (with mismatch abs(mean) + 3 sigma 0.186 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.02277 dB | 1.607 dB | 2 | 1.607 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 1 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2123 dB | 0.2123 dB | 0.2905 dB | 3 | 0.2905 dB @ss_wcs_wcs_v0.9_t27 | 0.2095 dB | PASS (with mismatch abs(mean) + 3 sigma 0.186 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.03008 dB | 0.6391 dB | 2 | 0.6391 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
 | settle | Settling to 90 % | <= 1 us | <= 1.5 us | 1.177 us | 0.07667 us | 2.41 us | 3 | 1.177 us @tt_typ_typ_v1.0_t27 | 0.3225 us | PASS  | 1 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 763.9 um^2 | 763.9 um^2 | 763.9 um^2 | 1 | 763.9 um^2 @layout | 736.1 um^2 | PASS  | 0 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0025 dB | 0.0025 dB | 0.0504 dB | 4 | 0.0025 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1525 dB | 0.1525 dB | 0.1525 dB | 1 | 0.1525 dB @tt_typ_typ_v1.0_t27 | 0.8475 dB | PASS  | 0 |
 | vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.5 V | 1.956 V | 1.629 V | 2.127 V | 3 | 1.629 V @ss_wcs_wcs_v0.9_t-40 | 0.1294 V | PASS  | 0 |
 
 ### Revision reasons and scope
@@ -57,6 +59,8 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **cin**: Revised for N stages: every stage's C1 hangs on rf, so Cin is the sum of N stage inputs (17.7 fF worst for one stage, docs/datasheet/tap1_fwd.md); 20 fF per stage. The row that protects the circuit under test is the loading row (<= 0.1 dB), which keeps the brief's figure.
 - **vout50**: Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous.
 - **settle**: Revised for N stages: the N hold capacitors charge in series through N diode pairs, so settling grows with N (0.48 us for one stage at typical); 0.5 us per stage. A DC voltmeter integrates over one power-line cycle (20 ms), four orders of magnitude longer.
+- **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
+- **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
 - **vout_large**: Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner.
 - **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
 - **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
@@ -88,6 +92,20 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 | 0.9 | 9.08 | 1692 |
 | 1 | 10.00 | 1956 |
 
+## Output resistance and a heavier voltmeter load
+
+The tap is a high-impedance DC source: its reading depends on the voltmeter's input resistance.
+The reading table above is for 10.0 Mohm || 100.0 fF (a 5.5-digit voltmeter on its 10 Mohm
+ranges); a heavier meter input of 1.0 Mohm || 1.0 pF reads less, as the table shows.
+Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V2) / (V2 / R2 - V1 / R1)
+(large-signal, per amplitude; tt_typ_typ_v1.0_t27, build/tap3_fwd/pex).
+
+| Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
+| --- | --- | --- | --- |
+| 0.02 | 2.511 | 0.8437 | 2.814 |
+| 0.05 | 15.36 | 5.291 | 2.682 |
+| 0.3 | 348.6 | 194.1 | 0.9705 |
+
 ## Pedestal
 
 Zero-RF output of `out` per corner; the detector output is the change against it, never the pedestal.
@@ -105,6 +123,78 @@ Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt_typ_typ_v1.0_t27 | 10 | 15.35 | 0.2092 | 0.447 | 0.01705 | 0.1865 |
+
+## The LNA under test (bench fixture)
+
+The loading, gain and compression benches put the taps on a 2.4 GHz inductively degenerated cascode LNA
+(blocks/tap/benches/tap_lna.spice: sg13_lv_nmos, cap_cmim and rppd from the kit; the kit has no simulation
+model for its inductors, so the fixture's header builds their equivalent circuit from the kit's TopMetal2
+figures and states the Q it gives). Document 000's LNA (Fig. 5, Tables I and II) is the model of the
+experiment. 50 ohm ports; S21 and S11 from .ac, NF from .noise, input P1dB (available power) from the
+fundamental of a transient of the LNA alone; with taps = a tap on the input and one on the output.
+
+| Corner | S21 [dB] | S21 with taps [dB] | Change, both taps [dB] | Change, one tap (worse) [dB] | S11 [dB] | S11 with taps [dB] | NF [dB] | NF with taps [dB] | Input P1dB [dBm] |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.15 | 0.003 | 0.003 | -28.86 | -32.30 | 1.48 | 1.48 | -15.1 |
+| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.71 | 0.045 | 0.030 | -19.50 | -20.98 | 1.04 | 1.04 | - |
+| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.39 | 0.050 | 0.035 | -27.56 | -24.41 | 1.91 | 1.93 | - |
+| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.40 | 0.014 | 0.011 | -23.22 | -25.98 | 1.98 | 1.99 | - |
+
+## Reading gain and compression with a DC voltmeter
+
+One tap on the LNA's input, one on its output (the benches wire them so). Procedure:
+
+1. RF off: read both taps (their pedestals). 2. RF on: read both again; subtract each pedestal: the changes.
+3. Turn each change into an amplitude (or a power into 50 ohm) through the table below at the die's temperature
+   (interpolate between rows in log(volts) against dBm). 4. Gain = P_out - P_in = 20 log(A_out / A_in); read it
+   well below compression (the gain bench reads at -25 dBm available).
+5. Compression: step the input power (2 dB or finer near compression), repeat 2 to 4 at each step, and find
+   the input power (read by the input tap) at which the gain has fallen 1 dB below its low-power value: the
+   input P1dB. The input tap reads the port voltage, the incident wave times (1 + S11): the gain read is
+   S21 / |1 + S11|, so a poor input match shows as a gain error (column 20 log abs(1 + S11) below).
+
+Reading table (output change against the input power at the tap's rf pin, P = A^2 / (2 x 50 ohm)):
+
+| Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
+| --- | --- | --- | --- | --- |
+| 0.02 | -23.98 | 0.03364 | 2.511 | 2.195 |
+| 0.05 | -16.02 | 0.2469 | 15.36 | 13.78 |
+| 0.1 | -10.00 | 1.364 | 57.02 | 55.49 |
+| 0.3 | -0.46 | 80.95 | 348.6 | 432.9 |
+| 1 | 10.00 | 1629 | 1956 | 2127 |
+
+Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
+1.947 mV, the output tap by 56.76 mV. The 27 C column puts them at
+0.0176 V pk (-25.09 dBm) and 0.09976 V pk (-10.02 dBm): gain
+15.07 dB; the LNA's S21 (taps on) is 15.15 dB.
+
+Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
+against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
+transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
+the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
+transient's fundamental voltage gain).
+
+| Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | 15.15 | 15.17 | 0.026 | -0.184 | -0.140 | -0.018 | 1.947 | 56.76 |
+| ss_wcs_wcs_v0.9_t-40 | 15.71 | 15.07 | 0.639 | -0.184 | -0.209 | -0.614 | 0.0284 | 1.716 |
+| ff_bcs_bcs_v1.1_t85 | 14.39 | 14.42 | 0.030 | -0.125 | -0.063 | -0.032 | 1.706 | 47.66 |
+| ss_wcs_wcs_v0.9_t27 | 14.70 | 14.59 | 0.104 | -0.194 | -0.216 | -0.081 | 0.6352 | 20.83 |
+| ff_bcs_bcs_v1.1_t27 | 15.35 | 15.38 | 0.035 | -0.101 | -0.063 | -0.003 | 2.33 | 77.12 |
+
+Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
+
+| Corner | True input P1dB [dBm] | Read from the taps [dBm] | Error [dB] | Settled |
+| --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | -15.3 | -15.45 | 0.15 | yes |
+
+The sweep at tt_typ_typ_v1.0_t27:
+
+| Available power [dBm] | Input power read [dBm] | Gain read [dB] | True gain [dB] |
+| --- | --- | --- | --- |
+| -27.00 | -27.09 | 15.17 | 15.03 |
+| -16.00 | -15.92 | 14.32 | 14.25 |
+| -14.00 | -13.79 | 13.61 | 13.63 |
 
 ## Area
 
@@ -143,6 +233,7 @@ Worst point a27_005: 0.281 dB; margin 0.22 dB.
 - tap3_fwd: output change after a 50 mV RF step: ![tap3_fwd_settling](plots/tap3_fwd_settling.png)
 - tap3_fwd: pedestal (zero-RF output) against temperature: ![tap3_fwd_pedestal](plots/tap3_fwd_pedestal.png)
 - tap3_fwd: tap-to-tap offset of the output change at 50 mV peak: ![tap3_fwd_mc](plots/tap3_fwd_mc.png)
+- tap3_fwd: LNA gain against input power, read from two taps and true: ![tap3_fwd_compression](plots/tap3_fwd_compression.png)
 - tap3_fwd: Verilog-A model against the extracted cell: ![tap3_fwd_model](plots/tap3_fwd_model.png)
 
 ## Made with
