@@ -1,6 +1,6 @@
 # spec.tcl -- the pair's specification: the single tap's rows for tap a in
 # the pair, and the rows that need both taps: their mismatch and the
-# gain read from the two taps at the reference stage's input and output.
+# gain and the input P1dB read from the two taps at the LNA's input and output.
 
 namespace eval dr::pair {
     variable rows [dict merge [dict filter $::dr::tap::rows_n1 key cin loading vout50 mono flat settle model] {
@@ -10,12 +10,15 @@ namespace eval dr::pair {
                 bench pair_tb_mc}
         gain_err {figure "Gain read from the two taps, error over process and supply" unit dB kind max
                 brief "<= 0.5 dB" limit 0.5 when {body {forward forward_i}} when_scope tied reason ""
-                bench pair_tb_gain}
+                bench tap_tb_gain}
         gain_err_temp {figure "Gain read from the two taps, error over temperature" unit dB kind report sense max
-                brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5 reason "" bench pair_tb_gain}
+                brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5 reason "" bench tap_tb_gain}
         area {figure "Area (two taps)" unit um^2 kind max brief "<= 1500 um^2 per tap" limit 3000 reason ""
                 bench layout from {layout area 1}}
     }]
+    # the rows of both taps on the LNA as the tap's (tap a on its input, tap b on its output)
+    dict set rows loading_both [dict get $::dr::tap::rows_n1 loading_both]
+    dict set rows p1db_err [dict get $::dr::tap::rows_n1 p1db_err]
 }
 
 # the gain-extraction configuration (a pair of replica taps): the gain as
@@ -25,7 +28,7 @@ namespace eval dr::pair {
     variable row_gain_t27 {figure "Gain read from the two replica taps through the one 27 C curve, error over process, supply and -40 to 85 C" unit dB kind max
         brief "<= 0.5 dB (document 001: 1.5 dB over temperature)" limit 0.5 when {body {forward forward_i}} when_scope tied
         reason "Issue 16: the gain-extraction configuration passes or fails over temperature. The user converts both readings with the one table of the datasheet (typical, 27 C); both taps sit at the same temperature, so their common sensitivity change cancels in the ratio. The brief's 0.5 dB gain-error row, now over temperature too; document 001 reports 1.5 dB over -35 to +80 C."
-        bench pair_tb_gain from {gain gain_err_t27 1}}
+        bench tap_tb_gain from {gain gain_err_t27 1}}
 }
 
 # spec: the hook lib/spec.tcl calls.

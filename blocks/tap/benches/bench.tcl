@@ -8,24 +8,41 @@
 
 namespace eval dr::tap {
     # order: longest decks first
-    variable benches {mc settling gain amplitude flatness loading replica bodymode}
+    variable benches {mc settling compression gain amplitude flatness loading replica bodymode}
     # ppp: time steps per RF period (not an integer: a step locked to the RF
     # phase samples the conduction peaks at the same phases every period and
     # biases the rectified level, -13 % at 50 mV with exactly 10); tstop:
     # transient length (s); nwin: window length in RF periods; settle_t:
-    # settling transient length (s); mc: the Monte Carlo count (lib/cond.tcl).
+    # settling transient length (s); mc: the Monte Carlo count (lib/cond.tcl);
+    # curve_rel: the gain bench's transfer-curve points relative to each
+    # tap's amplitude; lna_tstop: transient length of the decks on the LNA
+    # (gain, compression) and of their curves; lna_p1_corners, comp_corners:
+    # the corners of the LNA's own P1dB sweep and of the compression bench
+    # (typical|sweep|all, lna.tcl picked); comp_pav: the compression sweep
+    # (dBm available), comp_curve: its transfer-curve amplitudes (V);
+    # heavy_amps: the amplitudes of the heavy-load curve (V); mc_ped: the
+    # Monte Carlo states of the replica's zero-RF residual (an operating
+    # point each, so many more than the transient mc).
     variable forms {
-        short {ppp 10.37 tstop 1.5e-6 nwin 24 settle_t 4e-6 mc mc_short mc_ped 30
+        short {ppp 10.37 tstop 1.5e-6 nwin 24 settle_t 4e-6 mc mc_short
                amp_tt {0.02 0.035 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
                amp_corner {0.02 0.05 0.1 0.3 1.0}
                freqs {1e9 2.4e9 6e9}
-               curve_rel {0.8 1.0 1.3}}
+               curve_rel {0.8 1.25}
+               lna_tstop 1e-6 lna_p1_corners typical
+               comp_pav {-27 -16 -14} comp_corners typical
+               comp_curve {0.01 0.018 0.032 0.056 0.1 0.18 0.32 0.56}
+               heavy_amps {0.02 0.05 0.3} mc_ped 30}
         full  {ppp 20.73 tstop 3e-6 nwin 24 settle_t 6e-6 mc mc_full mc_ped 100
                amp_tt {0.02 0.025 0.03 0.035 0.04 0.045 0.05 0.06 0.07 0.08 0.1 0.12
                        0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
                amp_corner {0.02 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
                freqs {1e9 1.5e9 2e9 2.4e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9}
-               curve_rel {0.6 0.8 1.0 1.2 1.4 1.7 2.0 2.4}}
+               curve_rel {0.7 0.85 1.0 1.2 1.4}
+               lna_tstop 1.5e-6 lna_p1_corners all
+               comp_pav {-30 -21 -18 -17 -16 -15 -14 -12} comp_corners sweep
+               comp_curve {0.008 0.011 0.016 0.022 0.032 0.045 0.063 0.09 0.13 0.18 0.25 0.35 0.5 0.7}
+               heavy_amps {0.02 0.035 0.05 0.1 0.3 0.5 0.7 1.0}}
     }
 }
 
@@ -64,6 +81,16 @@ proc dr::tap::corners {form bench} {
         }
     }
     return $l
+}
+
+# instances_in: template text TPL with the fields of EXTRA that hold cell
+# instances (lines with @BODYPIN@, such as the LNA benches' TAPS) filled in,
+# so that body_map gives each of them its body nodes.
+proc dr::tap::instances_in {tpl extra} {
+    dict for {k v} $extra {
+        if {[string first @BODYPIN@ $v] >= 0} {set tpl [string map [list @$k@ $v] $tpl]}
+    }
+    return $tpl
 }
 
 # body_map: {TEXT FIELDS} of template text TPL at corner C: every instance
@@ -156,7 +183,7 @@ proc dr::tap::deck {ctx name tpl c extra {mm 0}} {
 
 # cell_deck: deck writes it, on the cell of CTX as it is.
 proc dr::tap::cell_deck {ctx name tpl c extra {mm 0}} {
-    lassign [body_map $ctx $c [dr::bench::template tap $tpl]] tt bmap
+    lassign [body_map $ctx $c [instances_in [dr::bench::template tap $tpl] $extra]] tt bmap
     set map [dict merge [common_map $ctx $c] $bmap [dict create HEADER [dr::bench::header $c [dict get $ctx net] $mm]] $extra]
     set text [dr::bench::fill $tt $map]
     return [list [dr::bench::write_deck [dict get $ctx out] ${name}_[dr::bench::corner_name $c] $text] $c]
@@ -182,7 +209,21 @@ proc dr::tap::decks_amplitude {ctx} {
         set extra [dict merge [tran_windows $ctx] [dict create AMPS [lsort -real -unique $amps]]]
         lappend r [deck $ctx amplitude tap_tb_amplitude.spice $c $extra]
     }
+    lappend r [deck_heavy $ctx [lindex [corners $form amplitude] 0]]
     return $r
+}
+
+# deck_heavy: the transfer curve at corner C into the second, heavier
+# voltmeter load (lna.tcl: heavy_r_ohm || heavy_c_f) at the form's
+# heavy_amps, with a transient long enough for its slower settling; the
+# parser forms the tap's output resistance from the two loads.
+proc dr::tap::deck_heavy {ctx c} {
+    set L $::dr::tap::lna
+    set t [dict get $L heavy_tstop_s]
+    set extra [dict merge [dict create TSTOP $t AMPS [dict get $ctx F heavy_amps] \
+        PADR [dict get $L heavy_r_ohm] PADC [dict get $L heavy_c_f]] \
+        [dr::bench::windows $t [dr::cond::get f0_hz] [dict get $ctx F nwin]]]
+    return [deck $ctx amplitude_heavy tap_tb_amplitude.spice $c $extra]
 }
 
 # decks_flatness: the output change over frequency at the reference amplitude
@@ -211,9 +252,17 @@ proc dr::tap::decks_settling {ctx} {
     return $r
 }
 
-# decks_loading: the reference stage's gain with and without the tap, Cin.
+# decks_loading: the LNA's S21, S11 and NF with both taps on and without,
+# the tap's input admittance, and the LNA's own input P1dB (no taps) at the
+# corners the form's lna_p1_corners names.
 proc dr::tap::decks_loading {ctx} {
-    return [lmap c [corners [dict get $ctx form] loading] {deck $ctx loading tap_tb_loading.spice $c {}}]
+    set r {}
+    set p1 [picked $ctx loading lna_p1_corners]
+    foreach c [corners [dict get $ctx form] loading] {
+        lappend r [deck $ctx loading tap_tb_loading.spice $c [lna_map $ctx $c]]
+        if {$c in $p1} {lappend r [deck $ctx lna tap_tb_lna.spice $c [lna_p1_extra $ctx $c]]}
+    }
+    return $r
 }
 
 # decks_mc: the tap-to-tap offset of two instances, fixed-seed Monte Carlo
@@ -229,21 +278,35 @@ proc dr::tap::decks_mc {ctx} {
     return [list [deck $ctx mc tap_tb_mc.spice $c $extra 1]]
 }
 
-# decks_gain: two taps at the reference stage's input and output, and the
-# detector's own transfer curve at the same corner (rf-node amplitude).
+# decks_gain: two taps at the LNA's input and output, and the detector's
+# own transfer curve at the same corner (rf-node amplitude) at points
+# around both taps' amplitudes.
 proc dr::tap::decks_gain {ctx} {
-    set aref [dict get $::dr::tap::cond amp_ref_v]
     set r {}
     foreach c [corners [dict get $ctx form] gain] {
-        # stage input: 2 aref open circuit -> about aref at the terminated input
-        set extra [dict merge [tran_windows $ctx] [dict create AIN [expr {2 * $aref}]]]
+        set extra [dict merge [lna_map $ctx $c] [lna_windows $ctx] [gain_source]]
         lappend r [deck $ctx gain tap_tb_gain.spice $c $extra]
-        set amps [lmap k [dict get $ctx F curve_rel] {expr {$k * $aref}}]
-        lappend r [deck $ctx gaincurve tap_tb_amplitude.spice $c [dict merge $extra [dict create AMPS $amps]]]
+        lappend r [deck $ctx gaincurve tap_tb_amplitude.spice $c [dict merge $extra [dict create AMPS [gain_curve_amps $ctx]]]]
     }
     return $r
 }
 
+# decks_compression: the two taps on the LNA over a sweep of input power
+# (form knob comp_pav, dBm available) and the detector's transfer curve at
+# the same corner over the amplitudes both taps see (comp_curve).
+proc dr::tap::decks_compression {ctx} {
+    set F [dict get $ctx F]
+    set vs [lmap p [dict get $F comp_pav] {vsrc_of $p}]
+    set r {}
+    foreach c [picked $ctx compression comp_corners] {
+        set extra [dict merge [lna_map $ctx $c] [lna_windows $ctx] [dict create VSRC $vs]]
+        lappend r [deck $ctx comp tap_tb_compression.spice $c $extra]
+        lappend r [deck $ctx compcurve tap_tb_amplitude.spice $c [dict merge $extra [dict create AMPS [dict get $F comp_curve]]]]
+    }
+    return $r
+}
+
+source [file join [dr::kind::dir tap] benches lna.tcl]
 source [file join [dr::kind::dir tap] benches parse.tcl]
 source [file join [dr::kind::dir tap] benches replica.tcl]
 source [file join [dr::kind::dir tap] benches bodymode.tcl]

@@ -49,12 +49,19 @@ proc dr::tap::monotonic {curve} {
     return 1
 }
 
+# parse_amplitude: per corner the curve, pedestal and the rows' figures;
+# the heavy-load deck gives its own curve and the output resistance.
 proc dr::tap::parse_amplitude {ctx decks} {
     set d [dict create]
     foreach e $decks {
         lassign $e - deck c
         set n [dr::bench::corner_name $c]
         lassign [curve_of $deck] ped curve rfpk ok
+        if {[string match "*/amplitude_heavy_*" $deck]} {
+            dict set d heavy [dict create corner $n ped $ped curve $curve ok $ok \
+                r_ohm [dict get $::dr::tap::lna heavy_r_ohm] c_f [dict get $::dr::tap::lna heavy_c_f]]
+            continue
+        }
         dict set d corners $n $c
         dict set d ped $n $ped
         dict set d curve $n $curve
@@ -67,6 +74,22 @@ proc dr::tap::parse_amplitude {ctx decks} {
         if {$vb ne ""} {dict set d vbody $n [dr::ngspice::num [lindex $vb 1]]}
     }
     return $d
+}
+
+# rout_of: {amp ohm} of the tap's output resistance at every amplitude of
+# the heavy-load curve HEAVY (dict) that CURVE (load R1) also has, from the
+# two loads as a Thevenin source: Ro = (V1 - V2) / (V2 / R2 - V1 / R1).
+proc dr::tap::rout_of {curve heavy} {
+    set r1 [dict get $::dr::tap::cond pad_r_ohm]
+    set r2 [dict get $heavy r_ohm]
+    set l {}
+    foreach p [dict get $heavy curve] {
+        lassign $p a v2
+        set v1 [at_amp $curve $a]
+        if {$v1 eq "" || $v1 <= 0 || $v2 <= 0 || $v2 / $r2 <= $v1 / $r1} continue
+        lappend l [list $a [expr {($v1 - $v2) / ($v2 / $r2 - $v1 / $r1)}]]
+    }
+    return $l
 }
 
 # flat_db: {rel worst}: dB of every point against the f0 point, and the
@@ -175,21 +198,68 @@ proc dr::tap::parse_settling {ctx decks} {
     return $d
 }
 
+# parse_loading: per corner the LNA's S21, S11 and NF with both taps on
+# and without, S21 with one tap on either port; loading = the larger |S21
+# change| of one tap, loading_both = that of both; the tap's Cin, and the
+# LNA's own input P1dB where the lna deck ran.
 proc dr::tap::parse_loading {ctx decks} {
     set d [dict create]
     foreach e $decks {
         lassign $e - deck c
         set n [dr::bench::corner_name $c]
+        if {[string match "*/lna_*" $deck]} {
+            lassign [lna_p1 $deck] p1 pts
+            dict set d lna_p1db $n $p1
+            dict set d lna_p1_curve $n $pts
+            continue
+        }
         set v [dr::ngspice::results $deck]
         dict set d corners $n $c
-        dict set d ped $n [dict get $v ped]
-        dict set d gain_with $n [dict get $v gain_with]
-        dict set d gain_without $n [dict get $v gain_without]
-        dict set d loading $n [expr {abs([dict get $v gain_with] - [dict get $v gain_without])}]
-        dict set d cin $n [dict get $v cin]
-        dict set d gin $n [dict get $v gin]
+        foreach k {ped cin gin s21_with s21_without s21_in_only s21_out_only s11_with s11_without nf_with nf_without} {
+            dict set d $k $n [dict get $v $k]
+        }
+        set s0 [dict get $v s21_without]
+        dict set d loading_both $n [expr {abs([dict get $v s21_with] - $s0)}]
+        dict set d loading $n [expr {max(abs([dict get $v s21_in_only] - $s0), abs([dict get $v s21_out_only] - $s0))}]
     }
     return $d
+}
+
+# lna_p1: {p1db pts} of an lna deck: the available input power [dBm] where
+# the gain 2 A_out / Vs falls 1 dB below the lowest-power point's, and the
+# {pav gain} points.
+proc dr::tap::lna_p1 {deck} {
+    set pts {}
+    foreach r [dr::ngspice::res_lines $deck] {
+        if {[lindex $r 0] ne "pt"} continue
+        lassign $r - vs fo
+        lappend pts [list [pav_of $vs] [dr::bench::db20 [expr {2.0 * $fo / $vs}]]]
+    }
+    return [list [p1db_of $pts] $pts]
+}
+
+# p1db_of: the abscissa where the ordinate of PTS {x gain} first falls 1 dB
+# below that of the lowest x, linear between points; past the last point
+# the last two points are extended by at most 2 dB of abscissa (a short
+# sweep that ends just before the 1 dB point); "none" beyond that.
+proc dr::tap::p1db_of {pts} {
+    set pts [lsort -real -index 0 $pts]
+    if {[llength $pts] < 2} {return none}
+    set g0 [lindex $pts 0 1]
+    set prev ""
+    foreach p $pts {
+        lassign $p x g
+        if {$g <= $g0 - 1.0 && $prev ne ""} {
+            lassign $prev x0 y0
+            return [expr {$x0 + ($x - $x0) * ($g0 - 1.0 - $y0) / ($g - $y0)}]
+        }
+        set prev $p
+    }
+    lassign [lindex $pts end-1] x0 y0
+    lassign [lindex $pts end] x1 y1
+    if {$y1 >= $y0} {return none}
+    set x [expr {$x1 + ($x1 - $x0) * ($g0 - 1.0 - $y1) / ($y1 - $y0)}]
+    return [expr {$x <= $x1 + 2.0 ? $x : "none"}]
 }
 
 proc dr::tap::parse_mc {ctx decks} {
@@ -235,31 +305,28 @@ proc dr::tap::invert {curve dv} {
 }
 
 # gain_point: the gain figures of one gain deck, through CURVE (the
-# detector's transfer curve at the same corner).
+# detector's transfer curve at the same corner).  The truth is the LNA's
+# S21 with both taps on; match is 20 log|1 + S11|, the part of the error
+# that is the LNA's input match (the input tap reads the port voltage, the
+# incident wave times 1 + S11).
 proc dr::tap::gain_point {deck curve} {
     foreach r [dr::ngspice::res_lines $deck] {set g([lindex $r 0]) [lrange $r 1 end]}
     lassign $g(ped) p1 p2
     set c1 [expr {[window_level {*}$g(tap1)] - $p1}]
     set c2 [expr {[window_level {*}$g(tap2)] - $p2}]
     set a1 [invert $curve $c1]; set a2 [invert $curve $c2]
-    lassign $g(pk) inpp outpp
-    set true [dr::ngspice::num [lindex $g(gain_ac) 0]]
+    lassign $g(fund) fin fout
+    set true [dr::ngspice::num [lindex $g(s21) 0]]
     # no positive change at a tap: gain not extractable, error shown as 99 dB
     set ext [expr {($a1 > 0 && $a2 > 0) ? [dr::bench::db20 [expr {$a2 / $a1}]] : "none"}]
     return [dict create ped [list $p1 $p2] change [list $c1 $c2] amp_extracted [list $a1 $a2] \
-        amp_true [list [expr {$inpp / 2.0}] [expr {$outpp / 2.0}]] gain_ac $true \
-        gain_large [dr::bench::db20 [expr {$outpp / $inpp}]] gain_extracted $ext \
+        amp_true [list $fin $fout] gain_ac $true s11 [lindex $g(s11) 0] match [lindex $g(match) 0] \
+        gain_large [dr::bench::db20 [expr {$fout / $fin}]] gain_extracted $ext \
         gain_err [expr {$ext eq "none" ? 99.0 : abs($ext - $true)}] curve $curve]
 }
 
 proc dr::tap::parse_gain {ctx decks} {
-    set curves {}
-    foreach e $decks {
-        lassign $e - deck c
-        if {[string match "*gaincurve_*" $deck]} {
-            dict set curves [dr::bench::corner_name $c] [lindex [curve_of $deck 1] 1]
-        }
-    }
+    set curves [curves_of $decks gaincurve]
     set d [dict create]
     set typ [dict get $curves [dr::bench::typical_name]]
     foreach e $decks {
@@ -273,3 +340,18 @@ proc dr::tap::parse_gain {ctx decks} {
     }
     return $d
 }
+
+# curves_of: corner -> transfer curve (rf-node amplitude, change) of the
+# decks named NAME_<corner> among DECKS.
+proc dr::tap::curves_of {decks name} {
+    set curves {}
+    foreach e $decks {
+        lassign $e - deck c
+        if {[string match "*/${name}_*" $deck]} {
+            dict set curves [dr::bench::corner_name $c] [lindex [curve_of $deck 1] 1]
+        }
+    }
+    return $curves
+}
+
+source [file join [dr::kind::dir tap] benches parse_comp.tcl]
