@@ -17,7 +17,11 @@ dr::kind::load tap
 namespace eval dr::harvest {
     # the tap's key table; body tied is the harvester's choice (spec reason
     # `body`), forward stays a legal dict for the comparison in the sizing
-    variable keys [dict merge $::dr::tap::keys {
+    # (without the detector's replica and bias-current keys: the harvester's
+    # body is tied or held at a voltage)
+    variable keys [dict merge [dict remove $::dr::tap::keys replica ibody] {
+        body   {type enum values {tied forward}
+                why "diode body: substrate (tied) or isolated p-well at a voltage (forward)"}
         share {type enum values {yes no} default yes
                why "yes: mirrored stage pairs put C2_k and C2_k+1 on one Metal5 plate (gnd); no: the tap's tiler (for the area comparison)"}
     }]

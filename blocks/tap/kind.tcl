@@ -170,7 +170,7 @@ proc dr::tap::stage_devices {d {sfx ""} {rf rf} {out out} {body ""}} {
 # gnd), suffixes "" and _r.
 proc dr::tap::devices {d} {
     set recs {}
-    foreach ch [chains $d] sfx {"" _r} {
+    foreach ch [chains $d] sfx [lrange {"" _r} 0 [expr {[llength [chains $d]] - 1}]] {
         lappend recs {*}[stage_devices $d $sfx {*}$ch]
     }
     return $recs
