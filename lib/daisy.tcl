@@ -35,7 +35,8 @@ proc get {d file key} {
         pins       {return [dr::pins::names $d]}
         pin_table  {return [join [lmap p [dr::pins::table $d] {join [lrange $p 0 2] :}]]}
         kind_files {return [kind_files $d all]}
-        layout_faults - spec_faults {return [dr::kind::var [dict get $d kind] $key]}
+        layout_faults {return [dr::kind::var [dict get $d kind] $key]}
+        spec_faults {return [dr::kind::spec_faults $d]}
         fault_benches {
             # the benches of a planted layout fault's spec check (the tap's amplitude bench unless declared)
             set k [dict get $d kind]
@@ -66,14 +67,17 @@ proc alt {d file out} {
 # variant file, on one line (the Makefile evaluates the output of $(shell)).
 proc makevars {files} {
     set out {}
-    set first [dict create]; set lfirst [dict create]
+    set first {}; set covered {}; set lfirst [dict create]
     foreach f [lsort $files] {
         set d [dr::variant::load $f]
         set v [dict get $d name]
         set k [dict get $d kind]
         set specd [dict size [dict get [dr::kind::call $k spec $d] rows]]
-        if {![dict exists $first $k] && [llength [dr::kind::var $k spec_faults]] && $specd} {
-            dict set first $k $v
+        # spec faults: a variant of each kind for every fault name not yet covered
+        set names [lmap {n - - -} [dr::kind::spec_faults $d] {list $k $n}]
+        if {$specd && [llength [lmap n $names {expr {$n in $covered ? [continue] : $n}}]]} {
+            lappend first $v
+            lappend covered {*}$names
         }
         if {![dict exists $lfirst $k] && [llength [dr::kind::var $k layout_faults]] && $specd} {
             dict set lfirst $k $v
@@ -83,7 +87,7 @@ proc makevars {files} {
             lappend out "\$(eval K[string toupper $role]_$v := [join [kind_files $d $role]])"
         }
     }
-    lappend out "\$(eval FAULT_SPEC_VARIANTS := [dict values $first])"
+    lappend out "\$(eval FAULT_SPEC_VARIANTS := $first)"
     lappend out "\$(eval FAULT_LAYOUT_VARIANTS := [lsort [dict values $lfirst]])"
     return [join $out]
 }

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # fault_spec.tcl -- planted faults for the spec engine: each fault the kind
-# declares (variable spec_faults: name {edits} bench row) is applied to a
+# declares for the variant (dr::kind::spec_faults: name {edits} bench row) is applied to a
 # copy of the variant's hand-written netlist (device parameters scaled),
 # the bench runs on the copy and the spec check judges it.  A fault is
 # caught when its row FAILs while the good variant's extracted check passes
@@ -91,7 +91,7 @@ proc main {argv} {
     if {$v eq ""} {error "usage: fault_spec.tcl VARIANT"}
     set d [dr::variant::load [file join $::dr::io::ROOT variants $v.tcl]]
     set missed 0
-    foreach {name edits bench row} [dr::kind::var [dict get $d kind] spec_faults] {
+    foreach {name edits bench row} [dr::kind::spec_faults $d] {
         set r [run_fault $v $d $name $edits $bench $row]
         puts $r
         if {[string match "*: missed*" $r]} {set missed 1}

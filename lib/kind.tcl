@@ -75,3 +75,12 @@ proc dr::kind::var {kind name} {
     if {![info exists ::dr::${kind}::$name]} {error "kind '$kind' declares no '$name'"}
     return [set ::dr::${kind}::$name]
 }
+
+# spec_faults: the planted spec faults {name {edits} benches row ...} of
+# variant D: its kind's hook spec_faults D where the faults depend on the
+# variant (a replica has one of its own), else the kind's variable.
+proc dr::kind::spec_faults {d} {
+    set kind [dict get $d kind]
+    if {[has $kind spec_faults]} {return [call $kind spec_faults $d]}
+    return [var $kind spec_faults]
+}

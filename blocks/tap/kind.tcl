@@ -198,4 +198,16 @@ namespace eval dr::tap {
     variable model_planted {vt0+=0.1 only=z27,a27_03,zm40,am40_03}
 }
 
+# spec_faults: the planted spec faults of tap D: a replica's RF input left
+# on the RF (every replica C1's top plate moved from gnd to rf), which the
+# reading's change must fail; the kind's c1_tenth for every other tap.
+proc dr::tap::spec_faults {d} {
+    if {![replica $d]} {return $::dr::tap::spec_faults}
+    set edits {}
+    for {set k 1} {$k <= [dict get $d stages]} {incr k} {
+        lappend edits [list XC1_${k}_r nodes [list gnd a${k}_r] [list rf a${k}_r]]
+    }
+    return [list replica_rf $edits {replica} vout50_ref]
+}
+
 source [file join [dr::kind::dir tap] spec.tcl]
