@@ -58,7 +58,7 @@ proc dr::sizing::op_deck {d f mos temp} {
     append s ".control\nop\nlet ped = v(out)\n"
     switch [dict get $d body] {
         forward   {append s "let ib = -i(vb_vbody)\nlet vb = v(vbody)\n"}
-        forward_i {append s "let ib = [dr::tap::body_current $d]\nlet vb = v(vbody)\n"}
+        forward_i {append s "let ib = [dr::tap::body_current $d vbody]\nlet vb = v(vbody)\n"}
         default   {append s "let ib = 0\nlet vb = 0\n"}
     }
     append s "echo RESULT ped \$&ped\necho RESULT ib \$&ib\necho RESULT vb \$&vb\n"
