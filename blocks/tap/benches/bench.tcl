@@ -129,8 +129,7 @@ proc dr::tap::common_map {ctx c} {
         F0 [dr::cond::get f0_hz] RSRC [dr::cond::get source_ohm] \
         PADR [dict get $::dr::tap::cond pad_r_ohm] PADC [dict get $::dr::tap::cond pad_c_f] \
         AREF [dict get $::dr::tap::cond amp_ref_v] PPP [dict get $ctx F ppp] \
-        VDD $vdd VBIAS [expr {0.85 * $vdd / 1.2}] \
-        REFSTAGE [file join [dr::kind::dir tap] benches tap_refstage.spice]]
+        VDD $vdd]
 }
 
 # single_context: CTX whose decks see the first tap of a cell with more

@@ -44,7 +44,9 @@ proc dr::tap::pav_of {vs} {
 # (out o2): two tap cells, or what the context's `taps` says (the pair);
 # TAPIN, TAPOUT: one tap (the context's cell) on inc (out o4), on outd (out o5).
 proc dr::tap::lna_map {ctx c} {
+    # the cell as a single tap (a replica's twin stays inside the wrapper);
     # body nodes and their sources: body_map, from the @BODYPIN@ of each line
+    set ctx [single_context $ctx]
     set b @BODYPIN@
     set cell [dict get $ctx cell]
     set taps [expr {[dict exists $ctx taps] ? [dict get $ctx taps] : "X1 in o1 0 $b $cell\nX2 out o2 0 $b $cell"}]
