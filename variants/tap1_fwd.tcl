@@ -1,4 +1,4 @@
-# tap1_fwd -- default variant: single-stage tap, body fed 30 nA per stage (forward_i).
+# tap1_fwd -- default variant: single-stage tap, forward body bias 0.6 V.
 # Sizes from docs/sizing/tap.md (make sizing).
 kind tap
 name tap1_fwd
@@ -6,4 +6,4 @@ stages 1
 w 4.0   l 0.5  nf 1
 c1_w 6.0  c1_l 6.0
 c2_w 2.0  c2_l 2.0
-body forward_i  ibody 30
+body forward  vbody 0.6

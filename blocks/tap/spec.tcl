@@ -20,7 +20,8 @@ namespace eval dr::tap {
     # the written reasons that the rows' scope (temps, when) points to
     # (rows name them: `scope` for the temperature cut, `when_scope` for the body-mode cut)
     variable scope_reasons [dict create \
-        cold "Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. The single-stage detectors use body forward_i (a bias current), whose rows pass or fail at -40, 27 and 85 C. The multi-stage taps tap2..4_fwd stay voltage-biased in this release: their current-fed sizes are not characterised yet (body current per stage, settling and gain error of N stages on one p-well)." \
+        cold "Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release." \
+        gain_i "Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail." \
         model_i "Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell." \
         tied "Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap."]
 
@@ -66,6 +67,10 @@ proc dr::tap::mode_rows {rows d} {
     if {[dict get $d body] ne "forward_i"} {return $rows}
     dict for {id r} $rows {
         dict set rows $id [dict remove $r temps scope]
+    }
+    if {[dict exists $rows gain_err]} {
+        dict set rows gain_err when {body forward}
+        dict set rows gain_err when_scope gain_i
     }
     dict set rows vbody_pin {figure "Body pin voltage at the bias current" unit V kind max brief "-" limit 0.9
         reason "Project row of the current-fed body: the compliance the body current source must have. 0.9 V leaves 0.3 V of headroom under the 1.2 V supply for an on-chip current source (a later bias leaf) and keeps the tub/substrate junction far from breakdown; the junction voltage rises about 2 mV/K as it cools (docs/sizing/tap.md section 5)."

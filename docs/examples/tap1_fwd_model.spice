@@ -6,7 +6,7 @@
 .include views/tap1_fwd/dr_tap1_fwd_model.spice
 Vrf src 0 dc 0 sin(0 0.05 2.4e9)
 Rs src rf 50
-Ib 0 vbody dc 30n
+Vb vbody 0 0.6
 X1 rf out 0 vbody dr_tap1_fwd_model
 Rm out 0 10e6
 Cm out 0 100f

@@ -1,6 +1,5 @@
 * tap1_fwd, the extracted transistor netlist, at 50 mV peak and 2.4 GHz from
-* 50 ohm, read by a 10 Mohm voltmeter (100 fF with its probe), its body fed
-* 30 nA (body forward_i: the tester's current source on vbody).  Run from the
+* 50 ohm, read by a 10 Mohm voltmeter (100 fF with its probe).  Run from the
 * repository root after `make`, with the kit's .spiceinit beside it:
 *   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b docs/examples/tap1_fwd_netlist.spice
 * The detector's output is the change against the zero-RF reading.
@@ -9,7 +8,7 @@
 .include build/tap1_fwd/dr_tap1_fwd.pex.spice
 Vrf src 0 dc 0 sin(0 0.05 2.4e9)
 Rs src rf 50
-Ib 0 vbody dc 30n
+Vb vbody 0 0.6
 X1 rf out 0 vbody dr_tap1_fwd
 Rm out 0 10e6
 Cm out 0 100f

@@ -1,17 +1,20 @@
 # bodymode.tcl -- the bodymode bench (kind tap): the two body drives side
 # by side over temperature (mos_tt, cap_typ): the variant's bias current and
 # the fixed voltage of body forward (the kind's vbody default), pedestal and
-# output change at the reference amplitude.  Only a single-stage current-fed
-# tap without a replica runs it (the datasheet of tap1_fwd carries the
-# comparison); every other cell runs no deck.
+# output change at the reference amplitude.  Only a single-stage tap in an
+# isolated p-well without a replica runs it (the datasheet of tap1_fwd
+# carries the comparison); every other cell runs no deck.
 
 namespace eval dr::tap {}
 
-# bodymode_drives: {label d} of the two drives of D, or none.
+# bodymode_drives: {label d} of the two drives of D (its own bias and the
+# other drive at the kind's default), or none.
 proc dr::tap::bodymode_drives {d} {
-    if {[dict get $d kind] ne "tap" || [dict get $d body] ne "forward_i" || [dict get $d stages] != 1 || [dr::tap::replica $d]} {return {}}
-    set vb [dict get [dict get $::dr::tap::keys vbody] default]
-    return [list current $d voltage [dict remove [dict replace $d body forward vbody $vb] ibody]]
+    if {[dict get $d kind] ne "tap" || ![isolated $d] || [dict get $d stages] != 1 || [replica $d]} {return {}}
+    set vb [expr {[dict exists $d vbody] ? [dict get $d vbody] : [dict get [dict get $::dr::tap::keys vbody] default]}]
+    set ib [expr {[dict exists $d ibody] ? [dict get $d ibody] : [dict get [dict get $::dr::tap::keys ibody] default]}]
+    return [list current [dict remove [dict replace $d body forward_i ibody $ib] vbody] \
+        voltage [dict remove [dict replace $d body forward vbody $vb] ibody]]
 }
 
 proc dr::tap::decks_bodymode {ctx} {

@@ -62,7 +62,7 @@ through `make sizing`.
 
 | kind | what | variants |
 |---|---|---|
-| `tap` | charge-pump detector tap, N = 1..4, body tied, or in an isolated p-well held at a voltage (`body forward`) or fed a current (`body forward_i`, key `ibody` nA per stage); `replica 1` adds an identical tap with its RF input grounded (pin `out_ref`: read out - out_ref) | tap1_fwd (forward_i), tap1_rep (forward_i), tap2..4_fwd (forward), tap1_tied |
+| `tap` | charge-pump detector tap, N = 1..4, body tied, or in an isolated p-well held at a voltage (`body forward`) or fed a current (`body forward_i`, key `ibody` nA per stage); `replica 1` adds an identical tap with its RF input grounded (pin `out_ref`: read out - out_ref) | tap1..4_fwd (forward), tap1_rep (forward_i), tap1_tied |
 | `harvest` | harvesting rectifier, N = 1..4, the tap's stage sized for output power into a stated load (1 Mohm at -25 dBm absorbed, 2.4 GHz); its tiler mirrors stage pairs so neighbouring hold capacitors share one Metal5 plate | harvest1..4 |
 | `pair` | two taps side by side for the input and output of a stage (gain from two readings); `replica 1` gives each its replica (the gain-extraction configuration, four readings) | pair1_fwd (forward) |
 | `atten` | T attenuator in rppd (document 003: R1 = R2 = 23.8, R3 = 40.6 ohm at 9 dB, 50 ohm) | att9 |
@@ -123,7 +123,7 @@ kit's `.spiceinit` beside them (`cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spic
 .include build/tap1_fwd/dr_tap1_fwd.pex.spice
 Vrf src 0 dc 0 sin(0 0.05 2.4e9)
 Rs src rf 50
-Ib 0 vbody dc 30n
+Vb vbody 0 0.6
 X1 rf out 0 vbody dr_tap1_fwd
 Rm out 0 10e6
 Cm out 0 100f
