@@ -14,7 +14,7 @@ proc dr::tap::ds_body {d dir} {
     if {![isolated $d]} {return ""}
     set t "## Body bias\n\n"
     if {[dict get $d body] eq "forward"} {
-        return "$t Every body pin is held at [dict get $d vbody] V by the user's supply.\n\n"
+        return "${t}Every body pin is held at [dict get $d vbody] V by the user's supply.\n\n[ds_bodymode $dir]"
     }
     set amp [dr::bench::read_dat $dir amplitude]
     set vbs [dict values [dict get $amp vbody]]
