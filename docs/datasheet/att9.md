@@ -8,7 +8,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 
 | Key | Value | Unit | Range |
 | --- | --- | --- | --- |
-| kind | atten |  | tap/pair/atten |
+| kind | atten |  | tap/pair/atten/harvest/rfsw/loopback |
 | name | att9 |  | [a-z][a-z0-9_]{0,31} |
 | atten_db | 9.0 | dB | 1.0..30.0 dB |
 | z0 | 50.0 | ohm | 10.0..200.0 ohm |

@@ -8,7 +8,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 
 | Key | Value | Unit | Range |
 | --- | --- | --- | --- |
-| kind | harvest |  | tap/pair/atten/harvest |
+| kind | harvest |  | tap/pair/atten/harvest/rfsw/loopback |
 | name | harvest4 |  | [a-z][a-z0-9_]{0,31} |
 | stages | 4 |  | 1..4 |
 | w | 2.0 | um | 0.15..20.0 um |

@@ -8,7 +8,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 
 | Key | Value | Unit | Range |
 | --- | --- | --- | --- |
-| kind | pair |  | tap/pair/atten |
+| kind | pair |  | tap/pair/atten/harvest/rfsw/loopback |
 | name | pair1_fwd |  | [a-z][a-z0-9_]{0,31} |
 | stages | 1 |  | 1..4 |
 | w | 4.0 | um | 0.15..20.0 um |
@@ -20,8 +20,9 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | c2 | 6.32 | fF | 6.3..1350 fF |
 | c2_w | 2.0 | um | 2.0..30.0 um |
 | c2_l | 2.0 | um | 2.0..30.0 um |
-| body | forward |  | tied/forward |
+| body | forward |  | tied/forward/forward_i |
 | vbody | 0.6 | V | 0.0..0.7 V |
+| replica | 0 |  | 0..1 |
 
 ## Pins
 
@@ -34,7 +35,8 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 | 3 | rf_b | input | signal | left |
 | 4 | out_b | output | signal | right |
 | 5 | gnd | inout | ground | bottom |
-| 6 | vbody | inout | power | top |
+| 6 | vbody_a | inout | power | top |
+| 7 | vbody_b | inout | power | top |
 
 ## Specification (extracted netlist)
 
@@ -43,18 +45,19 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.9 fF | 16.38 fF | 18.22 fF | 4 | 18.22 fF @ff_wcs_wcs_v1.1_t85 | 11.78 fF | PASS  | 0 |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.9 fF | 16.38 fF | 18.21 fF | 4 | 18.21 fF @ff_wcs_wcs_v1.1_t85 | 11.79 fF | PASS  | 0 |
 | loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0013 dB | 0.0013 dB | 0.0144 dB | 4 | 0.0144 dB @ff_bcs_bcs_v1.1_t85 | 0.0856 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.69 mV | 0.2753 mV | 11.69 mV | 3 | 11.69 mV @tt_typ_typ_v1.0_t27 | 6.691 mV | PASS  | 1 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.69 mV | 0.2754 mV | 11.69 mV | 3 | 11.69 mV @tt_typ_typ_v1.0_t27 | 6.693 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.00976 dB | 0.00976 dB | 0.2463 dB | 3 | 0.07459 dB @ff_bcs_bcs_v1.1_t85 | 0.9254 dB | PASS  | 0 |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.00967 dB | 0.00967 dB | 0.2473 dB | 3 | 0.07469 dB @ff_bcs_bcs_v1.1_t85 | 0.9253 dB | PASS  | 0 |
 | settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4608 us | 0.01708 us | 3.255 us | 3 | 0.4608 us @tt_typ_typ_v1.0_t27 | 0.5392 us | PASS  | 1 |
-| offset | Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred | - | <= 0.3 dB | 0.2481 dB | 0.2481 dB | 0.2481 dB | 1 | 0.2481 dB @tt_typ_typ_v1.0_t27 | 0.05189 dB | PASS  | 0 |
-| gain_err | Gain read from the two taps, error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2869 dB | 0.2713 dB | 0.348 dB | 3 | 0.348 dB @ss_wcs_wcs_v0.9_t27 | 0.152 dB | PASS (with mismatch abs(mean) + 3 sigma 0.248 dB) | 0 |
-| gain_err_temp | Gain read from the two taps, error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.0051 dB | 0.7569 dB | 2 | 0.7569 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.177 dB | 0.177 dB | 0.177 dB | 1 | 0.177 dB @tt_typ_typ_v1.0_t27 | 0.323 dB | PASS (worst point a0_03_b) | 0 |
+| offset | Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred | - | <= 0.3 dB | 0.2487 dB | 0.2487 dB | 0.2487 dB | 1 | 0.2487 dB @tt_typ_typ_v1.0_t27 | 0.05131 dB | PASS  | 0 |
+| gain_err | Gain read from the two taps, error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.287 dB | 0.2704 dB | 0.3484 dB | 3 | 0.3484 dB @ss_wcs_wcs_v0.9_t27 | 0.1516 dB | PASS (with mismatch abs(mean) + 3 sigma 0.249 dB) | 0 |
+| gain_err_temp | Gain read from the two taps, error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.004894 dB | 0.8384 dB | 2 | 0.8384 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
 | area | Area (two taps) | <= 1500 um^2 per tap | <= 3000 um^2 | 650.2 um^2 | 650.2 um^2 | 650.2 um^2 | 1 | 650.2 um^2 @layout | 2350 um^2 | PASS  | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0014 dB | 0.0005 dB | 0.0219 dB | 4 | 0.0014 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1855 dB | 0.1855 dB | 0.1855 dB | 1 | 0.1855 dB @tt_typ_typ_v1.0_t27 | 0.8145 dB | PASS  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1853 dB | 0.1853 dB | 0.1853 dB | 1 | 0.1853 dB @tt_typ_typ_v1.0_t27 | 0.8147 dB | PASS  | 0 |
 
 ### Revision reasons and scope
 
@@ -62,7 +65,9 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **offset**: Project row of the pair: the user divides the two taps' readings, so their mismatch is a gain error. 0.3 dB of the brief's 0.5 dB gain-error budget goes to mismatch, the rest to process and supply tracking. Fixed-seed Monte Carlo with the kit mismatch sections on the laid-out pair; the mean offset is the systematic part (the two taps' surroundings differ at the row's ends), 3 sigma the random part.
 - **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
 - **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
-- **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
+- **cold** (scope): Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release.
+- **gain_i** (scope): Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail.
+- **model_i** (scope): Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell.
 - **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
 
 ## Capacitors as drawn
@@ -83,14 +88,14 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
 | 0.02 | -23.98 | 1.942 |
-| 0.035 | -19.12 | 5.858 |
+| 0.035 | -19.12 | 5.859 |
 | 0.05 | -16.02 | 11.69 |
-| 0.1 | -10.00 | 41.79 |
-| 0.3 | -0.46 | 227.7 |
+| 0.1 | -10.00 | 41.8 |
+| 0.3 | -0.46 | 227.8 |
 | 0.5 | 3.98 | 454 |
-| 0.7 | 6.90 | 699.4 |
+| 0.7 | 6.90 | 699.2 |
 | 0.9 | 9.08 | 959.1 |
-| 1 | 10.00 | 1094 |
+| 1 | 10.00 | 1093 |
 
 ## Output resistance and a heavier voltmeter load
 
@@ -102,9 +107,9 @@ Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V
 
 | Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
 | --- | --- | --- | --- |
-| 0.02 | 1.942 | 0.8816 | 1.542 |
+| 0.02 | 1.942 | 0.8817 | 1.543 |
 | 0.05 | 11.69 | 5.456 | 1.455 |
-| 0.3 | 227.7 | 160.6 | 0.4873 |
+| 0.3 | 227.8 | 160.6 | 0.4873 |
 
 ## Pedestal
 
@@ -116,13 +121,17 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 | 27 | mos_tt | cap_typ | 1.0 | 8.325 |
 | 85 | mos_ff | cap_bcs | 1.1 | 62.14 |
 
+## Body bias
+
+Every body pin is held at 0.6 V by the user's supply.
+
 ## Monte Carlo (mismatch)
 
 Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at the reference amplitude.
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 11.66 | 0.1825 | 0.5224 | 0.09269 | 0.2481 |
+| tt_typ_typ_v1.0_t27 | 10 | 11.66 | 0.1825 | 0.5224 | 0.09418 | 0.2487 |
 
 ## The LNA under test (bench fixture)
 
@@ -157,14 +166,14 @@ Reading table (output change against the input power at the tap's rf pin, P = A^
 
 | Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
 | --- | --- | --- | --- | --- |
-| 0.02 | -23.98 | 0.03673 | 1.942 | 1.196 |
-| 0.05 | -16.02 | 0.2753 | 11.69 | 7.462 |
-| 0.1 | -10.00 | 1.785 | 41.79 | 29.66 |
-| 0.3 | -0.46 | 92.05 | 227.7 | 213.2 |
-| 1 | 10.00 | 948.5 | 1094 | 1094 |
+| 0.02 | -23.98 | 0.03676 | 1.942 | 1.196 |
+| 0.05 | -16.02 | 0.2754 | 11.69 | 7.463 |
+| 0.1 | -10.00 | 1.786 | 41.8 | 29.66 |
+| 0.3 | -0.46 | 92.06 | 227.8 | 213.2 |
+| 1 | 10.00 | 948.6 | 1093 | 1092 |
 
 Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
-1.499 mV, the output tap by 42.06 mV. The 27 C column puts them at
+1.5 mV, the output tap by 42.06 mV. The 27 C column puts them at
 0.01754 V pk (-25.12 dBm) and 0.1004 V pk (-9.96 dBm): gain
 15.15 dB; the LNA's S21 (taps on) is 15.14 dB.
 
@@ -176,11 +185,11 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.039 | -0.180 | -0.143 | 0.002 | 1.499 | 42.06 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.92 | 0.757 | -0.192 | -0.218 | -0.731 | 0.03038 | 2.182 |
-| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.42 | 0.005 | -0.110 | -0.067 | -0.038 | 0.9313 | 25.56 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.57 | 0.100 | -0.200 | -0.234 | -0.067 | 0.8568 | 22.28 |
-| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.39 | 0.023 | -0.088 | -0.065 | 0.001 | 1.471 | 45.06 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.038 | -0.180 | -0.143 | 0.001 | 1.5 | 42.06 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.84 | 0.838 | -0.192 | -0.219 | -0.811 | 0.0315 | 2.233 |
+| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.42 | 0.005 | -0.110 | -0.068 | -0.038 | 0.9314 | 25.56 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.57 | 0.100 | -0.200 | -0.234 | -0.066 | 0.8568 | 22.28 |
+| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.39 | 0.022 | -0.088 | -0.066 | -0.0 | 1.472 | 45.06 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
@@ -210,34 +219,34 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_pai
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_005 | 27 | 2.4 | 0.05 | 0.01158 | 0.01161 | 0.01979 |
-| a27_005_b | 27 | 2.4 | 0.05 | 0.01159 | 0.01161 | 0.01574 |
-| a27_01 | 27 | 2.4 | 0.1 | 0.04153 | 0.0417 | 0.03530 |
-| a27_01_b | 27 | 2.4 | 0.1 | 0.04155 | 0.0417 | 0.03139 |
-| a27_02 | 27 | 2.4 | 0.2 | 0.1271 | 0.1271 | -0.00410 |
-| a27_02_b | 27 | 2.4 | 0.2 | 0.1272 | 0.1271 | -0.00751 |
-| a27_03 | 27 | 2.4 | 0.3 | 0.2277 | 0.2262 | -0.05645 |
-| a27_03_b | 27 | 2.4 | 0.3 | 0.2278 | 0.2262 | -0.05957 |
+| a27_005 | 27 | 2.4 | 0.05 | 0.01158 | 0.01161 | 0.02022 |
+| a27_005_b | 27 | 2.4 | 0.05 | 0.01159 | 0.01161 | 0.01729 |
+| a27_01 | 27 | 2.4 | 0.1 | 0.04154 | 0.04171 | 0.03545 |
+| a27_01_b | 27 | 2.4 | 0.1 | 0.04155 | 0.04171 | 0.03255 |
+| a27_02 | 27 | 2.4 | 0.2 | 0.1271 | 0.1271 | -0.00405 |
+| a27_02_b | 27 | 2.4 | 0.2 | 0.1272 | 0.1271 | -0.00658 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.2277 | 0.2263 | -0.05642 |
+| a27_03_b | 27 | 2.4 | 0.3 | 0.2278 | 0.2263 | -0.05870 |
 | a27_1 | 27 | 2.4 | 1.0 | 1.092 | 1.092 | -0.00056 |
-| a27_1_b | 27 | 2.4 | 1.0 | 1.092 | 1.092 | -0.00310 |
-| f1_03 | 27 | 1 | 0.3 | 0.2277 | 0.2263 | -0.05640 |
-| f1_03_b | 27 | 1 | 0.3 | 0.2278 | 0.2263 | -0.05949 |
-| f6_03 | 27 | 6 | 0.3 | 0.2275 | 0.2259 | -0.05966 |
-| f6_03_b | 27 | 6 | 0.3 | 0.2275 | 0.2259 | -0.06279 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.1588 | 0.1589 | 0.00511 |
-| am40_03_b | -40 | 2.4 | 0.3 | 0.1589 | 0.1589 | 0.00085 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.3767 | 0.3767 | 0.00200 |
-| am40_05_b | -40 | 2.4 | 0.5 | 0.3768 | 0.3767 | -0.00137 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.2269 | 0.2297 | 0.10359 |
-| a85_03_b | 85 | 2.4 | 0.3 | 0.227 | 0.2297 | 0.10038 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.462 | 0.4566 | -0.10237 |
-| a85_05_b | 85 | 2.4 | 0.5 | 0.4622 | 0.4566 | -0.10520 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.2077 | 0.2036 | -0.17479 |
-| a0_03_b | 0 | 2.4 | 0.3 | 0.2078 | 0.2036 | -0.17809 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.2329 | 0.2355 | 0.09680 |
-| a55_03_b | 55 | 2.4 | 0.3 | 0.233 | 0.2355 | 0.09367 |
+| a27_1_b | 27 | 2.4 | 1.0 | 1.092 | 1.092 | -0.00239 |
+| f1_03 | 27 | 1 | 0.3 | 0.2278 | 0.2263 | -0.05637 |
+| f1_03_b | 27 | 1 | 0.3 | 0.2278 | 0.2263 | -0.05866 |
+| f6_03 | 27 | 6 | 0.3 | 0.2275 | 0.2259 | -0.05967 |
+| f6_03_b | 27 | 6 | 0.3 | 0.2275 | 0.2259 | -0.06196 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.1588 | 0.1589 | 0.00451 |
+| am40_03_b | -40 | 2.4 | 0.3 | 0.1589 | 0.1589 | 0.00134 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.3767 | 0.3768 | 0.00146 |
+| am40_05_b | -40 | 2.4 | 0.5 | 0.3768 | 0.3768 | -0.00098 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.227 | 0.2297 | 0.10335 |
+| a85_03_b | 85 | 2.4 | 0.3 | 0.227 | 0.2297 | 0.10098 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.4621 | 0.4567 | -0.10266 |
+| a85_05_b | 85 | 2.4 | 0.5 | 0.4622 | 0.4567 | -0.10471 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.2078 | 0.2036 | -0.17494 |
+| a0_03_b | 0 | 2.4 | 0.3 | 0.2078 | 0.2036 | -0.17741 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.2329 | 0.2355 | 0.09684 |
+| a55_03_b | 55 | 2.4 | 0.3 | 0.233 | 0.2355 | 0.09456 |
 
-Worst point a0_03_b: 0.178 dB; margin 0.32 dB.
+Worst point a0_03_b: 0.177 dB; margin 0.32 dB.
 
 ## Plots
 

@@ -8,7 +8,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 
 | Key | Value | Unit | Range |
 | --- | --- | --- | --- |
-| kind | rfsw |  | tap/pair/atten/rfsw/loopback |
+| kind | rfsw |  | tap/pair/atten/harvest/rfsw/loopback |
 | name | sw1 |  | [a-z][a-z0-9_]{0,31} |
 | w_series | 140.0 | um | 10.0..400.0 um |
 | w_shunt | 220.0 | um | 10.0..400.0 um |

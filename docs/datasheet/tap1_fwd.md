@@ -8,7 +8,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 
 | Key | Value | Unit | Range |
 | --- | --- | --- | --- |
-| kind | tap |  | tap/pair/atten |
+| kind | tap |  | tap/pair/atten/harvest/rfsw/loopback |
 | name | tap1_fwd |  | [a-z][a-z0-9_]{0,31} |
 | stages | 1 |  | 1..4 |
 | w | 4.0 | um | 0.15..20.0 um |
@@ -20,8 +20,9 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | c2 | 6.32 | fF | 6.3..1350 fF |
 | c2_w | 2.0 | um | 2.0..30.0 um |
 | c2_l | 2.0 | um | 2.0..30.0 um |
-| body | forward |  | tied/forward |
+| body | forward |  | tied/forward/forward_i |
 | vbody | 0.6 | V | 0.0..0.7 V |
+| replica | 0 |  | 0..1 |
 
 ## Pins
 
@@ -46,19 +47,22 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.69 mV | 0.2754 mV | 11.69 mV | 3 | 11.69 mV @tt_typ_typ_v1.0_t27 | 6.693 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.009758 dB | 0.009758 dB | 0.2476 dB | 3 | 0.07469 dB @ff_bcs_bcs_v1.1_t85 | 0.9253 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2384 dB | 0.2242 dB | 0.2927 dB | 3 | 0.2927 dB @ss_wcs_wcs_v0.9_t27 | 0.2073 dB | PASS (with mismatch abs(mean) + 3 sigma 0.195 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.01003 dB | 0.735 dB | 2 | 0.735 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2383 dB | 0.2248 dB | 0.2927 dB | 3 | 0.2927 dB @ss_wcs_wcs_v0.9_t27 | 0.2073 dB | PASS (with mismatch abs(mean) + 3 sigma 0.195 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.009576 dB | 0.8053 dB | 2 | 0.8053 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
 | settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4608 us | 0.01708 us | 3.255 us | 3 | 0.4608 us @tt_typ_typ_v1.0_t27 | 0.5392 us | PASS  | 1 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 302.8 um^2 | 302.8 um^2 | 302.8 um^2 | 1 | 302.8 um^2 @layout | 1197 um^2 | PASS  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.175 dB | 0.175 dB | 0.175 dB | 1 | 0.175 dB @tt_typ_typ_v1.0_t27 | 0.325 dB | PASS (worst point a0_03) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0014 dB | 0.0005 dB | 0.0219 dB | 4 | 0.0014 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1951 dB | 0.1951 dB | 0.1951 dB | 1 | 0.1951 dB @tt_typ_typ_v1.0_t27 | 0.8049 dB | PASS  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1926 dB | 0.1926 dB | 0.1926 dB | 1 | 0.1926 dB @tt_typ_typ_v1.0_t27 | 0.8074 dB | PASS  | 0 |
 
 ### Revision reasons and scope
 
 - **vout50**: Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous.
 - **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
 - **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
-- **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
+- **cold** (scope): Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release.
+- **gain_i** (scope): Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail.
+- **model_i** (scope): Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell.
 - **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
 
 ## Capacitors as drawn
@@ -111,6 +115,20 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 | -40 | mos_ss | cap_wcs | 0.9 | 0.006022 |
 | 27 | mos_tt | cap_typ | 1.0 | 8.325 |
 | 85 | mos_ff | cap_bcs | 1.1 | 62.14 |
+
+## Body bias
+
+Every body pin is held at 0.6 V by the user's supply.
+
+### The two body drives side by side
+
+mos_tt, cap_typ; output change at 0.05 V peak against zero RF; pedestal = zero-RF output.
+
+| Temp [C] | Current-fed: body pin [V] | pedestal [mV] | change [mV] | 0.6 V body: pedestal [mV] | change [mV] |
+| --- | --- | --- | --- | --- | --- |
+| -40 | 0.7767 | 36 | 4.757 | 0.06336 | 3.873 |
+| 27 | 0.6344 | 18.56 | 11.14 | 8.325 | 11.69 |
+| 85 | 0.4968 | 8.61 | 12.96 | 50.15 | 8.605 |
 
 ## Monte Carlo (mismatch)
 
@@ -172,9 +190,9 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.19 | 0.044 | -0.180 | -0.144 | 0.007 | 1.498 | 42.06 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.94 | 0.735 | -0.192 | -0.220 | -0.706 | 0.03123 | 2.293 |
-| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.43 | 0.010 | -0.110 | -0.067 | -0.033 | 0.9303 | 25.56 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.19 | 0.044 | -0.180 | -0.146 | 0.009 | 1.498 | 42.06 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.87 | 0.805 | -0.192 | -0.221 | -0.776 | 0.03116 | 2.225 |
+| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.43 | 0.010 | -0.110 | -0.068 | -0.033 | 0.9304 | 25.56 |
 | ss_wcs_wcs_v0.9_t27 | 14.67 | 14.57 | 0.098 | -0.200 | -0.234 | -0.065 | 0.8565 | 22.28 |
 | ff_bcs_bcs_v1.1_t27 | 15.37 | 15.4 | 0.030 | -0.088 | -0.066 | 0.008 | 1.469 | 45.06 |
 
@@ -182,14 +200,14 @@ Input P1dB read from the two taps against the true one (the LNA's fundamental ou
 
 | Corner | True input P1dB [dBm] | Read from the taps [dBm] | Error [dB] | Settled |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | -15.25 | -15.45 | 0.20 | yes |
+| tt_typ_typ_v1.0_t27 | -15.25 | -15.45 | 0.19 | yes |
 
 The sweep at tt_typ_typ_v1.0_t27:
 
 | Available power [dBm] | Input power read [dBm] | Gain read [dB] | True gain [dB] |
 | --- | --- | --- | --- |
 | -27.00 | -27.11 | 15.19 | 15.02 |
-| -16.00 | -15.92 | 14.35 | 14.26 |
+| -16.00 | -15.92 | 14.35 | 14.25 |
 | -14.00 | -13.79 | 13.65 | 13.63 |
 
 ## Area
@@ -230,6 +248,7 @@ Worst point a0_03: 0.175 dB; margin 0.33 dB.
 - tap1_fwd: pedestal (zero-RF output) against temperature: ![tap1_fwd_pedestal](plots/tap1_fwd_pedestal.png)
 - tap1_fwd: tap-to-tap offset of the output change at 50 mV peak: ![tap1_fwd_mc](plots/tap1_fwd_mc.png)
 - tap1_fwd: LNA gain against input power, read from two taps and true: ![tap1_fwd_compression](plots/tap1_fwd_compression.png)
+- tap1_fwd: the two body drives against temperature (mos_tt, 50 mV peak): ![tap1_fwd_bodymode](plots/tap1_fwd_bodymode.png)
 - tap1_fwd: Verilog-A model against the extracted cell: ![tap1_fwd_model](plots/tap1_fwd_model.png)
 
 ## Made with

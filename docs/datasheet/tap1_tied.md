@@ -8,7 +8,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 
 | Key | Value | Unit | Range |
 | --- | --- | --- | --- |
-| kind | tap |  | tap/pair/atten |
+| kind | tap |  | tap/pair/atten/harvest/rfsw/loopback |
 | name | tap1_tied |  | [a-z][a-z0-9_]{0,31} |
 | stages | 1 |  | 1..4 |
 | w | 4.0 | um | 0.15..20.0 um |
@@ -20,7 +20,8 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | c2 | 6.32 | fF | 6.3..1350 fF |
 | c2_w | 2.0 | um | 2.0..30.0 um |
 | c2_l | 2.0 | um | 2.0..30.0 um |
-| body | tied |  | tied/forward |
+| body | tied |  | tied/forward/forward_i |
+| replica | 0 |  | 0..1 |
 
 ## Pins
 
@@ -48,6 +49,7 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.01388 dB | 99 dB | 2 | 99 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 1 |
 | settle | Settling to 90 % | <= 1 us | <= 1 us | 3.012 us | 0.5946 us | 4 us | 3 | 3.012 us @tt_typ_typ_v1.0_t27 | - | PASS (not settled within the run at ss_wcs_wcs_v0.9_t-40: a lower bound) | 2 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 217 um^2 | 217 um^2 | 217 um^2 | 1 | 217 um^2 @layout | 1283 um^2 | PASS  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.108 dB | 0.108 dB | 0.108 dB | 1 | 0.108 dB @tt_typ_typ_v1.0_t27 | 0.392 dB | PASS (worst point f6_03) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0016 dB | 0.0016 dB | 0.0139 dB | 4 | 0.0016 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
 | p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 1.755 dB | 1.755 dB | 1.755 dB | 1 | 1.755 dB @tt_typ_typ_v1.0_t27 | - | PASS  | 1 |
 
@@ -56,7 +58,9 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **vout50**: Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous.
 - **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
 - **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
-- **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
+- **cold** (scope): Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release.
+- **gain_i** (scope): Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail.
+- **model_i** (scope): Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell.
 - **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
 
 ## Capacitors as drawn

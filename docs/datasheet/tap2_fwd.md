@@ -8,7 +8,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 
 | Key | Value | Unit | Range |
 | --- | --- | --- | --- |
-| kind | tap |  | tap/pair/atten |
+| kind | tap |  | tap/pair/atten/harvest/rfsw/loopback |
 | name | tap2_fwd |  | [a-z][a-z0-9_]{0,31} |
 | stages | 2 |  | 1..4 |
 | w | 4.0 | um | 0.15..20.0 um |
@@ -20,8 +20,9 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | c2 | 6.32 | fF | 6.3..1350 fF |
 | c2_w | 2.0 | um | 2.0..30.0 um |
 | c2_l | 2.0 | um | 2.0..30.0 um |
-| body | forward |  | tied/forward |
+| body | forward |  | tied/forward/forward_i |
 | vbody | 0.6 | V | 0.0..0.7 V |
+| replica | 0 |  | 0..1 |
 
 ## Pins
 
@@ -46,12 +47,13 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 14.13 mV | 0.2461 mV | 14.13 mV | 3 | 14.13 mV @tt_typ_typ_v1.0_t27 | 9.128 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.03529 dB | 0.03529 dB | 0.2168 dB | 3 | 0.05992 dB @ff_bcs_bcs_v1.1_t85 | 0.9401 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2973 dB | 0.2921 dB | 0.3565 dB | 3 | 0.3565 dB @ss_wcs_wcs_v0.9_t27 | 0.1435 dB | PASS (with mismatch abs(mean) + 3 sigma 0.262 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.02713 dB | 0.8461 dB | 2 | 0.8461 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2978 dB | 0.2906 dB | 0.3598 dB | 3 | 0.3598 dB @ss_wcs_wcs_v0.9_t27 | 0.1402 dB | PASS (with mismatch abs(mean) + 3 sigma 0.262 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.02713 dB | 0.4923 dB | 2 | 0.4923 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
 | settle | Settling to 90 % | <= 1 us | <= 1.0 us | 0.85 us | 0.0425 us | 2.452 us | 3 | 0.85 us @tt_typ_typ_v1.0_t27 | 0.15 us | PASS  | 1 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 533.3 um^2 | 533.3 um^2 | 533.3 um^2 | 1 | 533.3 um^2 @layout | 966.7 um^2 | PASS  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.032 dB | 0.032 dB | 0.032 dB | 1 | 0.032 dB @tt_typ_typ_v1.0_t27 | 0.468 dB | PASS (worst point a0_03) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.036 dB | 4 | 0.0023 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1728 dB | 0.1728 dB | 0.1728 dB | 1 | 0.1728 dB @tt_typ_typ_v1.0_t27 | 0.8272 dB | PASS  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1762 dB | 0.1762 dB | 0.1762 dB | 1 | 0.1762 dB @tt_typ_typ_v1.0_t27 | 0.8238 dB | PASS  | 0 |
 | vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.25 V | 1.582 V | 1.334 V | 1.676 V | 3 | 1.334 V @ss_wcs_wcs_v0.9_t-40 | 0.08446 V | PASS  | 0 |
 
 ### Revision reasons and scope
@@ -62,7 +64,9 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
 - **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
 - **vout_large**: Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner.
-- **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
+- **cold** (scope): Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release.
+- **gain_i** (scope): Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail.
+- **model_i** (scope): Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell.
 - **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
 
 ## Capacitors as drawn
@@ -116,13 +120,17 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 | 27 | mos_tt | cap_typ | 1.0 | 19.85 |
 | 85 | mos_ff | cap_bcs | 1.1 | 102.1 |
 
+## Body bias
+
+Every body pin is held at 0.6 V by the user's supply.
+
 ## Monte Carlo (mismatch)
 
 Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at the reference amplitude.
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 14.15 | 0.253 | 0.4623 | 0.07725 | 0.2619 |
+| tt_typ_typ_v1.0_t27 | 10 | 14.15 | 0.253 | 0.4623 | 0.07729 | 0.2619 |
 
 ## The LNA under test (bench fixture)
 
@@ -176,17 +184,17 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.035 | -0.182 | -0.142 | -0.005 | 1.788 | 52.05 |
-| ss_wcs_wcs_v0.9_t-40 | 15.69 | 14.85 | 0.846 | -0.188 | -0.209 | -0.825 | 0.03028 | 1.746 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.036 | -0.182 | -0.140 | -0.006 | 1.788 | 52.05 |
+| ss_wcs_wcs_v0.9_t-40 | 15.69 | 15.2 | 0.492 | -0.188 | -0.210 | -0.47 | 0.02748 | 1.732 |
 | ff_bcs_bcs_v1.1_t85 | 14.40 | 14.43 | 0.027 | -0.118 | -0.065 | -0.025 | 1.356 | 37.38 |
-| ss_wcs_wcs_v0.9_t27 | 14.68 | 14.59 | 0.095 | -0.197 | -0.216 | -0.075 | 0.7185 | 22.39 |
-| ff_bcs_bcs_v1.1_t27 | 15.36 | 15.39 | 0.030 | -0.094 | -0.063 | -0.001 | 1.953 | 62.85 |
+| ss_wcs_wcs_v0.9_t27 | 14.68 | 14.59 | 0.098 | -0.197 | -0.215 | -0.079 | 0.7185 | 22.38 |
+| ff_bcs_bcs_v1.1_t27 | 15.36 | 15.39 | 0.029 | -0.094 | -0.064 | -0.001 | 1.954 | 62.85 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
 | Corner | True input P1dB [dBm] | Read from the taps [dBm] | Error [dB] | Settled |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | -15.28 | -15.45 | 0.17 | yes |
+| tt_typ_typ_v1.0_t27 | -15.27 | -15.45 | 0.18 | yes |
 
 The sweep at tt_typ_typ_v1.0_t27:
 

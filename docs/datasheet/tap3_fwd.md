@@ -8,7 +8,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 
 | Key | Value | Unit | Range |
 | --- | --- | --- | --- |
-| kind | tap |  | tap/pair/atten |
+| kind | tap |  | tap/pair/atten/harvest/rfsw/loopback |
 | name | tap3_fwd |  | [a-z][a-z0-9_]{0,31} |
 | stages | 3 |  | 1..4 |
 | w | 4.0 | um | 0.15..20.0 um |
@@ -20,8 +20,9 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | c2 | 6.32 | fF | 6.3..1350 fF |
 | c2_w | 2.0 | um | 2.0..30.0 um |
 | c2_l | 2.0 | um | 2.0..30.0 um |
-| body | forward |  | tied/forward |
+| body | forward |  | tied/forward/forward_i |
 | vbody | 0.6 | V | 0.0..0.7 V |
+| replica | 0 |  | 0..1 |
 
 ## Pins
 
@@ -46,12 +47,13 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 15.36 mV | 0.2469 mV | 15.36 mV | 3 | 15.36 mV @tt_typ_typ_v1.0_t27 | 10.36 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.07715 dB | 0.05947 dB | 0.2431 dB | 3 | 0.07715 dB @tt_typ_typ_v1.0_t27 | 0.9229 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2123 dB | 0.2123 dB | 0.2905 dB | 3 | 0.2905 dB @ss_wcs_wcs_v0.9_t27 | 0.2095 dB | PASS (with mismatch abs(mean) + 3 sigma 0.186 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.03008 dB | 0.6391 dB | 2 | 0.6391 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2112 dB | 0.2112 dB | 0.2944 dB | 3 | 0.2944 dB @ss_wcs_wcs_v0.9_t27 | 0.2056 dB | PASS (with mismatch abs(mean) + 3 sigma 0.186 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.03008 dB | 0.6393 dB | 2 | 0.6393 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
 | settle | Settling to 90 % | <= 1 us | <= 1.5 us | 1.177 us | 0.07667 us | 2.41 us | 3 | 1.177 us @tt_typ_typ_v1.0_t27 | 0.3225 us | PASS  | 1 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 763.9 um^2 | 763.9 um^2 | 763.9 um^2 | 1 | 763.9 um^2 @layout | 736.1 um^2 | PASS  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.281 dB | 0.281 dB | 0.281 dB | 1 | 0.281 dB @tt_typ_typ_v1.0_t27 | 0.219 dB | PASS (worst point a27_005) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0025 dB | 0.0025 dB | 0.0504 dB | 4 | 0.0025 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1525 dB | 0.1525 dB | 0.1525 dB | 1 | 0.1525 dB @tt_typ_typ_v1.0_t27 | 0.8475 dB | PASS  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1524 dB | 0.1524 dB | 0.1524 dB | 1 | 0.1524 dB @tt_typ_typ_v1.0_t27 | 0.8476 dB | PASS  | 0 |
 | vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.5 V | 1.956 V | 1.629 V | 2.127 V | 3 | 1.629 V @ss_wcs_wcs_v0.9_t-40 | 0.1294 V | PASS  | 0 |
 
 ### Revision reasons and scope
@@ -62,7 +64,9 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
 - **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
 - **vout_large**: Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner.
-- **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
+- **cold** (scope): Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release.
+- **gain_i** (scope): Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail.
+- **model_i** (scope): Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell.
 - **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
 
 ## Capacitors as drawn
@@ -116,13 +120,17 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 | 27 | mos_tt | cap_typ | 1.0 | 28.2 |
 | 85 | mos_ff | cap_bcs | 1.1 | 127 |
 
+## Body bias
+
+Every body pin is held at 0.6 V by the user's supply.
+
 ## Monte Carlo (mismatch)
 
 Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at the reference amplitude.
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 15.35 | 0.2092 | 0.447 | 0.01705 | 0.1865 |
+| tt_typ_typ_v1.0_t27 | 10 | 15.35 | 0.2092 | 0.447 | 0.01703 | 0.1865 |
 
 ## The LNA under test (bench fixture)
 
@@ -164,7 +172,7 @@ Reading table (output change against the input power at the tap's rf pin, P = A^
 | 1 | 10.00 | 1629 | 1956 | 2127 |
 
 Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
-1.947 mV, the output tap by 56.76 mV. The 27 C column puts them at
+1.948 mV, the output tap by 56.76 mV. The 27 C column puts them at
 0.0176 V pk (-25.09 dBm) and 0.09976 V pk (-10.02 dBm): gain
 15.07 dB; the LNA's S21 (taps on) is 15.15 dB.
 
@@ -176,10 +184,10 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.15 | 15.17 | 0.026 | -0.184 | -0.140 | -0.018 | 1.947 | 56.76 |
+| tt_typ_typ_v1.0_t27 | 15.15 | 15.17 | 0.025 | -0.184 | -0.140 | -0.019 | 1.948 | 56.76 |
 | ss_wcs_wcs_v0.9_t-40 | 15.71 | 15.07 | 0.639 | -0.184 | -0.209 | -0.614 | 0.0284 | 1.716 |
 | ff_bcs_bcs_v1.1_t85 | 14.39 | 14.42 | 0.030 | -0.125 | -0.063 | -0.032 | 1.706 | 47.66 |
-| ss_wcs_wcs_v0.9_t27 | 14.70 | 14.59 | 0.104 | -0.194 | -0.216 | -0.081 | 0.6352 | 20.83 |
+| ss_wcs_wcs_v0.9_t27 | 14.70 | 14.59 | 0.108 | -0.194 | -0.218 | -0.084 | 0.6354 | 20.82 |
 | ff_bcs_bcs_v1.1_t27 | 15.35 | 15.38 | 0.035 | -0.101 | -0.063 | -0.003 | 2.33 | 77.12 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
@@ -193,7 +201,7 @@ The sweep at tt_typ_typ_v1.0_t27:
 | Available power [dBm] | Input power read [dBm] | Gain read [dB] | True gain [dB] |
 | --- | --- | --- | --- |
 | -27.00 | -27.09 | 15.17 | 15.03 |
-| -16.00 | -15.92 | 14.32 | 14.25 |
+| -16.00 | -15.91 | 14.32 | 14.25 |
 | -14.00 | -13.79 | 13.61 | 13.63 |
 
 ## Area

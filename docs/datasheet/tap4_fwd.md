@@ -8,7 +8,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 
 | Key | Value | Unit | Range |
 | --- | --- | --- | --- |
-| kind | tap |  | tap/pair/atten |
+| kind | tap |  | tap/pair/atten/harvest/rfsw/loopback |
 | name | tap4_fwd |  | [a-z][a-z0-9_]{0,31} |
 | stages | 4 |  | 1..4 |
 | w | 4.0 | um | 0.15..20.0 um |
@@ -20,8 +20,9 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | c2 | 6.32 | fF | 6.3..1350 fF |
 | c2_w | 2.0 | um | 2.0..30.0 um |
 | c2_l | 2.0 | um | 2.0..30.0 um |
-| body | forward |  | tied/forward |
+| body | forward |  | tied/forward/forward_i |
 | vbody | 0.6 | V | 0.0..0.7 V |
+| replica | 0 |  | 0..1 |
 
 ## Pins
 
@@ -46,12 +47,13 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 16.05 mV | 0.248 mV | 16.37 mV | 3 | 16.05 mV @tt_typ_typ_v1.0_t27 | 11.05 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.1318 dB | 0.1132 dB | 0.3498 dB | 3 | 0.1318 dB @tt_typ_typ_v1.0_t27 | 0.8682 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2332 dB | 0.2332 dB | 0.3437 dB | 3 | 0.3437 dB @ss_wcs_wcs_v0.9_t27 | 0.1563 dB | PASS (with mismatch abs(mean) + 3 sigma 0.215 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.03854 dB | 0.5287 dB | 2 | 0.5287 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2315 dB | 0.2315 dB | 0.3438 dB | 3 | 0.3438 dB @ss_wcs_wcs_v0.9_t27 | 0.1562 dB | PASS (with mismatch abs(mean) + 3 sigma 0.215 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.03854 dB | 0.5979 dB | 2 | 0.5979 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
 | settle | Settling to 90 % | <= 1 us | <= 2.0 us | 1.473 us | 0.1196 us | 2.398 us | 3 | 1.473 us @tt_typ_typ_v1.0_t27 | 0.5267 us | PASS  | 1 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 994.4 um^2 | 994.4 um^2 | 994.4 um^2 | 1 | 994.4 um^2 @layout | 505.6 um^2 | PASS  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.317 dB | 0.317 dB | 0.317 dB | 1 | 0.317 dB @tt_typ_typ_v1.0_t27 | 0.183 dB | PASS (worst point am40_05) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0022 dB | 0.0022 dB | 0.0653 dB | 4 | 0.0022 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1401 dB | 0.1401 dB | 0.1401 dB | 1 | 0.1401 dB @tt_typ_typ_v1.0_t27 | 0.8599 dB | PASS  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1355 dB | 0.1355 dB | 0.1355 dB | 1 | 0.1355 dB @tt_typ_typ_v1.0_t27 | 0.8645 dB | PASS  | 0 |
 | vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.75 V | 2.257 V | 1.868 V | 2.49 V | 3 | 1.868 V @ss_wcs_wcs_v0.9_t-40 | 0.1178 V | PASS  | 0 |
 
 ### Revision reasons and scope
@@ -62,7 +64,9 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
 - **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
 - **vout_large**: Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner.
-- **cold** (scope): At -40 C the 0.6 V forward body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. Issue 16 (current-driven body bias) addresses it.
+- **cold** (scope): Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release.
+- **gain_i** (scope): Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail.
+- **model_i** (scope): Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell.
 - **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
 
 ## Capacitors as drawn
@@ -116,13 +120,17 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 | 27 | mos_tt | cap_typ | 1.0 | 33.94 |
 | 85 | mos_ff | cap_bcs | 1.1 | 144.8 |
 
+## Body bias
+
+Every body pin is held at 0.6 V by the user's supply.
+
 ## Monte Carlo (mismatch)
 
 Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at the reference amplitude.
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 16.05 | 0.2382 | 0.5933 | -0.06569 | 0.2151 |
+| tt_typ_typ_v1.0_t27 | 10 | 16.05 | 0.2382 | 0.5933 | -0.06576 | 0.2151 |
 
 ## The LNA under test (bench fixture)
 
@@ -164,8 +172,8 @@ Reading table (output change against the input power at the tap's rf pin, P = A^
 | 1 | 10.00 | 1868 | 2257 | 2490 |
 
 Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
-2.036 mV, the output tap by 58.98 mV. The 27 C column puts them at
-0.0176 V pk (-25.09 dBm) and 0.09938 V pk (-10.05 dBm): gain
+2.037 mV, the output tap by 58.99 mV. The 27 C column puts them at
+0.01761 V pk (-25.09 dBm) and 0.09938 V pk (-10.05 dBm): gain
 15.03 dB; the LNA's S21 (taps on) is 15.14 dB.
 
 Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
@@ -176,8 +184,8 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.16 | 0.018 | -0.186 | -0.139 | -0.029 | 2.036 | 58.98 |
-| ss_wcs_wcs_v0.9_t-40 | 15.72 | 15.19 | 0.529 | -0.180 | -0.205 | -0.504 | 0.02795 | 1.758 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.16 | 0.016 | -0.186 | -0.139 | -0.03 | 2.037 | 58.99 |
+| ss_wcs_wcs_v0.9_t-40 | 15.72 | 15.13 | 0.598 | -0.180 | -0.207 | -0.571 | 0.02864 | 1.773 |
 | ff_bcs_bcs_v1.1_t85 | 14.37 | 14.41 | 0.039 | -0.133 | -0.061 | -0.034 | 2.016 | 57.37 |
 | ss_wcs_wcs_v0.9_t27 | 14.71 | 14.58 | 0.129 | -0.191 | -0.214 | -0.105 | 0.6225 | 20.1 |
 | ff_bcs_bcs_v1.1_t27 | 15.33 | 15.38 | 0.049 | -0.108 | -0.062 | 0.002 | 2.64 | 88.99 |
@@ -186,13 +194,13 @@ Input P1dB read from the two taps against the true one (the LNA's fundamental ou
 
 | Corner | True input P1dB [dBm] | Read from the taps [dBm] | Error [dB] | Settled |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | -15.33 | -15.47 | 0.14 | yes |
+| tt_typ_typ_v1.0_t27 | -15.33 | -15.46 | 0.14 | yes |
 
 The sweep at tt_typ_typ_v1.0_t27:
 
 | Available power [dBm] | Input power read [dBm] | Gain read [dB] | True gain [dB] |
 | --- | --- | --- | --- |
-| -27.00 | -27.08 | 15.16 | 15.04 |
+| -27.00 | -27.08 | 15.15 | 15.04 |
 | -16.00 | -15.91 | 14.30 | 14.25 |
 | -14.00 | -13.78 | 13.60 | 13.62 |
 
