@@ -145,6 +145,14 @@ echo RES change $&change
 
 The detector's output is the change against the zero-RF reading (the pedestal), never the reading itself.
 
+A tap with `body forward_i` takes its body bias as a current (ibody per stage, from the user's source, one
+per body pin): the p-well junction then sets its own voltage, which rises about 2 mV/K as the die cools,
+so the detector keeps its sensitivity at -40 C (docs/sizing/tap.md section 5; tap1_fwd's datasheet shows
+both drives side by side). With `replica 1` the user reads `out - out_ref`: the replica follows the
+pedestal over temperature, so one zero reading with the RF off holds (tap1_rep's datasheet: procedure,
+residual pedestal, rejection). Its gain and model rows are on the unmet list (docs/spec.md, scopes
+gain_i and model_i), which is why the signed-off detectors tap1..4_fwd stay at a 0.6 V body for now.
+
 ## Results in one place
 
 - docs/spec.md: every kind's and size's specification, the brief's figure beside every limit, reasons.
