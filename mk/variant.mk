@@ -49,7 +49,7 @@ build/$(1)/lvs.ok: build/$(1)/lvs.rpt
 	  || { echo "error: LVS of $(1) does not match (see $$<)"; exit 1; }
 	@touch $$@
 
-build/$(1)/pex.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl
+build/$(1)/pex.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl verify/extract_flat.tcl
 	@VARIANT_FILE=variants/$(1).tcl $(MAGIC_RUN) verify/pex.tcl </dev/null >build/$(1)/pex.log 2>&1 \
 	  || { grep -h '^error' build/$(1)/pex.log || tail -3 build/$(1)/pex.log; exit 1; }
 	@touch $$@

@@ -9,6 +9,7 @@
 
 set root [pwd]
 source [file join $root lib load.tcl]
+source [file join $root verify extract_flat.tcl]
 
 # pex_canon: the extracted netlist TXT in a canonical order.  Magic emits the
 # coupling capacitors in hash-table order (keyed by addresses, so it changes
@@ -61,28 +62,8 @@ proc pex_main {} {
     foreach f [glob -nocomplain -directory $pex *] {file delete $f}
     foreach f [glob -directory $magdir *.mag] {file copy -force $f $pex}
     cd $pex
-    # flatten first: Magic extracts the isolated p-well body only when the
-    # devices and the well are in one cell
     load $cell
-    select top cell
-    flatten ${cell}_flat
-    load ${cell}_flat
-    cellname delete $cell
-    cellname rename ${cell}_flat $cell
-    select top cell
-    extract style ngspice()
-    extract do capacitance
-    extract do coupling
-    extract do adjust
-    extract all
-    ext2spice lvs
-    ext2spice format ngspice
-    ext2spice cthresh 0
-    ext2spice rthresh 0
-    ext2spice hierarchy off
-    ext2spice scale off
-    ext2spice subcircuit top on
-    ext2spice -o [file join $pex $cell.spice]
+    dr::pex::extract_flat $cell [file join $pex $cell.spice]
     # pin order check against the hand-written netlist
     set txt [pex_canon [dr::io::slurp [file join $pex $cell.spice]]]
     if {![regexp -line "^\\.subckt $cell (.*)$" $txt -> got]} {

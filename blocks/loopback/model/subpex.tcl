@@ -5,6 +5,8 @@
 # the model fit of the loopback fits each part on its own extraction.
 #   MAG_DIR=... CELL=... PTS=... WORK=... OUT=... magic ... subpex.tcl
 
+source [file join [pwd] verify extract_flat.tcl]
+
 proc subpex_main {} {
     global env
     file mkdir $env(WORK)
@@ -17,25 +19,7 @@ proc subpex_main {} {
         label $name c metal2
         port make
     }
-    select top cell
-    flatten $env(CELL)_flat
-    load $env(CELL)_flat
-    cellname delete $env(CELL)
-    cellname rename $env(CELL)_flat $env(CELL)
-    select top cell
-    extract style ngspice()
-    extract do capacitance
-    extract do coupling
-    extract do adjust
-    extract all
-    ext2spice lvs
-    ext2spice format ngspice
-    ext2spice cthresh 0
-    ext2spice rthresh 0
-    ext2spice hierarchy off
-    ext2spice scale off
-    ext2spice subcircuit top on
-    ext2spice -o $env(OUT)
+    dr::pex::extract_flat $env(CELL) $env(OUT)
 }
 
 if {[catch {subpex_main} msg]} {
