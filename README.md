@@ -14,13 +14,16 @@ make          # default variant (tap1_fwd) with every view into build/ (also ins
 make check    # every test (CI runs exactly this through .ci/run); ends by printing the unmet list
 ```
 
-Measured wall times of a clean clone (2026-12-16, this machine; the 2-core runs pinned with
-`taskset -c 0,1 make ... JOBS=2` while other jobs ran on the other cores):
+Measured wall times of a clean clone (this machine, 8 cores):
 
 | command | 8 cores (`JOBS=8`) | 2 cores (`JOBS=2`) |
 |---|---|---|
-| `make` (includes installing matplotlib, ~25 s) | 1 min 45 s | 3 min 15 s |
-| `make check` | 16 min | 42 min |
+| `make` (includes installing matplotlib, ~25 s) | 1 min 45 s (before the LNA benches) | 3 min 15 s (before the LNA benches) |
+| `make check` (14 variants, 23 tests) | 21 min 32 s, 147 CPU-min | not measured: about 75 min from the CPU time, over the 60 min CI budget |
+
+`make check` grew from 101 to 147 CPU-min with this release (the LNA benches on every tap, harvest1..4
+with their model reference runs, sw1/loop9, tap1_rep); bringing it back under 60 min on 2 cores is open
+(the 1 us accuracy transients at a 10 ps step of every model check are the largest single item).
 
 `make help` lists the targets by purpose and the knobs with their values (`VARIANT`, `JOBS`,
 `PDK_ROOT`, `PYTHON_EXE`, `FAULT_VARIANT`). The flow checks its tools first and writes nothing when one
