@@ -19,9 +19,9 @@ Measured wall times of a clean clone (this machine, 8 cores):
 | command | 8 cores (`JOBS=8`) | 2 cores (`JOBS=2`) |
 |---|---|---|
 | `make` (includes installing matplotlib, ~25 s) | 1 min 45 s (before the LNA benches) | 3 min 15 s (before the LNA benches) |
-| `make check` (14 variants, 23 tests) | 21 min 32 s, 147 CPU-min | not measured: about 75 min from the CPU time, over the 60 min CI budget |
+| `make check` (14 variants, 23 tests) | 21.5 to 24 min, 147 to 163 CPU-min (two clean clones) | not measured: about 75 to 80 min from the CPU time, over the 60 min CI budget |
 
-`make check` grew from 101 to 147 CPU-min with this release (the LNA benches on every tap, harvest1..4
+`make check` grew from 101 to about 150 CPU-min with this release (the LNA benches on every tap, harvest1..4
 with their model reference runs, sw1/loop9, tap1_rep); bringing it back under 60 min on 2 cores is open
 (the 1 us accuracy transients at a 10 ps step of every model check are the largest single item).
 
