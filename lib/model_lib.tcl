@@ -97,6 +97,19 @@ proc dr::msim::xline {d name sub {map {}}} {
     return "X$name [join $nodes] $sub\n"
 }
 
+# y_readout: the control lines that print, for each {name source} of
+# PAIRS, the real and imaginary parts of the admittance -i(source) of an
+# AC analysis as RESULT <name>r and RESULT <name>i (a two-port's Y11, Y21,
+# Y22 with the port driven by the source).
+proc dr::msim::y_readout {pairs} {
+    set t ""
+    foreach {k src} $pairs {
+        append t "let ${k}r = real(-i($src))\necho RESULT ${k}r \$&${k}r\n"
+        append t "let ${k}i = imag(-i($src))\necho RESULT ${k}i \$&${k}i\n"
+    }
+    return $t
+}
+
 # linfit: least-squares line through {x y} pairs -> {slope intercept}.
 proc dr::msim::linfit {xy} {
     set n [llength $xy]; set sx 0; set sy 0; set sxx 0; set sxy 0

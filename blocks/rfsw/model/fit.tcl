@@ -46,11 +46,7 @@ proc dr::swfit::ac_deck {cell net vctl} {
     append t "Va1 a1 0 dc 0 ac 1\nVa2 a2 0 dc 0\n[inst a $cell a1 a2 0 hi]"
     append t "Vb1 b1 0 dc 0\nVb2 b2 0 dc 0 ac 1\n[inst b $cell b1 b2 hi 0]"
     append t ".control\nac lin 1 $f_ac $f_ac\n"
-    foreach {k src} {y11 Va1 y21 Va2 y22 Vb2} {
-        append t "let ${k}r = real(-i($src))\necho RESULT ${k}r \$&${k}r\n"
-        append t "let ${k}i = imag(-i($src))\necho RESULT ${k}i \$&${k}i\n"
-    }
-    append t ".endc\n.end\n"
+    append t "[dr::msim::y_readout {y11 Va1 y21 Va2 y22 Vb2}].endc\n.end\n"
     return $t
 }
 
