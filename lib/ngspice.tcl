@@ -50,6 +50,18 @@ proc dr::ngspice::slot_dir {} {
     return $d
 }
 
+# release_if_dead: deletes slot file F when the process named in it has
+# ended.  Another runner may free or take F at any moment, so a file that
+# vanishes or is still empty while it is read counts as not dead.
+proc dr::ngspice::release_if_dead {f} {
+    if {[catch {open $f r} fh]} return
+    set owner [string trim [lindex [split [read $fh] \n] 0]]
+    close $fh
+    if {[string is integer -strict $owner] && ![file exists /proc/$owner]} {
+        file delete -force $f
+    }
+}
+
 # take_slot: the path of a free slot taken for this process, "" when all
 # JOBS slots are busy.
 proc dr::ngspice::take_slot {} {
@@ -57,10 +69,7 @@ proc dr::ngspice::take_slot {} {
     set dir [slot_dir]
     for {set i 0} {$i < [jobs]} {incr i} {
         set f [file join $dir $i]
-        if {[file exists $f] && $f ni $slots} {
-            set owner [string trim [lindex [split [dr::io::slurp $f] \n] 0]]
-            if {$owner ne "" && ![file exists /proc/$owner]} {file delete -force $f}
-        }
+        if {$f ni $slots} {release_if_dead $f}
         if {[catch {open $f {WRONLY CREAT EXCL}} fh]} continue
         puts $fh [pid]; close $fh
         lappend slots $f
