@@ -24,6 +24,16 @@ proc dr::bench::corner_name {c} {
     return "${m}_${k}_${r}_v[dict get $c vrel]_t[dict get $c temp]"
 }
 
+# with_corners: corner list L followed by the corners of EXTRA that L lacks
+# (by name): the full form holds every short-form corner (a superset).
+proc dr::bench::with_corners {l extra} {
+    set names [lmap c $l {corner_name $c}]
+    foreach c $extra {
+        if {[corner_name $c] ni $names} {lappend l $c; lappend names [corner_name $c]}
+    }
+    return $l
+}
+
 # typical_name: the name of the typical corner.
 proc dr::bench::typical_name {} {
     return [corner_name $::dr::bench::typical]

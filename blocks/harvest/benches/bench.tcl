@@ -18,7 +18,8 @@ namespace eval dr::harvest {
 
 # corners: the corner list of FORM.  Short form: typical and the two stacked
 # extremes (ss/wcs/-40 C, ff/bcs/85 C), as the tap's short form.  Full form:
-# every MOS corner at -40/27/85 C, the MIM corners at tt/27 C.
+# every MOS corner at -40/27/85 C, the MIM corners at tt/27 C, and the
+# short form's stacked extremes (the full form is a superset).
 proc dr::harvest::corners {form} {
     set typ $::dr::bench::typical
     if {$form eq "short"} {
@@ -33,7 +34,7 @@ proc dr::harvest::corners {form} {
     foreach c [dr::cond::get cap_corners] {
         if {$c ne "cap_typ"} {lappend l [dr::bench::corner mos_tt $c res_typ 1.0 27]}
     }
-    return $l
+    return [dr::bench::with_corners $l [corners short]]
 }
 
 # cases: the load cases {name rload freq} at corner C: the stated load at

@@ -47,14 +47,13 @@ proc dr::rfsw::corners {form} {
         }
         foreach v [list $vlo $vhi] {lappend l [dr::bench::corner $m cap_typ res_typ $v 27]}
     }
-    lappend l {*}$ext
     foreach c [dr::cond::get cap_corners] {
         if {$c ne "cap_typ"} {lappend l [dr::bench::corner mos_tt $c res_typ 1.0 27]}
     }
     foreach r [dr::cond::get res_corners] {
         if {$r ne "res_typ"} {lappend l [dr::bench::corner mos_tt cap_typ $r 1.0 27]}
     }
-    return $l
+    return [dr::bench::with_corners $l [corners short]]
 }
 
 # deck: writes deck NAME_<corner> of template TPL of KIND at corner C with

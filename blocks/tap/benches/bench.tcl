@@ -51,7 +51,7 @@ namespace eval dr::tap {
 # the two process/supply extremes at 27 C; loading adds the largest input
 # capacitance (hot fast junctions with the thick-side MIM).  Full form:
 # every MOS corner at every temperature, body bias +-10 % at 27 C, cap and
-# res corners at tt/27 C.
+# res corners at tt/27 C, and every short-form corner (the stacked extremes).
 proc dr::tap::corners {form bench} {
     set typ $::dr::bench::typical
     if {$bench eq "mc"} {return [list $typ]}
@@ -80,7 +80,7 @@ proc dr::tap::corners {form bench} {
             if {$r ne "res_typ"} {lappend l [dr::bench::corner mos_tt cap_typ $r 1.0 27]}
         }
     }
-    return $l
+    return [dr::bench::with_corners $l [corners short $bench]]
 }
 
 # instances_in: template text TPL with the fields of EXTRA that hold cell
