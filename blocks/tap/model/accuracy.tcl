@@ -2,8 +2,11 @@
 # sampled points and their bench (model.tcl runs them for `ref` on the cell
 # and for `check` on the modelcard).
 # Bench: ideal sine source with 50 ohm, pad load 10 Mohm || 100 fF (spec cond),
-# body at the variant's bias, corner mos_tt / cap_typ, 1 us transient at 10 ps
-# maximum step; the output is the mean of v(out) over 0.9..1 us.  The detector
+# body at the variant's bias, corner mos_tt / cap_typ, 1 us transient at a
+# maximum step of 1/10.37 of the RF period, as the benches (40 ps at 2.4 GHz;
+# against 10 ps the output change of tap4_fwd moved at most 0.015 dB, at
+# 0.3 V and 6 GHz, in a third of the time); the output is the mean of
+# v(out) over 0.9..1 us.  The detector
 # output is its change against the zero-RF run at the same temperature.
 
 namespace eval dr::acc {
@@ -57,7 +60,7 @@ namespace eval dr::acc {
     }]
     variable points {}         ;# set by use_mode from the variant
     variable tstop 1e-6        ;# s
-    variable tstep 10e-12      ;# s, maximum step
+    variable steps_per_period 10.37   ;# maximum step = RF period / this
     variable window {0.9e-6 1e-6}
 }
 
@@ -72,7 +75,8 @@ proc dr::acc::use_mode {d} {
 # Every tap of the cell (two for a pair) has its own 50 ohm source resistor
 # and pad load; the results are vout (first tap) and vout_b (second tap).
 proc dr::acc::deck {d dut inc temp f amp pre} {
-    variable tstop; variable tstep; variable window
+    variable tstop; variable steps_per_period; variable window
+    set tstep [format %.4g [expr {1.0 / ($f * $steps_per_period)}]]
     set t "* accuracy bench $dut T=$temp f=$f A=$amp\n[dr::msim::libs]"
     append t ".include $inc\n.temp $temp\n.option [dict get [dr::tap::conds] tran_option]\n"
     append t "Vrf src 0 dc 0 sin(0 $amp $f)\n"
