@@ -10,6 +10,10 @@
 #   env JOBS: parallel ngspice processes (default: the cores)
 #   env DR_NETLIST: use this netlist instead (planted-fault runs)
 #   env DR_OUT: write decks and .dat here instead of build/<v>/<view>
+#   env DR_TYPICAL_ONLY=1: only the decks of the typical corner (the C-only
+#       comparison, lib/rc_compare.tcl)
+#   env DR_DRYRUN=1: write the decks and print one line "DECK bench corner"
+#       per deck, run nothing (tests/t_31_full_superset)
 #
 # The kind's bench part declares `benches` (longest first: better packing on
 # few cores), `forms` (short: make check; full: make characterize),
@@ -49,6 +53,15 @@ proc selected {kind asked} {
     return [lmap b $all {expr {$b in $asked ? $b : [continue]}}]
 }
 
+# deck_corner_name: the corner name of deck entry E {bench deck info}: a
+# kind's decks hook gives {deck info}, INFO the corner dict or a list whose
+# first element is it (with the kind's case names, seeds ...).
+proc deck_corner_name {e} {
+    set info [lindex $e 2]
+    if {[llength $info] % 2 == 0 && [dict exists $info mos]} {return [dr::bench::corner_name $info]}
+    return [dr::bench::corner_name [lindex $info 0]]
+}
+
 # main: writes, runs and parses every selected bench; returns the exit status.
 proc main {argv} {
     lassign $argv var view form
@@ -68,6 +81,13 @@ proc main {argv} {
     set decks {}
     foreach b $benches {
         foreach pair [dr::kind::call [dict get $d kind] decks_$b $ctx] {lappend decks [list $b {*}$pair]}
+    }
+    if {[info exists ::env(DR_TYPICAL_ONLY)] && $::env(DR_TYPICAL_ONLY)} {
+        set decks [lmap e $decks {expr {[dr::bench::is_typical [deck_corner_name $e]] ? $e : [continue]}}]
+    }
+    if {[info exists ::env(DR_DRYRUN)] && $::env(DR_DRYRUN)} {
+        foreach e $decks {puts "DECK [lindex $e 0] [deck_corner_name $e]"}
+        return 0
     }
     set t0 [clock milliseconds]
     dr::ngspice::run_many [lmap e $decks {lindex $e 1}] "bench $var $view $form"

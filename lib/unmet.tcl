@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # unmet.tcl -- the one list of figures not yet met, generated from the spec
-# data and the check results of every variant (build/<v>/pex/spec.res, and
-# the full form's build/<v>/pex/full/spec.res where it was run):
+# data and the check results of every variant (build/<v>/pex/spec.res, the
+# full form's build/<v>/pex/full/spec.res where it was run, and the rows of
+# the R+C extraction, build/<v>/pexrc/spec.res, lib/rc_compare.tcl):
 #   * a size without a spec,
 #   * a row that fails,
 #   * a row that misses its limit at a corner, temperature or mode outside
@@ -27,7 +28,7 @@ proc row_entries {d id r x form} {
     set v [dict get $d name]
     set u [dict get $r unit]
     set lim "[dict get $r kind] [dict get $r limit] $u (brief: [dict get $r brief])"
-    set tag [expr {$form eq "full" ? " (full form)" : ""}]
+    set tag [dict get {short "" full " (full form)" rc " (R+C extraction, typical corner)"} $form]
     set out {}
     if {[dict get $x status] eq "FAIL"} {
         lappend out [list $v $id [dict get $r figure] $lim "[num [dict get $x value] $u] @[dict get $x corner]" "fails$tag"]
@@ -49,14 +50,16 @@ proc variant_entries {v} {
     set spec [dr::spec::of $d]
     if {![dict size [dict get $spec rows]]} {return [list [list $v - "size without a spec" - - [dict get $spec none]]]}
     set out {}
-    foreach form {short full} dir {pex pex/full} {
+    foreach form {short full rc} dir {pex pex/full pexrc} {
         set p [file join $::dr::io::ROOT build $v $dir spec.res]
         if {![file readable $p]} {
-            if {$form eq "short"} {lappend out [list $v - "not checked" - - "no build/$v/pex/spec.res (make check)"]}
+            if {$form ne "full"} {lappend out [list $v - "not checked" - - "no build/$v/$dir/spec.res (make check)"]}
             continue
         }
         set res [dr::io::slurp $p]
-        dict for {id r} [dict get $spec rows] {
+        set rows [dict get $spec rows]
+        if {$form eq "rc"} {set rows [dict filter $rows script {id r} {expr {$id in [dr::kind::var [dict get $d kind] rc_rows]}}]}
+        dict for {id r} $rows {
             if {![dict exists $res $id]} {lappend out [list $v $id [dict get $r figure] - - "no result ($form form)"]; continue}
             lappend out {*}[row_entries $d $id $r [dict get $res $id] $form]
         }

@@ -3,7 +3,7 @@
 # tests/t_12_docs, t_44_datasheet hold the committed copies equal to a
 # regeneration.
 
-DOC_PAGES := build/docs/spec.md build/docs/area.md build/docs/models.md
+DOC_PAGES := build/docs/spec.md build/docs/area.md build/docs/models.md build/docs/extraction.md
 
 build/docs/spec.md: lib/docs.tcl $(LIB_SPEC) $(wildcard blocks/*/kind.tcl blocks/*/spec.tcl)
 	@tclsh lib/docs.tcl spec $@
@@ -11,6 +11,9 @@ build/docs/area.md: lib/docs.tcl lib/area.tcl $(LIB_SPEC) $(foreach v,$(VARIANTS
 	@tclsh lib/docs.tcl area $@
 build/docs/models.md: lib/docs.tcl $(foreach v,$(VARIANTS),build/$(v)/model/accuracy.txt build/$(v)/model/planted.txt)
 	@tclsh lib/docs.tcl models $@
+
+build/docs/extraction.md: lib/rc_compare.tcl $(foreach v,$(VARIANTS),build/$(v)/pex/spec.res build/$(v)/pexrc/spec.res)
+	@tclsh lib/rc_compare.tcl page $@
 
 .PHONY: docs
 docs: $(DOC_PAGES) build/unmet.md $(foreach v,$(VARIANTS),build/$(v)/datasheet.md)  ## [docs] copy the generated pages, datasheets and plots into docs/ (commit them)

@@ -8,7 +8,8 @@
 #   build/v/dr_v.gds, mag/, geo.tcl           lib/layout_build.tcl (Magic)
 #   build/v/drc.rpt -> drc.ok                 verify/drc.sh (kit KLayout DRC)
 #   build/v/lvs.rpt -> lvs.ok                 verify/lvs.sh (kit KLayout LVS)
-#   build/v/dr_v.pex.spice (pex.stamp)        verify/pex.tcl (Magic)
+#   build/v/dr_v.pex.spice (pex.stamp)        verify/pex.tcl (Magic, C from the signed-off GDS)
+#   build/v/dr_v.pexrc.spice, pexrc/spec.res  R+C extraction of it, lib/rc_compare.tcl
 #   build/v/area.txt                          verify/area.sh
 #   build/v/<view>/<bench>.dat (bench.stamp)  lib/bench.tcl, short form
 #   build/v/pex/spec.res, spec.txt, spec.rc   lib/spec_check.tcl
@@ -49,10 +50,21 @@ build/$(1)/lvs.ok: build/$(1)/lvs.rpt
 	  || { echo "error: LVS of $(1) does not match (see $$<)"; exit 1; }
 	@touch $$@
 
-build/$(1)/pex.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl verify/extract_flat.tcl
+build/$(1)/pex.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl verify/extract_flat.tcl verify/rc_merge.tcl
 	@VARIANT_FILE=variants/$(1).tcl $(MAGIC_RUN) verify/pex.tcl </dev/null >build/$(1)/pex.log 2>&1 \
 	  || { grep -h '^error' build/$(1)/pex.log || tail -3 build/$(1)/pex.log; exit 1; }
 	@touch $$@
+
+# the resistance-and-capacitance extraction of the same GDS and the benches
+# of the kind's rc_rows on it at the typical corner (docs/extraction.md;
+# a row it misses is on the unmet list)
+build/$(1)/pexrc.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl verify/extract_flat.tcl verify/rc_merge.tcl
+	@VARIANT_FILE=variants/$(1).tcl PEX_MODE=rc EXT_DIR=build/$(1)/extrc OUT_NET=build/$(1)/dr_$(1).pexrc.spice \
+	  $(MAGIC_RUN) verify/pex.tcl </dev/null >build/$(1)/pexrc.log 2>&1 \
+	  || { grep -h '^error' build/$(1)/pexrc.log || tail -3 build/$(1)/pexrc.log; exit 1; }
+	@touch $$@
+build/$(1)/pexrc/spec.res: build/$(1)/pexrc.stamp lib/rc_compare.tcl $(LIB_BENCH) $(LIB_SPEC) $(KBENCHES_$(1)) $(KSPEC_$(1))
+	@tclsh lib/rc_compare.tcl run $(1)
 
 build/$(1)/area.txt: build/$(1)/dr_$(1).gds verify/area.sh
 	@verify/area.sh $(1) >/dev/null
@@ -131,7 +143,7 @@ VIEWS_$(1) := build/$(1)/netlist.stamp build/$(1)/dr_$(1).gds build/$(1)/drc.ok 
     build/$(1)/pex.stamp build/$(1)/area.txt build/$(1)/area_alt.txt build/$(1)/xschem/dr_$(1).spice build/$(1)/dr_$(1).lef \
     build/$(1)/model/accuracy.txt build/$(1)/model/planted.txt build/$(1)/datasheet.md
 CHECK_$(1) := build/$(1)/netlist.stamp build/$(1)/lvs.rpt build/$(1)/pex.stamp build/$(1)/area.txt build/$(1)/area_alt.txt \
-    build/$(1)/pex/spec.res build/$(1)/xschem/dr_$(1).spice build/$(1)/dr_$(1).lef \
+    build/$(1)/pex/spec.res build/$(1)/pexrc/spec.res build/$(1)/xschem/dr_$(1).spice build/$(1)/dr_$(1).lef \
     build/$(1)/model/accuracy.txt build/$(1)/model/planted.txt build/$(1)/datasheet.md
 endef
 $(foreach v,$(VARIANTS),$(eval $(call variant_rules,$(v))))
@@ -178,7 +190,7 @@ layout-sweep: build/cases/sweep.rpt           ## [verify] GDS + kit DRC + LVS of
 	@cat $<
 
 # the one list of unmet figures
-build/unmet.md: $(foreach v,$(VARIANTS),build/$(v)/pex/spec.res) lib/unmet.tcl $(LIB_SPEC)
+build/unmet.md: $(foreach v,$(VARIANTS),build/$(v)/pex/spec.res build/$(v)/pexrc/spec.res) lib/unmet.tcl $(LIB_SPEC)
 	@tclsh lib/unmet.tcl write $@
 .PHONY: unmet
 unmet: build/unmet.md                         ## [test] the unmet figures of every size (build/unmet.md)

@@ -43,7 +43,7 @@ PY
 # check_spec FAULT DIR ROW: the extracted faulty cell must fail spec row ROW
 check_spec() {
     mkdir -p "$2/ext" "$2/bench"
-    if ! VARIANT_FILE=variants/$v.tcl MAG_DIR=$2/mag EXT_DIR=$2/ext OUT_NET=$2/$cell.pex.spice \
+    if ! VARIANT_FILE=variants/$v.tcl GDS=$2/$cell.gds EXT_DIR=$2/ext OUT_NET=$2/$cell.pex.spice \
             $MAGIC verify/pex.tcl </dev/null >"$2/pex.log" 2>&1; then
         echo "$1 (spec): missed, extraction failed (see $2/pex.log)"; return 1; fi
     if ! DR_NETLIST=$2/$cell.pex.spice DR_OUT=$2/bench tclsh lib/bench.tcl "$v" pex short $benches >"$2/bench.log" 2>&1; then

@@ -1,11 +1,15 @@
 # pex.tcl -- Magic parasitic extraction of one variant (run in Magic batch
-# from the repo root, env VARIANT_FILE): reads build/<v>/mag/dr_<v>.mag, extracts
-# with parasitic capacitance (coupling and to substrate, no threshold), and
-# writes build/<v>/dr_<v>.pex.spice: `.subckt dr_<v>` with the pins of
-# the pin table in that order, devices as X-calls of the kit subcircuits
-# (simulate with .lib cornerMOSlv.lib mos_tt and cornerCAP.lib cap_typ).
-# Flat netlist in a canonical order (pex_canon); .ext intermediates and
-# Magic's raw netlist stay in build/<v>/ext/.
+# from the repo root, env VARIANT_FILE): reads the GDS that the kit DRC and
+# LVS signed off, build/<v>/dr_<v>.gds, extracts it (verify/extract_flat.tcl;
+# capacitance, the sign-off netlist; PEX_MODE=rc adds resistance, compared
+# on docs/extraction.md) and writes build/<v>/dr_<v>.pex.spice:
+# `.subckt dr_<v>` with the pins of the pin table in that order, devices as
+# X-calls of the kit subcircuits (simulate with .lib cornerMOSlv.lib mos_tt
+# and cornerCAP.lib cap_typ).  Flat netlist in a canonical order
+# (pex_canon); .ext, .sim and .res.ext intermediates and Magic's raw netlist
+# stay in build/<v>/ext/.
+# Env (planted-fault runs, the C-only comparison, tests): GDS (the layout
+# to read), EXT_DIR, OUT_NET, PEX_MODE (c, the default, or rc).
 
 set root [pwd]
 source [file join $root lib load.tcl]
@@ -18,9 +22,9 @@ source [file join $root verify extract_flat.tcl]
 # of the matrix at reltol: 0.1 dB of extracted-gain error between two clean
 # builds of tap1_tied).  Continuation lines are joined; comment and dot
 # lines stay before/after the elements; devices (X) are sorted by their text
-# after the name, capacitors (C) get their two nodes in sorted order and are
-# sorted; both are renumbered X0.., C0.. in the new order.  Any other
-# element letter is an error.
+# after the name, resistors (R) and capacitors (C) get their two nodes in
+# sorted order and are sorted; each letter is renumbered X0.., R0.., C0..
+# in the new order.  Any other element letter is an error.
 proc pex_canon {txt} {
     set lines {}
     foreach l [split [string trimright $txt \n] \n] {
@@ -30,22 +34,41 @@ proc pex_canon {txt} {
             lappend lines $l
         }
     }
-    set head {}; set tail {}; set xs {}; set cs {}
+    set head {}; set tail {}; set xs {}; set rs {}; set cs {}
     foreach l $lines {
         set f [regexp -all -inline {\S+} $l]
         switch -glob -- $l {
             X* {lappend xs [join [lrange $f 1 end]]}
+            R* {lappend rs [join [concat [lsort [lrange $f 1 2]] [lrange $f 3 end]]]}
             C* {lappend cs [join [concat [lsort [lrange $f 1 2]] [lrange $f 3 end]]]}
             "" - {[*.]*} {
-                if {[llength $xs] + [llength $cs]} {lappend tail $l} else {lappend head $l}
+                if {[llength $xs] + [llength $rs] + [llength $cs]} {lappend tail $l} else {lappend head $l}
             }
             default {error "pex: unexpected line in the extracted netlist: $l"}
         }
     }
     set out $head
     set i 0; foreach x [lsort $xs] {lappend out "X$i $x"; incr i}
+    set i 0; foreach r [lsort $rs] {lappend out "R$i $r"; incr i}
     set i 0; foreach c [lsort $cs] {lappend out "C$i $c"; incr i}
     return "[join [concat $out $tail] \n]\n"
+}
+
+# ports_from_labels: makes each of PINS (names, in pin-table order) a port
+# of the loaded cell where the GDS gave only its text: Magic reads a pin
+# drawn as a labelled rectangle back as a port, a point label (text only,
+# as the attenuator and the switch draw them) as a plain label.
+proc ports_from_labels {pins} {
+    box 0 0 0 0
+    set i 0
+    foreach name $pins {
+        incr i
+        select clear
+        if {[catch {findlabel $name} msg]} {error "pex: no label '$name' in the GDS: $msg"}
+        if {[string is integer -strict [port index]]} continue
+        if {[catch {port make $i} msg]} {error "pex: label '$name' cannot become port $i: $msg"}
+    }
+    select clear
 }
 
 # pex_main: extraction and pin-order check; errors are one line.
@@ -54,16 +77,20 @@ proc pex_main {} {
     set d [dr::variant::load $env(VARIANT_FILE)]
     set cell [dr::variant::cell $d]
     set b [file join $root build [dict get $d name]]
-    # planted-fault runs: env MAG_DIR (the faulty .mag), EXT_DIR, OUT_NET
-    set magdir [file normalize [expr {[info exists env(MAG_DIR)] ? $env(MAG_DIR) : [file join $b mag]}]]
+    set gds [file normalize [expr {[info exists env(GDS)] ? $env(GDS) : [file join $b $cell.gds]}]]
     set outnet [file normalize [expr {[info exists env(OUT_NET)] ? $env(OUT_NET) : [file join $b $cell.pex.spice]}]]
     set pex [file normalize [expr {[info exists env(EXT_DIR)] ? $env(EXT_DIR) : [file join $b ext]}]]
+    set mode [expr {[info exists env(PEX_MODE)] ? $env(PEX_MODE) : "c"}]
+    if {![file readable $gds]} {error "pex: no layout $gds (make gds VARIANT=[dict get $d name])"}
     file mkdir $pex
     foreach f [glob -nocomplain -directory $pex *] {file delete $f}
-    foreach f [glob -directory $magdir *.mag] {file copy -force $f $pex}
     cd $pex
+    puts "pex: read $gds"
+    gds read $gds
+    if {$cell ni [cellname list allcells]} {error "pex: no cell $cell in $gds"}
     load $cell
-    dr::pex::extract_flat $cell [file join $pex $cell.spice]
+    ports_from_labels [dr::pins::names $d]
+    dr::pex::extract_flat $cell [file join $pex $cell.spice] $mode
     # pin order check against the hand-written netlist
     set txt [pex_canon [dr::io::slurp [file join $pex $cell.spice]]]
     if {![regexp -line "^\\.subckt $cell (.*)$" $txt -> got]} {

@@ -2,6 +2,9 @@
 # fields) and the measurement hook of the resistor-value row.
 
 namespace eval dr::atten {
+    # rows compared between the R+C and the C-only extraction (lib/rc_compare.tcl):
+    # the loss, its flatness and the match
+    variable rc_rows {loss flat match}
     variable cond [dict create band_hz {1e9 6e9} report_hz {1e9 2.4e9 6e9}]
     variable rows {
         loss {figure "Loss at 2.4 GHz, deviation from atten_db" unit dB kind max

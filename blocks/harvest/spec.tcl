@@ -9,6 +9,9 @@
 # docs/sizing/harvest.md (make sizing) and the datasheets.
 
 namespace eval dr::harvest {
+    # rows compared between the R+C and the C-only extraction (lib/rc_compare.tcl):
+    # the input capacitance, the output and the efficiency at the stated point
+    variable rc_rows {cin vout pce}
     # measurement conditions of the harvester bench (shared ones: lib/cond.tcl)
     #   amp_grid: source amplitude sweep [V peak] per N, chosen (sizing page)
     #   so that the stated power and the 1-V point lie inside it at every

@@ -3,6 +3,9 @@
 # switches around the -9 dB pad; Figure 13 shows the path flat over 1-6 GHz.
 
 namespace eval dr::loopback {
+    # rows compared between the R+C and the C-only extraction (lib/rc_compare.tcl):
+    # the path loss, its flatness and the isolation
+    variable rc_rows {loss_err flat iso24}
     variable rows {
         loss_err {figure "Loss at 2.4 GHz against atten_db + two switches' loss" unit dB kind max
               brief "9 dB plus the two switches' loss (issue 15)" limit 1.0

@@ -3,6 +3,9 @@
 # gain and the input P1dB read from the two taps at the LNA's input and output.
 
 namespace eval dr::pair {
+    # rows compared between the R+C and the C-only extraction (lib/rc_compare.tcl):
+    # the tap rows of tap a, as for the tap
+    variable rc_rows {cin vout50 flat}
     variable rows [dict merge [dict filter $::dr::tap::rows_n1 key cin loading vout50 mono flat settle model] {
         offset {figure "Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred"
                 unit dB kind max brief "-" limit 0.3 when {body {forward forward_i}} when_scope tied

@@ -7,6 +7,9 @@
 # hv, rppd and temperature corners bound its spread.
 
 namespace eval dr::rfsw {
+    # rows compared between the R+C and the C-only extraction (lib/rc_compare.tcl):
+    # the on-state loss and the off-state isolation
+    variable rc_rows {il24 iso24 iso6}
     variable rows {
         il24 {figure "Insertion loss on, 2.4 GHz" unit dB kind max
               brief "about 1 dB at 2.4 GHz (published 0.13-0.35 um CMOS switches)" limit 1.5

@@ -6,6 +6,9 @@
 #   N = 2..4, body tied: no detector spec (the harvester, issue 14).
 
 namespace eval dr::tap {
+    # rows compared between the R+C and the C-only extraction (lib/rc_compare.tcl):
+    # the input capacitance, the output at 50 mV and the flatness to 6 GHz (issue 17)
+    variable rc_rows {cin vout50 flat}
     # measurement conditions of the tap benches (shared ones: lib/cond.tcl)
     variable cond [dict create \
         amp_ref_v    0.05 \

@@ -49,7 +49,7 @@ row.** `make all-variants` (and `make VARIANT=v`) fails when a size fails a pass
 | sizing | `blocks/<kind>/sizing/` | hand analysis as code (`make sizing` -> docs/sizing/<kind>.md: tap, harvest, rfsw) |
 | netlist | `lib/netlist.tcl` | the kind's device records, written as ngspice SPICE and as CDL (an unknown device model is an error) |
 | leaf cells, tiler, GDS | `blocks/<kind>/layout/`, `lib/layout.tcl`, `lib/layout_build.tcl` | Magic Tcl with the kit's device generators; rule values by kit rule ID |
-| DRC, LVS, extraction, area | `verify/` | kit KLayout DRC (density rules off) and LVS (deep), Magic extraction sorted into a canonical order |
+| DRC, LVS, extraction, area | `verify/` | kit KLayout DRC (density rules off) and LVS (deep); Magic extraction of the same GDS (capacitance: the sign-off netlist; resistance and capacitance: docs/extraction.md), sorted into a canonical order |
 | benches | `blocks/<kind>/benches/`, `lib/bench.tcl` | ngspice control scripts over corners and Monte Carlo, parsed into build/<v>/<view>/*.dat |
 | spec check | `blocks/<kind>/spec.tcl`, `lib/spec.tcl` | the spec as data; every corner judged; margins; scope; the unmet list (`lib/unmet.tcl`) |
 | model | `blocks/<kind>/model/`, `lib/model.tcl` | Verilog-A, its fit and its accuracy against the extracted netlist |
@@ -165,6 +165,13 @@ gain_i and model_i), which is why the signed-off detectors tap1..4_fwd stay at a
   size, the tiler's saving, and for a kind that declares `area_alt` (the harvester: `share no`) the area of the same
   dict drawn the other way.
 - docs/models.md: every variant's Verilog-A model against its extracted netlist.
+- docs/extraction.md: the sign-off extraction (capacitance) against a resistance-and-capacitance extraction
+  of the same GDS, at the typical corner, for the rows each kind names (`rc_rows`: the tap's Cin, output at
+  50 mV and flatness; the switch's loss and isolation; ...). A row the R+C netlist fails is on the unmet
+  list. The sign-off stays on the C-only netlist until loop9 passes with R: its isolation with both switches
+  off falls from 96 to 74 dB (limit 80 dB) because the series devices' substrate ties and the shunts share
+  the switch's ground network (3.8 ohm from a series body to the gnd pin; with that network's resistance
+  divided by ten the isolation is 89 dB).
 
 ## Tool notes
 
@@ -186,5 +193,16 @@ gain_i and model_i), which is why the signed-off detectors tap1..4_fwd stay at a
 - Magic extracts each rppd's body poly as a node tied to the rest by capacitors only; ngspice's operating
   point is then undefined there (27 nA into a 3.3 V control pin of sw1). The switch decks set
   `.option rshunt=1e12` (1 Tohm from every node to ground).
+- Extraction reads the GDS that DRC and LVS signed off (`gds read`), not Magic's .mag database. Magic
+  reads a pin drawn as a labelled rectangle back as a port, but a point label (the attenuator's and the
+  switch's pins) only as text; `verify/pex.tcl` makes each pin of the pin table a port in table order.
+  Resistors below 1 ohm are dropped (`extresist threshold`): on tap4_fwd that kept 86 of 407 resistors
+  with the same output to 6 digits.
+- Magic 8.3's `extresist` counts each net's coupling capacitance a second time, to the substrate
+  (RTimothyEdwards/magic issue 550): on tap1_fwd every net's capacitance to gnd grew by exactly its
+  resistor nodes' share (rf 1.75 to 2.49 fF), Cin by 10 %, and the output at 50 mV fell 5 %.
+  `verify/rc_merge.tcl` keeps Magic's devices, resistors and coupling capacitors and gives each net the
+  substrate capacitance of the C-only extraction, spread over its resistor nodes; tests/t_23_layout_pex
+  holds every net's total to the C-only figure and catches Magic's own netlist.
 - Magic writes the coupling capacitors of an extraction in an order that changes from run to run
   (address-space randomisation); `verify/pex.tcl` sorts them, so two clean builds give the same figures.
