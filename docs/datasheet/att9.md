@@ -31,8 +31,8 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | loss | Loss at 2.4 GHz, deviation from atten_db | 9 dB (document 003, Figure 12) | <= 0.5 dB | 0.003451 dB | 0.00114 dB | 0.009128 dB | 9 | 0.009128 dB @tt_typ_bcs_v1.0_t85 | 0.4909 dB | PASS  | 0 |
-| flat | Loss flatness, max - min over 1 to 6 GHz | flat over 1-6 GHz (document 003, Figure 13) | <= 1.0 dB | 0.0004558 dB | 0.0004215 dB | 0.0004908 dB | 9 | 0.0004908 dB @tt_typ_wcs_v1.0_t-40 | 0.9995 dB | PASS  | 0 |
-| match | Input return loss into 50 ohm, worst over 1 to 6 GHz | matched to Z0 = 50 ohm | >= 20 dB | 43.57 dB | 28.82 dB | 43.57 dB | 9 | 28.82 dB @tt_typ_bcs_v1.0_t85 | 8.822 dB | PASS  | 0 |
+| flat | Loss flatness, max - min over 1 to 6 GHz | flat over 1-6 GHz (document 003, Figure 13) | <= 1.0 dB | 0.0004556 dB | 0.0004213 dB | 0.0004906 dB | 9 | 0.0004906 dB @tt_typ_wcs_v1.0_t-40 | 0.9995 dB | PASS  | 0 |
+| match | Input return loss into 50 ohm, worst over 1 to 6 GHz | matched to Z0 = 50 ohm | >= 20 dB | 43.58 dB | 28.82 dB | 43.58 dB | 9 | 28.82 dB @tt_typ_bcs_v1.0_t85 | 8.822 dB | PASS  | 0 |
 | r_dev | R1 = R2 and R3 drawn against eqs. (1), (2), largest deviation | R1 = R2 = 23.8, R3 = 40.6 ohm | <= 0.5 % | 0.06582 % | 0.06582 % | 0.06582 % | 1 | 0.06582 % @layout | 0.4342 % | PASS  | 0 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 205.2 um^2 | 205.2 um^2 | 205.2 um^2 | 1 | 205.2 um^2 @layout | 1295 um^2 | PASS  | 0 |
 
@@ -59,7 +59,7 @@ W from the kit's sheet resistance (260.0 ohm/sq at res_typ) and head resistance.
 | Corner | IL 1 GHz [dB] | IL 2.4 GHz [dB] | IL 6 GHz [dB] | Flatness [dB] | Worst RL [dB] |
 | --- | --- | --- | --- | --- | --- |
 | tt_typ_typ_v1.0_t-40 | 8.997 | 8.997 | 8.997 | 0.0005 | 40.52 |
-| tt_typ_typ_v1.0_t27 | 8.996 | 8.997 | 8.997 | 0.0005 | 43.57 |
+| tt_typ_typ_v1.0_t27 | 8.996 | 8.997 | 8.997 | 0.0005 | 43.58 |
 | tt_typ_typ_v1.0_t85 | 8.997 | 8.997 | 8.997 | 0.0005 | 41.26 |
 | tt_typ_bcs_v1.0_t-40 | 9.001 | 9.001 | 9.002 | 0.0004 | 32.82 |
 | tt_typ_bcs_v1.0_t27 | 9.005 | 9.005 | 9.006 | 0.0004 | 30.36 |

@@ -40,18 +40,18 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 1.2 V typical; >= 0.96 V over corners | 1.394 V | 1.339 V | 1.429 V | 3 | 1.394 V @tt_typ_typ_v1.0_t27 | 0.1942 V | PASS  | 0 |
-| voc | Output with no load at the same drive | - | >= 1.50 V typical; >= 1.20 V over corners | 1.839 V | 1.711 V | 1.862 V | 3 | 1.839 V @tt_typ_typ_v1.0_t27 | 0.339 V | PASS  | 0 |
-| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.9721 V | 0.9721 V | 0.9721 V | 1 | 0.9721 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -27.49 dBm | -27.74 dBm | -27.09 dBm | 3 | -27.09 dBm @ss_wcs_typ_v1.0_t-40 | 7.085 dBm | PASS  | 0 |
-| pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 61.47 % | 56.66 % | 64.61 % | 3 | 61.47 % @tt_typ_typ_v1.0_t27 | 41.47 % | PASS  | 0 |
-| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 382.8 kohm | 371 kohm | 391.9 kohm | 3 | 382.8 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 20 fF | 7.767 fF | 7.607 fF | 7.916 fF | 3 | 7.916 fF @ss_wcs_typ_v1.0_t-40 | 12.08 fF | PASS  | 0 |
-| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 44.83 | 42.56 | 46.79 | 3 | 44.83 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
-| settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.01007 us | 0.009734 us | 0.01027 us | 3 | 0.01027 us @ff_bcs_typ_v1.0_t85 | 0.4897 us | PASS  | 0 |
-| ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 6.113 % | 5.921 % | 6.446 % | 3 | 6.446 % @ff_bcs_typ_v1.0_t85 | 1.554 % | PASS  | 0 |
+| vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 1.2 V typical; >= 0.96 V over corners | 1.394 V | 1.338 V | 1.429 V | 3 | 1.394 V @tt_typ_typ_v1.0_t27 | 0.1942 V | PASS  | 0 |
+| voc | Output with no load at the same drive | - | >= 1.50 V typical; >= 1.20 V over corners | 1.839 V | 1.711 V | 1.862 V | 3 | 1.839 V @tt_typ_typ_v1.0_t27 | 0.3394 V | PASS  | 0 |
+| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.9718 V | 0.9718 V | 0.9718 V | 1 | 0.9718 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -27.49 dBm | -27.74 dBm | -27.08 dBm | 3 | -27.08 dBm @ss_wcs_typ_v1.0_t-40 | 7.085 dBm | PASS  | 0 |
+| pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 61.47 % | 56.65 % | 64.61 % | 3 | 61.47 % @tt_typ_typ_v1.0_t27 | 41.47 % | PASS  | 0 |
+| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 383.3 kohm | 371.6 kohm | 392.3 kohm | 3 | 383.3 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 20 fF | 7.74 fF | 7.579 fF | 7.89 fF | 3 | 7.89 fF @ss_wcs_typ_v1.0_t-40 | 12.11 fF | PASS  | 0 |
+| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 44.74 | 42.48 | 46.68 | 3 | 44.74 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.01007 us | 0.009726 us | 0.01026 us | 3 | 0.01026 us @ff_bcs_typ_v1.0_t85 | 0.4897 us | PASS  | 0 |
+| ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 6.094 % | 5.9 % | 6.428 % | 3 | 6.428 % @ff_bcs_typ_v1.0_t85 | 1.572 % | PASS  | 0 |
 | vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 1.2 V | 1.383 V | 1.383 V | 1.383 V | 1 | 1.383 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 3.112 V | 3.064 V | 3.149 V | 3 | 3.112 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 3.114 V | 3.066 V | 3.15 V | 3 | 3.114 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
 | area | Area | - | <= 250 um^2 | 215.9 um^2 | 215.9 um^2 | 215.9 um^2 | 1 | 215.9 um^2 @layout | 34.09 um^2 | PASS  | 0 |
 
 ### Revision reasons and scope
@@ -86,26 +86,26 @@ delivers its available power) into 1.0 Mohm. Zin (series) is for the user's matc
 
 | Corner | Source amplitude [V pk] | Vout [V] | Voc [V] | PCE [%] | Ripple [mV pp] | Settling [us] | Zin [ohm] | Cin [fF] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 1.563 | 1.394 | 1.839 | 61.5 | 85.2 | 0.010 | 190.3 -8533j | 7.77 |
-| ss_wcs_typ_v1.0_t-40 | 1.583 | 1.339 | 1.711 | 56.7 | 79.3 | 0.010 | 179.0 -8373j | 7.92 |
-| ff_bcs_typ_v1.0_t85 | 1.540 | 1.429 | 1.862 | 64.6 | 92.1 | 0.010 | 204.7 -8713j | 7.61 |
+| tt_typ_typ_v1.0_t27 | 1.564 | 1.394 | 1.839 | 61.5 | 85.0 | 0.010 | 191.4 -8563j | 7.74 |
+| ss_wcs_typ_v1.0_t-40 | 1.583 | 1.338 | 1.711 | 56.7 | 79.0 | 0.010 | 180.0 -8401j | 7.89 |
+| ff_bcs_typ_v1.0_t85 | 1.541 | 1.429 | 1.862 | 64.6 | 91.9 | 0.010 | 205.9 -8744j | 7.58 |
 
 ## Output against absorbed input power (typical)
 
 | Case | Load [ohm] | f [GHz] | Amplitude [V pk] | Absorbed [dBm] | Vout [V] | PCE [%] | Ripple [mV pp] |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| stated | 1e+06 | 2.4 | 0.9 | -31.12 | 0.594 | 45.7 | 48.9 |
-| stated | 1e+06 | 2.4 | 1.1 | -28.79 | 0.826 | 51.7 | 60.0 |
-| stated | 1e+06 | 2.4 | 1.35 | -26.53 | 1.129 | 57.2 | 73.6 |
-| stated | 1e+06 | 2.4 | 1.65 | -24.38 | 1.502 | 61.9 | 90.0 |
-| open | 1e+12 | 2.4 | 0.9 | -47.62 | 0.912 | 0.0 | 48.1 |
-| open | 1e+12 | 2.4 | 1.1 | -46.3 | 1.187 | 0.0 | 58.1 |
-| open | 1e+12 | 2.4 | 1.35 | -44.92 | 1.537 | 0.0 | 70.4 |
-| open | 1e+12 | 2.4 | 1.65 | -43.5 | 1.962 | 0.0 | 84.9 |
-| heavy | 100000 | 2.4 | 1.1 | -20.95 | 0.533 | 35.4 | 72.8 |
-| heavy | 100000 | 2.4 | 1.35 | -18.45 | 0.770 | 41.5 | 93.3 |
-| f915 | 1e+06 | 0.915 | 1.1 | -28.83 | 0.825 | 52.0 | 61.9 |
-| f915 | 1e+06 | 0.915 | 1.35 | -26.56 | 1.126 | 57.4 | 76.5 |
+| stated | 1e+06 | 2.4 | 0.9 | -31.13 | 0.593 | 45.6 | 48.7 |
+| stated | 1e+06 | 2.4 | 1.1 | -28.8 | 0.825 | 51.7 | 59.7 |
+| stated | 1e+06 | 2.4 | 1.35 | -26.53 | 1.127 | 57.2 | 73.4 |
+| stated | 1e+06 | 2.4 | 1.65 | -24.39 | 1.501 | 61.9 | 89.6 |
+| open | 1e+12 | 2.4 | 0.9 | -47.63 | 0.912 | 0.0 | 47.9 |
+| open | 1e+12 | 2.4 | 1.1 | -46.31 | 1.186 | 0.0 | 57.9 |
+| open | 1e+12 | 2.4 | 1.35 | -44.93 | 1.535 | 0.0 | 70.1 |
+| open | 1e+12 | 2.4 | 1.65 | -43.5 | 1.961 | 0.0 | 84.6 |
+| heavy | 100000 | 2.4 | 1.1 | -20.96 | 0.532 | 35.3 | 72.6 |
+| heavy | 100000 | 2.4 | 1.35 | -18.46 | 0.769 | 41.5 | 93.1 |
+| f915 | 1e+06 | 0.915 | 1.1 | -28.84 | 0.824 | 51.9 | 61.7 |
+| f915 | 1e+06 | 0.915 | 1.35 | -26.57 | 1.125 | 57.4 | 76.2 |
 
 ## Area
 
@@ -121,21 +121,21 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_har
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_03 | 27 | 2.4 | 0.3 | 0.08149 | 0.08209 | 0.06347 |
-| a27_05 | 27 | 2.4 | 0.5 | 0.2861 | 0.2874 | 0.03786 |
-| a27_1 | 27 | 2.4 | 1.0 | 0.8948 | 0.8916 | -0.03070 |
-| f1_03 | 27 | 1 | 0.3 | 0.08149 | 0.08229 | 0.08429 |
-| f6_03 | 27 | 6 | 0.3 | 0.08146 | 0.08153 | 0.00709 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.0184 | 0.01838 | -0.01181 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.2012 | 0.201 | -0.00864 |
-| am40_1 | -40 | 2.4 | 1.0 | 0.8148 | 0.8025 | -0.13235 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.1505 | 0.1495 | -0.05964 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.3602 | 0.3622 | 0.04882 |
-| a85_1 | 85 | 2.4 | 1.0 | 0.9653 | 0.9706 | 0.04730 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.05192 | 0.0528 | 0.14494 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.1148 | 0.1145 | -0.01773 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.0813 | 0.08229 | 0.10512 |
+| a27_05 | 27 | 2.4 | 0.5 | 0.2858 | 0.2878 | 0.06248 |
+| a27_1 | 27 | 2.4 | 1.0 | 0.8936 | 0.8893 | -0.04206 |
+| f1_03 | 27 | 1 | 0.3 | 0.08132 | 0.08242 | 0.11739 |
+| f6_03 | 27 | 6 | 0.3 | 0.08122 | 0.08117 | -0.00557 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.01828 | 0.0185 | 0.10215 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.2009 | 0.2014 | 0.02332 |
+| am40_1 | -40 | 2.4 | 1.0 | 0.8147 | 0.792 | -0.24645 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.1503 | 0.1495 | -0.04682 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.3597 | 0.3628 | 0.07367 |
+| a85_1 | 85 | 2.4 | 1.0 | 0.9646 | 0.9681 | 0.03118 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.05175 | 0.05299 | 0.20452 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.1145 | 0.1147 | 0.01303 |
 
-Worst point a0_03: 0.145 dB; margin 0.35 dB.
+Worst point am40_1: 0.246 dB; margin 0.25 dB.
 
 ## Plots
 

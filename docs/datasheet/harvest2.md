@@ -41,17 +41,17 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 1.0 V typical; >= 0.80 V over corners | 1.145 V | 1.069 V | 1.213 V | 3 | 1.145 V @tt_typ_typ_v1.0_t27 | 0.1446 V | PASS  | 0 |
-| voc | Output with no load at the same drive | - | >= 1.25 V typical; >= 1.00 V over corners | 1.78 V | 1.594 V | 1.926 V | 3 | 1.78 V @tt_typ_typ_v1.0_t27 | 0.53 V | PASS  | 0 |
-| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.6128 V | 0.6128 V | 0.6128 V | 1 | 0.6128 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| voc | Output with no load at the same drive | - | >= 1.25 V typical; >= 1.00 V over corners | 1.78 V | 1.594 V | 1.927 V | 3 | 1.78 V @tt_typ_typ_v1.0_t27 | 0.5305 V | PASS  | 0 |
+| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.6126 V | 0.6126 V | 0.6126 V | 1 | 0.6126 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
 | pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -25.87 dBm | -26.42 dBm | -25.43 dBm | 3 | -25.43 dBm @ss_wcs_typ_v1.0_t-40 | 5.427 dBm | PASS  | 0 |
-| pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 41.43 % | 36.15 % | 46.54 % | 3 | 36.15 % @ss_wcs_typ_v1.0_t-40 | 21.15 % | PASS  | 0 |
-| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 159.5 kohm | 147.7 kohm | 173.4 kohm | 3 | 159.5 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 40 fF | 17.2 fF | 16.88 fF | 17.5 fF | 3 | 17.5 fF @ss_wcs_typ_v1.0_t-40 | 22.5 fF | PASS  | 0 |
-| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 41.38 | 37.6 | 45.76 | 3 | 41.38 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
-| settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.02623 us | 0.0256 us | 0.02628 us | 3 | 0.02628 us @ss_wcs_typ_v1.0_t-40 | 0.4737 us | PASS  | 0 |
-| ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 4.948 % | 4.948 % | 5.051 % | 3 | 5.051 % @ss_wcs_typ_v1.0_t-40 | 2.949 % | PASS  | 0 |
+| pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 41.43 % | 36.15 % | 46.55 % | 3 | 36.15 % @ss_wcs_typ_v1.0_t-40 | 21.15 % | PASS  | 0 |
+| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 159.7 kohm | 148 kohm | 173.6 kohm | 3 | 159.7 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 40 fF | 17.13 fF | 16.81 fF | 17.43 fF | 3 | 17.43 fF @ss_wcs_typ_v1.0_t-40 | 22.57 fF | PASS  | 0 |
+| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 41.27 | 37.51 | 45.63 | 3 | 41.27 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.0262 us | 0.02557 us | 0.02626 us | 3 | 0.02626 us @ss_wcs_typ_v1.0_t-40 | 0.4737 us | PASS  | 0 |
+| ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 4.933 % | 4.933 % | 5.034 % | 3 | 5.034 % @ss_wcs_typ_v1.0_t-40 | 2.966 % | PASS  | 0 |
 | vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 1.0 V | 1.134 V | 1.134 V | 1.134 V | 1 | 1.134 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 2.009 V | 1.933 V | 2.095 V | 3 | 2.009 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 2.01 V | 1.935 V | 2.096 V | 3 | 2.01 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
 | area | Area | - | <= 500 um^2 | 405.7 um^2 | 405.7 um^2 | 405.7 um^2 | 1 | 405.7 um^2 @layout | 94.3 um^2 | PASS  | 0 |
 
 ### Revision reasons and scope
@@ -86,26 +86,26 @@ delivers its available power) into 1.0 Mohm. Zin (series) is for the user's matc
 
 | Corner | Source amplitude [V pk] | Vout [V] | Voc [V] | PCE [%] | Ripple [mV pp] | Settling [us] | Zin [ohm] | Cin [fF] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 1.009 | 1.145 | 1.780 | 41.4 | 56.6 | 0.026 | 93.1 -3853j | 17.20 |
-| ss_wcs_typ_v1.0_t-40 | 1.052 | 1.069 | 1.594 | 36.1 | 54.0 | 0.026 | 82.8 -3788j | 17.50 |
-| ff_bcs_typ_v1.0_t85 | 0.971 | 1.213 | 1.926 | 46.5 | 60.2 | 0.026 | 104.4 -3926j | 16.88 |
+| tt_typ_typ_v1.0_t27 | 1.010 | 1.145 | 1.780 | 41.4 | 56.5 | 0.026 | 93.7 -3868j | 17.13 |
+| ss_wcs_typ_v1.0_t-40 | 1.053 | 1.069 | 1.594 | 36.1 | 53.8 | 0.026 | 83.3 -3802j | 17.43 |
+| ff_bcs_typ_v1.0_t85 | 0.972 | 1.213 | 1.927 | 46.5 | 60.0 | 0.026 | 105.1 -3942j | 16.81 |
 
 ## Output against absorbed input power (typical)
 
 | Case | Load [ohm] | f [GHz] | Amplitude [V pk] | Absorbed [dBm] | Vout [V] | PCE [%] | Ripple [mV pp] |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| stated | 1e+06 | 2.4 | 0.65 | -30.73 | 0.472 | 26.4 | 35.5 |
-| stated | 1e+06 | 2.4 | 0.8 | -27.87 | 0.739 | 33.4 | 44.4 |
-| stated | 1e+06 | 2.4 | 0.95 | -25.68 | 1.025 | 38.9 | 53.2 |
-| stated | 1e+06 | 2.4 | 1.15 | -23.39 | 1.428 | 44.5 | 64.9 |
-| open | 1e+12 | 2.4 | 0.65 | -43.24 | 0.907 | 0.0 | 37.9 |
-| open | 1e+12 | 2.4 | 0.8 | -42.0 | 1.264 | 0.0 | 45.8 |
-| open | 1e+12 | 2.4 | 0.95 | -40.98 | 1.631 | 0.0 | 53.6 |
-| open | 1e+12 | 2.4 | 1.15 | -39.82 | 2.133 | 0.0 | 63.8 |
-| heavy | 100000 | 2.4 | 0.8 | -21.31 | 0.354 | 17.0 | 52.3 |
-| heavy | 100000 | 2.4 | 0.95 | -18.75 | 0.540 | 21.9 | 65.2 |
-| f915 | 1e+06 | 0.915 | 0.8 | -27.9 | 0.737 | 33.5 | 46.0 |
-| f915 | 1e+06 | 0.915 | 0.95 | -25.72 | 1.022 | 39.0 | 55.7 |
+| stated | 1e+06 | 2.4 | 0.65 | -30.74 | 0.472 | 26.4 | 35.4 |
+| stated | 1e+06 | 2.4 | 0.8 | -27.87 | 0.738 | 33.4 | 44.2 |
+| stated | 1e+06 | 2.4 | 0.95 | -25.69 | 1.024 | 38.9 | 53.0 |
+| stated | 1e+06 | 2.4 | 1.15 | -23.39 | 1.427 | 44.4 | 64.6 |
+| open | 1e+12 | 2.4 | 0.65 | -43.25 | 0.907 | 0.0 | 37.8 |
+| open | 1e+12 | 2.4 | 0.8 | -42.02 | 1.264 | 0.0 | 45.6 |
+| open | 1e+12 | 2.4 | 0.95 | -40.99 | 1.631 | 0.0 | 53.4 |
+| open | 1e+12 | 2.4 | 1.15 | -39.84 | 2.132 | 0.0 | 63.6 |
+| heavy | 100000 | 2.4 | 0.8 | -21.32 | 0.354 | 17.0 | 52.1 |
+| heavy | 100000 | 2.4 | 0.95 | -18.76 | 0.539 | 21.8 | 65.1 |
+| f915 | 1e+06 | 0.915 | 0.8 | -27.91 | 0.736 | 33.5 | 45.9 |
+| f915 | 1e+06 | 0.915 | 0.95 | -25.73 | 1.021 | 38.9 | 55.5 |
 
 ## Area
 
@@ -121,21 +121,21 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_har
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_03 | 27 | 2.4 | 0.3 | 0.08941 | 0.09169 | 0.21908 |
-| a27_05 | 27 | 2.4 | 0.5 | 0.4242 | 0.4265 | 0.04789 |
-| a27_1 | 27 | 2.4 | 1.0 | 1.492 | 1.485 | -0.04201 |
-| f1_03 | 27 | 1 | 0.3 | 0.08944 | 0.09174 | 0.22135 |
-| f6_03 | 27 | 6 | 0.3 | 0.08908 | 0.09134 | 0.21773 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.01383 | 0.01381 | -0.00735 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.2821 | 0.2815 | -0.02000 |
-| am40_1 | -40 | 2.4 | 1.0 | 1.356 | 1.331 | -0.16238 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.198 | 0.1967 | -0.05682 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.5518 | 0.5534 | 0.02655 |
-| a85_1 | 85 | 2.4 | 1.0 | 1.614 | 1.623 | 0.04438 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.04985 | 0.05183 | 0.33987 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.1393 | 0.1404 | 0.06750 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.08925 | 0.09205 | 0.26835 |
+| a27_05 | 27 | 2.4 | 0.5 | 0.4236 | 0.4292 | 0.11263 |
+| a27_1 | 27 | 2.4 | 1.0 | 1.491 | 1.487 | -0.02292 |
+| f1_03 | 27 | 1 | 0.3 | 0.08928 | 0.09206 | 0.26674 |
+| f6_03 | 27 | 6 | 0.3 | 0.08904 | 0.08687 | -0.21448 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.01376 | 0.01388 | 0.07750 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.2816 | 0.2834 | 0.05506 |
+| am40_1 | -40 | 2.4 | 1.0 | 1.355 | 1.333 | -0.13990 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.1978 | 0.1977 | -0.00466 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.5512 | 0.5567 | 0.08622 |
+| a85_1 | 85 | 2.4 | 1.0 | 1.613 | 1.625 | 0.06448 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.04973 | 0.05203 | 0.39282 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.1391 | 0.141 | 0.11596 |
 
-Worst point a0_03: 0.34 dB; margin 0.16 dB.
+Worst point a0_03: 0.393 dB; margin 0.11 dB.
 
 ## Plots
 

@@ -40,18 +40,18 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 0.9 V typical; >= 0.72 V over corners | 0.9729 V | 0.8888 V | 1.052 V | 3 | 0.9729 V @tt_typ_typ_v1.0_t27 | 0.07291 V | PASS  | 0 |
-| voc | Output with no load at the same drive | - | >= 1.12 V typical; >= 0.90 V over corners | 1.692 V | 1.467 V | 1.88 V | 3 | 1.467 V @ss_wcs_typ_v1.0_t-40 | 0.5666 V | PASS  | 0 |
-| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.4155 V | 0.4155 V | 0.4155 V | 1 | 0.4155 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -24.83 dBm | -25.4 dBm | -24.18 dBm | 3 | -24.18 dBm @ss_wcs_typ_v1.0_t-40 | 4.184 dBm | PASS  | 0 |
-| pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 29.93 % | 24.98 % | 35 % | 3 | 29.93 % @tt_typ_typ_v1.0_t27 | 9.933 % | PASS  | 0 |
-| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 100 kohm | 87.72 kohm | 114.6 kohm | 3 | 100 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 60 fF | 24.91 fF | 24.47 fF | 25.33 fF | 3 | 25.33 fF @ss_wcs_typ_v1.0_t-40 | 34.67 fF | PASS  | 0 |
-| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 37.56 | 32.37 | 43.76 | 3 | 37.56 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
-| settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.05176 us | 0.04896 us | 0.05367 us | 3 | 0.05367 us @ss_wcs_typ_v1.0_t-40 | 0.4463 us | PASS  | 0 |
-| ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 4.741 % | 4.566 % | 5.057 % | 3 | 5.057 % @ss_wcs_typ_v1.0_t-40 | 2.943 % | PASS  | 0 |
+| vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 0.9 V typical; >= 0.72 V over corners | 0.973 V | 0.8887 V | 1.052 V | 3 | 0.973 V @tt_typ_typ_v1.0_t27 | 0.07305 V | PASS  | 0 |
+| voc | Output with no load at the same drive | - | >= 1.12 V typical; >= 0.90 V over corners | 1.693 V | 1.467 V | 1.881 V | 3 | 1.467 V @ss_wcs_typ_v1.0_t-40 | 0.5669 V | PASS  | 0 |
+| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.4153 V | 0.4153 V | 0.4153 V | 1 | 0.4153 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -24.83 dBm | -25.4 dBm | -24.18 dBm | 3 | -24.18 dBm @ss_wcs_typ_v1.0_t-40 | 4.182 dBm | PASS  | 0 |
+| pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 29.94 % | 24.98 % | 34.99 % | 3 | 29.94 % @tt_typ_typ_v1.0_t27 | 9.941 % | PASS  | 0 |
+| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 100.2 kohm | 87.87 kohm | 114.7 kohm | 3 | 100.2 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 60 fF | 24.83 fF | 24.39 fF | 25.25 fF | 3 | 25.25 fF @ss_wcs_typ_v1.0_t-40 | 34.75 fF | PASS  | 0 |
+| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 37.5 | 32.31 | 43.67 | 3 | 37.5 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.05149 us | 0.04859 us | 0.05359 us | 3 | 0.05359 us @ss_wcs_typ_v1.0_t-40 | 0.4464 us | PASS  | 0 |
+| ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 4.727 % | 4.555 % | 5.041 % | 3 | 5.041 % @ss_wcs_typ_v1.0_t-40 | 2.959 % | PASS  | 0 |
 | vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 0.9 V | 0.9575 V | 0.9575 V | 0.9575 V | 1 | 0.9575 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 1.591 V | 1.49 V | 1.702 V | 3 | 1.591 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 1.592 V | 1.491 V | 1.703 V | 3 | 1.592 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
 | area | Area | - | <= 750 um^2 | 592 um^2 | 592 um^2 | 592 um^2 | 1 | 592 um^2 @layout | 158 um^2 | PASS  | 0 |
 
 ### Revision reasons and scope
@@ -86,26 +86,26 @@ delivers its available power) into 1.0 Mohm. Zin (series) is for the user's matc
 
 | Corner | Source amplitude [V pk] | Vout [V] | Voc [V] | PCE [%] | Ripple [mV pp] | Settling [us] | Zin [ohm] | Cin [fF] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 0.799 | 0.973 | 1.692 | 29.9 | 46.1 | 0.052 | 70.8 -2660j | 24.91 |
-| ss_wcs_typ_v1.0_t-40 | 0.855 | 0.889 | 1.467 | 25.0 | 44.9 | 0.054 | 59.8 -2617j | 25.33 |
-| ff_bcs_typ_v1.0_t85 | 0.748 | 1.052 | 1.880 | 35.0 | 48.0 | 0.049 | 83.6 -2707j | 24.47 |
+| tt_typ_typ_v1.0_t27 | 0.800 | 0.973 | 1.693 | 29.9 | 46.0 | 0.051 | 71.2 -2669j | 24.83 |
+| ss_wcs_typ_v1.0_t-40 | 0.856 | 0.889 | 1.467 | 25.0 | 44.8 | 0.054 | 60.1 -2625j | 25.25 |
+| ff_bcs_typ_v1.0_t85 | 0.749 | 1.052 | 1.881 | 35.0 | 47.9 | 0.049 | 84.1 -2717j | 24.39 |
 
 ## Output against absorbed input power (typical)
 
 | Case | Load [ohm] | f [GHz] | Amplitude [V pk] | Absorbed [dBm] | Vout [V] | PCE [%] | Ripple [mV pp] |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| stated | 1e+06 | 2.4 | 0.5 | -32.14 | 0.296 | 14.3 | 27.6 |
-| stated | 1e+06 | 2.4 | 0.62 | -28.56 | 0.543 | 21.1 | 35.0 |
-| stated | 1e+06 | 2.4 | 0.75 | -25.78 | 0.847 | 27.2 | 43.1 |
-| stated | 1e+06 | 2.4 | 0.92 | -23.07 | 1.283 | 33.4 | 53.6 |
-| open | 1e+12 | 2.4 | 0.5 | -40.42 | 0.714 | 0.0 | 32.4 |
-| open | 1e+12 | 2.4 | 0.62 | -38.97 | 1.090 | 0.0 | 39.4 |
-| open | 1e+12 | 2.4 | 0.75 | -37.77 | 1.522 | 0.0 | 46.8 |
-| open | 1e+12 | 2.4 | 0.92 | -36.51 | 2.111 | 0.0 | 56.2 |
-| heavy | 100000 | 2.4 | 0.62 | -23.25 | 0.193 | 7.9 | 39.1 |
-| heavy | 100000 | 2.4 | 0.75 | -19.83 | 0.355 | 12.1 | 50.5 |
-| f915 | 1e+06 | 0.915 | 0.62 | -28.6 | 0.541 | 21.2 | 36.1 |
-| f915 | 1e+06 | 0.915 | 0.75 | -25.83 | 0.843 | 27.2 | 45.0 |
+| stated | 1e+06 | 2.4 | 0.5 | -32.15 | 0.295 | 14.3 | 27.5 |
+| stated | 1e+06 | 2.4 | 0.62 | -28.57 | 0.542 | 21.1 | 34.9 |
+| stated | 1e+06 | 2.4 | 0.75 | -25.79 | 0.846 | 27.1 | 42.9 |
+| stated | 1e+06 | 2.4 | 0.92 | -23.08 | 1.281 | 33.4 | 53.5 |
+| open | 1e+12 | 2.4 | 0.5 | -40.44 | 0.713 | 0.0 | 32.3 |
+| open | 1e+12 | 2.4 | 0.62 | -38.99 | 1.089 | 0.0 | 39.3 |
+| open | 1e+12 | 2.4 | 0.75 | -37.79 | 1.521 | 0.0 | 46.6 |
+| open | 1e+12 | 2.4 | 0.92 | -36.52 | 2.109 | 0.0 | 56.0 |
+| heavy | 100000 | 2.4 | 0.62 | -23.27 | 0.193 | 7.9 | 39.0 |
+| heavy | 100000 | 2.4 | 0.75 | -19.84 | 0.354 | 12.1 | 50.3 |
+| f915 | 1e+06 | 0.915 | 0.62 | -28.61 | 0.540 | 21.2 | 36.0 |
+| f915 | 1e+06 | 0.915 | 0.75 | -25.84 | 0.842 | 27.2 | 44.9 |
 
 ## Area
 
@@ -121,21 +121,21 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_har
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_03 | 27 | 2.4 | 0.3 | 0.09892 | 0.1014 | 0.21319 |
-| a27_05 | 27 | 2.4 | 0.5 | 0.5443 | 0.551 | 0.10613 |
-| a27_1 | 27 | 2.4 | 1.0 | 2.053 | 2.033 | -0.08519 |
-| f1_03 | 27 | 1 | 0.3 | 0.09899 | 0.1016 | 0.22354 |
-| f6_03 | 27 | 6 | 0.3 | 0.09837 | 0.1008 | 0.21292 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.01584 | 0.0158 | -0.02229 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.3596 | 0.3576 | -0.04765 |
-| am40_1 | -40 | 2.4 | 1.0 | 1.873 | 1.846 | -0.13000 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.2315 | 0.2288 | -0.10435 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.7118 | 0.7145 | 0.03223 |
-| a85_1 | 85 | 2.4 | 1.0 | 2.215 | 2.196 | -0.07782 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.05421 | 0.05628 | 0.32419 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.1584 | 0.1592 | 0.04457 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.09866 | 0.1017 | 0.25960 |
+| a27_05 | 27 | 2.4 | 0.5 | 0.5433 | 0.5546 | 0.17820 |
+| a27_1 | 27 | 2.4 | 1.0 | 2.051 | 2.034 | -0.07421 |
+| f1_03 | 27 | 1 | 0.3 | 0.09873 | 0.102 | 0.27853 |
+| f6_03 | 27 | 6 | 0.3 | 0.0982 | 0.09924 | 0.09140 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.01574 | 0.01538 | -0.20188 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.3586 | 0.3606 | 0.04823 |
+| am40_1 | -40 | 2.4 | 1.0 | 1.871 | 1.842 | -0.13517 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.2312 | 0.2305 | -0.02653 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.7109 | 0.7191 | 0.09976 |
+| a85_1 | 85 | 2.4 | 1.0 | 2.213 | 2.195 | -0.06987 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.05403 | 0.05603 | 0.31533 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.1581 | 0.1602 | 0.11547 |
 
-Worst point a0_03: 0.324 dB; margin 0.18 dB.
+Worst point a0_03: 0.315 dB; margin 0.18 dB.
 
 ## Plots
 

@@ -40,18 +40,18 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 0.75 V typical; >= 0.60 V over corners | 0.8468 V | 0.75 V | 0.9292 V | 3 | 0.8468 V @tt_typ_typ_v1.0_t27 | 0.09679 V | PASS  | 0 |
-| voc | Output with no load at the same drive | - | >= 0.94 V typical; >= 0.75 V over corners | 1.591 V | 1.311 V | 1.798 V | 3 | 1.311 V @ss_wcs_typ_v1.0_t-40 | 0.5608 V | PASS  | 0 |
-| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.2976 V | 0.2976 V | 0.2976 V | 1 | 0.2976 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 1 |
-| pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -23.91 dBm | -24.57 dBm | -22.66 dBm | 3 | -22.66 dBm @ss_wcs_typ_v1.0_t-40 | 2.659 dBm | PASS  | 0 |
-| pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 22.68 % | 17.79 % | 27.31 % | 3 | 22.68 % @tt_typ_typ_v1.0_t27 | 2.675 % | PASS  | 0 |
-| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 78.51 kohm | 66.08 kohm | 92.81 kohm | 3 | 78.51 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 80 fF | 34.44 fF | 33.86 fF | 34.98 fF | 3 | 34.98 fF @ss_wcs_typ_v1.0_t-40 | 45.02 fF | PASS  | 0 |
-| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 40.77 | 33.74 | 48.96 | 3 | 40.77 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
-| settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.08618 us | 0.07931 us | 0.09134 us | 3 | 0.09134 us @ss_wcs_typ_v1.0_t-40 | 0.4087 us | PASS  | 0 |
-| ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 4.738 % | 4.412 % | 5.288 % | 3 | 5.288 % @ss_wcs_typ_v1.0_t-40 | 2.712 % | PASS  | 0 |
-| vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 0.75 V | 0.8236 V | 0.8236 V | 0.8236 V | 1 | 0.8236 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 1.409 V | 1.293 V | 1.532 V | 3 | 1.409 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 2 |
+| vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 0.75 V typical; >= 0.60 V over corners | 0.8469 V | 0.7498 V | 0.9293 V | 3 | 0.8469 V @tt_typ_typ_v1.0_t27 | 0.09688 V | PASS  | 0 |
+| voc | Output with no load at the same drive | - | >= 0.94 V typical; >= 0.75 V over corners | 1.591 V | 1.311 V | 1.799 V | 3 | 1.311 V @ss_wcs_typ_v1.0_t-40 | 0.561 V | PASS  | 0 |
+| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.2974 V | 0.2974 V | 0.2974 V | 1 | 0.2974 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 1 |
+| pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -23.91 dBm | -24.57 dBm | -22.65 dBm | 3 | -22.65 dBm @ss_wcs_typ_v1.0_t-40 | 2.654 dBm | PASS  | 0 |
+| pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 22.68 % | 17.78 % | 27.31 % | 3 | 22.68 % @tt_typ_typ_v1.0_t27 | 2.68 % | PASS  | 0 |
+| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 78.62 kohm | 66.19 kohm | 92.9 kohm | 3 | 78.62 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 80 fF | 34.32 fF | 33.74 fF | 34.86 fF | 3 | 34.86 fF @ss_wcs_typ_v1.0_t-40 | 45.14 fF | PASS  | 0 |
+| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 40.68 | 33.68 | 48.84 | 3 | 40.68 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.08609 us | 0.07889 us | 0.09116 us | 3 | 0.09116 us @ss_wcs_typ_v1.0_t-40 | 0.4088 us | PASS  | 0 |
+| ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 4.725 % | 4.402 % | 5.273 % | 3 | 5.273 % @ss_wcs_typ_v1.0_t-40 | 2.727 % | PASS  | 0 |
+| vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 0.75 V | 0.8235 V | 0.8235 V | 0.8235 V | 1 | 0.8235 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 1.41 V | 1.294 V | 1.533 V | 3 | 1.41 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 2 |
 | area | Area | - | <= 1000 um^2 | 781.8 um^2 | 781.8 um^2 | 781.8 um^2 | 1 | 781.8 um^2 @layout | 218.2 um^2 | PASS  | 0 |
 
 ### Revision reasons and scope
@@ -86,26 +86,26 @@ delivers its available power) into 1.0 Mohm. Zin (series) is for the user's matc
 
 | Corner | Source amplitude [V pk] | Vout [V] | Voc [V] | PCE [%] | Ripple [mV pp] | Settling [us] | Zin [ohm] | Cin [fF] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 0.708 | 0.847 | 1.591 | 22.7 | 40.1 | 0.086 | 47.2 -1924j | 34.44 |
-| ss_wcs_typ_v1.0_t-40 | 0.770 | 0.750 | 1.311 | 17.8 | 39.7 | 0.091 | 38.7 -1895j | 34.98 |
-| ff_bcs_typ_v1.0_t85 | 0.650 | 0.929 | 1.798 | 27.3 | 41.0 | 0.079 | 58.0 -1957j | 33.86 |
+| tt_typ_typ_v1.0_t27 | 0.709 | 0.847 | 1.591 | 22.7 | 40.0 | 0.086 | 47.5 -1931j | 34.32 |
+| ss_wcs_typ_v1.0_t-40 | 0.770 | 0.750 | 1.311 | 17.8 | 39.5 | 0.091 | 38.9 -1901j | 34.86 |
+| ff_bcs_typ_v1.0_t85 | 0.650 | 0.929 | 1.799 | 27.3 | 40.9 | 0.079 | 58.3 -1964j | 33.74 |
 
 ## Output against absorbed input power (typical)
 
 | Case | Load [ohm] | f [GHz] | Amplitude [V pk] | Absorbed [dBm] | Vout [V] | PCE [%] | Ripple [mV pp] |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| stated | 1e+06 | 2.4 | 0.45 | -32.67 | 0.219 | 8.9 | 24.3 |
-| stated | 1e+06 | 2.4 | 0.55 | -28.9 | 0.430 | 14.4 | 30.3 |
-| stated | 1e+06 | 2.4 | 0.65 | -26.18 | 0.681 | 19.2 | 36.5 |
-| stated | 1e+06 | 2.4 | 0.8 | -23.14 | 1.108 | 25.3 | 45.9 |
-| open | 1e+12 | 2.4 | 0.45 | -38.18 | 0.613 | 0.0 | 30.1 |
-| open | 1e+12 | 2.4 | 0.55 | -36.49 | 0.965 | 0.0 | 36.7 |
-| open | 1e+12 | 2.4 | 0.65 | -35.27 | 1.351 | 0.0 | 42.9 |
-| open | 1e+12 | 2.4 | 0.8 | -33.85 | 1.969 | 0.0 | 51.8 |
-| heavy | 100000 | 2.4 | 0.55 | -24.52 | 0.123 | 4.3 | 32.7 |
-| heavy | 100000 | 2.4 | 0.65 | -21.05 | 0.233 | 6.9 | 41.2 |
-| f915 | 1e+06 | 0.915 | 0.55 | -28.93 | 0.429 | 14.4 | 31.4 |
-| f915 | 1e+06 | 0.915 | 0.65 | -26.21 | 0.679 | 19.2 | 38.1 |
+| stated | 1e+06 | 2.4 | 0.45 | -32.69 | 0.219 | 8.9 | 24.2 |
+| stated | 1e+06 | 2.4 | 0.55 | -28.91 | 0.429 | 14.3 | 30.2 |
+| stated | 1e+06 | 2.4 | 0.65 | -26.19 | 0.680 | 19.2 | 36.4 |
+| stated | 1e+06 | 2.4 | 0.8 | -23.15 | 1.106 | 25.3 | 45.7 |
+| open | 1e+12 | 2.4 | 0.45 | -38.2 | 0.613 | 0.0 | 30.0 |
+| open | 1e+12 | 2.4 | 0.55 | -36.51 | 0.964 | 0.0 | 36.6 |
+| open | 1e+12 | 2.4 | 0.65 | -35.29 | 1.350 | 0.0 | 42.8 |
+| open | 1e+12 | 2.4 | 0.8 | -33.87 | 1.967 | 0.0 | 51.6 |
+| heavy | 100000 | 2.4 | 0.55 | -24.53 | 0.123 | 4.3 | 32.6 |
+| heavy | 100000 | 2.4 | 0.65 | -21.06 | 0.233 | 6.9 | 41.0 |
+| f915 | 1e+06 | 0.915 | 0.55 | -28.94 | 0.428 | 14.4 | 31.2 |
+| f915 | 1e+06 | 0.915 | 0.65 | -26.22 | 0.677 | 19.2 | 37.9 |
 
 ## Area
 
@@ -121,21 +121,21 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_har
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_03 | 27 | 2.4 | 0.3 | 0.09312 | 0.09456 | 0.13287 |
-| a27_05 | 27 | 2.4 | 0.5 | 0.5985 | 0.608 | 0.13626 |
-| a27_1 | 27 | 2.4 | 1.0 | 2.453 | 2.422 | -0.11151 |
-| f1_03 | 27 | 1 | 0.3 | 0.09326 | 0.09482 | 0.14383 |
-| f6_03 | 27 | 6 | 0.3 | 0.09228 | 0.09364 | 0.12674 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.01329 | 0.01325 | -0.02265 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.3826 | 0.3795 | -0.06959 |
-| am40_1 | -40 | 2.4 | 1.0 | 2.237 | 2.233 | -0.01601 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.2353 | 0.2317 | -0.13430 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.7961 | 0.7983 | 0.02423 |
-| a85_1 | 85 | 2.4 | 1.0 | 2.647 | 2.58 | -0.22504 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.04896 | 0.05015 | 0.20982 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.1553 | 0.1552 | -0.00425 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.09288 | 0.0953 | 0.22310 |
+| a27_05 | 27 | 2.4 | 0.5 | 0.5983 | 0.6123 | 0.20136 |
+| a27_1 | 27 | 2.4 | 1.0 | 2.451 | 2.424 | -0.09603 |
+| f1_03 | 27 | 1 | 0.3 | 0.09304 | 0.09547 | 0.22388 |
+| f6_03 | 27 | 6 | 0.3 | 0.09193 | 0.09257 | 0.06049 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.0132 | 0.01301 | -0.12958 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.3821 | 0.3827 | 0.01218 |
+| am40_1 | -40 | 2.4 | 1.0 | 2.233 | 2.237 | 0.01566 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.2349 | 0.2347 | -0.00703 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.7959 | 0.8027 | 0.07346 |
+| a85_1 | 85 | 2.4 | 1.0 | 2.653 | 2.582 | -0.23490 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.0488 | 0.05015 | 0.23749 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.155 | 0.1571 | 0.11958 |
 
-Worst point a85_1: 0.225 dB; margin 0.28 dB.
+Worst point a0_03: 0.237 dB; margin 0.26 dB.
 
 ## Plots
 

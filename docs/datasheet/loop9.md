@@ -38,8 +38,8 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| loss_err | Loss at 2.4 GHz against atten_db + two switches' loss | 9 dB plus the two switches' loss (issue 15) | <= 1.0 dB | 0.3721 dB | 0.3154 dB | 0.4476 dB | 3 | 0.4476 dB @ss_wcs_wcs_v0.9091_t85 | 0.5524 dB | PASS  | 0 |
-| flat | Loss flatness, max - min over 1 to 6 GHz | flat over 1-6 GHz (document 003, Figure 13) | <= 1.5 dB | 0.8624 dB | 0.7498 dB | 1.009 dB | 3 | 1.009 dB @ss_wcs_wcs_v0.9091_t85 | 0.4908 dB | PASS  | 0 |
+| loss_err | Loss at 2.4 GHz against atten_db + two switches' loss | 9 dB plus the two switches' loss (issue 15) | <= 1.0 dB | 0.3722 dB | 0.3154 dB | 0.4476 dB | 3 | 0.4476 dB @ss_wcs_wcs_v0.9091_t85 | 0.5524 dB | PASS  | 0 |
+| flat | Loss flatness, max - min over 1 to 6 GHz | flat over 1-6 GHz (document 003, Figure 13) | <= 1.5 dB | 0.8624 dB | 0.7497 dB | 1.009 dB | 3 | 1.009 dB @ss_wcs_wcs_v0.9091_t85 | 0.4909 dB | PASS  | 0 |
 | iso24 | Isolation with both switches off, 2.4 GHz | - (issue 15: isolation with both switches off) | >= 80 dB | 96.43 dB | 92.72 dB | 100.6 dB | 3 | 92.72 dB @ss_wcs_wcs_v0.9091_t85 | 12.72 dB | PASS  | 0 |
 | match | /S11/ at in, path on, worst over 1 to 6 GHz | input match (issue 15) | <= -10 dB | -12.38 dB | -12.73 dB | -11.81 dB | 3 | -11.81 dB @ss_wcs_wcs_v0.9091_t85 | 1.814 dB | PASS  | 0 |
 | area | Area | - | <= 4000 um^2 | 2774 um^2 | 2774 um^2 | 2774 um^2 | 1 | 2774 um^2 @layout | 1226 um^2 | PASS  | 0 |
@@ -97,13 +97,13 @@ Verilog-A `blocks/rfsw/model/daisy_rfsw.va` (OpenVAF), card and subcircuit `dr_l
 | --- | --- | --- | --- | --- | --- | --- |
 | on27_1g | 27 | 1 | 1 | 0.2907 | 0.2924 | 0.04963 |
 | on27_2g4 | 27 | 2.4 | 1 | 0.2866 | 0.2888 | 0.06793 |
-| on27_6g | 27 | 6 | 1 | 0.2632 | 0.2685 | 0.17139 |
+| on27_6g | 27 | 6 | 1 | 0.2632 | 0.2685 | 0.17132 |
 | onm40_2g4 | -40 | 2.4 | 1 | 0.2984 | 0.3013 | 0.08511 |
 | on85_2g4 | 85 | 2.4 | 1 | 0.2754 | 0.2785 | 0.09768 |
-| off27_2g4 | 27 | 2.4 | 1 | 1.508e-05 | 1.513e-05 | 0.02720 |
-| off27_6g | 27 | 6 | 1 | 9.147e-05 | 9.185e-05 | 0.03529 |
+| off27_2g4 | 27 | 2.4 | 1 | 1.508e-05 | 1.513e-05 | 0.02904 |
+| off27_6g | 27 | 6 | 1 | 9.145e-05 | 9.185e-05 | 0.03709 |
 
-Worst point on27_6g: 0.17139 dB; margin 0.33 dB.
+Worst point on27_6g: 0.17132 dB; margin 0.33 dB.
 
 ## Plots
 

@@ -45,19 +45,19 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.9 fF | 16.38 fF | 18.21 fF | 4 | 18.21 fF @ff_wcs_wcs_v1.1_t85 | 11.79 fF | PASS  | 0 |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.81 fF | 16.3 fF | 18.13 fF | 4 | 18.13 fF @ff_wcs_wcs_v1.1_t85 | 11.87 fF | PASS  | 0 |
 | loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0013 dB | 0.0013 dB | 0.0144 dB | 4 | 0.0144 dB @ff_bcs_bcs_v1.1_t85 | 0.0856 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.69 mV | 0.2754 mV | 11.69 mV | 3 | 11.69 mV @tt_typ_typ_v1.0_t27 | 6.693 mV | PASS  | 1 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.68 mV | 0.2752 mV | 11.68 mV | 3 | 11.68 mV @tt_typ_typ_v1.0_t27 | 6.679 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.00967 dB | 0.00967 dB | 0.2473 dB | 3 | 0.07469 dB @ff_bcs_bcs_v1.1_t85 | 0.9253 dB | PASS  | 0 |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4608 us | 0.01708 us | 3.255 us | 3 | 0.4608 us @tt_typ_typ_v1.0_t27 | 0.5392 us | PASS  | 1 |
-| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.177 dB | 0.177 dB | 0.177 dB | 1 | 0.177 dB @tt_typ_typ_v1.0_t27 | 0.323 dB | PASS (worst point a0_03_b) | 0 |
-| offset | Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred | - | <= 0.3 dB | 0.2487 dB | 0.2487 dB | 0.2487 dB | 1 | 0.2487 dB @tt_typ_typ_v1.0_t27 | 0.05131 dB | PASS  | 0 |
-| gain_err | Gain read from the two taps, error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.287 dB | 0.2704 dB | 0.3484 dB | 3 | 0.3484 dB @ss_wcs_wcs_v0.9_t27 | 0.1516 dB | PASS (with mismatch abs(mean) + 3 sigma 0.249 dB) | 0 |
-| gain_err_temp | Gain read from the two taps, error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.004894 dB | 0.8384 dB | 2 | 0.8384 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.009696 dB | 0.009696 dB | 0.2487 dB | 3 | 0.07505 dB @ff_bcs_bcs_v1.1_t85 | 0.925 dB | PASS  | 0 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4604 us | 0.01708 us | 3.255 us | 3 | 0.4604 us @tt_typ_typ_v1.0_t27 | 0.5396 us | PASS  | 1 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.163 dB | 0.163 dB | 0.163 dB | 1 | 0.163 dB @tt_typ_typ_v1.0_t27 | 0.337 dB | PASS (worst point a0_03_b) | 0 |
+| offset | Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred | - | <= 0.3 dB | 0.2487 dB | 0.2487 dB | 0.2487 dB | 1 | 0.2487 dB @tt_typ_typ_v1.0_t27 | 0.05134 dB | PASS  | 0 |
+| gain_err | Gain read from the two taps, error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2868 dB | 0.2709 dB | 0.3468 dB | 3 | 0.3468 dB @ss_wcs_wcs_v0.9_t27 | 0.1532 dB | PASS (with mismatch abs(mean) + 3 sigma 0.249 dB) | 0 |
+| gain_err_temp | Gain read from the two taps, error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.004447 dB | 0.6127 dB | 2 | 0.6127 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
 | area | Area (two taps) | <= 1500 um^2 per tap | <= 3000 um^2 | 650.2 um^2 | 650.2 um^2 | 650.2 um^2 | 1 | 650.2 um^2 @layout | 2350 um^2 | PASS  | 0 |
-| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0014 dB | 0.0005 dB | 0.0219 dB | 4 | 0.0014 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1853 dB | 0.1853 dB | 0.1853 dB | 1 | 0.1853 dB @tt_typ_typ_v1.0_t27 | 0.8147 dB | PASS  | 0 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0013 dB | 0.0005 dB | 0.0218 dB | 4 | 0.0013 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1854 dB | 0.1854 dB | 0.1854 dB | 1 | 0.1854 dB @tt_typ_typ_v1.0_t27 | 0.8146 dB | PASS  | 0 |
 
 ### Revision reasons and scope
 
@@ -87,15 +87,15 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | 1.942 |
-| 0.035 | -19.12 | 5.859 |
-| 0.05 | -16.02 | 11.69 |
-| 0.1 | -10.00 | 41.8 |
-| 0.3 | -0.46 | 227.8 |
-| 0.5 | 3.98 | 454 |
-| 0.7 | 6.90 | 699.2 |
-| 0.9 | 9.08 | 959.1 |
-| 1 | 10.00 | 1093 |
+| 0.02 | -23.98 | 1.94 |
+| 0.035 | -19.12 | 5.852 |
+| 0.05 | -16.02 | 11.68 |
+| 0.1 | -10.00 | 41.76 |
+| 0.3 | -0.46 | 227.6 |
+| 0.5 | 3.98 | 453.7 |
+| 0.7 | 6.90 | 699.5 |
+| 0.9 | 9.08 | 958.5 |
+| 1 | 10.00 | 1094 |
 
 ## Output resistance and a heavier voltmeter load
 
@@ -107,9 +107,9 @@ Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V
 
 | Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
 | --- | --- | --- | --- |
-| 0.02 | 1.942 | 0.8817 | 1.543 |
-| 0.05 | 11.69 | 5.456 | 1.455 |
-| 0.3 | 227.8 | 160.6 | 0.4873 |
+| 0.02 | 1.94 | 0.8806 | 1.543 |
+| 0.05 | 11.68 | 5.45 | 1.455 |
+| 0.3 | 227.6 | 160.4 | 0.4878 |
 
 ## Pedestal
 
@@ -131,7 +131,7 @@ Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 11.66 | 0.1825 | 0.5224 | 0.09418 | 0.2487 |
+| tt_typ_typ_v1.0_t27 | 10 | 11.64 | 0.1823 | 0.5224 | 0.0941 | 0.2487 |
 
 ## The LNA under test (bench fixture)
 
@@ -144,10 +144,10 @@ fundamental of a transient of the LNA alone; with taps = a tap on the input and 
 
 | Corner | S21 [dB] | S21 with taps [dB] | Change, both taps [dB] | Change, one tap (worse) [dB] | S11 [dB] | S11 with taps [dB] | NF [dB] | NF with taps [dB] | Input P1dB [dBm] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.001 | 0.001 | -28.86 | -30.04 | 1.48 | 1.48 | -15.1 |
-| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.68 | 0.016 | 0.010 | -19.50 | -19.97 | 1.04 | 1.04 | - |
-| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.42 | 0.022 | 0.014 | -27.56 | -26.34 | 1.91 | 1.92 | - |
-| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.39 | 0.001 | 0.002 | -23.22 | -24.08 | 1.98 | 1.99 | - |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.001 | 0.001 | -28.86 | -30.03 | 1.48 | 1.48 | -15.1 |
+| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.68 | 0.016 | 0.010 | -19.50 | -19.96 | 1.04 | 1.04 | - |
+| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.42 | 0.022 | 0.014 | -27.56 | -26.35 | 1.91 | 1.92 | - |
+| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.39 | 0.001 | 0.002 | -23.22 | -24.07 | 1.98 | 1.99 | - |
 
 ## Reading gain and compression with a DC voltmeter
 
@@ -166,15 +166,15 @@ Reading table (output change against the input power at the tap's rf pin, P = A^
 
 | Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
 | --- | --- | --- | --- | --- |
-| 0.02 | -23.98 | 0.03676 | 1.942 | 1.196 |
-| 0.05 | -16.02 | 0.2754 | 11.69 | 7.463 |
-| 0.1 | -10.00 | 1.786 | 41.8 | 29.66 |
-| 0.3 | -0.46 | 92.06 | 227.8 | 213.2 |
-| 1 | 10.00 | 948.6 | 1093 | 1092 |
+| 0.02 | -23.98 | 0.03676 | 1.94 | 1.194 |
+| 0.05 | -16.02 | 0.2752 | 11.68 | 7.451 |
+| 0.1 | -10.00 | 1.784 | 41.76 | 29.61 |
+| 0.3 | -0.46 | 91.96 | 227.6 | 213 |
+| 1 | 10.00 | 948.3 | 1094 | 1091 |
 
 Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
-1.5 mV, the output tap by 42.06 mV. The 27 C column puts them at
-0.01754 V pk (-25.12 dBm) and 0.1004 V pk (-9.96 dBm): gain
+1.498 mV, the output tap by 42.02 mV. The 27 C column puts them at
+0.01754 V pk (-25.12 dBm) and 0.1004 V pk (-9.97 dBm): gain
 15.15 dB; the LNA's S21 (taps on) is 15.14 dB.
 
 Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
@@ -185,11 +185,11 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.038 | -0.180 | -0.143 | 0.001 | 1.5 | 42.06 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.84 | 0.838 | -0.192 | -0.219 | -0.811 | 0.0315 | 2.233 |
-| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.42 | 0.005 | -0.110 | -0.068 | -0.038 | 0.9314 | 25.56 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.57 | 0.100 | -0.200 | -0.234 | -0.066 | 0.8568 | 22.28 |
-| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.39 | 0.022 | -0.088 | -0.066 | -0.0 | 1.472 | 45.06 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.038 | -0.180 | -0.144 | 0.001 | 1.498 | 42.02 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 15.07 | 0.613 | -0.192 | -0.221 | -0.584 | 0.02954 | 2.208 |
+| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.42 | 0.004 | -0.110 | -0.068 | -0.038 | 0.9299 | 25.52 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.57 | 0.098 | -0.200 | -0.233 | -0.066 | 0.8562 | 22.27 |
+| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.39 | 0.022 | -0.088 | -0.066 | 0.001 | 1.469 | 45 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
@@ -219,34 +219,34 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_pai
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_005 | 27 | 2.4 | 0.05 | 0.01158 | 0.01161 | 0.02022 |
-| a27_005_b | 27 | 2.4 | 0.05 | 0.01159 | 0.01161 | 0.01729 |
-| a27_01 | 27 | 2.4 | 0.1 | 0.04154 | 0.04171 | 0.03545 |
-| a27_01_b | 27 | 2.4 | 0.1 | 0.04155 | 0.04171 | 0.03255 |
-| a27_02 | 27 | 2.4 | 0.2 | 0.1271 | 0.1271 | -0.00405 |
-| a27_02_b | 27 | 2.4 | 0.2 | 0.1272 | 0.1271 | -0.00658 |
-| a27_03 | 27 | 2.4 | 0.3 | 0.2277 | 0.2263 | -0.05642 |
-| a27_03_b | 27 | 2.4 | 0.3 | 0.2278 | 0.2263 | -0.05870 |
-| a27_1 | 27 | 2.4 | 1.0 | 1.092 | 1.092 | -0.00056 |
-| a27_1_b | 27 | 2.4 | 1.0 | 1.092 | 1.092 | -0.00239 |
-| f1_03 | 27 | 1 | 0.3 | 0.2278 | 0.2263 | -0.05637 |
-| f1_03_b | 27 | 1 | 0.3 | 0.2278 | 0.2263 | -0.05866 |
-| f6_03 | 27 | 6 | 0.3 | 0.2275 | 0.2259 | -0.05967 |
-| f6_03_b | 27 | 6 | 0.3 | 0.2275 | 0.2259 | -0.06196 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.1588 | 0.1589 | 0.00451 |
-| am40_03_b | -40 | 2.4 | 0.3 | 0.1589 | 0.1589 | 0.00134 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.3767 | 0.3768 | 0.00146 |
-| am40_05_b | -40 | 2.4 | 0.5 | 0.3768 | 0.3768 | -0.00098 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.227 | 0.2297 | 0.10335 |
-| a85_03_b | 85 | 2.4 | 0.3 | 0.227 | 0.2297 | 0.10098 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.4621 | 0.4567 | -0.10266 |
-| a85_05_b | 85 | 2.4 | 0.5 | 0.4622 | 0.4567 | -0.10471 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.2078 | 0.2036 | -0.17494 |
-| a0_03_b | 0 | 2.4 | 0.3 | 0.2078 | 0.2036 | -0.17741 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.2329 | 0.2355 | 0.09684 |
-| a55_03_b | 55 | 2.4 | 0.3 | 0.233 | 0.2355 | 0.09456 |
+| a27_005 | 27 | 2.4 | 0.05 | 0.01157 | 0.01161 | 0.02945 |
+| a27_005_b | 27 | 2.4 | 0.05 | 0.01157 | 0.01161 | 0.02652 |
+| a27_01 | 27 | 2.4 | 0.1 | 0.04149 | 0.0417 | 0.04448 |
+| a27_01_b | 27 | 2.4 | 0.1 | 0.0415 | 0.0417 | 0.04159 |
+| a27_02 | 27 | 2.4 | 0.2 | 0.1271 | 0.1272 | 0.00934 |
+| a27_02_b | 27 | 2.4 | 0.2 | 0.1271 | 0.1272 | 0.00681 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.2275 | 0.2261 | -0.05156 |
+| a27_03_b | 27 | 2.4 | 0.3 | 0.2275 | 0.2261 | -0.05385 |
+| a27_1 | 27 | 2.4 | 1.0 | 1.092 | 1.092 | 0.00254 |
+| a27_1_b | 27 | 2.4 | 1.0 | 1.092 | 1.092 | 0.00071 |
+| f1_03 | 27 | 1 | 0.3 | 0.2275 | 0.2263 | -0.04733 |
+| f1_03_b | 27 | 1 | 0.3 | 0.2276 | 0.2263 | -0.04965 |
+| f6_03 | 27 | 6 | 0.3 | 0.2272 | 0.2258 | -0.05381 |
+| f6_03_b | 27 | 6 | 0.3 | 0.2273 | 0.2258 | -0.05611 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.1586 | 0.1592 | 0.03042 |
+| am40_03_b | -40 | 2.4 | 0.3 | 0.1587 | 0.1592 | 0.02730 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.3768 | 0.3769 | 0.00365 |
+| am40_05_b | -40 | 2.4 | 0.5 | 0.3769 | 0.3769 | 0.00119 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.2267 | 0.2296 | 0.10979 |
+| a85_03_b | 85 | 2.4 | 0.3 | 0.2268 | 0.2296 | 0.10742 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.4625 | 0.4561 | -0.12034 |
+| a85_05_b | 85 | 2.4 | 0.5 | 0.4626 | 0.4561 | -0.12239 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.2075 | 0.2037 | -0.16073 |
+| a0_03_b | 0 | 2.4 | 0.3 | 0.2076 | 0.2037 | -0.16320 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.2326 | 0.2354 | 0.10175 |
+| a55_03_b | 55 | 2.4 | 0.3 | 0.2327 | 0.2354 | 0.09944 |
 
-Worst point a0_03_b: 0.177 dB; margin 0.32 dB.
+Worst point a0_03_b: 0.163 dB; margin 0.34 dB.
 
 ## Plots
 

@@ -38,10 +38,10 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | il24 | Insertion loss on, 2.4 GHz | about 1 dB at 2.4 GHz (published 0.13-0.35 um CMOS switches) | <= 1.5 dB | 0.9226 dB | 0.6907 dB | 1.214 dB | 3 | 1.214 dB @ss_wcs_wcs_v0.9091_t85 | 0.2864 dB | PASS  | 0 |
-| il6 | Insertion loss on, 6 GHz | - (the anchor is given at 2.4 GHz) | <= 2.0 dB | 1.247 dB | 0.9839 dB | 1.578 dB | 3 | 1.578 dB @ss_wcs_wcs_v0.9091_t85 | 0.4221 dB | PASS  | 0 |
-| iso24 | Isolation off, 2.4 GHz | about 40 dB at 2.4 GHz (published 0.13-0.35 um CMOS switches) | >= 40 dB | 44.06 dB | 41.99 dB | 46.38 dB | 3 | 41.99 dB @ss_wcs_wcs_v0.9091_t85 | 1.992 dB | PASS  | 0 |
-| iso6 | Isolation off, 6 GHz | - (the anchor is given at 2.4 GHz) | >= 28 dB | 36.23 dB | 34.18 dB | 38.54 dB | 3 | 34.18 dB @ss_wcs_wcs_v0.9091_t85 | 6.182 dB | PASS  | 0 |
-| s11 | /S11/ on, worst over 1 to 6 GHz | matched to Z0 = 50 ohm (no figure) | <= -12 dB | -13.28 dB | -13.44 dB | -12.99 dB | 3 | -12.99 dB @ss_wcs_wcs_v0.9091_t85 | 0.9884 dB | PASS  | 0 |
+| il6 | Insertion loss on, 6 GHz | - (the anchor is given at 2.4 GHz) | <= 2.0 dB | 1.247 dB | 0.9838 dB | 1.578 dB | 3 | 1.578 dB @ss_wcs_wcs_v0.9091_t85 | 0.4221 dB | PASS  | 0 |
+| iso24 | Isolation off, 2.4 GHz | about 40 dB at 2.4 GHz (published 0.13-0.35 um CMOS switches) | >= 40 dB | 44.06 dB | 41.99 dB | 46.38 dB | 3 | 41.99 dB @ss_wcs_wcs_v0.9091_t85 | 1.993 dB | PASS  | 0 |
+| iso6 | Isolation off, 6 GHz | - (the anchor is given at 2.4 GHz) | >= 28 dB | 36.23 dB | 34.18 dB | 38.54 dB | 3 | 34.18 dB @ss_wcs_wcs_v0.9091_t85 | 6.183 dB | PASS  | 0 |
+| s11 | /S11/ on, worst over 1 to 6 GHz | matched to Z0 = 50 ohm (no figure) | <= -12 dB | -13.28 dB | -13.44 dB | -12.99 dB | 3 | -12.99 dB @ss_wcs_wcs_v0.9091_t85 | 0.9886 dB | PASS  | 0 |
 | p1db | Input P1dB on, 2.4 GHz (available power) | - | >= 10 dBm | 13.43 dBm | 12.35 dBm | 14.2 dBm | 3 | 12.35 dBm @ss_wcs_wcs_v0.9091_t85 | 2.35 dBm | PASS  | 0 |
 | poff | Largest input off: 1 dB compression of port 1, 2.4 GHz | - | >= 5 dBm | 8.144 dBm | 7.44 dBm | 8.554 dBm | 3 | 7.44 dBm @ss_wcs_wcs_v0.9091_t85 | 2.44 dBm | PASS  | 0 |
 | tsw | Switching time of the control (50 % ctl to 90 % / 10 % RF level) | - | <= 50 ns | 9.083 ns | 8.738 ns | 9.322 ns | 3 | 9.322 ns @ff_bcs_bcs_v1.0909_t-40 | 40.68 ns | PASS  | 0 |
@@ -113,15 +113,15 @@ Verilog-A `blocks/rfsw/model/daisy_rfsw.va` (OpenVAF), card and subcircuit `dr_s
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| on27_1g | 27 | 1 | 1 | 0.9048 | 0.9074 | 0.02472 |
+| on27_1g | 27 | 1 | 1 | 0.9048 | 0.9074 | 0.02471 |
 | on27_2g4 | 27 | 2.4 | 1 | 0.8992 | 0.9028 | 0.03472 |
-| on27_6g | 27 | 6 | 1 | 0.8663 | 0.8755 | 0.09240 |
-| onm40_2g4 | -40 | 2.4 | 1 | 0.9172 | 0.9218 | 0.04377 |
-| on85_2g4 | 85 | 2.4 | 1 | 0.8819 | 0.887 | 0.04978 |
-| off27_2g4 | 27 | 2.4 | 1 | 0.006267 | 0.006277 | 0.01388 |
-| off27_6g | 27 | 6 | 1 | 0.01543 | 0.01547 | 0.01816 |
+| on27_6g | 27 | 6 | 1 | 0.8663 | 0.8755 | 0.09239 |
+| onm40_2g4 | -40 | 2.4 | 1 | 0.9172 | 0.9218 | 0.04376 |
+| on85_2g4 | 85 | 2.4 | 1 | 0.8819 | 0.887 | 0.04977 |
+| off27_2g4 | 27 | 2.4 | 1 | 0.006266 | 0.006277 | 0.01479 |
+| off27_6g | 27 | 6 | 1 | 0.01543 | 0.01547 | 0.01906 |
 
-Worst point on27_6g: 0.09240 dB; margin 0.41 dB.
+Worst point on27_6g: 0.09239 dB; margin 0.41 dB.
 
 ## Plots
 

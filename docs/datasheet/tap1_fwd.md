@@ -42,18 +42,18 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.9 fF | 16.38 fF | 18.22 fF | 4 | 18.22 fF @ff_wcs_wcs_v1.1_t85 | 11.78 fF | PASS  | 0 |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.82 fF | 16.3 fF | 18.13 fF | 4 | 18.13 fF @ff_wcs_wcs_v1.1_t85 | 11.87 fF | PASS  | 0 |
 | loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0013 dB | 0.0013 dB | 0.0144 dB | 4 | 0.0144 dB @ff_bcs_bcs_v1.1_t85 | 0.0856 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.69 mV | 0.2754 mV | 11.69 mV | 3 | 11.69 mV @tt_typ_typ_v1.0_t27 | 6.693 mV | PASS  | 1 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.68 mV | 0.2752 mV | 11.68 mV | 3 | 11.68 mV @tt_typ_typ_v1.0_t27 | 6.679 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.009758 dB | 0.009758 dB | 0.2476 dB | 3 | 0.07469 dB @ff_bcs_bcs_v1.1_t85 | 0.9253 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2383 dB | 0.2248 dB | 0.2927 dB | 3 | 0.2927 dB @ss_wcs_wcs_v0.9_t27 | 0.2073 dB | PASS (with mismatch abs(mean) + 3 sigma 0.195 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.009576 dB | 0.8053 dB | 2 | 0.8053 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4608 us | 0.01708 us | 3.255 us | 3 | 0.4608 us @tt_typ_typ_v1.0_t27 | 0.5392 us | PASS  | 1 |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.009607 dB | 0.009607 dB | 0.2482 dB | 3 | 0.07505 dB @ff_bcs_bcs_v1.1_t85 | 0.925 dB | PASS  | 0 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2388 dB | 0.2245 dB | 0.2923 dB | 3 | 0.2923 dB @ss_wcs_wcs_v0.9_t27 | 0.2077 dB | PASS (with mismatch abs(mean) + 3 sigma 0.195 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.009861 dB | 0.7775 dB | 2 | 0.7775 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4604 us | 0.01708 us | 3.255 us | 3 | 0.4604 us @tt_typ_typ_v1.0_t27 | 0.5396 us | PASS  | 1 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 302.8 um^2 | 302.8 um^2 | 302.8 um^2 | 1 | 302.8 um^2 @layout | 1197 um^2 | PASS  | 0 |
-| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.175 dB | 0.175 dB | 0.175 dB | 1 | 0.175 dB @tt_typ_typ_v1.0_t27 | 0.325 dB | PASS (worst point a0_03) | 0 |
-| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0014 dB | 0.0005 dB | 0.0219 dB | 4 | 0.0014 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1926 dB | 0.1926 dB | 0.1926 dB | 1 | 0.1926 dB @tt_typ_typ_v1.0_t27 | 0.8074 dB | PASS  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.16 dB | 0.16 dB | 0.16 dB | 1 | 0.16 dB @tt_typ_typ_v1.0_t27 | 0.34 dB | PASS (worst point a0_03) | 0 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0014 dB | 0.0005 dB | 0.0218 dB | 4 | 0.0014 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1932 dB | 0.1932 dB | 0.1932 dB | 1 | 0.1932 dB @tt_typ_typ_v1.0_t27 | 0.8068 dB | PASS  | 0 |
 
 ### Revision reasons and scope
 
@@ -82,14 +82,14 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | 1.942 |
-| 0.035 | -19.12 | 5.859 |
-| 0.05 | -16.02 | 11.69 |
-| 0.1 | -10.00 | 41.8 |
-| 0.3 | -0.46 | 227.8 |
-| 0.5 | 3.98 | 454.1 |
-| 0.7 | 6.90 | 699.4 |
-| 0.9 | 9.08 | 959.1 |
+| 0.02 | -23.98 | 1.94 |
+| 0.035 | -19.12 | 5.852 |
+| 0.05 | -16.02 | 11.68 |
+| 0.1 | -10.00 | 41.75 |
+| 0.3 | -0.46 | 227.6 |
+| 0.5 | 3.98 | 453.7 |
+| 0.7 | 6.90 | 699.5 |
+| 0.9 | 9.08 | 958.6 |
 | 1 | 10.00 | 1094 |
 
 ## Output resistance and a heavier voltmeter load
@@ -102,9 +102,9 @@ Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V
 
 | Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
 | --- | --- | --- | --- |
-| 0.02 | 1.942 | 0.8817 | 1.543 |
-| 0.05 | 11.69 | 5.456 | 1.455 |
-| 0.3 | 227.8 | 160.6 | 0.4873 |
+| 0.02 | 1.94 | 0.8806 | 1.543 |
+| 0.05 | 11.68 | 5.449 | 1.455 |
+| 0.3 | 227.6 | 160.4 | 0.4878 |
 
 ## Pedestal
 
@@ -126,9 +126,9 @@ mos_tt, cap_typ; output change at 0.05 V peak against zero RF; pedestal = zero-R
 
 | Temp [C] | Current-fed: body pin [V] | pedestal [mV] | change [mV] | 0.6 V body: pedestal [mV] | change [mV] |
 | --- | --- | --- | --- | --- | --- |
-| -40 | 0.7767 | 36 | 4.757 | 0.06336 | 3.873 |
-| 27 | 0.6344 | 18.56 | 11.14 | 8.325 | 11.69 |
-| 85 | 0.4968 | 8.61 | 12.96 | 50.15 | 8.605 |
+| -40 | 0.7767 | 36 | 4.758 | 0.06336 | 3.868 |
+| 27 | 0.6344 | 18.56 | 11.13 | 8.325 | 11.68 |
+| 85 | 0.4968 | 8.61 | 12.94 | 50.15 | 8.594 |
 
 ## Monte Carlo (mismatch)
 
@@ -136,7 +136,7 @@ Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 11.66 | 0.1576 | 0.2681 | -0.02633 | 0.1945 |
+| tt_typ_typ_v1.0_t27 | 10 | 11.65 | 0.1575 | 0.2681 | -0.02635 | 0.1946 |
 
 ## The LNA under test (bench fixture)
 
@@ -149,10 +149,10 @@ fundamental of a transient of the LNA alone; with taps = a tap on the input and 
 
 | Corner | S21 [dB] | S21 with taps [dB] | Change, both taps [dB] | Change, one tap (worse) [dB] | S11 [dB] | S11 with taps [dB] | NF [dB] | NF with taps [dB] | Input P1dB [dBm] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.001 | 0.001 | -28.86 | -30.04 | 1.48 | 1.48 | -15.1 |
-| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.68 | 0.016 | 0.010 | -19.50 | -19.97 | 1.04 | 1.04 | - |
-| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.42 | 0.022 | 0.014 | -27.56 | -26.34 | 1.91 | 1.92 | - |
-| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.39 | 0.001 | 0.002 | -23.22 | -24.08 | 1.98 | 1.99 | - |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.001 | 0.001 | -28.86 | -30.03 | 1.48 | 1.48 | -15.1 |
+| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.68 | 0.016 | 0.010 | -19.50 | -19.96 | 1.04 | 1.04 | - |
+| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.42 | 0.022 | 0.014 | -27.56 | -26.35 | 1.91 | 1.92 | - |
+| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.39 | 0.001 | 0.002 | -23.22 | -24.07 | 1.98 | 1.99 | - |
 
 ## Reading gain and compression with a DC voltmeter
 
@@ -171,15 +171,15 @@ Reading table (output change against the input power at the tap's rf pin, P = A^
 
 | Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
 | --- | --- | --- | --- | --- |
-| 0.02 | -23.98 | 0.03676 | 1.942 | 1.196 |
-| 0.05 | -16.02 | 0.2754 | 11.69 | 7.463 |
-| 0.1 | -10.00 | 1.786 | 41.8 | 29.66 |
-| 0.3 | -0.46 | 92.06 | 227.8 | 213.2 |
-| 1 | 10.00 | 948.6 | 1094 | 1092 |
+| 0.02 | -23.98 | 0.03676 | 1.94 | 1.194 |
+| 0.05 | -16.02 | 0.2752 | 11.68 | 7.451 |
+| 0.1 | -10.00 | 1.784 | 41.75 | 29.61 |
+| 0.3 | -0.46 | 91.96 | 227.6 | 213 |
+| 1 | 10.00 | 948.3 | 1094 | 1091 |
 
 Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
-1.498 mV, the output tap by 42.06 mV. The 27 C column puts them at
-0.01753 V pk (-25.12 dBm) and 0.1004 V pk (-9.97 dBm): gain
+1.496 mV, the output tap by 42.02 mV. The 27 C column puts them at
+0.01753 V pk (-25.12 dBm) and 0.1004 V pk (-9.96 dBm): gain
 15.16 dB; the LNA's S21 (taps on) is 15.14 dB.
 
 Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
@@ -190,11 +190,11 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.19 | 0.044 | -0.180 | -0.146 | 0.009 | 1.498 | 42.06 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.87 | 0.805 | -0.192 | -0.221 | -0.776 | 0.03116 | 2.225 |
-| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.43 | 0.010 | -0.110 | -0.068 | -0.033 | 0.9304 | 25.56 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.57 | 0.098 | -0.200 | -0.234 | -0.065 | 0.8565 | 22.28 |
-| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.4 | 0.030 | -0.088 | -0.066 | 0.008 | 1.469 | 45.06 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.19 | 0.044 | -0.180 | -0.145 | 0.009 | 1.496 | 42.02 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.9 | 0.777 | -0.192 | -0.221 | -0.749 | 0.03095 | 2.225 |
+| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.43 | 0.010 | -0.110 | -0.067 | -0.033 | 0.9288 | 25.52 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.57 | 0.098 | -0.200 | -0.234 | -0.064 | 0.8556 | 22.26 |
+| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.4 | 0.030 | -0.088 | -0.065 | 0.007 | 1.467 | 45 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
@@ -224,21 +224,21 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_tap
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_005 | 27 | 2.4 | 0.05 | 0.01159 | 0.01162 | 0.02117 |
-| a27_01 | 27 | 2.4 | 0.1 | 0.04155 | 0.04172 | 0.03586 |
-| a27_02 | 27 | 2.4 | 0.2 | 0.1272 | 0.1271 | -0.00402 |
-| a27_03 | 27 | 2.4 | 0.3 | 0.2278 | 0.2263 | -0.05646 |
-| a27_1 | 27 | 2.4 | 1.0 | 1.092 | 1.092 | -0.00056 |
-| f1_03 | 27 | 1 | 0.3 | 0.2278 | 0.2263 | -0.05645 |
-| f6_03 | 27 | 6 | 0.3 | 0.2275 | 0.226 | -0.05975 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.1589 | 0.159 | 0.00522 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.3768 | 0.3769 | 0.00199 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.227 | 0.2298 | 0.10357 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.4622 | 0.4568 | -0.10228 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.2078 | 0.2037 | -0.17471 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.233 | 0.2356 | 0.09661 |
+| a27_005 | 27 | 2.4 | 0.05 | 0.01157 | 0.01161 | 0.03041 |
+| a27_01 | 27 | 2.4 | 0.1 | 0.0415 | 0.04172 | 0.04490 |
+| a27_02 | 27 | 2.4 | 0.2 | 0.1271 | 0.1273 | 0.00929 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.2276 | 0.2262 | -0.05195 |
+| a27_1 | 27 | 2.4 | 1.0 | 1.093 | 1.093 | -0.00222 |
+| f1_03 | 27 | 1 | 0.3 | 0.2276 | 0.2264 | -0.04741 |
+| f6_03 | 27 | 6 | 0.3 | 0.2272 | 0.2259 | -0.05187 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.1587 | 0.1592 | 0.03118 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.3769 | 0.3771 | 0.00400 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.2268 | 0.2297 | 0.10971 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.4626 | 0.4562 | -0.11956 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.2076 | 0.2038 | -0.16034 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.2327 | 0.2355 | 0.10133 |
 
-Worst point a0_03: 0.175 dB; margin 0.33 dB.
+Worst point a0_03: 0.16 dB; margin 0.34 dB.
 
 ## Plots
 

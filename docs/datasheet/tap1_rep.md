@@ -44,20 +44,20 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 13.95 fF | 13.95 fF | 14.5 fF | 4 | 14.5 fF @ff_wcs_wcs_v1.1_t85 | 15.5 fF | PASS  | 0 |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 13.9 fF | 13.9 fF | 14.46 fF | 4 | 14.46 fF @ff_wcs_wcs_v1.1_t85 | 15.54 fF | PASS  | 0 |
 | loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.001 dB | 0.001 dB | 0.0097 dB | 4 | 0.0097 dB @ff_bcs_bcs_v1.1_t85 | 0.0903 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.14 mV | 1.3 mV | 12.86 mV | 3 | 1.3 mV @ss_wcs_wcs_v0.9_t-40 | 0.8 mV | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.13 mV | 1.304 mV | 12.84 mV | 3 | 1.304 mV @ss_wcs_wcs_v0.9_t-40 | 0.8042 mV | PASS  | 0 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.0212 dB | 0.01508 dB | 0.0553 dB | 3 | 0.0553 dB @ss_wcs_wcs_v0.9_t-40 | 0.9447 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.4058 dB | 0.4058 dB | 99.41 dB | 3 | 0.4058 dB @tt_typ_typ_v1.0_t27 | - | PASS (with mismatch abs(mean) + 3 sigma 0.406 dB) | 1 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.05474 dB | 0.8498 dB | 2 | 0.8498 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.0219 dB | 0.0151 dB | 0.06585 dB | 3 | 0.06585 dB @ss_wcs_wcs_v0.9_t-40 | 0.9341 dB | PASS  | 0 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.4054 dB | 0.4054 dB | 99.41 dB | 3 | 0.4054 dB @tt_typ_typ_v1.0_t27 | - | PASS (with mismatch abs(mean) + 3 sigma 0.405 dB) | 1 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.05427 dB | 0.8747 dB | 2 | 0.8747 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 650.2 um^2 | 650.2 um^2 | 650.2 um^2 | 1 | 650.2 um^2 @layout | 849.8 um^2 | PASS  | 0 |
-| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.689 dB | 0.689 dB | 0.689 dB | 1 | 0.689 dB @tt_typ_typ_v1.0_t27 | - | PASS (worst point a27_005) | 1 |
-| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0009 dB | 0.0009 dB | 0.014 dB | 4 | 0.0009 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.09683 dB | 0.09683 dB | 0.09683 dB | 1 | 0.09683 dB @tt_typ_typ_v1.0_t27 | 0.9032 dB | PASS  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.695 dB | 0.695 dB | 0.695 dB | 1 | 0.695 dB @tt_typ_typ_v1.0_t27 | - | PASS (worst point a27_005) | 1 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0009 dB | 0.0009 dB | 0.0139 dB | 4 | 0.0009 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1088 dB | 0.1088 dB | 0.1088 dB | 1 | 0.1088 dB @tt_typ_typ_v1.0_t27 | 0.8912 dB | PASS  | 0 |
 | vbody_pin | Body pin voltage at the bias current | - | <= 0.9 V | 0.6344 V | 0.4964 V | 0.7785 V | 3 | 0.7785 V @ss_wcs_wcs_v0.9_t-40 | 0.1215 V | PASS  | 0 |
-| settle_ref | Settling to 90 % of the reading out - out_ref | <= 1 us | <= 1 us | 0.3683 us | 0.05583 us | 0.6492 us | 3 | 0.6492 us @ss_wcs_wcs_v0.9_t-40 | 0.3508 us | PASS  | 0 |
-| vout50_ref | Reading out - out_ref at 50 mV peak, change against zero RF | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.14 mV | 1.29 mV | 12.86 mV | 3 | 1.29 mV @ss_wcs_wcs_v0.9_t-40 | 0.7899 mV | PASS  | 0 |
+| settle_ref | Settling to 90 % of the reading out - out_ref | <= 1 us | <= 1 us | 0.3683 us | 0.05583 us | 0.6583 us | 3 | 0.6583 us @ss_wcs_wcs_v0.9_t-40 | 0.3417 us | PASS  | 0 |
+| vout50_ref | Reading out - out_ref at 50 mV peak, change against zero RF | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.13 mV | 1.295 mV | 12.84 mV | 3 | 1.295 mV @ss_wcs_wcs_v0.9_t-40 | 0.7948 mV | PASS  | 0 |
 | ped_reject | Pedestal rejected by the replica: sensing pedestal over the residual out - out_ref at zero RF (abs(mean) + 3 sigma, Monte Carlo) | - | >= 12 dB | 14.65 dB | 14.35 dB | 22.21 dB | 3 | 14.35 dB @tt_typ_typ_v1.0_t85 | 2.351 dB | PASS (30 states per temperature) | 0 |
 | ped_resid | Residual pedestal out - out_ref at zero RF, abs(mean) + 3 sigma (Monte Carlo) | - | reported against <= 0.5 mV | 3.407 mV | 1.635 mV | 3.407 mV | 3 | 2.785 mV @tt_typ_typ_v1.0_t-40 | - | REPORT (30 states per temperature) | 3 |
 
@@ -92,15 +92,15 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | 1.83 |
-| 0.035 | -19.12 | 5.563 |
-| 0.05 | -16.02 | 11.14 |
-| 0.1 | -10.00 | 40.25 |
-| 0.3 | -0.46 | 223.8 |
-| 0.5 | 3.98 | 443.6 |
+| 0.02 | -23.98 | 1.828 |
+| 0.035 | -19.12 | 5.557 |
+| 0.05 | -16.02 | 11.13 |
+| 0.1 | -10.00 | 40.22 |
+| 0.3 | -0.46 | 223.9 |
+| 0.5 | 3.98 | 443.4 |
 | 0.7 | 6.90 | 681.4 |
-| 0.9 | 9.08 | 937.8 |
-| 1 | 10.00 | 1069 |
+| 0.9 | 9.08 | 937.6 |
+| 1 | 10.00 | 1068 |
 
 ## Output resistance and a heavier voltmeter load
 
@@ -112,9 +112,9 @@ Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V
 
 | Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
 | --- | --- | --- | --- |
-| 0.02 | 1.83 | 0.9767 | 1.074 |
-| 0.05 | 11.14 | 6.072 | 1.022 |
-| 0.3 | 223.8 | 162.8 | 0.4348 |
+| 0.02 | 1.828 | 0.9754 | 1.076 |
+| 0.05 | 11.13 | 6.063 | 1.023 |
+| 0.3 | 223.9 | 162.7 | 0.4357 |
 
 ## Pedestal
 
@@ -162,7 +162,7 @@ Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 11.19 | 0.3066 | 0.9973 | 0.1098 | 0.4056 |
+| tt_typ_typ_v1.0_t27 | 10 | 11.18 | 0.306 | 0.9973 | 0.1095 | 0.4051 |
 
 ## The LNA under test (bench fixture)
 
@@ -175,8 +175,8 @@ fundamental of a transient of the LNA alone; with taps = a tap on the input and 
 
 | Corner | S21 [dB] | S21 with taps [dB] | Change, both taps [dB] | Change, one tap (worse) [dB] | S11 [dB] | S11 with taps [dB] | NF [dB] | NF with taps [dB] | Input P1dB [dBm] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.001 | 0.001 | -28.86 | -29.83 | 1.48 | 1.48 | -15.1 |
-| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.68 | 0.014 | 0.009 | -19.50 | -19.91 | 1.04 | 1.04 | - |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.001 | 0.001 | -28.86 | -29.82 | 1.48 | 1.48 | -15.1 |
+| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.68 | 0.014 | 0.009 | -19.50 | -19.90 | 1.04 | 1.04 | - |
 | ff_bcs_bcs_v1.1_t85 | 14.44 | 14.43 | 0.014 | 0.010 | -27.56 | -26.57 | 1.91 | 1.92 | - |
 | ff_wcs_wcs_v1.1_t85 | 14.39 | 14.39 | 0.004 | 0.003 | -23.22 | -23.89 | 1.98 | 1.98 | - |
 
@@ -197,15 +197,15 @@ Reading table (output change against the input power at the tap's rf pin, P = A^
 
 | Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
 | --- | --- | --- | --- | --- |
-| 0.02 | -23.98 | 0.1716 | 1.83 | 2.138 |
-| 0.05 | -16.02 | 1.3 | 11.14 | 12.86 |
-| 0.1 | -10.00 | 6.134 | 40.25 | 46.13 |
-| 0.3 | -0.46 | 104.3 | 223.8 | 253.1 |
-| 1 | 10.00 | 931.2 | 1069 | 1134 |
+| 0.02 | -23.98 | 0.1717 | 1.828 | 2.134 |
+| 0.05 | -16.02 | 1.304 | 11.13 | 12.84 |
+| 0.1 | -10.00 | 6.154 | 40.22 | 46.06 |
+| 0.3 | -0.46 | 104.4 | 223.9 | 252.9 |
+| 1 | 10.00 | 931 | 1068 | 1133 |
 
 Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
-1.417 mV, the output tap by 40.47 mV. The 27 C column puts them at
-0.01758 V pk (-25.10 dBm) and 0.1003 V pk (-9.97 dBm): gain
+1.415 mV, the output tap by 40.45 mV. The 27 C column puts them at
+0.01758 V pk (-25.10 dBm) and 0.1004 V pk (-9.97 dBm): gain
 15.13 dB; the LNA's S21 (taps on) is 15.14 dB.
 
 Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
@@ -216,17 +216,17 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.000 | -0.180 | -0.143 | -0.037 | 1.417 | 40.47 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.83 | 0.850 | -0.192 | -0.216 | -0.826 | 0.158 | 7.119 |
-| ff_bcs_bcs_v1.1_t85 | 14.43 | 14.48 | 0.055 | -0.106 | -0.068 | 0.016 | 1.663 | 40.6 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | none | 99.000 | -0.201 | -0.221 | - | 0.5757 | 17.3 |
-| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.42 | 0.045 | -0.086 | -0.065 | 0.024 | 1.858 | 52.33 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.000 | -0.180 | -0.143 | -0.038 | 1.415 | 40.45 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.8 | 0.875 | -0.192 | -0.215 | -0.852 | 0.159 | 7.147 |
+| ff_bcs_bcs_v1.1_t85 | 14.43 | 14.48 | 0.054 | -0.106 | -0.068 | 0.016 | 1.661 | 40.54 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | none | 99.000 | -0.201 | -0.222 | - | 0.5762 | 17.31 |
+| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.42 | 0.045 | -0.086 | -0.065 | 0.023 | 1.855 | 52.25 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
 | Corner | True input P1dB [dBm] | Read from the taps [dBm] | Error [dB] | Settled |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | -15.25 | -15.15 | 0.10 | yes |
+| tt_typ_typ_v1.0_t27 | -15.25 | -15.14 | 0.11 | yes |
 
 The sweep at tt_typ_typ_v1.0_t27:
 
@@ -234,7 +234,7 @@ The sweep at tt_typ_typ_v1.0_t27:
 | --- | --- | --- | --- |
 | -27.00 | -26.99 | 15.07 | 15.02 |
 | -16.00 | -15.95 | 14.34 | 14.26 |
-| -14.00 | -13.84 | 13.62 | 13.63 |
+| -14.00 | -13.84 | 13.63 | 13.63 |
 
 ## Area
 
@@ -250,21 +250,21 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_tap
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_005 | 27 | 2.4 | 0.05 | 0.01111 | 0.01202 | 0.68886 |
-| a27_01 | 27 | 2.4 | 0.1 | 0.04019 | 0.04247 | 0.47768 |
-| a27_02 | 27 | 2.4 | 0.2 | 0.1249 | 0.1288 | 0.26921 |
-| a27_03 | 27 | 2.4 | 0.3 | 0.2242 | 0.2269 | 0.10539 |
-| a27_1 | 27 | 2.4 | 1.0 | 1.066 | 1.03 | -0.29823 |
-| f1_03 | 27 | 1 | 0.3 | 0.2242 | 0.2269 | 0.10553 |
-| f6_03 | 27 | 6 | 0.3 | 0.2238 | 0.2267 | 0.11141 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.164 | 0.1652 | 0.06253 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.3725 | 0.3686 | -0.09301 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.2487 | 0.2501 | 0.05068 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.4814 | 0.4763 | -0.09185 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.2024 | 0.2052 | 0.12214 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.2396 | 0.2413 | 0.06135 |
+| a27_005 | 27 | 2.4 | 0.05 | 0.01109 | 0.01202 | 0.69514 |
+| a27_01 | 27 | 2.4 | 0.1 | 0.04015 | 0.04246 | 0.48583 |
+| a27_02 | 27 | 2.4 | 0.2 | 0.1247 | 0.1289 | 0.29160 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.2238 | 0.2268 | 0.11220 |
+| a27_1 | 27 | 2.4 | 1.0 | 1.068 | 1.031 | -0.30568 |
+| f1_03 | 27 | 1 | 0.3 | 0.224 | 0.2268 | 0.10893 |
+| f6_03 | 27 | 6 | 0.3 | 0.2209 | 0.2265 | 0.21645 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.1632 | 0.1652 | 0.10500 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.372 | 0.3683 | -0.08594 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.2482 | 0.25 | 0.06229 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.4813 | 0.4766 | -0.08473 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.2013 | 0.205 | 0.16063 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.2389 | 0.2412 | 0.08030 |
 
-Worst point a27_005: 0.689 dB; margin -0.19 dB.
+Worst point a27_005: 0.695 dB; margin -0.19 dB.
 
 ## Plots
 

@@ -40,18 +40,18 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 14.39 fF | 14.18 fF | 14.73 fF | 4 | 14.73 fF @ff_wcs_wcs_v1.1_t85 | 15.27 fF | PASS  | 0 |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 14.37 fF | 14.16 fF | 14.71 fF | 4 | 14.71 fF @ff_wcs_wcs_v1.1_t85 | 15.29 fF | PASS  | 0 |
 | loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0013 dB | 0.0013 dB | 0.0091 dB | 4 | 0.0091 dB @ss_wcs_wcs_v0.9_t-40 | 0.0909 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 1.972 mV | -0.005214 mV | 13 mV | 3 | 1.972 mV @tt_typ_typ_v1.0_t27 | - | PASS  | 2 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 1.969 mV | -0.005217 mV | 12.98 mV | 3 | 1.969 mV @tt_typ_typ_v1.0_t27 | - | PASS  | 2 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.3777 dB | 0.004971 dB | 99 dB | 3 | 0.3777 dB @tt_typ_typ_v1.0_t27 | - | PASS  | 1 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 1.221 dB | 0.7561 dB | 1.258 dB | 3 | 1.221 dB @tt_typ_typ_v1.0_t27 | - | PASS (with mismatch abs(mean) + 3 sigma 0.616 dB) | 3 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.01388 dB | 99 dB | 2 | 99 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 1 |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 3.012 us | 0.5946 us | 4 us | 3 | 3.012 us @tt_typ_typ_v1.0_t27 | - | PASS (not settled within the run at ss_wcs_wcs_v0.9_t-40: a lower bound) | 2 |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.3782 dB | 0.005043 dB | 99 dB | 3 | 0.3782 dB @tt_typ_typ_v1.0_t27 | - | PASS  | 1 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 1.192 dB | 0.7672 dB | 1.35 dB | 3 | 1.192 dB @tt_typ_typ_v1.0_t27 | - | PASS (with mismatch abs(mean) + 3 sigma 0.616 dB) | 3 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.01392 dB | 99 dB | 2 | 99 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 1 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 3.01 us | 0.5942 us | 4 us | 3 | 3.01 us @tt_typ_typ_v1.0_t27 | - | PASS (not settled within the run at ss_wcs_wcs_v0.9_t-40: a lower bound) | 2 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 217 um^2 | 217 um^2 | 217 um^2 | 1 | 217 um^2 @layout | 1283 um^2 | PASS  | 0 |
-| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.108 dB | 0.108 dB | 0.108 dB | 1 | 0.108 dB @tt_typ_typ_v1.0_t27 | 0.392 dB | PASS (worst point f6_03) | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.098 dB | 0.098 dB | 0.098 dB | 1 | 0.098 dB @tt_typ_typ_v1.0_t27 | 0.402 dB | PASS (worst point a0_03) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0016 dB | 0.0016 dB | 0.0139 dB | 4 | 0.0016 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 1.755 dB | 1.755 dB | 1.755 dB | 1 | 1.755 dB @tt_typ_typ_v1.0_t27 | - | PASS  | 1 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 1.702 dB | 1.702 dB | 1.702 dB | 1 | 1.702 dB @tt_typ_typ_v1.0_t27 | - | PASS  | 1 |
 
 ### Revision reasons and scope
 
@@ -80,15 +80,15 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | 0.2617 |
-| 0.035 | -19.12 | 0.9023 |
-| 0.05 | -16.02 | 1.972 |
-| 0.1 | -10.00 | 9.843 |
-| 0.3 | -0.46 | 135.4 |
-| 0.5 | 3.98 | 351 |
-| 0.7 | 6.90 | 597.3 |
-| 0.9 | 9.08 | 858.4 |
-| 1 | 10.00 | 992.4 |
+| 0.02 | -23.98 | 0.2614 |
+| 0.035 | -19.12 | 0.9015 |
+| 0.05 | -16.02 | 1.969 |
+| 0.1 | -10.00 | 9.829 |
+| 0.3 | -0.46 | 135 |
+| 0.5 | 3.98 | 350.6 |
+| 0.7 | 6.90 | 596.5 |
+| 0.9 | 9.08 | 857.7 |
+| 1 | 10.00 | 991.4 |
 
 ## Output resistance and a heavier voltmeter load
 
@@ -100,9 +100,9 @@ Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V
 
 | Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
 | --- | --- | --- | --- |
-| 0.02 | 0.2617 | 0.03079 | 50.04 |
-| 0.05 | 1.972 | 0.2385 | 41.9 |
-| 0.3 | 135.4 | 61.9 | 1.519 |
+| 0.02 | 0.2614 | 0.03073 | 50.22 |
+| 0.05 | 1.969 | 0.2382 | 41.95 |
+| 0.3 | 135 | 61.75 | 1.519 |
 
 ## Pedestal
 
@@ -120,7 +120,7 @@ Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 1.965 | 0.09679 | 0 | -0.05399 | 0.6162 |
+| tt_typ_typ_v1.0_t27 | 10 | 1.963 | 0.09664 | 0 | -0.05399 | 0.6163 |
 
 ## The LNA under test (bench fixture)
 
@@ -155,16 +155,16 @@ Reading table (output change against the input power at the tap's rf pin, P = A^
 
 | Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
 | --- | --- | --- | --- | --- |
-| 0.02 | -23.98 | -0.01261 | 0.2617 | 2.179 |
-| 0.05 | -16.02 | -0.005214 | 1.972 | 13 |
-| 0.1 | -10.00 | 0.01744 | 9.843 | 45.25 |
-| 0.3 | -0.46 | 20.19 | 135.4 | 237.2 |
-| 1 | 10.00 | 849.6 | 992.4 | 1102 |
+| 0.02 | -23.98 | -0.0126 | 0.2614 | 2.176 |
+| 0.05 | -16.02 | -0.005217 | 1.969 | 12.98 |
+| 0.1 | -10.00 | 0.0174 | 9.829 | 45.19 |
+| 0.3 | -0.46 | 20.2 | 135 | 237 |
+| 1 | 10.00 | 849 | 991.4 | 1100 |
 
 Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
-0.2123 mV, the output tap by 9.588 mV. The 27 C column puts them at
-0.0182 V pk (-24.80 dBm) and 0.09887 V pk (-10.10 dBm): gain
-14.70 dB; the LNA's S21 (taps on) is 15.14 dB.
+0.2103 mV, the output tap by 9.568 mV. The 27 C column puts them at
+0.01812 V pk (-24.83 dBm) and 0.09884 V pk (-10.10 dBm): gain
+14.73 dB; the LNA's S21 (taps on) is 15.14 dB.
 
 Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
 against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
@@ -174,25 +174,25 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 14.54 | 0.605 | -0.180 | -0.144 | -0.641 | 0.2123 | 9.588 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | none | 99.000 | -0.192 | -0.217 | - | -0.01347 | -0.2944 |
-| ff_bcs_bcs_v1.1_t85 | 14.43 | 14.44 | 0.014 | -0.104 | -0.069 | -0.021 | 1.709 | 39.98 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.03 | 0.642 | -0.201 | -0.219 | -0.624 | 0.02055 | 1.179 |
-| ff_bcs_bcs_v1.1_t27 | 15.38 | 15.24 | 0.140 | -0.085 | -0.067 | -0.158 | 0.7991 | 26.27 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 14.57 | 0.576 | -0.180 | -0.142 | -0.613 | 0.2103 | 9.568 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | none | 99.000 | -0.192 | -0.216 | - | -0.0116 | -0.2803 |
+| ff_bcs_bcs_v1.1_t85 | 14.43 | 14.44 | 0.014 | -0.104 | -0.069 | -0.021 | 1.706 | 39.93 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 13.94 | 0.734 | -0.201 | -0.217 | -0.717 | 0.0213 | 1.185 |
+| ff_bcs_bcs_v1.1_t27 | 15.38 | 15.22 | 0.151 | -0.085 | -0.066 | -0.17 | 0.7994 | 26.22 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
 | Corner | True input P1dB [dBm] | Read from the taps [dBm] | Error [dB] | Settled |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | -15.25 | -13.49 | 1.76 | yes |
+| tt_typ_typ_v1.0_t27 | -15.25 | -13.55 | 1.70 | yes |
 
 The sweep at tt_typ_typ_v1.0_t27:
 
 | Available power [dBm] | Input power read [dBm] | Gain read [dB] | True gain [dB] |
 | --- | --- | --- | --- |
 | -27.00 | -27.79 | 14.61 | 15.02 |
-| -16.00 | -15.85 | 14.35 | 14.26 |
-| -14.00 | -13.85 | 13.72 | 13.63 |
+| -16.00 | -15.84 | 14.33 | 14.26 |
+| -14.00 | -13.85 | 13.71 | 13.63 |
 
 ## Area
 
@@ -208,21 +208,21 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_tap
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_03 | 27 | 2.4 | 0.3 | 0.1315 | 0.1314 | -0.00753 |
-| a27_05 | 27 | 2.4 | 0.5 | 0.3506 | 0.3511 | 0.01240 |
-| a27_1 | 27 | 2.4 | 1.0 | 0.9915 | 0.9903 | -0.01039 |
-| f1_03 | 27 | 1 | 0.3 | 0.1315 | 0.1316 | 0.00291 |
-| f6_03 | 27 | 6 | 0.3 | 0.1314 | 0.1298 | -0.10756 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.04884 | 0.04883 | -0.00283 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.259 | 0.2589 | -0.00171 |
-| am40_1 | -40 | 2.4 | 1.0 | 0.9049 | 0.9008 | -0.03952 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.2024 | 0.2019 | -0.02200 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.4263 | 0.4271 | 0.01655 |
-| a85_1 | 85 | 2.4 | 1.0 | 1.065 | 1.067 | 0.01051 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.09664 | 0.09721 | 0.05092 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.1674 | 0.1664 | -0.05548 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.1312 | 0.1317 | 0.03205 |
+| a27_05 | 27 | 2.4 | 0.5 | 0.3503 | 0.3521 | 0.04504 |
+| a27_1 | 27 | 2.4 | 1.0 | 0.9921 | 0.9893 | -0.02439 |
+| f1_03 | 27 | 1 | 0.3 | 0.1314 | 0.1319 | 0.03715 |
+| f6_03 | 27 | 6 | 0.3 | 0.1311 | 0.1298 | -0.08537 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.04876 | 0.04899 | 0.04022 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.2587 | 0.2592 | 0.01751 |
+| am40_1 | -40 | 2.4 | 1.0 | 0.9049 | 0.9043 | -0.00581 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.2022 | 0.2023 | 0.00752 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.4262 | 0.4284 | 0.04519 |
+| a85_1 | 85 | 2.4 | 1.0 | 1.065 | 1.063 | -0.01445 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.09648 | 0.09758 | 0.09821 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.1672 | 0.1667 | -0.02434 |
 
-Worst point f6_03: 0.108 dB; margin 0.39 dB.
+Worst point a0_03: 0.098 dB; margin 0.40 dB.
 
 ## Plots
 

@@ -42,19 +42,19 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 40 fF | 33.67 fF | 32.73 fF | 35.87 fF | 4 | 35.87 fF @ff_wcs_wcs_v1.1_t85 | 4.131 fF | PASS  | 0 |
-| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.0248 dB | 4 | 0.0248 dB @ff_bcs_bcs_v1.1_t85 | 0.0752 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 14.13 mV | 0.2461 mV | 14.13 mV | 3 | 14.13 mV @tt_typ_typ_v1.0_t27 | 9.128 mV | PASS  | 1 |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 40 fF | 33.5 fF | 32.56 fF | 35.7 fF | 4 | 35.7 fF @ff_wcs_wcs_v1.1_t85 | 4.304 fF | PASS  | 0 |
+| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.0247 dB | 4 | 0.0247 dB @ff_bcs_bcs_v1.1_t85 | 0.0753 dB | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 14.11 mV | 0.2459 mV | 14.11 mV | 3 | 14.11 mV @tt_typ_typ_v1.0_t27 | 9.111 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.03529 dB | 0.03529 dB | 0.2168 dB | 3 | 0.05992 dB @ff_bcs_bcs_v1.1_t85 | 0.9401 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2978 dB | 0.2906 dB | 0.3598 dB | 3 | 0.3598 dB @ss_wcs_wcs_v0.9_t27 | 0.1402 dB | PASS (with mismatch abs(mean) + 3 sigma 0.262 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.02713 dB | 0.4923 dB | 2 | 0.4923 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
-| settle | Settling to 90 % | <= 1 us | <= 1.0 us | 0.85 us | 0.0425 us | 2.452 us | 3 | 0.85 us @tt_typ_typ_v1.0_t27 | 0.15 us | PASS  | 1 |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.03522 dB | 0.03522 dB | 0.2181 dB | 3 | 0.06001 dB @ff_bcs_bcs_v1.1_t85 | 0.94 dB | PASS  | 0 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2974 dB | 0.292 dB | 0.3573 dB | 3 | 0.3573 dB @ss_wcs_wcs_v0.9_t27 | 0.1427 dB | PASS (with mismatch abs(mean) + 3 sigma 0.262 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.02456 dB | 0.7028 dB | 2 | 0.7028 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| settle | Settling to 90 % | <= 1 us | <= 1.0 us | 0.8492 us | 0.0425 us | 2.452 us | 3 | 0.8492 us @tt_typ_typ_v1.0_t27 | 0.1508 us | PASS  | 1 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 533.3 um^2 | 533.3 um^2 | 533.3 um^2 | 1 | 533.3 um^2 @layout | 966.7 um^2 | PASS  | 0 |
-| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.032 dB | 0.032 dB | 0.032 dB | 1 | 0.032 dB @tt_typ_typ_v1.0_t27 | 0.468 dB | PASS (worst point a0_03) | 0 |
-| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.036 dB | 4 | 0.0023 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1762 dB | 0.1762 dB | 0.1762 dB | 1 | 0.1762 dB @tt_typ_typ_v1.0_t27 | 0.8238 dB | PASS  | 0 |
-| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.25 V | 1.582 V | 1.334 V | 1.676 V | 3 | 1.334 V @ss_wcs_wcs_v0.9_t-40 | 0.08446 V | PASS  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.04 dB | 0.04 dB | 0.04 dB | 1 | 0.04 dB @tt_typ_typ_v1.0_t27 | 0.46 dB | PASS (worst point a85_03) | 0 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.0359 dB | 4 | 0.0023 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1801 dB | 0.1801 dB | 0.1801 dB | 1 | 0.1801 dB @tt_typ_typ_v1.0_t27 | 0.8199 dB | PASS  | 0 |
+| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.25 V | 1.578 V | 1.334 V | 1.675 V | 3 | 1.334 V @ss_wcs_wcs_v0.9_t-40 | 0.08368 V | PASS  | 0 |
 
 ### Revision reasons and scope
 
@@ -86,15 +86,15 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | 2.317 |
-| 0.035 | -19.12 | 7.03 |
-| 0.05 | -16.02 | 14.13 |
-| 0.1 | -10.00 | 51.91 |
-| 0.3 | -0.46 | 303.4 |
-| 0.5 | 3.98 | 625.7 |
-| 0.7 | 6.90 | 985.7 |
+| 0.02 | -23.98 | 2.314 |
+| 0.035 | -19.12 | 7.021 |
+| 0.05 | -16.02 | 14.11 |
+| 0.1 | -10.00 | 51.86 |
+| 0.3 | -0.46 | 303.1 |
+| 0.5 | 3.98 | 625.2 |
+| 0.7 | 6.90 | 985.1 |
 | 0.9 | 9.08 | 1377 |
-| 1 | 10.00 | 1582 |
+| 1 | 10.00 | 1578 |
 
 ## Output resistance and a heavier voltmeter load
 
@@ -106,9 +106,9 @@ Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V
 
 | Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
 | --- | --- | --- | --- |
-| 0.02 | 2.317 | 0.853 | 2.356 |
-| 0.05 | 14.13 | 5.327 | 2.248 |
-| 0.3 | 303.4 | 183.2 | 0.7858 |
+| 0.02 | 2.314 | 0.8519 | 2.356 |
+| 0.05 | 14.11 | 5.32 | 2.249 |
+| 0.3 | 303.1 | 183 | 0.7864 |
 
 ## Pedestal
 
@@ -130,7 +130,7 @@ Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 14.15 | 0.253 | 0.4623 | 0.07729 | 0.2619 |
+| tt_typ_typ_v1.0_t27 | 10 | 14.14 | 0.2527 | 0.4623 | 0.07721 | 0.2618 |
 
 ## The LNA under test (bench fixture)
 
@@ -143,9 +143,9 @@ fundamental of a transient of the LNA alone; with taps = a tap on the input and 
 
 | Corner | S21 [dB] | S21 with taps [dB] | Change, both taps [dB] | Change, one tap (worse) [dB] | S11 [dB] | S11 with taps [dB] | NF [dB] | NF with taps [dB] | Input P1dB [dBm] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.002 | 0.002 | -28.86 | -31.22 | 1.48 | 1.48 | -15.1 |
-| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.69 | 0.030 | 0.020 | -19.50 | -20.46 | 1.04 | 1.04 | - |
-| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.40 | 0.036 | 0.025 | -27.56 | -25.32 | 1.91 | 1.92 | - |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.002 | 0.002 | -28.86 | -31.21 | 1.48 | 1.48 | -15.1 |
+| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.69 | 0.030 | 0.020 | -19.50 | -20.45 | 1.04 | 1.04 | - |
+| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.40 | 0.036 | 0.025 | -27.56 | -25.33 | 1.91 | 1.92 | - |
 | ff_wcs_wcs_v1.1_t85 | 14.39 | 14.40 | 0.007 | 0.006 | -23.22 | -24.98 | 1.98 | 1.99 | - |
 
 ## Reading gain and compression with a DC voltmeter
@@ -165,14 +165,14 @@ Reading table (output change against the input power at the tap's rf pin, P = A^
 
 | Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
 | --- | --- | --- | --- | --- |
-| 0.02 | -23.98 | 0.03357 | 2.317 | 1.745 |
-| 0.05 | -16.02 | 0.2461 | 14.13 | 10.91 |
-| 0.1 | -10.00 | 1.37 | 51.91 | 43.39 |
-| 0.3 | -0.46 | 85.34 | 303.4 | 325.4 |
-| 1 | 10.00 | 1334 | 1582 | 1676 |
+| 0.02 | -23.98 | 0.03353 | 2.314 | 1.742 |
+| 0.05 | -16.02 | 0.2459 | 14.11 | 10.89 |
+| 0.1 | -10.00 | 1.368 | 51.86 | 43.33 |
+| 0.3 | -0.46 | 85.23 | 303.1 | 325.1 |
+| 1 | 10.00 | 1334 | 1578 | 1675 |
 
 Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
-1.788 mV, the output tap by 52.05 mV. The 27 C column puts them at
+1.786 mV, the output tap by 52 mV. The 27 C column puts them at
 0.01755 V pk (-25.11 dBm) and 0.1002 V pk (-9.99 dBm): gain
 15.13 dB; the LNA's S21 (taps on) is 15.14 dB.
 
@@ -184,17 +184,17 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.036 | -0.182 | -0.140 | -0.006 | 1.788 | 52.05 |
-| ss_wcs_wcs_v0.9_t-40 | 15.69 | 15.2 | 0.492 | -0.188 | -0.210 | -0.47 | 0.02748 | 1.732 |
-| ff_bcs_bcs_v1.1_t85 | 14.40 | 14.43 | 0.027 | -0.118 | -0.065 | -0.025 | 1.356 | 37.38 |
-| ss_wcs_wcs_v0.9_t27 | 14.68 | 14.59 | 0.098 | -0.197 | -0.215 | -0.079 | 0.7185 | 22.38 |
-| ff_bcs_bcs_v1.1_t27 | 15.36 | 15.39 | 0.029 | -0.094 | -0.064 | -0.001 | 1.954 | 62.85 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.036 | -0.182 | -0.141 | -0.005 | 1.786 | 52 |
+| ss_wcs_wcs_v0.9_t-40 | 15.69 | 14.99 | 0.703 | -0.188 | -0.211 | -0.679 | 0.0292 | 1.739 |
+| ff_bcs_bcs_v1.1_t85 | 14.40 | 14.43 | 0.025 | -0.118 | -0.065 | -0.028 | 1.354 | 37.32 |
+| ss_wcs_wcs_v0.9_t27 | 14.68 | 14.59 | 0.095 | -0.197 | -0.218 | -0.075 | 0.7194 | 22.4 |
+| ff_bcs_bcs_v1.1_t27 | 15.36 | 15.39 | 0.030 | -0.094 | -0.063 | -0.001 | 1.95 | 62.76 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
 | Corner | True input P1dB [dBm] | Read from the taps [dBm] | Error [dB] | Settled |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | -15.27 | -15.45 | 0.18 | yes |
+| tt_typ_typ_v1.0_t27 | -15.28 | -15.46 | 0.18 | yes |
 
 The sweep at tt_typ_typ_v1.0_t27:
 
@@ -202,7 +202,7 @@ The sweep at tt_typ_typ_v1.0_t27:
 | --- | --- | --- | --- |
 | -27.00 | -27.10 | 15.18 | 15.03 |
 | -16.00 | -15.92 | 14.34 | 14.25 |
-| -14.00 | -13.79 | 13.63 | 13.63 |
+| -14.00 | -13.79 | 13.62 | 13.63 |
 
 ## Area
 
@@ -218,21 +218,21 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_tap
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_005 | 27 | 2.4 | 0.05 | 0.01305 | 0.01303 | -0.01472 |
-| a27_01 | 27 | 2.4 | 0.1 | 0.04876 | 0.04891 | 0.02640 |
-| a27_02 | 27 | 2.4 | 0.2 | 0.1609 | 0.1609 | 0.00012 |
-| a27_03 | 27 | 2.4 | 0.3 | 0.3007 | 0.2998 | -0.02467 |
-| a27_1 | 27 | 2.4 | 1.0 | 1.58 | 1.581 | 0.00111 |
-| f1_03 | 27 | 1 | 0.3 | 0.3008 | 0.2999 | -0.02489 |
-| f6_03 | 27 | 6 | 0.3 | 0.2996 | 0.2988 | -0.02348 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.1776 | 0.1777 | 0.00278 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.4893 | 0.4893 | 0.00019 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.3275 | 0.3281 | 0.01465 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.6758 | 0.6765 | 0.00880 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.2604 | 0.2594 | -0.03228 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.323 | 0.3231 | 0.00430 |
+| a27_005 | 27 | 2.4 | 0.05 | 0.01303 | 0.01304 | 0.00073 |
+| a27_01 | 27 | 2.4 | 0.1 | 0.0487 | 0.04889 | 0.03423 |
+| a27_02 | 27 | 2.4 | 0.2 | 0.1608 | 0.1609 | 0.00569 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.3003 | 0.2999 | -0.01154 |
+| a27_1 | 27 | 2.4 | 1.0 | 1.578 | 1.581 | 0.01486 |
+| f1_03 | 27 | 1 | 0.3 | 0.3005 | 0.3001 | -0.01038 |
+| f6_03 | 27 | 6 | 0.3 | 0.2991 | 0.2988 | -0.00731 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.1773 | 0.1778 | 0.02621 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.4894 | 0.4906 | 0.02141 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.3269 | 0.3284 | 0.03953 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.6756 | 0.6772 | 0.02007 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.26 | 0.2594 | -0.01960 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.3224 | 0.3232 | 0.01943 |
 
-Worst point a0_03: 0.032 dB; margin 0.47 dB.
+Worst point a85_03: 0.04 dB; margin 0.46 dB.
 
 ## Plots
 

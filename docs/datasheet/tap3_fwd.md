@@ -42,19 +42,19 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 60 fF | 50.35 fF | 49.07 fF | 53.33 fF | 4 | 53.33 fF @ff_wcs_wcs_v1.1_t85 | 6.668 fF | PASS  | 0 |
-| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.003 dB | 0.003 dB | 0.0352 dB | 4 | 0.0352 dB @ff_bcs_bcs_v1.1_t85 | 0.0648 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 15.36 mV | 0.2469 mV | 15.36 mV | 3 | 15.36 mV @tt_typ_typ_v1.0_t27 | 10.36 mV | PASS  | 1 |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 60 fF | 50.09 fF | 48.82 fF | 53.07 fF | 4 | 53.07 fF @ff_wcs_wcs_v1.1_t85 | 6.93 fF | PASS  | 0 |
+| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.003 dB | 0.003 dB | 0.035 dB | 4 | 0.035 dB @ff_bcs_bcs_v1.1_t85 | 0.065 dB | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 15.34 mV | 0.2466 mV | 15.34 mV | 3 | 15.34 mV @tt_typ_typ_v1.0_t27 | 10.34 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.07715 dB | 0.05947 dB | 0.2431 dB | 3 | 0.07715 dB @tt_typ_typ_v1.0_t27 | 0.9229 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2112 dB | 0.2112 dB | 0.2944 dB | 3 | 0.2944 dB @ss_wcs_wcs_v0.9_t27 | 0.2056 dB | PASS (with mismatch abs(mean) + 3 sigma 0.186 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.03008 dB | 0.6393 dB | 2 | 0.6393 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
-| settle | Settling to 90 % | <= 1 us | <= 1.5 us | 1.177 us | 0.07667 us | 2.41 us | 3 | 1.177 us @tt_typ_typ_v1.0_t27 | 0.3225 us | PASS  | 1 |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.07672 dB | 0.05892 dB | 0.2251 dB | 3 | 0.07672 dB @tt_typ_typ_v1.0_t27 | 0.9233 dB | PASS  | 0 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2114 dB | 0.2114 dB | 0.288 dB | 3 | 0.288 dB @ss_wcs_wcs_v0.9_t27 | 0.212 dB | PASS (with mismatch abs(mean) + 3 sigma 0.186 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.0325 dB | 0.6888 dB | 2 | 0.6888 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| settle | Settling to 90 % | <= 1 us | <= 1.5 us | 1.176 us | 0.07667 us | 2.41 us | 3 | 1.176 us @tt_typ_typ_v1.0_t27 | 0.3238 us | PASS  | 1 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 763.9 um^2 | 763.9 um^2 | 763.9 um^2 | 1 | 763.9 um^2 @layout | 736.1 um^2 | PASS  | 0 |
-| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.281 dB | 0.281 dB | 0.281 dB | 1 | 0.281 dB @tt_typ_typ_v1.0_t27 | 0.219 dB | PASS (worst point a27_005) | 0 |
-| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0025 dB | 0.0025 dB | 0.0504 dB | 4 | 0.0025 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1524 dB | 0.1524 dB | 0.1524 dB | 1 | 0.1524 dB @tt_typ_typ_v1.0_t27 | 0.8476 dB | PASS  | 0 |
-| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.5 V | 1.956 V | 1.629 V | 2.127 V | 3 | 1.629 V @ss_wcs_wcs_v0.9_t-40 | 0.1294 V | PASS  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.265 dB | 0.265 dB | 0.265 dB | 1 | 0.265 dB @tt_typ_typ_v1.0_t27 | 0.235 dB | PASS (worst point a27_005) | 0 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0025 dB | 0.0025 dB | 0.0502 dB | 4 | 0.0025 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1497 dB | 0.1497 dB | 0.1497 dB | 1 | 0.1497 dB @tt_typ_typ_v1.0_t27 | 0.8503 dB | PASS  | 0 |
+| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.5 V | 1.951 V | 1.628 V | 2.125 V | 3 | 1.628 V @ss_wcs_wcs_v0.9_t-40 | 0.1283 V | PASS  | 0 |
 
 ### Revision reasons and scope
 
@@ -86,15 +86,15 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | 2.511 |
-| 0.035 | -19.12 | 7.63 |
-| 0.05 | -16.02 | 15.36 |
-| 0.1 | -10.00 | 57.02 |
-| 0.3 | -0.46 | 348.6 |
-| 0.5 | 3.98 | 740.6 |
-| 0.7 | 6.90 | 1194 |
-| 0.9 | 9.08 | 1692 |
-| 1 | 10.00 | 1956 |
+| 0.02 | -23.98 | 2.509 |
+| 0.035 | -19.12 | 7.621 |
+| 0.05 | -16.02 | 15.34 |
+| 0.1 | -10.00 | 56.96 |
+| 0.3 | -0.46 | 348.3 |
+| 0.5 | 3.98 | 740.1 |
+| 0.7 | 6.90 | 1193 |
+| 0.9 | 9.08 | 1691 |
+| 1 | 10.00 | 1951 |
 
 ## Output resistance and a heavier voltmeter load
 
@@ -106,9 +106,9 @@ Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V
 
 | Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
 | --- | --- | --- | --- |
-| 0.02 | 2.511 | 0.8437 | 2.814 |
-| 0.05 | 15.36 | 5.291 | 2.682 |
-| 0.3 | 348.6 | 194.1 | 0.9705 |
+| 0.02 | 2.509 | 0.8427 | 2.815 |
+| 0.05 | 15.34 | 5.284 | 2.683 |
+| 0.3 | 348.3 | 193.9 | 0.9713 |
 
 ## Pedestal
 
@@ -130,7 +130,7 @@ Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 15.35 | 0.2092 | 0.447 | 0.01703 | 0.1865 |
+| tt_typ_typ_v1.0_t27 | 10 | 15.34 | 0.209 | 0.447 | 0.01704 | 0.1865 |
 
 ## The LNA under test (bench fixture)
 
@@ -143,10 +143,10 @@ fundamental of a transient of the LNA alone; with taps = a tap on the input and 
 
 | Corner | S21 [dB] | S21 with taps [dB] | Change, both taps [dB] | Change, one tap (worse) [dB] | S11 [dB] | S11 with taps [dB] | NF [dB] | NF with taps [dB] | Input P1dB [dBm] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.15 | 0.003 | 0.003 | -28.86 | -32.30 | 1.48 | 1.48 | -15.1 |
-| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.71 | 0.045 | 0.030 | -19.50 | -20.98 | 1.04 | 1.04 | - |
-| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.39 | 0.050 | 0.035 | -27.56 | -24.41 | 1.91 | 1.93 | - |
-| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.40 | 0.014 | 0.011 | -23.22 | -25.98 | 1.98 | 1.99 | - |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.15 | 0.003 | 0.003 | -28.86 | -32.28 | 1.48 | 1.48 | -15.1 |
+| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.71 | 0.045 | 0.030 | -19.50 | -20.97 | 1.04 | 1.04 | - |
+| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.39 | 0.050 | 0.035 | -27.56 | -24.43 | 1.91 | 1.93 | - |
+| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.40 | 0.014 | 0.011 | -23.22 | -25.97 | 1.98 | 1.99 | - |
 
 ## Reading gain and compression with a DC voltmeter
 
@@ -165,15 +165,15 @@ Reading table (output change against the input power at the tap's rf pin, P = A^
 
 | Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
 | --- | --- | --- | --- | --- |
-| 0.02 | -23.98 | 0.03364 | 2.511 | 2.195 |
-| 0.05 | -16.02 | 0.2469 | 15.36 | 13.78 |
-| 0.1 | -10.00 | 1.364 | 57.02 | 55.49 |
-| 0.3 | -0.46 | 80.95 | 348.6 | 432.9 |
-| 1 | 10.00 | 1629 | 1956 | 2127 |
+| 0.02 | -23.98 | 0.03359 | 2.509 | 2.191 |
+| 0.05 | -16.02 | 0.2466 | 15.34 | 13.76 |
+| 0.1 | -10.00 | 1.362 | 56.96 | 55.4 |
+| 0.3 | -0.46 | 80.86 | 348.3 | 432.4 |
+| 1 | 10.00 | 1628 | 1951 | 2125 |
 
 Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
-1.948 mV, the output tap by 56.76 mV. The 27 C column puts them at
-0.0176 V pk (-25.09 dBm) and 0.09976 V pk (-10.02 dBm): gain
+1.946 mV, the output tap by 56.71 mV. The 27 C column puts them at
+0.0176 V pk (-25.09 dBm) and 0.09977 V pk (-10.02 dBm): gain
 15.07 dB; the LNA's S21 (taps on) is 15.15 dB.
 
 Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
@@ -184,11 +184,11 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.15 | 15.17 | 0.025 | -0.184 | -0.140 | -0.019 | 1.948 | 56.76 |
-| ss_wcs_wcs_v0.9_t-40 | 15.71 | 15.07 | 0.639 | -0.184 | -0.209 | -0.614 | 0.0284 | 1.716 |
-| ff_bcs_bcs_v1.1_t85 | 14.39 | 14.42 | 0.030 | -0.125 | -0.063 | -0.032 | 1.706 | 47.66 |
-| ss_wcs_wcs_v0.9_t27 | 14.70 | 14.59 | 0.108 | -0.194 | -0.218 | -0.084 | 0.6354 | 20.82 |
-| ff_bcs_bcs_v1.1_t27 | 15.35 | 15.38 | 0.035 | -0.101 | -0.063 | -0.003 | 2.33 | 77.12 |
+| tt_typ_typ_v1.0_t27 | 15.15 | 15.17 | 0.025 | -0.184 | -0.141 | -0.017 | 1.946 | 56.71 |
+| ss_wcs_wcs_v0.9_t-40 | 15.71 | 15.02 | 0.689 | -0.184 | -0.214 | -0.659 | 0.02891 | 1.718 |
+| ff_bcs_bcs_v1.1_t85 | 14.39 | 14.42 | 0.032 | -0.125 | -0.063 | -0.03 | 1.703 | 47.58 |
+| ss_wcs_wcs_v0.9_t27 | 14.70 | 14.59 | 0.102 | -0.194 | -0.216 | -0.079 | 0.6352 | 20.83 |
+| ff_bcs_bcs_v1.1_t27 | 15.35 | 15.38 | 0.035 | -0.101 | -0.064 | -0.002 | 2.326 | 77.01 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
@@ -200,8 +200,8 @@ The sweep at tt_typ_typ_v1.0_t27:
 
 | Available power [dBm] | Input power read [dBm] | Gain read [dB] | True gain [dB] |
 | --- | --- | --- | --- |
-| -27.00 | -27.09 | 15.17 | 15.03 |
-| -16.00 | -15.91 | 14.32 | 14.25 |
+| -27.00 | -27.09 | 15.16 | 15.03 |
+| -16.00 | -15.92 | 14.32 | 14.25 |
 | -14.00 | -13.79 | 13.61 | 13.63 |
 
 ## Area
@@ -218,21 +218,21 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_tap
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_005 | 27 | 2.4 | 0.05 | 0.01304 | 0.01263 | -0.28056 |
-| a27_01 | 27 | 2.4 | 0.1 | 0.04993 | 0.04898 | -0.16600 |
-| a27_02 | 27 | 2.4 | 0.2 | 0.1742 | 0.1743 | 0.00524 |
-| a27_03 | 27 | 2.4 | 0.3 | 0.3389 | 0.344 | 0.12923 |
-| a27_1 | 27 | 2.4 | 1.0 | 1.955 | 1.948 | -0.02805 |
-| f1_03 | 27 | 1 | 0.3 | 0.3392 | 0.3443 | 0.12903 |
-| f6_03 | 27 | 6 | 0.3 | 0.3365 | 0.3417 | 0.13444 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.1825 | 0.1819 | -0.03136 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.561 | 0.5659 | 0.07516 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.4017 | 0.3971 | -0.09977 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.8266 | 0.8438 | 0.17861 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.2852 | 0.2866 | 0.04306 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.3779 | 0.3846 | 0.15200 |
+| a27_005 | 27 | 2.4 | 0.05 | 0.01302 | 0.01263 | -0.26530 |
+| a27_01 | 27 | 2.4 | 0.1 | 0.04986 | 0.04897 | -0.15612 |
+| a27_02 | 27 | 2.4 | 0.2 | 0.174 | 0.1744 | 0.01706 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.3383 | 0.344 | 0.14581 |
+| a27_1 | 27 | 2.4 | 1.0 | 1.951 | 1.948 | -0.01163 |
+| f1_03 | 27 | 1 | 0.3 | 0.3387 | 0.3444 | 0.14484 |
+| f6_03 | 27 | 6 | 0.3 | 0.3358 | 0.3417 | 0.15291 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.1821 | 0.1821 | 0.00225 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.561 | 0.5667 | 0.08761 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.401 | 0.3972 | -0.08334 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.8257 | 0.8429 | 0.17835 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.2846 | 0.2866 | 0.05995 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.3772 | 0.3845 | 0.16772 |
 
-Worst point a27_005: 0.281 dB; margin 0.22 dB.
+Worst point a27_005: 0.265 dB; margin 0.23 dB.
 
 ## Plots
 

@@ -42,19 +42,19 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 
 | Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 80 fF | 66.95 fF | 65.4 fF | 70.65 fF | 4 | 70.65 fF @ff_wcs_wcs_v1.1_t85 | 9.354 fF | PASS  | 0 |
-| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0033 dB | 0.0033 dB | 0.0459 dB | 4 | 0.0459 dB @ff_bcs_bcs_v1.1_t85 | 0.0541 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 16.05 mV | 0.248 mV | 16.37 mV | 3 | 16.05 mV @tt_typ_typ_v1.0_t27 | 11.05 mV | PASS  | 1 |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 80 fF | 66.6 fF | 65.06 fF | 70.3 fF | 4 | 70.3 fF @ff_wcs_wcs_v1.1_t85 | 9.704 fF | PASS  | 0 |
+| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0033 dB | 0.0033 dB | 0.0457 dB | 4 | 0.0457 dB @ff_bcs_bcs_v1.1_t85 | 0.0543 dB | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 16.03 mV | 0.2479 mV | 16.35 mV | 3 | 16.03 mV @tt_typ_typ_v1.0_t27 | 11.03 mV | PASS  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.1318 dB | 0.1132 dB | 0.3498 dB | 3 | 0.1318 dB @tt_typ_typ_v1.0_t27 | 0.8682 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2315 dB | 0.2315 dB | 0.3438 dB | 3 | 0.3438 dB @ss_wcs_wcs_v0.9_t27 | 0.1562 dB | PASS (with mismatch abs(mean) + 3 sigma 0.215 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.03854 dB | 0.5979 dB | 2 | 0.5979 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
-| settle | Settling to 90 % | <= 1 us | <= 2.0 us | 1.473 us | 0.1196 us | 2.398 us | 3 | 1.473 us @tt_typ_typ_v1.0_t27 | 0.5267 us | PASS  | 1 |
+| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.1319 dB | 0.1112 dB | 0.3544 dB | 3 | 0.1319 dB @tt_typ_typ_v1.0_t27 | 0.8681 dB | PASS  | 0 |
+| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2337 dB | 0.2337 dB | 0.3378 dB | 3 | 0.3378 dB @ss_wcs_wcs_v0.9_t27 | 0.1622 dB | PASS (with mismatch abs(mean) + 3 sigma 0.215 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.03801 dB | 0.5063 dB | 2 | 0.5063 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| settle | Settling to 90 % | <= 1 us | <= 2.0 us | 1.472 us | 0.1196 us | 2.399 us | 3 | 1.472 us @tt_typ_typ_v1.0_t27 | 0.5283 us | PASS  | 1 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 994.4 um^2 | 994.4 um^2 | 994.4 um^2 | 1 | 994.4 um^2 @layout | 505.6 um^2 | PASS  | 0 |
-| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.317 dB | 0.317 dB | 0.317 dB | 1 | 0.317 dB @tt_typ_typ_v1.0_t27 | 0.183 dB | PASS (worst point am40_05) | 0 |
-| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0022 dB | 0.0022 dB | 0.0653 dB | 4 | 0.0022 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1355 dB | 0.1355 dB | 0.1355 dB | 1 | 0.1355 dB @tt_typ_typ_v1.0_t27 | 0.8645 dB | PASS  | 0 |
-| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.75 V | 2.257 V | 1.868 V | 2.49 V | 3 | 1.868 V @ss_wcs_wcs_v0.9_t-40 | 0.1178 V | PASS  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.313 dB | 0.313 dB | 0.313 dB | 1 | 0.313 dB @tt_typ_typ_v1.0_t27 | 0.187 dB | PASS (worst point am40_05) | 0 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0022 dB | 0.0022 dB | 0.065 dB | 4 | 0.0022 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1449 dB | 0.1449 dB | 0.1449 dB | 1 | 0.1449 dB @tt_typ_typ_v1.0_t27 | 0.8551 dB | PASS  | 0 |
+| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.75 V | 2.256 V | 1.868 V | 2.488 V | 3 | 1.868 V @ss_wcs_wcs_v0.9_t-40 | 0.1176 V | PASS  | 0 |
 
 ### Revision reasons and scope
 
@@ -86,15 +86,15 @@ readings assume the stated voltmeter load (10.0 Mohm || 100.0 fF).
 
 | Amplitude [V pk] | Input power [dBm] | Output change [mV] |
 | --- | --- | --- |
-| 0.02 | -23.98 | 2.623 |
-| 0.035 | -19.12 | 7.976 |
-| 0.05 | -16.02 | 16.05 |
-| 0.1 | -10.00 | 59.68 |
-| 0.3 | -0.46 | 377.4 |
-| 0.5 | 3.98 | 823.1 |
-| 0.7 | 6.90 | 1355 |
-| 0.9 | 9.08 | 1943 |
-| 1 | 10.00 | 2257 |
+| 0.02 | -23.98 | 2.62 |
+| 0.035 | -19.12 | 7.966 |
+| 0.05 | -16.02 | 16.03 |
+| 0.1 | -10.00 | 59.62 |
+| 0.3 | -0.46 | 377.1 |
+| 0.5 | 3.98 | 822.5 |
+| 0.7 | 6.90 | 1354 |
+| 0.9 | 9.08 | 1942 |
+| 1 | 10.00 | 2256 |
 
 ## Output resistance and a heavier voltmeter load
 
@@ -106,9 +106,9 @@ Output resistance: the tap as a Thevenin source from the two loads, Ro = (V1 - V
 
 | Amplitude [V pk] | Change into 10.0 Mohm // 100.0 fF [mV] | Change into 1.0 Mohm // 1.0 pF [mV] | Output resistance [Mohm] |
 | --- | --- | --- | --- |
-| 0.02 | 2.623 | 0.8378 | 3.103 |
-| 0.05 | 16.05 | 5.258 | 2.953 |
-| 0.3 | 377.4 | 199.8 | 1.095 |
+| 0.02 | 2.62 | 0.8366 | 3.104 |
+| 0.05 | 16.03 | 5.252 | 2.954 |
+| 0.3 | 377.1 | 199.6 | 1.096 |
 
 ## Pedestal
 
@@ -130,7 +130,7 @@ Kit mismatch sections, seed 20261216; tap-to-tap offsets of the output change at
 
 | Corner | Samples | Mean change [mV] | Sigma of offset [mV] | Sigma of pedestal offset [mV] | Mean offset [mV] | abs(mean) + 3 sigma [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 10 | 16.05 | 0.2382 | 0.5933 | -0.06576 | 0.2151 |
+| tt_typ_typ_v1.0_t27 | 10 | 16.03 | 0.238 | 0.5933 | -0.06559 | 0.2151 |
 
 ## The LNA under test (bench fixture)
 
@@ -143,10 +143,10 @@ fundamental of a transient of the LNA alone; with taps = a tap on the input and 
 
 | Corner | S21 [dB] | S21 with taps [dB] | Change, both taps [dB] | Change, one tap (worse) [dB] | S11 [dB] | S11 with taps [dB] | NF [dB] | NF with taps [dB] | Input P1dB [dBm] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.002 | 0.003 | -28.86 | -33.09 | 1.48 | 1.49 | -15.1 |
-| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.72 | 0.059 | 0.039 | -19.50 | -21.53 | 1.04 | 1.04 | - |
-| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.37 | 0.065 | 0.046 | -27.56 | -23.60 | 1.91 | 1.93 | - |
-| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.41 | 0.020 | 0.016 | -23.22 | -27.09 | 1.98 | 1.99 | - |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.002 | 0.003 | -28.86 | -33.08 | 1.48 | 1.49 | -15.1 |
+| ss_wcs_wcs_v0.9_t-40 | 15.66 | 15.72 | 0.058 | 0.039 | -19.50 | -21.52 | 1.04 | 1.04 | - |
+| ff_bcs_bcs_v1.1_t85 | 14.44 | 14.37 | 0.065 | 0.046 | -27.56 | -23.62 | 1.91 | 1.93 | - |
+| ff_wcs_wcs_v1.1_t85 | 14.39 | 14.41 | 0.020 | 0.016 | -23.22 | -27.07 | 1.98 | 1.99 | - |
 
 ## Reading gain and compression with a DC voltmeter
 
@@ -165,14 +165,14 @@ Reading table (output change against the input power at the tap's rf pin, P = A^
 
 | Amplitude [V pk] | Power [dBm] | -40 C, ss_wcs_wcs_v0.9_t-40 [mV] | 27 C, tt_typ_typ_v1.0_t27 [mV] | 85 C, ff_bcs_bcs_v1.1_t85 [mV] |
 | --- | --- | --- | --- | --- |
-| 0.02 | -23.98 | 0.03366 | 2.623 | 2.595 |
-| 0.05 | -16.02 | 0.248 | 16.05 | 16.37 |
-| 0.1 | -10.00 | 1.368 | 59.68 | 67.05 |
-| 0.3 | -0.46 | 77.59 | 377.4 | 522.7 |
-| 1 | 10.00 | 1868 | 2257 | 2490 |
+| 0.02 | -23.98 | 0.0337 | 2.62 | 2.591 |
+| 0.05 | -16.02 | 0.2479 | 16.03 | 16.35 |
+| 0.1 | -10.00 | 1.366 | 59.62 | 66.95 |
+| 0.3 | -0.46 | 77.49 | 377.1 | 522.2 |
+| 1 | 10.00 | 1868 | 2256 | 2488 |
 
 Worked example (typical corner, gain bench, -25 dBm available at the input): the input tap changes by
-2.037 mV, the output tap by 58.99 mV. The 27 C column puts them at
+2.034 mV, the output tap by 58.93 mV. The 27 C column puts them at
 0.01761 V pk (-25.09 dBm) and 0.09938 V pk (-10.05 dBm): gain
 15.03 dB; the LNA's S21 (taps on) is 15.14 dB.
 
@@ -184,24 +184,24 @@ transient's fundamental voltage gain).
 
 | Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.16 | 0.016 | -0.186 | -0.139 | -0.03 | 2.037 | 58.99 |
-| ss_wcs_wcs_v0.9_t-40 | 15.72 | 15.13 | 0.598 | -0.180 | -0.207 | -0.571 | 0.02864 | 1.773 |
-| ff_bcs_bcs_v1.1_t85 | 14.37 | 14.41 | 0.039 | -0.133 | -0.061 | -0.034 | 2.016 | 57.37 |
-| ss_wcs_wcs_v0.9_t27 | 14.71 | 14.58 | 0.129 | -0.191 | -0.214 | -0.105 | 0.6225 | 20.1 |
-| ff_bcs_bcs_v1.1_t27 | 15.33 | 15.38 | 0.049 | -0.108 | -0.062 | 0.002 | 2.64 | 88.99 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.16 | 0.019 | -0.186 | -0.139 | -0.028 | 2.034 | 58.93 |
+| ss_wcs_wcs_v0.9_t-40 | 15.72 | 15.22 | 0.506 | -0.181 | -0.207 | -0.48 | 0.02714 | 1.707 |
+| ff_bcs_bcs_v1.1_t85 | 14.37 | 14.41 | 0.038 | -0.133 | -0.061 | -0.034 | 2.013 | 57.28 |
+| ss_wcs_wcs_v0.9_t27 | 14.71 | 14.58 | 0.123 | -0.191 | -0.213 | -0.1 | 0.6218 | 20.09 |
+| ff_bcs_bcs_v1.1_t27 | 15.33 | 15.38 | 0.049 | -0.108 | -0.061 | 0.001 | 2.636 | 88.87 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
 | Corner | True input P1dB [dBm] | Read from the taps [dBm] | Error [dB] | Settled |
 | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | -15.33 | -15.46 | 0.14 | yes |
+| tt_typ_typ_v1.0_t27 | -15.33 | -15.47 | 0.14 | yes |
 
 The sweep at tt_typ_typ_v1.0_t27:
 
 | Available power [dBm] | Input power read [dBm] | Gain read [dB] | True gain [dB] |
 | --- | --- | --- | --- |
-| -27.00 | -27.08 | 15.15 | 15.04 |
-| -16.00 | -15.91 | 14.30 | 14.25 |
+| -27.00 | -27.08 | 15.16 | 15.03 |
+| -16.00 | -15.91 | 14.30 | 14.24 |
 | -14.00 | -13.78 | 13.60 | 13.62 |
 
 ## Area
@@ -218,21 +218,21 @@ Verilog-A `blocks/tap/model/daisy_tap.va` (OpenVAF), card and subcircuit `dr_tap
 
 | Point | T [C] | f [GHz] | A [V pk] | Cell | Model | Error [dB] |
 | --- | --- | --- | --- | --- | --- | --- |
-| a27_005 | 27 | 2.4 | 0.05 | 0.01266 | 0.01223 | -0.29807 |
-| a27_01 | 27 | 2.4 | 0.1 | 0.0493 | 0.04809 | -0.21733 |
-| a27_02 | 27 | 2.4 | 0.2 | 0.1788 | 0.1782 | -0.03024 |
-| a27_03 | 27 | 2.4 | 0.3 | 0.359 | 0.366 | 0.16887 |
-| a27_1 | 27 | 2.4 | 1.0 | 2.257 | 2.219 | -0.14622 |
-| f1_03 | 27 | 1 | 0.3 | 0.3595 | 0.3665 | 0.16789 |
-| f6_03 | 27 | 6 | 0.3 | 0.3546 | 0.3619 | 0.17737 |
-| am40_03 | -40 | 2.4 | 0.3 | 0.1828 | 0.1815 | -0.06029 |
-| am40_05 | -40 | 2.4 | 0.5 | 0.6079 | 0.6305 | 0.31667 |
-| a85_03 | 85 | 2.4 | 0.3 | 0.45 | 0.4642 | 0.27010 |
-| a85_05 | 85 | 2.4 | 0.5 | 0.9335 | 0.9443 | 0.09978 |
-| a0_03 | 0 | 2.4 | 0.3 | 0.2967 | 0.3027 | 0.17277 |
-| a55_03 | 55 | 2.4 | 0.3 | 0.4098 | 0.4176 | 0.16477 |
+| a27_005 | 27 | 2.4 | 0.05 | 0.01264 | 0.01225 | -0.27326 |
+| a27_01 | 27 | 2.4 | 0.1 | 0.04924 | 0.04807 | -0.20824 |
+| a27_02 | 27 | 2.4 | 0.2 | 0.1785 | 0.1781 | -0.02164 |
+| a27_03 | 27 | 2.4 | 0.3 | 0.3582 | 0.3658 | 0.18358 |
+| a27_1 | 27 | 2.4 | 1.0 | 2.254 | 2.225 | -0.11241 |
+| f1_03 | 27 | 1 | 0.3 | 0.3589 | 0.3666 | 0.18383 |
+| f6_03 | 27 | 6 | 0.3 | 0.3538 | 0.3617 | 0.19164 |
+| am40_03 | -40 | 2.4 | 0.3 | 0.1822 | 0.1816 | -0.02953 |
+| am40_05 | -40 | 2.4 | 0.5 | 0.6075 | 0.6298 | 0.31309 |
+| a85_03 | 85 | 2.4 | 0.3 | 0.4491 | 0.4643 | 0.28858 |
+| a85_05 | 85 | 2.4 | 0.5 | 0.9324 | 0.9453 | 0.11940 |
+| a0_03 | 0 | 2.4 | 0.3 | 0.296 | 0.3025 | 0.18874 |
+| a55_03 | 55 | 2.4 | 0.3 | 0.4089 | 0.4174 | 0.17994 |
 
-Worst point am40_05: 0.317 dB; margin 0.18 dB.
+Worst point am40_05: 0.313 dB; margin 0.19 dB.
 
 ## Plots
 
