@@ -99,13 +99,16 @@ proc dr::ngspice::run_many {decks tag} {
     set total [llength $decks]
     set ::dr::ngspice::done 0
     set t0 [clock seconds]
-    foreach d $decks {file delete -force $d.log}
+    foreach d $decks {file delete -force $d.log $d.err}
     while {[llength $queue] || $running} {
         while {[llength $queue] && [set slot [take_slot]] ne ""} {
             set d [lindex $queue 0]
             set queue [lrange $queue 1 end]
             set log [open $d.log w]
-            set fh [open "|sh -c {cd [list [file dirname $d]] && exec ngspice -b [list [file tail $d]] 2>&1}" r]
+            # stderr to a file of its own: merged into the same pipe, its
+            # unbuffered notes ("Note: Starting dynamic gmin stepping") split
+            # the buffered RES lines (a full-form loading deck lost one)
+            set fh [open "|sh -c {cd [list [file dirname $d]] && exec ngspice -b [list [file tail $d]] 2>[list [file tail $d].err]}" r]
             fconfigure $fh -blocking 0
             fileevent $fh readable [list dr::ngspice::collect $fh $log $tag $total $t0 $slot]
             incr running
@@ -135,7 +138,8 @@ proc dr::ngspice::collect {fh log tag total t0 slot} {
 }
 
 # res_lines: the "RES ..." lines (MARK) of DECK's log, each as a list
-# without the mark; a log without one names the first error line of ngspice.
+# without the mark; a log without one names the first error line of ngspice
+# (in the log or in DECK.err, its stderr).
 proc dr::ngspice::res_lines {deck {mark RES}} {
     set log $deck.log
     if {![file readable $log]} {error "[file tail $deck]: no log"}
@@ -145,6 +149,7 @@ proc dr::ngspice::res_lines {deck {mark RES}} {
         if {[string match "$mark *" $l]} {lappend out [lrange $l 1 end]}
     }
     if {![llength $out]} {
+        if {[file readable $deck.err]} {lappend lines {*}[split [dr::io::slurp $deck.err] \n]}
         set err [lsearch -inline -regexp $lines {(?i)error|fatal}]
         error "[file tail $deck]: no results ($err)"
     }
