@@ -14,16 +14,17 @@ make          # default variant (tap1_fwd) with every view into build/ (also ins
 make check    # every test (CI runs exactly this through .ci/run); ends by printing the unmet list
 ```
 
-Measured wall times of a clean clone (this machine, 8 cores):
+Measured wall times of a clean clone (this machine):
 
-| command | 8 cores (`JOBS=8`) | 2 cores (`JOBS=2`) |
+| command | 8 cores (`JOBS=8`) | 2 cores (`taskset -c 6,7`, JOBS=2) |
 |---|---|---|
 | `make` (includes installing matplotlib, ~25 s) | 1 min 45 s (before the LNA benches) | 3 min 15 s (before the LNA benches) |
-| `make check` (14 variants, 23 tests) | 21.5 to 24 min, 147 to 163 CPU-min (two clean clones) | not measured: about 75 to 80 min from the CPU time, over the 60 min CI budget |
+| `make check` (14 variants, 25 tests) | 17 to 24 min | 49 min 4 s, 96 CPU-min (0f80595); 64 min 10 s before the model step below |
 
-`make check` grew from 101 to about 150 CPU-min with this release (the LNA benches on every tap, harvest1..4
-with their model reference runs, sw1/loop9, tap1_rep); bringing it back under 60 min on 2 cores is open
-(the 1 us accuracy transients at a 10 ps step of every model check are the largest single item).
+The largest item was the model accuracy transients (1 us at a 10 ps step, 18 points per variant: 2032 s of
+the 6648 s of ngspice on 2 cores); they now run at the benches' step, 1/10.37 of the RF period, which moved
+the output change at most 0.015 dB (tap4_fwd). The R+C comparison (docs/extraction.md) adds its typical-corner
+benches.
 
 `make help` lists the targets by purpose and the knobs with their values (`VARIANT`, `JOBS`,
 `PDK_ROOT`, `PYTHON_EXE`, `FAULT_VARIANT`). The flow checks its tools first and writes nothing when one
