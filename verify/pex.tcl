@@ -26,16 +26,8 @@ source [file join $root verify extract_flat.tcl]
 # sorted order and are sorted; each letter is renumbered X0.., R0.., C0..
 # in the new order.  Any other element letter is an error.
 proc pex_canon {txt} {
-    set lines {}
-    foreach l [split [string trimright $txt \n] \n] {
-        if {[string match +* $l] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string trimleft [string range $l 1 end]]"
-        } else {
-            lappend lines $l
-        }
-    }
     set head {}; set tail {}; set xs {}; set rs {}; set cs {}
-    foreach l $lines {
+    foreach l [dr::rcmerge::joined_lines $txt] {
         set f [regexp -all -inline {\S+} $l]
         switch -glob -- $l {
             X* {lappend xs [join [lrange $f 1 end]]}

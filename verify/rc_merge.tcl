@@ -13,13 +13,15 @@
 # gives each net the substrate capacitance of the C-only extraction,
 # spread over the net's nodes in proportion to extresist's node
 # capacitance (the net's own node takes what it carries beyond the C-only
-# figure).
+# figure).  extresist numbers a net's nodes (NET.t<k>, NET.n<k>) in an
+# order that can change from run to run, with last-digit differences in
+# the capacitance; loop9's isolation from two such runs agreed to 8 digits.
 
 namespace eval dr::rcmerge {}
 
-# elements: the element lines of netlist text TXT (continuations joined),
-# each split into words, and the other lines as they are: {elements other}.
-proc dr::rcmerge::elements {txt} {
+# joined_lines: the lines of netlist text TXT, continuation lines (+ ...)
+# joined to the line they continue (also verify/pex.tcl pex_canon).
+proc dr::rcmerge::joined_lines {txt} {
     set lines {}
     foreach l [split [string trimright $txt \n] \n] {
         if {[string match +* $l] && [llength $lines]} {
@@ -28,8 +30,14 @@ proc dr::rcmerge::elements {txt} {
             lappend lines $l
         }
     }
+    return $lines
+}
+
+# elements: the element lines of netlist text TXT (continuations joined),
+# each split into words, and the other lines as they are: {elements other}.
+proc dr::rcmerge::elements {txt} {
     set els {}; set other {}
-    foreach l $lines {
+    foreach l [joined_lines $txt] {
         if {[regexp {^[XRC]} $l]} {
             lappend els [regexp -all -inline {[^\s$]+} [lindex [split $l $] 0]]
         } else {
@@ -37,6 +45,20 @@ proc dr::rcmerge::elements {txt} {
         }
     }
     return [list $els $other]
+}
+
+# canonical: elements ELS without their numbers (X, R, C: pex_canon
+# numbers them again), the two nodes of a resistor or capacitor in sorted
+# order, sorted.
+proc dr::rcmerge::canonical {els} {
+    set out {}
+    foreach e $els {
+        set k [string index [lindex $e 0] 0]
+        set w [lrange $e 1 end]
+        if {$k in {R C}} {set w [concat [lsort [lrange $w 0 1]] [lrange $w 2 end]]}
+        lappend out [list $k {*}$w]
+    }
+    return [lsort $out]
 }
 
 # net_of: the net of node N (extresist names a net's nodes NET.t<k>, NET.n<k>).
@@ -122,8 +144,11 @@ proc dr::rcmerge::check_nodes {out other} {
 # (Magic, the same cell, capacitance only); GND the substrate net.
 # Errors when the two disagree on a coupling capacitance by more than 1 %.
 proc dr::rcmerge::merge {rc_txt c_txt gnd} {
+    # sorted: Magic writes the capacitors in hash-table order, which changes
+    # from run to run, and the sums below must not depend on it
     lassign [elements $rc_txt] rc_els other
     lassign [elements $c_txt] c_els -
+    set rc_els [canonical $rc_els]; set c_els [canonical $c_els]
     lassign [split_caps $rc_els $gnd] rc_ground rc_coup
     lassign [split_caps $c_els $gnd] c_ground c_coup
     set cs_rc [coupling_sum $rc_coup]; set cs_c [coupling_sum $c_coup]
