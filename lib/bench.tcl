@@ -10,7 +10,7 @@
 #   env JOBS: parallel ngspice processes (default: the cores)
 #   env DR_NETLIST: use this netlist instead (planted-fault runs)
 #   env DR_OUT: write decks and .dat here instead of build/<v>/<view>
-#   env DR_TYPICAL_ONLY=1: only the decks of the typical corner (the C-only
+#   env DR_TYPICAL_ONLY=1: only the decks of the typical corner (the R+C
 #       comparison, lib/rc_compare.tcl)
 #   env DR_DRYRUN=1: write the decks and print one line "DECK bench corner"
 #       per deck, run nothing (tests/t_31_full_superset)

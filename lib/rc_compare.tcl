@@ -12,16 +12,6 @@
 source [file join [file dirname [file normalize [info script]]] load.tcl]
 foreach f {cond bench_lib spec} {source [file join $::dr::io::ROOT lib $f.tcl]}
 
-# rows: the rc_rows of variant D that its spec has, each {id row}.
-proc rows {d} {
-    set have [dict get [dr::spec::of $d] rows]
-    set r {}
-    foreach id [dr::kind::var [dict get $d kind] rc_rows] {
-        if {[dict exists $have $id]} {lappend r $id [dict get $have $id]}
-    }
-    return $r
-}
-
 # run: the R+C benches and spec check of variant VAR.
 proc run {var} {
     set d [dr::variant::load [file join $::dr::io::ROOT variants $var.tcl]]
@@ -29,7 +19,7 @@ proc run {var} {
     set net [file join $b [dr::variant::cell $d].pexrc.spice]
     if {![file readable $net]} {error "no R+C netlist $net (make build/$var/pexrc.stamp)"}
     set benches {}
-    foreach {id r} [rows $d] {
+    foreach {id r} [dr::spec::rc_rows $d] {
         set bench [lindex [dict get $r from] 0]
         if {$bench ne "layout" && $bench ni $benches} {lappend benches $bench}
     }
@@ -81,7 +71,7 @@ proc page {out} {
             if {![file readable $rf]} {error "no $rf (make build/$var/$k/spec.res)"}
             set res($k) [dr::io::slurp $rf]
         }
-        foreach {id r} [rows $d] {
+        foreach {id r} [dr::spec::rc_rows $d] {
             set c [typical_of $res(pex) $id]; set rc [typical_of $res(pexrc) $id]
             set dv [expr {[string is double -strict $rc] && [string is double -strict $c] ? $rc - $c : ""}]
             append t "| $var | $id | [dict get $r figure] | [dict get $r unit] | [dr::spec::limit_text $r] | [num $c] | [num $rc] | [num $dv] |\n"

@@ -42,6 +42,18 @@ proc dr::spec::of {d} {
     return $s
 }
 
+# rc_rows: dict id -> row, in the kind's order, of the rows that D's kind
+# names in its variable rc_rows and D's spec has (compared on the R+C
+# extraction, lib/rc_compare.tcl).
+proc dr::spec::rc_rows {d} {
+    set have [dict get [of $d] rows]
+    set r [dict create]
+    foreach id [dr::kind::var [dict get $d kind] rc_rows] {
+        if {[dict exists $have $id]} {dict set r $id [dict get $have $id]}
+    }
+    return $r
+}
+
 # limit: the limit of row R at typical (TYP 1) or at a corner (TYP 0).
 proc dr::spec::limit {r {typ 1}} {
     if {!$typ && [dict exists $r limit_corners]} {return [dict get $r limit_corners]}

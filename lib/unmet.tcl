@@ -57,8 +57,7 @@ proc variant_entries {v} {
             continue
         }
         set res [dr::io::slurp $p]
-        set rows [dict get $spec rows]
-        if {$form eq "rc"} {set rows [dict filter $rows script {id r} {expr {$id in [dr::kind::var [dict get $d kind] rc_rows]}}]}
+        set rows [expr {$form eq "rc" ? [dr::spec::rc_rows $d] : [dict get $spec rows]}]
         dict for {id r} $rows {
             if {![dict exists $res $id]} {lappend out [list $v $id [dict get $r figure] - - "no result ($form form)"]; continue}
             lappend out {*}[row_entries $d $id $r [dict get $res $id] $form]

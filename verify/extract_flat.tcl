@@ -7,15 +7,18 @@ namespace eval dr::pex {}
 # Resistance: below this (ohm) extresist keeps no resistor.  On tap4_fwd
 # 1 ohm left 86 of 407 resistors and the same output to 6 digits
 # (0.386117 V against 0.386116 V at 0.3 V peak, tt/27 C), with 1.4x less
-# simulation time than the full network.
+# simulation time than the full network (measured on Magic's netlist, before
+# verify/rc_merge.tcl).
 namespace eval dr::pex {variable r_threshold_ohm 1}
 source [file join [file dirname [file normalize [info script]]] rc_merge.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib io.tcl]
 
 # extract_flat: flattens the loaded top cell CELL into itself and writes its
 # parasitic netlist to OUT, one flat .subckt CELL, devices as X-calls of
 # the kit subcircuits.  MODE c (the sign-off netlist): capacitance
-# (coupling and to substrate, no threshold).  MODE rc: that, and the resistance of every net
-# (extresist: each net's network between its device terminals and pins),
+# (coupling and to substrate, no threshold).  MODE rc: that, and the
+# resistance of every net (extresist: each net's network between its device
+# terminals and pins),
 # merged by verify/rc_merge.tcl so that no capacitance counts twice; the
 # substrate net is GND.  Flattened first: Magic extracts the isolated
 # p-well body only when the devices and the well are in one cell.
@@ -34,8 +37,7 @@ proc dr::pex::extract_flat {cell out {mode c} {gnd gnd}} {
     extract all
     extract_resistance
     write_netlist $out.rc on
-    set txt [dr::rcmerge::merge [read_text $out.rc] [read_text $c_out] $gnd]
-    set fh [open $out w]; puts -nonewline $fh $txt; close $fh
+    dr::io::write_atomic $out [dr::rcmerge::merge [dr::io::slurp $out.rc] [dr::io::slurp $c_out] $gnd]
 }
 
 # flatten_top: the loaded cell CELL, flattened, under its own name.
@@ -70,10 +72,4 @@ proc dr::pex::extract_resistance {} {
     ext2sim
     extresist threshold $r_threshold_ohm
     extresist all
-}
-
-# read_text: the text of file PATH.
-proc dr::pex::read_text {path} {
-    set fh [open $path]; set t [read $fh]; close $fh
-    return $t
 }

@@ -8,7 +8,7 @@
 # and cornerCAP.lib cap_typ).  Flat netlist in a canonical order
 # (pex_canon); .ext, .sim and .res.ext intermediates and Magic's raw netlist
 # stay in build/<v>/ext/.
-# Env (planted-fault runs, the C-only comparison, tests): GDS (the layout
+# Env (planted-fault runs, the R+C comparison, tests): GDS (the layout
 # to read), EXT_DIR, OUT_NET, PEX_MODE (c, the default, or rc).
 
 set root [pwd]

@@ -67,7 +67,7 @@ proc dr::rcmerge::net_of {n} {
     return $net
 }
 
-# farads: capacitor value text V (Magic: <number>f or <number>a) in fF.
+# ff: capacitor value text V (Magic: <number>f or <number>a) in fF.
 proc dr::rcmerge::ff {v} {
     if {[regexp {^([-0-9.eE+]+)f$} $v -> x]} {return $x}
     if {[regexp {^([-0-9.eE+]+)a$} $v -> x]} {return [expr {$x * 1e-3}]}
@@ -75,9 +75,9 @@ proc dr::rcmerge::ff {v} {
     error "rc_merge: capacitor value '$v' not understood"
 }
 
-# ground_caps: dict net -> {node fF ...} of the capacitors in ELS between a
-# node and the substrate net GND (any node of it), and the list of the
-# other capacitors {a b fF}: {ground coupling}.
+# split_caps: {ground coupling} of the capacitors in ELS: ground, dict net
+# -> {node fF ...} of those between a node and the substrate net GND (any
+# node of it); coupling, {"netA netB" fF ...} of the others (nets sorted).
 proc dr::rcmerge::split_caps {els gnd} {
     set ground [dict create]; set coupling {}
     foreach e $els {
@@ -90,27 +90,47 @@ proc dr::rcmerge::split_caps {els gnd} {
             set n [expr {$ga ? $b : $a}]
             dict lappend ground [net_of $n] $n $c
         } else {
-            lappend coupling [list {*}[lsort [list [net_of $a] [net_of $b]]] $c]
+            lappend coupling [lsort [list [net_of $a] [net_of $b]]] $c
         }
     }
     return [list $ground $coupling]
 }
 
-# coupling_sum: dict "netA netB" -> total fF of coupling list L.
-proc dr::rcmerge::coupling_sum {l} {
+# sums: dict key -> total of the pairs {key value ...} of L.
+proc dr::rcmerge::sums {l} {
     set s [dict create]
-    foreach c $l {lassign $c a b v; dict incr s "$a $b" 0; dict set s "$a $b" [expr {[dict get $s "$a $b"] + $v}]}
+    foreach {k v} $l {
+        dict set s $k [expr {([dict exists $s $k] ? [dict get $s $k] : 0.0) + $v}]
+    }
     return $s
+}
+
+# net_totals: dict net -> fF to the substrate net GND of the elements ELS.
+proc dr::rcmerge::net_totals {els gnd} {
+    set ground [lindex [split_caps $els $gnd] 0]
+    return [dict map {net l} $ground {tcl::mathop::+ 0.0 {*}[dict values [sums $l]]}]
+}
+
+# first_difference: "KEY A against B" for the first key (sorted) whose
+# totals in dicts A and B differ by more than the fraction FRAC (plus
+# 1 aF), a missing key counting as 0; "" when none does.
+proc dr::rcmerge::first_difference {a b frac} {
+    foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        set x [expr {[dict exists $a $k] ? [dict get $a $k] : 0.0}]
+        set y [expr {[dict exists $b $k] ? [dict get $b $k] : 0.0}]
+        if {abs($x - $y) > $frac * max(abs($x), abs($y)) + 1e-6} {
+            return "$k [format %.4g $x] fF against [format %.4g $y] fF"
+        }
+    }
+    return ""
 }
 
 # spread: capacitor lines of net NET: total TOTAL fF over the nodes of
 # NODES ({node fF ...} of the R+C extraction) in proportion to their share.
 proc dr::rcmerge::spread {net nodes total gnd} {
-    set w [dict create]
-    foreach {n c} $nodes {dict incr w $n 0; dict set w $n [expr {[dict get $w $n] + $c}]}
+    set w [sums $nodes]
     if {[dict exists $w $net]} {dict set w $net [expr {max(0.0, [dict get $w $net] - $total)}]}
-    set sum 0.0
-    dict for {n c} $w {set sum [expr {$sum + $c}]}
+    set sum [tcl::mathop::+ 0.0 {*}[dict values $w]]
     if {$sum <= 0} {return [list [list $net $gnd $total]]}
     set out {}
     dict for {n c} $w {
@@ -150,24 +170,16 @@ proc dr::rcmerge::merge {rc_txt c_txt gnd} {
     lassign [elements $c_txt] c_els -
     set rc_els [canonical $rc_els]; set c_els [canonical $c_els]
     lassign [split_caps $rc_els $gnd] rc_ground rc_coup
-    lassign [split_caps $c_els $gnd] c_ground c_coup
-    set cs_rc [coupling_sum $rc_coup]; set cs_c [coupling_sum $c_coup]
-    foreach k [lsort -unique [concat [dict keys $cs_rc] [dict keys $cs_c]]] {
-        set a [expr {[dict exists $cs_rc $k] ? [dict get $cs_rc $k] : 0.0}]
-        set b [expr {[dict exists $cs_c $k] ? [dict get $cs_c $k] : 0.0}]
-        if {abs($a - $b) > 0.01 * max(abs($a), abs($b)) + 1e-6} {
-            error "rc_merge: coupling $k is $a fF with R, $b fF without"
-        }
-    }
+    set diff [first_difference [sums $rc_coup] [sums [lindex [split_caps $c_els $gnd] 1]] 0.01]
+    if {$diff ne ""} {error "rc_merge: coupling with R against without: $diff"}
+    # Magic's devices, resistors and coupling capacitors
     set out {}
-    foreach e $rc_els {if {![string match C* [lindex $e 0]]} {lappend out [join $e]}}
     foreach e $rc_els {
-        if {![string match C* [lindex $e 0]]} continue
-        lassign $e - a b
-        if {[net_of $a] ne $gnd && [net_of $b] ne $gnd} {lappend out [join $e]}
+        lassign $e k a b
+        if {$k ne "C" || ([net_of $a] ne $gnd && [net_of $b] ne $gnd)} {lappend out [join $e]}
     }
     set k 0
-    dict for {net total} [dict map {n l} $c_ground {tcl::mathop::+ {*}[lmap {x c} $l {set c}]}] {
+    dict for {net total} [net_totals $c_els $gnd] {
         set nodes [expr {[dict exists $rc_ground $net] ? [dict get $rc_ground $net] : [list $net 0.0]}]
         foreach c [spread $net $nodes $total $gnd] {
             lassign $c a b v
