@@ -171,8 +171,8 @@ gain_i and model_i), which is why the signed-off detectors tap1..4_fwd stay at a
   50 mV and flatness; the switch's loss and isolation; ...). A row the R+C netlist fails is on the unmet
   list. The sign-off stays on the C-only netlist until loop9 passes with R: its isolation with both switches
   off falls from 96 to 74 dB (limit 80 dB) because the series devices' substrate ties and the shunts share
-  the switch's ground network (3.8 ohm from a series body to the gnd pin; with that network's resistance
-  divided by ten the isolation is 89 dB).
+  the switch's ground network (3.8 ohm from a series body to the gnd pin; in a hand experiment on the R+C
+  netlist, not repeated by make, that network's resistance divided by ten gave 89 dB).
 
 ## Tool notes
 
