@@ -52,9 +52,10 @@ include mk/variant.mk mk/docs.mk mk/faults.mk
 all:                                          ## [build] VARIANT with every view into build/VARIANT/ (tool check first)
 	@verify/toolcheck.sh
 	@$(MAKE) views VARIANT=$(VARIANT)
-	@echo "make: $(VARIANT) built; datasheet build/$(VARIANT)/datasheet.md; unmet figures: make unmet"
+	@echo "make: $(VARIANT) built; datasheet build/$(VARIANT)/datasheet.md"
+	@echo "make: $$(tail -1 build/$(VARIANT)/pex/spec.txt) (build/$(VARIANT)/pex/spec.txt; make spec-check fails on a failing row; unmet figures: make unmet)"
 
-views: $(call VIEWS,$(VARIANT)) spec-ok-$(VARIANT)
+views: $(call VIEWS,$(VARIANT))
 
 check:                                        ## [test] every test (CI runs this); ends with the unmet list
 	@verify/toolcheck.sh
@@ -67,7 +68,15 @@ check-deps: $(CHECK_DEPS) $(VENV)/ok
 
 all-variants: $(addprefix views-,$(VARIANTS))  ## [build] every variant, every view; fails when a size fails a spec row
 views-%:
-	@$(MAKE) views VARIANT=$*
+	@$(MAKE) views spec-check VARIANT=$*
+
+# override with: make spec-fixture SPEC_SRC=path/to/requirements.md
+SPEC_SRC ?= ../shared/specification/requirements.md
+.PHONY: spec-fixture
+spec-fixture:                                 ## [test] copy the customer's requirements into tests/fixtures/ (commit it; t_15 compares the spec data with it)
+	@test -r $(SPEC_SRC) || { echo "error: no $(SPEC_SRC) (the specification, beside the checkout)"; exit 1; }
+	@mkdir -p tests/fixtures && cp $(SPEC_SRC) tests/fixtures/requirements.md
+	@echo "spec-fixture: $(SPEC_SRC) copied into tests/fixtures/requirements.md"
 
 toolcheck:                                    ## [build] check every tool and the PDK; one line per missing item
 	@verify/toolcheck.sh

@@ -63,9 +63,10 @@ proc dr::ds::sec_pins {d} {
 proc dr::ds::sec_spec {d spec res} {
     set t "## Specification (extracted netlist)\n\n"
     if {![dict size [dict get $spec rows]]} {return "$t**No spec for this size:** [dict get $spec none]. See docs/unmet.md.\n\n"}
-    append t "Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least\n"
-    append t "margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).\n\n"
-    append t [row {Row Figure {Brief's figure} {Project limit} Typical Min Max Corners {Worst (corner)} Margin Status Unmet}]
+    append t "Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner\n"
+    append t "with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared\n"
+    append t "with); every such row stands on docs/unmet.md.\n\n"
+    append t [row {Row Figure {Brief's figure} Limit Typical Min Max Corners {Worst (corner)} Margin Status Missed}]
     append t [row {--- --- --- --- --- --- --- --- --- --- --- ---}]
     set notes ""
     dict for {id r} [dict get $spec rows] {
@@ -77,11 +78,12 @@ proc dr::ds::sec_spec {d spec res} {
             expr {$y eq "" ? "-" : [string trim "[sig4 $y] [expr {[string is double -strict $y] ? $u : ""}]"]}}]
         lassign $vals typ lo hi worst mg
         append t [row [list $id [dict get $r figure] [dict get $r brief] [dr::spec::limit_text $r] $typ $lo $hi [dict get $x n] \
-            "$worst @[dict get $x corner]" [expr {$mg eq "" ? "-" : $mg}] "[dict get $x status] [dict get $x note]" [llength [dict get $x unmet]]]]
+            "$worst @[dict get $x corner]" [expr {$mg eq "" ? "-" : $mg}] "[dict get $x status] [dict get $x note]" \
+            [expr {[llength [dict get $x fails]] + [llength [dict get $x unmet]]}]]]
         if {[dict get $r reason] ne ""} {append notes "- **$id**: [dict get $r reason]\n"}
     }
-    append t "\n### Revision reasons and scope\n\n$notes"
-    dict for {k why} [dict get $spec scope] {append t "- **$k** (scope): $why\n"}
+    append t "\n### Reasons of the rows the project adds\n\n$notes"
+    dict for {k why} [dict get $spec scope] {append t "- **$k**: $why\n"}
     return "$t\n"
 }
 

@@ -3,8 +3,9 @@
 # declares for the variant (dr::kind::spec_faults: name {edits} bench row) is applied to a
 # copy of the variant's hand-written netlist (device parameters scaled),
 # the bench runs on the copy and the spec check judges it.  A fault is
-# caught when its row FAILs while the good variant's extracted check passes
-# that row (build/<v>/pex/spec.res).  Sources are never touched.
+# caught when its row FAILs at a corner where the good variant's extracted
+# check meets that row (build/<v>/pex/spec.res; lib/fault_verdict.tcl).
+# Sources are never touched.
 #   tclsh lib/fault_spec.tcl VARIANT     one line per fault: caught | missed
 # BENCH: the benches the row needs (a list).  Edit: {GLOB PARAM FACTOR}: on every device line whose name matches GLOB
 # (the hand netlist's X<record name>), PARAM=<v>u becomes PARAM=<v*FACTOR>u;
@@ -74,16 +75,10 @@ proc run_fault {v d name edits bench row} {
     if {[catch {exec tclsh [file join $::dr::io::ROOT lib bench.tcl] $v sch short {*}$bench} msg]} {
         return "$name: missed, the bench failed ([lindex [split $msg \n] end])"
     }
-    catch {exec tclsh [file join $::dr::io::ROOT lib spec_check.tcl] $v sch $dir} tab
-    set line [lsearch -inline [split $tab \n] "$row *"]
-    set good [dr::io::slurp [file join $b pex spec.res]]
-    set gok [expr {[dict exists $good $row] && [dict get $good $row status] eq "PASS"}]
-    # caught: the row FAILs on a measured value (not on missing data)
-    set measured [regexp {(-?[0-9.]+(?:e[-+]?[0-9]+)? \S+ @\S+)} $line -> value]
-    if {[string match "* FAIL*" $line] && $measured && $gok} {
-        return "$name: caught, by spec row $row ($value; good variant PASS)"
-    }
-    return "$name: missed (row $row of the fault: [expr {[string match "* FAIL*" $line] ? "FAIL" : "not FAIL"}]; good variant PASS: $gok)"
+    catch {exec tclsh [file join $::dr::io::ROOT lib spec_check.tcl] $v sch $dir}
+    catch {exec tclsh [file join $::dr::io::ROOT lib fault_verdict.tcl] [file join $b pex spec.res] \
+        [file join $dir spec.res] $row} verdict
+    return "$name: [lindex [split $verdict \n] 0]"
 }
 
 proc main {argv} {

@@ -8,34 +8,39 @@
 #   kind    max | min | monotonic | report (report: compared with `limit`,
 #           in the sense `sense` max|min, never failed; see the unmet list)
 #   brief   the brief's figure, printed as given ("-" when the brief has none)
-#   limit   the project's limit;  limit_corners (optional) away from typical
-#   reason  why the project limit differs from the brief ("" when it does not)
+#   limit   the limit, judged at every corner the benches run;
+#           limit_corners (optional, project rows of kinds that are not a
+#           detector only) away from typical
+#   reason  the engineering reason of a row the project adds ("" for a row
+#           of the specification)
 #   bench   the bench that measures it
 #   from    {BENCH FIGURE SCALE}: corner values of FIGURE in BENCH.dat, times
 #           SCALE; without it the kind's hook measure_<id> measures the row
-#   temps   (optional) temperatures [C] whose failures fail the check; a
-#           failure elsewhere is listed as unmet, with the written reason
-#           named by `scope` (a key of the spec's scope reasons)
-#   when    (optional) {KEY VALUES}: failures fail the check only for
-#           variants whose KEY is one of VALUES; for the others they are
-#           listed as unmet, with the reason named by `when_scope`
 #
 # A measurement is a dict {values {corner value ...} corners {corner cdict
 # ...} note TEXT}; a corner without a corner dict (layout) is typical.
+# Every corner of a measurement is judged: a row FAILs when one corner
+# misses, and the unmet list (lib/unmet.tcl) lists it with its number.
 
 namespace eval dr::spec {
     variable kinds {max min monotonic report}
     variable fields {figure unit kind brief limit reason bench}
+    # fields of a pass/fail scope, which no row may carry: every corner,
+    # temperature and mode the benches run is judged
+    variable gone {temps when when_scope}
 }
 
 # of: dict {rows ROWS scope SCOPE} of variant D: its rows (empty when the
 # size has no spec yet) and the written reasons of the scope cuts.
 proc dr::spec::of {d} {
-    variable kinds; variable fields
+    variable kinds; variable fields; variable gone
     set s [dr::kind::call [dict get $d kind] spec $d]
     dict for {id r} [dict get $s rows] {
         foreach f $fields {
             if {![dict exists $r $f]} {error "spec row '$id' of kind [dict get $d kind] has no '$f'"}
+        }
+        foreach f $gone {
+            if {[dict exists $r $f]} {error "spec row '$id' of kind [dict get $d kind]: field '$f' narrows where the row is judged; every corner and mode is"}
         }
         if {[dict get $r kind] ni $kinds} {error "spec row '$id': kind '[dict get $r kind]', allowed [join $kinds |]"}
     }
@@ -83,27 +88,6 @@ proc dr::spec::meets {r value {typ 1}} {
     return [expr {[margin $r $value $typ] >= 0}]
 }
 
-# in_scope: 1 when a failure of row R at corner dict C fails the check for
-# variant D (the row's temps and when).
-proc dr::spec::in_scope {r c d} {
-    if {[dict exists $r temps] && [dict size $c] && [dict get $c temp] ni [dict get $r temps]} {return 0}
-    return [variant_in_scope $r $d]
-}
-
-# variant_in_scope: 1 unless row R's `when` excludes variant D.
-proc dr::spec::variant_in_scope {r d} {
-    if {![dict exists $r when]} {return 1}
-    lassign [dict get $r when] k values
-    return [expr {[dict exists $d $k] && [dict get $d $k] in $values}]
-}
-
-# scope_key: the key of the written reason why row R's failures are only
-# listed for variant D (when_scope when `when` excludes D, else scope).
-proc dr::spec::scope_key {r d} {
-    set k [expr {[variant_in_scope $r $d] ? "scope" : "when_scope"}]
-    return [expr {[dict exists $r $k] ? [dict get $r $k] : "scope"}]
-}
-
 # measure: the measurement of row ID (dict R) of variant D from the bench
 # results in DIR.
 proc dr::spec::measure {d id r dir} {
@@ -121,32 +105,29 @@ proc dr::spec::measure {d id r dir} {
 }
 
 # judge: the result dict of row R from measurement M for variant D:
-#   status PASS | FAIL | REPORT;  value corner margin typ: the in-scope
-#   corner with the least margin;  unmet: {corner value} of every corner that
-#   misses the limit outside the scope (or, for report rows, anywhere);
-#   n typical min max: the spread over the corners.
+#   status PASS | FAIL | REPORT;  value corner margin typ: the corner with
+#   the least margin;  fails: {corner value limit} of every corner that
+#   misses the limit (a report row: unmet, the same list);  n typical min
+#   max: the spread over the corners.
 proc dr::spec::judge {d r m} {
-    set worst ""; set unmet {}; set fail 0; set vals {}
+    set worst ""; set miss {}; set vals {}
     dict for {n v} [dict get $m values] {
         set c [expr {[dict exists $m corners $n] ? [dict get $m corners $n] : {}}]
         set typ [expr {![dict size $c] || [dr::bench::is_typical $n]}]
         set ok [meets $r $v $typ]
         set mg [margin $r $v $typ]
         lappend vals $v
-        if {[dict get $r kind] eq "report" || ![in_scope $r $c $d]} {
-            if {!$ok} {lappend unmet [list $n $v [limit $r $typ]]}
-            continue
-        }
-        if {!$ok} {set fail 1}
+        if {!$ok} {lappend miss [list $n $v [limit $r $typ]]}
         set key [expr {$mg eq "" ? ($ok ? 1 : -1) : $mg}]
         if {$worst eq "" || $key < [lindex $worst 2]} {set worst [list $v $n $key $typ]}
     }
     if {![llength $vals]} {error "no value measured"}
-    set status [expr {[dict get $r kind] eq "report" ? "REPORT" : ($fail ? "FAIL" : "PASS")}]
-    if {$worst eq ""} {set worst [list [lindex $vals 0] [lindex [dict keys [dict get $m values]] 0] "" 1]}
+    set report [expr {[dict get $r kind] eq "report"}]
+    set status [expr {$report ? "REPORT" : ([llength $miss] ? "FAIL" : "PASS")}]
     lassign $worst v n mg typ
     if {[dict get $r kind] eq "monotonic"} {set mg ""}
-    return [dict create status $status value $v corner $n margin $mg typ $typ unmet $unmet \
+    return [dict create status $status value $v corner $n margin $mg typ $typ \
+        fails [expr {$report ? {} : $miss}] unmet [expr {$report ? $miss : {}}] \
         n [llength $vals] typical [typical_value $m] min [tcl::mathfunc::min {*}$vals] \
         max [tcl::mathfunc::max {*}$vals] note [dict get $m note] values [dict get $m values]]
 }

@@ -1,14 +1,16 @@
 #!/usr/bin/env tclsh
 # unmet.tcl -- the one list of figures not yet met, generated from the spec
 # data and the check results of every variant (build/<v>/pex/spec.res, the
-# full form's build/<v>/pex/full/spec.res where it was run, and the rows of
-# the R+C extraction, build/<v>/pexrc/spec.res, lib/rc_compare.tcl):
+# full form's build/<v>/pex/full/spec.res where it was run, or its committed
+# copy docs/full/<v>.res, and the rows of the R+C extraction,
+# build/<v>/pexrc/spec.res, lib/rc_compare.tcl):
 #   * a size without a spec,
-#   * a row that fails,
-#   * a row that misses its limit at a corner, temperature or mode outside
-#     its pass/fail scope (listed with the scope's written reason),
+#   * a row that fails its limit, with the number of corners it misses at
+#     and its worst figure,
+#   * a row that could not be measured,
 #   * a report row beyond the figure it is compared with,
-#   * a size whose check has not run.
+#   * a size whose check has not run, and a size whose full form
+#     (make characterize) has never run.
 # A row leaves the list only when its check passes.
 #   tclsh lib/unmet.tcl write OUT.md     the page (make docs commits it as docs/unmet.md)
 #   tclsh lib/unmet.tcl print            the list as `make check` prints it at its end
@@ -23,25 +25,44 @@ proc num {x unit} {
 }
 
 # row_entries: the unmet entries {variant row figure limit measured why} of
-# result X of row ID (dict R) of variant D, in FORM (short|full).
+# result X of row ID (dict R) of variant D, in FORM (short|full|rc).
 proc row_entries {d id r x form} {
     set v [dict get $d name]
     set u [dict get $r unit]
-    set lim "[dict get $r kind] [dict get $r limit] $u (brief: [dict get $r brief])"
+    set lim "[dr::spec::sense $r] [dict get $r limit] $u (brief: [dict get $r brief])"
     set tag [dict get {short "" full " (full form)" rc " (R+C extraction, typical corner)"} $form]
-    set out {}
-    if {[dict get $x status] eq "FAIL"} {
-        lappend out [list $v $id [dict get $r figure] $lim "[num [dict get $x value] $u] @[dict get $x corner]" "fails$tag"]
+    if {[dict exists $x measured] && ![dict get $x measured]} {
+        return [list [list $v $id [dict get $r figure] $lim - "not measured$tag: [dict get $x note]"]]
     }
-    set miss [dict get $x unmet]
-    if {[llength $miss]} {
-        set w [lindex [lsort -real -index 1 -[expr {[dr::spec::sense $r] eq "min" ? "increasing" : "decreasing"}] $miss] 0]
-        set why [expr {[dict get $r kind] eq "report" ? "beyond the figure it is compared with" : \
-            "misses outside the pass/fail scope ([dr::spec::scope_key $r $d])"}]
+    set out {}
+    foreach {key why} {fails "fails" unmet "beyond the figure it is compared with"} {
+        set miss [expr {[dict exists $x $key] ? [dict get $x $key] : {}}]
+        if {![llength $miss]} continue
+        set w [worst_of $r $miss]
         lappend out [list $v $id [dict get $r figure] $lim "[num [lindex $w 1] $u] @[lindex $w 0]" \
-            "$why at [llength $miss] corner(s)$tag"]
+            "$why at [llength $miss] of [dict get $x n] corner(s)$tag"]
     }
     return $out
+}
+
+# worst_of: the entry {corner value limit} of MISS farthest past row R's
+# limit (a monotonic row: the first).
+proc worst_of {r miss} {
+    switch [dr::spec::sense $r] {
+        min     {return [lindex [lsort -real -index 1 -increasing $miss] 0]}
+        max     {return [lindex [lsort -real -index 1 -decreasing $miss] 0]}
+        default {return [lindex $miss 0]}
+    }
+}
+
+# full_res: the path of variant V's full-form results: the build's, else
+# the committed copy (docs/full/<v>.res, make docs), else "".
+proc full_res {v} {
+    foreach p [list [file join build $v pex full spec.res] [file join docs full $v.res]] {
+        set p [file join $::dr::io::ROOT $p]
+        if {[file readable $p]} {return $p}
+    }
+    return ""
 }
 
 # variant_entries: the unmet entries of variant V.
@@ -50,12 +71,13 @@ proc variant_entries {v} {
     set spec [dr::spec::of $d]
     if {![dict size [dict get $spec rows]]} {return [list [list $v - "size without a spec" - - [dict get $spec none]]]}
     set out {}
-    foreach form {short full rc} dir {pex pex/full pexrc} {
-        set p [file join $::dr::io::ROOT build $v $dir spec.res]
-        if {![file readable $p]} {
-            if {$form ne "full"} {lappend out [list $v - "not checked" - - "no build/$v/$dir/spec.res (make check)"]}
+    foreach form {short full rc} p [list [file join $::dr::io::ROOT build $v pex spec.res] [full_res $v] \
+            [file join $::dr::io::ROOT build $v pexrc spec.res]] {
+        if {$form eq "full" && $p eq ""} {
+            lappend out [list $v - "full form (every corner, 100 Monte Carlo samples)" - - "not run: make build/$v/pex/full/spec.res, then make docs"]
             continue
         }
+        if {![file readable $p]} {lappend out [list $v - "not checked" - - "no [dr::io::rel $p] (make check)"]; continue}
         set res [dr::io::slurp $p]
         set rows [expr {$form eq "rc" ? [dr::spec::rc_rows $d] : [dict get $spec rows]}]
         dict for {id r} $rows {

@@ -16,9 +16,10 @@ build/docs/extraction.md: lib/rc_compare.tcl $(foreach v,$(VARIANTS),build/$(v)/
 	@tclsh lib/rc_compare.tcl page $@
 
 .PHONY: docs
-docs: $(DOC_PAGES) build/unmet.md $(foreach v,$(VARIANTS),build/$(v)/datasheet.md)  ## [docs] copy the generated pages, datasheets and plots into docs/ (commit them)
+docs: $(DOC_PAGES) build/unmet.md $(foreach v,$(VARIANTS),build/$(v)/datasheet.md)  ## [docs] copy the generated pages, datasheets, plots and full-form results (docs/full/) into docs/ (commit them)
 	@mkdir -p docs/datasheet/plots
 	@cp $(DOC_PAGES) docs/ && cp build/unmet.md docs/unmet.md
+	@mkdir -p docs/full && for v in $(VARIANTS); do [ ! -f build/$$v/pex/full/spec.res ] || cp build/$$v/pex/full/spec.res docs/full/$$v.res; done
 	@for v in $(VARIANTS); do cp build/$$v/datasheet.md docs/datasheet/$$v.md; \
 	  rm -f docs/datasheet/plots/$${v}_*.png; cp build/$$v/plots/*.png docs/datasheet/plots/; done
 	@echo "docs: copied $(words $(DOC_PAGES)) pages, the unmet list and $(words $(VARIANTS)) datasheets into docs/"

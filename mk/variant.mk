@@ -190,7 +190,8 @@ layout-sweep: build/cases/sweep.rpt           ## [verify] GDS + kit DRC + LVS of
 	@cat $<
 
 # the one list of unmet figures
-build/unmet.md: $(foreach v,$(VARIANTS),build/$(v)/pex/spec.res build/$(v)/pexrc/spec.res) lib/unmet.tcl $(LIB_SPEC)
+build/unmet.md: $(foreach v,$(VARIANTS),build/$(v)/pex/spec.res build/$(v)/pexrc/spec.res $(wildcard build/$(v)/pex/full/spec.res)) \
+    $(wildcard docs/full/*.res) lib/unmet.tcl $(LIB_SPEC)
 	@tclsh lib/unmet.tcl write $@
 .PHONY: unmet
 unmet: build/unmet.md                         ## [test] the unmet figures of every size (build/unmet.md)

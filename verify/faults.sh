@@ -5,7 +5,8 @@
 # build/faults/<fault>/ and runs the check that must catch it: kit LVS
 # (lvs; lvs-prop: a property error), kit DRC (drc:RULE), and where a spec
 # row is named, extraction + the kind's fault benches (lib/daisy.tcl get
-# fault_benches) + the spec check, where that row must FAIL.  One line per fault "<fault>: caught|missed, by ...".
+# fault_benches) + the spec check, where that row must FAIL at a corner
+# where the good cell meets it (lib/fault_verdict.tcl).  One line per fault "<fault>: caught|missed, by ...".
 # Exit 1 if any is missed.  The good variant's files are not touched.
 set -u
 v=${1:?usage: faults.sh VARIANT}; cell=dr_$v; b=build/$v
@@ -48,9 +49,12 @@ check_spec() {
         echo "$1 (spec): missed, extraction failed (see $2/pex.log)"; return 1; fi
     if ! DR_NETLIST=$2/$cell.pex.spice DR_OUT=$2/bench tclsh lib/bench.tcl "$v" pex short $benches >"$2/bench.log" 2>&1; then
         echo "$1 (spec): missed, bench failed (see $2/bench.log)"; return 1; fi
-    local row; row=$(tclsh lib/spec_check.tcl "$v" pex "$2/bench" 2>&1 | grep "^$3 ")
-    if echo "$row" | grep -q ' FAIL'; then echo "$1: caught, by spec row $3 ($(echo "$row" | grep -o '[-0-9.e]* [^ ]* @[^ ]*' | head -1))"
-    else echo "$1 (spec): missed, $3 not failing: $row"; return 1; fi
+    tclsh lib/spec_check.tcl "$v" pex "$2/bench" >"$2/spec.txt" 2>&1
+    local verdict; verdict=$(tclsh lib/fault_verdict.tcl $b/pex/spec.res "$2/bench/spec.res" "$3" 2>&1)
+    case $verdict in
+        caught*) echo "$1: caught, by spec row $3 (${verdict#caught: })" ;;
+        *)       echo "$1 (spec): missed, $verdict"; return 1 ;;
+    esac
 }
 
 while read -r fault check row; do

@@ -6,22 +6,21 @@ namespace eval dr::pair {
     # rows compared between the R+C and the C-only extraction (lib/rc_compare.tcl):
     # the tap rows of tap a, as for the tap
     variable rc_rows {cin vout50 flat}
-    variable rows [dict merge [dict filter $::dr::tap::rows_n1 key cin loading vout50 mono flat settle model] {
+    variable rows [dict merge [dict filter $::dr::tap::rows key cin loading vout50 mono flat settle model] {
         offset {figure "Tap-to-tap mismatch of the output change at 50 mV peak, abs(mean) + 3 sigma, input-referred"
-                unit dB kind max brief "-" limit 0.3 when {body {forward forward_i}} when_scope tied
-                reason "Project row of the pair: the user divides the two taps' readings, so their mismatch is a gain error. 0.3 dB of the brief's 0.5 dB gain-error budget goes to mismatch, the rest to process and supply tracking. Fixed-seed Monte Carlo with the kit mismatch sections on the laid-out pair; the mean offset is the systematic part (the two taps' surroundings differ at the row's ends), 3 sigma the random part."
+                unit dB kind max brief "-" limit 0.3
+                reason "Project row of the pair: the user divides the two taps' readings, so their mismatch is a gain error. 0.3 dB of the specification's 0.5 dB gain-error budget goes to mismatch, the rest to process and supply tracking. Fixed-seed Monte Carlo with the kit mismatch sections on the laid-out pair; the mean offset is the systematic part (the two taps' surroundings differ at the row's ends), 3 sigma the random part."
                 bench pair_tb_mc}
-        gain_err {figure "Gain read from the two taps, error over process and supply" unit dB kind max
-                brief "<= 0.5 dB" limit 0.5 when {body {forward forward_i}} when_scope tied reason ""
+        gain_err {figure "Extracted-gain error over process and supply (gain read from the two taps, both readings through the one typical 27 C transfer curve)" unit dB kind max
+                brief "<= 0.5 dB" limit 0.5 reason ""
                 bench tap_tb_gain}
-        gain_err_temp {figure "Gain read from the two taps, error over temperature" unit dB kind report sense max
+        gain_err_temp {figure "Extracted-gain error over temperature (gain read from the two taps through the one typical 27 C transfer curve)" unit dB kind report sense max
                 brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5 reason "" bench tap_tb_gain}
-        area {figure "Area (two taps)" unit um^2 kind max brief "<= 1500 um^2 per tap" limit 3000 reason ""
-                bench layout from {layout area 1}}
+        area {figure "Area" unit um^2 kind max brief "<= 1500 um^2" limit 1500 reason "" bench layout from {layout area 1}}
     }]
     # the rows of both taps on the LNA as the tap's (tap a on its input, tap b on its output)
-    dict set rows loading_both [dict get $::dr::tap::rows_n1 loading_both]
-    dict set rows p1db_err [dict get $::dr::tap::rows_n1 p1db_err]
+    dict set rows loading_both [dict get $::dr::tap::rows loading_both]
+    dict set rows p1db_err [dict get $::dr::tap::rows p1db_err]
 }
 
 # the gain-extraction configuration (a pair of replica taps): the gain as
@@ -29,16 +28,16 @@ namespace eval dr::pair {
 # (typical, 27 C), at every corner and temperature of the gain bench
 namespace eval dr::pair {
     variable row_gain_t27 {figure "Gain read from the two replica taps through the one 27 C curve, error over process, supply and -40 to 85 C" unit dB kind max
-        brief "<= 0.5 dB (document 001: 1.5 dB over temperature)" limit 0.5 when {body {forward forward_i}} when_scope tied
-        reason "Issue 16: the gain-extraction configuration passes or fails over temperature. The user converts both readings with the one table of the datasheet (typical, 27 C); both taps sit at the same temperature, so their common sensitivity change cancels in the ratio. The brief's 0.5 dB gain-error row, now over temperature too; document 001 reports 1.5 dB over -35 to +80 C."
-        bench tap_tb_gain from {gain gain_err_t27 1}}
+        brief "<= 0.5 dB (over temperature: A fully integrated CMOS BIT detection circuit, section IV b), reports 1.5 dB)" limit 0.5
+        reason "Project row of the gain-extraction configuration: it passes or fails over temperature too. The user converts both readings with the one table of the datasheet (typical, 27 C); both taps sit at the same temperature, so their common sensitivity change cancels in the ratio. The specification's 0.5 dB gain-error limit, over temperature as well; A fully integrated CMOS BIT detection circuit (section IV b), Figure 8) reports 1.5 dB over -35 to +80 C."
+        bench tap_tb_gain from {gain gain_err 1}}
 }
 
 # spec: the hook lib/spec.tcl calls.
 proc dr::pair::spec {d} {
     set rows [dr::tap::replica_rows [dr::tap::mode_rows $::dr::pair::rows $d] $d]
     if {[dr::tap::replica $d]} {dict set rows gain_err_t27 $::dr::pair::row_gain_t27}
-    return [dict create rows $rows scope $::dr::tap::scope_reasons none ""]
+    return [dict create rows $rows scope {} none ""]
 }
 
 # spec_tables: the table docs/spec.md prints.

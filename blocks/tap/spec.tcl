@@ -1,13 +1,14 @@
 # spec.tcl -- the tap's specification as data (lib/spec.tcl explains the
 # fields), its measurement conditions and the measurement hooks of the rows
 # that are more than one figure of one bench.
-#   N = 1: the brief's table.
-#   N = 2..4, body forward: the project's table for the multi-stage tap.
-#   N = 2..4, body tied: no detector spec (the harvester, issue 14).
+# Every detector size (N = 1..4, every body mode, with or without its
+# replica) has the specification's table with its limits as written; a size
+# adds rows (the multi-stage output at 1 V, the replica's reading, the
+# current-fed body's pin voltage), it never loosens one.
 
 namespace eval dr::tap {
     # rows compared between the R+C and the C-only extraction (lib/rc_compare.tcl):
-    # the input capacitance, the output at 50 mV and the flatness to 6 GHz (issue 17)
+    # the input capacitance, the output at 50 mV and the flatness to 6 GHz
     variable rc_rows {cin vout50 flat}
     # measurement conditions of the tap benches (shared ones: lib/cond.tcl)
     variable cond [dict create \
@@ -20,61 +21,44 @@ namespace eval dr::tap {
         pad_c_f      100e-15 \
     ]
 
-    # the written reasons that the rows' scope (temps, when) points to
-    # (rows name them: `scope` for the temperature cut, `when_scope` for the body-mode cut)
-    variable scope_reasons [dict create \
-        cold "Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release." \
-        gain_i "Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail." \
-        model_i "Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell." \
-        tied "Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap."]
-
-    variable rows_n1 {
+    # the specification's table (every row, limit and sense as the
+    # requirements state them, judged at every corner, temperature and body
+    # mode the benches run), then the rows the project adds, each with its
+    # engineering reason
+    variable rows {
         cin {figure "Input capacitance at 2.4 GHz" unit fF kind max brief "<= 30 fF" limit 30 reason ""
              bench tap_tb_loading from {loading cin 1e15}}
-        loading {figure "Loading of the LNA under test: S21 change with one tap (worse of input and output)" unit dB kind max brief "<= 0.1 dB" limit 0.1 reason ""
+        loading {figure "Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output)" unit dB kind max brief "<= 0.1 dB" limit 0.1 reason ""
              bench tap_tb_loading from {loading loading 1.0}}
-        vout50 {figure "Output at 50 mV peak" unit mV kind min brief ">= 5 mV" limit 5 limit_corners 0.5
-             temps {27 85} scope cold when {body {forward forward_i}} when_scope tied
-             reason "Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous."
+        vout50 {figure "Output at 50 mV peak" unit mV kind min brief ">= 5 mV" limit 5 reason ""
              bench tap_tb_amplitude from {amplitude vout50 1e3}}
         mono {figure "Output over 20 mV to 1 V peak" unit "" kind monotonic brief "monotonic" limit monotonic
-             when {body {forward forward_i}} when_scope tied reason "" bench tap_tb_amplitude from {amplitude mono 1}}
-        flat {figure "Output change, 1 to 6 GHz" unit dB kind max brief "<= 1 dB" limit 1
-             temps {27 85} scope cold when {body {forward forward_i}} when_scope tied reason "" bench tap_tb_flatness from {flatness flat 1.0}}
-        gain_err {figure "Extracted-gain error over process and supply" unit dB kind max brief "<= 0.5 dB" limit 0.5
-             when {body {forward forward_i}} when_scope tied reason "" bench tap_tb_gain}
-        gain_err_temp {figure "Extracted-gain error over temperature" unit dB kind report sense max
+             reason "" bench tap_tb_amplitude from {amplitude mono 1}}
+        flat {figure "Output change, 1 to 6 GHz (max - min of the output change over the band)" unit dB kind max brief "<= 1 dB" limit 1
+             reason "" bench tap_tb_flatness from {flatness flat 1.0}}
+        gain_err {figure "Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve)" unit dB kind max brief "<= 0.5 dB" limit 0.5
+             reason "" bench tap_tb_gain}
+        gain_err_temp {figure "Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve)" unit dB kind report sense max
              brief "compared against the documents' 1.5 dB, not a pass mark" limit 1.5 reason "" bench tap_tb_gain}
-        settle {figure "Settling to 90 %" unit us kind max brief "<= 1 us" limit 1
-             temps {27 85} scope cold when {body {forward forward_i}} when_scope tied reason "" bench tap_tb_settling}
+        settle {figure "Settling to 90 %" unit us kind max brief "<= 1 us" limit 1 reason "" bench tap_tb_settling}
         area {figure "Area" unit um^2 kind max brief "<= 1500 um^2" limit 1500 reason "" bench layout from {layout area 1}}
         model {figure "Verilog-A model against the extracted cell, worst sampled point" unit dB kind max
-             brief "within 0.5 dB" limit 0.5 when {body {tied forward}} when_scope model_i reason ""
+             brief "within 0.5 dB" limit 0.5 reason "The specification's invariant: the model stays within 0.5 dB of extracted transistor simulation at the sampled points."
              bench model}
         loading_both {figure "Loading of the LNA under test: S21 change with a tap on its input and one on its output" unit dB kind report sense max
-             brief "compared against the brief's 0.1 dB per tap, not a pass mark" limit 0.1
-             reason "Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it."
+             brief "compared against the specification's 0.1 dB per tap, not a pass mark" limit 0.1
+             reason "Project row: the specification's 0.1 dB loading row is that of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it."
              bench tap_tb_loading from {loading loading_both 1.0}}
         p1db_err {figure "Input P1dB read from two taps, error" unit dB kind max brief "-" limit 1.0
-             temps {27 85} scope cold when {body {forward forward_i}} when_scope tied
-             reason "Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step)."
+             reason "Project row (Embedded Built-In-Test Detection Circuit for Radio Frequency Systems and Circuits (Zhang, Farrell), Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step)."
              bench tap_tb_compression from {compression p1db_err 1.0}}
     }
 }
 
-# mode_rows: ROWS as they apply to the body mode of D.  A current-fed body
-# (forward_i) has no cold cut: its junctions set their own voltage, which
-# rises about 2 mV/K as it cools, so every row passes or fails at -40, 27 and
-# 85 C; and it has the row of the voltage its current source must supply.
+# mode_rows: ROWS with, for a current-fed body (forward_i), the row of the
+# voltage its current source must supply.
 proc dr::tap::mode_rows {rows d} {
     if {[dict get $d body] ne "forward_i"} {return $rows}
-    dict for {id r} $rows {
-        dict set rows $id [dict remove $r temps scope]
-    }
-    if {[dict exists $rows gain_err]} {
-        dict set rows gain_err when {body forward}
-        dict set rows gain_err when_scope gain_i
-    }
     dict set rows vbody_pin {figure "Body pin voltage at the bias current" unit V kind max brief "-" limit 0.9
         reason "Project row of the current-fed body: the compliance the body current source must have. 0.9 V leaves 0.3 V of headroom under the 1.2 V supply for an on-chip current source (a later bias leaf) and keeps the tub/substrate junction far from breakdown; the junction voltage rises about 2 mV/K as it cools (docs/sizing/tap.md section 5)."
         bench tap_tb_amplitude from {amplitude vbody 1.0}}
@@ -82,17 +66,15 @@ proc dr::tap::mode_rows {rows d} {
 }
 
 # replica_rows: ROWS with, for a cell with a replica (replica 1), the rows of
-# the reading out - out_ref (blocks/tap/benches/replica.tcl).
+# the reading out - out_ref (blocks/tap/benches/replica.tcl) beside the
+# sensing tap's own rows.
 proc dr::tap::replica_rows {rows d} {
     if {![dr::tap::replica $d]} {return $rows}
-    # settling, read as the user reads it: the replica shares the body node,
-    # whose slow shift under RF reaches both outputs alike
-    set settle [dict get $rows settle]
-    dict unset rows settle
-    dict set rows settle_ref [dict merge $settle {figure "Settling to 90 % of the reading out - out_ref" bench tap_tb_replica}]
+    dict set rows settle_ref [dict merge [dict get $rows settle] {figure "Settling to 90 % of the reading out - out_ref"
+        reason "The settling row, read as the user of a replica reads it: the replica shares the sensing tap's surroundings, so a slow shift under RF may reach both outputs; same limit as the output's settling row, which stays." bench tap_tb_replica}]
     dict set rows vout50_ref {figure "Reading out - out_ref at 50 mV peak, change against zero RF" unit mV kind min
-        brief ">= 5 mV" limit 5 limit_corners 0.5 when {body {forward forward_i}} when_scope tied
-        reason "The output row, read as the user of a replica reads it: the replica shares the sensing tap's body node, so what the RF does to that node reaches out_ref too; same limits as the output row."
+        brief ">= 5 mV" limit 5
+        reason "The output row, read as the user of a replica reads it: what the RF does to the sensing tap's surroundings may reach out_ref too; same limit as the output row, which stays."
         bench tap_tb_replica from {replica change_v 1e3}}
     dict set rows ped_reject {figure "Pedestal rejected by the replica: sensing pedestal over the residual out - out_ref at zero RF (abs(mean) + 3 sigma, Monte Carlo)" unit dB kind min
         brief "-" limit 12
@@ -100,7 +82,7 @@ proc dr::tap::replica_rows {rows d} {
         bench tap_tb_replica_mc}
     dict set rows ped_resid {figure "Residual pedestal out - out_ref at zero RF, abs(mean) + 3 sigma (Monte Carlo)" unit mV kind report sense max
         brief "-" limit 0.5
-        reason "Compared with the smallest output the spec guarantees over corners (0.5 mV at 50 mV peak): below it a reading needs no zero at all. Beyond it the user takes one zero reading of out - out_ref with RF off (datasheet procedure), as with a plain tap, but once rather than at every temperature."
+        reason "Compared with a tenth of the smallest output the specification guarantees (5 mV at 50 mV peak, every corner): below it a reading needs no zero at all. Beyond it the user takes one zero reading of out - out_ref with RF off (datasheet procedure), as with a plain tap, but once rather than at every temperature."
         bench tap_tb_replica_mc}
     return $rows
 }
@@ -139,16 +121,13 @@ proc dr::tap::measure_ped_resid {d dir} {
     return [dict create values $v corners [dict get $r mc_corners] note "([dict get $r mc_states] states per temperature)"]
 }
 
-# rows_n: the rows of the N-stage forward tap: the N = 1 table with the
-# limits that N stages change, each with its reason and the brief's figure.
+# rows_n: the rows of the N-stage tap: the specification's table, and for
+# N > 1 the row of what more stages buy.
 proc dr::tap::rows_n {n} {
-    set rows $::dr::tap::rows_n1
-    dict set rows cin limit [expr {20 * $n}]
-    dict set rows cin reason "Revised for N stages: every stage's C1 hangs on rf, so Cin is the sum of N stage inputs (17.7 fF worst for one stage, docs/datasheet/tap1_fwd.md); 20 fF per stage. The row that protects the circuit under test is the loading row (<= 0.1 dB), which keeps the brief's figure."
-    dict set rows settle limit [expr {0.5 * $n}]
-    dict set rows settle reason "Revised for N stages: the N hold capacitors charge in series through N diode pairs, so settling grows with N (0.48 us for one stage at typical); 0.5 us per stage. A DC voltmeter integrates over one power-line cycle (20 ms), four orders of magnitude longer."
+    set rows $::dr::tap::rows
+    if {$n == 1} {return $rows}
     dict set rows vout_large [dict create figure "Output at 1 V peak (what N stages buy)" unit V kind min \
-        brief "-" limit [expr {1.0 + 0.25 * ($n - 1)}] when {body {forward forward_i}} when_scope tied \
+        brief "-" limit [expr {1.0 + 0.25 * ($n - 1)}] \
         reason "Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner." \
         bench tap_tb_amplitude from {amplitude vout_large 1.0}]
     return $rows
@@ -156,21 +135,16 @@ proc dr::tap::rows_n {n} {
 
 # spec: the hook lib/spec.tcl calls: {rows scope none} of tap D.
 proc dr::tap::spec {d} {
-    set n [dict get $d stages]
-    set s [dict create scope $::dr::tap::scope_reasons none ""]
-    if {$n == 1} {return [dict set s rows [replica_rows [mode_rows $::dr::tap::rows_n1 $d] $d]]}
-    if {[isolated $d]} {return [dict set s rows [replica_rows [mode_rows [rows_n $n] $d] $d]]}
-    dict set s rows {}
-    dict set s none "body-tied N = $n is a harvester size (issue 14: its own spec of output power, load line and efficiency); the detector table does not apply"
-    return $s
+    set rows [replica_rows [mode_rows [rows_n [dict get $d stages]] $d] $d]
+    return [dict create rows $rows scope {} none ""]
 }
 
 # spec_tables: the tables docs/spec.md prints: {title example-dict} pairs.
 proc dr::tap::spec_tables {} {
     set t {}
-    lappend t "tap, N = 1, body forward_i (the brief's table; a tied or voltage-biased body has the same rows, with the scope cuts their rows name)" [dict create kind tap stages 1 body forward_i]
+    lappend t "tap, N = 1, body forward_i (the specification's table; a tied or voltage-biased body has the same rows, without the body pin's)" [dict create kind tap stages 1 body forward_i]
     foreach n {2 3 4} {
-        lappend t "tap, N = $n, body forward" [dict create kind tap stages $n body forward]
+        lappend t "tap, N = $n, any body mode" [dict create kind tap stages $n body forward]
     }
     lappend t "tap, N = 1, body forward_i, with its replica (replica 1)" [dict create kind tap stages 1 body forward_i replica 1]
     return $t
@@ -189,9 +163,11 @@ proc dr::tap::measure_settle {d dir} {
     return [dict create values $vals corners [dict get $dat corners] note $note]
 }
 
-# measure_gain_err: the extracted-gain error at the 27 C corners plus the
-# tap-to-tap mismatch (mc bench, abs(mean) + 3 sigma) as dB at the reference
-# amplitude.
+# measure_gain_err: the extracted-gain error at the 27 C corners (process
+# and supply), both readings converted through the one typical (27 C)
+# transfer curve as a user who does not know the corner converts them, plus
+# the tap-to-tap mismatch (mc bench, abs(mean) + 3 sigma) as dB at the
+# reference amplitude.
 proc dr::tap::measure_gain_err {d dir} {
     set dat [dr::bench::read_dat $dir gain]
     set mm [mismatch_db $dir]
@@ -199,18 +175,18 @@ proc dr::tap::measure_gain_err {d dir} {
     dict for {n e} [dict get $dat gain_err] {
         if {[dict get $dat corners $n temp] == 27} {lappend vals $n [expr {$e + $mm}]}
     }
-    return [dict create values $vals corners [dict get $dat corners] note [format "(with mismatch abs(mean) + 3 sigma %.3f dB)" $mm]]
+    return [dict create values $vals corners [dict get $dat corners] note [format "(through the typical 27 C curve; with mismatch abs(mean) + 3 sigma %.3f dB)" $mm]]
 }
 
-# measure_gain_err_temp: the extracted-gain error at the other temperatures
-# (curve taken at the same temperature).
+# measure_gain_err_temp: the extracted-gain error at the other
+# temperatures, through the same one typical (27 C) curve.
 proc dr::tap::measure_gain_err_temp {d dir} {
     set dat [dr::bench::read_dat $dir gain]
     set vals {}
     dict for {n e} [dict get $dat gain_err] {
         if {[dict get $dat corners $n temp] != 27} {lappend vals $n $e}
     }
-    return [dict create values $vals corners [dict get $dat corners] note "(curve at the same temperature)"]
+    return [dict create values $vals corners [dict get $dat corners] note "(through the typical 27 C curve)"]
 }
 
 # mismatch_db: the tap-to-tap mismatch of the mc bench, |mean offset| +

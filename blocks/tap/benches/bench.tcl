@@ -49,7 +49,12 @@ namespace eval dr::tap {
 # corners: the corner list of FORM for BENCH.  Short form: typical plus the
 # two extremes (ss/wcs/-10 %/-40 C, ff/bcs/+10 %/85 C); the gain bench adds
 # the two process/supply extremes at 27 C; loading adds the largest input
-# capacitance (hot fast junctions with the thick-side MIM).  Full form:
+# capacitance (hot fast junctions with the thick-side MIM); settling (and the
+# replica reading, which has its own settling row) adds
+# the slowest corner at room temperature (ss/wcs with the bias at its low
+# tolerance, 27 C: the full form's worst settling of tap1_fwd, 1.78 us, and
+# of tap1/2/4_fwd on independent decks, where the junctions are not yet
+# cold enough to stop conducting but the bias is weakest).  Full form:
 # every MOS corner at every temperature, body bias +-10 % at 27 C, cap and
 # res corners at tt/27 C, and every short-form corner (the stacked extremes).
 proc dr::tap::corners {form bench} {
@@ -61,6 +66,7 @@ proc dr::tap::corners {form bench} {
             lappend l [dr::bench::corner mos_ss cap_wcs res_wcs 0.9 27] [dr::bench::corner mos_ff cap_bcs res_bcs 1.1 27]
         }
         if {$bench eq "loading"} {lappend l [dr::bench::corner mos_ff cap_wcs res_wcs 1.1 85]}
+        if {$bench in {settling replica}} {lappend l [dr::bench::corner mos_ss cap_wcs res_wcs 0.9 27]}
         return $l
     }
     set l [list $typ]

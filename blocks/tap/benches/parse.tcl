@@ -92,20 +92,24 @@ proc dr::tap::rout_of {curve heavy} {
     return $l
 }
 
-# flat_db: {rel worst}: dB of every point against the f0 point, and the
-# largest |dB| inside the flatness band; 99 dB marks no output at f0.
+# flat_db: {rel span}: dB of every point against the f0 point, and the
+# span max - min of those dB values inside the flatness band (the f0 point
+# is 0 dB): +0.9 and -0.9 dB give 1.8 dB.  99 dB marks a point without a
+# positive output change in the band.
 proc dr::tap::flat_db {pts} {
     set ref [lindex [lsearch -inline -real -index 0 $pts [dr::cond::get f0_hz]] 1]
     if {$ref eq "" || $ref <= 0} {return [list {} 99.0]}
     lassign [dict get $::dr::tap::cond flat_band_hz] flo fhi
-    set rel {}; set worst 0.0
+    set rel {}; set hi 0.0; set lo 0.0
     foreach p $pts {
         lassign $p f v
         set db [expr {$v > 0 ? [dr::bench::db20 [expr {$v / $ref}]] : -999.0}]
         lappend rel [list $f $db]
-        if {$f >= $flo && $f <= $fhi && abs($db) > $worst} {set worst [expr {abs($db)}]}
+        if {$f < $flo || $f > $fhi} continue
+        if {$v <= 0} {return [list $rel 99.0]}
+        set hi [expr {max($hi, $db)}]; set lo [expr {min($lo, $db)}]
     }
-    return [list $rel $worst]
+    return [list $rel [expr {min($hi - $lo, 99.0)}]]
 }
 
 proc dr::tap::parse_flatness {ctx decks} {
@@ -335,8 +339,11 @@ proc dr::tap::parse_gain {ctx decks} {
         set n [dr::bench::corner_name $c]
         dict set d corners $n $c
         dict for {k v} [gain_point $deck [dict get $curves $n]] {dict set d $k $n $v}
-        # the same readings through the one published curve (typical, 27 C)
-        dict set d gain_err_t27 $n [dict get [gain_point $deck $typ] gain_err]
+        # what the user reads: both readings through the one published curve
+        # (typical, 27 C); the corner's own curve gives gain_err_own, which
+        # only a user who knew the corner could form
+        dict set d gain_err_own $n [dict get $d gain_err $n]
+        dict set d gain_err $n [dict get [gain_point $deck $typ] gain_err]
     }
     return $d
 }

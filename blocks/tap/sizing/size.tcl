@@ -62,9 +62,9 @@ proc dr::sizing::run {decks} {
     return $res
 }
 
-# row: the N = 1 spec row ID of the tap.
+# row: the spec row ID of the tap.
 proc dr::sizing::row {id} {
-    return [dict get $::dr::tap::rows_n1 $id]
+    return [dict get $::dr::tap::rows $id]
 }
 
 # area: predicted area [um^2] of one single-stage tap from the area model.
