@@ -31,6 +31,7 @@ proc main {argv} {
         return 1
     }
     lassign [lindex $new 0] n v
+    if {[string is double -strict $v]} {set v [format %.4g $v]}
     puts "caught: row $row misses at [llength $new] corner(s) where the good cell meets it ($v @$n)"
     return 0
 }

@@ -10,7 +10,10 @@
 #   * a row that could not be measured,
 #   * a report row beyond the figure it is compared with,
 #   * a size whose check has not run, and a size whose full form
-#     (make characterize) has never run.
+#     (make characterize) has never run,
+#   * a row whose worst corner in the full form is not a corner the short
+#     form (make check) runs, so that a datasheet's worst corner is the
+#     worst of those run.
 # A row leaves the list only when its check passes.
 #   tclsh lib/unmet.tcl write OUT.md     the page (make docs commits it as docs/unmet.md)
 #   tclsh lib/unmet.tcl print            the list as `make check` prints it at its end
@@ -25,7 +28,9 @@ proc num {x unit} {
 }
 
 # row_entries: the unmet entries {variant row figure limit measured why} of
-# result X of row ID (dict R) of variant D, in FORM (short|full|rc).
+# result X of row ID (dict R) of variant D, in FORM (short|full|rc); the
+# measured column names every corner that misses, worst first (the first
+# four, then how many more).
 proc row_entries {d id r x form} {
     set v [dict get $d name]
     set u [dict get $r unit]
@@ -38,20 +43,21 @@ proc row_entries {d id r x form} {
     foreach {key why} {fails "fails" unmet "beyond the figure it is compared with"} {
         set miss [expr {[dict exists $x $key] ? [dict get $x $key] : {}}]
         if {![llength $miss]} continue
-        set w [worst_of $r $miss]
-        lappend out [list $v $id [dict get $r figure] $lim "[num [lindex $w 1] $u] @[lindex $w 0]" \
+        set shown [lmap m [lrange [by_worst $r $miss] 0 3] {string cat [num [lindex $m 1] $u] " @" [lindex $m 0]}]
+        if {[llength $miss] > 4} {lappend shown "[expr {[llength $miss] - 4}] more"}
+        lappend out [list $v $id [dict get $r figure] $lim [join $shown {; }] \
             "$why at [llength $miss] of [dict get $x n] corner(s)$tag"]
     }
     return $out
 }
 
-# worst_of: the entry {corner value limit} of MISS farthest past row R's
-# limit (a monotonic row: the first).
-proc worst_of {r miss} {
+# by_worst: the entries {corner value limit} of MISS, the one farthest past
+# row R's limit first (a monotonic row: as measured).
+proc by_worst {r miss} {
     switch [dr::spec::sense $r] {
-        min     {return [lindex [lsort -real -index 1 -increasing $miss] 0]}
-        max     {return [lindex [lsort -real -index 1 -decreasing $miss] 0]}
-        default {return [lindex $miss 0]}
+        min     {return [lsort -real -index 1 -increasing $miss]}
+        max     {return [lsort -real -index 1 -decreasing $miss]}
+        default {return $miss}
     }
 }
 
@@ -65,12 +71,27 @@ proc full_res {v} {
     return ""
 }
 
+# worst_unrun: the entries of rows (dict ROWS of variant V) whose worst
+# corner in the full-form results FULL is not among the corners of the
+# short-form results SHORT of the same row.
+proc worst_unrun {v rows short full} {
+    set out {}
+    dict for {id r} $rows {
+        if {![dict exists $full $id corner] || ![dict exists $short $id values]} continue
+        set w [dict get $full $id corner]
+        if {[dict exists $short $id values $w] || $w in {- layout}} continue
+        lappend out [list $v $id [dict get $r figure] - "[num [dict get $full $id value] [dict get $r unit]] @$w" \
+            "the full form's worst corner is not run by the short form (make check)"]
+    }
+    return $out
+}
+
 # variant_entries: the unmet entries of variant V.
 proc variant_entries {v} {
     set d [dr::variant::load [file join $::dr::io::ROOT variants $v.tcl]]
     set spec [dr::spec::of $d]
     if {![dict size [dict get $spec rows]]} {return [list [list $v - "size without a spec" - - [dict get $spec none]]]}
-    set out {}
+    set out {}; set got {}
     foreach form {short full rc} p [list [file join $::dr::io::ROOT build $v pex spec.res] [full_res $v] \
             [file join $::dr::io::ROOT build $v pexrc spec.res]] {
         if {$form eq "full" && $p eq ""} {
@@ -79,6 +100,10 @@ proc variant_entries {v} {
         }
         if {![file readable $p]} {lappend out [list $v - "not checked" - - "no [dr::io::rel $p] (make check)"]; continue}
         set res [dr::io::slurp $p]
+        dict set got $form $res
+        if {$form eq "full" && [dict exists $got short]} {
+            lappend out {*}[worst_unrun $v [dict get $spec rows] [dict get $got short] $res]
+        }
         set rows [expr {$form eq "rc" ? [dr::spec::rc_rows $d] : [dict get $spec rows]}]
         dict for {id r} $rows {
             if {![dict exists $res $id]} {lappend out [list $v $id [dict get $r figure] - - "no result ($form form)"]; continue}
@@ -114,7 +139,10 @@ proc main {argv} {
         write {dr::io::write_atomic $out [page $es]}
         print {
             puts "\n==== unmet figures: [llength $es] row(s) (no release while a row remains; build/unmet.md) ===="
-            foreach e $es {puts [format "  %-10s %-14s %s: %s" [lindex $e 0] [lindex $e 1] [lindex $e 4] [lindex $e 5]]}
+            foreach e $es {
+                lassign $e v id fig - got why
+                puts [format "  %-10s %-14s %s: %s" $v $id [expr {$got eq "-" ? $fig : $got}] $why]
+            }
         }
         default {error "usage: unmet.tcl write OUT.md | print"}
     }

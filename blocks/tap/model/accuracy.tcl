@@ -12,7 +12,7 @@
 namespace eval dr::acc {
     # sampled points per body mode: name temp(C) f(Hz) amplitude(V peak);
     # amplitude 0 = reference.  Forward: the small-signal tap, 0.05..1 V.
-    # Tied: the large-signal tap (spec scope reason `tied`): 0.3..1 V, with
+    # Tied: the large-signal tap (the tied body): 0.3..1 V, with
     # the same frequency (1, 6 GHz) and temperature (-40, 85 C) points.
     # Calibration targets (fit.tcl cal_set): 0.3 and 0.5 V at -40 and
     # 85 C, 1 V at 27 C, and 0.2 V (forward) or 0.5 V (tied) at 27 C, with

@@ -36,10 +36,28 @@ Long steps print progress (`bench tap1_fwd pex short: deck 12/24 done (41 s)`).
 
 `make check` ends with **the one list of figures not yet met** (`make unmet`; committed as
 docs/unmet.md by `make docs`), generated from the spec data and the check results of every size: a
-size without a spec, a failing row, a row that misses its limit at a corner, temperature or mode outside
-its pass/fail scope (with the scope's written reason), a report row beyond the figure it is compared
-with. A row leaves the list only when its check passes. **No release is tagged while the list holds a
-row.** `make all-variants` (and `make VARIANT=v`) fails when a size fails a pass/fail row.
+size without a spec, a row that fails its limit (with the number of corners it misses at and its worst
+figure), a row that could not be measured, a report row beyond the figure it is compared with, and a
+size whose full form (`make characterize`) has never run. A row leaves the list only when its check
+passes. **No release is tagged while the list holds a row.** `make check` passes while rows fail (the
+list is the gate; tests/t_12_docs holds docs/unmet.md equal to a regeneration, so a row that starts
+failing shows as a changed list); `make spec-check` and `make all-variants` fail when a size fails a
+row; `make` builds every view of the default variant and prints its spec verdict.
+
+### The specification
+
+The detector's specification is the customer's table, copied by `make spec-fixture` into
+tests/fixtures/requirements.md. Its limits hold for every detector size (tap and pair, N = 1..4, every
+body mode, with or without replicas) at every corner, -40 to 85 C: every row is judged at every corner
+the benches run, with no corner limit, no per-N limit and no pass/fail scope. tests/t_15_spec_table
+holds the spec data to the table (figure, sense, limit converted to SI by the test, one corner just past
+the limit failing the row, the gain error read through the one typical 27 C curve, the benches' corner
+sets) and fails on an eased limit (planted: 0.5 mV at the corners, Cin 40 fF at N = 2, settling 1.5 us
+at N = 3, a removed row, a gain error read through each corner's own curve). A size adds rows (the
+multi-stage output at 1 V, a replica's reading, the current-fed body's pin voltage), each with its
+reason; it never loosens one. With the limits restored, no detector size meets its table yet: the
+cold and slow corners (output, flatness and settling at ss/-40 C; settling at ss/27 C with the bias at
+-10 %), Cin of tap2..4_fwd and the tied tap's small-signal rows are on docs/unmet.md with their numbers.
 
 ## Data path (one folder a step)
 
@@ -52,7 +70,7 @@ row.** `make all-variants` (and `make VARIANT=v`) fails when a size fails a pass
 | leaf cells, tiler, GDS | `blocks/<kind>/layout/`, `lib/layout.tcl`, `lib/layout_build.tcl` | Magic Tcl with the kit's device generators; rule values by kit rule ID |
 | DRC, LVS, extraction, area | `verify/` | kit KLayout DRC (density rules off) and LVS (deep); Magic extraction of the same GDS (capacitance: the sign-off netlist; resistance and capacitance: docs/extraction.md), sorted into a canonical order |
 | benches | `blocks/<kind>/benches/`, `lib/bench.tcl` | ngspice control scripts over corners and Monte Carlo, parsed into build/<v>/<view>/*.dat |
-| spec check | `blocks/<kind>/spec.tcl`, `lib/spec.tcl` | the spec as data; every corner judged; margins; scope; the unmet list (`lib/unmet.tcl`) |
+| spec check | `blocks/<kind>/spec.tcl`, `lib/spec.tcl` | the spec as data; every corner judged; margins; the unmet list (`lib/unmet.tcl`) |
 | model | `blocks/<kind>/model/`, `lib/model.tcl` | Verilog-A, its fit and its accuracy against the extracted netlist |
 | views | `views/` | xschem symbol (with the netlist inside) and schematic, LEF; committed copies under views/<v>/ |
 | datasheet | `blocks/<kind>/datasheet.tcl`, `lib/datasheet.tcl`, `lib/plot.py` | one page per size with plots (matplotlib) |
@@ -100,7 +118,7 @@ on nothing but the variant name and the kind's files (`lib/daisy.tcl makevars`).
 | target | what |
 |---|---|
 | `make` / `make VARIANT=v` | every view of one variant: SPICE + CDL, GDS, DRC, LVS, extraction, area, benches and spec check, xschem symbol + netlist, LEF, Verilog-A model (the committed card, or fitted on the way for a new dict), datasheet (build/v/datasheet.md) |
-| `make -j all-variants` | every variant; fails when a size fails a pass/fail row |
+| `make -j all-variants` | every variant; fails when a size fails a spec row |
 | `make check` | all tests, then the unmet list |
 | `make unmet` | the unmet list |
 | `make docs` | copy the generated pages, datasheets and plots into docs/ (commit them) |
@@ -154,8 +172,9 @@ per body pin): the p-well junction then sets its own voltage, which rises about 
 so the detector keeps its sensitivity at -40 C (docs/sizing/tap.md section 5; tap1_fwd's datasheet shows
 both drives side by side). With `replica 1` the user reads `out - out_ref`: the replica follows the
 pedestal over temperature, so one zero reading with the RF off holds (tap1_rep's datasheet: procedure,
-residual pedestal, rejection). Its gain and model rows are on the unmet list (docs/spec.md, scopes
-gain_i and model_i), which is why the signed-off detectors tap1..4_fwd stay at a 0.6 V body for now.
+residual pedestal, rejection). Its gain and model rows fail (docs/unmet.md): at mos_ss, 27 C its
+transfer turns negative below about 20 mV peak, so the gain bench's input tap cannot be read back, and
+the Verilog-A model was fitted for a body held at a voltage; tap1..4_fwd stay at a 0.6 V body for now.
 
 ## Results in one place
 

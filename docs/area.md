@@ -14,7 +14,7 @@ tap's tiler without shared C2 plates), and what the drawn layout saves against i
 | harvest3 | harvest | 3 | 592.0 | 40.80 x 14.51 | 750 | 647.7 | 8.6 % | 609.4 (share no) | 17.4 um^2, 2.86 % |
 | harvest4 | harvest | 4 | 781.8 | 53.88 x 14.51 | 1000 | 863.6 | 9.5 % | 803.7 (share no) | 21.9 um^2, 2.72 % |
 | loop9 | loopback | 1 | 2774.2 | 100.08 x 27.72 | 4000 | - | - | - | - |
-| pair1_fwd | pair | 1 | 650.2 | 31.25 x 20.80 | 3000 | - | - | - | - |
+| pair1_fwd | pair | 1 | 650.2 | 31.25 x 20.80 | 1500 | - | - | - | - |
 | sw1 | rfsw | 1 | 1101.1 | 44.56 x 24.71 | 2500 | - | - | - | - |
 | tap1_fwd | tap | 1 | 302.8 | 14.55 x 20.80 | 1500 | - | - | - | - |
 | tap1_rep | tap | 1 | 650.2 | 31.25 x 20.80 | 1500 | - | - | - | - |
@@ -31,7 +31,7 @@ Invariants (tests/t_22_layout_area checks the same):
 - holds: harvest3: area 592.0 <= 750 um^2
 - holds: harvest4: area 781.8 <= 1000 um^2
 - holds: loop9: area 2774.2 <= 4000 um^2
-- holds: pair1_fwd: area 650.2 <= 3000 um^2
+- holds: pair1_fwd: area 650.2 <= 1500 um^2
 - holds: sw1: area 1101.1 <= 2500 um^2
 - holds: tap1_fwd: area 302.8 <= 1500 um^2
 - holds: tap1_rep: area 650.2 <= 1500 um^2

@@ -28,26 +28,26 @@ fails is on the unmet list (docs/unmet.md).
 | loop9 | flat | Loss flatness, max - min over 1 to 6 GHz | dB | <= 1.5 dB | 0.8624 | 1.015 | 0.1526 |
 | loop9 | iso24 | Isolation with both switches off, 2.4 GHz | dB | >= 80 dB | 96.43 | 73.73 | -22.7 |
 | pair1_fwd | cin | Input capacitance at 2.4 GHz | fF | <= 30 fF | 16.81 | 16.81 | -0.0003 |
-| pair1_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV typical; >= 0.5 mV over corners | 11.68 | 11.68 | -0.0003009 |
-| pair1_fwd | flat | Output change, 1 to 6 GHz | dB | <= 1 dB | 0.009696 | 0.01209 | 0.002399 |
+| pair1_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV | 11.68 | 11.68 | -0.0003009 |
+| pair1_fwd | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | dB | <= 1 dB | 0.009845 | 0.01241 | 0.002563 |
 | sw1 | il24 | Insertion loss on, 2.4 GHz | dB | <= 1.5 dB | 0.9226 | 0.9395 | 0.01684 |
 | sw1 | iso24 | Isolation off, 2.4 GHz | dB | >= 40 dB | 44.06 | 43.91 | -0.1479 |
 | sw1 | iso6 | Isolation off, 6 GHz | dB | >= 28 dB | 36.23 | 36.08 | -0.1525 |
 | tap1_fwd | cin | Input capacitance at 2.4 GHz | fF | <= 30 fF | 16.82 | 16.82 | -0.0002 |
-| tap1_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV typical; >= 0.5 mV over corners | 11.68 | 11.68 | -0.0001804 |
-| tap1_fwd | flat | Output change, 1 to 6 GHz | dB | <= 1 dB | 0.009607 | 0.0121 | 0.002488 |
+| tap1_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV | 11.68 | 11.68 | -0.0001804 |
+| tap1_fwd | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | dB | <= 1 dB | 0.009741 | 0.01232 | 0.002578 |
 | tap1_rep | cin | Input capacitance at 2.4 GHz | fF | <= 30 fF | 13.9 | 13.9 | 0 |
-| tap1_rep | vout50 | Output at 50 mV peak | mV | >= 5 mV typical; >= 0.5 mV over corners | 11.13 | 11.13 | 0.0008088 |
-| tap1_rep | flat | Output change, 1 to 6 GHz | dB | <= 1 dB | 0.0219 | 0.01388 | -0.008024 |
+| tap1_rep | vout50 | Output at 50 mV peak | mV | >= 5 mV | 11.13 | 11.13 | 0.0008088 |
+| tap1_rep | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | dB | <= 1 dB | 0.02402 | 0.01569 | -0.008322 |
 | tap1_tied | cin | Input capacitance at 2.4 GHz | fF | <= 30 fF | 14.37 | 14.37 | 0 |
-| tap1_tied | vout50 | Output at 50 mV peak | mV | >= 5 mV typical; >= 0.5 mV over corners | 1.969 | 2.009 | 0.04021 |
-| tap1_tied | flat | Output change, 1 to 6 GHz | dB | <= 1 dB | 0.3782 | 0.04698 | -0.3312 |
-| tap2_fwd | cin | Input capacitance at 2.4 GHz | fF | <= 40 fF | 33.5 | 33.5 | -0.002 |
-| tap2_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV typical; >= 0.5 mV over corners | 14.11 | 14.11 | -0.001876 |
-| tap2_fwd | flat | Output change, 1 to 6 GHz | dB | <= 1 dB | 0.03522 | 0.04679 | 0.01157 |
-| tap3_fwd | cin | Input capacitance at 2.4 GHz | fF | <= 60 fF | 50.09 | 50.08 | -0.0056 |
-| tap3_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV typical; >= 0.5 mV over corners | 15.34 | 15.34 | -0.006585 |
-| tap3_fwd | flat | Output change, 1 to 6 GHz | dB | <= 1 dB | 0.07672 | 0.102 | 0.02526 |
-| tap4_fwd | cin | Input capacitance at 2.4 GHz | fF | <= 80 fF | 66.6 | 66.59 | -0.012 |
-| tap4_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV typical; >= 0.5 mV over corners | 16.03 | 16.02 | -0.01263 |
-| tap4_fwd | flat | Output change, 1 to 6 GHz | dB | <= 1 dB | 0.1319 | 0.167 | 0.03503 |
+| tap1_tied | vout50 | Output at 50 mV peak | mV | >= 5 mV | 1.969 | 2.009 | 0.04021 |
+| tap1_tied | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | dB | <= 1 dB | 0.4679 | 0.04698 | -0.4209 |
+| tap2_fwd | cin | Input capacitance at 2.4 GHz | fF | <= 30 fF | 33.5 | 33.5 | -0.002 |
+| tap2_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV | 14.11 | 14.11 | -0.001876 |
+| tap2_fwd | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | dB | <= 1 dB | 0.04039 | 0.05264 | 0.01224 |
+| tap3_fwd | cin | Input capacitance at 2.4 GHz | fF | <= 30 fF | 50.09 | 50.08 | -0.0056 |
+| tap3_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV | 15.34 | 15.34 | -0.006585 |
+| tap3_fwd | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | dB | <= 1 dB | 0.08882 | 0.117 | 0.02819 |
+| tap4_fwd | cin | Input capacitance at 2.4 GHz | fF | <= 30 fF | 66.6 | 66.59 | -0.012 |
+| tap4_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV | 16.03 | 16.02 | -0.01263 |
+| tap4_fwd | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | dB | <= 1 dB | 0.1537 | 0.1933 | 0.03967 |

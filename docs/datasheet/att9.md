@@ -25,10 +25,11 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 ## Specification (extracted netlist)
 
-Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least
-margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).
+Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner
+with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared
+with); every such row stands on docs/unmet.md.
 
-| Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
+| Row | Figure | Brief's figure | Limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | loss | Loss at 2.4 GHz, deviation from atten_db | 9 dB (document 003, Figure 12) | <= 0.5 dB | 0.003451 dB | 0.00114 dB | 0.009128 dB | 9 | 0.009128 dB @tt_typ_bcs_v1.0_t85 | 0.4909 dB | PASS  | 0 |
 | flat | Loss flatness, max - min over 1 to 6 GHz | flat over 1-6 GHz (document 003, Figure 13) | <= 1.0 dB | 0.0004556 dB | 0.0004213 dB | 0.0004906 dB | 9 | 0.0004906 dB @tt_typ_wcs_v1.0_t-40 | 0.9995 dB | PASS  | 0 |
@@ -36,7 +37,7 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | r_dev | R1 = R2 and R3 drawn against eqs. (1), (2), largest deviation | R1 = R2 = 23.8, R3 = 40.6 ohm | <= 0.5 % | 0.06582 % | 0.06582 % | 0.06582 % | 1 | 0.06582 % @layout | 0.4342 % | PASS  | 0 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 205.2 um^2 | 205.2 um^2 | 205.2 um^2 | 1 | 205.2 um^2 @layout | 1295 um^2 | PASS  | 0 |
 
-### Revision reasons and scope
+### Reasons of the rows the project adds
 
 - **loss**: Project tolerance: the kit's rppd sheet resistance moves +-10 % at res_bcs/res_wcs and with temperature; 0.5 dB keeps a loopback gain reading within the brief's 0.5 dB gain-error budget once the pad is characterised.
 - **flat**: Project limit: document 003 shows the pad flat without a figure; 1 dB, the brief's detector flatness figure.

@@ -35,26 +35,27 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 ## Specification (extracted netlist)
 
-Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least
-margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).
+Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner
+with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared
+with); every such row stands on docs/unmet.md.
 
-| Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
+| Row | Figure | Brief's figure | Limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 1.2 V typical; >= 0.96 V over corners | 1.394 V | 1.338 V | 1.429 V | 3 | 1.394 V @tt_typ_typ_v1.0_t27 | 0.1942 V | PASS  | 0 |
 | voc | Output with no load at the same drive | - | >= 1.50 V typical; >= 1.20 V over corners | 1.839 V | 1.711 V | 1.862 V | 3 | 1.839 V @tt_typ_typ_v1.0_t27 | 0.3394 V | PASS  | 0 |
-| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.9718 V | 0.9718 V | 0.9718 V | 1 | 0.9718 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.9718 V | 0.9718 V | 0.9718 V | 1 | 0.9718 V @tt_typ_typ_v1.0_t27 | 0.6718 V | REPORT  | 0 |
 | pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -27.49 dBm | -27.74 dBm | -27.08 dBm | 3 | -27.08 dBm @ss_wcs_typ_v1.0_t-40 | 7.085 dBm | PASS  | 0 |
 | pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 61.47 % | 56.65 % | 64.61 % | 3 | 61.47 % @tt_typ_typ_v1.0_t27 | 41.47 % | PASS  | 0 |
-| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 383.3 kohm | 371.6 kohm | 392.3 kohm | 3 | 383.3 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 383.3 kohm | 371.6 kohm | 392.3 kohm | 3 | 371.6 kohm @ff_bcs_typ_v1.0_t85 | 370.6 kohm | REPORT  | 0 |
 | cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 20 fF | 7.74 fF | 7.579 fF | 7.89 fF | 3 | 7.89 fF @ss_wcs_typ_v1.0_t-40 | 12.11 fF | PASS  | 0 |
-| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 44.74 | 42.48 | 46.68 | 3 | 44.74 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 44.74 | 42.48 | 46.68 | 3 | 46.68 @ss_wcs_typ_v1.0_t-40 | -17.68 | REPORT  | 3 |
 | settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.01007 us | 0.009726 us | 0.01026 us | 3 | 0.01026 us @ff_bcs_typ_v1.0_t85 | 0.4897 us | PASS  | 0 |
 | ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 6.094 % | 5.9 % | 6.428 % | 3 | 6.428 % @ff_bcs_typ_v1.0_t85 | 1.572 % | PASS  | 0 |
-| vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 1.2 V | 1.383 V | 1.383 V | 1.383 V | 1 | 1.383 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 3.114 V | 3.066 V | 3.15 V | 3 | 3.114 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 1.2 V | 1.383 V | 1.383 V | 1.383 V | 1 | 1.383 V @tt_typ_typ_v1.0_t27 | 0.183 V | REPORT  | 0 |
+| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 3.114 V | 3.066 V | 3.15 V | 3 | 3.15 V @ss_wcs_typ_v1.0_t-40 | -1.83 V | REPORT  | 3 |
 | area | Area | - | <= 250 um^2 | 215.9 um^2 | 215.9 um^2 | 215.9 um^2 | 1 | 215.9 um^2 @layout | 34.09 um^2 | PASS  | 0 |
 
-### Revision reasons and scope
+### Reasons of the rows the project adds
 
 - **vout**: Project limit at the stated point, 7 to 14 % below the typical of the hand analysis (N = 1..4: 1.2, 1.0, 0.9, 0.75 V against 1.39, 1.14, 0.97, 0.84 V); 0.8 x over corners (ss/wcs/-40 C loses most: thresholds up, 0.75 V extracted at N = 4). At a fixed absorbed power the output is set by the conversion efficiency, which falls with N (more diode drops for the same power); more stages are needed for the oxide rating (row stress), not for the output. The anchor's 1 V at -20 dBm is the row pin_1v.
 - **voc**: No-load output (the diodes' own leakage is the only load): at least 1.25 x the loaded limit (measured 1.3 to 1.7 x the loaded output).
@@ -68,7 +69,7 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **vout_915**: Reported against the 2.4 GHz limit (typical only).
 - **stress**: Compared against the thin-oxide rating, see scope reason stress: extracted, typical 3.1, 2.0, 1.6, 1.4 V at N = 1..4; the hand netlist's N = 4 (1.25 V) kept it, the extracted cell needs 12 % more amplitude for the same power.
 - **area**: Project table: 250 um^2 per stage (drawn 221, 208, 202, 200 um^2 per stage at N = 1..4; the tap's table is 1500 um^2 per tap); within it and strictly increasing with N (docs/area.md).
-- **stress** (scope): The thin-oxide sg13_lv_nmos is rated for 1.2 V (+10 %, 1.32 V). At the stated point each diode of a doubler stage sees about twice the rf amplitude in reverse (node a swings +-A around its clamped level, out sits 2A above lo). Fewer stages need a larger amplitude for the same power, so the stress falls with N (this is why a harvester uses many stages); at -25 dBm even N = 4 exceeds the rating after extraction (1.41 V typical). Listed on the unmet list with its number, never failed: the way out is more stages (N = 5..6) or a thick-gate diode (sg13_hv_nmos, the coming RF switch kind), both outside the brief's N = 1..4 thin-oxide cell.
+- **stress**: The thin-oxide sg13_lv_nmos is rated for 1.2 V (+10 %, 1.32 V). At the stated point each diode of a doubler stage sees about twice the rf amplitude in reverse (node a swings +-A around its clamped level, out sits 2A above lo). Fewer stages need a larger amplitude for the same power, so the stress falls with N (this is why a harvester uses many stages); at -25 dBm even N = 4 exceeds the rating after extraction (1.41 V typical). Listed on the unmet list with its number, never failed: the way out is more stages (N = 5..6) or a thick-gate diode (sg13_hv_nmos, the coming RF switch kind), both outside the brief's N = 1..4 thin-oxide cell.
 
 ## Capacitors as drawn
 

@@ -35,26 +35,27 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 ## Specification (extracted netlist)
 
-Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least
-margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).
+Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner
+with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared
+with); every such row stands on docs/unmet.md.
 
-| Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
+| Row | Figure | Brief's figure | Limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 1.0 V typical; >= 0.80 V over corners | 1.145 V | 1.069 V | 1.213 V | 3 | 1.145 V @tt_typ_typ_v1.0_t27 | 0.1446 V | PASS  | 0 |
 | voc | Output with no load at the same drive | - | >= 1.25 V typical; >= 1.00 V over corners | 1.78 V | 1.594 V | 1.927 V | 3 | 1.78 V @tt_typ_typ_v1.0_t27 | 0.5305 V | PASS  | 0 |
-| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.6126 V | 0.6126 V | 0.6126 V | 1 | 0.6126 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.6126 V | 0.6126 V | 0.6126 V | 1 | 0.6126 V @tt_typ_typ_v1.0_t27 | 0.3126 V | REPORT  | 0 |
 | pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -25.87 dBm | -26.42 dBm | -25.43 dBm | 3 | -25.43 dBm @ss_wcs_typ_v1.0_t-40 | 5.427 dBm | PASS  | 0 |
 | pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 41.43 % | 36.15 % | 46.55 % | 3 | 36.15 % @ss_wcs_typ_v1.0_t-40 | 21.15 % | PASS  | 0 |
-| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 159.7 kohm | 148 kohm | 173.6 kohm | 3 | 159.7 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 159.7 kohm | 148 kohm | 173.6 kohm | 3 | 148 kohm @ff_bcs_typ_v1.0_t85 | 147 kohm | REPORT  | 0 |
 | cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 40 fF | 17.13 fF | 16.81 fF | 17.43 fF | 3 | 17.43 fF @ss_wcs_typ_v1.0_t-40 | 22.57 fF | PASS  | 0 |
-| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 41.27 | 37.51 | 45.63 | 3 | 41.27 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 41.27 | 37.51 | 45.63 | 3 | 45.63 @ss_wcs_typ_v1.0_t-40 | -16.63 | REPORT  | 3 |
 | settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.0262 us | 0.02557 us | 0.02626 us | 3 | 0.02626 us @ss_wcs_typ_v1.0_t-40 | 0.4737 us | PASS  | 0 |
 | ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 4.933 % | 4.933 % | 5.034 % | 3 | 5.034 % @ss_wcs_typ_v1.0_t-40 | 2.966 % | PASS  | 0 |
-| vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 1.0 V | 1.134 V | 1.134 V | 1.134 V | 1 | 1.134 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 2.01 V | 1.935 V | 2.096 V | 3 | 2.01 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 1.0 V | 1.134 V | 1.134 V | 1.134 V | 1 | 1.134 V @tt_typ_typ_v1.0_t27 | 0.134 V | REPORT  | 0 |
+| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 2.01 V | 1.935 V | 2.096 V | 3 | 2.096 V @ss_wcs_typ_v1.0_t-40 | -0.7755 V | REPORT  | 3 |
 | area | Area | - | <= 500 um^2 | 405.7 um^2 | 405.7 um^2 | 405.7 um^2 | 1 | 405.7 um^2 @layout | 94.3 um^2 | PASS  | 0 |
 
-### Revision reasons and scope
+### Reasons of the rows the project adds
 
 - **vout**: Project limit at the stated point, 7 to 14 % below the typical of the hand analysis (N = 1..4: 1.2, 1.0, 0.9, 0.75 V against 1.39, 1.14, 0.97, 0.84 V); 0.8 x over corners (ss/wcs/-40 C loses most: thresholds up, 0.75 V extracted at N = 4). At a fixed absorbed power the output is set by the conversion efficiency, which falls with N (more diode drops for the same power); more stages are needed for the oxide rating (row stress), not for the output. The anchor's 1 V at -20 dBm is the row pin_1v.
 - **voc**: No-load output (the diodes' own leakage is the only load): at least 1.25 x the loaded limit (measured 1.3 to 1.7 x the loaded output).
@@ -68,7 +69,7 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **vout_915**: Reported against the 2.4 GHz limit (typical only).
 - **stress**: Compared against the thin-oxide rating, see scope reason stress: extracted, typical 3.1, 2.0, 1.6, 1.4 V at N = 1..4; the hand netlist's N = 4 (1.25 V) kept it, the extracted cell needs 12 % more amplitude for the same power.
 - **area**: Project table: 250 um^2 per stage (drawn 221, 208, 202, 200 um^2 per stage at N = 1..4; the tap's table is 1500 um^2 per tap); within it and strictly increasing with N (docs/area.md).
-- **stress** (scope): The thin-oxide sg13_lv_nmos is rated for 1.2 V (+10 %, 1.32 V). At the stated point each diode of a doubler stage sees about twice the rf amplitude in reverse (node a swings +-A around its clamped level, out sits 2A above lo). Fewer stages need a larger amplitude for the same power, so the stress falls with N (this is why a harvester uses many stages); at -25 dBm even N = 4 exceeds the rating after extraction (1.41 V typical). Listed on the unmet list with its number, never failed: the way out is more stages (N = 5..6) or a thick-gate diode (sg13_hv_nmos, the coming RF switch kind), both outside the brief's N = 1..4 thin-oxide cell.
+- **stress**: The thin-oxide sg13_lv_nmos is rated for 1.2 V (+10 %, 1.32 V). At the stated point each diode of a doubler stage sees about twice the rf amplitude in reverse (node a swings +-A around its clamped level, out sits 2A above lo). Fewer stages need a larger amplitude for the same power, so the stress falls with N (this is why a harvester uses many stages); at -25 dBm even N = 4 exceeds the rating after extraction (1.41 V typical). Listed on the unmet list with its number, never failed: the way out is more stages (N = 5..6) or a thick-gate diode (sg13_hv_nmos, the coming RF switch kind), both outside the brief's N = 1..4 thin-oxide cell.
 
 ## Capacitors as drawn
 

@@ -35,26 +35,27 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 ## Specification (extracted netlist)
 
-Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least
-margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).
+Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner
+with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared
+with); every such row stands on docs/unmet.md.
 
-| Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
+| Row | Figure | Brief's figure | Limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 0.9 V typical; >= 0.72 V over corners | 0.973 V | 0.8887 V | 1.052 V | 3 | 0.973 V @tt_typ_typ_v1.0_t27 | 0.07305 V | PASS  | 0 |
 | voc | Output with no load at the same drive | - | >= 1.12 V typical; >= 0.90 V over corners | 1.693 V | 1.467 V | 1.881 V | 3 | 1.467 V @ss_wcs_typ_v1.0_t-40 | 0.5669 V | PASS  | 0 |
-| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.4153 V | 0.4153 V | 0.4153 V | 1 | 0.4153 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.4153 V | 0.4153 V | 0.4153 V | 1 | 0.4153 V @tt_typ_typ_v1.0_t27 | 0.1153 V | REPORT  | 0 |
 | pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -24.83 dBm | -25.4 dBm | -24.18 dBm | 3 | -24.18 dBm @ss_wcs_typ_v1.0_t-40 | 4.182 dBm | PASS  | 0 |
 | pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 29.94 % | 24.98 % | 34.99 % | 3 | 29.94 % @tt_typ_typ_v1.0_t27 | 9.941 % | PASS  | 0 |
-| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 100.2 kohm | 87.87 kohm | 114.7 kohm | 3 | 100.2 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 100.2 kohm | 87.87 kohm | 114.7 kohm | 3 | 87.87 kohm @ff_bcs_typ_v1.0_t85 | 86.87 kohm | REPORT  | 0 |
 | cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 60 fF | 24.83 fF | 24.39 fF | 25.25 fF | 3 | 25.25 fF @ss_wcs_typ_v1.0_t-40 | 34.75 fF | PASS  | 0 |
-| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 37.5 | 32.31 | 43.67 | 3 | 37.5 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 37.5 | 32.31 | 43.67 | 3 | 43.67 @ss_wcs_typ_v1.0_t-40 | -14.67 | REPORT  | 3 |
 | settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.05149 us | 0.04859 us | 0.05359 us | 3 | 0.05359 us @ss_wcs_typ_v1.0_t-40 | 0.4464 us | PASS  | 0 |
 | ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 4.727 % | 4.555 % | 5.041 % | 3 | 5.041 % @ss_wcs_typ_v1.0_t-40 | 2.959 % | PASS  | 0 |
-| vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 0.9 V | 0.9575 V | 0.9575 V | 0.9575 V | 1 | 0.9575 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 1.592 V | 1.491 V | 1.703 V | 3 | 1.592 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 0.9 V | 0.9575 V | 0.9575 V | 0.9575 V | 1 | 0.9575 V @tt_typ_typ_v1.0_t27 | 0.05749 V | REPORT  | 0 |
+| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 1.592 V | 1.491 V | 1.703 V | 3 | 1.703 V @ss_wcs_typ_v1.0_t-40 | -0.3834 V | REPORT  | 3 |
 | area | Area | - | <= 750 um^2 | 592 um^2 | 592 um^2 | 592 um^2 | 1 | 592 um^2 @layout | 158 um^2 | PASS  | 0 |
 
-### Revision reasons and scope
+### Reasons of the rows the project adds
 
 - **vout**: Project limit at the stated point, 7 to 14 % below the typical of the hand analysis (N = 1..4: 1.2, 1.0, 0.9, 0.75 V against 1.39, 1.14, 0.97, 0.84 V); 0.8 x over corners (ss/wcs/-40 C loses most: thresholds up, 0.75 V extracted at N = 4). At a fixed absorbed power the output is set by the conversion efficiency, which falls with N (more diode drops for the same power); more stages are needed for the oxide rating (row stress), not for the output. The anchor's 1 V at -20 dBm is the row pin_1v.
 - **voc**: No-load output (the diodes' own leakage is the only load): at least 1.25 x the loaded limit (measured 1.3 to 1.7 x the loaded output).
@@ -68,7 +69,7 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **vout_915**: Reported against the 2.4 GHz limit (typical only).
 - **stress**: Compared against the thin-oxide rating, see scope reason stress: extracted, typical 3.1, 2.0, 1.6, 1.4 V at N = 1..4; the hand netlist's N = 4 (1.25 V) kept it, the extracted cell needs 12 % more amplitude for the same power.
 - **area**: Project table: 250 um^2 per stage (drawn 221, 208, 202, 200 um^2 per stage at N = 1..4; the tap's table is 1500 um^2 per tap); within it and strictly increasing with N (docs/area.md).
-- **stress** (scope): The thin-oxide sg13_lv_nmos is rated for 1.2 V (+10 %, 1.32 V). At the stated point each diode of a doubler stage sees about twice the rf amplitude in reverse (node a swings +-A around its clamped level, out sits 2A above lo). Fewer stages need a larger amplitude for the same power, so the stress falls with N (this is why a harvester uses many stages); at -25 dBm even N = 4 exceeds the rating after extraction (1.41 V typical). Listed on the unmet list with its number, never failed: the way out is more stages (N = 5..6) or a thick-gate diode (sg13_hv_nmos, the coming RF switch kind), both outside the brief's N = 1..4 thin-oxide cell.
+- **stress**: The thin-oxide sg13_lv_nmos is rated for 1.2 V (+10 %, 1.32 V). At the stated point each diode of a doubler stage sees about twice the rf amplitude in reverse (node a swings +-A around its clamped level, out sits 2A above lo). Fewer stages need a larger amplitude for the same power, so the stress falls with N (this is why a harvester uses many stages); at -25 dBm even N = 4 exceeds the rating after extraction (1.41 V typical). Listed on the unmet list with its number, never failed: the way out is more stages (N = 5..6) or a thick-gate diode (sg13_hv_nmos, the coming RF switch kind), both outside the brief's N = 1..4 thin-oxide cell.
 
 ## Capacitors as drawn
 

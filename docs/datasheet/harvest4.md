@@ -35,26 +35,27 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 ## Specification (extracted netlist)
 
-Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least
-margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).
+Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner
+with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared
+with); every such row stands on docs/unmet.md.
 
-| Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
+| Row | Figure | Brief's figure | Limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | vout | Output at -25.0 dBm into 1.0 Mohm | 1 V at about -20 dBm (anchor) | >= 0.75 V typical; >= 0.60 V over corners | 0.8469 V | 0.7498 V | 0.9293 V | 3 | 0.8469 V @tt_typ_typ_v1.0_t27 | 0.09688 V | PASS  | 0 |
 | voc | Output with no load at the same drive | - | >= 0.94 V typical; >= 0.75 V over corners | 1.591 V | 1.311 V | 1.799 V | 3 | 1.311 V @ss_wcs_typ_v1.0_t-40 | 0.561 V | PASS  | 0 |
-| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.2974 V | 0.2974 V | 0.2974 V | 1 | 0.2974 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 1 |
+| vout_heavy | Output into 100 kohm at the same drive | - | reported against >= 0.3 V | 0.2974 V | 0.2974 V | 0.2974 V | 1 | 0.2974 V @tt_typ_typ_v1.0_t27 | -0.002628 V | REPORT  | 1 |
 | pin_1v | Input power for 1 V into 1.0 Mohm | about -20 dBm (anchor) | <= -20 dBm | -23.91 dBm | -24.57 dBm | -22.65 dBm | 3 | -22.65 dBm @ss_wcs_typ_v1.0_t-40 | 2.654 dBm | PASS  | 0 |
 | pce | Power-conversion efficiency at the stated point | tens of percent (anchor) | >= 20 % typical; >= 15 % over corners | 22.68 % | 17.78 % | 27.31 % | 3 | 22.68 % @tt_typ_typ_v1.0_t27 | 2.68 % | PASS  | 0 |
-| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 78.62 kohm | 66.19 kohm | 92.9 kohm | 3 | 78.62 kohm @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| rin | Input resistance (parallel) at 2.4 GHz, stated point | - | reported against >= 1 kohm | 78.62 kohm | 66.19 kohm | 92.9 kohm | 3 | 66.19 kohm @ff_bcs_typ_v1.0_t85 | 65.19 kohm | REPORT  | 0 |
 | cin | Input capacitance (parallel) at 2.4 GHz, stated point | - | <= 80 fF | 34.32 fF | 33.74 fF | 34.86 fF | 3 | 34.86 fF @ss_wcs_typ_v1.0_t-40 | 45.14 fF | PASS  | 0 |
-| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 40.68 | 33.68 | 48.84 | 3 | 40.68 @tt_typ_typ_v1.0_t27 | - | REPORT  | 3 |
+| q_in | Input quality factor (omega Rp Cp) at the stated point | - | reported against <= 29 | 40.68 | 33.68 | 48.84 | 3 | 48.84 @ss_wcs_typ_v1.0_t-40 | -19.84 | REPORT  | 3 |
 | settle | Settling from power-up to 90 % into 1.0 Mohm | - | <= 0.5 us | 0.08609 us | 0.07889 us | 0.09116 us | 3 | 0.09116 us @ss_wcs_typ_v1.0_t-40 | 0.4088 us | PASS  | 0 |
 | ripple | Output ripple, peak to peak, relative to the output | - | <= 8 % | 4.725 % | 4.402 % | 5.273 % | 3 | 5.273 % @ss_wcs_typ_v1.0_t-40 | 2.727 % | PASS  | 0 |
-| vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 0.75 V | 0.8235 V | 0.8235 V | 0.8235 V | 1 | 0.8235 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
-| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 1.41 V | 1.294 V | 1.533 V | 3 | 1.41 V @tt_typ_typ_v1.0_t27 | - | REPORT  | 2 |
+| vout_915 | Output at 915 MHz into 1.0 Mohm at the same drive | - | reported against >= 0.75 V | 0.8235 V | 0.8235 V | 0.8235 V | 1 | 0.8235 V @tt_typ_typ_v1.0_t27 | 0.07355 V | REPORT  | 0 |
+| stress | Diode reverse voltage at the stated point (2 x rf peak) | - | reported against <= 1.32 V | 1.41 V | 1.294 V | 1.533 V | 3 | 1.533 V @ss_wcs_typ_v1.0_t-40 | -0.213 V | REPORT  | 2 |
 | area | Area | - | <= 1000 um^2 | 781.8 um^2 | 781.8 um^2 | 781.8 um^2 | 1 | 781.8 um^2 @layout | 218.2 um^2 | PASS  | 0 |
 
-### Revision reasons and scope
+### Reasons of the rows the project adds
 
 - **vout**: Project limit at the stated point, 7 to 14 % below the typical of the hand analysis (N = 1..4: 1.2, 1.0, 0.9, 0.75 V against 1.39, 1.14, 0.97, 0.84 V); 0.8 x over corners (ss/wcs/-40 C loses most: thresholds up, 0.75 V extracted at N = 4). At a fixed absorbed power the output is set by the conversion efficiency, which falls with N (more diode drops for the same power); more stages are needed for the oxide rating (row stress), not for the output. The anchor's 1 V at -20 dBm is the row pin_1v.
 - **voc**: No-load output (the diodes' own leakage is the only load): at least 1.25 x the loaded limit (measured 1.3 to 1.7 x the loaded output).
@@ -68,7 +69,7 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 - **vout_915**: Reported against the 2.4 GHz limit (typical only).
 - **stress**: Compared against the thin-oxide rating, see scope reason stress: extracted, typical 3.1, 2.0, 1.6, 1.4 V at N = 1..4; the hand netlist's N = 4 (1.25 V) kept it, the extracted cell needs 12 % more amplitude for the same power.
 - **area**: Project table: 250 um^2 per stage (drawn 221, 208, 202, 200 um^2 per stage at N = 1..4; the tap's table is 1500 um^2 per tap); within it and strictly increasing with N (docs/area.md).
-- **stress** (scope): The thin-oxide sg13_lv_nmos is rated for 1.2 V (+10 %, 1.32 V). At the stated point each diode of a doubler stage sees about twice the rf amplitude in reverse (node a swings +-A around its clamped level, out sits 2A above lo). Fewer stages need a larger amplitude for the same power, so the stress falls with N (this is why a harvester uses many stages); at -25 dBm even N = 4 exceeds the rating after extraction (1.41 V typical). Listed on the unmet list with its number, never failed: the way out is more stages (N = 5..6) or a thick-gate diode (sg13_hv_nmos, the coming RF switch kind), both outside the brief's N = 1..4 thin-oxide cell.
+- **stress**: The thin-oxide sg13_lv_nmos is rated for 1.2 V (+10 %, 1.32 V). At the stated point each diode of a doubler stage sees about twice the rf amplitude in reverse (node a swings +-A around its clamped level, out sits 2A above lo). Fewer stages need a larger amplitude for the same power, so the stress falls with N (this is why a harvester uses many stages); at -25 dBm even N = 4 exceeds the rating after extraction (1.41 V typical). Listed on the unmet list with its number, never failed: the way out is more stages (N = 5..6) or a thick-gate diode (sg13_hv_nmos, the coming RF switch kind), both outside the brief's N = 1..4 thin-oxide cell.
 
 ## Capacitors as drawn
 

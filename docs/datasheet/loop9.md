@@ -33,10 +33,11 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 ## Specification (extracted netlist)
 
-Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least
-margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).
+Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner
+with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared
+with); every such row stands on docs/unmet.md.
 
-| Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
+| Row | Figure | Brief's figure | Limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | loss_err | Loss at 2.4 GHz against atten_db + two switches' loss | 9 dB plus the two switches' loss (issue 15) | <= 1.0 dB | 0.3722 dB | 0.3154 dB | 0.4476 dB | 3 | 0.4476 dB @ss_wcs_wcs_v0.9091_t85 | 0.5524 dB | PASS  | 0 |
 | flat | Loss flatness, max - min over 1 to 6 GHz | flat over 1-6 GHz (document 003, Figure 13) | <= 1.5 dB | 0.8624 dB | 0.7497 dB | 1.009 dB | 3 | 1.009 dB @ss_wcs_wcs_v0.9091_t85 | 0.4909 dB | PASS  | 0 |
@@ -44,7 +45,7 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | match | /S11/ at in, path on, worst over 1 to 6 GHz | input match (issue 15) | <= -10 dB | -12.38 dB | -12.73 dB | -11.81 dB | 3 | -11.81 dB @ss_wcs_wcs_v0.9091_t85 | 1.814 dB | PASS  | 0 |
 | area | Area | - | <= 4000 um^2 | 2774 um^2 | 2774 um^2 | 2774 um^2 | 1 | 2774 um^2 @layout | 1226 um^2 | PASS  | 0 |
 
-### Revision reasons and scope
+### Reasons of the rows the project adds
 
 - **loss_err**: Project tolerance: the expected loss is atten_db plus twice the insertion loss of the same switch (hand-written netlist, same corner, same deck); 1 dB covers the pad's rppd spread (att9: within 0.5 dB), the switches' extraction (0.1 to 0.2 dB each) and the wiring between them.
 - **flat**: Project limit: the pad is flat within 0.1 dB; each switch's loss rises about 0.3 dB from 1 to 6 GHz (its off shunt capacitance), so two switches and the pad stay within 1.5 dB.

@@ -32,10 +32,11 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 ## Specification (extracted netlist)
 
-Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least
-margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).
+Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner
+with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared
+with); every such row stands on docs/unmet.md.
 
-| Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
+| Row | Figure | Brief's figure | Limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | il24 | Insertion loss on, 2.4 GHz | about 1 dB at 2.4 GHz (published 0.13-0.35 um CMOS switches) | <= 1.5 dB | 0.9226 dB | 0.6907 dB | 1.214 dB | 3 | 1.214 dB @ss_wcs_wcs_v0.9091_t85 | 0.2864 dB | PASS  | 0 |
 | il6 | Insertion loss on, 6 GHz | - (the anchor is given at 2.4 GHz) | <= 2.0 dB | 1.247 dB | 0.9838 dB | 1.578 dB | 3 | 1.578 dB @ss_wcs_wcs_v0.9091_t85 | 0.4221 dB | PASS  | 0 |
@@ -48,7 +49,7 @@ margin; unmet = corners outside the pass/fail scope that miss the limit (listed 
 | ictl | DC current of a control pin, high | - | <= 10 nA | 0.1584 nA | 0.144 nA | 0.1728 nA | 3 | 0.1728 nA @ff_bcs_bcs_v1.0909_t-40 | 9.827 nA | PASS  | 0 |
 | area | Area | - | <= 2500 um^2 | 1101 um^2 | 1101 um^2 | 1101 um^2 | 1 | 1101 um^2 @layout | 1399 um^2 | PASS  | 0 |
 
-### Revision reasons and scope
+### Reasons of the rows the project adds
 
 - **il24**: Project limit: the loopback reads a gain through two switches and the 9 dB pad, so the switch loss must be small against the pad and known, not minimal; 1.5 dB over corners leaves the extracted typical near the anchor (Ron of the 140 um series device at 3.0 V, ss, 85 C sets the worst corner; docs/sizing/rfsw.md).
 - **il6**: Project limit: the off shunt device and the junctions load port 2 at 6 GHz; 2 dB keeps the 1-6 GHz loopback flatness within the pad's 1 dB plus the switches.

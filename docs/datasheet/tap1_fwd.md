@@ -37,33 +37,30 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 ## Specification (extracted netlist)
 
-Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least
-margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).
+Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner
+with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared
+with); every such row stands on docs/unmet.md.
 
-| Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
+| Row | Figure | Brief's figure | Limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.82 fF | 16.3 fF | 18.13 fF | 4 | 18.13 fF @ff_wcs_wcs_v1.1_t85 | 11.87 fF | PASS  | 0 |
-| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0013 dB | 0.0013 dB | 0.0144 dB | 4 | 0.0144 dB @ff_bcs_bcs_v1.1_t85 | 0.0856 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.68 mV | 0.2752 mV | 11.68 mV | 3 | 11.68 mV @tt_typ_typ_v1.0_t27 | 6.679 mV | PASS  | 1 |
+| loading | Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0013 dB | 0.0013 dB | 0.0144 dB | 4 | 0.0144 dB @ff_bcs_bcs_v1.1_t85 | 0.0856 dB | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 11.68 mV | 0.2752 mV | 11.68 mV | 3 | 0.2752 mV @ss_wcs_wcs_v0.9_t-40 | -4.725 mV | FAIL  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.009607 dB | 0.009607 dB | 0.2482 dB | 3 | 0.07505 dB @ff_bcs_bcs_v1.1_t85 | 0.925 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2388 dB | 0.2245 dB | 0.2923 dB | 3 | 0.2923 dB @ss_wcs_wcs_v0.9_t27 | 0.2077 dB | PASS (with mismatch abs(mean) + 3 sigma 0.195 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.009861 dB | 0.7775 dB | 2 | 0.7775 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4604 us | 0.01708 us | 3.255 us | 3 | 0.4604 us @tt_typ_typ_v1.0_t27 | 0.5396 us | PASS  | 1 |
+| flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | 0.009741 dB | 0.009741 dB | 0.2482 dB | 3 | 0.2482 dB @ss_wcs_wcs_v0.9_t-40 | 0.7518 dB | PASS  | 0 |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2388 dB | 0.2388 dB | 0.4415 dB | 3 | 0.4415 dB @ff_bcs_bcs_v1.1_t27 | 0.05854 dB | PASS (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.195 dB) | 0 |
+| gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.4021 dB | 2.989 dB | 2 | 2.989 dB @ss_wcs_wcs_v0.9_t-40 | -1.489 dB | REPORT (through the typical 27 C curve) | 1 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4604 us | 0.01708 us | 3.255 us | 4 | 3.255 us @ss_wcs_wcs_v0.9_t-40 | -2.255 us | FAIL  | 2 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 302.8 um^2 | 302.8 um^2 | 302.8 um^2 | 1 | 302.8 um^2 @layout | 1197 um^2 | PASS  | 0 |
 | model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.16 dB | 0.16 dB | 0.16 dB | 1 | 0.16 dB @tt_typ_typ_v1.0_t27 | 0.34 dB | PASS (worst point a0_03) | 0 |
-| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0014 dB | 0.0005 dB | 0.0218 dB | 4 | 0.0014 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0014 dB | 0.0005 dB | 0.0218 dB | 4 | 0.0218 dB @ff_bcs_bcs_v1.1_t85 | 0.0782 dB | REPORT  | 0 |
 | p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1932 dB | 0.1932 dB | 0.1932 dB | 1 | 0.1932 dB @tt_typ_typ_v1.0_t27 | 0.8068 dB | PASS  | 0 |
 
-### Revision reasons and scope
+### Reasons of the rows the project adds
 
-- **vout50**: Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous.
-- **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
-- **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
-- **cold** (scope): Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release.
-- **gain_i** (scope): Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail.
-- **model_i** (scope): Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell.
-- **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
+- **model**: The specification's invariant: the model stays within 0.5 dB of extracted transistor simulation at the sampled points.
+- **loading_both**: Project row: the specification's 0.1 dB loading row is that of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
+- **p1db_err**: Project row (Embedded Built-In-Test Detection Circuit for Radio Frequency Systems and Circuits (Zhang, Farrell), Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
 
 ## Capacitors as drawn
 
@@ -182,19 +179,20 @@ Worked example (typical corner, gain bench, -25 dBm available at the input): the
 0.01753 V pk (-25.12 dBm) and 0.1004 V pk (-9.96 dBm): gain
 15.16 dB; the LNA's S21 (taps on) is 15.14 dB.
 
-Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
-against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
+Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical
+(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through
+each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
 transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
 the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
 transient's fundamental voltage gain).
 
-| Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.19 | 0.044 | -0.180 | -0.145 | 0.009 | 1.496 | 42.02 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.9 | 0.777 | -0.192 | -0.221 | -0.749 | 0.03095 | 2.225 |
-| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.43 | 0.010 | -0.110 | -0.067 | -0.033 | 0.9288 | 25.52 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.57 | 0.098 | -0.200 | -0.234 | -0.064 | 0.8556 | 22.26 |
-| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.4 | 0.030 | -0.088 | -0.065 | 0.007 | 1.467 | 45 |
+| Corner | S21 [dB] | Error, 27 C curve [dB] | Read, own curve [dB] | Error, own curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | 15.14 | 0.044 | 15.19 | 0.044 | -0.180 | -0.145 | 0.009 | 1.496 | 42.02 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 2.989 | 14.9 | 0.777 | -0.192 | -0.221 | -0.749 | 0.03095 | 2.225 |
+| ff_bcs_bcs_v1.1_t85 | 14.42 | 0.402 | 14.43 | 0.010 | -0.110 | -0.067 | -0.033 | 0.9288 | 25.52 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 0.110 | 14.57 | 0.098 | -0.200 | -0.234 | -0.064 | 0.8556 | 22.26 |
+| ff_bcs_bcs_v1.1_t27 | 15.37 | 0.247 | 15.4 | 0.030 | -0.088 | -0.065 | 0.007 | 1.467 | 45 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 

@@ -39,41 +39,40 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 ## Specification (extracted netlist)
 
-Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least
-margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).
+Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner
+with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared
+with); every such row stands on docs/unmet.md.
 
-| Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
+| Row | Figure | Brief's figure | Limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 13.9 fF | 13.9 fF | 14.46 fF | 4 | 14.46 fF @ff_wcs_wcs_v1.1_t85 | 15.54 fF | PASS  | 0 |
-| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.001 dB | 0.001 dB | 0.0097 dB | 4 | 0.0097 dB @ff_bcs_bcs_v1.1_t85 | 0.0903 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.13 mV | 1.304 mV | 12.84 mV | 3 | 1.304 mV @ss_wcs_wcs_v0.9_t-40 | 0.8042 mV | PASS  | 0 |
+| loading | Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.001 dB | 0.001 dB | 0.0097 dB | 4 | 0.0097 dB @ff_bcs_bcs_v1.1_t85 | 0.0903 dB | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 11.13 mV | 1.304 mV | 12.84 mV | 3 | 1.304 mV @ss_wcs_wcs_v0.9_t-40 | -3.696 mV | FAIL  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.0219 dB | 0.0151 dB | 0.06585 dB | 3 | 0.06585 dB @ss_wcs_wcs_v0.9_t-40 | 0.9341 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.4054 dB | 0.4054 dB | 99.41 dB | 3 | 0.4054 dB @tt_typ_typ_v1.0_t27 | - | PASS (with mismatch abs(mean) + 3 sigma 0.405 dB) | 1 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.05427 dB | 0.8747 dB | 2 | 0.8747 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
+| flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | 0.02402 dB | 0.0151 dB | 0.06585 dB | 3 | 0.06585 dB @ss_wcs_wcs_v0.9_t-40 | 0.9341 dB | PASS  | 0 |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.4054 dB | 0.4054 dB | 0.7604 dB | 3 | 0.7604 dB @ss_wcs_wcs_v0.9_t27 | -0.2604 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.405 dB) | 2 |
+| gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.04043 dB | 0.9236 dB | 2 | 0.9236 dB @ss_wcs_wcs_v0.9_t-40 | 0.5764 dB | REPORT (through the typical 27 C curve) | 0 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.3683 us | 0.05583 us | 0.8917 us | 4 | 0.8917 us @ss_wcs_wcs_v0.9_t27 | 0.1083 us | PASS  | 0 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 650.2 um^2 | 650.2 um^2 | 650.2 um^2 | 1 | 650.2 um^2 @layout | 849.8 um^2 | PASS  | 0 |
-| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.695 dB | 0.695 dB | 0.695 dB | 1 | 0.695 dB @tt_typ_typ_v1.0_t27 | - | PASS (worst point a27_005) | 1 |
-| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0009 dB | 0.0009 dB | 0.0139 dB | 4 | 0.0009 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.695 dB | 0.695 dB | 0.695 dB | 1 | 0.695 dB @tt_typ_typ_v1.0_t27 | -0.195 dB | FAIL (worst point a27_005) | 1 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0009 dB | 0.0009 dB | 0.0139 dB | 4 | 0.0139 dB @ff_bcs_bcs_v1.1_t85 | 0.0861 dB | REPORT  | 0 |
 | p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1088 dB | 0.1088 dB | 0.1088 dB | 1 | 0.1088 dB @tt_typ_typ_v1.0_t27 | 0.8912 dB | PASS  | 0 |
 | vbody_pin | Body pin voltage at the bias current | - | <= 0.9 V | 0.6344 V | 0.4964 V | 0.7785 V | 3 | 0.7785 V @ss_wcs_wcs_v0.9_t-40 | 0.1215 V | PASS  | 0 |
-| settle_ref | Settling to 90 % of the reading out - out_ref | <= 1 us | <= 1 us | 0.3683 us | 0.05583 us | 0.6583 us | 3 | 0.6583 us @ss_wcs_wcs_v0.9_t-40 | 0.3417 us | PASS  | 0 |
-| vout50_ref | Reading out - out_ref at 50 mV peak, change against zero RF | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 11.13 mV | 1.295 mV | 12.84 mV | 3 | 1.295 mV @ss_wcs_wcs_v0.9_t-40 | 0.7948 mV | PASS  | 0 |
+| settle_ref | Settling to 90 % of the reading out - out_ref | <= 1 us | <= 1 us | 0.3683 us | 0.05583 us | 0.8917 us | 4 | 0.8917 us @ss_wcs_wcs_v0.9_t27 | 0.1083 us | PASS  | 0 |
+| vout50_ref | Reading out - out_ref at 50 mV peak, change against zero RF | >= 5 mV | >= 5 mV | 11.13 mV | 1.295 mV | 12.84 mV | 4 | 1.295 mV @ss_wcs_wcs_v0.9_t-40 | -3.705 mV | FAIL  | 2 |
 | ped_reject | Pedestal rejected by the replica: sensing pedestal over the residual out - out_ref at zero RF (abs(mean) + 3 sigma, Monte Carlo) | - | >= 12 dB | 14.65 dB | 14.35 dB | 22.21 dB | 3 | 14.35 dB @tt_typ_typ_v1.0_t85 | 2.351 dB | PASS (30 states per temperature) | 0 |
-| ped_resid | Residual pedestal out - out_ref at zero RF, abs(mean) + 3 sigma (Monte Carlo) | - | reported against <= 0.5 mV | 3.407 mV | 1.635 mV | 3.407 mV | 3 | 2.785 mV @tt_typ_typ_v1.0_t-40 | - | REPORT (30 states per temperature) | 3 |
+| ped_resid | Residual pedestal out - out_ref at zero RF, abs(mean) + 3 sigma (Monte Carlo) | - | reported against <= 0.5 mV | 3.407 mV | 1.635 mV | 3.407 mV | 3 | 3.407 mV @tt_typ_typ_v1.0_t27 | -2.907 mV | REPORT (30 states per temperature) | 3 |
 
-### Revision reasons and scope
+### Reasons of the rows the project adds
 
-- **vout50**: Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous.
-- **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
-- **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
+- **model**: The specification's invariant: the model stays within 0.5 dB of extracted transistor simulation at the sampled points.
+- **loading_both**: Project row: the specification's 0.1 dB loading row is that of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
+- **p1db_err**: Project row (Embedded Built-In-Test Detection Circuit for Radio Frequency Systems and Circuits (Zhang, Farrell), Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
 - **vbody_pin**: Project row of the current-fed body: the compliance the body current source must have. 0.9 V leaves 0.3 V of headroom under the 1.2 V supply for an on-chip current source (a later bias leaf) and keeps the tub/substrate junction far from breakdown; the junction voltage rises about 2 mV/K as it cools (docs/sizing/tap.md section 5).
-- **vout50_ref**: The output row, read as the user of a replica reads it: the replica shares the sensing tap's body node, so what the RF does to that node reaches out_ref too; same limits as the output row.
+- **settle_ref**: The settling row, read as the user of a replica reads it: the replica shares the sensing tap's surroundings, so a slow shift under RF may reach both outputs; same limit as the output's settling row, which stays.
+- **vout50_ref**: The output row, read as the user of a replica reads it: what the RF does to the sensing tap's surroundings may reach out_ref too; same limit as the output row, which stays.
 - **ped_reject**: Project row of the replica: it must remove at least three quarters of the pedestal at every temperature, mismatch included (residual at most a quarter of the pedestal it replaces), so that one zero reading with RF off holds while the die's temperature moves; fixed-seed Monte Carlo of the zero-RF operating point with the kit mismatch sections at -40, 27 and 85 C (mos_tt), both body pins fed the same current. A replica whose p-well is not biased like the sensing tap's (strap open, another current) leaves the whole pedestal.
-- **ped_resid**: Compared with the smallest output the spec guarantees over corners (0.5 mV at 50 mV peak): below it a reading needs no zero at all. Beyond it the user takes one zero reading of out - out_ref with RF off (datasheet procedure), as with a plain tap, but once rather than at every temperature.
-- **cold** (scope): Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release.
-- **gain_i** (scope): Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail.
-- **model_i** (scope): Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell.
-- **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
+- **ped_resid**: Compared with a tenth of the smallest output the specification guarantees (5 mV at 50 mV peak, every corner): below it a reading needs no zero at all. Beyond it the user takes one zero reading of out - out_ref with RF off (datasheet procedure), as with a plain tap, but once rather than at every temperature.
 
 ## Capacitors as drawn
 
@@ -208,19 +207,20 @@ Worked example (typical corner, gain bench, -25 dBm available at the input): the
 0.01758 V pk (-25.10 dBm) and 0.1004 V pk (-9.97 dBm): gain
 15.13 dB; the LNA's S21 (taps on) is 15.14 dB.
 
-Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
-against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
+Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical
+(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through
+each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
 transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
 the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
 transient's fundamental voltage gain).
 
-| Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.000 | -0.180 | -0.143 | -0.038 | 1.415 | 40.45 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 14.8 | 0.875 | -0.192 | -0.215 | -0.852 | 0.159 | 7.147 |
-| ff_bcs_bcs_v1.1_t85 | 14.43 | 14.48 | 0.054 | -0.106 | -0.068 | 0.016 | 1.661 | 40.54 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | none | 99.000 | -0.201 | -0.222 | - | 0.5762 | 17.31 |
-| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.42 | 0.045 | -0.086 | -0.065 | 0.023 | 1.855 | 52.25 |
+| Corner | S21 [dB] | Error, 27 C curve [dB] | Read, own curve [dB] | Error, own curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | 15.14 | 0.000 | 15.14 | 0.000 | -0.180 | -0.143 | -0.038 | 1.415 | 40.45 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 0.924 | 14.8 | 0.875 | -0.192 | -0.215 | -0.852 | 0.159 | 7.147 |
+| ff_bcs_bcs_v1.1_t85 | 14.43 | 0.040 | 14.48 | 0.054 | -0.106 | -0.068 | 0.016 | 1.661 | 40.54 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 0.355 | none | 99.000 | -0.201 | -0.222 | - | 0.5762 | 17.31 |
+| ff_bcs_bcs_v1.1_t27 | 15.37 | 0.130 | 15.42 | 0.045 | -0.086 | -0.065 | 0.023 | 1.855 | 52.25 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 

@@ -37,37 +37,32 @@ In the order of every view (SPICE, CDL, LEF, symbol, model).
 
 ## Specification (extracted netlist)
 
-Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Worst = the in-scope corner with the least
-margin; unmet = corners outside the pass/fail scope that miss the limit (listed in docs/unmet.md).
+Typical = mos_tt, cap_typ, res_typ, nominal bias, 27 C. Every corner run is judged. Worst = the corner
+with the least margin; missed = corners that miss the limit (a report row: beyond the figure it is compared
+with); every such row stands on docs/unmet.md.
 
-| Row | Figure | Brief's figure | Project limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Unmet |
+| Row | Figure | Brief's figure | Limit | Typical | Min | Max | Corners | Worst (corner) | Margin | Status | Missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 40 fF | 33.5 fF | 32.56 fF | 35.7 fF | 4 | 35.7 fF @ff_wcs_wcs_v1.1_t85 | 4.304 fF | PASS  | 0 |
-| loading | Loading of the LNA under test: S21 change with one tap (worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.0247 dB | 4 | 0.0247 dB @ff_bcs_bcs_v1.1_t85 | 0.0753 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV typical; >= 0.5 mV over corners | 14.11 mV | 0.2459 mV | 14.11 mV | 3 | 14.11 mV @tt_typ_typ_v1.0_t27 | 9.111 mV | PASS  | 1 |
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 33.5 fF | 32.56 fF | 35.7 fF | 4 | 35.7 fF @ff_wcs_wcs_v1.1_t85 | -5.696 fF | FAIL  | 4 |
+| loading | Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.0247 dB | 4 | 0.0247 dB @ff_bcs_bcs_v1.1_t85 | 0.0753 dB | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 14.11 mV | 0.2459 mV | 14.11 mV | 3 | 0.2459 mV @ss_wcs_wcs_v0.9_t-40 | -4.754 mV | FAIL  | 1 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
-| flat | Output change, 1 to 6 GHz | <= 1 dB | <= 1 dB | 0.03522 dB | 0.03522 dB | 0.2181 dB | 3 | 0.06001 dB @ff_bcs_bcs_v1.1_t85 | 0.94 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply | <= 0.5 dB | <= 0.5 dB | 0.2974 dB | 0.292 dB | 0.3573 dB | 3 | 0.3573 dB @ss_wcs_wcs_v0.9_t27 | 0.1427 dB | PASS (with mismatch abs(mean) + 3 sigma 0.262 dB) | 0 |
-| gain_err_temp | Extracted-gain error over temperature | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.02456 dB | 0.7028 dB | 2 | 0.7028 dB @ss_wcs_wcs_v0.9_t-40 | - | REPORT (curve at the same temperature) | 0 |
-| settle | Settling to 90 % | <= 1 us | <= 1.0 us | 0.8492 us | 0.0425 us | 2.452 us | 3 | 0.8492 us @tt_typ_typ_v1.0_t27 | 0.1508 us | PASS  | 1 |
+| flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | 0.04039 dB | 0.04039 dB | 0.2181 dB | 3 | 0.2181 dB @ss_wcs_wcs_v0.9_t-40 | 0.7819 dB | PASS  | 0 |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2974 dB | 0.2974 dB | 0.7883 dB | 3 | 0.7883 dB @ss_wcs_wcs_v0.9_t27 | -0.2883 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.262 dB) | 2 |
+| gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.3701 dB | 2.093 dB | 2 | 2.093 dB @ss_wcs_wcs_v0.9_t-40 | -0.5933 dB | REPORT (through the typical 27 C curve) | 1 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.8492 us | 0.0425 us | 2.659 us | 4 | 2.659 us @ss_wcs_wcs_v0.9_t27 | -1.659 us | FAIL  | 2 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 533.3 um^2 | 533.3 um^2 | 533.3 um^2 | 1 | 533.3 um^2 @layout | 966.7 um^2 | PASS  | 0 |
 | model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.04 dB | 0.04 dB | 0.04 dB | 1 | 0.04 dB @tt_typ_typ_v1.0_t27 | 0.46 dB | PASS (worst point a85_03) | 0 |
-| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the brief's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.0359 dB | 4 | 0.0023 dB @tt_typ_typ_v1.0_t27 | - | REPORT  | 0 |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.0359 dB | 4 | 0.0359 dB @ff_bcs_bcs_v1.1_t85 | 0.0641 dB | REPORT  | 0 |
 | p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1801 dB | 0.1801 dB | 0.1801 dB | 1 | 0.1801 dB @tt_typ_typ_v1.0_t27 | 0.8199 dB | PASS  | 0 |
 | vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.25 V | 1.578 V | 1.334 V | 1.675 V | 3 | 1.334 V @ss_wcs_wcs_v0.9_t-40 | 0.08368 V | PASS  | 0 |
 
-### Revision reasons and scope
+### Reasons of the rows the project adds
 
-- **cin**: Revised for N stages: every stage's C1 hangs on rf, so Cin is the sum of N stage inputs (17.7 fF worst for one stage, docs/datasheet/tap1_fwd.md); 20 fF per stage. The row that protects the circuit under test is the loading row (<= 0.1 dB), which keeps the brief's figure.
-- **vout50**: Revised (docs/sizing/tap.md). 5 mV kept at typical (mos_tt, 27 C); over corners >= 0.5 mV. At mos_ss the diodes sit in deep subthreshold: docs/sizing/tap.md measures 0.5 to 1.5 mV at mos_ss/-40 C for every grid size. 0.5 mV is 50x the 10 uV resolution of a 5.5-digit voltmeter on its 100 mV range, so the reading stays unambiguous.
-- **settle**: Revised for N stages: the N hold capacitors charge in series through N diode pairs, so settling grows with N (0.48 us for one stage at typical); 0.5 us per stage. A DC voltmeter integrates over one power-line cycle (20 ms), four orders of magnitude longer.
-- **loading_both**: Project row (issue 17): the brief's 0.1 dB row is the loading of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
-- **p1db_err**: Project row (issue 17; document 000, Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
+- **model**: The specification's invariant: the model stays within 0.5 dB of extracted transistor simulation at the sampled points.
+- **loading_both**: Project row: the specification's 0.1 dB loading row is that of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it.
+- **p1db_err**: Project row (Embedded Built-In-Test Detection Circuit for Radio Frequency Systems and Circuits (Zhang, Farrell), Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step).
 - **vout_large**: Project row of the multi-stage tap: in the large-signal regime every stage adds to the output, so a reading near compression resolves finer (one stage: 1.09 V at 1 V peak, typical; 0.95 V at ss/-40 C); at 20 mV peak the gain of more stages is only about 1.35x (square-law regime). Each added stage adds less (its C1 sees a swing divided by the hold nodes below it): typical +0.49, +0.37, +0.30 V, at ss/-40 C +0.39, +0.30, +0.24 V (short form, extracted, 2026-12-16). Limit: 1 V + 0.25 V per added stage at every corner.
-- **cold** (scope): Body forward (a fixed bias voltage) only: at -40 C the 0.6 V body bias no longer opens the body junctions: docs/sizing/tap.md section 4 measures 0.015 nA and a 0.07 mV pedestal per stage, so the diodes fall back to the tied regime (gigaohm zero-bias resistance). A failure of the 50 mV rows (output, flatness, settling) at -40 C is listed on the unmet list with its number instead of failing the check; the limits stay. A current-fed body (body forward_i, the replica tap tap1_rep) has no cold cut: its rows pass or fail at -40, 27 and 85 C, but its gain row is listed (scope gain_i), so the signed-off detectors tap1..4_fwd stay voltage-biased in this release.
-- **gain_i** (scope): Body forward_i only: at mos_ss, 27 C the current-fed tap's transfer turns negative below about 20 mV peak (the pedestal follows the body node, which the RF pulls down as it redistributes the junction currents; -0.19 mV at 14 mV peak on the extracted tap1_rep), so the gain bench's -25 dBm input, 18 mV at the LNA's input tap, cannot be read back through the curve (shown as 99 dB). The row is listed with its number until the p-wells are held by a stiff bias that still tracks the junction (a current-fed reference junction buffered onto the wells: the bias leaf of issue 16). Voltage-biased taps keep the row pass/fail.
-- **model_i** (scope): Body forward_i only: the Verilog-A stage model (blocks/tap/model/daisy_tap.va) was built and fitted for a body held at a voltage. Fed a current, its body node settles where the model's junction law puts it, and the fit does not yet reach 0.5 dB over the sampled points (worst point and figure on the unmet list; the calibration ends with errors up to 2.6 dB at -40 C on tap3_fwd). The model row is listed, with its number, until the model learns the current-fed body; the transistor-level spec rows are signed off on the extracted cell.
-- **tied** (scope): Body tied is the large-signal (harvesting, output-side) variant: with its gigaohm zero-bias diode resistance it rectifies 50 mV to a few mV only within 1 us, below the 5 mV limit (docs/sizing/tap.md). Its failures of the small-signal rows are listed on the unmet list with their numbers; DRC, LVS, extraction, input capacitance, loading and area are judged as for the forward tap.
 
 ## Capacitors as drawn
 
@@ -176,19 +171,20 @@ Worked example (typical corner, gain bench, -25 dBm available at the input): the
 0.01755 V pk (-25.11 dBm) and 0.1002 V pk (-9.99 dBm): gain
 15.13 dB; the LNA's S21 (taps on) is 15.14 dB.
 
-Gain read from the two taps at every bench corner (each tap's transfer curve at the same corner). The error
-against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
+Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical
+(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through
+each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
 transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
 the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
 transient's fundamental voltage gain).
 
-| Corner | S21 [dB] | Read from the taps [dB] | Error [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.036 | -0.182 | -0.141 | -0.005 | 1.786 | 52 |
-| ss_wcs_wcs_v0.9_t-40 | 15.69 | 14.99 | 0.703 | -0.188 | -0.211 | -0.679 | 0.0292 | 1.739 |
-| ff_bcs_bcs_v1.1_t85 | 14.40 | 14.43 | 0.025 | -0.118 | -0.065 | -0.028 | 1.354 | 37.32 |
-| ss_wcs_wcs_v0.9_t27 | 14.68 | 14.59 | 0.095 | -0.197 | -0.218 | -0.075 | 0.7194 | 22.4 |
-| ff_bcs_bcs_v1.1_t27 | 15.36 | 15.39 | 0.030 | -0.094 | -0.063 | -0.001 | 1.95 | 62.76 |
+| Corner | S21 [dB] | Error, 27 C curve [dB] | Read, own curve [dB] | Error, own curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_typ_typ_v1.0_t27 | 15.14 | 0.036 | 15.18 | 0.036 | -0.182 | -0.141 | -0.005 | 1.786 | 52 |
+| ss_wcs_wcs_v0.9_t-40 | 15.69 | 2.093 | 14.99 | 0.703 | -0.188 | -0.211 | -0.679 | 0.0292 | 1.739 |
+| ff_bcs_bcs_v1.1_t85 | 14.40 | 0.370 | 14.43 | 0.025 | -0.118 | -0.065 | -0.028 | 1.354 | 37.32 |
+| ss_wcs_wcs_v0.9_t27 | 14.68 | 0.527 | 14.59 | 0.095 | -0.197 | -0.218 | -0.075 | 0.7194 | 22.4 |
+| ff_bcs_bcs_v1.1_t27 | 15.36 | 0.353 | 15.39 | 0.030 | -0.094 | -0.063 | -0.001 | 1.95 | 62.76 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 

@@ -46,7 +46,7 @@ Sampled points (accuracy.tcl, `points_mode`), mos_tt / cap_typ, per body mode:
 | body | 27 C, 2.4 GHz | 27 C, 1 and 6 GHz | -40 C, 2.4 GHz | 85 C, 2.4 GHz | 0 and 55 C, 2.4 GHz (held out) |
 |---|---|---|---|---|---|
 | forward (small-signal tap) | 0, 0.05, 0.1, 0.2, 0.3, 1.0 V | 0.3 V | 0, 0.3, 0.5 V | 0, 0.3, 0.5 V | 0, 0.3 V |
-| tied (large-signal tap, spec scope reason `tied`) | 0, 0.3, 0.5, 1.0 V | 0.3 V | 0, 0.3, 0.5, 1.0 V | 0, 0.3, 0.5, 1.0 V | 0, 0.3 V |
+| tied (large-signal tap, the tied body) | 0, 0.3, 0.5, 1.0 V | 0.3 V | 0, 0.3, 0.5, 1.0 V | 0, 0.3, 0.5, 1.0 V | 0, 0.3 V |
 
 Held out of the fit: forward 0.05, 0.1, 0.3 V at 27 C, 1 and 6 GHz, 0 and
 55 C; tied 0.3 V at 27 C, 1 and 6 GHz, 1 V at -40 and 85 C, 0 and 55 C.
