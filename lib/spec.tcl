@@ -30,8 +30,8 @@ namespace eval dr::spec {
     variable gone {temps when when_scope}
 }
 
-# of: dict {rows ROWS scope SCOPE} of variant D: its rows (empty when the
-# size has no spec yet) and the written reasons of the scope cuts.
+# of: dict {rows ROWS scope NOTES} of variant D: its rows (empty when the
+# size has no spec yet) and the written notes its rows refer to by name.
 proc dr::spec::of {d} {
     variable kinds; variable fields; variable gone
     set s [dr::kind::call [dict get $d kind] spec $d]
