@@ -148,4 +148,5 @@ proc main {argv} {
     }
 }
 
-dr::io::main {main $argv}
+# run as a tool (a test sources the procs without running main)
+if {[file normalize [info script]] eq [file normalize $::argv0]} {dr::io::main {main $argv}}
