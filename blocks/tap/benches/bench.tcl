@@ -30,7 +30,7 @@ namespace eval dr::tap {
                freqs {1e9 2.4e9 6e9}
                curve_rel {0.8 1.25}
                lna_tstop 1e-6 lna_p1_corners typical
-               comp_pav {-27 -16 -14} comp_corners typical
+               comp_pav {-27 -16 -14} comp_corners sweep
                comp_curve {0.01 0.018 0.032 0.056 0.1 0.18 0.32 0.56}
                heavy_amps {0.02 0.05 0.3} mc_ped 30}
         full  {ppp 20.73 tstop 3e-6 nwin 24 settle_t 6e-6 mc mc_full mc_ped 100
@@ -46,27 +46,47 @@ namespace eval dr::tap {
     }
 }
 
-# corners: the corner list of FORM for BENCH.  Short form: typical plus the
-# two extremes (ss/wcs/-10 %/-40 C, ff/bcs/+10 %/85 C); the gain bench adds
-# the two process/supply extremes at 27 C; loading adds the largest input
-# capacitance (hot fast junctions with the thick-side MIM); settling (and the
-# replica reading, which has its own settling row) adds
-# the slowest corner at room temperature (ss/wcs with the bias at its low
-# tolerance, 27 C: the full form's worst settling of tap1_fwd, 1.78 us, and
-# of tap1/2/4_fwd on independent decks, where the junctions are not yet
-# cold enough to stop conducting but the bias is weakest).  Full form:
-# every MOS corner at every temperature, body bias +-10 % at 27 C, cap and
-# res corners at tt/27 C, and every short-form corner (the stacked extremes).
+# short_extra: per bench, the corners the short form runs beside typical
+# and the two stacked extremes (ss/wcs/-10 %/-40 C, ff/bcs/+10 %/85 C), each
+# {mos cap res vrel temp}: the corners at which the full form finds a row's
+# worst value (tap1_fwd, make characterize, docs/full/tap1_fwd.res), so that
+# the short form's worst corner is the full form's:
+#   gain         the process extremes at 27 C; mos_ss with the bias at +10 %
+#                (gain_err, 0.89 dB) and mos_ss at -40 C (gain_err_temp)
+#   loading      the largest input capacitance (hot fast junctions with the
+#                thick-side MIM)
+#   settling     mos_ss/wcs with the bias at -10 % at 27 C (1.81 us), where
+#                the junctions are not yet cold enough to stop conducting but
+#                the bias is weakest, and mos_ss at -40 C with the bias
+#                nominal (4.86 us: a larger change on the same slow pole);
+#                the replica's reading has its own settling row
+#   flatness     mos_ss at -40 C
+#   compression  mos_tt at -40 C (p1db_err)
+namespace eval dr::tap {
+    variable short_extra {
+        gain        {{mos_ss cap_wcs res_wcs 0.9 27} {mos_ff cap_bcs res_bcs 1.1 27}
+                     {mos_ss cap_typ res_typ 1.1 27} {mos_ss cap_typ res_typ 1.0 -40}}
+        loading     {{mos_ff cap_wcs res_wcs 1.1 85}}
+        settling    {{mos_ss cap_wcs res_wcs 0.9 27} {mos_ss cap_typ res_typ 1.0 -40}}
+        replica     {{mos_ss cap_wcs res_wcs 0.9 27} {mos_ss cap_typ res_typ 1.0 -40}}
+        flatness    {{mos_ss cap_typ res_typ 1.0 -40}}
+        compression {{mos_tt cap_typ res_typ 1.0 -40}}
+    }
+}
+
+# corners: the corner list of FORM for BENCH.  Short form: typical, the two
+# stacked extremes and the bench's short_extra.  Full form: every MOS corner
+# at every temperature, body bias +-10 % at 27 C, cap and res corners at
+# tt/27 C, and every short-form corner.
 proc dr::tap::corners {form bench} {
+    variable short_extra
     set typ $::dr::bench::typical
     if {$bench eq "mc"} {return [list $typ]}
     if {$form eq "short"} {
         set l [list $typ [dr::bench::corner mos_ss cap_wcs res_wcs 0.9 -40] [dr::bench::corner mos_ff cap_bcs res_bcs 1.1 85]]
-        if {$bench eq "gain"} {
-            lappend l [dr::bench::corner mos_ss cap_wcs res_wcs 0.9 27] [dr::bench::corner mos_ff cap_bcs res_bcs 1.1 27]
+        if {[dict exists $short_extra $bench]} {
+            foreach c [dict get $short_extra $bench] {lappend l [dr::bench::corner {*}$c]}
         }
-        if {$bench eq "loading"} {lappend l [dr::bench::corner mos_ff cap_wcs res_wcs 1.1 85]}
-        if {$bench in {settling replica}} {lappend l [dr::bench::corner mos_ss cap_wcs res_wcs 0.9 27]}
         return $l
     }
     set l [list $typ]
