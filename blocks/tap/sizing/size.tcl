@@ -344,22 +344,25 @@ proc dr::sizing::ibody_section {dir chosen} {
     set md [list "" "## 5. Current-fed body (forward_i): the body current per stage" ""]
     lappend md "A current into the isolated p-well sets the junction voltage itself: it rises about 2 mV/K as the die cools, so the threshold lowering, and with it the sensitivity, stays near its 27 C value, where a fixed 0.6 V (section 4) leaves the junction off at -40 C. Settling at the slow corner sets the least current; above it the temperature spread of the output and the pedestal only grow." ""
     lappend md "| I nA | source | MOS | temp C | vbody V | output mV | pedestal mV | t90 us |" "|---|---|---|---|---|---|---|---|"
-    set pick ""
+    set pick ""; set slow_t90 {}
     foreach i $ibody_grid {
-        set ok 1
+        set ok 1; set low {}
         dict for {tag r} $runs {
             lassign $tag ti rel mos t
             if {$ti != $i} continue
             set t90 [dict get $r t90]
-            if {$rel != 1.0 && (![string is double -strict $t90] || $t90 > $lim)} {set ok 0}
-            if {![dr::spec::meets [row vout50] [expr {[dict get $r dv] * 1e3}] [expr {$mos eq "mos_tt" && $t == 27}]]} {set ok 0}
+            if {$rel != 1.0 && (![string is double -strict $t90] || $t90 > $lim)} {
+                if {$ok} {lappend slow_t90 "$i nA: [in_us $t90] us at $mos, $t C, x$rel"}
+                set ok 0
+            }
+            if {![dr::spec::meets [row vout50] [expr {[dict get $r dv] * 1e3}]]} {lappend low "[in_mv [dict get $r dv]] mV at $mos, $t C, x$rel"}
             lappend md "| $i | x$rel | $mos | $t | [format %.3f [dict get $r vb]] | [in_mv [dict get $r dv]] | [in_mv [dict get $r ped]] | [in_us $t90] |"
         }
-        lappend md "| $i | | spread over temperature at mos_tt | | | [format %.2f [spread_db $runs $i]] dB | | [expr {$ok ? "meets" : "misses"}] |"
-        if {$ok && $pick eq ""} {set pick $i}
+        lappend md "| $i | | spread over temperature at mos_tt | | | [format %.2f [spread_db $runs $i]] dB | | [expr {$ok ? "settles" : "too slow"}]; output below the row at [llength $low] corner(s) |"
+        if {$ok && $pick eq ""} {set pick $i; set pick_low $low}
     }
-    if {$pick eq ""} {error "sizing: no body current of the grid settles within [in_us $lim] us at the slow corners"}
-    lappend md "" "Chosen: **$pick nA per stage**, the least current whose slow corners (mos_ss at 27 and -40 C, mos_tt at -40 C, source at its low tolerance) settle within [in_us $lim] us ([expr {round($ibody_settle_share * 100)}] % of the 1 us limit) and whose outputs meet the output row."
+    if {$pick eq ""} {error "sizing: no body current of the grid settles within [in_us $lim] us at the slow corners ([join $slow_t90 {; }])"}
+    lappend md "" "Chosen: **$pick nA per stage**, the least current whose slow corners (mos_ss at 27 and -40 C, mos_tt at -40 C, source at its low tolerance) settle within [in_us $lim] us ([expr {round($ibody_settle_share * 100)}] % of the 1 us limit). The output row (5 mV at every corner) is not part of the choice; at $pick nA it misses at [llength $pick_low] corner(s): [expr {[llength $pick_low] ? [join $pick_low {; }] : "none"}]. The table above gives the output of every current at every corner; the spec check of the extracted cells lists the misses (docs/unmet.md)."
     return [list $md $pick]
 }
 
