@@ -87,9 +87,9 @@ through `make sizing`.
 | `tap` | charge-pump detector tap, N = 1..4, body tied, or in an isolated p-well held at a voltage (`body forward`) or fed a current (`body forward_i`, key `ibody` nA per stage); `replica 1` adds an identical tap with its RF input grounded (pin `out_ref`: read out - out_ref) | tap1..4_fwd (forward), tap1_rep (forward_i), tap1_tied |
 | `harvest` | harvesting rectifier, N = 1..4, the tap's stage sized for output power into a stated load (1 Mohm at -25 dBm absorbed, 2.4 GHz); its tiler mirrors stage pairs so neighbouring hold capacitors share one Metal5 plate | harvest1..4 |
 | `pair` | two taps side by side for the input and output of a stage (gain from two readings); `replica 1` gives each its replica (the gain-extraction configuration, four readings) | pair1_fwd (forward) |
-| `atten` | T attenuator in rppd (document 003: R1 = R2 = 23.8, R3 = 40.6 ohm at 9 dB, 50 ohm) | att9 |
+| `atten` | T attenuator in rppd (R1 = R2 = 23.8, R3 = 40.6 ohm at 9 dB, 50 ohm: Testable Design of RF-ICs using BIST Technique, Figure 12 and equations (1), (2)) | att9 |
 | `rfsw` | series-shunt RF switch of thick-gate sg13_hv_nmos, 50-ohm ports, 3.3 V control and its complement, rppd gate resistors (issue 15) | sw1 |
-| `loopback` | loopback path of document 003 (Figure 12): switch + 9 dB pad + mirrored switch, one cell (issue 15) | loop9 |
+| `loopback` | loopback path of Testable Design of RF-ICs using BIST Technique (Figure 12): switch + 9 dB pad + mirrored switch, one cell (issue 15) | loop9 |
 
 ### Adding a kind: one folder plus one registry line
 
@@ -178,7 +178,7 @@ the Verilog-A model was fitted for a body held at a voltage; tap1..4_fwd stay at
 
 ## Results in one place
 
-- docs/spec.md: every kind's and size's specification, the brief's figure beside every limit, reasons.
+- docs/spec.md: every kind's and size's specification, every limit with its reason.
 - docs/unmet.md: the figures not yet met.
 - docs/datasheet/<v>.md: one datasheet per size, with plots in docs/datasheet/plots/.
 - docs/sizing/tap.md, docs/sizing/harvest.md, docs/sizing/rfsw.md: why each device has its size. docs/area.md: area per
