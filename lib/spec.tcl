@@ -104,12 +104,12 @@ proc dr::spec::measure {d id r dir} {
     return [dict create values $vals corners [dict get $dat corners] note ""]
 }
 
-# judge: the result dict of row R from measurement M for variant D:
+# judge: the result dict of row R from measurement M:
 #   status PASS | FAIL | REPORT;  value corner margin typ: the corner with
 #   the least margin;  fails: {corner value limit} of every corner that
 #   misses the limit (a report row: unmet, the same list);  n typical min
 #   max: the spread over the corners.
-proc dr::spec::judge {d r m} {
+proc dr::spec::judge {r m} {
     set worst ""; set miss {}; set vals {}
     dict for {n v} [dict get $m values] {
         set c [expr {[dict exists $m corners $n] ? [dict get $m corners $n] : {}}]

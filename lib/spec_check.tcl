@@ -22,7 +22,7 @@ proc value_text {v unit} {
 
 # check_row: the result dict of row ID, or a FAIL result naming why.
 proc check_row {d id r dir} {
-    if {[catch {dr::spec::judge $d $r [dr::spec::measure $d $id $r $dir]} res]} {
+    if {[catch {dr::spec::judge $r [dr::spec::measure $d $id $r $dir]} res]} {
         return [dict create status FAIL measured 0 value - corner - margin "" note $res fails {} unmet {} n 0 typical "" min "" max ""]
     }
     return [dict set res measured 1]
