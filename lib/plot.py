@@ -131,7 +131,8 @@ def set_ticks(axis, log, lim):
     lo, hi = sorted(abs(v) for v in lim)
     if log:
         decades = math.log10(max(lim) / min(lim))
-        subs = (1.0,) if decades > 4 else (1.0, 2.0, 5.0) if decades > 1.2 else tuple(range(1, 10))
+        subs = ((1.0,) if decades > 4 else (1.0, 2.0, 5.0) if decades > 2 else
+                (1.0, 2.0, 3.0, 5.0, 7.0) if decades > 1.2 else tuple(range(1, 10)))
         axis.set_major_locator(ticker.LogLocator(base=10, subs=subs, numticks=20))
         axis.set_minor_locator(ticker.LogLocator(base=10, subs=tuple(range(1, 10)), numticks=20))
         axis.set_minor_formatter(ticker.NullFormatter())

@@ -287,8 +287,9 @@ proc dr::tap::plot_pedestal {v amp} {
     set pts [lsort -real -index 0 $pts]
     return [list pedestal [obj title [str "$v: pedestal (zero-RF output) against temperature"] \
         x [axis "temperature" "C"] y [axis "pedestal" "mV" 1] kind [str line] \
-        series [arr [list [obj name [str "bench corners ([join [lmap p $pts {lindex $p 2}] {, }])"] style [str "o"] \
-            x [nums [lmap p $pts {lindex $p 0}]] y [nums [lmap p $pts {lindex $p 1}]]]]]]]
+        series [arr [list [obj name [str "[llength $pts] bench corners"] style [str "o"] \
+            x [nums [lmap p $pts {lindex $p 0}]] y [nums [lmap p $pts {lindex $p 1}]]]]] \
+        note [str "corners: [join [lmap p $pts {lindex $p 2}] {, }]"]]]
 }
 
 # plot_compression: the LNA's gain against input power, read from the two

@@ -49,26 +49,35 @@ namespace eval dr::tap {
 # short_extra: per bench, the corners the short form runs beside typical
 # and the two stacked extremes (ss/wcs/-10 %/-40 C, ff/bcs/+10 %/85 C), each
 # {mos cap res vrel temp}: the corners at which the full form finds a row's
-# worst value (tap1_fwd, make characterize, docs/full/tap1_fwd.res), so that
-# the short form's worst corner is the full form's:
+# worst value (make characterize; docs/full/tap1_fwd.res, tap2_fwd.res), so
+# that the short form's worst corner is the full form's:
 #   gain         the process extremes at 27 C; mos_ss with the bias at +10 %
-#                (gain_err, 0.89 dB) and mos_ss at -40 C (gain_err_temp)
+#                (tap1_fwd gain_err, 0.89 dB) and at -10 % (tap2_fwd, 0.76
+#                dB), mos_ss at -40 C (gain_err_temp)
+#   amplitude    mos_ss at -40 C (tap2_fwd vout_large, 1.31 V: the
+#                multi-stage output at 1 V peak)
 #   loading      the largest input capacitance (hot fast junctions with the
 #                thick-side MIM)
-#   settling     mos_ss/wcs with the bias at -10 % at 27 C (1.81 us), where
-#                the junctions are not yet cold enough to stop conducting but
-#                the bias is weakest, and mos_ss at -40 C with the bias
-#                nominal (4.86 us: a larger change on the same slow pole);
-#                the replica's reading has its own settling row
+#   settling     mos_ss/wcs with the bias at -10 % at 27 C (tap1_fwd 1.81
+#                us), where the junctions are not yet cold enough to stop
+#                conducting but the bias is weakest; mos_ss at -40 C with the
+#                bias nominal (tap1_fwd 4.86 us: a larger change on the same
+#                slow pole) and mos_tt at -40 C (tap2_fwd 4.35 us: at mos_ss
+#                the cold output is so small that it reaches 90 % of it
+#                sooner); the replica's reading has its own settling row
 #   flatness     mos_ss at -40 C
 #   compression  mos_tt at -40 C (p1db_err)
 namespace eval dr::tap {
     variable short_extra {
         gain        {{mos_ss cap_wcs res_wcs 0.9 27} {mos_ff cap_bcs res_bcs 1.1 27}
-                     {mos_ss cap_typ res_typ 1.1 27} {mos_ss cap_typ res_typ 1.0 -40}}
+                     {mos_ss cap_typ res_typ 1.1 27} {mos_ss cap_typ res_typ 0.9 27}
+                     {mos_ss cap_typ res_typ 1.0 -40}}
+        amplitude   {{mos_ss cap_typ res_typ 1.0 -40}}
         loading     {{mos_ff cap_wcs res_wcs 1.1 85}}
-        settling    {{mos_ss cap_wcs res_wcs 0.9 27} {mos_ss cap_typ res_typ 1.0 -40}}
-        replica     {{mos_ss cap_wcs res_wcs 0.9 27} {mos_ss cap_typ res_typ 1.0 -40}}
+        settling    {{mos_ss cap_wcs res_wcs 0.9 27} {mos_ss cap_typ res_typ 1.0 -40}
+                     {mos_tt cap_typ res_typ 1.0 -40}}
+        replica     {{mos_ss cap_wcs res_wcs 0.9 27} {mos_ss cap_typ res_typ 1.0 -40}
+                     {mos_tt cap_typ res_typ 1.0 -40}}
         flatness    {{mos_ss cap_typ res_typ 1.0 -40}}
         compression {{mos_tt cap_typ res_typ 1.0 -40}}
     }

@@ -122,7 +122,7 @@ on nothing but the variant name and the kind's files (`lib/daisy.tcl makevars`).
 | `make check` | all tests, then the unmet list |
 | `make unmet` | the unmet list |
 | `make docs` | copy the generated pages, datasheets and plots into docs/ (commit them) |
-| `make characterize` | full-form benches (all corners, 100 Monte Carlo samples) of every size; one size: `make build/v/pex/full/spec.res`, then `make docs` commits its results as docs/full/v.res, which the unmet list reads. A size whose full form has never run stands on the unmet list. The short form runs, for every row, the corner the full form finds worst (`short_extra` in blocks/tap/benches/bench.tcl; for tap1_fwd: settling at ss/wcs with the bias at -10 %, 27 C, and at ss, -40 C; gain error at ss with the bias at +10 %, 27 C); t_15 fails when a row's worst corner in docs/full/ is not run by the short form, and the unmet list names it |
+| `make characterize` | full-form benches (all corners, 100 Monte Carlo samples) of every size; one size: `make build/v/pex/full/spec.res`, then `make docs` commits its results as docs/full/v.res, which the unmet list reads. A size whose full form has never run stands on the unmet list. The short form runs, for every row, the corner the full form finds worst (`short_extra` in blocks/tap/benches/bench.tcl, from the full forms of tap1_fwd (240 decks, 26 min on 6 jobs) and tap2_fwd (234 decks, 76 min on 6 jobs): settling at ss/wcs with the bias at -10 %, 27 C, at ss, -40 C and at tt, -40 C; gain error at ss with the bias at +10 % and -10 %, 27 C; the multi-stage output at 1 V at ss, -40 C); t_15 fails when a row's worst corner in docs/full/ is not run by the short form, and the unmet list names it |
 | `make model VARIANT=v` / `make models` | refit the Verilog-A model into views/v/ (commit it) |
 | `make faults` | every planted fault, one line each: caught/missed, by what (layout faults of one variant of every kind that declares them) |
 | `make sizing` | re-run the hand analyses and refresh docs/sizing/<kind>.md |

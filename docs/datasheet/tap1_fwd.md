@@ -45,12 +45,12 @@ with); every such row stands on docs/unmet.md.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 16.82 fF | 16.3 fF | 18.13 fF | 4 | 18.13 fF @ff_wcs_wcs_v1.1_t85 | 11.87 fF | PASS  | 0 |
 | loading | Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0013 dB | 0.0013 dB | 0.0144 dB | 4 | 0.0144 dB @ff_bcs_bcs_v1.1_t85 | 0.0856 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 11.68 mV | 0.2752 mV | 11.68 mV | 3 | 0.2752 mV @ss_wcs_wcs_v0.9_t-40 | -4.725 mV | FAIL  | 1 |
-| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 11.68 mV | 0.2752 mV | 11.68 mV | 4 | 0.2752 mV @ss_wcs_wcs_v0.9_t-40 | -4.725 mV | FAIL  | 2 |
+| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 4 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | 0.009741 dB | 0.009741 dB | 0.2482 dB | 4 | 0.2482 dB @ss_wcs_wcs_v0.9_t-40 | 0.7518 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2388 dB | 0.2388 dB | 0.7661 dB | 4 | 0.7661 dB @ss_typ_typ_v1.1_t27 | -0.2661 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.195 dB) | 1 |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2388 dB | 0.2388 dB | 0.7661 dB | 5 | 0.7661 dB @ss_typ_typ_v1.1_t27 | -0.2661 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.195 dB) | 1 |
 | gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.4021 dB | 3.509 dB | 3 | 3.509 dB @ss_typ_typ_v1.0_t-40 | -2.009 dB | REPORT (through the typical 27 C curve) | 2 |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4604 us | 0.01708 us | 3.774 us | 5 | 3.774 us @ss_typ_typ_v1.0_t-40 | -2.774 us | FAIL (not settled within the run at ss_typ_typ_v1.0_t-40: a lower bound) | 3 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.4604 us | 0.01708 us | 3.774 us | 6 | 3.774 us @ss_typ_typ_v1.0_t-40 | -2.774 us | FAIL (not settled within the run at ss_typ_typ_v1.0_t-40: a lower bound) | 4 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 302.8 um^2 | 302.8 um^2 | 302.8 um^2 | 1 | 302.8 um^2 @layout | 1197 um^2 | PASS  | 0 |
 | model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.16 dB | 0.16 dB | 0.16 dB | 1 | 0.16 dB @tt_typ_typ_v1.0_t27 | 0.34 dB | PASS (worst point a0_03) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0014 dB | 0.0005 dB | 0.0218 dB | 4 | 0.0218 dB @ff_bcs_bcs_v1.1_t85 | 0.0782 dB | REPORT  | 0 |
@@ -109,6 +109,7 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 
 | Temp [C] | MOS | MIM | Bias x | Pedestal [mV] |
 | --- | --- | --- | --- | --- |
+| -40 | mos_ss | cap_typ | 1.0 | 0.07215 |
 | -40 | mos_ss | cap_wcs | 0.9 | 0.006022 |
 | 27 | mos_tt | cap_typ | 1.0 | 8.325 |
 | 85 | mos_ff | cap_bcs | 1.1 | 62.14 |
@@ -194,6 +195,7 @@ transient's fundamental voltage gain).
 | ss_wcs_wcs_v0.9_t27 | 14.67 | 0.110 | 14.57 | 0.098 | -0.200 | -0.234 | -0.064 | 0.8556 | 22.26 |
 | ff_bcs_bcs_v1.1_t27 | 15.37 | 0.247 | 15.4 | 0.030 | -0.088 | -0.065 | 0.007 | 1.467 | 45 |
 | ss_typ_typ_v1.1_t27 | 15.31 | 0.572 | 15.29 | 0.018 | -0.139 | -0.131 | -0.026 | 0.7565 | 26.48 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 0.140 | 14.98 | 0.146 | -0.344 | -0.150 | -0.048 | 0.78 | 22.33 |
 | ss_typ_typ_v1.0_t-40 | 16.14 | 3.509 | 15.63 | 0.504 | -0.224 | -0.134 | -0.594 | 0.05242 | 4.61 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):

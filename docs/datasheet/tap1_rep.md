@@ -47,19 +47,19 @@ with); every such row stands on docs/unmet.md.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 13.9 fF | 13.9 fF | 14.46 fF | 4 | 14.46 fF @ff_wcs_wcs_v1.1_t85 | 15.54 fF | PASS  | 0 |
 | loading | Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.001 dB | 0.001 dB | 0.0097 dB | 4 | 0.0097 dB @ff_bcs_bcs_v1.1_t85 | 0.0903 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 11.13 mV | 1.304 mV | 12.84 mV | 3 | 1.304 mV @ss_wcs_wcs_v0.9_t-40 | -3.696 mV | FAIL  | 1 |
-| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 11.13 mV | 1.234 mV | 12.84 mV | 4 | 1.234 mV @ss_typ_typ_v1.0_t-40 | -3.766 mV | FAIL  | 2 |
+| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 4 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | 0.02402 dB | 0.0151 dB | 0.06585 dB | 4 | 0.06585 dB @ss_wcs_wcs_v0.9_t-40 | 0.9341 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.4054 dB | 0.4054 dB | 0.8238 dB | 4 | 0.8238 dB @ss_typ_typ_v1.1_t27 | -0.3238 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.405 dB) | 3 |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.4054 dB | 0.4054 dB | 0.9789 dB | 5 | 0.9789 dB @ss_typ_typ_v0.9_t27 | -0.4789 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.405 dB) | 4 |
 | gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.04043 dB | 1.192 dB | 3 | 1.192 dB @ss_typ_typ_v1.0_t-40 | 0.3079 dB | REPORT (through the typical 27 C curve) | 0 |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.3683 us | 0.05583 us | 0.8917 us | 5 | 0.8917 us @ss_wcs_wcs_v0.9_t27 | 0.1083 us | PASS  | 0 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.3683 us | 0.05583 us | 0.8917 us | 6 | 0.8917 us @ss_wcs_wcs_v0.9_t27 | 0.1083 us | PASS  | 0 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 650.2 um^2 | 650.2 um^2 | 650.2 um^2 | 1 | 650.2 um^2 @layout | 849.8 um^2 | PASS  | 0 |
 | model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.695 dB | 0.695 dB | 0.695 dB | 1 | 0.695 dB @tt_typ_typ_v1.0_t27 | -0.195 dB | FAIL (worst point a27_005) | 1 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0009 dB | 0.0009 dB | 0.0139 dB | 4 | 0.0139 dB @ff_bcs_bcs_v1.1_t85 | 0.0861 dB | REPORT  | 0 |
 | p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1088 dB | 0.1088 dB | 2.95 dB | 2 | 2.95 dB @tt_typ_typ_v1.0_t-40 | -1.95 dB | FAIL  | 1 |
-| vbody_pin | Body pin voltage at the bias current | - | <= 0.9 V | 0.6344 V | 0.4964 V | 0.7785 V | 3 | 0.7785 V @ss_wcs_wcs_v0.9_t-40 | 0.1215 V | PASS  | 0 |
-| settle_ref | Settling to 90 % of the reading out - out_ref | <= 1 us | <= 1 us | 0.3683 us | 0.05583 us | 0.8917 us | 5 | 0.8917 us @ss_wcs_wcs_v0.9_t27 | 0.1083 us | PASS  | 0 |
-| vout50_ref | Reading out - out_ref at 50 mV peak, change against zero RF | >= 5 mV | >= 5 mV | 11.13 mV | 1.23 mV | 12.84 mV | 5 | 1.23 mV @ss_typ_typ_v1.0_t-40 | -3.77 mV | FAIL  | 3 |
+| vbody_pin | Body pin voltage at the bias current | - | <= 0.9 V | 0.6344 V | 0.4964 V | 0.7809 V | 4 | 0.7809 V @ss_typ_typ_v1.0_t-40 | 0.1191 V | PASS  | 0 |
+| settle_ref | Settling to 90 % of the reading out - out_ref | <= 1 us | <= 1 us | 0.3683 us | 0.05583 us | 0.8917 us | 6 | 0.8917 us @ss_wcs_wcs_v0.9_t27 | 0.1083 us | PASS  | 0 |
+| vout50_ref | Reading out - out_ref at 50 mV peak, change against zero RF | >= 5 mV | >= 5 mV | 11.13 mV | 1.23 mV | 12.84 mV | 6 | 1.23 mV @ss_typ_typ_v1.0_t-40 | -3.77 mV | FAIL  | 4 |
 | ped_reject | Pedestal rejected by the replica: sensing pedestal over the residual out - out_ref at zero RF (abs(mean) + 3 sigma, Monte Carlo) | - | >= 12 dB | 14.65 dB | 14.35 dB | 22.21 dB | 3 | 14.35 dB @tt_typ_typ_v1.0_t85 | 2.351 dB | PASS (30 states per temperature) | 0 |
 | ped_resid | Residual pedestal out - out_ref at zero RF, abs(mean) + 3 sigma (Monte Carlo) | - | reported against <= 0.5 mV | 3.407 mV | 1.635 mV | 3.407 mV | 3 | 3.407 mV @tt_typ_typ_v1.0_t27 | -2.907 mV | REPORT (30 states per temperature) | 3 |
 
@@ -121,6 +121,7 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 
 | Temp [C] | MOS | MIM | Bias x | Pedestal [mV] |
 | --- | --- | --- | --- | --- |
+| -40 | mos_ss | cap_typ | 1.0 | 41.08 |
 | -40 | mos_ss | cap_wcs | 0.9 | 39.53 |
 | 27 | mos_tt | cap_typ | 1.0 | 18.56 |
 | 85 | mos_ff | cap_bcs | 1.1 | 3.212 |
@@ -138,7 +139,7 @@ pedestal). The current is the cell's whole supply current.
 
 Supply current: 60 nA in all. Voltage of the body pin over the bench
 corners (the compliance the source must allow, bias at its tolerance): 0.4964 to
-0.7785 V (spec row vbody_pin).
+0.7809 V (spec row vbody_pin).
 
 ## Reading a replica tap
 
@@ -222,6 +223,7 @@ transient's fundamental voltage gain).
 | ss_wcs_wcs_v0.9_t27 | 14.67 | 0.355 | none | 99.000 | -0.201 | -0.222 | - | 0.5762 | 17.31 |
 | ff_bcs_bcs_v1.1_t27 | 15.37 | 0.130 | 15.42 | 0.045 | -0.086 | -0.065 | 0.023 | 1.855 | 52.25 |
 | ss_typ_typ_v1.1_t27 | 15.31 | 0.419 | none | 99.000 | -0.139 | -0.130 | - | 0.5354 | 18.88 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 0.574 | none | 99.000 | -0.343 | -0.145 | - | 0.5373 | 17.65 |
 | ss_typ_typ_v1.0_t-40 | 16.14 | 1.192 | 15.29 | 0.845 | -0.224 | -0.133 | -0.937 | 0.1481 | 7.849 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):

@@ -43,12 +43,12 @@ with); every such row stands on docs/unmet.md.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 14.37 fF | 14.16 fF | 14.71 fF | 4 | 14.71 fF @ff_wcs_wcs_v1.1_t85 | 15.29 fF | PASS  | 0 |
 | loading | Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0013 dB | 0.0013 dB | 0.0091 dB | 4 | 0.0091 dB @ss_wcs_wcs_v0.9_t-40 | 0.0909 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 1.969 mV | -0.005217 mV | 12.98 mV | 3 | -0.005217 mV @ss_wcs_wcs_v0.9_t-40 | -5.005 mV | FAIL  | 2 |
-| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 1.969 mV | -0.02632 mV | 12.98 mV | 4 | -0.02632 mV @ss_typ_typ_v1.0_t-40 | -5.026 mV | FAIL  | 3 |
+| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | not monotonic | monotonic | 4 | not monotonic @ss_typ_typ_v1.0_t-40 | - | FAIL  | 1 |
 | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | 0.4679 dB | 0.005043 dB | 99 dB | 4 | 99 dB @ss_wcs_wcs_v0.9_t-40 | -98 dB | FAIL  | 2 |
-| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 1.192 dB | 0.6349 dB | 2.941 dB | 4 | 2.941 dB @ff_bcs_bcs_v1.1_t27 | -2.441 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.616 dB) | 4 |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 1.192 dB | 0.6349 dB | 2.941 dB | 5 | 2.941 dB @ff_bcs_bcs_v1.1_t27 | -2.441 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.616 dB) | 5 |
 | gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 2.822 dB | 99 dB | 3 | 99 dB @ss_wcs_wcs_v0.9_t-40 | -97.5 dB | REPORT (through the typical 27 C curve) | 3 |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 3.01 us | 0.5942 us | 4 us | 5 | 4 us @ss_wcs_wcs_v0.9_t-40 | -3 us | FAIL (not settled within the run at ss_wcs_wcs_v0.9_t-40: a lower bound) | 4 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 3.01 us | 0.5942 us | 4 us | 6 | 4 us @ss_wcs_wcs_v0.9_t-40 | -3 us | FAIL (not settled within the run at ss_wcs_wcs_v0.9_t-40: a lower bound) | 5 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 217 um^2 | 217 um^2 | 217 um^2 | 1 | 217 um^2 @layout | 1283 um^2 | PASS  | 0 |
 | model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.098 dB | 0.098 dB | 0.098 dB | 1 | 0.098 dB @tt_typ_typ_v1.0_t27 | 0.402 dB | PASS (worst point a0_03) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0016 dB | 0.0016 dB | 0.0139 dB | 4 | 0.0139 dB @ss_wcs_wcs_v0.9_t-40 | 0.0861 dB | REPORT  | 0 |
@@ -107,6 +107,7 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 
 | Temp [C] | MOS | MIM | Bias x | Pedestal [mV] |
 | --- | --- | --- | --- | --- |
+| -40 | mos_ss | cap_typ | 1.0 | 0 |
 | -40 | mos_ss | cap_wcs | 0.9 | 0 |
 | 27 | mos_tt | cap_typ | 1.0 | 0 |
 | 85 | mos_ff | cap_bcs | 1.1 | 0 |
@@ -178,6 +179,7 @@ transient's fundamental voltage gain).
 | ss_wcs_wcs_v0.9_t27 | 14.67 | 0.450 | 13.94 | 0.734 | -0.201 | -0.217 | -0.717 | 0.0213 | 1.185 |
 | ff_bcs_bcs_v1.1_t27 | 15.38 | 2.325 | 15.22 | 0.151 | -0.085 | -0.066 | -0.17 | 0.7994 | 26.22 |
 | ss_typ_typ_v1.1_t27 | 15.31 | 0.019 | 13.94 | 1.372 | -0.139 | -0.132 | -1.379 | 0.02855 | 1.655 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 0.305 | 13.32 | 1.517 | -0.343 | -0.145 | -1.715 | 0.03778 | 1.762 |
 | ss_typ_typ_v1.0_t-40 | 16.14 | 99.000 | none | 99.000 | -0.224 | -0.134 | - | -0.0003133 | 0.01365 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):

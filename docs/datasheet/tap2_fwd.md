@@ -45,17 +45,17 @@ with); every such row stands on docs/unmet.md.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 33.5 fF | 32.56 fF | 35.7 fF | 4 | 35.7 fF @ff_wcs_wcs_v1.1_t85 | -5.696 fF | FAIL  | 4 |
 | loading | Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.0247 dB | 4 | 0.0247 dB @ff_bcs_bcs_v1.1_t85 | 0.0753 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 14.11 mV | 0.2459 mV | 14.11 mV | 3 | 0.2459 mV @ss_wcs_wcs_v0.9_t-40 | -4.754 mV | FAIL  | 1 |
-| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 14.11 mV | 0.2459 mV | 14.11 mV | 4 | 0.2459 mV @ss_wcs_wcs_v0.9_t-40 | -4.754 mV | FAIL  | 2 |
+| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 4 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | 0.04039 dB | 0.04039 dB | 0.2181 dB | 4 | 0.2181 dB @ss_wcs_wcs_v0.9_t-40 | 0.7819 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2974 dB | 0.2974 dB | 0.7883 dB | 4 | 0.7883 dB @ss_wcs_wcs_v0.9_t27 | -0.2883 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.262 dB) | 3 |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2974 dB | 0.2974 dB | 0.9574 dB | 5 | 0.9574 dB @ss_typ_typ_v0.9_t27 | -0.4574 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.262 dB) | 4 |
 | gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.3701 dB | 2.159 dB | 3 | 2.159 dB @ss_typ_typ_v1.0_t-40 | -0.6595 dB | REPORT (through the typical 27 C curve) | 2 |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.8492 us | 0.0425 us | 2.659 us | 5 | 2.659 us @ss_wcs_wcs_v0.9_t27 | -1.659 us | FAIL  | 3 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 0.8492 us | 0.0425 us | 3.995 us | 6 | 3.995 us @tt_typ_typ_v1.0_t-40 | -2.995 us | FAIL (not settled within the run at tt_typ_typ_v1.0_t-40: a lower bound) | 4 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 533.3 um^2 | 533.3 um^2 | 533.3 um^2 | 1 | 533.3 um^2 @layout | 966.7 um^2 | PASS  | 0 |
 | model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.04 dB | 0.04 dB | 0.04 dB | 1 | 0.04 dB @tt_typ_typ_v1.0_t27 | 0.46 dB | PASS (worst point a85_03) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0023 dB | 0.0023 dB | 0.0359 dB | 4 | 0.0359 dB @ff_bcs_bcs_v1.1_t85 | 0.0641 dB | REPORT  | 0 |
 | p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1801 dB | 0.1801 dB | 0.7312 dB | 2 | 0.7312 dB @tt_typ_typ_v1.0_t-40 | 0.2688 dB | PASS  | 0 |
-| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.25 V | 1.578 V | 1.334 V | 1.675 V | 3 | 1.334 V @ss_wcs_wcs_v0.9_t-40 | 0.08368 V | PASS  | 0 |
+| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.25 V | 1.578 V | 1.308 V | 1.675 V | 4 | 1.308 V @ss_typ_typ_v1.0_t-40 | 0.05811 V | PASS  | 0 |
 
 ### Reasons of the rows the project adds
 
@@ -111,6 +111,7 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 
 | Temp [C] | MOS | MIM | Bias x | Pedestal [mV] |
 | --- | --- | --- | --- | --- |
+| -40 | mos_ss | cap_typ | 1.0 | 0.1382 |
 | -40 | mos_ss | cap_wcs | 0.9 | 0.01203 |
 | 27 | mos_tt | cap_typ | 1.0 | 19.85 |
 | 85 | mos_ff | cap_bcs | 1.1 | 102.1 |
@@ -186,6 +187,7 @@ transient's fundamental voltage gain).
 | ss_wcs_wcs_v0.9_t27 | 14.68 | 0.527 | 14.59 | 0.095 | -0.197 | -0.218 | -0.075 | 0.7194 | 22.4 |
 | ff_bcs_bcs_v1.1_t27 | 15.36 | 0.353 | 15.39 | 0.030 | -0.094 | -0.063 | -0.001 | 1.95 | 62.76 |
 | ss_typ_typ_v1.1_t27 | 15.31 | 0.333 | 15.29 | 0.021 | -0.142 | -0.127 | -0.036 | 0.8753 | 29.88 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 0.696 | 14.95 | 0.110 | -0.344 | -0.141 | -0.093 | 0.6684 | 22.42 |
 | ss_typ_typ_v1.0_t-40 | 16.14 | 2.159 | 15.74 | 0.397 | -0.226 | -0.131 | -0.491 | 0.04764 | 3.18 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):

@@ -45,17 +45,17 @@ with); every such row stands on docs/unmet.md.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 50.09 fF | 48.82 fF | 53.07 fF | 4 | 53.07 fF @ff_wcs_wcs_v1.1_t85 | -23.07 fF | FAIL  | 4 |
 | loading | Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.003 dB | 0.003 dB | 0.035 dB | 4 | 0.035 dB @ff_bcs_bcs_v1.1_t85 | 0.065 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 15.34 mV | 0.2466 mV | 15.34 mV | 3 | 0.2466 mV @ss_wcs_wcs_v0.9_t-40 | -4.753 mV | FAIL  | 1 |
-| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 15.34 mV | 0.2466 mV | 15.34 mV | 4 | 0.2466 mV @ss_wcs_wcs_v0.9_t-40 | -4.753 mV | FAIL  | 2 |
+| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 4 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | 0.08882 dB | 0.05892 dB | 0.2544 dB | 4 | 0.2544 dB @ss_typ_typ_v1.0_t-40 | 0.7456 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2114 dB | 0.2114 dB | 0.9121 dB | 4 | 0.9121 dB @ss_wcs_wcs_v0.9_t27 | -0.4121 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.186 dB) | 3 |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2114 dB | 0.2114 dB | 1.149 dB | 5 | 1.149 dB @ss_typ_typ_v0.9_t27 | -0.6492 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.186 dB) | 4 |
 | gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.5162 dB | 2.083 dB | 3 | 2.083 dB @ss_typ_typ_v1.0_t-40 | -0.5832 dB | REPORT (through the typical 27 C curve) | 2 |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 1.176 us | 0.07667 us | 3.172 us | 5 | 3.172 us @ss_wcs_wcs_v0.9_t27 | -2.172 us | FAIL  | 4 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 1.176 us | 0.07667 us | 3.406 us | 6 | 3.406 us @tt_typ_typ_v1.0_t-40 | -2.406 us | FAIL  | 5 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 763.9 um^2 | 763.9 um^2 | 763.9 um^2 | 1 | 763.9 um^2 @layout | 736.1 um^2 | PASS  | 0 |
 | model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.265 dB | 0.265 dB | 0.265 dB | 1 | 0.265 dB @tt_typ_typ_v1.0_t27 | 0.235 dB | PASS (worst point a27_005) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0025 dB | 0.0025 dB | 0.0502 dB | 4 | 0.0502 dB @ff_bcs_bcs_v1.1_t85 | 0.0498 dB | REPORT  | 0 |
 | p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1497 dB | 0.1497 dB | 0.6233 dB | 2 | 0.6233 dB @tt_typ_typ_v1.0_t-40 | 0.3767 dB | PASS  | 0 |
-| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.5 V | 1.951 V | 1.628 V | 2.125 V | 3 | 1.628 V @ss_wcs_wcs_v0.9_t-40 | 0.1283 V | PASS  | 0 |
+| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.5 V | 1.951 V | 1.591 V | 2.125 V | 4 | 1.591 V @ss_typ_typ_v1.0_t-40 | 0.09105 V | PASS  | 0 |
 
 ### Reasons of the rows the project adds
 
@@ -111,6 +111,7 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 
 | Temp [C] | MOS | MIM | Bias x | Pedestal [mV] |
 | --- | --- | --- | --- | --- |
+| -40 | mos_ss | cap_typ | 1.0 | 0.1917 |
 | -40 | mos_ss | cap_wcs | 0.9 | 0.01786 |
 | 27 | mos_tt | cap_typ | 1.0 | 28.2 |
 | 85 | mos_ff | cap_bcs | 1.1 | 127 |
@@ -186,6 +187,7 @@ transient's fundamental voltage gain).
 | ss_wcs_wcs_v0.9_t27 | 14.70 | 0.726 | 14.59 | 0.102 | -0.194 | -0.216 | -0.079 | 0.6352 | 20.83 |
 | ff_bcs_bcs_v1.1_t27 | 15.35 | 0.519 | 15.38 | 0.035 | -0.101 | -0.064 | -0.002 | 2.326 | 77.01 |
 | ss_typ_typ_v1.1_t27 | 15.31 | 0.421 | 15.28 | 0.028 | -0.144 | -0.124 | -0.048 | 0.8863 | 30.88 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 0.963 | 14.97 | 0.125 | -0.346 | -0.140 | -0.08 | 0.5818 | 20.83 |
 | ss_typ_typ_v1.0_t-40 | 16.14 | 2.083 | 15.8 | 0.338 | -0.227 | -0.130 | -0.435 | 0.04888 | 3.211 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):

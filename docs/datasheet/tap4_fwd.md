@@ -45,17 +45,17 @@ with); every such row stands on docs/unmet.md.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | 66.6 fF | 65.06 fF | 70.3 fF | 4 | 70.3 fF @ff_wcs_wcs_v1.1_t85 | -40.3 fF | FAIL  | 4 |
 | loading | Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output) | <= 0.1 dB | <= 0.1 dB | 0.0033 dB | 0.0033 dB | 0.0457 dB | 4 | 0.0457 dB @ff_bcs_bcs_v1.1_t85 | 0.0543 dB | PASS  | 0 |
-| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 16.03 mV | 0.2479 mV | 16.35 mV | 3 | 0.2479 mV @ss_wcs_wcs_v0.9_t-40 | -4.752 mV | FAIL  | 1 |
-| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 3 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 16.03 mV | 0.2479 mV | 16.35 mV | 4 | 0.2479 mV @ss_wcs_wcs_v0.9_t-40 | -4.752 mV | FAIL  | 2 |
+| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 4 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | 0.1537 dB | 0.1112 dB | 0.3544 dB | 4 | 0.3544 dB @ss_wcs_wcs_v0.9_t-40 | 0.6456 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2337 dB | 0.2337 dB | 0.8909 dB | 4 | 0.8909 dB @ff_bcs_bcs_v1.1_t27 | -0.3909 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.215 dB) | 3 |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2337 dB | 0.2337 dB | 1.127 dB | 5 | 1.127 dB @ss_typ_typ_v0.9_t27 | -0.6268 dB | FAIL (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.215 dB) | 4 |
 | gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.6989 dB | 2.277 dB | 3 | 2.277 dB @ss_wcs_wcs_v0.9_t-40 | -0.7766 dB | REPORT (through the typical 27 C curve) | 2 |
-| settle | Settling to 90 % | <= 1 us | <= 1 us | 1.472 us | 0.1196 us | 3.249 us | 5 | 3.249 us @ss_wcs_wcs_v0.9_t27 | -2.249 us | FAIL  | 4 |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | 1.472 us | 0.1196 us | 3.249 us | 6 | 3.249 us @ss_wcs_wcs_v0.9_t27 | -2.249 us | FAIL  | 5 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 994.4 um^2 | 994.4 um^2 | 994.4 um^2 | 1 | 994.4 um^2 @layout | 505.6 um^2 | PASS  | 0 |
 | model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 0.313 dB | 0.313 dB | 0.313 dB | 1 | 0.313 dB @tt_typ_typ_v1.0_t27 | 0.187 dB | PASS (worst point am40_05) | 0 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0022 dB | 0.0022 dB | 0.065 dB | 4 | 0.065 dB @ff_bcs_bcs_v1.1_t85 | 0.035 dB | REPORT  | 0 |
 | p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.1449 dB | 0.1449 dB | 0.669 dB | 2 | 0.669 dB @tt_typ_typ_v1.0_t-40 | 0.331 dB | PASS  | 0 |
-| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.75 V | 2.256 V | 1.868 V | 2.488 V | 3 | 1.868 V @ss_wcs_wcs_v0.9_t-40 | 0.1176 V | PASS  | 0 |
+| vout_large | Output at 1 V peak (what N stages buy) | - | >= 1.75 V | 2.256 V | 1.815 V | 2.488 V | 4 | 1.815 V @ss_typ_typ_v1.0_t-40 | 0.06479 V | PASS  | 0 |
 
 ### Reasons of the rows the project adds
 
@@ -111,6 +111,7 @@ Zero-RF output of `out` per corner; the detector output is the change against it
 
 | Temp [C] | MOS | MIM | Bias x | Pedestal [mV] |
 | --- | --- | --- | --- | --- |
+| -40 | mos_ss | cap_typ | 1.0 | 0.2329 |
 | -40 | mos_ss | cap_wcs | 0.9 | 0.02341 |
 | 27 | mos_tt | cap_typ | 1.0 | 33.94 |
 | 85 | mos_ff | cap_bcs | 1.1 | 144.8 |
@@ -186,6 +187,7 @@ transient's fundamental voltage gain).
 | ss_wcs_wcs_v0.9_t27 | 14.71 | 0.650 | 14.58 | 0.123 | -0.191 | -0.213 | -0.1 | 0.6218 | 20.09 |
 | ff_bcs_bcs_v1.1_t27 | 15.33 | 0.676 | 15.38 | 0.049 | -0.108 | -0.061 | 0.001 | 2.636 | 88.87 |
 | ss_typ_typ_v1.1_t27 | 15.31 | 0.523 | 15.29 | 0.024 | -0.147 | -0.122 | -0.048 | 0.8694 | 30.92 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 0.912 | 14.96 | 0.122 | -0.347 | -0.139 | -0.086 | 0.5651 | 20 |
 | ss_typ_typ_v1.0_t-40 | 16.14 | 1.923 | 15.71 | 0.434 | -0.229 | -0.126 | -0.538 | 0.05185 | 3.308 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
