@@ -16,12 +16,14 @@ make check    # every test (CI runs exactly this through .ci/run); ends by print
 
 Measured wall times of a clean clone (this machine):
 
-| command | 8 cores (`JOBS=8`) | 2 cores (`taskset -c 6,7`, JOBS=2) |
+| command | 8 cores (`JOBS=8`) | 2 cores (`taskset -c 0,1`, JOBS=2, empty HOME, rest of the machine idle) |
 |---|---|---|
 | `make` (includes installing matplotlib, ~25 s) | 1 min 45 s (before the LNA benches) | 3 min 15 s (before the LNA benches) |
-| `make check` (14 variants, 25 tests) | 17 to 24 min | 49 min 4 s, 96 CPU-min (0f80595); 64 min 10 s before the model step below |
+| `make check` (14 variants, 27 tests) | about 24 min (605a380, JOBS=6: build 22 min, tests 1.5 min) | **73 min 23 s, 145 CPU-min (7e61678): over the 60-minute limit**; 49 min 4 s, 96 CPU-min before the short form ran every row's full-form worst corner (0f80595) |
 
-The largest item was the model accuracy transients (1 us at a 10 ps step, 18 points per variant: 2032 s of
+The short form's worst-corner decks (`short_extra`, blocks/tap/benches/bench.tcl) added about 50 CPU-min: per
+tap-like size a compression pair at tt, -40 C (the largest decks: 200 s each on tap4_fwd), three gain corners,
+a flatness, two settling, two replica and one amplitude corner. Earlier, the largest item was the model accuracy transients (1 us at a 10 ps step, 18 points per variant: 2032 s of
 the 6648 s of ngspice on 2 cores); they now run at the benches' step, 1/10.37 of the RF period, which moved
 the output change at most 0.015 dB (tap4_fwd). The R+C comparison (docs/extraction.md) adds its typical-corner
 benches.
