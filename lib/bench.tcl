@@ -11,7 +11,10 @@
 #   env DR_NETLIST: use this netlist instead (planted-fault runs)
 #   env DR_OUT: write decks and .dat here instead of build/<v>/<view>
 #   env DR_TYPICAL_ONLY=1: only the decks of the typical corner (the R+C
-#       comparison, lib/rc_compare.tcl)
+#       comparison, lib/rc_compare.tcl; the planted faults)
+#   env DR_ROWS="row ...": only what these spec rows need (context key
+#       `rows`; a kind's deck writers ask dr::bench::wanted and leave out
+#       the points and decks that only other rows or the datasheet read)
 #   env DR_DRYRUN=1: write the decks and print one line "DECK bench corner"
 #       per deck, run nothing (tests/t_31_full_superset)
 #
@@ -39,6 +42,7 @@ proc context {d view form} {
     if {[info exists ::env(DR_OUT)]} {set out [file normalize $::env(DR_OUT)]}
     if {[info exists ::dr::${kind}::corner_libs]} {set ::dr::bench::libs [dr::kind::var $kind corner_libs]}
     set ctx [dict create d $d kind $kind view $view form $form F [dict get $forms $form] net $net out $out cell $cell]
+    if {[info exists ::env(DR_ROWS)] && [string trim $::env(DR_ROWS)] ne ""} {dict set ctx rows $::env(DR_ROWS)}
     if {[dr::kind::has $kind bench_context]} {set ctx [dr::kind::call $kind bench_context $ctx]}
     return $ctx
 }

@@ -4,7 +4,8 @@
 # copy of the variant's hand-written netlist (device parameters scaled),
 # the bench runs on the copy and the spec check judges it.  A fault is
 # caught when its row FAILs at a corner where the good variant's extracted
-# check meets that row (build/<v>/pex/spec.res; lib/fault_verdict.tcl).
+# check meets that row (build/<v>/pex/spec.res; lib/fault_verdict.tcl); the
+# bench runs the typical corner and only what the row reads.
 # Sources are never touched.
 #   tclsh lib/fault_spec.tcl VARIANT     one line per fault: caught | missed
 # BENCH: the benches the row needs (a list).  Edit: {GLOB PARAM FACTOR}: on every device line whose name matches GLOB
@@ -72,6 +73,10 @@ proc run_fault {v d name edits bench row} {
     dr::io::write_atomic $net [edited [dr::io::slurp [file join $b $cell.spice]] $edits]
     set ::env(DR_NETLIST) $net
     set ::env(DR_OUT) $dir
+    # the typical corner and only what ROW reads: the good cell meets every
+    # row a fault names there, so a miss there catches it
+    set ::env(DR_TYPICAL_ONLY) 1
+    set ::env(DR_ROWS) $row
     if {[catch {exec tclsh [file join $::dr::io::ROOT lib bench.tcl] $v sch short {*}$bench} msg]} {
         return "$name: missed, the bench failed ([lindex [split $msg \n] end])"
     }

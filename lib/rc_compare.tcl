@@ -2,7 +2,7 @@
 # rc_compare.tcl -- the sign-off extraction (capacitance, verify/pex.tcl)
 # against a resistance-and-capacitance extraction of the same GDS, at the
 # typical corner, for the rows that the kind names in its variable
-# `rc_rows` (blocks/<kind>/spec.tcl):
+# `rc_rows` (blocks/<kind>/spec.tcl; the benches run only what they read):
 #   tclsh lib/rc_compare.tcl run VARIANT   benches of those rows on the
 #       R+C netlist build/<v>/dr_<v>.pexrc.spice -> build/<v>/pexrc/spec.res
 #       (lib/unmet.tcl lists a row it fails)
@@ -28,6 +28,7 @@ proc run {var} {
     set ::env(DR_NETLIST) $net
     set ::env(DR_OUT) $out
     set ::env(DR_TYPICAL_ONLY) 1
+    set ::env(DR_ROWS) [dict keys [dr::spec::rc_rows $d]]
     set tcl [info nameofexecutable]
     exec $tcl [file join $::dr::io::ROOT lib bench.tcl] $var pex short {*}$benches >@ stdout 2>@ stderr
     # the rows of other benches fail for want of data here; only rc_rows are read

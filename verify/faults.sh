@@ -5,8 +5,9 @@
 # build/faults/<fault>/ and runs the check that must catch it: kit LVS
 # (lvs; lvs-prop: a property error), kit DRC (drc:RULE), and where a spec
 # row is named, extraction + the kind's fault benches (lib/daisy.tcl get
-# fault_benches) + the spec check, where that row must FAIL at a corner
-# where the good cell meets it (lib/fault_verdict.tcl).  One line per fault "<fault>: caught|missed, by ...".
+# fault_benches, at the typical corner, only what the row reads) + the spec
+# check, where that row must FAIL at a corner where the good cell meets it
+# (lib/fault_verdict.tcl).  One line per fault "<fault>: caught|missed, by ...".
 # Exit 1 if any is missed.  The good variant's files are not touched.
 set -u
 v=${1:?usage: faults.sh VARIANT}; cell=dr_$v; b=build/$v
@@ -47,7 +48,9 @@ check_spec() {
     if ! VARIANT_FILE=variants/$v.tcl GDS=$2/$cell.gds EXT_DIR=$2/ext OUT_NET=$2/$cell.pex.spice \
             $MAGIC verify/pex.tcl </dev/null >"$2/pex.log" 2>&1; then
         echo "$1 (spec): missed, extraction failed (see $2/pex.log)"; return 1; fi
-    if ! DR_NETLIST=$2/$cell.pex.spice DR_OUT=$2/bench tclsh lib/bench.tcl "$v" pex short $benches >"$2/bench.log" 2>&1; then
+    # the typical corner and only what the row reads (lib/bench.tcl)
+    if ! DR_NETLIST=$2/$cell.pex.spice DR_OUT=$2/bench DR_TYPICAL_ONLY=1 DR_ROWS=$3 \
+            tclsh lib/bench.tcl "$v" pex short $benches >"$2/bench.log" 2>&1; then
         echo "$1 (spec): missed, bench failed (see $2/bench.log)"; return 1; fi
     tclsh lib/spec_check.tcl "$v" pex "$2/bench" >"$2/spec.txt" 2>&1
     local verdict; verdict=$(tclsh lib/fault_verdict.tcl $b/pex/spec.res "$2/bench/spec.res" "$3" 2>&1)

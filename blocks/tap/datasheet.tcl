@@ -178,13 +178,14 @@ proc dr::tap::ds_gain_example {dir amp} {
     append t "[dr::ds::sig4 [expr {$c1 * 1e3}]] mV, the output tap by [dr::ds::sig4 [expr {$c2 * 1e3}]] mV. The 27 C column puts them at\n"
     append t "[dr::ds::sig4 $a1] V pk ([lindex $pw 0] dBm) and [dr::ds::sig4 $a2] V pk ([lindex $pw 1] dBm): gain\n"
     append t "[format %.2f [dr::bench::db20 [expr {$a2 / $a1}]]] dB; the LNA's S21 (taps on) is [format %.2f [dict get $g gain_ac $n]] dB.\n\n"
-    append t "Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical\n"
-    append t "(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through\n"
-    append t "each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the\n"
-    append t "transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune\n"
-    append t "the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the\n"
-    append t "transient's fundamental voltage gain).\n\n"
-    append t [dr::ds::row {Corner {S21 [dB]} {Error, 27 C curve [dB]} {Read, own curve [dB]} {Error, own curve [dB]} {20 log abs(1 + S11) [dB]} {Transient against .ac [dB]} {Taps against transient [dB]} {Input tap change [mV]} {Output tap change [mV]}}]
+    append t "Gain read from the two taps at every bench corner, both readings through the one typical (27 C) transfer\n"
+    append t "curve, as a user who does not know the corner reads them (the spec rows). The error against S21 is the sum of\n"
+    append t "three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the transient's own accuracy\n"
+    append t "(its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune the LNA's LC tanks\n"
+    append t "slightly; the full form halves the step) and the taps read through the 27 C curve against the transient's\n"
+    append t "fundamental voltage gain (the corner's departure from that curve is in this part). The full form also reads\n"
+    append t "each corner through its own curve (last error column; '-' where the form runs the curve at typical only).\n\n"
+    append t [dr::ds::row {Corner {S21 [dB]} {Read, 27 C curve [dB]} {Error, 27 C curve [dB]} {20 log abs(1 + S11) [dB]} {Transient against .ac [dB]} {Taps against transient [dB]} {Error, own curve [dB]} {Input tap change [mV]} {Output tap change [mV]}}]
     append t [dr::ds::row {--- --- --- --- --- --- --- --- --- ---}]
     dict for {k c} [dict get $g corners] {
         lassign [dict get $g change $k] x1 x2
@@ -192,9 +193,10 @@ proc dr::tap::ds_gain_example {dir amp} {
         set gl [dict get $g gain_large $k]
         set tran [format %.3f [expr {$gl - [dict get $g gain_ac $k] + [dict get $g match $k]}]]
         set taps [expr {$e eq "none" ? "-" : [format %.3f [expr {$e - $gl}]]}]
-        append t [dr::ds::row [list $k [format %.2f [dict get $g gain_ac $k]] [format %.3f [dict get $g gain_err $k]] \
-            [expr {$e eq "none" ? "none" : [format %.2f $e]}] \
-            [format %.3f [dict get $g gain_err_own $k]] [format %.3f [dict get $g match $k]] $tran $taps \
+        set own [expr {[dict exists $g gain_err_own $k] ? [format %.3f [dict get $g gain_err_own $k]] : "-"}]
+        append t [dr::ds::row [list $k [format %.2f [dict get $g gain_ac $k]] \
+            [expr {$e eq "none" ? "none" : [format %.2f $e]}] [format %.3f [dict get $g gain_err $k]] \
+            [format %.3f [dict get $g match $k]] $tran $taps $own \
             [dr::ds::sig4 [expr {$x1 * 1e3}]] [dr::ds::sig4 [expr {$x2 * 1e3}]]]]
     }
     return "$t\n"

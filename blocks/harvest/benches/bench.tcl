@@ -81,12 +81,23 @@ proc dr::harvest::deck {ctx c case {mm 0} {seed ""}} {
     return [list $p $c $name $seed]
 }
 
+# case_wanted: 1 when the run of CTX reads load case NAME: the stated load
+# gives every row but three (the open-circuit voltage, the heavy load's and
+# 915 MHz output), which a run of named rows (dr::bench::wanted) may leave out.
+proc dr::harvest::case_wanted {ctx name} {
+    set rows [dict create open voc heavy vout_heavy f915 vout_915]
+    if {![dict exists $rows $name]} {return 1}
+    return [dr::bench::wanted $ctx [dict get $rows $name]]
+}
+
 # decks_load: every case at every corner of the form; the full form adds
 # fixed-seed Monte Carlo states of the stated case at typical.
 proc dr::harvest::decks_load {ctx} {
     set r {}
     foreach c [corners [dict get $ctx form]] {
-        foreach case [cases $c] {lappend r [deck $ctx $c $case]}
+        foreach case [cases $c] {
+            if {[case_wanted $ctx [lindex $case 0]]} {lappend r [deck $ctx $c $case]}
+        }
     }
     set nmc [dict get $ctx F mc]
     if {$nmc ne "0"} {

@@ -15,7 +15,9 @@ namespace eval dr::tap {
     # transient length (s); nwin: window length in RF periods; settle_t:
     # settling transient length (s); mc: the Monte Carlo count (lib/cond.tcl);
     # curve_rel: the gain bench's transfer-curve points relative to each
-    # tap's amplitude; lna_tstop: transient length of the decks on the LNA
+    # tap's amplitude; own_curves: 1 to run that curve at every gain corner
+    # (the datasheet's own-curve columns; the rows read the typical curve
+    # only); lna_tstop: transient length of the decks on the LNA
     # (gain, compression) and of their curves; lna_p1_corners, comp_corners:
     # the corners of the LNA's own P1dB sweep and of the compression bench
     # (typical|sweep|all, lna.tcl picked); comp_pav: the compression sweep
@@ -28,7 +30,7 @@ namespace eval dr::tap {
                amp_tt {0.02 0.035 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
                amp_corner {0.02 0.05 0.1 0.3 1.0}
                freqs {1e9 2.4e9 6e9}
-               curve_rel {0.8 1.25}
+               curve_rel {0.8 1.25} own_curves 0
                lna_tstop 1e-6 lna_p1_corners typical
                comp_pav {-27 -16 -14} comp_corners sweep
                comp_curve {0.01 0.018 0.032 0.056 0.1 0.18 0.32 0.56}
@@ -38,7 +40,7 @@ namespace eval dr::tap {
                        0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
                amp_corner {0.02 0.05 0.1 0.3 0.5 0.7 0.9 1.0}
                freqs {1e9 1.5e9 2e9 2.4e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9}
-               curve_rel {0.7 0.85 1.0 1.2 1.4}
+               curve_rel {0.7 0.85 1.0 1.2 1.4} own_curves 1
                lna_tstop 1.5e-6 lna_p1_corners all
                comp_pav {-30 -21 -18 -17 -16 -15 -14 -12} comp_corners sweep
                comp_curve {0.008 0.011 0.016 0.022 0.032 0.045 0.063 0.09 0.13 0.18 0.25 0.35 0.5 0.7}
@@ -230,21 +232,44 @@ proc dr::tap::tran_windows {ctx} {
         [dr::bench::windows [dict get $F tstop] [dr::cond::get f0_hz] [dict get $F nwin]]]
 }
 
-# decks_amplitude: the transfer curve; the spec sweep is always covered at
-# the typical corner (and at every corner in the full form).
+# curve_rows: the rows that read the whole transfer curve: its
+# monotonicity, and the local slope at the reference amplitude that turns a
+# tap-to-tap mismatch into dB (mismatch_db: the gain error, a pair's offset).
+namespace eval dr::tap {variable curve_rows {mono gain_err offset}}
+
+# decks_amplitude: the transfer curve at every corner of the form, and the
+# heavy-load curve at typical (a datasheet table: left out of a run of
+# named rows).
 proc dr::tap::decks_amplitude {ctx} {
-    set F [dict get $ctx F]; set form [dict get $ctx form]
+    set form [dict get $ctx form]
     set r {}
     foreach c [corners $form amplitude] {
-        set typ [dr::bench::is_typical [dr::bench::corner_name $c]]
-        set amps [dict get $F [expr {$typ ? "amp_tt" : "amp_corner"}]]
-        lappend amps [dict get $::dr::tap::cond amp_ref_v] [dict get $::dr::tap::cond amp_large_v]
-        if {$form eq "full" || $typ} {lappend amps {*}[dict get $::dr::tap::cond amp_sweep]}
-        set extra [dict merge [tran_windows $ctx] [dict create AMPS [lsort -real -unique $amps]]]
+        set extra [dict merge [tran_windows $ctx] [dict create AMPS [amplitude_points $ctx $c]]]
         lappend r [deck $ctx amplitude tap_tb_amplitude.spice $c $extra]
     }
-    lappend r [deck_heavy $ctx [lindex [corners $form amplitude] 0]]
+    if {[dr::bench::wanted $ctx ""]} {lappend r [deck_heavy $ctx [lindex [corners $form amplitude] 0]]}
     return $r
+}
+
+# amplitude_points: the amplitudes of the transfer curve at corner C: the
+# form's list (amp_tt at typical, amp_corner elsewhere) with the reference
+# and the large amplitude, and the spec sweep at typical (at every corner
+# in the full form).  A run of named rows sweeps only what they read: the
+# reference amplitude (vout50, and the zero-RF body pin of vbody_pin), the
+# large one (vout_large), the whole curve (curve_rows).
+proc dr::tap::amplitude_points {ctx c} {
+    variable curve_rows
+    set F [dict get $ctx F]; set K $::dr::tap::cond
+    set ref [dict get $K amp_ref_v]; set large [dict get $K amp_large_v]
+    if {![llength [lmap id $curve_rows {expr {[dr::bench::wanted $ctx $id] ? $id : [continue]}}]]} {
+        set amps [list $ref]
+        if {[dr::bench::wanted $ctx vout_large]} {lappend amps $large}
+        return [lsort -real -unique $amps]
+    }
+    set typ [dr::bench::is_typical [dr::bench::corner_name $c]]
+    set amps [concat [dict get $F [expr {$typ ? "amp_tt" : "amp_corner"}]] $ref $large]
+    if {[dict get $ctx form] eq "full" || $typ} {lappend amps {*}[dict get $K amp_sweep]}
+    return [lsort -real -unique $amps]
 }
 
 # deck_heavy: the transfer curve at corner C into the second, heavier
@@ -287,11 +312,11 @@ proc dr::tap::decks_settling {ctx} {
 }
 
 # decks_loading: the LNA's S21, S11 and NF with both taps on and without,
-# the tap's input admittance, and the LNA's own input P1dB (no taps) at the
-# corners the form's lna_p1_corners names.
+# the tap's input admittance, and the LNA's own input P1dB (no taps, a
+# datasheet figure) at the corners the form's lna_p1_corners names.
 proc dr::tap::decks_loading {ctx} {
     set r {}
-    set p1 [picked $ctx loading lna_p1_corners]
+    set p1 [expr {[dr::bench::wanted $ctx ""] ? [picked $ctx loading lna_p1_corners] : {}}]
     foreach c [corners [dict get $ctx form] loading] {
         lappend r [deck $ctx loading tap_tb_loading.spice $c [lna_map $ctx $c]]
         if {$c in $p1} {lappend r [deck $ctx lna tap_tb_lna.spice $c [lna_p1_extra $ctx $c]]}
@@ -313,14 +338,18 @@ proc dr::tap::decks_mc {ctx} {
 }
 
 # decks_gain: two taps at the LNA's input and output, and the detector's
-# own transfer curve at the same corner (rf-node amplitude) at points
-# around both taps' amplitudes.
+# transfer curve (rf-node amplitude) at points around both taps'
+# amplitudes: at typical, the one curve a user has, and with the form's
+# own_curves at every corner as well (the datasheet's own-curve columns).
 proc dr::tap::decks_gain {ctx} {
     set r {}
+    set own [expr {[dict get $ctx F own_curves] && [dr::bench::wanted $ctx ""]}]
     foreach c [corners [dict get $ctx form] gain] {
         set extra [dict merge [lna_map $ctx $c] [lna_windows $ctx] [gain_source]]
         lappend r [deck $ctx gain tap_tb_gain.spice $c $extra]
-        lappend r [deck $ctx gaincurve tap_tb_amplitude.spice $c [dict merge $extra [dict create AMPS [gain_curve_amps $ctx]]]]
+        if {$own || [dr::bench::is_typical [dr::bench::corner_name $c]]} {
+            lappend r [deck $ctx gaincurve tap_tb_amplitude.spice $c [dict merge $extra [dict create AMPS [gain_curve_amps $ctx]]]]
+        }
     }
     return $r
 }

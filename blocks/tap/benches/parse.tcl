@@ -329,6 +329,10 @@ proc dr::tap::gain_point {deck curve} {
         gain_err [expr {$ext eq "none" ? 99.0 : abs($ext - $true)}] curve $curve]
 }
 
+# parse_gain: per corner the gain figures read as the user reads them, both
+# taps through the one published curve (typical, 27 C); where the corner's
+# own curve ran (form knob own_curves), the same through it: gain_err_own
+# and gain_extracted_own, which only a user who knew the corner could form.
 proc dr::tap::parse_gain {ctx decks} {
     set curves [curves_of $decks gaincurve]
     set d [dict create]
@@ -338,12 +342,12 @@ proc dr::tap::parse_gain {ctx decks} {
         if {[string match "*gaincurve_*" $deck]} continue
         set n [dr::bench::corner_name $c]
         dict set d corners $n $c
-        dict for {k v} [gain_point $deck [dict get $curves $n]] {dict set d $k $n $v}
-        # what the user reads: both readings through the one published curve
-        # (typical, 27 C); the corner's own curve gives gain_err_own, which
-        # only a user who knew the corner could form
-        dict set d gain_err_own $n [dict get $d gain_err $n]
-        dict set d gain_err $n [dict get [gain_point $deck $typ] gain_err]
+        dict for {k v} [gain_point $deck $typ] {dict set d $k $n $v}
+        if {[dict exists $curves $n]} {
+            set own [gain_point $deck [dict get $curves $n]]
+            dict set d gain_err_own $n [dict get $own gain_err]
+            dict set d gain_extracted_own $n [dict get $own gain_extracted]
+        }
     }
     return $d
 }

@@ -6,7 +6,7 @@
 # maximum step of 1/10.37 of the RF period, as the benches (40 ps at 2.4 GHz;
 # against 10 ps the output change of tap4_fwd moved at most 0.015 dB, at
 # 0.3 V and 6 GHz, in a third of the time); the output is the mean of
-# v(out) over 0.9..1 us.  The detector
+# v(out) over 0.9..1 us (at zero RF the operating point).  The detector
 # output is its change against the zero-RF run at the same temperature.
 
 namespace eval dr::acc {
@@ -87,11 +87,18 @@ proc dr::acc::deck {d dut inc temp f amp pre} {
         lassign $tp rf out
         if {$rf ne "gnd"} {append t "Rs_$rf src $rf [dict get [dr::tap::conds] source_ohm]\n"}
         append t "Rl_$out $out 0 [dict get [dr::tap::conds] pad_r_ohm]\nCl_$out $out 0 [dict get [dr::tap::conds] pad_c_f]\n"
-        append meas "meas tran vout$sfx avg v($out) from=[lindex $window 0] to=[lindex $window 1]\n"
+        if {$amp == 0} {
+            append meas "let vout$sfx = v($out)\n"
+        } else {
+            append meas "meas tran vout$sfx avg v($out) from=[lindex $window 0] to=[lindex $window 1]\n"
+        }
         append meas "echo RESULT vout$sfx \$&vout$sfx\n"
     }
+    # zero RF: every source is constant, so the transient stays at its
+    # initial operating point; the operating point alone gives the level
+    set an [expr {$amp == 0 ? "op" : "tran $tstep $tstop 0 $tstep"}]
     append t ".control\n$pre"
-    append t "tran $tstep $tstop 0 $tstep\n$meas.endc\n.end\n"
+    append t "$an\n$meas.endc\n.end\n"
     return $t
 }
 

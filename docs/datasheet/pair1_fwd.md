@@ -175,23 +175,24 @@ Worked example (typical corner, gain bench, -25 dBm available at the input): the
 0.01754 V pk (-25.12 dBm) and 0.1004 V pk (-9.97 dBm): gain
 15.15 dB; the LNA's S21 (taps on) is 15.14 dB.
 
-Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical
-(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through
-each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
-transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
-the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
-transient's fundamental voltage gain).
+Gain read from the two taps at every bench corner, both readings through the one typical (27 C) transfer
+curve, as a user who does not know the corner reads them (the spec rows). The error against S21 is the sum of
+three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the transient's own accuracy
+(its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune the LNA's LC tanks
+slightly; the full form halves the step) and the taps read through the 27 C curve against the transient's
+fundamental voltage gain (the corner's departure from that curve is in this part). The full form also reads
+each corner through its own curve (last error column; '-' where the form runs the curve at typical only).
 
-| Corner | S21 [dB] | Error, 27 C curve [dB] | Read, own curve [dB] | Error, own curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| Corner | S21 [dB] | Read, 27 C curve [dB] | Error, 27 C curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Error, own curve [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 0.038 | 15.18 | 0.038 | -0.180 | -0.144 | 0.001 | 1.498 | 42.02 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 3.158 | 15.07 | 0.613 | -0.192 | -0.221 | -0.584 | 0.02954 | 2.208 |
-| ff_bcs_bcs_v1.1_t85 | 14.42 | 0.397 | 14.42 | 0.004 | -0.110 | -0.068 | -0.038 | 0.9299 | 25.52 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | 0.111 | 14.57 | 0.098 | -0.200 | -0.233 | -0.066 | 0.8562 | 22.27 |
-| ff_bcs_bcs_v1.1_t27 | 15.37 | 0.239 | 15.39 | 0.022 | -0.088 | -0.066 | 0.001 | 1.469 | 45 |
-| ss_typ_typ_v1.1_t27 | 15.31 | 0.564 | 15.29 | 0.025 | -0.139 | -0.131 | -0.034 | 0.7576 | 26.48 |
-| ss_typ_typ_v0.9_t27 | 14.84 | 0.135 | 14.98 | 0.140 | -0.344 | -0.147 | -0.056 | 0.7808 | 22.32 |
-| ss_typ_typ_v1.0_t-40 | 16.14 | 3.686 | 15.83 | 0.307 | -0.224 | -0.132 | -0.399 | 0.0492 | 4.51 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.038 | -0.180 | -0.144 | 0.001 | 0.038 | 1.498 | 42.02 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 18.84 | 3.158 | -0.192 | -0.221 | 3.187 | - | 0.02954 | 2.208 |
+| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.81 | 0.397 | -0.110 | -0.068 | 0.354 | - | 0.9299 | 25.52 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.56 | 0.111 | -0.200 | -0.233 | -0.078 | - | 0.8562 | 22.27 |
+| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.61 | 0.239 | -0.088 | -0.066 | 0.218 | - | 1.469 | 45 |
+| ss_typ_typ_v1.1_t27 | 15.31 | 15.88 | 0.564 | -0.139 | -0.131 | 0.556 | - | 0.7576 | 26.48 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 14.97 | 0.135 | -0.344 | -0.147 | -0.061 | - | 0.7808 | 22.32 |
+| ss_typ_typ_v1.0_t-40 | 16.14 | 19.82 | 3.686 | -0.224 | -0.132 | 3.594 | - | 0.0492 | 4.51 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 

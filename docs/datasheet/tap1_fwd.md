@@ -180,23 +180,24 @@ Worked example (typical corner, gain bench, -25 dBm available at the input): the
 0.01753 V pk (-25.12 dBm) and 0.1004 V pk (-9.96 dBm): gain
 15.16 dB; the LNA's S21 (taps on) is 15.14 dB.
 
-Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical
-(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through
-each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
-transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
-the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
-transient's fundamental voltage gain).
+Gain read from the two taps at every bench corner, both readings through the one typical (27 C) transfer
+curve, as a user who does not know the corner reads them (the spec rows). The error against S21 is the sum of
+three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the transient's own accuracy
+(its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune the LNA's LC tanks
+slightly; the full form halves the step) and the taps read through the 27 C curve against the transient's
+fundamental voltage gain (the corner's departure from that curve is in this part). The full form also reads
+each corner through its own curve (last error column; '-' where the form runs the curve at typical only).
 
-| Corner | S21 [dB] | Error, 27 C curve [dB] | Read, own curve [dB] | Error, own curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| Corner | S21 [dB] | Read, 27 C curve [dB] | Error, 27 C curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Error, own curve [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 0.044 | 15.19 | 0.044 | -0.180 | -0.145 | 0.009 | 1.496 | 42.02 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 2.989 | 14.9 | 0.777 | -0.192 | -0.221 | -0.749 | 0.03095 | 2.225 |
-| ff_bcs_bcs_v1.1_t85 | 14.42 | 0.402 | 14.43 | 0.010 | -0.110 | -0.067 | -0.033 | 0.9288 | 25.52 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | 0.110 | 14.57 | 0.098 | -0.200 | -0.234 | -0.064 | 0.8556 | 22.26 |
-| ff_bcs_bcs_v1.1_t27 | 15.37 | 0.247 | 15.4 | 0.030 | -0.088 | -0.065 | 0.007 | 1.467 | 45 |
-| ss_typ_typ_v1.1_t27 | 15.31 | 0.572 | 15.29 | 0.018 | -0.139 | -0.131 | -0.026 | 0.7565 | 26.48 |
-| ss_typ_typ_v0.9_t27 | 14.84 | 0.140 | 14.98 | 0.146 | -0.344 | -0.150 | -0.048 | 0.78 | 22.33 |
-| ss_typ_typ_v1.0_t-40 | 16.14 | 3.509 | 15.63 | 0.504 | -0.224 | -0.134 | -0.594 | 0.05242 | 4.61 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.19 | 0.044 | -0.180 | -0.145 | 0.009 | 0.044 | 1.496 | 42.02 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 18.67 | 2.989 | -0.192 | -0.221 | 3.018 | - | 0.03095 | 2.225 |
+| ff_bcs_bcs_v1.1_t85 | 14.42 | 14.82 | 0.402 | -0.110 | -0.067 | 0.359 | - | 0.9288 | 25.52 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 14.56 | 0.110 | -0.200 | -0.234 | -0.076 | - | 0.8556 | 22.26 |
+| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.62 | 0.247 | -0.088 | -0.065 | 0.224 | - | 1.467 | 45 |
+| ss_typ_typ_v1.1_t27 | 15.31 | 15.88 | 0.572 | -0.139 | -0.131 | 0.563 | - | 0.7565 | 26.48 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 14.98 | 0.140 | -0.344 | -0.150 | -0.054 | - | 0.78 | 22.33 |
+| ss_typ_typ_v1.0_t-40 | 16.14 | 19.65 | 3.509 | -0.224 | -0.134 | 3.418 | - | 0.05242 | 4.61 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 

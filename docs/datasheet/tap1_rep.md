@@ -208,23 +208,24 @@ Worked example (typical corner, gain bench, -25 dBm available at the input): the
 0.01758 V pk (-25.10 dBm) and 0.1004 V pk (-9.97 dBm): gain
 15.13 dB; the LNA's S21 (taps on) is 15.14 dB.
 
-Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical
-(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through
-each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
-transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
-the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
-transient's fundamental voltage gain).
+Gain read from the two taps at every bench corner, both readings through the one typical (27 C) transfer
+curve, as a user who does not know the corner reads them (the spec rows). The error against S21 is the sum of
+three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the transient's own accuracy
+(its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune the LNA's LC tanks
+slightly; the full form halves the step) and the taps read through the 27 C curve against the transient's
+fundamental voltage gain (the corner's departure from that curve is in this part). The full form also reads
+each corner through its own curve (last error column; '-' where the form runs the curve at typical only).
 
-| Corner | S21 [dB] | Error, 27 C curve [dB] | Read, own curve [dB] | Error, own curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| Corner | S21 [dB] | Read, 27 C curve [dB] | Error, 27 C curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Error, own curve [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 0.000 | 15.14 | 0.000 | -0.180 | -0.143 | -0.038 | 1.415 | 40.45 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 0.924 | 14.8 | 0.875 | -0.192 | -0.215 | -0.852 | 0.159 | 7.147 |
-| ff_bcs_bcs_v1.1_t85 | 14.43 | 0.040 | 14.48 | 0.054 | -0.106 | -0.068 | 0.016 | 1.661 | 40.54 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | 0.355 | none | 99.000 | -0.201 | -0.222 | - | 0.5762 | 17.31 |
-| ff_bcs_bcs_v1.1_t27 | 15.37 | 0.130 | 15.42 | 0.045 | -0.086 | -0.065 | 0.023 | 1.855 | 52.25 |
-| ss_typ_typ_v1.1_t27 | 15.31 | 0.419 | none | 99.000 | -0.139 | -0.130 | - | 0.5354 | 18.88 |
-| ss_typ_typ_v0.9_t27 | 14.84 | 0.574 | none | 99.000 | -0.343 | -0.145 | - | 0.5373 | 17.65 |
-| ss_typ_typ_v1.0_t-40 | 16.14 | 1.192 | 15.29 | 0.845 | -0.224 | -0.133 | -0.937 | 0.1481 | 7.849 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.14 | 0.000 | -0.180 | -0.143 | -0.038 | 0.0 | 1.415 | 40.45 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | 16.6 | 0.924 | -0.192 | -0.215 | 0.946 | - | 0.159 | 7.147 |
+| ff_bcs_bcs_v1.1_t85 | 14.43 | 14.47 | 0.040 | -0.106 | -0.068 | 0.002 | - | 1.661 | 40.54 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 15.02 | 0.355 | -0.201 | -0.222 | 0.376 | - | 0.5762 | 17.31 |
+| ff_bcs_bcs_v1.1_t27 | 15.37 | 15.24 | 0.130 | -0.086 | -0.065 | -0.152 | - | 1.855 | 52.25 |
+| ss_typ_typ_v1.1_t27 | 15.31 | 15.73 | 0.419 | -0.139 | -0.130 | 0.41 | - | 0.5354 | 18.88 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 15.41 | 0.574 | -0.343 | -0.145 | 0.375 | - | 0.5373 | 17.65 |
+| ss_typ_typ_v1.0_t-40 | 16.14 | 17.33 | 1.192 | -0.224 | -0.133 | 1.1 | - | 0.1481 | 7.849 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 

@@ -164,23 +164,24 @@ Worked example (typical corner, gain bench, -25 dBm available at the input): the
 0.01812 V pk (-24.83 dBm) and 0.09884 V pk (-10.10 dBm): gain
 14.73 dB; the LNA's S21 (taps on) is 15.14 dB.
 
-Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical
-(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through
-each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
-transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
-the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
-transient's fundamental voltage gain).
+Gain read from the two taps at every bench corner, both readings through the one typical (27 C) transfer
+curve, as a user who does not know the corner reads them (the spec rows). The error against S21 is the sum of
+three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the transient's own accuracy
+(its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune the LNA's LC tanks
+slightly; the full form halves the step) and the taps read through the 27 C curve against the transient's
+fundamental voltage gain (the corner's departure from that curve is in this part). The full form also reads
+each corner through its own curve (last error column; '-' where the form runs the curve at typical only).
 
-| Corner | S21 [dB] | Error, 27 C curve [dB] | Read, own curve [dB] | Error, own curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| Corner | S21 [dB] | Read, 27 C curve [dB] | Error, 27 C curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Error, own curve [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 0.576 | 14.57 | 0.576 | -0.180 | -0.142 | -0.613 | 0.2103 | 9.568 |
-| ss_wcs_wcs_v0.9_t-40 | 15.68 | 99.000 | none | 99.000 | -0.192 | -0.216 | - | -0.0116 | -0.2803 |
-| ff_bcs_bcs_v1.1_t85 | 14.43 | 2.822 | 14.44 | 0.014 | -0.104 | -0.069 | -0.021 | 1.706 | 39.93 |
-| ss_wcs_wcs_v0.9_t27 | 14.67 | 0.450 | 13.94 | 0.734 | -0.201 | -0.217 | -0.717 | 0.0213 | 1.185 |
-| ff_bcs_bcs_v1.1_t27 | 15.38 | 2.325 | 15.22 | 0.151 | -0.085 | -0.066 | -0.17 | 0.7994 | 26.22 |
-| ss_typ_typ_v1.1_t27 | 15.31 | 0.019 | 13.94 | 1.372 | -0.139 | -0.132 | -1.379 | 0.02855 | 1.655 |
-| ss_typ_typ_v0.9_t27 | 14.84 | 0.305 | 13.32 | 1.517 | -0.343 | -0.145 | -1.715 | 0.03778 | 1.762 |
-| ss_typ_typ_v1.0_t-40 | 16.14 | 99.000 | none | 99.000 | -0.224 | -0.134 | - | -0.0003133 | 0.01365 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 14.57 | 0.576 | -0.180 | -0.142 | -0.613 | 0.576 | 0.2103 | 9.568 |
+| ss_wcs_wcs_v0.9_t-40 | 15.68 | none | 99.000 | -0.192 | -0.216 | - | - | -0.0116 | -0.2803 |
+| ff_bcs_bcs_v1.1_t85 | 14.43 | 11.61 | 2.822 | -0.104 | -0.069 | -2.858 | - | 1.706 | 39.93 |
+| ss_wcs_wcs_v0.9_t27 | 14.67 | 15.12 | 0.450 | -0.201 | -0.217 | 0.466 | - | 0.0213 | 1.185 |
+| ff_bcs_bcs_v1.1_t27 | 15.38 | 13.05 | 2.325 | -0.085 | -0.066 | -2.344 | - | 0.7994 | 26.22 |
+| ss_typ_typ_v1.1_t27 | 15.31 | 15.33 | 0.019 | -0.139 | -0.132 | 0.012 | - | 0.02855 | 1.655 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 14.53 | 0.305 | -0.343 | -0.145 | -0.503 | - | 0.03778 | 1.762 |
+| ss_typ_typ_v1.0_t-40 | 16.14 | none | 99.000 | -0.224 | -0.134 | - | - | -0.0003133 | 0.01365 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 

@@ -172,23 +172,24 @@ Worked example (typical corner, gain bench, -25 dBm available at the input): the
 0.01755 V pk (-25.11 dBm) and 0.1002 V pk (-9.99 dBm): gain
 15.13 dB; the LNA's S21 (taps on) is 15.14 dB.
 
-Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical
-(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through
-each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
-transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
-the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
-transient's fundamental voltage gain).
+Gain read from the two taps at every bench corner, both readings through the one typical (27 C) transfer
+curve, as a user who does not know the corner reads them (the spec rows). The error against S21 is the sum of
+three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the transient's own accuracy
+(its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune the LNA's LC tanks
+slightly; the full form halves the step) and the taps read through the 27 C curve against the transient's
+fundamental voltage gain (the corner's departure from that curve is in this part). The full form also reads
+each corner through its own curve (last error column; '-' where the form runs the curve at typical only).
 
-| Corner | S21 [dB] | Error, 27 C curve [dB] | Read, own curve [dB] | Error, own curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| Corner | S21 [dB] | Read, 27 C curve [dB] | Error, 27 C curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Error, own curve [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 0.036 | 15.18 | 0.036 | -0.182 | -0.141 | -0.005 | 1.786 | 52 |
-| ss_wcs_wcs_v0.9_t-40 | 15.69 | 2.093 | 14.99 | 0.703 | -0.188 | -0.211 | -0.679 | 0.0292 | 1.739 |
-| ff_bcs_bcs_v1.1_t85 | 14.40 | 0.370 | 14.43 | 0.025 | -0.118 | -0.065 | -0.028 | 1.354 | 37.32 |
-| ss_wcs_wcs_v0.9_t27 | 14.68 | 0.527 | 14.59 | 0.095 | -0.197 | -0.218 | -0.075 | 0.7194 | 22.4 |
-| ff_bcs_bcs_v1.1_t27 | 15.36 | 0.353 | 15.39 | 0.030 | -0.094 | -0.063 | -0.001 | 1.95 | 62.76 |
-| ss_typ_typ_v1.1_t27 | 15.31 | 0.333 | 15.29 | 0.021 | -0.142 | -0.127 | -0.036 | 0.8753 | 29.88 |
-| ss_typ_typ_v0.9_t27 | 14.84 | 0.696 | 14.95 | 0.110 | -0.344 | -0.141 | -0.093 | 0.6684 | 22.42 |
-| ss_typ_typ_v1.0_t-40 | 16.14 | 2.159 | 15.74 | 0.397 | -0.226 | -0.131 | -0.491 | 0.04764 | 3.18 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.18 | 0.036 | -0.182 | -0.141 | -0.005 | 0.036 | 1.786 | 52 |
+| ss_wcs_wcs_v0.9_t-40 | 15.69 | 17.79 | 2.093 | -0.188 | -0.211 | 2.117 | - | 0.0292 | 1.739 |
+| ff_bcs_bcs_v1.1_t85 | 14.40 | 14.77 | 0.370 | -0.118 | -0.065 | 0.318 | - | 1.354 | 37.32 |
+| ss_wcs_wcs_v0.9_t27 | 14.68 | 15.21 | 0.527 | -0.197 | -0.218 | 0.547 | - | 0.7194 | 22.4 |
+| ff_bcs_bcs_v1.1_t27 | 15.36 | 15.71 | 0.353 | -0.094 | -0.063 | 0.322 | - | 1.95 | 62.76 |
+| ss_typ_typ_v1.1_t27 | 15.31 | 15.65 | 0.333 | -0.142 | -0.127 | 0.319 | - | 0.8753 | 29.88 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 15.54 | 0.696 | -0.344 | -0.141 | 0.492 | - | 0.6684 | 22.42 |
+| ss_typ_typ_v1.0_t-40 | 16.14 | 18.3 | 2.159 | -0.226 | -0.131 | 2.065 | - | 0.04764 | 3.18 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 

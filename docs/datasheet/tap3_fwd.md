@@ -172,23 +172,24 @@ Worked example (typical corner, gain bench, -25 dBm available at the input): the
 0.0176 V pk (-25.09 dBm) and 0.09977 V pk (-10.02 dBm): gain
 15.07 dB; the LNA's S21 (taps on) is 15.15 dB.
 
-Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical
-(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through
-each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
-transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
-the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
-transient's fundamental voltage gain).
+Gain read from the two taps at every bench corner, both readings through the one typical (27 C) transfer
+curve, as a user who does not know the corner reads them (the spec rows). The error against S21 is the sum of
+three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the transient's own accuracy
+(its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune the LNA's LC tanks
+slightly; the full form halves the step) and the taps read through the 27 C curve against the transient's
+fundamental voltage gain (the corner's departure from that curve is in this part). The full form also reads
+each corner through its own curve (last error column; '-' where the form runs the curve at typical only).
 
-| Corner | S21 [dB] | Error, 27 C curve [dB] | Read, own curve [dB] | Error, own curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| Corner | S21 [dB] | Read, 27 C curve [dB] | Error, 27 C curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Error, own curve [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.15 | 0.025 | 15.17 | 0.025 | -0.184 | -0.141 | -0.017 | 1.946 | 56.71 |
-| ss_wcs_wcs_v0.9_t-40 | 15.71 | 2.074 | 15.02 | 0.689 | -0.184 | -0.214 | -0.659 | 0.02891 | 1.718 |
-| ff_bcs_bcs_v1.1_t85 | 14.39 | 0.516 | 14.42 | 0.032 | -0.125 | -0.063 | -0.03 | 1.703 | 47.58 |
-| ss_wcs_wcs_v0.9_t27 | 14.70 | 0.726 | 14.59 | 0.102 | -0.194 | -0.216 | -0.079 | 0.6352 | 20.83 |
-| ff_bcs_bcs_v1.1_t27 | 15.35 | 0.519 | 15.38 | 0.035 | -0.101 | -0.064 | -0.002 | 2.326 | 77.01 |
-| ss_typ_typ_v1.1_t27 | 15.31 | 0.421 | 15.28 | 0.028 | -0.144 | -0.124 | -0.048 | 0.8863 | 30.88 |
-| ss_typ_typ_v0.9_t27 | 14.84 | 0.963 | 14.97 | 0.125 | -0.346 | -0.140 | -0.08 | 0.5818 | 20.83 |
-| ss_typ_typ_v1.0_t-40 | 16.14 | 2.083 | 15.8 | 0.338 | -0.227 | -0.130 | -0.435 | 0.04888 | 3.211 |
+| tt_typ_typ_v1.0_t27 | 15.15 | 15.17 | 0.025 | -0.184 | -0.141 | -0.017 | 0.025 | 1.946 | 56.71 |
+| ss_wcs_wcs_v0.9_t-40 | 15.71 | 17.78 | 2.074 | -0.184 | -0.214 | 2.103 | - | 0.02891 | 1.718 |
+| ff_bcs_bcs_v1.1_t85 | 14.39 | 14.91 | 0.516 | -0.125 | -0.063 | 0.454 | - | 1.703 | 47.58 |
+| ss_wcs_wcs_v0.9_t27 | 14.70 | 15.42 | 0.726 | -0.194 | -0.216 | 0.748 | - | 0.6352 | 20.83 |
+| ff_bcs_bcs_v1.1_t27 | 15.35 | 15.87 | 0.519 | -0.101 | -0.064 | 0.482 | - | 2.326 | 77.01 |
+| ss_typ_typ_v1.1_t27 | 15.31 | 15.73 | 0.421 | -0.144 | -0.124 | 0.401 | - | 0.8863 | 30.88 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 15.8 | 0.963 | -0.346 | -0.140 | 0.757 | - | 0.5818 | 20.83 |
+| ss_typ_typ_v1.0_t-40 | 16.14 | 18.22 | 2.083 | -0.227 | -0.130 | 1.986 | - | 0.04888 | 3.211 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 

@@ -172,23 +172,24 @@ Worked example (typical corner, gain bench, -25 dBm available at the input): the
 0.01761 V pk (-25.09 dBm) and 0.09938 V pk (-10.05 dBm): gain
 15.03 dB; the LNA's S21 (taps on) is 15.14 dB.
 
-Gain read from the two taps at every bench corner. The spec rows read both taps through the one typical
-(27 C) transfer curve, as a user who does not know the corner reads them (column 'Error, 27 C curve'). Through
-each corner's own transfer curve (the other columns) the error against S21 is the sum of three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the
-transient's own accuracy (its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune
-the LNA's LC tanks slightly; the full form halves the step) and the taps themselves (gain read against the
-transient's fundamental voltage gain).
+Gain read from the two taps at every bench corner, both readings through the one typical (27 C) transfer
+curve, as a user who does not know the corner reads them (the spec rows). The error against S21 is the sum of
+three parts: the input match (20 log abs(1 + S11): the taps read port voltages), the transient's own accuracy
+(its fundamental voltage gain against .ac's, v(out)/v(in): trapezoidal steps detune the LNA's LC tanks
+slightly; the full form halves the step) and the taps read through the 27 C curve against the transient's
+fundamental voltage gain (the corner's departure from that curve is in this part). The full form also reads
+each corner through its own curve (last error column; '-' where the form runs the curve at typical only).
 
-| Corner | S21 [dB] | Error, 27 C curve [dB] | Read, own curve [dB] | Error, own curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Input tap change [mV] | Output tap change [mV] |
+| Corner | S21 [dB] | Read, 27 C curve [dB] | Error, 27 C curve [dB] | 20 log abs(1 + S11) [dB] | Transient against .ac [dB] | Taps against transient [dB] | Error, own curve [dB] | Input tap change [mV] | Output tap change [mV] |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_typ_typ_v1.0_t27 | 15.14 | 0.019 | 15.16 | 0.019 | -0.186 | -0.139 | -0.028 | 2.034 | 58.93 |
-| ss_wcs_wcs_v0.9_t-40 | 15.72 | 2.277 | 15.22 | 0.506 | -0.181 | -0.207 | -0.48 | 0.02714 | 1.707 |
-| ff_bcs_bcs_v1.1_t85 | 14.37 | 0.699 | 14.41 | 0.038 | -0.133 | -0.061 | -0.034 | 2.013 | 57.28 |
-| ss_wcs_wcs_v0.9_t27 | 14.71 | 0.650 | 14.58 | 0.123 | -0.191 | -0.213 | -0.1 | 0.6218 | 20.09 |
-| ff_bcs_bcs_v1.1_t27 | 15.33 | 0.676 | 15.38 | 0.049 | -0.108 | -0.061 | 0.001 | 2.636 | 88.87 |
-| ss_typ_typ_v1.1_t27 | 15.31 | 0.523 | 15.29 | 0.024 | -0.147 | -0.122 | -0.048 | 0.8694 | 30.92 |
-| ss_typ_typ_v0.9_t27 | 14.84 | 0.912 | 14.96 | 0.122 | -0.347 | -0.139 | -0.086 | 0.5651 | 20 |
-| ss_typ_typ_v1.0_t-40 | 16.14 | 1.923 | 15.71 | 0.434 | -0.229 | -0.126 | -0.538 | 0.05185 | 3.308 |
+| tt_typ_typ_v1.0_t27 | 15.14 | 15.16 | 0.019 | -0.186 | -0.139 | -0.028 | 0.019 | 2.034 | 58.93 |
+| ss_wcs_wcs_v0.9_t-40 | 15.72 | 18.0 | 2.277 | -0.181 | -0.207 | 2.303 | - | 0.02714 | 1.707 |
+| ff_bcs_bcs_v1.1_t85 | 14.37 | 15.07 | 0.699 | -0.133 | -0.061 | 0.627 | - | 2.013 | 57.28 |
+| ss_wcs_wcs_v0.9_t27 | 14.71 | 15.36 | 0.650 | -0.191 | -0.213 | 0.673 | - | 0.6218 | 20.09 |
+| ff_bcs_bcs_v1.1_t27 | 15.33 | 16.01 | 0.676 | -0.108 | -0.061 | 0.628 | - | 2.636 | 88.87 |
+| ss_typ_typ_v1.1_t27 | 15.31 | 15.83 | 0.523 | -0.147 | -0.122 | 0.499 | - | 0.8694 | 30.92 |
+| ss_typ_typ_v0.9_t27 | 14.84 | 15.75 | 0.912 | -0.347 | -0.139 | 0.704 | - | 0.5651 | 20 |
+| ss_typ_typ_v1.0_t-40 | 16.14 | 18.07 | 1.923 | -0.229 | -0.126 | 1.82 | - | 0.05185 | 3.308 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
