@@ -19,14 +19,21 @@ Measured wall times of a clean clone (this machine):
 | command | 8 cores (`JOBS=8`) | 2 cores (`taskset -c 0,1`, JOBS=2, empty HOME, rest of the machine idle) |
 |---|---|---|
 | `make` (includes installing matplotlib, ~25 s) | 1 min 45 s (before the LNA benches) | 3 min 15 s (before the LNA benches) |
-| `make check` (14 variants, 27 tests) | about 24 min (605a380, JOBS=6: build 22 min, tests 1.5 min) | **73 min 23 s, 145 CPU-min (7e61678): over the 60-minute limit**; 49 min 4 s, 96 CPU-min before the short form ran every row's full-form worst corner (0f80595) |
+| `make check` (14 variants, 27 tests) | about 24 min (605a380, JOBS=6: build 22 min, tests 1.5 min) | **53 min 36 s, 106 CPU-min (d4e7b98)**; 73 min 23 s, 145 CPU-min at 7e61678, before the benches ran only what is read |
 
 The short form's worst-corner decks (`short_extra`, blocks/tap/benches/bench.tcl) added about 50 CPU-min: per
 tap-like size a compression pair at tt, -40 C (the largest decks: 200 s each on tap4_fwd), three gain corners,
-a flatness, two settling, two replica and one amplitude corner. Earlier, the largest item was the model accuracy transients (1 us at a 10 ps step, 18 points per variant: 2032 s of
-the 6648 s of ngspice on 2 cores); they now run at the benches' step, 1/10.37 of the RF period, which moved
-the output change at most 0.015 dB (tap4_fwd). The R+C comparison (docs/extraction.md) adds its typical-corner
-benches.
+a flatness, two settling, two replica and one amplitude corner. d4e7b98 took 39 CPU-min out without dropping
+a spec row's corner or a check (ngspice deck time on 2 cores, 7e61678 against d4e7b98): the R+C comparison had
+run every typical-corner deck of its benches and now runs only what its rows read (894 to 267 s: the output
+at 50 mV alone, no heavy-load curve, no LNA sweep); the planted faults run their row at the typical corner,
+where the good cell meets every row a fault names (526 to 88 s); the gain bench's transfer curve runs at
+typical only in the short form, the one curve the rows read (the corners' own curves, a datasheet column,
+stay in the full form: about 450 s); the model's zero-RF points are operating points (827 to 695 s, the
+same levels within 1 nV); t_13 runs one re-extraction's settling bench instead of two. Earlier, the largest
+item was the model accuracy transients (1 us at a 10 ps step, 18 points per variant: 2032 s of the 6648 s of
+ngspice on 2 cores); they now run at the benches' step, 1/10.37 of the RF period, which moved the output
+change at most 0.015 dB (tap4_fwd).
 
 `make help` lists the targets by purpose and the knobs with their values (`VARIANT`, `JOBS`,
 `PDK_ROOT`, `PYTHON_EXE`, `FAULT_VARIANT`). The flow checks its tools first and writes nothing when one
