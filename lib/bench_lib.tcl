@@ -34,13 +34,16 @@ proc dr::bench::with_corners {l extra} {
     return $l
 }
 
-# wanted: 1 when the bench run of context CTX measures spec row ROW: every
-# row unless the run names its rows (env DR_ROWS, context key `rows`: the
-# R+C comparison and the planted faults).  ROW "" stands for what no row
-# reads (datasheet tables): wanted only by a run of every row.
-proc dr::bench::wanted {ctx row} {
+# wanted: 1 when the bench run of context CTX measures one of the spec rows
+# ROWS: every row unless the run names its rows (env DR_ROWS, context key
+# `rows`: the R+C comparison and the planted faults).  The row "" stands for
+# what no row reads (datasheet tables): wanted only by a run of every row.
+proc dr::bench::wanted {ctx args} {
     if {![dict exists $ctx rows]} {return 1}
-    return [expr {$row ne "" && $row in [dict get $ctx rows]}]
+    foreach row $args {
+        if {$row ne "" && $row in [dict get $ctx rows]} {return 1}
+    }
+    return 0
 }
 
 # typical_name: the name of the typical corner.

@@ -261,7 +261,7 @@ proc dr::tap::amplitude_points {ctx c} {
     variable curve_rows
     set F [dict get $ctx F]; set K $::dr::tap::cond
     set ref [dict get $K amp_ref_v]; set large [dict get $K amp_large_v]
-    if {![llength [lmap id $curve_rows {expr {[dr::bench::wanted $ctx $id] ? $id : [continue]}}]]} {
+    if {![dr::bench::wanted $ctx {*}$curve_rows]} {
         set amps [list $ref]
         if {[dr::bench::wanted $ctx vout_large]} {lappend amps $large}
         return [lsort -real -unique $amps]

@@ -331,8 +331,8 @@ proc dr::tap::gain_point {deck curve} {
 
 # parse_gain: per corner the gain figures read as the user reads them, both
 # taps through the one published curve (typical, 27 C); where the corner's
-# own curve ran (form knob own_curves), the same through it: gain_err_own
-# and gain_extracted_own, which only a user who knew the corner could form.
+# own curve ran (form knob own_curves), the error through it: gain_err_own,
+# which only a user who knew the corner could form.
 proc dr::tap::parse_gain {ctx decks} {
     set curves [curves_of $decks gaincurve]
     set d [dict create]
@@ -344,9 +344,7 @@ proc dr::tap::parse_gain {ctx decks} {
         dict set d corners $n $c
         dict for {k v} [gain_point $deck $typ] {dict set d $k $n $v}
         if {[dict exists $curves $n]} {
-            set own [gain_point $deck [dict get $curves $n]]
-            dict set d gain_err_own $n [dict get $own gain_err]
-            dict set d gain_extracted_own $n [dict get $own gain_extracted]
+            dict set d gain_err_own $n [dict get [gain_point $deck [dict get $curves $n]] gain_err]
         }
     }
     return $d

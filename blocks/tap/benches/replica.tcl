@@ -82,7 +82,7 @@ proc dr::tap::decks_replica {ctx} {
     set r [lmap c [corners [dict get $ctx form] replica] {
         cell_deck $ctx replica tap_tb_replica.spice $c [dict merge [replica_fields $ctx $c] [replica_windows $ctx]]
     }]
-    if {![dr::bench::wanted $ctx ped_reject] && ![dr::bench::wanted $ctx ped_resid]} {return $r}
+    if {![dr::bench::wanted $ctx ped_reject ped_resid]} {return $r}
     set f [dict merge [replica_fields $ctx $dr::bench::typical] [tran_windows $ctx]]
     set seeds {}
     for {set i 1} {$i <= [dict get $ctx F mc_ped]} {incr i} {lappend seeds [expr {[dr::cond::get mc_seed] + $i}]}
