@@ -19,7 +19,7 @@ Measured wall times of a clean clone (this machine):
 | command | 8 cores (`JOBS=8`) | 2 cores (`taskset -c 0,1`, JOBS=2, empty HOME, rest of the machine idle) |
 |---|---|---|
 | `make` (includes installing matplotlib, ~25 s) | 1 min 45 s (before the LNA benches) | 3 min 15 s (before the LNA benches) |
-| `make check` (14 variants, 27 tests) | about 24 min (605a380, JOBS=6: build 22 min, tests 1.5 min) | **53 min 36 s, 106 CPU-min (d4e7b98)**; 73 min 23 s, 145 CPU-min at 7e61678, before the benches ran only what is read |
+| `make check` (14 variants, 27 tests) | about 24 min (605a380, JOBS=6: build 22 min, tests 1.5 min) | **54 min 1 s, 107 CPU-min (6660f3d; 53 min 36 s at d4e7b98)**; 73 min 23 s, 145 CPU-min at 7e61678, before the benches ran only what is read |
 
 The short form's worst-corner decks (`short_extra`, blocks/tap/benches/bench.tcl) added about 50 CPU-min: per
 tap-like size a compression pair at tt, -40 C (the largest decks: 200 s each on tap4_fwd), three gain corners,
