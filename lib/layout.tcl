@@ -157,3 +157,40 @@ proc dr::layout::inst_move {name x y} {
     select clear
     return $bb
 }
+
+# polyres_marks: adds the marking layers LAYERS ({gds datatype ...}) over
+# every poly resistor of GDS file GDS (rewritten in place); returns how many
+# shapes it added.  Magic 8.3.629's cifout rules for EXTBLOCK and NSD
+# ("bloat-all pres,xres,nres (*poly)/a", "bloat-all xres poly") write
+# nothing, and without EXTBlock (111/0) the kit LVS finds no rppd or rhigh,
+# without nSD (7/0) no rhigh (res_derivations.lvs: polyres_mk = PolyRes &
+# EXTBlock; rhigh adds pSD & nSD).  The shape is the kit's own rule: the
+# resistor's GatPoly (body and heads, which touch PolyRes 128/0) sized by
+# ENC [um], in the cell that holds it.  KLayout Python where Magic cannot.
+proc dr::layout::polyres_marks {gds enc layers} {
+    set py {
+import sys, klayout.db as db
+path, enc, layers = sys.argv[1], float(sys.argv[2]), [int(v) for v in sys.argv[3:]]
+ly = db.Layout(); ly.read(path)
+li = lambda l, d: ly.layer(l, d)
+n = 0
+for c in ly.each_cell():
+    pres = db.Region(c.shapes(li(128, 0)))
+    if pres.is_empty():
+        continue
+    poly = db.Region(c.shapes(li(5, 0))) + pres
+    body = poly.merged().interacting(pres)
+    # merged across gaps under 2 x 155 nm (Magic's cifout EXTBLOCK rule): no EXTB.b notch
+    close = int(round(0.155 / ly.dbu))
+    mark = body.sized(int(round(enc / ly.dbu))).merged().sized(close).sized(-close)
+    for k in range(0, len(layers), 2):
+        c.shapes(li(layers[k], layers[k + 1])).insert(mark)
+        n += mark.count()
+ly.write(path)
+print(n)
+}
+    if {![info exists ::env(PYTHON_EXE)]} {error "polyres_marks: PYTHON_EXE not set (Python with klayout)"}
+    set n [exec $::env(PYTHON_EXE) -c $py $gds $enc {*}$layers]
+    if {$n < 1} {error "polyres_marks: no poly resistor (PolyRes 128/0) found in $gds"}
+    return $n
+}

@@ -29,7 +29,7 @@ proc build_main {} {
     writeall force
     set tmp [file join $out $cell.tmp.gds]
     gds write $tmp
-    if {[dr::kind::has $kind gds_post]} {dr::kind::call $kind gds_post $tmp}
+    if {[dr::kind::has $kind gds_post]} {dr::kind::call $kind gds_post $d $tmp}
     file rename -force $tmp [file join $out $cell.gds]
     dr::io::write_atomic [file join $out geo.tcl] \
         "# geometry notes of $cell (um), written by lib/layout_build.tcl\n$::dr::layout::geo\n"

@@ -22,6 +22,9 @@ namespace eval dr::netlist {
         cap_cmim     {spice {w l}    cdl {C {W w L l}}       plain {}   tail "m=1"
             xsym sg13g2_pr/cap_cmim.sym xpins {{0 -30} {0 30}}
             xattrs {model =cap_cmim w um l um m =1 spiceprefix =X}}
+        rhigh        {spice {w l}    cdl {R {w w l l}}       plain {}   tail "m=1 b=0"
+            xsym sg13g2_pr/rhigh.sym xpins {{0 -30} {0 30}}
+            xattrs {w um l um model =rhigh body node:2 spiceprefix =X b =0 m =1}}
         rppd         {spice {w l}    cdl {R {w w l l}}       plain {}   tail "m=1 b=0"
             xsym sg13g2_pr/rppd.sym xpins {{0 -30} {0 30}}
             xattrs {w um l um model =rppd body node:2 spiceprefix =X b =0 m =1}}

@@ -50,15 +50,24 @@ proc pex_canon {txt} {
 # of the loaded cell where the GDS gave only its text: Magic reads a pin
 # drawn as a labelled rectangle back as a port, a point label (text only,
 # as the attenuator and the switch draw them) as a plain label.
+# The GDS reader numbers the ports it finds in its own order, so every pin
+# is renumbered to its place in the table (through free numbers first).
 proc ports_from_labels {pins} {
     box 0 0 0 0
+    set free [expr {[llength $pins] + 100}]
     set i 0
-    foreach name $pins {
-        incr i
-        select clear
-        if {[catch {findlabel $name} msg]} {error "pex: no label '$name' in the GDS: $msg"}
-        if {[string is integer -strict [port index]]} continue
-        if {[catch {port make $i} msg]} {error "pex: label '$name' cannot become port $i: $msg"}
+    foreach pass {free table} {
+        set i 0
+        foreach name $pins {
+            incr i
+            set n [expr {$pass eq "free" ? $free + $i : $i}]
+            select clear
+            if {[catch {findlabel $name} msg]} {error "pex: no label '$name' in the GDS: $msg"}
+            set have [string is integer -strict [port index]]
+            if {[catch {if {$have} {port index $n} else {port make $n}} msg]} {
+                error "pex: label '$name' cannot become port $n: $msg"
+            }
+        }
     }
     select clear
 }

@@ -33,10 +33,43 @@ namespace eval dr::tap {
                 why "1: an identical tap with its RF input grounded beside the sensing one (pin out_ref); the user reads out - out_ref, which removes the pedestal and its drift"}
         ibody  {type real min 5 max 100 unit nA default 30 when {body forward_i}
                 why "body current per stage (docs/sizing/tap.md section 5): below 5 nA the junction stays off at 85 C, above 100 nA the pin needs more than 0.9 V at -40 C"}
+        bias   {type enum values {diode gate} default diode
+                why "diode: M1 and M2 diode-connected, their threshold sets the conduction; gate: the gate-biased doubler, a replica diode fed Iref sets both gates (docs/sizing/tap.md section 6)"}
+        iref   {type real min 20 max 300 unit nA default 50 when {bias gate}
+                why "reference current of the gate-biased doubler (docs/sizing/tap.md section 6): below 20 nA the slow cold corner settles in more than half the 1 us limit, above 300 nA the replica leaves weak inversion"}
+        cc_w   {type real min 2.0 max 10.0 unit um default 3.0 when {bias gate}
+                why "square plate of Cc, which couples node a to M2's gate (cap_cmim generator minimum 2 um; docs/sizing/tap.md section 6)"}
+        cd_w   {type real min 2.0 max 10.0 unit um default 5.0 when {bias gate}
+                why "square plate of Cd, which holds the gate bias node at RF ground (docs/sizing/tap.md section 6)"}
+        rg_l   {type real min 2.0 max 20.0 unit um default 12.0 when {bias gate}
+                why "length of each of the two rhigh stripes (w 0.5 um, in series) that hold M2's gate at the bias: the cell's height bounds it (docs/sizing/tap.md section 6)"}
     }
     # each capacitor is given as a value or as a plate, never both
     variable alternatives {c1 {{c1} {c1_w c1_l}} c2 {{c2} {c2_w c2_l}}}
     variable plate_grid 0.01   ;# um: plate sizes the compiler chooses snap to 10 nm
+    variable rg_w 0.5          ;# um: rhigh stripe width, the kit minimum (Rhi.a / generator wmin)
+    variable rg_stripes 2      ;# rhigh stripes in series, drawn side by side in one guard ring
+}
+
+# gated: 1 when the tap of D is the gate-biased doubler (bias gate).
+proc dr::tap::gated {d} {
+    return [expr {[dict exists $d bias] && [dict get $d bias] eq "gate"}]
+}
+
+# check: the gate-biased doubler has its bodies on the substrate (no
+# isolated p-well) and is built as a single tap of one stage; the
+# multi-stage and replica forms of it are not drawn yet.
+proc dr::tap::check {file d} {
+    if {![gated $d]} return
+    if {[dict get $d body] ne "tied"} {
+        error "$file: key 'body' = '[dict get $d body]' set with bias gate, allowed tied (the gate-biased doubler's bodies sit on the substrate)"
+    }
+    if {[dict get $d stages] != 1} {
+        error "$file: key 'stages' = '[dict get $d stages]' set with bias gate, allowed 1 (the multi-stage gate-biased tap is not built yet)"
+    }
+    if {[replica $d]} {
+        error "$file: key 'replica' = '[dict get $d replica]' set with bias gate, allowed 0 (the gate-biased replica tap is not built yet)"
+    }
 }
 
 # resolve: D with both spellings of each capacitor: the plate (c1_w, c1_l)
@@ -74,6 +107,9 @@ proc dr::tap::plate_for {c} {
 # describe: one line naming the circuit (netlist header).
 proc dr::tap::describe {d} {
     set r [expr {[dr::tap::replica $d] ? " with its RF-grounded replica" : ""}]
+    if {[gated $d]} {
+        return "DaisyRectifier [dict get $d stages]-stage gate-biased tap$r, Iref [dict get $d iref] nA from pin iref, C1 [dict get $d c1] fF, C2 [dict get $d c2] fF"
+    }
     return "DaisyRectifier [dict get $d stages]-stage tap$r, body [dict get $d body], C1 [dict get $d c1] fF, C2 [dict get $d c2] fF"
 }
 
@@ -94,9 +130,9 @@ proc dr::tap::replica {d} {
 # current-fed p-well shared by two taps would carry one tap's RF-driven
 # junction current into the other's pedestal (docs/sizing/tap.md section 5).
 proc dr::tap::chains {d} {
-    set b [expr {[isolated $d] ? "vbody" : "gnd"}]
+    set b [expr {[gated $d] ? "iref" : ([isolated $d] ? "vbody" : "gnd")}]
     set c [list [list rf out $b]]
-    if {[dr::tap::replica $d]} {lappend c [list gnd out_ref [expr {[isolated $d] ? "vbody_ref" : "gnd"}]]}
+    if {[dr::tap::replica $d]} {lappend c [list gnd out_ref [expr {$b eq "gnd" ? "gnd" : "${b}_ref"}]]}
     return $c
 }
 
@@ -128,6 +164,7 @@ proc dr::tap::body_pins {d} {
 # current source into the p-well (forward_i: ibody for every stage whose
 # diodes sit on PIN), or 0 V on a node the cell lacks (tied).
 proc dr::tap::body_source {d node vrel {pin vbody}} {
+    if {[gated $d]} {return "Ib_$node 0 $node dc [format %.6g [expr {[dict get $d iref] * 1e-9 * $vrel}]]"}
     switch [dict get $d body] {
         forward   {return "Vb_$node $node 0 [expr {[dict get $d vbody] * $vrel}]"}
         forward_i {return "Ib_$node 0 $node dc [format %.6g [expr {[body_current $d $pin] * $vrel}]]"}
@@ -149,6 +186,7 @@ proc dr::tap::body_current {d pin} {
 # stage_devices: the records of an N-stage tap; SFX is appended to every
 # device and internal net, RF/OUT/BODY name the tap's rf, out and body nets.
 proc dr::tap::stage_devices {d {sfx ""} {rf rf} {out out} {body ""}} {
+    if {[gated $d]} {return [gate_devices $d $sfx $rf $out [expr {$body eq "" ? "iref" : $body}]]}
     set n [dict get $d stages]
     if {$body eq ""} {set body [expr {[isolated $d] ? "vbody" : "gnd"}]}
     set mp [list w [dict get $d w] l [dict get $d l] ng [dict get $d nf]]
@@ -164,6 +202,29 @@ proc dr::tap::stage_devices {d {sfx ""} {rf rf} {out out} {body ""}} {
         set lo $o
     }
     return $recs
+}
+
+# gate_devices: the records of the gate-biased doubler (one stage; SFX,
+# RF, OUT as stage_devices, VG the bias node, which is the pin the
+# reference current enters).  M1 (a to gnd) has its gate on VG; M2 (a to
+# out) has its gate g AC-coupled to a by Cc and held at VG through the
+# rhigh stripes RG (in series through node r); MR, diode-connected and
+# fed Iref, makes VG; Cd holds VG at RF ground.  Every body on gnd.
+proc dr::tap::gate_devices {d sfx rf out vg} {
+    variable rg_w
+    set mp [list w [dict get $d w] l [dict get $d l] ng [dict get $d nf]]
+    set a a1$sfx; set g g1$sfx; set r r1$sfx
+    set rp [list w $rg_w l [dict get $d rg_l]]
+    return [list \
+        [list C1_1$sfx cap_cmim [list $rf $a] [list w [dict get $d c1_w] l [dict get $d c1_l]]] \
+        [list M1_1$sfx sg13_lv_nmos [list gnd $vg $a gnd] $mp] \
+        [list M2_1$sfx sg13_lv_nmos [list $a $g $out gnd] $mp] \
+        [list CC_1$sfx cap_cmim [list $g $a] [list w [dict get $d cc_w] l [dict get $d cc_w]]] \
+        [list RGA_1$sfx rhigh [list $vg $r gnd] $rp] \
+        [list RGB_1$sfx rhigh [list $r $g gnd] $rp] \
+        [list C2_1$sfx cap_cmim [list $out gnd] [list w [dict get $d c2_w] l [dict get $d c2_l]]] \
+        [list MR$sfx sg13_lv_nmos [list $vg $vg gnd gnd] $mp] \
+        [list CD$sfx cap_cmim [list $vg gnd] [list w [dict get $d cd_w] l [dict get $d cd_w]]]]
 }
 
 # devices: the records of every tap of the cell (chains; a replica's rf is

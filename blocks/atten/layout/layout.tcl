@@ -139,35 +139,8 @@ proc dr::atten::draw {d cell pins} {
     select clear
 }
 
-# gds_post: adds EXTBlock (GDS 111/0) over every rppd of GDS file GDS
-# (rewritten in place).  Magic 8.3.629's cifout rule for EXTBLOCK ("bloat-all
-# pres,xres,nres (*poly)/a") writes nothing, and without EXTBlock the kit LVS
-# finds no rppd (res_derivations.lvs: polyres_mk = PolyRes & EXTBlock).  The
-# shape is the kit's own rule: the resistor's GatPoly (body + heads, which
-# touches PolyRes 128/0) sized by Rppd.d = 0.18 um, in the cell that holds it.
-# KLayout Python as the fallback the brief allows: Magic cannot write the layer.
-proc dr::atten::gds_post {gds} {
-    set enc [dr::layout::rule rppd_extb]
-    set py {
-import sys, klayout.db as db
-path, enc = sys.argv[1], float(sys.argv[2])
-ly = db.Layout(); ly.read(path)
-li = lambda l, d: ly.layer(l, d)
-n = 0
-for c in ly.each_cell():
-    pres = db.Region(c.shapes(li(128, 0)))
-    if pres.is_empty():
-        continue
-    poly = db.Region(c.shapes(li(5, 0))) + pres
-    body = poly.merged().interacting(pres)
-    ext = body.sized(int(round(enc / ly.dbu))).merged()
-    c.shapes(li(111, 0)).insert(ext)
-    n += ext.count()
-ly.write(path)
-print(n)
-}
-    if {![info exists ::env(PYTHON_EXE)]} {error "gds_post: PYTHON_EXE not set (Python with klayout)"}
-    set n [exec $::env(PYTHON_EXE) -c $py $gds $enc]
-    if {$n < 1} {error "gds_post: no rppd (PolyRes 128/0) found in $gds"}
-    return $n
+# gds_post: adds EXTBlock over every rppd of GDS file GDS of D (rewritten
+# in place; dr::layout::polyres_marks says why Magic cannot).
+proc dr::atten::gds_post {d gds} {
+    return [dr::layout::polyres_marks $gds [dr::layout::rule rppd_extb] {111 0}]
 }

@@ -118,6 +118,6 @@ proc dr::loopback::draw {d cell pins} {
 }
 
 # gds_post: EXTBlock over every rppd (switch gate resistors and the pad).
-proc dr::loopback::gds_post {gds} {
-    return [dr::atten::gds_post $gds]
+proc dr::loopback::gds_post {d gds} {
+    return [dr::atten::gds_post $d $gds]
 }

@@ -253,6 +253,6 @@ proc dr::rfsw::draw {d cell pins} {
 
 # gds_post: EXTBlock over the rppd gate resistors (the attenuator's fix of
 # Magic 8.3.629's missing EXTBlock output, blocks/atten/layout/layout.tcl).
-proc dr::rfsw::gds_post {gds} {
-    return [dr::atten::gds_post $gds]
+proc dr::rfsw::gds_post {d gds} {
+    return [dr::atten::gds_post $d $gds]
 }

@@ -29,7 +29,7 @@ dr::layout::rules_add {
     pair_extra {value 0.50 why "extra distance between the two taps of a pair beyond TM1.b (both TopMetal1 pin rows clear)"}
 }
 
-foreach dr_tap_part {stage tiler row} {
+foreach dr_tap_part {stage gate tiler row} {
     source [file join [dr::kind::dir tap] layout $dr_tap_part.tcl]
 }
 unset dr_tap_part

@@ -20,16 +20,22 @@ proc dr::tap::stage_geometry {d v stage} {
     dr::layout::gen sg13_lv_nmos ${v}_nmos 0 0 [list w $w l $l nf 1 m 1 viagate 0 botc 0 guard 0]
     dr::layout::gen cap_cmim ${v}_c1 20 0 [list w [dict get $d c1_w] l [dict get $d c1_l]]
     dr::layout::gen cap_cmim ${v}_c2 60 0 [list w [dict get $d c2_w] l [dict get $d c2_l]]
+    set cells [list n ${v}_nmos c1 ${v}_c1 c2 ${v}_c2]
+    if {[gated $d]} {lappend cells {*}[gate_cells $d $v]}
     load $stage
     cellname delete ${v}_scratch
     set g [dict create]
-    foreach {k c} [list n ${v}_nmos c1 ${v}_c1 c2 ${v}_c2] {
+    foreach {k c} $cells {
         lassign [dr::layout::bbox_of $c $stage] x1 y1 x2 y2
         dict set g ${k}x [expr {$x2 - $x1}]
         dict set g ${k}y [expr {$y2 - $y1}]
     }
     foreach lab {D S G} {
         dict set g $lab [dr::layout::label_at ${v}_nmos $lab $stage]
+    }
+    if {[gated $d]} {
+        # the rhigh stripes' heads: R1_k top, R2_k bottom of stripe k
+        foreach lab {R1_0 R2_0 R1_1 R2_1} {dict set g $lab [dr::layout::label_at ${v}_rg $lab $stage]}
     }
     return $g
 }
@@ -51,9 +57,12 @@ proc dr::tap::stage_plan {d g yc} {
     lassign [dict get $g S] xS yS
     set p [dict create dw $dw dh $dh yc $yc]
     # device pitch: Activ space, and an a bar wide enough for one via pad
-    set xm1 [$R via_pad]
     set pd [expr {max($dw + max([$R act_s], [$R m1_wide_s]), [$R via_pad] + ($xS - $xD) - 2.0 * [$R bar_ovh])}]
+    # the gate-biased doubler's replica diode MR sits left of M1
+    set xlo [$R via_pad]
+    set xm1 [expr {[gated $d] ? $xlo + $pd + [$R mr_gap] : $xlo}]
     set xm2 [expr {$xm1 + $pd}]
+    dict set p xlo $xlo
     dict set p xm1 $xm1
     dict set p xm2 $xm2
     dict set p xD1 [expr {$xm1 + $xD}]
@@ -67,10 +76,16 @@ proc dr::tap::stage_plan {d g yc} {
     set gap [m5_gap [expr {max($c1x, $c2x)}] [expr {max([dict get $g c1y], [dict get $g c2y])}]]
     dict set p cx1 0.0
     dict set p cx2 [expr {$c1x + $gap}]
+    if {[gated $d]} {
+        # Cc between C1 and C2 (its bottom plate joins C1's: node a)
+        dict set p xcc [dict get $p cx2]
+        dict set p cx2 [expr {[dict get $p xcc] + [dict get $g ccx] + $gap}]
+    }
     dict set p xc2 [expr {[dict get $p cx2] + $c2x / 2.0}]
     dict set p P   [expr {[dict get $p cx2] + $c2x + $gap}]
     dict set p ys1 [expr {[dict get $p ycen] - [dict get $p hb]}]
     set top [expr {$yc + max([dict get $g c1y], [dict get $g c2y])}]
+    if {[gated $d]} {set p [gate_plan $d $g $p $gap]; set top [dict get $p top]}
     dict set p ygb [expr {$top + $gap}]
     dict set p yrf [expr {[dict get $p ygb] + [$R bus_w] + [$R mn_s]}]
     dict set p ytop [expr {[dict get $p yrf] + [$R tm1_w]}]
@@ -147,6 +162,7 @@ proc dr::tap::stage_draw_chain {p} {
     set xr [expr {[dict get $p xD1] + [$R bar_ovh]}]
     dr::layout::stack [expr {$xr - [$R via_pad]}] $yc1 $xr $yc2 2 3
     dr::layout::rect metal3 0 [expr {$yc1 - $e}] [expr {$xr + $e}] [expr {$yc2 + $e}]
+    if {[dict exists $p yA]} return
     set xo1 [expr {[dict get $p xc2] - [$R via_big] / 2.0}]
     dr::layout::rect metal3 $xo1 [expr {$yc1 - $e}] [dict get $p P] [expr {$yc2 + $e}]
 }
@@ -168,7 +184,7 @@ proc dr::tap::stage_draw_buses {p g} {
 # stage_draw: draws the stage into the edit cell from plan P and geometry G.
 proc dr::tap::stage_draw {d v p g} {
     stage_draw_devices $d $v $p
-    stage_draw_gates $p $g
+    if {[gated $d]} {gate_draw $d $v $p $g} else {stage_draw_gates $p $g}
     stage_draw_a $p
     stage_draw_out $p $g
     stage_draw_chain $p

@@ -39,7 +39,7 @@ proc dr::tap::tap_cell {d v name pins} {
     set stage ${v}_stage
     load $stage
     set g [stage_geometry $d $v $stage]
-    set yc [expr {[dict get $g ny] + [ring_room $d]}]
+    set yc [expr {[dict get $g ny] + [ring_room $d] + ([gated $d] ? [gate_channel] : 0.0)}]
     set p [stage_plan $d $g $yc]
     stage_draw $d $v $p $g
     set n [dict get $d stages]
@@ -58,6 +58,7 @@ proc dr::tap::tap_cell {d v name pins} {
     set geo [body_draw $d $ring $pins]
     set geo [dict merge $geo [gnd_column $d $p $ring [dict get $geo out_x] $pins]]
     set geo [dict merge $geo [signal_pins $p $n $pins]]
+    if {[gated $d]} {set geo [dict merge $geo [gate_pin $p $pins]]}
     return [dict merge $geo [dict create P $P N $n ygb [dict get $p ygb] yrf $yrf]]
 }
 
@@ -87,8 +88,9 @@ proc dr::tap::net_labels {p n} {
 proc dr::tap::ring_box {p n} {
     set g [dr::layout::rule ring_gap]
     set P [dict get $p P]
-    return [list [expr {[dict get $p xm1] - $g}] [expr {-$g}] \
-        [expr {($n - 1) * $P + [dict get $p xm2] + [dict get $p dw] + $g}] [expr {[dict get $p dh] + $g}]]
+    set top [expr {[dict get $p dh] + $g + ([dict exists $p yA] ? [dr::layout::rule gring_extra] : 0.0)}]
+    return [list [expr {[dict get $p xlo] - $g}] [expr {-$g}] \
+        [expr {($n - 1) * $P + [dict get $p xm2] + [dict get $p dw] + $g}] $top]
 }
 
 # body_draw: guard ring, and in forward mode the isolated p-well, the body
