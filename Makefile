@@ -8,7 +8,7 @@
 
 # ---- knobs (make help lists them) ---------------------------------------------
 # override with: make VARIANT=tap2_fwd
-VARIANT    ?= tap1_fwd
+VARIANT    ?= tap1_gate
 # override with: make PDK_ROOT=/path/to/pdks
 PDK_ROOT   ?= /opt/pdk
 # override with: make PYTHON_EXE=/path/to/python-with-klayout

@@ -34,3 +34,12 @@ proc dr::cond::get {key} {
     if {![dict exists $cond $key]} {error "measurement condition '$key' not in lib/cond.tcl"}
     return [dict get $cond $key]
 }
+
+# bias_scale: the factor every bias source of a bench is scaled by (env
+# DR_BIAS_SCALE, set by a planted fault of lib/fault_spec.tcl; 1 otherwise).
+proc dr::cond::bias_scale {} {
+    if {![info exists ::env(DR_BIAS_SCALE)]} {return 1.0}
+    set k $::env(DR_BIAS_SCALE)
+    if {![string is double -strict $k] || $k < 0} {error "env DR_BIAS_SCALE = '$k', allowed a number >= 0"}
+    return $k
+}

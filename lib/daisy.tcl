@@ -83,6 +83,10 @@ proc makevars {files} {
             dict set lfirst $k $v
         }
         lappend out "\$(eval KIND_$v := [dict get $d kind])"
+        if {[dr::kind::has $k datasheet_needs]} {
+            set needs [lmap o [dr::kind::call $k datasheet_needs $d] {string cat build/ $o /pex/spec.res}]
+            lappend out "\$(eval DSNEEDS_$v := [join $needs])"
+        }
         foreach role {core spec layout benches model datasheet} {
             lappend out "\$(eval K[string toupper $role]_$v := [join [kind_files $d $role]])"
         }

@@ -12,7 +12,10 @@
 # (the hand netlist's X<record name>), PARAM=<v>u becomes PARAM=<v*FACTOR>u;
 # or {GLOB nodes OLD NEW}: the device's node words OLD (a list) become NEW
 # (a reversed diode, a swapped plate).
-# or {GLOB drop}: every device line whose name matches GLOB is removed (a device left out).
+# or {GLOB drop}: every device line whose name matches GLOB is removed (a device left out);
+# or {bias K}: no netlist edit; every bias source the kind's benches write
+# (a body current or voltage, a reference current) is scaled by K (env
+# DR_BIAS_SCALE; 0 leaves the pin open).
 # Exit 1 when a fault is missed.
 
 source [file join [file dirname [file normalize [info script]]] load.tcl]
@@ -70,7 +73,12 @@ proc run_fault {v d name edits bench row} {
     set dir [file join $b faults $name]
     file mkdir $dir
     set net [file join $dir $cell.spice]
-    dr::io::write_atomic $net [edited [dr::io::slurp [file join $b $cell.spice]] $edits]
+    set ::env(DR_BIAS_SCALE) 1.0
+    set text {}
+    foreach e $edits {
+        if {[lindex $e 0] eq "bias"} {set ::env(DR_BIAS_SCALE) [lindex $e 1]} else {lappend text $e}
+    }
+    dr::io::write_atomic $net [edited [dr::io::slurp [file join $b $cell.spice]] $text]
     set ::env(DR_NETLIST) $net
     set ::env(DR_OUT) $dir
     # the typical corner and only what ROW reads: the good cell meets every

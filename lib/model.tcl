@@ -68,6 +68,20 @@ proc check {d kind bdir out ovs only} {
     dr::msim::write $out [dr::kind::call $kind model_report $d $cell $ovs $tr $mr]
 }
 
+# not_built: the files of a variant whose mode has no model yet (the kind's
+# model_none hook gives WHY): ref.txt and fit.spice say so, and the report
+# OUT has no point and the worst line `worst none 99` that the spec row
+# fails on (the unmet list shows it until the model exists).
+proc not_built {bdir cmd out why} {
+    set txt "# not built: $why\n"
+    switch -- $cmd {
+        ref {dr::msim::write [file join $bdir model ref.txt] $txt}
+        fit {dr::msim::write [file join $bdir model fit.spice] "* not built: $why\n"}
+        default {dr::msim::write $out "${txt}worst none 99\n"}
+    }
+    puts "model: $cmd: not built ($why)"
+}
+
 proc main {argv} {
     lassign $argv cmd var out
     if {$cmd ni {ref fit check planted} || $var eq ""} {error "usage: model.tcl ref|fit|check|planted VARIANT ?OUT?"}
@@ -77,6 +91,10 @@ proc main {argv} {
     set bdir [file join $::dr::io::ROOT build $var]
     file mkdir [file join $bdir model]
     set t0 [clock seconds]
+    if {[dr::kind::has $kind model_none] && [set why [dr::kind::call $kind model_none $d]] ne ""} {
+        not_built $bdir $cmd $out $why
+        return
+    }
     switch -- $cmd {
         ref {ref $d $kind $bdir}
         fit {fit $d $kind $bdir}

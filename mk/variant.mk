@@ -17,7 +17,9 @@
 #   build/v/xschem/dr_v.{sym,sch,spice}       views/xschem.tcl + xschem
 #   build/v/dr_v.lef                          views/lef.tcl (Magic)
 #   build/v/model/...                         lib/model.tcl (ref, fit, check)
-#   build/v/datasheet.md, plots/              lib/datasheet.tcl, lib/plot.py
+#   build/v/datasheet.md, plots/              lib/datasheet.tcl, lib/plot.py (after the
+#                                             spec checks of the variants its kind's
+#                                             datasheet_needs names)
 # The .rpt/.res targets record a failure without stopping make, so `make
 # check` reaches the tests, which fail with the reason; the .ok and spec-ok
 # targets stop `make` on a failure.
@@ -136,7 +138,8 @@ model-fit-$(1): build/$(1)/model/ref.txt build/$(1)/model/model.osdi
 	@mkdir -p views/$(1) && cp build/$(1)/model/fit.spice $(call MODEL_CARD,$(1))
 
 build/$(1)/datasheet.md: build/$(1)/pex/spec.res build/$(1)/dr_$(1).lef build/$(1)/model/accuracy.txt \
-    build/$(1)/netlist.stamp $(LIB_DS) $(KDATASHEET_$(1)) $(KSPEC_$(1)) $(VENV)/ok $(wildcard build/$(1)/pex/full/spec.res)
+    build/$(1)/netlist.stamp $(LIB_DS) $(KDATASHEET_$(1)) $(KSPEC_$(1)) $(VENV)/ok $(wildcard build/$(1)/pex/full/spec.res) \
+    $(DSNEEDS_$(1))
 	@tclsh lib/datasheet.tcl $(1) $$@
 
 VIEWS_$(1) := build/$(1)/netlist.stamp build/$(1)/dr_$(1).gds build/$(1)/drc.ok build/$(1)/lvs.ok \

@@ -10,4 +10,4 @@ c1_w 6.0  c1_l 6.0
 c2_w 2.0  c2_l 2.0
 body tied
 bias gate  iref 50
-cc_w 3.0  cd_w 5.0  rg_l 12.0
+cc_w 3.0  cd_w 4.0  rg_l 12.0

@@ -9,15 +9,15 @@ source [file join [dr::kind::dir tap] datasheet_bias.tcl]
 # datasheet_sections: the tap's sections, in page order.
 proc dr::tap::datasheet_sections {d dir} {
     return [list [ds_caps $d] [ds_reading $d $dir] [ds_heavy $dir] [ds_pedestal $dir] [ds_body $d $dir] \
-        [ds_replica $d $dir] [ds_mc $dir] [ds_lna $dir] [ds_voltmeter $dir] [ds_gain_four $d $dir]]
+        [ds_gate $d $dir] [ds_replica $d $dir] [ds_mc $dir] [ds_lna $dir] [ds_voltmeter $dir] [ds_gain_four $d $dir]]
 }
 
 # ds_caps: the drawn capacitors (plate and value at the three MIM corners).
 proc dr::tap::ds_caps {d} {
     set t "## Capacitors as drawn\n\nValue from the kit's cmim model (area and perimeter terms) at each MIM corner.\n\n"
     append t [dr::ds::row {Cap Plate {cap_typ [fF]} {cap_bcs [fF]} {cap_wcs [fF]} Asked}] [dr::ds::row {--- --- --- --- --- ---}]
-    foreach c {c1 c2} {
-        set w [dict get $d ${c}_w]; set l [dict get $d ${c}_l]
+    foreach c [concat {c1 c2} [expr {[gated $d] ? {cc cd} : {}}]] {
+        set w [dict get $d ${c}_w]; set l [dict get $d [expr {[dict exists $d ${c}_l] ? "${c}_l" : "${c}_w"}]]
         set asked [expr {[dict exists $d ${c}_asked] ? "[dict get $d ${c}_asked] fF" : "plate"}]
         append t [dr::ds::row [list [string toupper $c] "$w x $l um" {*}[lmap k {cap_typ cap_bcs cap_wcs} {cmim_fF $w $l $k}] $asked]]
     }

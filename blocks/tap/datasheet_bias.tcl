@@ -105,3 +105,53 @@ proc dr::tap::plot_bodymode {v dir} {
     return [list bodymode [obj title [str "$v: the two body drives against temperature (mos_tt, 50 mV peak)"] \
         x [axis "temperature" "C"] y [axis "output change, pedestal" "mV" 1] kind [str line] series [arr $ser]]]
 }
+
+# ds_gate: the gate-biased doubler's reference current: the pin, the
+# voltage its source must supply over the bench corners, the bias parts,
+# and the rows the mode was built for beside the diode-connected tap's.
+proc dr::tap::ds_gate {d dir} {
+    variable rg_w; variable rg_stripes
+    if {![gated $d]} {return ""}
+    set amp [dr::bench::read_dat $dir amplitude]
+    set vbs [dict values [dict get $amp vbody]]
+    set t "## Reference current\n\n"
+    append t "Pin iref takes [dict get $d iref] nA from the user's current source (one per cell). The current\n"
+    append t "flows through the replica diode MR, whose gate-source voltage biases M1's gate directly and M2's\n"
+    append t "gate through the rhigh stripes; it is the cell's whole supply current (no other DC path). Voltage\n"
+    append t "of the pin over the bench corners, the source's compliance (Iref at its +-10 % tolerance):\n"
+    append t "[dr::ds::sig4 [tcl::mathfunc::min {*}$vbs]] to [dr::ds::sig4 [tcl::mathfunc::max {*}$vbs]] V (spec row iref_pin).\n\n"
+    set r [expr {$rg_stripes * [dr::kit::param_in_lib cornerRES.lib res_typ rsh_rhigh] * [dict get $d rg_l] / ($rg_w - 0.04)}]
+    append t "Bias parts: Cc [dict get $d cc_w] x [dict get $d cc_w] um ([cmim_fF [dict get $d cc_w] [dict get $d cc_w]] fF), "
+    append t "Cd [dict get $d cd_w] x [dict get $d cd_w] um ([cmim_fF [dict get $d cd_w] [dict get $d cd_w]] fF), "
+    append t "$rg_stripes rhigh stripes $rg_w x [dict get $d rg_l] um in series ([format %.0f [expr {$r / 1e3}]] kohm body at res_typ).\n\n"
+    return "$t[ds_gate_compare $d $dir]"
+}
+
+# ds_gate_compare: output at 50 mV, settling and Cin of D at every corner
+# both D and the diode-connected tap ran (its extracted short form).
+proc dr::tap::ds_gate_compare {d dir} {
+    variable gate_compare
+    set od [dr::variant::load [file join $::dr::io::ROOT variants $gate_compare.tcl]]
+    set odir [file join $::dr::io::ROOT build $gate_compare pex]
+    set t "## Against the diode-connected tap $gate_compare\n\n"
+    set rows [dict get [dr::spec::of $d] rows]
+    set cols {}
+    foreach id {vout50 settle cin} {
+        if {[catch {dr::spec::measure $od $id [dict get $rows $id] $odir} m]} {
+            return "${t}Not shown: no results of $gate_compare ([dr::io::rel $odir]; make VARIANT=$gate_compare).\n\n"
+        }
+        dict set cols $id [list [dict get [dr::spec::measure $d $id [dict get $rows $id] $dir] values] [dict get $m values]]
+    }
+    append t "Both extracted, short-form corners each ran ($gate_compare: body [dict get $od body]).\n\n"
+    append t [dr::ds::row [list Corner "Output at 50 mV, this \[mV\]" "$gate_compare \[mV\]" "Settling, this \[us\]" "$gate_compare \[us\]" "Cin, this \[fF\]" "$gate_compare \[fF\]"]]
+    append t [dr::ds::row {--- --- --- --- --- --- ---}]
+    foreach n [dict keys [lindex [dict get $cols vout50] 0]] {
+        set cells [list $n]
+        foreach id {vout50 settle cin} {
+            lassign [dict get $cols $id] mine theirs
+            foreach v [list $mine $theirs] {lappend cells [expr {[dict exists $v $n] ? [dr::ds::sig4 [dict get $v $n]] : "-"}]}
+        }
+        append t [dr::ds::row $cells]
+    }
+    return "$t\n"
+}

@@ -36,10 +36,10 @@ namespace eval dr::tap {
         bias   {type enum values {diode gate} default diode
                 why "diode: M1 and M2 diode-connected, their threshold sets the conduction; gate: the gate-biased doubler, a replica diode fed Iref sets both gates (docs/sizing/tap.md section 6)"}
         iref   {type real min 20 max 300 unit nA default 50 when {bias gate}
-                why "reference current of the gate-biased doubler (docs/sizing/tap.md section 6): below 20 nA the slow cold corner settles in more than half the 1 us limit, above 300 nA the replica leaves weak inversion"}
+                why "reference current of the gate-biased doubler (docs/sizing/tap.md section 6): at 10 nA the slow corners settle in the whole 1 us limit (20 nA: 0.8 us at most), above 300 nA the replica leaves weak inversion"}
         cc_w   {type real min 2.0 max 10.0 unit um default 3.0 when {bias gate}
                 why "square plate of Cc, which couples node a to M2's gate (cap_cmim generator minimum 2 um; docs/sizing/tap.md section 6)"}
-        cd_w   {type real min 2.0 max 10.0 unit um default 5.0 when {bias gate}
+        cd_w   {type real min 2.0 max 10.0 unit um default 4.0 when {bias gate}
                 why "square plate of Cd, which holds the gate bias node at RF ground (docs/sizing/tap.md section 6)"}
         rg_l   {type real min 2.0 max 20.0 unit um default 12.0 when {bias gate}
                 why "length of each of the two rhigh stripes (w 0.5 um, in series) that hold M2's gate at the bias: the cell's height bounds it (docs/sizing/tap.md section 6)"}
@@ -164,6 +164,7 @@ proc dr::tap::body_pins {d} {
 # current source into the p-well (forward_i: ibody for every stage whose
 # diodes sit on PIN), or 0 V on a node the cell lacks (tied).
 proc dr::tap::body_source {d node vrel {pin vbody}} {
+    set vrel [expr {$vrel * [dr::cond::bias_scale]}]
     if {[gated $d]} {return "Ib_$node 0 $node dc [format %.6g [expr {[dict get $d iref] * 1e-9 * $vrel}]]"}
     switch [dict get $d body] {
         forward   {return "Vb_$node $node 0 [expr {[dict get $d vbody] * $vrel}]"}
@@ -259,10 +260,33 @@ namespace eval dr::tap {
     variable model_planted {vt0+=0.1 only=z27,a27_03,zm40,am40_03}
 }
 
+namespace eval dr::tap {
+    # the diode-connected tap a gate-biased tap's datasheet is set beside
+    variable gate_compare tap1_fwd
+}
+
+# datasheet_needs: the variants whose extracted results D's datasheet reads.
+proc dr::tap::datasheet_needs {d} {
+    return [expr {[gated $d] ? [list $::dr::tap::gate_compare] : {}}]
+}
+
+# model_none: why tap D has no behavioural model yet ("" when it has one):
+# daisy_tap.va describes diode-connected stages, not the gate-biased ones.
+proc dr::tap::model_none {d} {
+    if {![gated $d]} {return ""}
+    return "the gate-biased doubler's Verilog-A model (a weak-inversion device whose forward current the reference sets) is not written yet; daisy_tap.va describes diode-connected stages"
+}
+
 # spec_faults: the planted spec faults of tap D: a replica's RF input left
 # on the RF (every replica C1's top plate moved from gnd to rf), which the
 # reading's change must fail; the kind's c1_tenth for every other tap.
 proc dr::tap::spec_faults {d} {
+    if {[gated $d]} {
+        # the rhigh stripes shorted: M2's gate back on the bias node, no
+        # longer following node a; and the reference pin left open
+        return [list r_short {{XM2_1 nodes {a1 g1 out gnd} {a1 iref out gnd}}} amplitude vout50 \
+            iref_open {{bias 0}} amplitude vout50]
+    }
     if {![replica $d]} {return $::dr::tap::spec_faults}
     set edits {}
     for {set k 1} {$k <= [dict get $d stages]} {incr k} {

@@ -58,6 +58,12 @@ namespace eval dr::tap {
 # mode_rows: ROWS with, for a current-fed body (forward_i), the row of the
 # voltage its current source must supply.
 proc dr::tap::mode_rows {rows d} {
+    if {[gated $d]} {
+        dict set rows iref_pin {figure "Reference pin voltage at Iref (the compliance its source needs)" unit V kind max brief "-" limit 0.9
+            reason "Project row of the gate-biased doubler: the voltage the reference current source must supply at the pin iref (the replica diode's gate-source voltage, highest at the slow cold corner). 0.9 V leaves 0.3 V of headroom under the 1.2 V supply for an on-chip current source (a later bias block) (docs/sizing/tap.md section 6)."
+            bench tap_tb_amplitude from {amplitude vbody 1.0}}
+        return $rows
+    }
     if {[dict get $d body] ne "forward_i"} {return $rows}
     dict set rows vbody_pin {figure "Body pin voltage at the bias current" unit V kind max brief "-" limit 0.9
         reason "Project row of the current-fed body: the compliance the body current source must have. 0.9 V leaves 0.3 V of headroom under the 1.2 V supply for an on-chip current source (a later bias leaf) and keeps the tub/substrate junction far from breakdown; the junction voltage rises about 2 mV/K as it cools (docs/sizing/tap.md section 5)."
@@ -93,11 +99,13 @@ proc dr::tap::replica_rows {rows d} {
 proc dr::tap::measure_model {d dir} {
     set p [file join $::dr::io::ROOT build [dict get $d name] model accuracy.txt]
     if {![file readable $p]} {error "no [dr::io::rel $p] (make VARIANT=[dict get $d name] build/[dict get $d name]/model/accuracy.txt)"}
-    set w [lsearch -inline [split [dr::io::slurp $p] \n] "worst *"]
+    set txt [dr::io::slurp $p]
+    set w [lsearch -inline [split $txt \n] "worst *"]
     lassign $w - point db
     if {![string is double -strict $db]} {set db 99.0}
     set n [dr::bench::typical_name]
-    return [dict create values [list $n $db] corners [dict create $n $::dr::bench::typical] note "(worst point $point)"]
+    set note [expr {[regexp {^# not built: ([^\n]*)} $txt -> why] ? "(no model: $why)" : "(worst point $point)"}]
+    return [dict create values [list $n $db] corners [dict create $n $::dr::bench::typical] note $note]
 }
 
 # measure_settle_ref: the reading's settling time [us] per corner (replica bench).
@@ -147,6 +155,7 @@ proc dr::tap::spec_tables {} {
         lappend t "tap, N = $n, any body mode" [dict create kind tap stages $n body forward]
     }
     lappend t "tap, N = 1, body forward_i, with its replica (replica 1)" [dict create kind tap stages 1 body forward_i replica 1]
+    lappend t "tap, N = 1, gate-biased doubler (bias gate)" [dict create kind tap stages 1 body tied bias gate]
     return $t
 }
 

@@ -9,10 +9,12 @@ proc dr::sizing::header {title mos temp} {
 }
 
 # tap_call: the trial tap (netlist from dr::netlist::spice) and its instance.
-proc dr::sizing::tap_call {d} {
+proc dr::sizing::tap_call {d {rel 1.0}} {
     set s [dr::netlist::spice $d]
     set cell [dr::variant::cell $d]
-    if {[dr::tap::isolated $d]} {
+    if {[dr::tap::gated $d]} {
+        append s "[dr::tap::body_source $d iref $rel]\nX1 rf out 0 iref $cell\n"
+    } elseif {[dr::tap::isolated $d]} {
         append s "[dr::tap::body_source $d vbody 1.0]\nX1 rf out 0 vbody $cell\n"
     } else {
         append s "X1 rf out 0 $cell\n"
@@ -64,5 +66,29 @@ proc dr::sizing::op_deck {d f mos temp} {
     append s "echo RESULT ped \$&ped\necho RESULT ib \$&ib\necho RESULT vb \$&vb\n"
     append s "ac lin 1 $f $f\nlet cin = imag(-i(vrf))/(2*pi*$f)\nlet gin = real(-i(vrf))\n"
     append s "echo RESULT cin \$&cin\necho RESULT gin \$&gin\n.endc\n.end\n"
+    return $s
+}
+
+# coupling_deck: the gate-biased stage's bias network alone at the zero-RF
+# operating point (Iref into MR, M2 with its source at 10 mV): the ratios
+# |v(g)/v(a)| (Cc against the gate's capacitance and the rhigh stripes)
+# and |v(iref)/v(a)| (what Cd leaves of node a's swing on the bias node)
+# at F1, F0 and F2 [Hz], node a driven; MOS, TEMP and the resistor corner RES.
+proc dr::sizing::coupling_deck {d f1 f0 f2 {mos mos_tt} {temp 27} {res res_typ}} {
+    set s [string map [list "cornerRES.lib res_typ" "cornerRES.lib $res"] [header "coupling" $mos $temp]]
+    set recs [lmap r [dr::tap::gate_devices $d "" rf out iref] {
+        expr {[lindex $r 0] in {C1_1 M1_1 C2_1} ? [continue] : $r}}]
+    foreach r $recs {
+        lassign $r name model nodes par
+        set ps [lmap k {w l ng} {expr {[dict exists $par $k] ? "$k=[expr {$k eq "ng" ? [dict get $par $k] : "[dict get $par $k]u"}]" : [continue]}}]
+        append s "X$name [join $nodes] $model [join $ps]\n"
+    }
+    append s "[dr::tap::body_source $d iref 1.0]\nVa a1 0 dc 0 ac 1\nVo out 0 dc 0.01\n"
+    append s ".control\nop\n"
+    foreach {tag f} [list f1 $f1 f0 $f0 f2 $f2] {
+        append s "ac lin 1 $f $f\nlet hg = abs(v(g1)/v(a1))\nlet hv = abs(v(iref)/v(a1))\n"
+        append s "echo RESULT hg_$tag \$&hg\necho RESULT hv_$tag \$&hv\ndestroy all\n"
+    }
+    append s ".endc\n.end\n"
     return $s
 }

@@ -11,6 +11,7 @@ source [file join $root lib load.tcl]
 foreach f {cond ngspice bench_lib spec} {source [file join $root lib $f.tcl]}
 dr::kind::load tap
 source [file join [dr::kind::dir tap] sizing deck.tcl]
+source [file join [dr::kind::dir tap] sizing gate.tcl]
 
 namespace eval dr::sizing {
     # the search grid (um); C2 is sized afterwards, at the chosen diode
@@ -398,12 +399,13 @@ proc dr::sizing::main {outdir} {
     set fin [dict get $cres [key $chosen]_mos_tt_27]
     set tied [dict get [run_set $dir [list [dict replace $chosen body tied]] {mos_tt 27}] [key $chosen]_mos_tt_27]
     lassign [ibody_section $dir $chosen] md5 ibody
-    set md [concat $md1 $md2 $md3 [body_section $dir $chosen] $md5]
+    lassign [gate_section $dir [dict replace $chosen c2_w $c2pick c2_l $c2pick]] md6 gate
+    set md [concat $md1 $md2 $md3 [body_section $dir $chosen] $md5 $md6]
     lassign [dict get $worst [key $chosen]] wdv wt90
     set head [result_head $chosen $c2pick $fin $tied $wdv $wt90 $ibody]
     dr::io::write_atomic [file join $outdir sizing.md] "[join [concat $head [list ""] $md] \n]\n"
     dr::io::write_atomic [file join $outdir sizing.tcl] \
-        "w [dict get $chosen w] l [dict get $chosen l] c1_w [dict get $chosen c1_w] c1_l [dict get $chosen c1_l] c2_w $c2pick c2_l $c2pick ibody $ibody\n"
+        "w [dict get $chosen w] l [dict get $chosen l] c1_w [dict get $chosen c1_w] c1_l [dict get $chosen c1_l] c2_w $c2pick c2_l $c2pick ibody $ibody $gate\n"
 }
 
 if {[llength $argv] != 1} {

@@ -10,7 +10,7 @@ model (OpenVAF) checked against the extracted netlist, and a datasheet.
 ## Fresh machine: two commands
 
 ```sh
-make          # default variant (tap1_fwd) with every view into build/ (also installs matplotlib into build/venv)
+make          # default variant (tap1_gate, the gate-biased doubler) with every view into build/ (also installs matplotlib into build/venv)
 make check    # every test (CI runs exactly this through .ci/run); ends by printing the unmet list
 ```
 
@@ -93,7 +93,7 @@ through `make sizing`.
 
 | kind | what | variants |
 |---|---|---|
-| `tap` | charge-pump detector tap, N = 1..4, body tied, or in an isolated p-well held at a voltage (`body forward`) or fed a current (`body forward_i`, key `ibody` nA per stage); `replica 1` adds an identical tap with its RF input grounded (pin `out_ref`: read out - out_ref) | tap1..4_fwd (forward), tap1_rep (forward_i), tap1_tied |
+| `tap` | charge-pump detector tap, N = 1..4, body tied, or in an isolated p-well held at a voltage (`body forward`) or fed a current (`body forward_i`, key `ibody` nA per stage); `replica 1` adds an identical tap with its RF input grounded (pin `out_ref`: read out - out_ref); `bias gate` (N = 1, body tied): the gate-biased doubler, Iref (key `iref` nA) into pin `iref` | tap1_gate (default), tap1..4_fwd (forward), tap1_rep (forward_i), tap1_tied |
 | `harvest` | harvesting rectifier, N = 1..4, the tap's stage sized for output power into a stated load (1 Mohm at -25 dBm absorbed, 2.4 GHz); its tiler mirrors stage pairs so neighbouring hold capacitors share one Metal5 plate | harvest1..4 |
 | `pair` | two taps side by side for the input and output of a stage (gain from two readings); `replica 1` gives each its replica (the gain-extraction configuration, four readings) | pair1_fwd (forward) |
 | `atten` | T attenuator in rppd (R1 = R2 = 23.8, R3 = 40.6 ohm at 9 dB, 50 ohm: Testable Design of RF-ICs using BIST Technique, Figure 12 and equations (1), (2)) | att9 |
@@ -146,7 +146,7 @@ that a user schematic simulates to the same output as the hand-written netlist).
 Two user decks, run by tests/t_47_examples so they cannot go stale, from the repository root with the
 kit's `.spiceinit` beside them (`cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .`):
 
-- `docs/examples/tap1_fwd_netlist.spice`: the extracted transistor netlist (built by `make`), as here:
+- `docs/examples/tap1_fwd_netlist.spice`: the extracted transistor netlist (built by `make VARIANT=tap1_fwd`), as here:
 
 ```spice
 .lib cornerMOSlv.lib mos_tt
@@ -184,6 +184,16 @@ pedestal over temperature, so one zero reading with the RF off holds (tap1_rep's
 residual pedestal, rejection). Its gain and model rows fail (docs/unmet.md): at mos_ss, 27 C its
 transfer turns negative below about 20 mV peak, so the gain bench's input tap cannot be read back, and
 the Verilog-A model was fitted for a body held at a voltage; tap1..4_fwd stay at a 0.6 V body for now.
+
+The default variant, tap1_gate, is the gate-biased doubler (`bias gate`): M1's gate sits on a bias node
+that a diode-connected replica MR makes from the reference current the user feeds into pin `iref` (50 nA,
+one source per cell; the pin needs up to about 0.35 V, spec row iref_pin); M2's gate follows node a through
+Cc and sits at the bias node through two rhigh stripes; Cd holds the bias node. A weak-inversion device
+with a fixed gate conducts like a diode whose saturation current is about Iref, so its resistance, and with
+it the settling and the output into the voltmeter, no longer follows the threshold into the cold: every row
+of the specification's table passes on the extracted cell at -40, 27 and 85 C (docs/sizing/tap.md section 6
+sizes it; its datasheet sets output, settling and Cin beside tap1_fwd's). Its Verilog-A model is not written
+yet (daisy_tap.va describes diode-connected stages): the model row stays on the unmet list until it is.
 
 ## Results in one place
 
