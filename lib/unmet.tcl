@@ -39,6 +39,9 @@ proc row_entries {d id r x form} {
     if {[dict exists $x measured] && ![dict get $x measured]} {
         return [list [list $v $id [dict get $r figure] $lim - "not measured$tag: [dict get $x note]"]]
     }
+    if {[dict exists $x note] && [regexp {^\(not built: (.*)\)$} [dict get $x note] -> nb]} {
+        return [list [list $v $id [dict get $r figure] $lim - "not built$tag: $nb"]]
+    }
     set out {}
     foreach {key why} {fails "fails" unmet "beyond the figure it is compared with"} {
         set miss [expr {[dict exists $x $key] ? [dict get $x $key] : {}}]

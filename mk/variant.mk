@@ -52,7 +52,7 @@ build/$(1)/lvs.ok: build/$(1)/lvs.rpt
 	  || { echo "error: LVS of $(1) does not match (see $$<)"; exit 1; }
 	@touch $$@
 
-build/$(1)/pex.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl verify/extract_flat.tcl verify/rc_merge.tcl
+build/$(1)/pex.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl verify/extract_flat.tcl verify/rc_merge.tcl verify/ports.tcl
 	@VARIANT_FILE=variants/$(1).tcl $(MAGIC_RUN) verify/pex.tcl </dev/null >build/$(1)/pex.log 2>&1 \
 	  || { grep -h '^error' build/$(1)/pex.log || tail -3 build/$(1)/pex.log; exit 1; }
 	@touch $$@
@@ -60,7 +60,7 @@ build/$(1)/pex.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl verify/extract_flat.
 # the resistance-and-capacitance extraction of the same GDS and the benches
 # of the kind's rc_rows on it at the typical corner (docs/extraction.md;
 # a row it misses is on the unmet list)
-build/$(1)/pexrc.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl verify/extract_flat.tcl verify/rc_merge.tcl
+build/$(1)/pexrc.stamp: build/$(1)/dr_$(1).gds verify/pex.tcl verify/extract_flat.tcl verify/rc_merge.tcl verify/ports.tcl
 	@VARIANT_FILE=variants/$(1).tcl PEX_MODE=rc EXT_DIR=build/$(1)/extrc OUT_NET=build/$(1)/dr_$(1).pexrc.spice \
 	  $(MAGIC_RUN) verify/pex.tcl </dev/null >build/$(1)/pexrc.log 2>&1 \
 	  || { grep -h '^error' build/$(1)/pexrc.log || tail -3 build/$(1)/pexrc.log; exit 1; }
@@ -111,7 +111,7 @@ build/$(1)/xschem/dr_$(1).spice: build/$(1)/xschem/dr_$(1).sch build/$(1)/xschem
 	  || { echo "error: xschem netlisting of $$< failed (see $$(dir $$@)xschem.log)"; exit 1; }
 	@test -s $$@ || { echo "error: xschem wrote no $$@"; exit 1; }
 
-build/$(1)/dr_$(1).lef: build/$(1)/dr_$(1).gds views/lef.tcl views/gds_bbox.py
+build/$(1)/dr_$(1).lef: build/$(1)/dr_$(1).gds views/lef.tcl views/gds_bbox.py verify/ports.tcl
 	@bb=$$$$($(PYTHON_EXE) views/gds_bbox.py $$<) || { echo "error: no bbox of $$<"; exit 1; }; \
 	  LEF_BBOX="$$$$bb" VARIANT_FILE=variants/$(1).tcl $(MAGIC_RUN) views/lef.tcl </dev/null >build/$(1)/lef.log 2>&1; \
 	  grep -h '^error' build/$(1)/lef.log && exit 1; test -s $$@ \

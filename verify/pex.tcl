@@ -14,6 +14,7 @@
 set root [pwd]
 source [file join $root lib load.tcl]
 source [file join $root verify extract_flat.tcl]
+source [file join $root verify ports.tcl]
 
 # pex_canon: the extracted netlist TXT in a canonical order.  Magic emits the
 # coupling capacitors in hash-table order (keyed by addresses, so it changes
@@ -46,31 +47,6 @@ proc pex_canon {txt} {
     return "[join [concat $out $tail] \n]\n"
 }
 
-# ports_from_labels: makes each of PINS (names, in pin-table order) a port
-# of the loaded cell where the GDS gave only its text: Magic reads a pin
-# drawn as a labelled rectangle back as a port, a point label (text only,
-# as the attenuator and the switch draw them) as a plain label.
-# The GDS reader numbers the ports it finds in its own order, so every pin
-# is renumbered to its place in the table (through free numbers first).
-proc ports_from_labels {pins} {
-    box 0 0 0 0
-    set free [expr {[llength $pins] + 100}]
-    set i 0
-    foreach pass {free table} {
-        set i 0
-        foreach name $pins {
-            incr i
-            set n [expr {$pass eq "free" ? $free + $i : $i}]
-            select clear
-            if {[catch {findlabel $name} msg]} {error "pex: no label '$name' in the GDS: $msg"}
-            set have [string is integer -strict [port index]]
-            if {[catch {if {$have} {port index $n} else {port make $n}} msg]} {
-                error "pex: label '$name' cannot become port $n: $msg"
-            }
-        }
-    }
-    select clear
-}
 
 # pex_main: extraction and pin-order check; errors are one line.
 proc pex_main {} {
@@ -90,7 +66,7 @@ proc pex_main {} {
     gds read $gds
     if {$cell ni [cellname list allcells]} {error "pex: no cell $cell in $gds"}
     load $cell
-    ports_from_labels [dr::pins::names $d]
+    dr::ports::in_table_order [dr::pins::names $d] pex
     dr::pex::extract_flat $cell [file join $pex $cell.spice] $mode
     # pin order check against the hand-written netlist
     set txt [pex_canon [dr::io::slurp [file join $pex $cell.spice]]]

@@ -7,6 +7,7 @@
 # placement corner is the bbox lower-left and the GDS lines up unchanged.
 
 source [file join [pwd] lib load.tcl]
+source [file join [pwd] verify ports.tcl]
 
 proc lef_main {} {
     if {![info exists ::env(VARIANT_FILE)]} {error "lef.tcl: VARIANT_FILE not set"}
@@ -19,15 +20,9 @@ proc lef_main {} {
     load $cell
     box 0 0 0 0
     # a GDS written through KLayout (att9: EXTBlock added) keeps the pin
-    # labels but not Magic's port flags: make a port of every pin label
-    set pins [dr::pins::names $d]
-    foreach p $pins {
-        if {[port $p index] < 0} {
-            select clear
-            findlabel $p
-            port make
-        }
-    }
+    # labels but not Magic's port flags, and the reader numbers the ports
+    # it finds in its own order: every pin label becomes its table's port
+    dr::ports::in_table_order [dr::pins::names $d] lef.tcl
     # Magic's own bbox of a KLayout-written GDS can exceed the GDS one (att9:
     # the rppd's derived layers): LEF_BBOX (um, llx lly urx ury, read from the
     # GDS by mk/views.mk) fixes the abstract to the GDS bbox

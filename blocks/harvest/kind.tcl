@@ -19,7 +19,7 @@ namespace eval dr::harvest {
     # `body`), forward stays a legal dict for the comparison in the sizing
     # (without the detector's replica and bias-current keys: the harvester's
     # body is tied or held at a voltage)
-    variable keys [dict merge [dict remove $::dr::tap::keys replica ibody] {
+    variable keys [dict merge [dict remove $::dr::tap::keys replica ibody bias iref cc_w cd_w rg_l] {
         body   {type enum values {tied forward}
                 why "diode body: substrate (tied) or isolated p-well at a voltage (forward)"}
         share {type enum values {yes no} default yes

@@ -19,6 +19,13 @@ namespace eval dr::pair {
 
 proc dr::pair::resolve {d}      {return [dr::tap::resolve $d]}
 
+# check: a pair of gate-biased taps is not built yet.
+proc dr::pair::check {file d} {
+    if {[dr::tap::gated $d]} {
+        error "$file: key 'bias' = 'gate' set for a pair, allowed diode (the gate-biased pair is not built yet)"
+    }
+}
+
 # describe: one line naming the circuit (netlist header).
 proc dr::pair::describe {d} {
     return "matched pair of [dr::tap::describe $d]"

@@ -104,7 +104,7 @@ proc dr::tap::measure_model {d dir} {
     lassign $w - point db
     if {![string is double -strict $db]} {set db 99.0}
     set n [dr::bench::typical_name]
-    set note [expr {[regexp {^# not built: ([^\n]*)} $txt -> why] ? "(no model: $why)" : "(worst point $point)"}]
+    set note [expr {[regexp {^# not built: ([^\n]*)} $txt -> why] ? "(not built: $why)" : "(worst point $point)"}]
     return [dict create values [list $n $db] corners [dict create $n $::dr::bench::typical] note $note]
 }
 

@@ -188,3 +188,63 @@ A current into the isolated p-well sets the junction voltage itself: it rises ab
 | 60 | | spread over temperature at mos_tt | | | 9.38 dB | | settles; output below the row at 6 corner(s) |
 
 Chosen: **30 nA per stage**, the least current whose slow corners (mos_ss at 27 and -40 C, mos_tt at -40 C, source at its low tolerance) settle within 0.850 us (85 % of the 1 us limit). The output row (5 mV at every corner) is not part of the choice; at 30 nA it misses at 4 corner(s): 1.38 mV at mos_ss, -40 C, x1.0; 4.18 mV at mos_ss, 27 C, x1.0; 4.46 mV at mos_ss, 27 C, x0.9; 1.39 mV at mos_ss, -40 C, x0.9. The table above gives the output of every current at every corner; the spec check of the extracted cells lists the misses (docs/unmet.md).
+
+## 6. The gate-biased doubler (bias gate)
+
+A diode-connected sg13_lv_nmos conducts through its threshold, which rises about a decade of resistance per 60 mV as the die cools; at the slow cold corner the diodes of section 3 no longer charge the pad within the settling limit, and no body bias of sections 4 and 5 fixes that. The gate-biased doubler sets each diode's conduction by a current instead: M1 has its gate on the bias node, which a replica diode MR fed Iref makes; M2's gate follows node a through Cc and sits at the bias node through two rhigh stripes. A weak-inversion device with a fixed gate is a diode on its source terminal whose saturation current is about Iref, so its resistance is about 2 n V_T / Iref at every corner, and no DC current flows at zero RF (the pedestal is nil). Same diode and C1 as section 3; every body on the substrate.
+
+Coupling of node a to M2's gate (g/a) and to the bias node (vg/a), ngspice .ac at the zero-RF operating point (mos_tt, 27 C, Iref 50 nA). Cc: the smallest plate with g/a >= 0.70 at f0; rhigh: the shortest stripes (two in series, w 0.5 um) whose g/a at 1 GHz, the band's low edge, is within 0.5 % of the grid's best (longer stripes add their own capacitance to the gate), at 27 C and at mos_ff, 85, res_bcs, where the stripes' resistance is lowest; Cd: the smallest plate with vg/a <= 0.05 at 1 GHz (the other sizes fixed at Cc 3 um, rhigh 12 um, Cd 5 um).
+
+| part | size | g/a at 1 GHz | g/a at f0 | g/a at 6 GHz | vg/a at 1 GHz | vg/a at f0 |
+|---|---|---|---|---|---|---|
+| Cc | 2.0 um | 0.5896 | 0.5983 | 0.6039 | 0.0258 | 0.0104 |
+| Cc | 2.5 um | 0.6668 | 0.6741 | 0.6790 | 0.0292 | 0.0117 |
+| Cc | 3.0 um | 0.7291 | 0.7349 | 0.7392 | 0.0319 | 0.0128 |
+| Cc | 4.0 um | 0.8163 | 0.8201 | 0.8233 | 0.0357 | 0.0142 |
+| Cc | 5.0 um | 0.8700 | 0.8726 | 0.8749 | 0.0381 | 0.0151 |
+| rhigh | 4.0 um | 0.7044 | 0.7443 | 0.7523 | 0.0925 | 0.0410 |
+| rhigh at mos_ff, 85, res_bcs | 4.0 um | 0.6500 | 0.7254 | 0.7424 | 0.1270 | 0.0600 |
+| rhigh | 8.0 um | 0.7308 | 0.7420 | 0.7449 | 0.0485 | 0.0203 |
+| rhigh at mos_ff, 85, res_bcs | 8.0 um | 0.7077 | 0.7312 | 0.7361 | 0.0708 | 0.0305 |
+| rhigh | 12.0 um | 0.7291 | 0.7349 | 0.7392 | 0.0319 | 0.0128 |
+| rhigh at mos_ff, 85, res_bcs | 12.0 um | 0.7143 | 0.7255 | 0.7295 | 0.0476 | 0.0197 |
+| rhigh | 16.0 um | 0.7232 | 0.7288 | 0.7349 | 0.0231 | 0.0085 |
+| rhigh at mos_ff, 85, res_bcs | 16.0 um | 0.7115 | 0.7189 | 0.7247 | 0.0351 | 0.0139 |
+| Cd | 3.0 um | 0.7259 | 0.7345 | 0.7392 | 0.0675 | 0.0272 |
+| Cd | 4.0 um | 0.7279 | 0.7348 | 0.7392 | 0.0454 | 0.0182 |
+| Cd | 5.0 um | 0.7291 | 0.7349 | 0.7392 | 0.0319 | 0.0128 |
+| Cd | 6.0 um | 0.7298 | 0.7350 | 0.7393 | 0.0234 | 0.0094 |
+
+Chosen: **Cc 3.0 x 3.0 um, rhigh 2 x 12.0 um, Cd 4.0 x 4.0 um**.
+
+The reference current: output change at 50 mV peak and 90 % settling into the pad load, Iref at its tolerance (-10 % at the slow corners, +10 % at the fast). The least current of the grid whose every corner settles within 50 % of the 1 us limit and meets the output row is chosen; the key's range (iref, 20 to 300 nA) is that bound below and the replica's weak inversion (about a tenth of the specific current of W/L = 8) above.
+
+| Iref nA | MOS | temp C | source | output mV | t90 us |
+|---|---|---|---|---|---|
+| 10 | mos_ss | -40 | x0.9 | 11.77 | 1.001 |
+| 10 | mos_tt | 27 | x1.0 | 9.97 | 1.010 |
+| 10 | mos_ff | 85 | x1.1 | 11.28 | 0.513 |
+| 10 | mos_ss | 85 | x0.9 | 8.22 | 1.107 |
+| 10 | mos_ff | -40 | x1.1 | 12.94 | 0.849 |
+| 20 | mos_ss | -40 | x0.9 | 14.65 | 0.700 |
+| 20 | mos_tt | 27 | x1.0 | 12.20 | 0.688 |
+| 20 | mos_ff | 85 | x1.1 | 11.71 | 0.418 |
+| 20 | mos_ss | 85 | x0.9 | 10.17 | 0.795 |
+| 20 | mos_ff | -40 | x1.1 | 15.39 | 0.559 |
+| 50 | mos_ss | -40 | x0.9 | 17.31 | 0.378 |
+| 50 | mos_tt | 27 | x1.0 | 14.13 | 0.358 |
+| 50 | mos_ff | 85 | x1.1 | 12.31 | 0.270 |
+| 50 | mos_ss | 85 | x0.9 | 12.00 | 0.428 |
+| 50 | mos_ff | -40 | x1.1 | 17.43 | 0.288 |
+| 100 | mos_ss | -40 | x0.9 | 18.37 | 0.224 |
+| 100 | mos_tt | 27 | x1.0 | 14.81 | 0.209 |
+| 100 | mos_ff | 85 | x1.1 | 12.55 | 0.174 |
+| 100 | mos_ss | 85 | x0.9 | 12.71 | 0.251 |
+| 100 | mos_ff | -40 | x1.1 | 18.07 | 0.168 |
+| 300 | mos_ss | -40 | x0.9 | 18.42 | 0.096 |
+| 300 | mos_tt | 27 | x1.0 | 14.61 | 0.090 |
+| 300 | mos_ff | 85 | x1.1 | 12.11 | 0.081 |
+| 300 | mos_ss | 85 | x0.9 | 12.69 | 0.107 |
+| 300 | mos_ff | -40 | x1.1 | 17.56 | 0.075 |
+
+Chosen: **Iref 50 nA**.
