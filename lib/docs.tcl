@@ -57,6 +57,9 @@ proc models_page {} {
         set v [file rootname [file tail $f]]
         set m [file join $::dr::io::ROOT build $v model]
         if {![file readable $m/accuracy.txt]} {append t "| $v | - | not built | | | |\n"; continue}
+        if {[regexp {^# not built: ([^\n]*)} [dr::io::slurp $m/accuracy.txt] -> why]} {
+            append t "| $v | - | not built: $why | | | |\n"; continue
+        }
         set n 0; set w {- -}
         foreach l [split [dr::io::slurp $m/accuracy.txt] \n] {
             if {![string match #* $l] && [llength $l] == 9} {incr n}

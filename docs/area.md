@@ -17,6 +17,7 @@ tap's tiler without shared C2 plates), and what the drawn layout saves against i
 | pair1_fwd | pair | 1 | 650.2 | 31.25 x 20.80 | 1500 | - | - | - | - |
 | sw1 | rfsw | 1 | 1101.1 | 44.56 x 24.71 | 2500 | - | - | - | - |
 | tap1_fwd | tap | 1 | 302.8 | 14.55 x 20.80 | 1500 | - | - | - | - |
+| tap1_gate | tap | 1 | 546.3 | 26.98 x 20.25 | 1500 | - | - | - | - |
 | tap1_rep | tap | 1 | 650.2 | 31.25 x 20.80 | 1500 | - | - | - | - |
 | tap1_tied | tap | 1 | 217.0 | 12.88 x 16.85 | 1500 | - | - | - | - |
 | tap2_fwd | tap | 2 | 533.3 | 25.64 x 20.80 | 1500 | 605.6 | 11.9 % | - | - |
@@ -34,6 +35,7 @@ Invariants (tests/t_22_layout_area checks the same):
 - holds: pair1_fwd: area 650.2 <= 1500 um^2
 - holds: sw1: area 1101.1 <= 2500 um^2
 - holds: tap1_fwd: area 302.8 <= 1500 um^2
+- holds: tap1_gate: area 546.3 <= 1500 um^2
 - holds: tap1_rep: area 650.2 <= 1500 um^2
 - holds: tap1_tied: area 217.0 <= 1500 um^2
 - holds: tap2_fwd: area 533.3 <= 1500 um^2

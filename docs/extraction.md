@@ -36,6 +36,9 @@ fails is on the unmet list (docs/unmet.md).
 | tap1_fwd | cin | Input capacitance at 2.4 GHz | fF | <= 30 fF | 16.82 | 16.82 | -0.0002 |
 | tap1_fwd | vout50 | Output at 50 mV peak | mV | >= 5 mV | 11.68 | 11.68 | -0.0001804 |
 | tap1_fwd | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | dB | <= 1 dB | 0.009741 | 0.01232 | 0.002578 |
+| tap1_gate | cin | Input capacitance at 2.4 GHz | fF | <= 30 fF | 14.87 | 14.87 | 0.0001 |
+| tap1_gate | vout50 | Output at 50 mV peak | mV | >= 5 mV | 9.36 | 9.364 | 0.004897 |
+| tap1_gate | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | dB | <= 1 dB | 0.168 | 0.17 | 0.002019 |
 | tap1_rep | cin | Input capacitance at 2.4 GHz | fF | <= 30 fF | 13.9 | 13.9 | 0 |
 | tap1_rep | vout50 | Output at 50 mV peak | mV | >= 5 mV | 11.13 | 11.13 | 0.0008088 |
 | tap1_rep | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | dB | <= 1 dB | 0.02402 | 0.01569 | -0.008322 |

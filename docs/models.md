@@ -15,6 +15,7 @@ against the extracted transistor netlist; limit 0.5 dB (brief). Planted fault: t
 | pair1_fwd | 26 | a0_03_b | 0.163 | 0.34 | 10.561 |
 | sw1 | 7 | on27_6g | 0.09239 | 0.41 | 0.84274 |
 | tap1_fwd | 13 | a0_03 | 0.16 | 0.34 | 10.552 |
+| tap1_gate | - | not built: the gate-biased doubler's Verilog-A model (a weak-inversion device whose forward current the reference sets) is not written yet; daisy_tap.va describes diode-connected stages | | | |
 | tap1_rep | 13 | a27_005 | 0.695 | -0.19 | 8.744 |
 | tap1_tied | 13 | a0_03 | 0.098 | 0.4 | 32.815 |
 | tap2_fwd | 13 | a85_03 | 0.04 | 0.46 | 14.247 |

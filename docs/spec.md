@@ -101,6 +101,24 @@ limits as written for every detector size; a size adds rows, it never loosens on
 | ped_reject | Pedestal rejected by the replica: sensing pedestal over the residual out - out_ref at zero RF (abs(mean) + 3 sigma, Monte Carlo) | - | >= 12 dB | Project row of the replica: it must remove at least three quarters of the pedestal at every temperature, mismatch included (residual at most a quarter of the pedestal it replaces), so that one zero reading with RF off holds while the die's temperature moves; fixed-seed Monte Carlo of the zero-RF operating point with the kit mismatch sections at -40, 27 and 85 C (mos_tt), both body pins fed the same current. A replica whose p-well is not biased like the sensing tap's (strap open, another current) leaves the whole pedestal. | tap_tb_replica_mc |
 | ped_resid | Residual pedestal out - out_ref at zero RF, abs(mean) + 3 sigma (Monte Carlo) | - | reported against <= 0.5 mV | Compared with a tenth of the smallest output the specification guarantees (5 mV at 50 mV peak, every corner): below it a reading needs no zero at all. Beyond it the user takes one zero reading of out - out_ref with RF off (datasheet procedure), as with a plain tap, but once rather than at every temperature. | tap_tb_replica_mc |
 
+## tap, N = 1, gate-biased doubler (bias gate)
+
+| Row | Figure | Brief's figure | Limit | Reason | Bench |
+|---|---|---|---|---|---|
+| cin | Input capacitance at 2.4 GHz | <= 30 fF | <= 30 fF | the specification's row | tap_tb_loading |
+| loading | Loading of the reference stage (the LNA under test: S21 change with one tap, worse of input and output) | <= 0.1 dB | <= 0.1 dB | the specification's row | tap_tb_loading |
+| vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | the specification's row | tap_tb_amplitude |
+| mono | Output over 20 mV to 1 V peak | monotonic | monotonic | the specification's row | tap_tb_amplitude |
+| flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | the specification's row | tap_tb_flatness |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | the specification's row | tap_tb_gain |
+| gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | the specification's row | tap_tb_gain |
+| settle | Settling to 90 % | <= 1 us | <= 1 us | the specification's row | tap_tb_settling |
+| area | Area | <= 1500 um^2 | <= 1500 um^2 | the specification's row | layout |
+| model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | The specification's invariant: the model stays within 0.5 dB of extracted transistor simulation at the sampled points. | model |
+| loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | Project row: the specification's 0.1 dB loading row is that of one tap (row loading); a user who reads the gain puts one tap on each port, so both together are reported against the same 0.1 dB and listed on the unmet list where they exceed it. | tap_tb_loading |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | Project row (Embedded Built-In-Test Detection Circuit for Radio Frequency Systems and Circuits (Zhang, Farrell), Fig. 10, reads the LNA's input P1dB from the taps). The user sweeps the input power and finds where the output tap's reading, through its transfer curve, falls 1 dB behind the input tap's; the truth is the LNA's fundamental output (Fourier) against the available power. 1 dB: an RF designer quotes P1dB to about +-1 dB (it depends on the source match and the power step), and the reading adds the input tap's power scale (A^2 / (2 x 50 ohm), off by 20 log|1 + S11| from the available power) and the interpolation between power steps of 2 dB or less (extended by at most 2 dB past the last step). | tap_tb_compression |
+| iref_pin | Reference pin voltage at Iref (the compliance its source needs) | - | <= 0.9 V | Project row of the gate-biased doubler: the voltage the reference current source must supply at the pin iref (the replica diode's gate-source voltage, highest at the slow cold corner). 0.9 V leaves 0.3 V of headroom under the 1.2 V supply for an on-chip current source (a later bias block) (docs/sizing/tap.md section 6). | tap_tb_amplitude |
+
 ## pair of single-stage taps
 
 | Row | Figure | Brief's figure | Limit | Reason | Bench |

@@ -23,6 +23,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | body | forward_i |  | tied/forward/forward_i |
 | replica | 1 |  | 0..1 |
 | ibody | 30 | nA | 5..100 nA |
+| bias | diode |  | diode/gate |
 
 ## Pins
 

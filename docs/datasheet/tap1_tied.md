@@ -22,6 +22,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | c2_l | 2.0 | um | 2.0..30.0 um |
 | body | tied |  | tied/forward/forward_i |
 | replica | 0 |  | 0..1 |
+| bias | diode |  | diode/gate |
 
 ## Pins
 

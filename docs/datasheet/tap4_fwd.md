@@ -23,6 +23,7 @@ extracted netlist; `make docs` commits it. Measured values: **short form** (buil
 | body | forward |  | tied/forward/forward_i |
 | vbody | 0.6 | V | 0.0..0.7 V |
 | replica | 0 |  | 0..1 |
+| bias | diode |  | diode/gate |
 
 ## Pins
 
