@@ -1,5 +1,6 @@
 # kind.tcl -- block kind `harvest`: the charge-pump voltage doubler of
-# document 000 (Fig. 2) as a small energy-harvesting rectifier, N = 1..4
+# "Embedded Built-In-Test Detection Circuit for Radio Frequency Systems and
+# Circuits" (Fig. 2) as a small energy-harvesting rectifier, N = 1..4
 # stages, judged on output power into a stated load (blocks/harvest/spec.tcl).
 # The circuit is the tap's (blocks/tap/kind.tcl): the same stage records
 # (dr::tap::stage_devices), keys, capacitor helpers and stage model; what

@@ -1,5 +1,6 @@
-# kind.tcl -- block kind `tap`: the charge-pump voltage doubler of document
-# 000 (Fig. 2), N = 1..4 stages, as an RF power detector tap.
+# kind.tcl -- block kind `tap`: the charge-pump voltage doubler of
+# "Embedded Built-In-Test Detection Circuit for Radio Frequency Systems and
+# Circuits" (Fig. 2), N = 1..4 stages, as an RF power detector tap.
 #
 # Stage k (1..N):
 #   C1_k  rf  -> a_k       top plate (TopMetal1) on rf: the Metal5 bottom plate,
@@ -15,7 +16,7 @@
 namespace eval dr::tap {
     # the key table (lib/variant.tcl explains the fields)
     variable keys {
-        stages {type int min 1 max 4 unit "" why "doubler stages N (brief: 1..4)"}
+        stages {type int min 1 max 4 unit "" why "doubler stages N (the specification: 1..4)"}
         w      {type real min 0.15 max 20.0 unit um why "diode W: sg13_lv_nmos wmin 0.15 um (kit generator); 20 um project cap"}
         l      {type real min 0.13 max 2.0 unit um why "diode L: sg13_lv_nmos lmin 0.13 um (kit generator); 2 um project cap"}
         nf     {type int min 1 max 1 unit "" default 1 why "fingers per diode: the layout draws one finger"}

@@ -83,21 +83,31 @@ namespace eval dr::tap {
         flatness    {{mos_ss cap_typ res_typ 1.0 -40}}
         compression {{mos_tt cap_typ res_typ 1.0 -40}}
     }
+    # the gate-biased doubler's own worst corners in its full form
+    # (docs/full/tap1_gate.res): the gain error at tt with the thick-side
+    # MIM, 27 C (0.32 dB), and the P1dB error at ss, 27 C (0.43 dB)
+    variable short_extra_gate {
+        gain        {{mos_tt cap_wcs res_typ 1.0 27}}
+        compression {{mos_ss cap_typ res_typ 1.0 27}}
+    }
 }
 
 # corners: the corner list of FORM for BENCH.  Short form: typical, the two
 # stacked extremes and the bench's short_extra.  Full form: every MOS corner
 # at every temperature, body bias +-10 % at 27 C, cap and res corners at
-# tt/27 C, and every short-form corner.
-proc dr::tap::corners {form bench} {
-    variable short_extra
+# tt/27 C, and every short-form corner.  D (optional): the variant, whose
+# mode may add corners (short_extra_gate).
+proc dr::tap::corners {form bench {d {}}} {
+    variable short_extra; variable short_extra_gate
     set typ $::dr::bench::typical
     if {$bench eq "mc"} {return [list $typ]}
     if {$form eq "short"} {
         set l [list $typ [dr::bench::corner mos_ss cap_wcs res_wcs 0.9 -40] [dr::bench::corner mos_ff cap_bcs res_bcs 1.1 85]]
-        if {[dict exists $short_extra $bench]} {
-            foreach c [dict get $short_extra $bench] {lappend l [dr::bench::corner {*}$c]}
+        set extra [expr {[dict exists $short_extra $bench] ? [dict get $short_extra $bench] : {}}]
+        if {[dict size $d] && [gated $d] && [dict exists $short_extra_gate $bench]} {
+            lappend extra {*}[dict get $short_extra_gate $bench]
         }
+        foreach c $extra {lappend l [dr::bench::corner {*}$c]}
         return $l
     }
     set l [list $typ]
@@ -117,7 +127,7 @@ proc dr::tap::corners {form bench} {
             if {$r ne "res_typ"} {lappend l [dr::bench::corner mos_tt cap_typ $r 1.0 27]}
         }
     }
-    return [dr::bench::with_corners $l [corners short $bench]]
+    return [dr::bench::with_corners $l [corners short $bench $d]]
 }
 
 # instances_in: template text TPL with the fields of EXTRA that hold cell
@@ -243,11 +253,11 @@ namespace eval dr::tap {variable curve_rows {mono gain_err offset}}
 proc dr::tap::decks_amplitude {ctx} {
     set form [dict get $ctx form]
     set r {}
-    foreach c [corners $form amplitude] {
+    foreach c [corners $form amplitude [dict get $ctx d]] {
         set extra [dict merge [tran_windows $ctx] [dict create AMPS [amplitude_points $ctx $c]]]
         lappend r [deck $ctx amplitude tap_tb_amplitude.spice $c $extra]
     }
-    if {[dr::bench::wanted $ctx ""]} {lappend r [deck_heavy $ctx [lindex [corners $form amplitude] 0]]}
+    if {[dr::bench::wanted $ctx ""]} {lappend r [deck_heavy $ctx [lindex [corners $form amplitude [dict get $ctx d]] 0]]}
     return $r
 }
 
@@ -291,7 +301,7 @@ proc dr::tap::decks_flatness {ctx} {
     set F [dict get $ctx F]
     set freqs [lsort -real -unique [concat [dict get $F freqs] [dr::cond::get f0_hz]]]
     set r {}
-    foreach c [corners [dict get $ctx form] flatness] {
+    foreach c [corners [dict get $ctx form] flatness [dict get $ctx d]] {
         set extra [dict merge [dr::bench::windows [dict get $F tstop] 1e8 [expr {[dict get $F nwin] / 24.0}]] \
             [dict create FREQS $freqs TSTOP [dict get $F tstop]]]
         lappend r [deck $ctx flatness tap_tb_flatness.spice $c $extra]
@@ -303,7 +313,7 @@ proc dr::tap::decks_flatness {ctx} {
 proc dr::tap::decks_settling {ctx} {
     set t [dict get $ctx F settle_t]
     set r {}
-    foreach c [corners [dict get $ctx form] settling] {
+    foreach c [corners [dict get $ctx form] settling [dict get $ctx d]] {
         set extra [dict merge [dr::bench::windows $t [dr::cond::get f0_hz] [dict get $ctx F nwin]] \
             [dict create TSTOP $t WAVE settling_[dr::bench::corner_name $c].wave]]
         lappend r [deck $ctx settling tap_tb_settling.spice $c $extra]
@@ -317,7 +327,7 @@ proc dr::tap::decks_settling {ctx} {
 proc dr::tap::decks_loading {ctx} {
     set r {}
     set p1 [expr {[dr::bench::wanted $ctx ""] ? [picked $ctx loading lna_p1_corners] : {}}]
-    foreach c [corners [dict get $ctx form] loading] {
+    foreach c [corners [dict get $ctx form] loading [dict get $ctx d]] {
         lappend r [deck $ctx loading tap_tb_loading.spice $c [lna_map $ctx $c]]
         if {$c in $p1} {lappend r [deck $ctx lna tap_tb_lna.spice $c [lna_p1_extra $ctx $c]]}
     }
@@ -327,7 +337,7 @@ proc dr::tap::decks_loading {ctx} {
 # decks_mc: the tap-to-tap offset of two instances, fixed-seed Monte Carlo
 # with the kit mismatch sections (the pair circuit is re-sourced per state).
 proc dr::tap::decks_mc {ctx} {
-    set c [lindex [corners [dict get $ctx form] mc] 0]
+    set c [lindex [corners [dict get $ctx form] mc [dict get $ctx d]] 0]
     set pair [lindex [deck $ctx mc_pair tap_tb_mc_pair.spice $c [tran_windows $ctx] 1] 0]
     set seeds {}
     for {set i 1} {$i <= [dr::cond::get [dict get $ctx F mc]]} {incr i} {
@@ -344,7 +354,7 @@ proc dr::tap::decks_mc {ctx} {
 proc dr::tap::decks_gain {ctx} {
     set r {}
     set own [expr {[dict get $ctx F own_curves] && [dr::bench::wanted $ctx ""]}]
-    foreach c [corners [dict get $ctx form] gain] {
+    foreach c [corners [dict get $ctx form] gain [dict get $ctx d]] {
         set extra [dict merge [lna_map $ctx $c] [lna_windows $ctx] [gain_source]]
         lappend r [deck $ctx gain tap_tb_gain.spice $c $extra]
         if {$own || [dr::bench::is_typical [dr::bench::corner_name $c]]} {

@@ -67,7 +67,7 @@ proc dr::tap::lna_windows {ctx} {
 # and the typical process at every temperature, nominal supply and MIM: a
 # corner sweep at the cost of a few) or all.
 proc dr::tap::picked {ctx bench key} {
-    set l [corners [dict get $ctx form] $bench]
+    set l [corners [dict get $ctx form] $bench [dict get $ctx d]]
     switch [dict get $ctx F $key] {
         typical {return [list [lindex $l 0]]}
         all     {return $l}

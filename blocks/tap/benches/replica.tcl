@@ -79,7 +79,7 @@ proc dr::tap::replica_fields {ctx c} {
 # named rows without the residual rows leaves it out).
 proc dr::tap::decks_replica {ctx} {
     if {![llength [readings [dict get $ctx d]]]} {return {}}
-    set r [lmap c [corners [dict get $ctx form] replica] {
+    set r [lmap c [corners [dict get $ctx form] replica [dict get $ctx d]] {
         cell_deck $ctx replica tap_tb_replica.spice $c [dict merge [replica_fields $ctx $c] [replica_windows $ctx]]
     }]
     if {![dr::bench::wanted $ctx ped_reject ped_resid]} {return $r}

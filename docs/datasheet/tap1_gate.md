@@ -52,13 +52,13 @@ with); every such row stands on docs/unmet.md.
 | vout50 | Output at 50 mV peak | >= 5 mV | >= 5 mV | 9.36 mV | 7.471 mV | 12.4 mV | 4 | 7.471 mV @ff_bcs_bcs_v1.1_t85 | 2.471 mV | PASS  | 0 |
 | mono | Output over 20 mV to 1 V peak | monotonic | monotonic | monotonic | monotonic | monotonic | 4 | monotonic @tt_typ_typ_v1.0_t27 | - | PASS  | 0 |
 | flat | Output change, 1 to 6 GHz (max - min of the output change over the band) | <= 1 dB | <= 1 dB | 0.168 dB | 0.1226 dB | 0.3034 dB | 4 | 0.3034 dB @ff_bcs_bcs_v1.1_t85 | 0.6966 dB | PASS  | 0 |
-| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2265 dB | 0.1869 dB | 0.3126 dB | 5 | 0.3126 dB @ss_typ_typ_v0.9_t27 | 0.1874 dB | PASS (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.178 dB) | 0 |
+| gain_err | Extracted-gain error over process and supply (both readings through the one typical 27 C transfer curve) | <= 0.5 dB | <= 0.5 dB | 0.2265 dB | 0.1869 dB | 0.3126 dB | 6 | 0.3126 dB @ss_typ_typ_v0.9_t27 | 0.1874 dB | PASS (through the typical 27 C curve; with mismatch abs(mean) + 3 sigma 0.178 dB) | 0 |
 | gain_err_temp | Extracted-gain error over temperature (both readings through the one typical 27 C transfer curve) | compared against the documents' 1.5 dB, not a pass mark | reported against <= 1.5 dB | - | 0.1327 dB | 0.4791 dB | 3 | 0.4791 dB @ss_wcs_wcs_v0.9_t-40 | 1.021 dB | REPORT (through the typical 27 C curve) | 0 |
 | settle | Settling to 90 % | <= 1 us | <= 1 us | 0.3742 us | 0.2733 us | 0.4392 us | 6 | 0.4392 us @ss_wcs_wcs_v0.9_t27 | 0.5608 us | PASS  | 0 |
 | area | Area | <= 1500 um^2 | <= 1500 um^2 | 546.3 um^2 | 546.3 um^2 | 546.3 um^2 | 1 | 546.3 um^2 @layout | 953.7 um^2 | PASS  | 0 |
 | model | Verilog-A model against the extracted cell, worst sampled point | within 0.5 dB | <= 0.5 dB | 99 dB | 99 dB | 99 dB | 1 | 99 dB @tt_typ_typ_v1.0_t27 | -98.5 dB | FAIL (not built: the gate-biased doubler's Verilog-A model (a weak-inversion device whose forward current the reference sets) is not written yet; daisy_tap.va describes diode-connected stages) | 1 |
 | loading_both | Loading of the LNA under test: S21 change with a tap on its input and one on its output | compared against the specification's 0.1 dB per tap, not a pass mark | reported against <= 0.1 dB | 0.0004 dB | 0.0004 dB | 0.0126 dB | 4 | 0.0126 dB @ss_wcs_wcs_v0.9_t-40 | 0.0874 dB | REPORT  | 0 |
-| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.03484 dB | 0.03484 dB | 0.4803 dB | 2 | 0.4803 dB @tt_typ_typ_v1.0_t-40 | 0.5197 dB | PASS  | 0 |
+| p1db_err | Input P1dB read from two taps, error | - | <= 1.0 dB | 0.03484 dB | 0.005706 dB | 0.4803 dB | 3 | 0.4803 dB @tt_typ_typ_v1.0_t-40 | 0.5197 dB | PASS  | 0 |
 | iref_pin | Reference pin voltage at Iref (the compliance its source needs) | - | <= 0.9 V | 0.1429 V | 0.04378 V | 0.2636 V | 4 | 0.2636 V @ss_typ_typ_v1.0_t-40 | 0.6364 V | PASS  | 0 |
 
 ### Reasons of the rows the project adds
@@ -213,6 +213,7 @@ each corner through its own curve (last error column; '-' where the form runs th
 | ss_typ_typ_v1.1_t27 | 15.31 | 15.32 | 0.009 | -0.140 | -0.131 | -0.0 | - | 1.296 | 31.47 |
 | ss_typ_typ_v0.9_t27 | 14.84 | 14.97 | 0.134 | -0.344 | -0.149 | -0.061 | - | 1.218 | 28.25 |
 | ss_typ_typ_v1.0_t-40 | 16.14 | 15.73 | 0.407 | -0.225 | -0.134 | -0.499 | - | 1.627 | 40.18 |
+| tt_wcs_typ_v1.0_t27 | 14.80 | 14.71 | 0.098 | -0.048 | -0.204 | 0.058 | - | 1.402 | 30.04 |
 
 Input P1dB read from the two taps against the true one (the LNA's fundamental output against the available power):
 
@@ -220,6 +221,7 @@ Input P1dB read from the two taps against the true one (the LNA's fundamental ou
 | --- | --- | --- | --- | --- |
 | tt_typ_typ_v1.0_t27 | -15.25 | -15.28 | 0.03 | yes |
 | tt_typ_typ_v1.0_t-40 | -15.91 | -16.39 | 0.48 | yes |
+| ss_typ_typ_v1.0_t27 | -14.74 | -14.74 | 0.01 | yes |
 
 The sweep at tt_typ_typ_v1.0_t27:
 
