@@ -19,7 +19,11 @@ Measured wall times of a clean clone (this machine):
 | command | 8 cores (`JOBS=8`) | 2 cores (`taskset -c 0,1`, JOBS=2, empty HOME, rest of the machine idle) |
 |---|---|---|
 | `make` (includes installing matplotlib, ~25 s) | 1 min 45 s (before the LNA benches) | 3 min 15 s (before the LNA benches) |
-| `make check` (14 variants, 27 tests) | about 24 min (605a380, JOBS=6: build 22 min, tests 1.5 min) | **54 min 1 s, 107 CPU-min (6660f3d; 53 min 36 s at d4e7b98)**; 73 min 23 s, 145 CPU-min at 7e61678, before the benches ran only what is read |
+| `make check` (15 variants, 27 tests) | about 24 min (605a380, 14 variants, JOBS=6: build 22 min, tests 1.5 min) | **58 min 13 s, 115 CPU-min (a334b18, with tap1_gate)**; 54 min 1 s, 107 CPU-min with 14 variants (6660f3d); 73 min 23 s, 145 CPU-min at 7e61678, before the benches ran only what is read |
+
+tap1_gate, the gate-biased default, added about 8 CPU-min (its extraction, the short-form benches with the two
+corners its full form found worst, the R+C comparison, DRC and LVS; its model is not built yet). At 58 min on 2
+cores the check is 2 min inside its 60-minute limit: the next size needs the savings of a faster check first.
 
 The short form's worst-corner decks (`short_extra`, blocks/tap/benches/bench.tcl) added about 50 CPU-min: per
 tap-like size a compression pair at tt, -40 C (the largest decks: 200 s each on tap4_fwd), three gain corners,
