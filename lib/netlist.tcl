@@ -62,6 +62,14 @@ proc dr::netlist::param_text {par pairs plain} {
     return [join $ps]
 }
 
+# spice_line: the ngspice X-call of device record REC (a kit subcircuit).
+proc dr::netlist::spice_line {rec} {
+    lassign $rec name model nodes par
+    set m [model_of $model $name]
+    set pairs [concat {*}[lmap k [dict get $m spice] {list $k $k}]]
+    return "X$name [join $nodes] $model [param_text $par $pairs [dict get $m plain]]"
+}
+
 # header: the comment lines that open both netlists.
 proc dr::netlist::header {d what} {
     set t "* [dict get $d name]: [dr::kind::call [dict get $d kind] describe $d]\n"
@@ -76,16 +84,11 @@ proc dr::netlist::text {d form} {
     set what [dict get {spice {ngspice SPICE} cdl {CDL for KLayout LVS}} $form]
     set out "[header $d $what].subckt $cell [join [dr::pins::names $d]]\n"
     foreach r [devices $d] {
+        if {$form eq "spice"} {append out "[spice_line $r]\n"; continue}
         lassign $r name model nodes par
         set m [model_of $model $name]
-        if {$form eq "spice"} {
-            set letter X; set tail ""
-            set pairs [concat {*}[lmap k [dict get $m spice] {list $k $k}]]
-        } else {
-            lassign [dict get $m cdl] letter pairs
-            set tail " [dict get $m tail]"
-        }
-        append out "$letter$name [join $nodes] $model [param_text $par $pairs [dict get $m plain]]$tail\n"
+        lassign [dict get $m cdl] letter pairs
+        append out "$letter$name [join $nodes] $model [param_text $par $pairs [dict get $m plain]] [dict get $m tail]\n"
     }
     append out ".ends $cell\n"
     return $out

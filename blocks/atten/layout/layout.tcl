@@ -1,4 +1,5 @@
-# layout.tcl -- Magic drawing of the T attenuator leaf (document 003).
+# layout.tcl -- Magic drawing of the T attenuator leaf ("Testable Design of
+# RF-ICs using BIST Technique", Figure 12).
 #   R1 p1-t, R2 t-p2, R3 t-gnd, all sg13g2 rppd, bodies (guard rings) on gnd.
 #
 # Floorplan (um, signal runs left to right):

@@ -78,11 +78,7 @@ proc dr::sizing::coupling_deck {d f1 f0 f2 {mos mos_tt} {temp 27} {res res_typ}}
     set s [string map [list "cornerRES.lib res_typ" "cornerRES.lib $res"] [header "coupling" $mos $temp]]
     set recs [lmap r [dr::tap::gate_devices $d "" rf out iref] {
         expr {[lindex $r 0] in {C1_1 M1_1 C2_1} ? [continue] : $r}}]
-    foreach r $recs {
-        lassign $r name model nodes par
-        set ps [lmap k {w l ng} {expr {[dict exists $par $k] ? "$k=[expr {$k eq "ng" ? [dict get $par $k] : "[dict get $par $k]u"}]" : [continue]}}]
-        append s "X$name [join $nodes] $model [join $ps]\n"
-    }
+    foreach r $recs {append s "[dr::netlist::spice_line $r]\n"}
     append s "[dr::tap::body_source $d iref 1.0]\nVa a1 0 dc 0 ac 1\nVo out 0 dc 0.01\n"
     append s ".control\nop\n"
     foreach {tag f} [list f1 $f1 f0 $f0 f2 $f2] {
