@@ -100,7 +100,7 @@ proc dr::ds::sec_area {d} {
 proc dr::ds::sec_model {d} {
     set v [dict get $d name]; set kind [dict get $d kind]
     set p [file join $::dr::io::ROOT build $v model accuracy.txt]
-    if {[regexp {^# not built: ([^\n]*)} [dr::io::slurp $p] -> why]} {
+    if {[set why [dr::kind::model_missing $d]] ne ""} {
         return "## Behavioural model\n\nNone yet: $why. The spec row model fails until it is written (docs/unmet.md).\n\n"
     }
     # the kind (itself or one it builds on) whose model folder holds the .va

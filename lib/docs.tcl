@@ -57,7 +57,7 @@ proc models_page {} {
         set v [file rootname [file tail $f]]
         set m [file join $::dr::io::ROOT build $v model]
         if {![file readable $m/accuracy.txt]} {append t "| $v | - | not built | | | |\n"; continue}
-        if {[regexp {^# not built: ([^\n]*)} [dr::io::slurp $m/accuracy.txt] -> why]} {
+        if {[set why [dr::kind::model_missing [dr::variant::load $f]]] ne ""} {
             append t "| $v | - | not built: $why | | | |\n"; continue
         }
         set n 0; set w {- -}

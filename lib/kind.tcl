@@ -76,6 +76,14 @@ proc dr::kind::var {kind name} {
     return [set ::dr::${kind}::$name]
 }
 
+# model_missing: why variant D has no behavioural model yet (its kind's hook
+# model_none), "" when it has one or its kind declares no such hook.
+proc dr::kind::model_missing {d} {
+    set kind [dict get $d kind]
+    if {![has $kind model_none]} {return ""}
+    return [call $kind model_none $d]
+}
+
 # spec_faults: the planted spec faults {name {edits} benches row ...} of
 # variant D: its kind's hook spec_faults D where the faults depend on the
 # variant (a replica has one of its own), else the kind's variable.

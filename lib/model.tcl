@@ -68,8 +68,8 @@ proc check {d kind bdir out ovs only} {
     dr::msim::write $out [dr::kind::call $kind model_report $d $cell $ovs $tr $mr]
 }
 
-# not_built: the files of a variant whose mode has no model yet (the kind's
-# model_none hook gives WHY): ref.txt and fit.spice say so, and the report
+# not_built: the files of a variant whose mode has no model yet
+# (dr::kind::model_missing gives WHY): ref.txt and fit.spice say so, and the report
 # OUT has no point and the worst line `worst none 99` that the spec row
 # fails on (the unmet list shows it until the model exists).
 proc not_built {bdir cmd out why} {
@@ -91,7 +91,7 @@ proc main {argv} {
     set bdir [file join $::dr::io::ROOT build $var]
     file mkdir [file join $bdir model]
     set t0 [clock seconds]
-    if {[dr::kind::has $kind model_none] && [set why [dr::kind::call $kind model_none $d]] ne ""} {
+    if {[set why [dr::kind::model_missing $d]] ne ""} {
         not_built $bdir $cmd $out $why
         return
     }

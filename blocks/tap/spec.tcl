@@ -99,12 +99,12 @@ proc dr::tap::replica_rows {rows d} {
 proc dr::tap::measure_model {d dir} {
     set p [file join $::dr::io::ROOT build [dict get $d name] model accuracy.txt]
     if {![file readable $p]} {error "no [dr::io::rel $p] (make VARIANT=[dict get $d name] build/[dict get $d name]/model/accuracy.txt)"}
-    set txt [dr::io::slurp $p]
-    set w [lsearch -inline [split $txt \n] "worst *"]
+    set w [lsearch -inline [split [dr::io::slurp $p] \n] "worst *"]
     lassign $w - point db
     if {![string is double -strict $db]} {set db 99.0}
     set n [dr::bench::typical_name]
-    set note [expr {[regexp {^# not built: ([^\n]*)} $txt -> why] ? "(not built: $why)" : "(worst point $point)"}]
+    set why [dr::kind::model_missing $d]
+    set note [expr {$why ne "" ? "(not built: $why)" : "(worst point $point)"}]
     return [dict create values [list $n $db] corners [dict create $n $::dr::bench::typical] note $note]
 }
 
